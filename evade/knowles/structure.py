@@ -69,3 +69,41 @@ def compare(T: np.ndarray, fo) -> list[tuple[int, int, int, int]]:
     L, n = T.shape
     return [(i + 1, j + 1, int(T[i, j]), int(D[i, j]))
             for i in range(L) for j in range(n) if T[i, j] != D[i, j]]
+
+
+def check_graph(adder) -> list[str]:
+    """Compare the gate netlist with derive(fo): per carry cell (row i, column j) the gates
+    present (type 1: inv on g; 2: inv on g and k; 3: AOI/OAI; 4: AOI/OAI + NAND/NOR) and the
+    column of the lateral g input (read from the A2 pin's driver in the graph).
+    Cells the S matrix removed (repeated inverters) must be derived type 1 or 2."""
+    ref = derive(adder.fo)
+    g = adder.graph
+    L, n = ref["T"].shape
+    cells = {}
+    for node, d in g.nodes(data=True):
+        if d["kind"] == "cell" and 1 <= d["row"] <= L:
+            cells.setdefault((d["row"], d["col"]), {})[d["sig"]] = (node, d)
+    problems = []
+    for i in range(1, L + 1):
+        for j in range(1, n + 1):
+            want = int(ref["T"][i - 1, j - 1])
+            have = cells.get((i, j), {})
+            funcs = tuple(sorted(d["func"] for _, d in have.values()))
+            if not have:
+                if adder.S[i - 1, j - 1] != -1 or want not in (1, 2):
+                    problems.append(f"row {i} col {j}: no gates, derived type {want}")
+                continue
+            exp = {1: ("inv",), 2: ("inv", "inv"),
+                   3: (("o21ai",) if i % 2 else ("a21oi",)),
+                   4: (("nor2", "o21ai") if i % 2 else ("a21oi", "nand2"))}[want]
+            if funcs != exp:
+                problems.append(f"row {i} col {j}: gates {funcs}, derived type {want} needs {exp}")
+                continue
+            if want in (3, 4):
+                node, d = have["g"]
+                drv = next(u for u, _, e in g.in_edges(node, data=True) if e["pin"] == "A2")
+                col = g.nodes[drv]["col"]
+                if col != ref["src"][(i, j)]:
+                    problems.append(f"row {i} col {j}: lateral from column {col}, "
+                                    f"derived {ref['src'][(i, j)]}")
+    return problems
