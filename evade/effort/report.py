@@ -1,0 +1,105 @@
+"""Markdown report and figure of the effort fits."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import numpy as np
+
+from evade.atomic import savefig, write_text
+from evade.spice import render
+
+# paper Table 2 column -> (our cell, which pins): slow = slowest pin, fast = fastest pin
+PAPER_MAP = {"Inv": ("inv_1", "slow"), "Nand": ("nand2_1", "slow"), "Nor": ("nor2_2", "slow"),
+             "OAI(slow)": ("o21ai_2", "slow"), "OAI(fast)": ("o21ai_2", "fast"),
+             "AOI(slow)": ("a21oi_1", "slow"), "AOI(fast)": ("a21oi_1", "fast")}
+
+
+def _short(cell: str) -> str:
+    return cell.split("__")[-1]
+
+
+def rows_of(fits: dict) -> list[dict]:
+    rows = []
+    for cell, arcs in fits["cells"].items():
+        for arc, a in arcs.items():
+            for edge in ("rise", "fall"):
+                e = a["edges"][edge]
+                rows.append({"cell": _short(cell), "arc": arc, "edge": edge, "g": e["g"],
+                             "p": e["p"], "res": e["residual"],
+                             "plain_max": e["plain"]["residual"]["max_pct"],
+                             "points": e["points"], "per_slew": e["per_slew"]})
+    return rows
+
+
+def paper_rows(fits: dict) -> list[dict]:
+    from evade.check.references import choi_table2
+    table = choi_table2()
+    pf = fits["paper"]
+    tau = pf["tau_ps"]
+    out = []
+    for name, (cell, which) in PAPER_MAP.items():
+        full = next((c for c in pf["cells"] if _short(c) == cell), None)
+        if full is None or name not in table:
+            continue
+        per_arc = []
+        for arc, a in pf["cells"][full].items():
+            g = np.mean([a["edges"][e]["g"] for e in ("rise", "fall")])
+            p = np.mean([a["edges"][e]["p"] for e in ("rise", "fall")])
+            per_arc.append((g * 3.5 + p, arc, g, p))  # order pins by delay at h ~ 3.5
+        per_arc.sort()
+        _, arc, g, p = per_arc[-1] if which == "slow" else per_arc[0]
+        out.append({"name": name, "cell": cell, "arc": arc, "g": g, "p": p, "tg": g * tau,
+                    "tp": p * tau, "ptg": table[name]["tau_g"], "ptp": table[name]["tau_p"]})
+    return out
+
+
+def plot_gp(fits: dict, path: Path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, axes = plt.subplots(1, 2, figsize=(9, 3.4))
+    for r in rows_of(fits):
+        if "@" in r["arc"] and not r["arc"].endswith("=0"):
+            continue
+        s = [x["slew"] for x in r["per_slew"]]
+        ls = "-" if r["edge"] == "rise" else "--"
+        axes[0].plot(s, [x["g"] for x in r["per_slew"]], ls, lw=0.8)
+        axes[1].plot(s, [x["p"] for x in r["per_slew"]], ls, lw=0.8)
+    for ax, name in zip(axes, ("g", "p")):
+        ax.set_xscale("log")
+        ax.set_xlabel("input slew (ns)")
+        ax.set_ylabel(name)
+        ax.grid(alpha=0.3)
+    axes[0].set_title("g per arc (solid rise, dashed fall)", fontsize=9)
+    axes[1].set_title("p per arc", fontsize=9)
+    savefig(fig, path)
+    plt.close(fig)
+
+
+def run_line(fits: dict) -> str:
+    r = fits["run"]
+    n = len(r["sessions"])
+    load = sum(s["load_s"] for s in r["sessions"].values())
+    tran = sum(s["tran_s"] for s in r["sessions"].values())
+    return (f"`evade fit` on {len(fits['cells'])} cells ({n} ngspice sessions incl. the paper-way "
+            f"decks) with {r['jobs']} workers: wall {r['wall_s']:.1f} s; physical limit "
+            f"{r['limit_s']:.1f} s (model loads {load:.1f} s + transient analysis {tran:.1f} s "
+            f"summed, spread over {r['jobs']} workers or the longest session, whichever is "
+            f"larger); ratio **{r['ratio']:.2f}x**.")
+
+
+def write_report(fits: dict, path: Path, figure: Path | None = None) -> Path:
+    path = Path(path)
+    figure = figure or path.with_name("effort_gp_vs_slew.png")
+    rows = rows_of(fits)
+    any_edge = next(iter(next(iter(fits["cells"].values())).values()))["edges"]["rise"]
+    text = render("effort_fits.md.j2", kit=fits["run"]["kit"],
+                  c=fits["run"]["conventions"], tau=fits["tau_ps"], ref_slew=fits["ref_slew"],
+                  hs=", ".join(f"{h:g}" for h in any_edge["h"]),
+                  slews=", ".join(f"{s:g}" for s in any_edge["slews"]),
+                  slew_list=[f"{s:g}" for s in any_edge["slews"]], npts=any_edge["points"],
+                  rows=rows, paper=paper_rows(fits) if "paper" in fits else [],
+                  paper_tau=fits.get("paper", {}).get("tau_ps", float("nan")),
+                  run=run_line(fits))
+    plot_gp(fits, figure)
+    return write_text(path, text)

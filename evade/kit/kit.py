@@ -1,0 +1,255 @@
+"""Kit description: paths under $PDK_ROOT, Liberty header conventions, cell facts."""
+from __future__ import annotations
+
+import os
+import re
+import tomllib
+from dataclasses import dataclass, field
+from functools import cached_property
+from pathlib import Path
+
+from evade import EvadeError
+
+KITS_DIR = Path(__file__).resolve().parent / "kits"
+DEFAULT_KIT = "sky130A_hd_tt"
+
+_UNIT_SCALE = {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9, "us": 1e-6, "ms": 1e-3, "s": 1.0,
+               "ff": 1e-15, "pf": 1e-12, "nf": 1e-9, "uf": 1e-6,
+               "mv": 1e-3, "v": 1.0}
+
+
+def _unit(text: str) -> float:
+    """'1ns' -> 1e-9, '1V' -> 1.0."""
+    m = re.fullmatch(r"\s*([0-9.eE+-]*)\s*([a-zA-Z]+)\s*", text)
+    if not m or m.group(2).lower() not in _UNIT_SCALE:
+        raise EvadeError(f"malformed Liberty unit '{text}'")
+    return float(m.group(1) or 1.0) * _UNIT_SCALE[m.group(2).lower()]
+
+
+@dataclass(frozen=True)
+class Conventions:
+    """Thresholds, derate and units from the kit's Liberty header (fractions, SI units)."""
+    input_threshold_rise: float
+    input_threshold_fall: float
+    output_threshold_rise: float
+    output_threshold_fall: float
+    slew_lower_rise: float
+    slew_upper_rise: float
+    slew_lower_fall: float
+    slew_upper_fall: float
+    slew_derate: float
+    time_unit: float
+    cap_unit: float
+    voltage_unit: float
+    nom_voltage: float
+    nom_temperature: float
+    header_text: str = field(repr=False, default="")
+
+    def ramp_time(self, slew: float, edge: str = "rise") -> float:
+        """Full 0-100% linear ramp whose threshold-to-threshold time matches a Liberty slew.
+
+        Liberty slew x derate = time between the slew thresholds.
+        """
+        lo, hi = self.slew_thresholds(edge)
+        return slew * self.slew_derate / (hi - lo)
+
+    def slew_thresholds(self, edge: str) -> tuple[float, float]:
+        if edge == "rise":
+            return self.slew_lower_rise, self.slew_upper_rise
+        return self.slew_lower_fall, self.slew_upper_fall
+
+    def delay_threshold(self, edge: str, side: str) -> float:
+        """side: 'input' or 'output'."""
+        return getattr(self, f"{side}_threshold_{edge}")
+
+
+def _header_text(liberty: Path) -> str:
+    """Library text up to the first cell group (the header), closed so it parses alone."""
+    try:
+        with open(liberty, errors="replace") as f:
+            chunks = []
+            for line in f:
+                if re.match(r"\s*cell\s*\(", line):
+                    break
+                chunks.append(line)
+    except OSError as e:
+        raise EvadeError(f"cannot read Liberty {liberty}: {e.strerror}") from None
+    return "".join(chunks) + "\n}\n"
+
+
+def read_conventions(liberty: Path) -> Conventions:
+    from liberty.parser import parse_liberty
+    text = _header_text(liberty)
+    try:
+        lib = parse_liberty(text)
+    except Exception as e:  # the parser raises bare exceptions with long traces
+        raise EvadeError(f"malformed Liberty header in {liberty}: {str(e).splitlines()[0][:120]}") from None
+
+    def num(name):
+        v = lib.get(name)
+        if v is None:
+            raise EvadeError(f"Liberty header of {liberty} lacks '{name}'")
+        return float(v)
+
+    def pct(name):
+        return num(name) / 100.0
+
+    cap_unit = None
+    for attr in lib.attributes:
+        if attr.name == "capacitive_load_unit":
+            val, unit = attr.value
+            cap_unit = float(val) * _UNIT_SCALE[str(unit).strip('"').lower()]
+    if cap_unit is None:
+        raise EvadeError(f"Liberty header of {liberty} lacks 'capacitive_load_unit'")
+    return Conventions(
+        input_threshold_rise=pct("input_threshold_pct_rise"),
+        input_threshold_fall=pct("input_threshold_pct_fall"),
+        output_threshold_rise=pct("output_threshold_pct_rise"),
+        output_threshold_fall=pct("output_threshold_pct_fall"),
+        slew_lower_rise=pct("slew_lower_threshold_pct_rise"),
+        slew_upper_rise=pct("slew_upper_threshold_pct_rise"),
+        slew_lower_fall=pct("slew_lower_threshold_pct_fall"),
+        slew_upper_fall=pct("slew_upper_threshold_pct_fall"),
+        slew_derate=num("slew_derate_from_library"),
+        time_unit=_unit(str(lib["time_unit"]).strip('"')),
+        cap_unit=cap_unit,
+        voltage_unit=_unit(str(lib["voltage_unit"]).strip('"')),
+        nom_voltage=num("nom_voltage"),
+        nom_temperature=num("nom_temperature"),
+        header_text=text,
+    )
+
+
+@dataclass(frozen=True)
+class Pin:
+    name: str
+    direction: str
+    function: str | None = None
+
+
+@dataclass(frozen=True)
+class CellInfo:
+    name: str
+    pins: tuple[Pin, ...]
+    area: float
+    subckt_ports: tuple[str, ...]
+
+    @property
+    def inputs(self):
+        return [p.name for p in self.pins if p.direction == "input"]
+
+    @property
+    def output(self) -> Pin:
+        outs = [p for p in self.pins if p.direction == "output"]
+        return outs[0]
+
+
+class Kit:
+    """One kit/library/corner, every path resolved from $PDK_ROOT."""
+
+    def __init__(self, name: str = DEFAULT_KIT, liberty_override: Path | None = None):
+        desc = KITS_DIR / f"{name}.toml"
+        if not desc.exists():
+            raise EvadeError(f"unknown kit description '{name}' (have: "
+                             f"{', '.join(p.stem for p in KITS_DIR.glob('*.toml'))})")
+        self.desc = tomllib.loads(desc.read_text())
+        self.name = name
+        root = os.environ.get("PDK_ROOT")
+        if not root:
+            raise EvadeError("PDK_ROOT is not set; point it at the folder holding sky130A")
+        self.pdk_root = Path(root)
+        if not (self.pdk_root / self.desc["pdk"]).is_dir():
+            raise EvadeError(f"kit {self.desc['pdk']} not found under PDK_ROOT={root}")
+        self._liberty_override = Path(liberty_override) if liberty_override else None
+
+    def path(self, key: str) -> Path:
+        p = self.pdk_root / self.desc[key]
+        if not p.exists():
+            raise EvadeError(f"kit file '{key}' missing: {p}")
+        return p
+
+    @property
+    def prefix(self) -> str:
+        return self.desc["cell_prefix"]
+
+    @property
+    def liberty(self) -> Path:
+        return self._liberty_override or self.path("liberty")
+
+    @cached_property
+    def conventions(self) -> Conventions:
+        return read_conventions(self.liberty)
+
+    @property
+    def power_pins(self) -> dict[str, str]:
+        return dict(self.desc["power_pins"])
+
+    def full_name(self, cell: str) -> str:
+        return cell if cell.startswith(self.prefix) else self.prefix + cell
+
+    @cached_property
+    def _spice_text(self) -> str:
+        return self.path("cell_spice").read_text()
+
+    def subckt_ports(self, cell: str) -> tuple[str, ...]:
+        full = self.full_name(cell)
+        m = re.search(rf"^\.SUBCKT\s+{re.escape(full)}\s+([^\n]+)$", self._spice_text,
+                      re.M | re.I)
+        if not m:
+            raise EvadeError(f"cell '{cell}' not in kit {self.desc['library']} (no subckt {full})")
+        return tuple(m.group(1).split())
+
+    def subckt_text(self, cell: str) -> str:
+        full = self.full_name(cell)
+        m = re.search(rf"^\.SUBCKT\s+{re.escape(full)}\s.*?^\.ENDS", self._spice_text,
+                      re.M | re.S | re.I)
+        if not m:
+            raise EvadeError(f"cell '{cell}' not in kit {self.desc['library']} (no subckt {full})")
+        return m.group(0)
+
+    def transistor_count(self, cell: str) -> int:
+        return len(re.findall(r"^M", self.subckt_text(cell), re.M | re.I))
+
+    def liberty_cell_text(self, cell: str, liberty: Path | None = None) -> str:
+        """Text of one cell group of a Liberty file, found by brace matching (the tt file is 12 MB)."""
+        full = self.full_name(cell)
+        text = _read_cached(liberty or self.path("liberty"))
+        m = re.search(rf'\n\s*cell\s*\(\s*"?{re.escape(full)}"?\s*\)\s*\{{', text)
+        if not m:
+            raise EvadeError(f"cell '{cell}' not in Liberty {liberty or self.path('liberty')}")
+        depth, i = 0, m.end() - 1
+        while True:
+            c = text[i]
+            if c == "{":
+                depth += 1
+            elif c == "}":
+                depth -= 1
+                if depth == 0:
+                    return text[m.start():i + 1]
+            i += 1
+
+    def liberty_cell(self, cell: str, liberty: Path | None = None):
+        """The cell group parsed by liberty-parser (wrapped in a tiny library)."""
+        from liberty.parser import parse_liberty
+        lib = parse_liberty("library (x) {\n" + self.liberty_cell_text(cell, liberty) + "\n}\n")
+        return lib.get_groups("cell")[0]
+
+    def cell(self, cell: str) -> CellInfo:
+        full = self.full_name(cell)
+        ports = self.subckt_ports(full)
+        grp = self.liberty_cell(full)
+        pins = []
+        for p in grp.get_groups("pin"):
+            f = p.get("function")
+            pins.append(Pin(str(p.args[0]).strip('"'), str(p["direction"]).strip('"'),
+                            str(f).strip('"') if f is not None else None))
+        return CellInfo(full, tuple(pins), float(grp["area"]), ports)
+
+
+_FILE_CACHE: dict[Path, str] = {}
+
+
+def _read_cached(path: Path) -> str:
+    if path not in _FILE_CACHE:
+        _FILE_CACHE[path] = Path(path).read_text(errors="replace")
+    return _FILE_CACHE[path]

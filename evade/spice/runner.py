@@ -1,0 +1,147 @@
+"""Thin ngspice batch harness: render a deck, run one session, read RES lines.
+
+A session prints `RES <id> <value>` after every measurement. ngspice exits 0 even when a
+`.meas` fails, so a missing/empty RES value, a `failed!` line or an `Error:` line is turned
+into an error that names what the measurement was (cell, arc, edge, point).
+"""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import jinja2
+
+from evade import TEMPLATES, EvadeError
+
+_ENV = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+                          undefined=jinja2.StrictUndefined, trim_blocks=True,
+                          lstrip_blocks=True, keep_trailing_newline=True)
+
+
+def render(template: str, **ctx) -> str:
+    return _ENV.get_template(template).render(**ctx)
+
+
+def spiceinit_text(kit) -> str:
+    """The kit's own spinit settings plus one solver thread per session (8 parallel
+    sessions ran ~8x slower without it here)."""
+    lines = [ln for ln in kit.path("spinit").read_text().splitlines()
+             if ln.strip() and not ln.lstrip().startswith("*")]
+    return "\n".join(lines + ["set num_threads=1", ""])
+
+
+@dataclass
+class Session:
+    """One ngspice run. `labels` maps a measurement id to a human-readable description."""
+    name: str
+    deck: str
+    labels: dict[str, str]
+    workdir: Path
+    cost: float = 0.0   # relative run time estimate, for scheduling only
+
+
+@dataclass
+class SessionResult:
+    name: str
+    values: dict[str, float]
+    wall: float
+    load_time: float
+    tran_time: float
+    log: str = field(repr=False, default="")
+
+
+_RES = re.compile(r"^RES\s+(\S+)\s*(\S*)\s*$", re.M)
+_FAILED = re.compile(r"meas\w*\s+\w+\s+(\w+)\s.*failed!", re.I)
+
+
+def ngspice_binary() -> str:
+    exe = shutil.which(os.environ.get("NGSPICE", "ngspice"))
+    if not exe:
+        raise EvadeError("ngspice not found on PATH (set NGSPICE or install ngspice)")
+    return exe
+
+
+def run_session(session: Session, spiceinit: str, timeout: float = 3600) -> SessionResult:
+    session.workdir.mkdir(parents=True, exist_ok=True)
+    (session.workdir / ".spiceinit").write_text(spiceinit)
+    deck = session.workdir / f"{session.name}.sp"
+    deck.write_text(session.deck)
+    t0 = time.perf_counter()
+    try:
+        proc = subprocess.run([ngspice_binary(), "-b", deck.name], cwd=session.workdir,
+                              capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise EvadeError(f"ngspice deck {deck} timed out after {timeout:.0f} s") from None
+    wall = time.perf_counter() - t0
+    log = proc.stdout + proc.stderr
+    (session.workdir / f"{session.name}.log").write_text(log)
+    if proc.returncode != 0:
+        tail = [ln for ln in log.splitlines() if ln.strip()][-1:] or ["(no output)"]
+        raise EvadeError(f"ngspice failed on deck {deck} (exit {proc.returncode}): {tail[0]}")
+    values = parse_results(log, session.labels, deck)
+    load = re.search(r"Netlist loading time\s*=\s*([0-9.eE+-]+)", log)
+    trans = re.findall(r"Transient analysis time\s*=\s*([0-9.eE+-]+)", log)
+    return SessionResult(session.name, values, wall,
+                         float(load.group(1)) if load else float("nan"),
+                         float(trans[-1]) if trans else float("nan"), log)
+
+
+def parse_results(log: str, labels: dict[str, str], deck) -> dict[str, float]:
+    for m in _FAILED.finditer(log):
+        mid = m.group(1)
+        raise EvadeError(f"measurement failed in deck {deck}: {labels.get(mid, mid)}")
+    values: dict[str, float] = {}
+    for mid, val in _RES.findall(log):
+        try:
+            values[mid] = float(val)
+        except ValueError:
+            raise EvadeError(f"measurement gave no value in deck {deck}: "
+                             f"{labels.get(mid, mid)}") from None
+    missing = [m for m in labels if m not in values]
+    if missing:
+        err = re.search(r"^Error:.*$", log, re.M)
+        raise EvadeError(f"measurement missing in deck {deck}: {labels[missing[0]]}"
+                         + (f" ({err.group(0)})" if err else ""))
+    return values
+
+
+def run_pool(sessions: list[Session], spiceinit: str, jobs: int | None = None,
+             progress: bool = True) -> dict[str, SessionResult]:
+    """Process pool over sessions, one ngspice process each."""
+    from tqdm import tqdm
+    jobs = jobs or int(os.environ.get("EVADE_JOBS", 0)) or os.cpu_count() or 1
+    jobs = max(1, min(jobs, len(sessions)))
+    ngspice_binary()
+    results: dict[str, SessionResult] = {}
+    # longest decks first so the slowest session doesn't start last
+    order = sorted(sessions, key=lambda s: -s.cost)
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        futs = {pool.submit(run_session, s, spiceinit): s for s in order}
+        bar = tqdm(total=len(sessions), desc="ngspice sessions", unit="deck",
+                   disable=not progress, leave=False)
+        try:
+            for fut in as_completed(futs):
+                r = fut.result()
+                results[r.name] = r
+                bar.update(1)
+        except BaseException:
+            for f in futs:
+                f.cancel()
+            raise
+        finally:
+            bar.close()
+    return results
+
+
+def scratch_dir(base: Path | None, name: str) -> Path:
+    base = Path(base) if base else Path(tempfile.mkdtemp(prefix="evade-"))
+    d = base / name
+    d.mkdir(parents=True, exist_ok=True)
+    return d
