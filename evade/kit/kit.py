@@ -64,7 +64,7 @@ class Conventions:
 
 
 def _header_text(liberty: Path) -> str:
-    """Library text up to the first cell group (the header), closed so it parses alone."""
+    """Library text up to the first cell group: the header, still open."""
     try:
         with open(liberty, errors="replace") as f:
             chunks = []
@@ -74,14 +74,14 @@ def _header_text(liberty: Path) -> str:
                 chunks.append(line)
     except OSError as e:
         raise EvadeError(f"cannot read Liberty {liberty}: {e.strerror}") from None
-    return "".join(chunks) + "\n}\n"
+    return "".join(chunks)
 
 
 def read_conventions(liberty: Path) -> Conventions:
     from liberty.parser import parse_liberty
     text = _header_text(liberty)
     try:
-        lib = parse_liberty(text)
+        lib = parse_liberty(text.rstrip().rstrip("}") + "\n}\n")
     except Exception as e:  # the parser raises bare exceptions with long traces
         raise EvadeError(f"malformed Liberty header in {liberty}: {str(e).splitlines()[0][:120]}") from None
 
@@ -208,7 +208,7 @@ class Kit:
         return m.group(0)
 
     def transistor_count(self, cell: str) -> int:
-        return len(re.findall(r"^M", self.subckt_text(cell), re.M | re.I))
+        return len(re.findall(r"^[XM]", self.subckt_text(cell), re.M | re.I))
 
     def liberty_cell_text(self, cell: str, liberty: Path | None = None) -> str:
         """Text of one cell group of a Liberty file, found by brace matching (the tt file is 12 MB)."""
@@ -236,7 +236,7 @@ class Kit:
 
     def cell(self, cell: str) -> CellInfo:
         full = self.full_name(cell)
-        ports = self.subckt_ports(full)
+        ports = self.subckt_ports(cell)
         grp = self.liberty_cell(full)
         pins = []
         for p in grp.get_groups("pin"):
