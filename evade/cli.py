@@ -11,15 +11,19 @@ def cli():
     """EVADE: characterised Knowles prefix adders for sky130_fd_sc_hd."""
 
 
+# each pipeline folder with commands exposes `commands` in its cli module
+COMMAND_MODULES = ("evade.effort.cli", "evade.knowles.cli", "evade.cells.cli",
+                   "evade.sizing.cli", "evade.decks.cli", "evade.views.cli", "evade.check.cli")
+
+
 def _register():
-    from evade.effort.cli import fit
-    cli.add_command(fit)
-    try:  # generator commands (evade/knowles)
-        from evade.knowles.cli import commands as knowles_commands
-    except ImportError:
-        knowles_commands = []
-    for c in knowles_commands:
-        cli.add_command(c)
+    import importlib
+    import importlib.util
+    for name in COMMAND_MODULES:
+        if importlib.util.find_spec(name) is None:
+            continue  # that pipeline step is not built yet
+        for c in importlib.import_module(name).commands:
+            cli.add_command(c)
 
 
 def main(argv=None):

@@ -46,3 +46,6 @@ def _summary(fits):
                    f"{max(r['max_pct'] for r in res):>11.1f}")
     r = fits["run"]
     click.echo(f"wall {r['wall_s']:.1f} s, physical limit {r['limit_s']:.1f} s, ratio {r['ratio']:.2f}x")
+
+
+commands = [fit]
