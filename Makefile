@@ -16,7 +16,8 @@ $(STAMP): pyproject.toml
 install: $(STAMP)
 
 run: $(STAMP)
-	$(BIN)/evade fit --out out
+	$(BIN)/evade fit inv_1 nand2_1 a21oi_1 --out out --no-paper
+	$(BIN)/evade show 8 1,2,4 --out out
 
 test: $(STAMP)
 	$(BIN)/pytest -q
