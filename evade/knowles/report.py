@@ -98,11 +98,18 @@ def write_report(path: Path, widths=(4, 8, 16, 32, 64), n_random=10000, jobs=Non
             nd += d > 0
             cells += d
         add(f"| {w} | {len(fanout_vectors(w))} | {nd} | {cells} |")
-    ex = (1, 2, 4, 8)
-    T = t_matrix(ex)
-    diff = np.argwhere(s_matrix(T, ex) != s_matrix(T, ex, step11="fanout"))
-    add(f"\nExample 16 bits {ex}: cells (i, j) differing: "
-        + ", ".join(f"({i + 1}, {j + 1})" for i, j in diff) + "\n")
+    add("\nFirst vectors where they differ (row i, column j):\n")
+    shown = 0
+    for w in (32, 64):
+        for fo in fanout_vectors(w):
+            T = t_matrix(fo)
+            a, b = s_matrix(T, fo), s_matrix(T, fo, step11="fanout")
+            diff = np.argwhere(a != b)
+            if len(diff) and shown < 6:
+                shown += 1
+                add(f"- {w} bits {fo}: " + ", ".join(
+                    f"(i={i + 1}, j={j + 1}: literal {a[i, j]}, corrected {b[i, j]})" for i, j in diff))
+    add("")
     add("Line 12 (remove repeated inverters) is given in words only. Implemented reading: two "
         "vertically adjacent inverter cells of the same type (1: on g, 2: on g and k) cancel and "
         "are both set to S = -1, greedily bottom-up per column, unless the lower one's output "
@@ -135,8 +142,11 @@ def write_report(path: Path, widths=(4, 8, 16, 32, 64), n_random=10000, jobs=Non
         for k, r in sorted(res.items()):
             if r["errors"]:
                 add(f"- {k}: {r['errors']} of {r['vectors']} wrong, first `{r['first']}`")
-    add("\nWhy: a buffer (type 2) sits where a lateral is needed, so that column's carry misses "
-        "a block of bits, while its neighbour takes a lateral it does not need.\n")
+    add("\nWhy: with floor the buffer (type 2) lands one column off. The column that should "
+        "have been the buffer takes an extra lateral, which is harmless (the o operator is "
+        "idempotent, so 4-bit (1, 2) still adds correctly); the column that loses its lateral "
+        "misses a block of bits, so its carry is wrong (e.g. 8-bit, a=0x00, b=0x0b, cin=1: "
+        "got 0x1c, want 0x0c). The ceil reading is used; no extra correction step is needed.\n")
 
     # 5. sizing
     add("## Drive quantisation\n")
