@@ -49,3 +49,40 @@ def choi_table2() -> dict[str, dict[str, float]]:
     if len(out) != 7:
         raise EvadeError(f"could not parse Table 2 of {CHOI} (got {sorted(out)})")
     return out
+
+
+def choi_table3() -> dict[str, float]:
+    """Table 3 width parameters: {'w_inv': 3, 'w_ndnr': 9, 'w_aoai': 16.5, 'size_in': 2}."""
+    text = _text(CHOI)
+    start = text.index("Table 3.")
+    lines = [ln for ln in text[start:start + 600].splitlines() if "\t" in ln]
+    names = [re.sub(r"[${}\\]", "", c).strip() for c in lines[0].split("\t") if c.strip()]
+    values = [float(c) for c in lines[1].split("\t") if c.strip()]
+    out = dict(zip(names, values))
+    if set(out) != {"w_inv", "w_ndnr", "w_aoai", "size_in"}:
+        raise EvadeError(f"could not parse Table 3 of {CHOI} (got {out})")
+    return out
+
+
+def choi_table4() -> dict[tuple, list[dict]]:
+    """Table 4 (32-bit): fan-out vector -> six points [{'s': (..)|None, 'W': .., 'D': ..}]."""
+    text = _text(CHOI)
+    start = text.index("Table 4.")
+    out: dict[tuple, list[dict]] = {}
+    for line in text[start:].splitlines():
+        if not line.startswith("("):
+            if out and line.strip() and not line.startswith("Fan-out"):
+                break
+            continue
+        groups = re.findall(r"\(([^()]*)\)", line)
+        fo = tuple(int(v) for v in groups[0].split(","))
+        rest = groups[1:]
+        pts = [{"s": None, "W": float(rest[0].split(",")[0]), "D": float(rest[0].split(",")[1])}]
+        for k in range(1, len(rest), 2):
+            s = tuple(int(v) for v in rest[k].split(","))
+            w, d = (float(v) for v in rest[k + 1].split(","))
+            pts.append({"s": s, "W": w, "D": d})
+        out[fo] = pts
+    if len(out) != 42 or any(len(v) != 6 for v in out.values()):
+        raise EvadeError(f"could not parse Table 4 of {CHOI} ({len(out)} rows)")
+    return out

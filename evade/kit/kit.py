@@ -210,6 +210,36 @@ class Kit:
     def transistor_count(self, cell: str) -> int:
         return len(re.findall(r"^[XM]", self.subckt_text(cell), re.M | re.I))
 
+    @cached_property
+    def _cdl_text(self) -> str:
+        return self.path("cdl").read_text()
+
+    def cdl_transistors(self, cell: str) -> list[dict]:
+        """Transistors of a cell's CDL subcircuit: name, model, w (um), l (um), m x mult."""
+        full = self.full_name(cell)
+        m = re.search(rf"^\.SUBCKT\s+{re.escape(full)}\s.*?^\.ENDS", self._cdl_text,
+                      re.M | re.S | re.I)
+        if not m:
+            raise EvadeError(f"cell '{cell}' not in the kit's CDL")
+        body = re.sub(r"\n\+", " ", m.group(0))   # join continuation lines
+        out = []
+        for line in body.splitlines():
+            if not re.match(r"^M", line, re.I):
+                continue
+            tok = line.split()
+            params = dict(t.split("=", 1) for t in tok if "=" in t)
+            out.append({"name": tok[0], "model": tok[5], "w": float(params["w"]),
+                        "l": float(params["l"]),
+                        "m": float(params.get("m", 1)) * float(params.get("mult", 1))})
+        return out
+
+    def cdl_width(self, cell: str) -> float:
+        """Total transistor width (um) of a cell, summed from the kit's CDL."""
+        cache = self.__dict__.setdefault("_cdl_width", {})
+        if cell not in cache:
+            cache[cell] = sum(t["w"] * t["m"] for t in self.cdl_transistors(cell))
+        return cache[cell]
+
     def liberty_cell_text(self, cell: str, liberty: Path | None = None) -> str:
         """Text of one cell group of a Liberty file, found by brace matching (the tt file is 12 MB)."""
         full = self.full_name(cell)

@@ -1,0 +1,123 @@
+"""Delay and Width functions and the six points (no ngspice: uses a fits file we wrote)."""
+import json
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from evade.check.references import choi_table3, choi_table4
+from evade.effort import fit as F
+from evade.knowles import build_adder
+from evade.sizing.model import INPUT_SLEW, REPRESENTATIVE, CellModels, SizedAdder
+from evade.sizing.points import six_points
+
+FITS = Path(__file__).parent / "cases" / "effort_fits_sky130A_hd_tt.json"
+
+
+@pytest.fixture(scope="module")
+def models(kit):
+    return CellModels.from_fits(json.loads(FITS.read_text()), kit)
+
+
+def _cdl_widths_by_hand(kit):
+    """Total W x m per subckt, parsed here from the CDL text independently of evade.kit."""
+    text = kit.path("cdl").read_text()
+    text = re.sub(r"\n\+", " ", text)
+    widths, cur = {}, None
+    for line in text.splitlines():
+        m = re.match(r"\.SUBCKT\s+(\S+)", line, re.I)
+        if m:
+            cur = m.group(1)
+            widths[cur] = 0.0
+        elif cur and line[:1] in "Mm":
+            w = float(re.search(r"\bw=([0-9.]+)", line).group(1))
+            m = re.search(r"\bm=([0-9.]+)", line)
+            mult = re.search(r"\bmult=([0-9.]+)", line)
+            widths[cur] += w * (float(m.group(1)) if m else 1.0) * \
+                (float(mult.group(1)) if mult else 1.0)
+        elif re.match(r"\.ENDS", line, re.I):
+            cur = None
+    return widths
+
+
+@pytest.mark.parametrize("fo,s", [((1, 2), (2,)), ((1, 1, 2), (4, 2)), ((1, 2, 4), (1, 2))])
+def test_width_equals_hand_summed_cdl(kit, models, fo, s):
+    widths = _cdl_widths_by_hand(kit)
+    adder = build_adder(fo, s, size_in=choi_table3()["size_in"])
+    # the carry graph: level-0 gates and rows 1..L, read off the emitted SPICE netlist
+    total = 0.0
+    for line in adder.spice().splitlines():
+        m = re.match(r"X(L0_[GK]_\d+|C\d+_\d+_[GK])\s.*\s(sky130_fd_sc_hd__\w+)\s*$", line)
+        if m:
+            total += widths[m.group(2)]
+    assert total > 0
+    sa = SizedAdder(fo, models, size_in=choi_table3()["size_in"])
+    assert sa.width_cdl(s) == pytest.approx(total, rel=1e-9)
+
+
+def test_paper_width_function_reproduces_table4_kogge_stone(models):
+    """Fig. 10 with Table 3's constants gives Table 4's W for Kogge-Stone (all sizes equal)."""
+    t4 = choi_table4()
+    c = choi_table3()
+    sa = SizedAdder((1, 1, 1, 1, 1), models, size_in=c["size_in"])
+    for pt in t4[(1, 1, 1, 1, 1)]:
+        s = pt["s"] or (1, 1, 1, 1)
+        # the paper prints W rounded down to an integer
+        assert int(sa.width_paper(s, c["w_inv"], c["w_ndnr"], c["w_aoai"], c["size_in"])) \
+            == pt["W"]
+
+
+class OneStage(SizedAdder):
+    """Path 3 cut to level 0 only: (0, n/2) then the excluded last node."""
+    def path_nodes(self, which):
+        return [(0, self.n // 2), (self.L, self.n)]
+
+
+def test_one_stage_delay_equals_effort_model(kit, models):
+    fits = json.loads(FITS.read_text())
+    sa = OneStage((1, 2, 4), models, size_in=2.0)
+    got = sa.path_delay(3, (1, 1))
+    g = sa.graph
+    expect = {}
+    for name in ("L0_G_4", "L0_K_4"):
+        d = g.nodes[name]
+        rep = kit.full_name(REPRESENTATIVE[d["func"]])
+        # load from the graph's fan-out, input capacitances from the fits, per unit size
+        def cin(func, pin, size):
+            r = kit.full_name(REPRESENTATIVE[func])
+            drive = float(r.rsplit("_", 1)[1])
+            vals = [np.mean(list(a["cin_ff"].values())) for k, a in fits["cells"][r].items()
+                    if k.split("@")[0] == pin]
+            return float(np.mean(vals)) / drive * size
+        load = 0.0
+        for _, dst, e in g.out_edges(name, data=True):
+            dd = g.nodes[dst]
+            # s = (1, 1): every load outside level 0 has size 1
+            load += cin(dd["func"], e["pin"], 2.0 if dd["row"] == 0 else 1.0)
+        for oe in ("rise", "fall"):
+            worst = max(float(F.predict(fits, rep, key, oe, load / cin(d["func"], key.split("@")[0], 2.0),
+                                        INPUT_SLEW))
+                        for key in fits["cells"][rep] if key.split("@")[0] in ("A", "B"))
+            expect[oe] = max(expect.get(oe, 0.0), worst)
+    for oe in ("rise", "fall"):
+        assert got[oe]["delay_ps"] == pytest.approx(expect[oe], rel=1e-9)
+
+
+@pytest.mark.parametrize("width", [8, 16])
+def test_six_points_ordered(models, width):
+    from evade.knowles import fanout_vectors
+    c = choi_table3()
+    for fo in fanout_vectors(width)[:: 1 if width == 8 else 4]:
+        r = six_points(SizedAdder(fo, models, size_in=c["size_in"]), c)
+        assert r["ordered"] == [], (fo, r["ordered"])
+        ws = [p.W for p in r["points"]]
+        ds = [p.D for p in r["points"]]
+        assert ws == sorted(ws) and ds == sorted(ds, reverse=True)
+
+
+def test_size_cli_bad_fanout():
+    import subprocess, sys
+    r = subprocess.run([sys.executable, "-m", "evade.cli", "size", "8", "1,4,2", "--fits",
+                        str(FITS)], capture_output=True, text=True)
+    assert r.returncode != 0 and "rule" in r.stderr and len(r.stderr.strip().splitlines()) == 1
