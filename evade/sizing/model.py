@@ -251,14 +251,19 @@ class SizedAdder:
 
     def width_paper(self, s, w_inv, w_ndnr, w_aoai, size_in) -> float:
         """Fig. 10 literally, with the paper's constants (Table 3, in w_min units)."""
-        S, T = self.adder.S, self.adder.T
-        sv = list(s) + [1.0]
-        wt = {1: w_inv, 2: 2 * w_inv, 3: w_aoai, 4: w_aoai + w_ndnr}
-        W = w_ndnr * (2 * self.n - 1) * size_in
-        for i in range(1, self.L + 1):
-            for j in range(1, self.n + 1):
-                v = S[i - 1, j - 1]
-                if v == -1:
-                    continue
+        return width_fig10(self.adder.T, self.adder.S, s, {"w_inv": w_inv, "w_ndnr": w_ndnr,
+                                                           "w_aoai": w_aoai, "size_in": size_in})
+
+
+def width_fig10(T, S, s, c) -> float:
+    """Fig. 10 on given T, S (paper constants c from Table 3)."""
+    L, n = T.shape
+    sv = list(s) + [1.0]
+    wt = {1: c["w_inv"], 2: 2 * c["w_inv"], 3: c["w_aoai"], 4: c["w_aoai"] + c["w_ndnr"]}
+    W = c["w_ndnr"] * (2 * n - 1) * c["size_in"]
+    for i in range(1, L + 1):
+        for j in range(1, n + 1):
+            v = S[i - 1, j - 1]
+            if v != -1:
                 W += wt[int(T[i - 1, j - 1])] * (1.0 if v == 0 else sv[i - 1])
-        return W
+    return W

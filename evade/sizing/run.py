@@ -10,7 +10,7 @@ from scipy.stats import spearmanr
 from evade import EvadeError
 from evade.check.references import choi_table3, choi_table4
 from evade.knowles import fanout_vectors
-from evade.sizing.model import CellModels, SizedAdder
+from evade.sizing.model import CellModels, SizedAdder, width_fig10
 from evade.sizing.points import six_points
 
 
@@ -57,4 +57,29 @@ def compare_table4(ours: dict) -> dict:
     res["fastest min size"] = (min(fos, key=lambda f: t4[f][0]["D"]),
                                min(fos, key=lambda f: ours[f]["points"][0].D))
     res["table"] = t4
+    res["step12 readings"] = step12_readings(t4)
     return res
+
+
+def step12_readings(t4) -> dict:
+    """How many Table 4 rows (all six W, paper prints W rounded down) each reading of
+    Fig. 7 step 12 reproduces with Fig. 10 and Table 3's constants."""
+    from evade.knowles import removed_inverters, s_matrix, t_matrix
+    c = choi_table3()
+    readings = {"ours (pairs, lateral/multi-fan-out exceptions)": lambda t: True,
+                "no removal": lambda t: False,
+                "type-1 pairs only": lambda t: t == 1,
+                "type-2 pairs only": lambda t: t == 2}
+    out = {}
+    for name, keep in readings.items():
+        hits = 0
+        for fo, pts in t4.items():
+            T = t_matrix(fo)
+            S = s_matrix(T, fo, remove_inverters=False)
+            for i, j in removed_inverters(T, fo):
+                if keep(T[i - 1, j - 1]):
+                    S[i - 1, j - 1] = -1
+            hits += all(int(width_fig10(T, S, p["s"] or (1,) * (T.shape[0] - 1), c)) == p["W"]
+                        for p in pts)
+        out[name] = hits
+    return out

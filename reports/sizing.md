@@ -101,7 +101,12 @@ Fastest adder at min size: paper (1,1,1,1,1), ours (1,1,1,1,1).
 Fig. 10 with the paper's own constants at s = 1 reproduces the paper's W1 exactly for
 13 of 42 vectors. It differs for:
 (1,1,1,1,2) ours 4213.5 vs paper 4237.0; (1,1,1,1,4) ours 4201.5 vs paper 4237.0; (1,1,1,1,8) ours 4195.5 vs paper 4237.0; (1,1,1,1,16) ours 3897.0 vs paper 3945.0; (1,1,1,2,16) ours 3897.0 vs paper 3921.0; (1,1,1,4,16) ours 3873.0 vs paper 3909.0; (1,1,1,8,16) ours 3582.0 vs paper 3630.0; (1,1,2,2,2) ours 4207.5 vs paper 4213.0; (1,1,2,2,4) ours 4207.5 vs paper 4213.0; (1,1,2,2,8) ours 4207.5 vs paper 4213.0; (1,1,2,2,16) ours 3891.0 vs paper 3897.0; (1,1,2,4,4) ours 4195.5 vs paper 4201.0; (1,1,2,4,8) ours 4195.5 vs paper 4201.0; (1,1,2,4,16) ours 3879.0 vs paper 3885.0; (1,1,2,8,8) ours 3744.0 vs paper 3786.0; (1,1,2,8,16) ours 3576.0 vs paper 3606.0; (1,1,4,4,4) ours 3780.0 vs paper 3792.0; (1,1,4,4,8) ours 3780.0 vs paper 3792.0; (1,1,4,4,16) ours 3510.0 vs paper 3522.0; (1,1,4,8,8) ours 3468.0 vs paper 3552.0; (1,1,4,8,16) ours 3300.0 vs paper 3360.0; (1,2,2,2,16) ours 3606.0 vs paper 3618.0; (1,2,2,4,16) ours 3594.0 vs paper 3606.0; (1,2,2,8,16) ours 3330.0 vs paper 3342.0; (1,2,4,4,4) ours 3546.0 vs paper 3630.0; (1,2,4,4,8) ours 3546.0 vs paper 3630.0; (1,2,4,4,16) ours 3276.0 vs paper 3360.0; (1,2,4,8,8) ours 3306.0 vs paper 3354.0; (1,2,4,8,16) ours 3114.0 vs paper 3174.0.These differences are in the size-independent part (they persist at other s), i.e. in which
-repeated inverters Fig. 7 step 12 removes; see reports/knowles.md for the reading used.
+repeated inverters Fig. 7 step 12 removes (the paper defines it in words only). Rows of Table 4
+whose six W all match, per reading of step 12 (42 rows):
+ours (pairs, lateral/multi-fan-out exceptions): 12; no removal: 5; type-1 pairs only: 16; type-2 pairs only: 8.
+No single reading reproduces every row; ours follows the words of Sec. 2.2/3.2 and is
+verified functionally (reports/knowles.md). Widths used for our W-D points are the CDL sums of
+the cells actually emitted, so they do not depend on this comparison.
 | fo | paper (W1,D1) | paper (W6,D6), s6 | ours W1 um / D1 ps | ours W6 / D6, s6 |
 |---|---|---|---|---|
 | (1,1,1,1,1) | (4237, 495) | (4237, 495), (1,1,1,1) | 1410 / 484 | 1410 / 484, (1,1,1,1) |
