@@ -15,7 +15,8 @@ from evade.effort.run import DEFAULT_CELLS
 @click.option("--build", type=click.Path(path_type=Path), default=Path("build"),
               show_default=True, help="Scratch folder for decks and ngspice logs.")
 @click.option("--report", type=click.Path(path_type=Path), default=None,
-              help="Also write the Markdown report here (e.g. reports/effort_fits.md).")
+              help="Markdown report [default: reports/effort_fits.md for the full default "
+                   "run, else OUT/effort_fits.md].")
 @click.option("--jobs", "-j", type=int, default=None, help="Parallel ngspice sessions (default: cores).")
 @click.option("--no-paper", is_flag=True, help="Skip the paper-way (size 3, FO3, h=1,3,6) decks.")
 @click.option("--kit", default="sky130A_hd_tt", show_default=True, help="Kit description name.")
@@ -28,12 +29,13 @@ def fit(cells, out, build, report, jobs, no_paper, kit, liberty):
     from evade.effort.run import run_fits, save_json
     from evade.kit import Kit
     k = Kit(kit, liberty_override=liberty)
+    full = (not cells or tuple(cells) == DEFAULT_CELLS) and not no_paper and liberty is None
+    report = report or (Path("reports/effort_fits.md") if full else Path(out) / "effort_fits.md")
     fits = run_fits(k, cells or DEFAULT_CELLS, build, jobs, paper=not no_paper)
     path = save_json(fits, Path(out) / "effort_fits.json")
-    if report:
-        write_report(fits, report)
+    write_report(fits, report)
     _summary(fits)
-    click.echo(f"wrote {path}" + (f" and {report}" if report else ""))
+    click.echo(f"wrote {path} and {report}")
 
 
 def _summary(fits):

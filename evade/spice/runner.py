@@ -97,6 +97,11 @@ def parse_results(log: str, labels: dict[str, str], deck) -> dict[str, float]:
     for m in _FAILED.finditer(log):
         mid = m.group(1)
         raise EvadeError(f"measurement failed in deck {deck}: {labels.get(mid, mid)}")
+    err = re.search(r"^Error:.*$", log, re.M)
+    if err:  # ngspice keeps going after most errors; a result next to one is not trusted
+        before = _RES.findall(log[:err.start()])
+        where = f" (after {labels.get(before[-1][0], before[-1][0])})" if before else ""
+        raise EvadeError(f"ngspice error in deck {deck}: {err.group(0).strip()}{where}")
     values: dict[str, float] = {}
     for mid, val in _RES.findall(log):
         try:
