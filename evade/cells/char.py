@@ -1,0 +1,176 @@
+"""Characterisation: run the per-cell sessions, turn measurements into tables, pick the
+worst sensitising state per timing group."""
+from __future__ import annotations
+
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from evade import EvadeError
+from evade.cells.deck import SETTLED, CellPlan, plan_cell
+from evade.cells.grid import cell_index, midpoints
+from evade.spice import run_pool, spiceinit_text
+
+DEFAULT_CELLS = tuple(f"{c}_{d}" for c in ("inv", "nand2", "nor2", "a21oi", "o21ai")
+                      for d in (1, 2, 4)) + ("xor2_1", "xnor2_1")
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+@dataclass
+class ArcData:
+    """Tables of one sensitising state, Liberty units, [slew index, load index]."""
+    key: str
+    pin: str
+    side: tuple
+    positive: bool
+    tables: dict[str, np.ndarray]
+
+
+@dataclass
+class TimingGroup:
+    """One Liberty timing group: a pin and a sense, worst over its sensitising states."""
+    pin: str
+    positive: bool
+    states: list[ArcData]
+    tables: dict[str, np.ndarray]
+    worst_of: dict[str, dict[str, int]]  # table -> {state key: points where it was worst}
+    when: str | None = None
+
+    @property
+    def timing_sense(self):
+        return "positive_unate" if self.positive else "negative_unate"
+
+
+@dataclass
+class CellData:
+    cell: str
+    short: str
+    area: float
+    function: str
+    output: str
+    inputs: list[str]
+    slews: np.ndarray
+    loads: np.ndarray
+    arcs: list[ArcData]
+    caps: dict[str, dict[str, float]] = field(default_factory=dict)  # pin -> rise/fall/capacitance
+    groups: list[TimingGroup] = field(default_factory=list)
+    wall: float = 0.0
+    points: int = 0
+
+
+def collect(plan: CellPlan, result, conv) -> list[ArcData]:
+    """Measurements of one session -> per-state tables. Raises on an unsettled output."""
+    v = result.values
+    for mid, (label, rail) in plan.settle.items():
+        vdd = conv.nom_voltage * conv.voltage_unit
+        if abs(v[mid] - rail) > SETTLED * vdd:
+            raise EvadeError(f"deck {plan.session.workdir / plan.session.name}.sp: {label}: "
+                             f"output at {v[mid]:.4g} V, not within {SETTLED:.0%} of its rail "
+                             f"(settle window too short)")
+    shape = (len(plan.slews), len(plan.loads))
+    arcs = [ArcData(a.key, a.pin, a.side, a.positive,
+                    {t: np.full(shape, np.nan) for t in TABLES}) for a in plan.arcs]
+    for mid, (i, q, edge, si, lj) in plan.meas.items():
+        if q == "capacitance":
+            continue
+        name = f"cell_{edge}" if q == "cell" else f"{edge}_transition"
+        arcs[i].tables[name][si, lj] = v[mid] / conv.time_unit
+    for a in arcs:
+        for t, tab in a.tables.items():
+            if np.isnan(tab).any():  # every point was labelled, so this is a planning bug
+                raise EvadeError(f"cell {plan.short}, arc {a.key}: {t} has unmeasured points")
+    return arcs
+
+
+def pin_caps(plan: CellPlan, result, conv) -> dict[str, dict[str, float]]:
+    """Per pin: rise/fall capacitance = largest over the pin's sensitising states."""
+    caps: dict[str, dict[str, float]] = {}
+    for mid, (i, q, edge, si, lj) in plan.meas.items():
+        if q != "capacitance":
+            continue
+        pin = plan.arcs[i].pin
+        c = result.values[mid] / conv.cap_unit
+        if not c > 0:
+            raise EvadeError(f"cell {plan.short}: {plan.session.labels[mid]} measured {c:g}")
+        d = caps.setdefault(pin, {})
+        d[edge] = max(d.get(edge, 0.0), c)
+    for d in caps.values():
+        d["capacitance"] = (d["rise"] + d["fall"]) / 2
+    return caps
+
+
+def _when(side) -> str:
+    return "&".join(n if v else f"!{n}" for n, v in side)
+
+
+def group_arcs(arcs: list[ArcData]) -> list[TimingGroup]:
+    groups: dict[tuple, list[ArcData]] = {}
+    for a in arcs:
+        groups.setdefault((a.pin, a.positive), []).append(a)
+    senses = {}
+    for pin, pos in groups:
+        senses.setdefault(pin, set()).add(pos)
+    out = []
+    for (pin, pos), states in groups.items():
+        tables, worst = {}, {}
+        for t in TABLES:
+            stack = np.stack([s.tables[t] for s in states])
+            tables[t] = stack.max(axis=0)
+            idx = stack.argmax(axis=0)
+            worst[t] = {s.key: int((idx == k).sum()) for k, s in enumerate(states)
+                        if (idx == k).any()}
+        # a pin with both senses (xor/xnor): one group per sense, each with its state's `when`
+        when = _when(states[0].side) if len(senses[pin]) > 1 and len(states) == 1 else None
+        out.append(TimingGroup(pin, pos, states, tables, worst, when))
+    return out
+
+
+def plan_tables(kit, cells, build: Path) -> list[CellPlan]:
+    plans = []
+    for c in cells:
+        slews, loads = cell_index(kit, c)
+        plans.append(plan_cell(kit, c, Path(build) / "cells", slews, loads, "table"))
+    return plans
+
+
+def plan_unseen(kit, cells, build: Path, n_slew=None, n_load=None) -> list[CellPlan]:
+    """Sessions at the geometric midpoints between table indices (optionally a subset)."""
+    plans = []
+    for c in cells:
+        slews, loads = cell_index(kit, c)
+        ms, ml = midpoints(slews), midpoints(loads)
+        if n_slew:
+            ms = ms[np.linspace(0, len(ms) - 1, n_slew).round().astype(int)]
+        if n_load:
+            ml = ml[np.linspace(0, len(ml) - 1, n_load).round().astype(int)]
+        plans.append(plan_cell(kit, c, Path(build) / "cells", ms, ml, "unseen",
+                               capacitance=False))
+    return plans
+
+
+def characterise(kit, cells=DEFAULT_CELLS, build: Path = Path("build"), jobs=None,
+                 progress=True, extra_plans=()) -> tuple[list[CellData], dict]:
+    """Run table sessions (plus any extra plans in the same pool).
+
+    Returns (cell data, {session name: (plan, result)} for the extra plans)."""
+    cells = list(dict.fromkeys(cells))
+    conv = kit.conventions
+    plans = plan_tables(kit, cells, build)
+    t0 = time.perf_counter()
+    results = run_pool([p.session for p in plans + list(extra_plans)], spiceinit_text(kit),
+                       jobs, progress)
+    wall = time.perf_counter() - t0
+    data = []
+    for p in plans:
+        r = results[p.session.name]
+        info = kit.cell(p.cell)
+        arcs = collect(p, r, conv)
+        cd = CellData(p.cell, p.short, info.area, info.output.function, info.output.name,
+                      info.inputs, p.slews, p.loads, arcs, pin_caps(p, r, conv),
+                      group_arcs(arcs), r.wall, p.points)
+        data.append(cd)
+    extra = {p.session.name: (p, results[p.session.name]) for p in extra_plans}
+    extra["_wall"] = wall
+    return data, extra

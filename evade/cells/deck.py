@@ -1,0 +1,145 @@
+"""One ngspice session per cell: every sensitising state of every arc at every (slew, load).
+
+Copy n of the cell = (arc state i, load j), all driven by one source through a 1 ohm
+resistor and a 0 V sense source; one transient per input slew measures the input rise and
+the input fall of every copy. Extra unloaded copies (one per arc state) give the pin
+capacitance from the charge through their sense source.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from evade import EvadeError
+from evade.effort.arcs import Arc, cell_arcs
+from evade.effort.sweep import STEPS_PER_SLEW, _ports
+from evade.spice import Session, render
+
+T1 = 0.2e-9          # s, first input edge
+# s, settle time after each full input ramp. Slowest measured output (nor2_1 rise at its
+# 0.1 pF corner, 1.5 ns input) settles within ~3 ns; every copy's output is checked to be
+# within SETTLED of its rail before the next edge and at the end (else EvadeError).
+SETTLE = 8e-9
+SETTLED = 0.01       # fraction of vdd: "at the rail"
+# s, largest time step even for slow input edges: a slow input still gives a fast output at
+# small loads. Measured on inv_1: a 10 ps cap moved transitions by up to 1.9 ps (5% of a
+# 40 ps value) against 1 ps; 1 ps vs 0.33 ps moved every table value by < 0.04 ps.
+TMAX_CAP = 1e-12
+# the pin capacitance is measured in the transient of this slew index (~50 ps in the
+# default grid: a typical edge inside a design), output unloaded
+CIN_SLEW_INDEX = 2
+
+
+@dataclass
+class CellPlan:
+    cell: str
+    short: str
+    arcs: list[Arc]
+    slews: np.ndarray
+    loads: np.ndarray
+    session: Session
+    # measurement id -> (arc index, quantity, out edge, slew index, load index)
+    meas: dict[str, tuple] = field(default_factory=dict)
+    settle: dict[str, tuple] = field(default_factory=dict)  # id -> (copy label, rail volts)
+    points: int = 0   # (arc state x slew x load) points measured
+
+
+def plan_cell(kit, cell: str, workdir: Path, slews, loads, tag: str = "table",
+              capacitance: bool = True) -> CellPlan:
+    conv = kit.conventions
+    info = kit.cell(cell)
+    arcs = cell_arcs(info)
+    short = info.name.removeprefix(kit.prefix)
+    slews, loads = np.asarray(slews, float), np.asarray(loads, float)
+    if capacitance and len(slews) <= CIN_SLEW_INDEX:
+        raise EvadeError(f"cell {short}: capacitance needs at least {CIN_SLEW_INDEX + 1} slews")
+    tu, cu = conv.time_unit, conv.cap_unit
+    vdd = conv.nom_voltage * conv.voltage_unit
+    copies, meas, labels, settle = [], {}, {}, {}
+
+    def copy_n(i, j):
+        return i * len(loads) + j
+
+    for i, arc in enumerate(arcs):
+        for j, c in enumerate(loads):
+            copies.append({"n": copy_n(i, j), "comment": f"arc {arc.key}, load {c:g}",
+                           "load": f"{c * cu:.6g}",
+                           "ports": _ports(kit, info, arc, f"dut_in{copy_n(i, j)}",
+                                           f"out{copy_n(i, j)}")})
+    cin_copy = {}
+    if capacitance:
+        base = len(arcs) * len(loads)
+        for i, arc in enumerate(arcs):
+            n = base + i
+            cin_copy[i] = n
+            copies.append({"n": n, "comment": f"arc {arc.key}, unloaded (pin capacitance)",
+                           "load": "1e-18",
+                           "ports": _ports(kit, info, arc, f"dut_in{n}", f"out{n}")})
+
+    points = []
+    for si, s in enumerate(slews):
+        ramp = conv.ramp_time(s * tu)
+        window = ramp + SETTLE
+        t2 = T1 + ramp + window
+        tstop = t2 + ramp + window
+        tstep = min(s * tu * conv.slew_derate / STEPS_PER_SLEW, TMAX_CAP)
+        pt = {"ramp": f"{ramp:.6g}", "window": f"{window:.6g}", "tstep": f"{tstep:.4g}",
+              "tstop": f"{tstop:.6g}", "comment": f"input slew {s:g}", "meas": []}
+        points.append(pt)
+
+        def add(mid, line, label, key, post=()):
+            pt["meas"].append({"id": mid, "out": mid if not post else mid + "c",
+                               "line": line, "post": list(post)})
+            labels[mid] = f"cell {short}, {label}"
+            if key is not None:
+                meas[mid] = key
+
+        for i, arc in enumerate(arcs):
+            for j, c in enumerate(loads):
+                n = copy_n(i, j)
+                where = f"arc {arc.key}, point slew={s:g} load={c:g}"
+                for in_edge in ("rise", "fall"):
+                    oe = arc.out_edge(in_edge)
+                    vin = conv.delay_threshold(in_edge, "input") * vdd
+                    vout = conv.delay_threshold(oe, "output") * vdd
+                    mid = f"d{si}c{n}{oe[0]}"
+                    add(mid, f"meas tran {mid} trig v(dut_in{n}) val={vin:.6g} {in_edge}=1 "
+                             f"targ v(out{n}) val={vout:.6g} {oe}=1",
+                        f"{where}, cell_{oe} (input {in_edge})", (i, "cell", oe, si, j))
+                    lo, hi = conv.slew_thresholds(oe)
+                    a, b = (lo, hi) if oe == "rise" else (hi, lo)
+                    mid = f"t{si}c{n}{oe[0]}"
+                    add(mid, f"meas tran {mid} trig v(out{n}) val={a * vdd:.6g} {oe}=1 "
+                             f"targ v(out{n}) val={b * vdd:.6g} {oe}=1",
+                        f"{where}, {oe}_transition (input {in_edge})",
+                        (i, "transition", oe, si, j))
+                    # the output must have settled before the next edge / the end
+                    at = (t2 if in_edge == "rise" else float(pt["tstop"])) - 2 * tstep
+                    mid = f"v{si}c{n}{oe[0]}"
+                    add(mid, f"meas tran {mid} find v(out{n}) at={at:.9g}",
+                        f"{where}, output settled after input {in_edge}", None)
+                    settle[mid] = (labels[mid], vdd if oe == "rise" else 0.0)
+            if capacitance and si == CIN_SLEW_INDEX:
+                n = cin_copy[i]
+                for edge, lo_t, hi_t in (("rise", T1, t2), ("fall", t2, tstop)):
+                    mid = f"q{i}{edge[0]}"
+                    sign = "" if edge == "rise" else "-"
+                    add(mid, f"meas tran {mid} integ i(vsense{n}) from={lo_t:.6g} to={hi_t:.6g}",
+                        f"arc {arc.key}, pin {arc.pin} {edge}_capacitance at slew {s:g}",
+                        (i, "capacitance", edge, si, None),
+                        post=[f"let {mid}c = {sign}{mid}/{vdd:.6g}"])
+    ramp0 = conv.ramp_time(slews[0] * tu)
+    deck = render("cells_deck.sp.j2", title=f"{info.name} ({tag})",
+                  model_lib=kit.path("model_lib"), model_section=kit.desc["model_section"],
+                  cell_spice=kit.path("cell_spice"), temperature=conv.nom_temperature,
+                  vdd=f"{vdd:.6g}", t1=f"{T1:.6g}", ramp0=f"{ramp0:.6g}",
+                  window0=f"{ramp0 + SETTLE:.6g}", copies=copies, dut_cell=info.name,
+                  points=points)
+    name = f"{short}_{tag}"
+    steps = sum(float(p["tstop"]) / float(p["tstep"]) for p in points)
+    cost = len(copies) * kit.transistor_count(info.name) * steps
+    return CellPlan(info.name, short, arcs, slews, loads,
+                    Session(name, deck, labels, Path(workdir) / name, cost), meas, settle,
+                    len(arcs) * len(slews) * len(loads))

@@ -1,0 +1,92 @@
+"""Write the characterised cells as one Liberty library (templates/cells_library.lib.j2)."""
+from __future__ import annotations
+
+from pathlib import Path
+
+from evade import EvadeError
+from evade.atomic import write_text
+from evade.cells.deck import CIN_SLEW_INDEX
+from evade.cells.grid import LOAD_MAX_PER_DRIVE, LOAD_MIN, N_INDEX, SLEW_MIN, max_transition
+from evade.spice import render
+
+LIB_NAME = "sky130_fd_sc_hd_tt_evade"
+TEMPLATE = f"delay_{N_INDEX}x{N_INDEX}"
+
+_TIME = {1e-15: "1fs", 1e-12: "1ps", 1e-9: "1ns", 1e-6: "1us", 1e-3: "1ms", 1.0: "1s"}
+_VOLT = {1e-3: "1mV", 1.0: "1V"}
+_CAP = {1e-15: "ff", 1e-12: "pf", 1e-9: "nf", 1e-6: "uf"}
+
+
+def _name(table: dict, value: float, what: str) -> str:
+    for k, v in table.items():
+        if abs(value / k - 1) < 1e-9:
+            return v
+    raise EvadeError(f"kit header {what} {value:g} has no Liberty spelling here")
+
+
+def units(conv) -> dict:
+    return {"time": _name(_TIME, conv.time_unit, "time_unit"),
+            "voltage": _name(_VOLT, conv.voltage_unit, "voltage_unit"),
+            "cap_value": "1.0", "cap_name": _name(_CAP, conv.cap_unit, "capacitive_load_unit")}
+
+
+def fmt(x: float) -> str:
+    return f"{x:.7g}" if abs(x) >= 1e-4 or x == 0 else f"{x:.6e}"
+
+
+def _row(values) -> str:
+    return ", ".join(fmt(v) for v in values)
+
+
+def render_library(kit, cells, name: str = LIB_NAME) -> str:
+    conv = kit.conventions
+    th = {f"{side}_threshold_pct_{e}": f"{getattr(conv, f'{side}_threshold_{e}') * 100:g}"
+          for side in ("input", "output") for e in ("rise", "fall")}
+    for e in ("rise", "fall"):
+        lo, hi = conv.slew_thresholds(e)
+        th[f"slew_lower_threshold_pct_{e}"] = f"{lo * 100:g}"
+        th[f"slew_upper_threshold_pct_{e}"] = f"{hi * 100:g}"
+    cells_ctx = []
+    n_points = None
+    for cd in cells:
+        n_points = cd.slews.size * cd.loads.size
+        groups = []
+        for g in cd.groups:
+            if len(g.states) > 1:
+                worst = "; ".join(f"{t}: " + ", ".join(f"{k} at {n}" for k, n in w.items())
+                                  for t, w in g.worst_of.items())
+                comment = (f"{g.pin} {g.timing_sense}: worst of {len(g.states)} states "
+                           f"({', '.join(s.key for s in g.states)}); {worst}")
+            else:
+                comment = f"{g.pin} {g.timing_sense}: state {g.states[0].key}" + (
+                    f" ({g.when})" if g.when else "")
+            groups.append({"pin": g.pin, "sense": g.timing_sense, "when": g.when,
+                           "comment": comment,
+                           "tables": [{"name": t, "rows": [_row(r) for r in g.tables[t]]}
+                                      for t in ("cell_rise", "rise_transition",
+                                                "cell_fall", "fall_transition")]})
+        cells_ctx.append({
+            "name": cd.cell, "area": fmt(cd.area), "output": cd.output, "function": cd.function,
+            "inputs": [{"name": p, "capacitance": fmt(cd.caps[p]["capacitance"]),
+                        "rise": fmt(cd.caps[p]["rise"]), "fall": fmt(cd.caps[p]["fall"])}
+                       for p in cd.inputs],
+            "groups": groups, "index_1": _row(cd.slews), "index_2": _row(cd.loads)})
+    tu, cu = conv.time_unit, conv.cap_unit
+    slews0 = cells[0].slews if cells else None
+    return render(
+        "cells_library.lib.j2", name=name, kit=kit.name, model_lib=kit.desc["model_lib"],
+        model_section=kit.desc["model_section"], temperature=f"{conv.nom_temperature:g}",
+        voltage=f"{conv.nom_voltage:g}", units=units(conv), th=th,
+        slew_derate=f"{conv.slew_derate:g}", max_transition=fmt(max_transition(kit) / tu),
+        op_name=f"{kit.desc['corner']}_{conv.nom_temperature:g}C_{conv.nom_voltage:g}V".replace(".", "v"),
+        table_template=TEMPLATE, template_index=", ".join(str(i + 1) for i in range(N_INDEX)),
+        slew_rule=f"{N_INDEX} points geometric from {fmt(SLEW_MIN / tu)} to the header's "
+                  f"default_max_transition {fmt(max_transition(kit) / tu)}",
+        load_rule=f"{N_INDEX} points geometric from {fmt(LOAD_MIN / cu)} to drive x "
+                  f"{fmt(LOAD_MAX_PER_DRIVE / cu)} (drive = the _N suffix)",
+        cin_slew=fmt(slews0[CIN_SLEW_INDEX]) if slews0 is not None else "-",
+        n_points=n_points or 0, cells=cells_ctx)
+
+
+def write_library(kit, cells, path: Path, name: str = LIB_NAME) -> Path:
+    return write_text(path, render_library(kit, cells, name))

@@ -1,0 +1,122 @@
+"""`evade cells`: characterise, write the library, check it, optionally validate and report."""
+from __future__ import annotations
+
+import json
+import os
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+import numpy as np
+
+from evade import ROOT, EvadeError
+from evade.atomic import write_text
+from evade.cells.char import DEFAULT_CELLS, characterise, plan_unseen
+from evade.cells.check import check_liberty
+from evade.cells.liberty import LIB_NAME, write_library
+
+UNSEEN_BOUND = 0.05   # issue 3: worst unseen-point error per arc
+SHIPPED_BOUND = 0.25  # issue 3: median error per arc against the shipped tables
+STA_SCRIPT = ROOT / "tcl" / "cells_read.tcl"
+
+
+def sta_messages(lib: Path) -> list[str]:
+    """Lines OpenSTA prints while reading the library (none for a clean one)."""
+    exe = shutil.which("sta")
+    if not exe:
+        raise EvadeError("OpenSTA 'sta' not found on PATH")
+    p = subprocess.run([exe, "-no_init", "-no_splash", "-exit", str(STA_SCRIPT)],
+                       capture_output=True, text=True, timeout=300,
+                       env={**os.environ, "EVADE_LIB": str(Path(lib).resolve())})
+    lines = [ln for ln in (p.stdout + p.stderr).splitlines() if ln.strip()]
+    if p.returncode != 0 and not lines:
+        lines = [f"sta exited {p.returncode}"]
+    return lines
+
+
+def run_cells(kit, cells=DEFAULT_CELLS, out=Path("out"), build=Path("build"), jobs=None,
+              validate=False, report=None, progress=True, unseen_subset=(None, None)):
+    cells = list(dict.fromkeys(cells))
+    extra = plan_unseen(kit, cells, build, *unseen_subset) if validate else []
+    t0 = time.perf_counter()
+    data, extra_res = characterise(kit, cells, build, jobs, progress, extra)
+    wall = time.perf_counter() - t0
+    lib = write_library(kit, data, Path(out) / f"{LIB_NAME}.lib")
+    checked = check_liberty(lib, kit)
+    summary = {"library": str(lib), "cells": [], "wall_s": wall, "check": {
+        "cells": checked["cells"], "arcs": checked["arcs"]}}
+    for cd in data:
+        n_states = len(cd.arcs)
+        summary["cells"].append({
+            "cell": cd.short, "groups": len(cd.groups), "states": n_states,
+            "points": cd.points, "session_s": cd.wall, "s_per_point": cd.wall / cd.points,
+            "cin_ff": {p: cd.caps[p]["capacitance"] * kit.conventions.cap_unit * 1e15
+                       for p in cd.inputs}})
+    if validate:
+        from evade.cells import validate as V
+        msgs = sta_messages(lib)
+        unseen = V.unseen_errors(kit, data, {k: v for k, v in extra_res.items()
+                                             if not k.startswith("_")})
+        shipped = V.shipped_errors(kit, data)
+        summary["validation"] = {
+            "sta_messages": msgs,
+            "unseen": [_arc_json(a) for a in unseen],
+            "shipped": [_arc_json(a) for a in shipped],
+            "unseen_sessions": {k: {"wall_s": v[1].wall, "points": v[0].points}
+                                for k, v in extra_res.items() if not k.startswith("_")}}
+        if report:
+            report = Path(report)
+            V.histogram_png(unseen, report.with_name("cells_unseen.png"),
+                            "interpolated table vs ngspice at unseen points")
+            V.histogram_png(shipped, report.with_name("cells_shipped.png"),
+                            "ours vs the kit's shipped tt tables at our grid points")
+            write_report(kit, summary, report, cells)
+    write_text(Path(build) / "cells" / "summary.json", json.dumps(summary, indent=1,
+                                                                  default=float))
+    return summary
+
+
+def _arc_json(a):
+    return {"arc": a.name, "cell": a.cell, "table": a.table, "worst": a.worst,
+            "worst_plain": a.worst_plain, "median": a.median,
+            "median_plain": float(np.median(np.abs(a.plain))),
+            "worst_point": [float(x) for x in a.worst_point]}
+
+
+def write_report(kit, summary, path: Path, cells):
+    from evade.spice import render
+    v = summary["validation"]
+    peer_file = Path(summary.get("peer_json") or (ROOT / "build" / "peer" / "peer.json"))
+    peer = json.loads(peer_file.read_text()) if peer_file.exists() else None
+    by_type = {}
+    for a in v["shipped"]:
+        by_type.setdefault(a["table"], []).append(a["median"])
+    pts = sum(c["points"] for c in summary["cells"])
+    text = render("cells_report.md.j2", s=summary, v=v, cells=cells,
+                  unseen_bound=UNSEEN_BOUND, shipped_bound=SHIPPED_BOUND,
+                  unseen_fail=[a for a in v["unseen"] if a["worst"] > UNSEEN_BOUND],
+                  shipped_fail=[a for a in v["shipped"] if a["median"] > SHIPPED_BOUND],
+                  by_type={t: (float(np.median(x)), float(np.max(x))) for t, x in by_type.items()},
+                  s_per_point=sum(c["session_s"] for c in summary["cells"]) / pts,
+                  points=pts, peer=peer, kit=kit.name)
+    return write_text(path, text)
+
+
+def summary_table(summary) -> str:
+    rows = [f"{'cell':10} {'groups':>6} {'states':>6} {'points':>6} {'session s':>9} "
+            f"{'s/point':>8}  Cin fF"]
+    for c in summary["cells"]:
+        cin = " ".join(f"{p}={v:.2f}" for p, v in c["cin_ff"].items())
+        rows.append(f"{c['cell']:10} {c['groups']:>6} {c['states']:>6} {c['points']:>6} "
+                    f"{c['session_s']:>9.1f} {c['s_per_point']:>8.3f}  {cin}")
+    rows.append(f"library {summary['library']}: {summary['check']['cells']} cells, "
+                f"{summary['check']['arcs']} timing groups, wall {summary['wall_s']:.0f} s")
+    v = summary.get("validation")
+    if v:
+        wu = max(v["unseen"], key=lambda a: a["worst"])
+        ws = max(v["shipped"], key=lambda a: a["median"])
+        rows.append(f"OpenSTA messages: {len(v['sta_messages'])}; worst unseen error "
+                    f"{wu['worst']:.1%} ({wu['arc']}); largest median vs shipped "
+                    f"{ws['median']:.1%} ({ws['arc']})")
+    return "\n".join(rows)

@@ -1,0 +1,64 @@
+# Cell characterisation (`evade cells`, issue 3)
+
+Kit `{{ kit }}`; {{ cells | length }} cells: {{ cells | join(", ") }}.
+Library `{{ s.library }}` ({{ s.check.cells }} cells, {{ s.check.arcs }} timing groups, 7x7 tables);
+liberty-parser round trip and `check_liberty` pass; OpenSTA printed {{ v.sta_messages | length }} lines reading it.
+All numbers below are from this project's ngspice runs; the kit's shipped Liberty is only read to compare.
+
+Reproduce: `evade cells --validate --report reports/cells.md` (8 cores: {{ "%.0f" | format(s.wall_s) }} s wall, tables and unseen points together).
+
+**Index rule.** Input slew: 7 points geometric from 10 ps to the kit header's `default_max_transition`.
+Load: 7 points geometric from 0.5 fF to drive x 0.1 pF (drive = the `_N` suffix).
+Multi-state arcs (a21oi/o21ai B1, ...): every sensitising side state is simulated; the table is the point-by-point worst, the Liberty comment says which state was worst where.
+xor2/xnor2: like the shipped library, two timing groups per pin (positive_unate and negative_unate), each with the `when` of its side state; OpenSTA reads them without messages.
+
+**Error measure.** (ours - reference)/|reference|; for a delay the denominator is max(|delay|, the reference output transition at that point), because at slow input and small load the delay crosses zero (measured down to -56 ps at 1.5 ns input slew) and a plain relative error is undefined there. The plain relative error is listed too.
+
+## 1. Unseen points (bound {{ "%.0f" | format(unseen_bound * 100) }}% worst per arc)
+
+ngspice at the 6x6 geometric midpoints between the indices vs bilinear lookup of the table.
+{% if unseen_fail %}**{{ unseen_fail | length }} arc tables exceed the bound** (listed first).{% else %}Every arc table is within the bound.{% endif %}
+
+![unseen](cells_unseen.png)
+
+| arc | table | worst | worst plain | at slew, load | table vs ngspice |
+|---|---|---:|---:|---|---|
+{% for a in (v.unseen | sort(attribute="worst", reverse=True)) %}
+| {{ a.arc.rsplit(" ", 1)[0] }} | {{ a.table }} | {{ "%.2f" | format(a.worst * 100) }}% | {{ "%.2f" | format(a.worst_plain * 100) }}% | {{ "%.3g" | format(a.worst_point[0]) }}, {{ "%.3g" | format(a.worst_point[1]) }} | {{ "%.4g" | format(a.worst_point[2]) }} / {{ "%.4g" | format(a.worst_point[3]) }} |
+{% endfor %}
+
+## 2. Against the kit's shipped tt Liberty (bound {{ "%.0f" | format(shipped_bound * 100) }}% median per arc)
+
+Our 49 grid values vs the shipped table looked up bilinearly at the same points (linear extrapolation where our load index passes the shipped one, as OpenSTA does); where the shipped file has several groups for one pin and sense, their largest.
+{% if shipped_fail %}**{{ shipped_fail | length }} arc tables exceed the bound.**{% else %}Every arc table's median is within the bound.{% endif %}
+
+![shipped](cells_shipped.png)
+
+| table type | median of per-arc medians | largest per-arc median |
+|---|---:|---:|
+{% for t, m in by_type.items() %}
+| {{ t }} | {{ "%.1f" | format(m[0] * 100) }}% | {{ "%.1f" | format(m[1] * 100) }}% |
+{% endfor %}
+
+<details><summary>per arc</summary>
+
+| arc | table | median | median plain | worst |
+|---|---|---:|---:|---:|
+{% for a in v.shipped %}
+| {{ a.arc.rsplit(" ", 1)[0] }} | {{ a.table }} | {{ "%.1f" | format(a.median * 100) }}% | {{ "%.1f" | format(a.median_plain * 100) }}% | {{ "%.1f" | format(a.worst * 100) }}% |
+{% endfor %}
+</details>
+
+## 3. Peer characteriser
+
+{% if peer %}{{ peer.text }}{% else %}No peer result (build/peer/peer.json absent).{% endif %}
+
+## Run time
+
+{{ points }} table points (arc states x 49) in {{ s.cells | length }} sessions: {{ "%.3f" | format(s_per_point) }} s of session wall per point (one ngspice process, model load included).
+
+| cell | states | points | session s | s/point |
+|---|---:|---:|---:|---:|
+{% for c in s.cells %}
+| {{ c.cell }} | {{ c.states }} | {{ c.points }} | {{ "%.1f" | format(c.session_s) }} | {{ "%.3f" | format(c.s_per_point) }} |
+{% endfor %}
