@@ -1,0 +1,106 @@
+"""`evade paths` (one adder, six points) and `evade paths-report` (8-bit family + three 16-bit
+adders: reports/decks.md, reports/wd.md, reports/wd_<width>.png)."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import click
+
+FITS = Path("out") / "effort_fits.json"
+WORK = Path("build") / "decks"
+
+
+def _execute(kit, fits, fos, jobs, workdir, reuse, progress=True):
+    """Plans for `fos`; sessions whose deck and complete log already sit in workdir are read
+    back (with --reuse-logs), the others run in one process pool."""
+    from evade.decks.run import from_log, plans, run
+    pls = plans(kit, fits, fos, workdir=workdir)
+    done, todo = {}, []
+    for pl in pls:
+        deck = pl.session.workdir / f"{pl.adder}.sp"
+        if reuse and deck.exists() and deck.read_text() == pl.session.deck \
+                and (pl.session.workdir / f"{pl.adder}.log").exists():
+            done[pl.adder] = from_log(pl)
+        else:
+            todo.append(pl)
+    timing = {"wall_s": 0.0, "limit_s": 0.0, "ratio": float("nan"), "jobs": 0}
+    if todo:
+        res, timing = run(kit, todo, jobs=jobs, progress=progress)
+        done.update({r["adder"]: r for r in res})
+    timing["reused"] = sorted(set(done) - {pl.adder for pl in todo})
+    return [done[pl.adder] for pl in pls], timing
+
+
+def _table(rows):
+    click.echo(f"{'adder':<24} {'point':<16} {'s':<10} {'W um':>7} {'3-path':>7} {'path':>4} "
+               f"{'whole':>7} {'err %':>7} {'STA kit':>8}")
+    for r in rows:
+        g = r["g"]
+        sta = g.get("sta", {}).get("kit")
+        click.echo(f"{r['adder']:<24} {r['point']:<16} {','.join(map(str, r['s'])):<10} "
+                   f"{r['W']:>7.1f} {g['three']['D']:>7.1f} {g['three']['critical']:>4} "
+                   f"{g['whole']['D']:>7.1f} {g['error_pct']:>7.2f} "
+                   f"{(sta['avg'] if sta else float('nan')):>8.1f}")
+
+
+@click.command("paths")
+@click.argument("width", type=int)
+@click.argument("fo")
+@click.option("--fits", type=click.Path(path_type=Path), default=FITS, show_default=True,
+              help="effort_fits.json written by `evade fit`.")
+@click.option("--jobs", type=int, default=None, help="ngspice processes (default: cores).")
+@click.option("--workdir", type=click.Path(path_type=Path), default=WORK, show_default=True)
+@click.option("--sta/--no-sta", default=True, show_default=True,
+              help="Also time the Yosys-mapped netlist with OpenSTA.")
+def paths_cmd(width, fo, fits, jobs, workdir, sta):
+    """Three-path and whole-carry-graph SPICE delays of the WIDTH-bit adder with fan-out
+    vector FO (e.g. 1,2,4) at its six sizing points, with OpenSTA beside them."""
+    from evade.decks.report import add_sta, rows
+    from evade.kit import Kit
+    from evade.knowles.matrices import check_fanout, parse_fanout
+    from evade.sizing.run import load_fits
+    fo = check_fanout(width, parse_fanout(fo))
+    kit = Kit()
+    res, timing = _execute(kit, load_fits(fits), [fo], jobs, workdir, reuse=False)
+    if sta:
+        add_sta(kit, res, workdir / "sta")
+    _table(rows(res))
+    t = res[0]["time"]
+    click.echo(f"session: model load {t['load']:.1f} s + transient {t['tran']:.1f} s, "
+               f"wall {t['wall']:.1f} s (ratio {t['wall'] / (t['load'] + t['tran']):.2f}x)")
+
+
+@click.command("paths-report")
+@click.option("--fits", type=click.Path(path_type=Path), default=FITS, show_default=True)
+@click.option("--jobs", type=int, default=None, help="ngspice processes (default: cores; "
+              "each session needs ~2-3 GB of memory).")
+@click.option("--workdir", type=click.Path(path_type=Path), default=WORK, show_default=True)
+@click.option("--results", type=click.Path(path_type=Path),
+              default=Path("out") / "decks_results.json", show_default=True)
+@click.option("--reports", type=click.Path(path_type=Path), default=Path("reports"),
+              show_default=True)
+@click.option("--reuse-logs", is_flag=True,
+              help="Read back sessions whose identical deck already ran in WORKDIR.")
+@click.option("--widths", default="8,16", show_default=True,
+              help="8: every 8-bit adder; 16: (1,1,1,1), (1,1,2,4), (1,2,4,8).")
+def paths_report(fits, jobs, workdir, results, reports, reuse_logs, widths):
+    """Run the decks of every 8-bit adder and three 16-bit adders at the six sizing points,
+    time them with OpenSTA, and write reports/decks.md, reports/wd.md and W-D plots."""
+    from evade.decks.report import add_sta, rows, save_json, write_reports
+    from evade.decks.run import SIXTEEN
+    from evade.kit import Kit
+    from evade.knowles import fanout_vectors
+    from evade.sizing.run import load_fits
+    kit = Kit()
+    fos = []
+    for w in (int(x) for x in widths.split(",")):
+        fos += list(fanout_vectors(8)) if w == 8 else list(SIXTEEN) if w == 16 else []
+    res, timing = _execute(kit, load_fits(fits), fos, jobs, workdir, reuse_logs)
+    extra = add_sta(kit, res, workdir / "sta")
+    save_json(results, res, timing, extra)
+    write_reports(res, timing, extra, reports)
+    _table(rows(res))
+    click.echo(f"wrote {results}, {reports / 'decks.md'}, {reports / 'wd.md'}")
+
+
+commands = [paths_cmd, paths_report]

@@ -1,0 +1,122 @@
+"""OpenSTA beside SPICE, Table-5 style rows, W-D curves, reports/decks.md and reports/wd.md."""
+from __future__ import annotations
+
+import json
+from pathlib import Path
+
+from evade import EvadeError
+from evade.atomic import savefig, write_text
+from evade.decks.sta import map_netlist, time_netlist
+from evade.knowles import build_adder
+
+OWN_LIB = Path("out") / "sky130_fd_sc_hd_tt_evade.lib"
+
+
+def add_sta(kit, results: list[dict], workdir: Path, own_lib: Path = OWN_LIB) -> dict:
+    """Every adder and size vector: Yosys map + OpenSTA with the kit tt Liberty and, when it
+    exists, our own library. Returns {'own_lib': path or None}."""
+    libs = {"kit": kit.path("liberty")}
+    if Path(own_lib).exists():
+        libs["own"] = Path(own_lib)
+    for r in results:
+        for gi, g in r["groups"].items():
+            ad = build_adder(r["fo"], g["s"], size_in=r["size_in"])
+            wd = Path(workdir) / ad.name / f"g{gi}"
+            net, n = map_netlist(kit, ad, wd)
+            g["mapped_instances"] = n
+            g["sta"] = {k: time_netlist(kit, net, ad.name, r["slews_s"], r["load_ff"], lib, wd)
+                        for k, lib in libs.items()}
+            base = g["cout"]["avg"]
+            for s in g["sta"].values():
+                s["vs_spice_pct"] = 100.0 * (s["avg"] - base) / base
+    return {"own_lib": str(libs["own"]) if "own" in libs else None}
+
+
+def rows(results: list[dict]) -> list[dict]:
+    """One row per adder and sizing point (equal size vectors share one copy in the deck)."""
+    out = []
+    for r in results:
+        for name, gi in r["points"]:
+            g = r["groups"][gi]
+            out.append(dict(adder=r["adder"], width=2 ** len(r["fo"]), fo=r["fo"], point=name,
+                            s=g["s"], W=r["W"][name], D_model=r["D_model"][name], g=g))
+    return out
+
+
+def _norm(x):
+    if isinstance(x, dict):
+        return {str(k): _norm(v) for k, v in x.items()}
+    if isinstance(x, (list, tuple)):
+        return [_norm(v) for v in x]
+    return x
+
+
+def save_json(path, results, timing, extra=None):
+    write_text(path, json.dumps(_norm({"results": results, "timing": timing,
+                                       "extra": extra or {}}), indent=1))
+
+
+def load_json(path):
+    path = Path(path)
+    if not path.exists():
+        raise EvadeError(f"decks results not found: {path} (run `evade paths-report` first)")
+    d = json.loads(path.read_text())
+    for r in d["results"]:
+        r["groups"] = {int(k): v for k, v in r["groups"].items()}
+        r["fo"] = tuple(r["fo"])
+        r["points"] = [(p[0], int(p[1])) for p in r["points"]]
+    return d["results"], d["timing"], d.get("extra", {})
+
+
+def wd_plots(results, outdir: Path) -> dict:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figs, by_w = {}, {}
+    for row in rows(results):
+        by_w.setdefault(row["width"], {}).setdefault(row["adder"], []).append(row)
+    for w, adders in sorted(by_w.items()):
+        fig, ax = plt.subplots(figsize=(5, 3.6))
+        for name, rs in adders.items():
+            fo = ",".join(map(str, rs[0]["fo"]))
+            line, = ax.plot([x["W"] for x in rs], [x["g"]["whole"]["D"] for x in rs], "o-",
+                            ms=3, label=f"({fo})")
+            ax.plot([x["W"] for x in rs], [x["g"]["three"]["D"] for x in rs], "x--", ms=4,
+                    color=line.get_color(), lw=0.8)
+        ax.set_xlabel("carry-graph transistor width W (um, CDL)")
+        ax.set_ylabel("SPICE delay D (ps, avg of rise/fall)")
+        ax.set_title(f"{w}-bit W-D: solid whole graph, dashed three paths", fontsize=8)
+        ax.legend(fontsize=6)
+        ax.grid(alpha=0.3)
+        p = savefig(fig, Path(outdir) / f"wd_{w}.png")
+        plt.close(fig)
+        figs[w] = p.name
+    return figs
+
+
+def write_reports(results, timing, extra, outdir: Path):
+    import numpy as np
+    from evade.decks import build
+    from evade.decks.run import TMAX
+    from evade.spice import render
+    outdir = Path(outdir)
+    rs = rows(results)
+    figs = wd_plots(results, outdir)
+    errs = [r["g"]["error_pct"] for r in rs]
+    errs_nc = [r["g"]["error_nocin_pct"] for r in rs]
+    sta_k = [r["g"]["sta"]["kit"]["vs_spice_pct"] for r in rs if "sta" in r["g"]]
+    sta_o = [r["g"]["sta"]["own"]["vs_spice_pct"] for r in rs
+             if "sta" in r["g"] and "own" in r["g"]["sta"]]
+    stats = dict(mean_abs=float(np.mean(np.abs(errs))), mean=float(np.mean(errs)),
+                 max_abs=float(np.max(np.abs(errs))),
+                 mean_abs_nc=float(np.mean(np.abs(errs_nc))), mean_nc=float(np.mean(errs_nc)),
+                 max_abs_nc=float(np.max(np.abs(errs_nc))),
+                 sta_kit_mean=float(np.mean(sta_k)) if sta_k else None,
+                 sta_kit_max=float(np.max(np.abs(sta_k))) if sta_k else None,
+                 sta_own_mean=float(np.mean(sta_o)) if sta_o else None)
+    setup = " ".join(build.__doc__.split("\n\n", 1)[1].split())
+    text = render("decks_report.md.j2", rows=rs, results=results, timing=timing, extra=extra,
+                  stats=stats, setup=setup, tmax_ps=TMAX * 1e12)
+    write_text(outdir / "decks.md", text)
+    write_text(outdir / "wd.md", render("decks_wd.md.j2", rows=rs, figs=figs))
+    return stats

@@ -1,0 +1,38 @@
+* EVADE decks: {{ title }}
+* One session per adder: the model library loads once. Every sizing point is an independent
+* copy (whole carry graph: the emitted adder subcircuit; three-path: the path cells with every
+* gate that loads a path node), all driven by shared ideal sources through their own kit
+* inverter chains ({{ chain|join(' -> ') }}), so one transient measures every point.
+.lib {{ model_lib }} {{ model_section }}
+.include {{ cell_spice }}
+.temp {{ temperature }}
+{% if options %}
+* {{ options_reason }}
+.options {{ options }}
+{% endif %}
+VDD vdd 0 {{ vdd }}
+{% for s in sources %}
+V{{ s.name }} {{ s.node }} 0 pwl({{ s.pwl }})
+{% endfor %}
+{% for sub in subckts %}
+
+{{ sub }}
+{% endfor %}
+{% for c in copies %}
+
+* {{ c.comment }}
+{% for line in c.lines %}
+{{ line }}
+{% endfor %}
+{% endfor %}
+.control
+rusage all
+save {{ saves|join(' ') }}
+tran {{ tstep }} {{ tstop }} 0 {{ tmax }}
+{% for m in meas %}
+meas tran {{ m.id }} TRIG v({{ m.trig }}) VAL={{ m.vtrig }} TD={{ m.td }} {{ m.etrig }}=1 TARG v({{ m.targ }}) VAL={{ m.vtarg }} TD={{ m.td }} {{ m.etarg }}=1
+echo "RES {{ m.id }} $&{{ m.id }}"
+{% endfor %}
+rusage trantime
+.endc
+.end
