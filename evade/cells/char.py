@@ -14,7 +14,9 @@ from evade.cells.grid import cell_index, midpoints
 from evade.spice import run_pool, spiceinit_text
 
 DEFAULT_CELLS = tuple(f"{c}_{d}" for c in ("inv", "nand2", "nor2", "a21oi", "o21ai")
-                      for d in (1, 2, 4)) + ("xor2_1", "xnor2_1")
+                      for d in (1, 2, 4)) + ("xor2_1", "xnor2_1", "buf_1")
+# buf_1: ABC's mapper (Yosys `abc -liberty`) needs a buffer gate in the library; without one
+# it stops ("genlib library reader cannot detect the buffer gate", ABC status B)
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 

@@ -40,6 +40,7 @@ class ArcError:
     errors: np.ndarray     # relative errors over the compared points (see module doc)
     worst_point: tuple     # (slew, load, ours, reference)
     plain: np.ndarray = None  # plain (ours - ref) / |ref|
+    top: np.ndarray = None    # True where the point lies in the slowest slew interval
 
     @property
     def name(self):
@@ -72,9 +73,10 @@ def unseen_errors(kit, cells, unseen) -> list[ArcError]:
         for g in cd.groups:
             ref = groups[(g.pin, g.positive)]
             for t in TABLES:
-                errs, plain, worst = [], [], None
+                errs, plain, worst, top = [], [], None, []
                 for si, s in enumerate(plan.slews):
                     for lj, c in enumerate(plan.loads):
+                        top.append(s > cd.slews[-2])
                         spice = ref.tables[t][si, lj]
                         tab = bilinear(cd.slews, cd.loads, g.tables[t], s, c)
                         e = (tab - spice) / _scale(ref.tables, t, si, lj)
@@ -83,7 +85,7 @@ def unseen_errors(kit, cells, unseen) -> list[ArcError]:
                         if worst is None or abs(e) > abs(worst[0]):
                             worst = (e, (s, c, tab, spice))
                 out.append(ArcError(cd.short, g.pin, g.timing_sense, t, np.array(errs),
-                                    worst[1], np.array(plain)))
+                                    worst[1], np.array(plain), np.array(top)))
     return out
 
 
