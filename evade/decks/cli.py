@@ -83,7 +83,9 @@ def paths_cmd(width, fo, fits, jobs, workdir, sta):
               help="Read back sessions whose identical deck already ran in WORKDIR.")
 @click.option("--widths", default="8,16", show_default=True,
               help="8: every 8-bit adder; 16: (1,1,1,1), (1,1,2,4), (1,2,4,8).")
-def paths_report(fits, jobs, workdir, results, reports, reuse_logs, widths):
+@click.option("--skip", default="", help="Fan-out vectors to leave out, ';'-separated "
+              "(e.g. '1,2,4,8'); each is named in the report as not measured.")
+def paths_report(fits, jobs, workdir, results, reports, reuse_logs, widths, skip):
     """Run the decks of every 8-bit adder and three 16-bit adders at the six sizing points,
     time them with OpenSTA, and write reports/decks.md, reports/wd.md and W-D plots."""
     from evade.decks.report import add_sta, rows, save_json, write_reports
@@ -95,7 +97,18 @@ def paths_report(fits, jobs, workdir, results, reports, reuse_logs, widths):
     fos = []
     for w in (int(x) for x in widths.split(",")):
         fos += list(fanout_vectors(8)) if w == 8 else list(SIXTEEN) if w == 16 else []
+    from evade.knowles.matrices import parse_fanout
+    skipped = [parse_fanout(x) for x in skip.split(";") if x.strip()]
+    fos = [fo for fo in fos if tuple(fo) not in skipped]
     res, timing = _execute(kit, load_fits(fits), fos, jobs, workdir, reuse_logs)
+    if skipped:
+        timing["note"] = ("Not measured in this report: " + ", ".join(
+            f"({','.join(map(str, fo))})" for fo in skipped) + ".")
+    if timing["reused"]:
+        timing["note"] = (timing.get("note", "") + " Read back from the logs of earlier runs "
+                          "(their wall time was not recorded, and their transient times were "
+                          "taken on a machine shared with other ngspice jobs, load ~20 on 8 "
+                          "cores): " + ", ".join(timing["reused"]) + ".").strip()
     extra = add_sta(kit, res, workdir / "sta")
     save_json(results, res, timing, extra)
     write_reports(res, timing, extra, reports)

@@ -25,6 +25,7 @@ def _tool(name):
 def map_netlist(kit, adder, workdir: Path) -> tuple[Path, int]:
     """Yosys: read, hierarchy, flatten, hilomap, opt_clean, write. Returns the mapped netlist
     and its instance count (raises if it differs from the adder's)."""
+    workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     src = write_text(workdir / f"{adder.name}.v", adder.verilog())
     out = workdir / f"{adder.name}.mapped.v"
@@ -52,7 +53,8 @@ def time_netlist(kit, netlist: Path, top: str, slews: dict, load_ff: float, libe
     """Worst arrival at cout per edge (ps) and its startpoint. slews: port -> {edge: s}
     (threshold-to-threshold times measured in SPICE; derated here to Liberty slews)."""
     cv = kit.conventions
-    if not Path(liberty).exists():
+    workdir, netlist, liberty = Path(workdir).resolve(), Path(netlist).resolve(), Path(liberty)
+    if not liberty.exists():
         raise EvadeError(f"Liberty {liberty} not found")
     tu, cu = cv.time_unit, cv.cap_unit
     items = []
