@@ -1,0 +1,82 @@
+"""Run the independent readers on written views: OpenSTA, Yosys, Icarus."""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from evade import ROOT, EvadeError
+from evade.spice import render
+from evade.views.writers import SDF_DESIGN, top_text
+
+TCL = ROOT / "tcl" / "views_read.tcl"
+
+
+def _run(cmd, cwd=None, env=None, timeout=900):
+    r = subprocess.run(cmd, cwd=cwd, env=env, capture_output=True, text=True, timeout=timeout)
+    return r.returncode, r.stdout + r.stderr
+
+
+def sta_read(lib: Path, cell: dict, sdf: Path | None, work: Path) -> str:
+    """OpenSTA output (empty when clean) of reading lib, linking the wrapper, reading sdf."""
+    work.mkdir(parents=True, exist_ok=True)
+    net = work / "evade_top.v"
+    net.write_text(top_text(cell))
+    env = dict(os.environ, EVADE_LIB=str(lib), EVADE_NET=str(net), EVADE_TOP=SDF_DESIGN,
+               EVADE_SDF=str(sdf) if sdf else "")
+    rc, out = _run(["sta", "-no_init", "-no_splash", "-exit", str(TCL)], env=env)
+    if rc:
+        out += f"\n(exit {rc})"
+    return out.strip()
+
+
+def yosys_read(lib: Path, cell: dict, work: Path) -> tuple[int, str]:
+    work.mkdir(parents=True, exist_ok=True)
+    net = work / "evade_top.v"
+    net.write_text(top_text(cell))
+    env = dict(os.environ, TMPDIR="/tmp")
+    script = (f"read_liberty -lib {lib}; read_verilog {net}; hierarchy -check -top "
+              f"{SDF_DESIGN}; stat")
+    return _run(["yosys", "-p", script], env=env)
+
+
+def icarus(tb_ctx: dict, sources: list, work: Path, defines=()) -> str:
+    work.mkdir(parents=True, exist_ok=True)
+    tb = work / f"tb_{tb_ctx['mode']}.v"
+    tb.write_text(render("views_tb.v.j2", **tb_ctx))
+    vvp = work / f"tb_{tb_ctx['mode']}.vvp"
+    rc, out = _run(["iverilog", "-gspecify", *[f"-D{d}" for d in defines], "-o", str(vvp),
+                    str(tb), *map(str, sources)])
+    if rc:
+        raise EvadeError(f"iverilog failed on {tb}: {out[-500:]}")
+    rc, out = _run(["vvp", "-n", str(vvp)], cwd=work)
+    if rc:
+        raise EvadeError(f"vvp failed on {vvp}: {out[-500:]}")
+    return out
+
+
+def timing_steps(adder):
+    """Variant-0 sensitising vector of every input: one toggle step each."""
+    from evade.views.arcs import vectors
+    steps = []
+    for v in vectors(adder):
+        if v.variant:
+            continue
+        steps.append(dict(n=len(steps), a=v.a, b=v.b, cin=v.cin, pin=v.pin))
+    return steps
+
+
+def parse_changes(out: str) -> dict:
+    """{step: (t_toggle, [(output, new value, time)])}"""
+    res, cur = {}, None
+    for line in out.splitlines():
+        m = re.match(r"STEP (\d+) ([0-9.]+)", line)
+        if m:
+            cur = int(m.group(1))
+            res[cur] = (float(m.group(2)), [])
+            continue
+        m = re.match(r"CHG (\S+) ([01xz]) ([0-9.]+)", line)
+        if m and cur is not None:
+            res[cur][1].append((m.group(1), m.group(2), float(m.group(3))))
+    return res

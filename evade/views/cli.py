@@ -1,0 +1,131 @@
+"""`evade characterise` (one adder-point) and `evade family` (every adder of a width):
+ngspice-characterised Liberty macros, Verilog + SDF, datasheets."""
+from __future__ import annotations
+
+import time
+from pathlib import Path
+
+import click
+
+from evade import EvadeError
+
+FITS = Path("out") / "effort_fits.json"
+
+
+def _common(f):
+    f = click.option("--fits", type=click.Path(path_type=Path), default=FITS,
+                     show_default=True, help="effort_fits.json written by `evade fit` (sizing "
+                     "points only; no delay in a view comes from it).")(f)
+    f = click.option("--out", type=click.Path(file_okay=False, path_type=Path),
+                     default=Path("out"), show_default=True,
+                     help="Output folder; views go to OUT/views/w<WIDTH>/.")(f)
+    f = click.option("--grid", type=click.Choice(["default", "full", "ci"]), default="default",
+                     show_default=True, help="Slew x load grid: default 3x3, full 5x5, ci 2x2 "
+                     "(see evade/views/deck.py GRIDS).")(f)
+    f = click.option("--pins", type=click.Choice(["bus", "bits"]), default="bus",
+                     show_default=True, help="Liberty a/b/s as bus groups or bit-blasted "
+                     "pins.")(f)
+    f = click.option("--jobs", type=int, default=None,
+                     help="Parallel ngspice sessions (default: EVADE_JOBS or all cores).")(f)
+    f = click.option("--workdir", type=click.Path(file_okay=False, path_type=Path),
+                     default=None, help="Keep ngspice decks and logs here (default: OUT/"
+                     "views/w<WIDTH>/spice).")(f)
+    return f
+
+
+def _lib_name(kit, width):
+    return f"evade_knowles_w{width}_{kit.name}"
+
+
+def write_views(kit, cells: dict, folder: Path, lib_name: str, pins: str, command: str):
+    """Liberty with every cell, and Verilog + SDF per cell. Returns written paths."""
+    from evade.atomic import write_text
+    from evade.views.writers import liberty_text, sdf_text, verilog_text
+    order = sorted(cells.values(), key=lambda c: c["cell"])
+    lib = write_text(folder / f"{lib_name}.lib",
+                     liberty_text(kit, lib_name, order, pins == "bus", command))
+    paths = [lib]
+    for c in order:
+        paths.append(write_text(folder / f"{c['cell']}.v", verilog_text(kit, c, lib.name)))
+        paths.append(write_text(folder / f"{c['cell']}.sdf", sdf_text(kit, c)))
+        paths.append(write_text(folder / f"{c['cell']}.icarus.sdf", sdf_text(kit, c, True)))
+    return paths
+
+
+def _summary(kit, cells: dict):
+    from evade.views.run import POINT_SLUG, worst_delay
+    tu = kit.conventions.time_unit
+    click.echo(f"{'cell':<28} {'s':<7} {'arcs':>4} {'area':>8} {'worst ps':>9}  "
+               f"{'worst arc':<18} {'core s':>7}")
+    for c in sorted(cells.values(), key=lambda c: (c["adder"], POINT_SLUG[c["point"]])):
+        v, arc, t = worst_delay(c)
+        click.echo(f"{c['cell']:<28} {','.join(map(str, c['s'])):<7} {len(c['arcs']):>4} "
+                   f"{c['area']:>8.1f} {v * tu / 1e-12:>9.1f}  {arc + ' ' + t[5:]:<18} "
+                   f"{c['core_seconds']:>7.0f}" + ("  (shared)" if c["shared_with"] else ""))
+
+
+@click.command("characterise")
+@click.option("--width", type=int, required=True, help="Adder width (bits).")
+@click.option("--fo", "fo_text", required=True, help="Fan-out vector, e.g. 1,2,4.")
+@click.option("--point", required=True,
+              help="Sizing point: p1..p6 or its name (min size, intermediate 1, "
+                   "min delay-width, intermediate 2, intermediate 3, min delay).")
+@_common
+def characterise_cmd(width, fo_text, point, fits, out, grid, pins, jobs, workdir):
+    """Characterise ONE adder-point in ngspice and write its Liberty, Verilog and SDF to
+    OUT/views/w<WIDTH>/."""
+    from evade.kit import Kit
+    from evade.knowles.matrices import check_fanout, check_width, parse_fanout
+    from evade.sizing.run import load_fits
+    from evade.views import run as R
+    check_width(width)
+    fo = check_fanout(width, parse_fanout(fo_text))
+    kit = Kit()
+    folder = out / "views" / f"w{width}"
+    fam = R.family(kit, load_fits(fits), width, [fo])
+    items = R.items_of(fam, [point])
+    if not items:
+        raise EvadeError(f"unknown point '{point}' (use p1..p6 or a point name)")
+    t0 = time.perf_counter()
+    cells = R.characterise(kit, items, workdir or folder / "spice", grid, jobs)
+    R.save(cells, folder)
+    c = cells[items[0].cell]
+    paths = write_views(kit, cells, folder, c["cell"], pins, "characterise")
+    _summary(kit, cells)
+    click.echo(f"wrote {', '.join(str(p) for p in paths)} in {time.perf_counter() - t0:.0f} s")
+
+
+@click.command("family")
+@click.option("--width", type=int, required=True, help="Adder width (bits).")
+@click.option("--fos", default=None, help="Only these fan-out vectors, ';'-separated "
+              "(e.g. '1,1,1;1,2,4'); default every vector of WIDTH.")
+@_common
+def family_cmd(width, fos, fits, out, grid, pins, jobs, workdir):
+    """Characterise every adder of WIDTH at its six sizing points; write one Liberty for the
+    family and corner, Verilog + SDF per macro, and a datasheet per adder."""
+    from evade.kit import Kit
+    from evade.knowles.matrices import check_fanout, check_width, parse_fanout
+    from evade.sizing.run import load_fits
+    from evade.views import run as R
+    from evade.views.datasheet import write_datasheet
+    check_width(width)
+    fo_list = ([check_fanout(width, parse_fanout(t)) for t in fos.split(";")] if fos
+               else None)
+    kit = Kit()
+    folder = out / "views" / f"w{width}"
+    fam = R.family(kit, load_fits(fits), width, fo_list)
+    items = R.items_of(fam)
+    t0 = time.perf_counter()
+    cells = R.characterise(kit, items, workdir or folder / "spice", grid, jobs)
+    R.save(cells, folder)
+    lib_name = _lib_name(kit, width)
+    paths = write_views(kit, cells, folder, lib_name, pins, "family")
+    for fo, _, _ in fam:
+        paths.append(write_datasheet(kit, cells, fo, folder, f"{lib_name}.lib", "family"))
+    _summary(kit, cells)
+    click.echo(f"{len(cells)} macros, {len({(tuple(c['fo']), tuple(c['s'])) for c in cells.values()})}"
+               f" distinct circuits, {sum(len(c['arcs']) for c in cells.values())} arcs; "
+               f"wrote {len(paths)} files to {folder} in {time.perf_counter() - t0:.0f} s")
+
+
+commands = [characterise_cmd, family_cmd]

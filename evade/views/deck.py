@@ -1,0 +1,200 @@
+"""One ngspice session per adder-point: the deck, its measurement labels, and the parse of
+its RES values into per-arc NLDM tables and pin capacitances."""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from evade import EvadeError
+from evade.spice import Session, render
+from evade.views.arcs import Vector, vectors
+
+# Grid (Liberty units: ns, pF). index_1 = input slew, index_2 = output load.
+# 3 x 3 by cost (measured per adder copy and load, 8-bit, one core: slew 0.01 ns 6.3 s,
+# 0.05 ns 1.6 s, 0.15 ns 1.0 s, 0.5 ns 0.5 s; 34 copies per adder-point); `--grid full`
+# runs 5 x 5.
+GRIDS = {
+    "default": ((0.02, 0.1, 0.5), (0.002, 0.01, 0.05)),
+    "full": ((0.01, 0.04, 0.1, 0.4, 1.2), (0.001, 0.004, 0.01, 0.03, 0.08)),
+    "ci": ((0.1, 0.5), (0.01, 0.05)),
+}
+SLEWS, LOADS = GRIDS["default"]
+NOMINAL_SLEW = 0.1       # ns: the Verilog specify / SDF values and pin capacitances
+NOMINAL_LOAD = 0.01      # pF
+# copies (sensitising vectors) per ngspice session: subckt expansion grows ~quadratically
+# with the instance count (measured: 4 copies 3.6 s, 34 copies 93 s), so an adder-point's
+# 34 copies run as sessions of up to 6
+COPIES_PER_SESSION = 6
+T1 = 0.1e-9              # first input edge (s)
+# Window after each input edge: ramp + SETTLE + SETTLE_PER_F x load; a measurement that falls
+# outside it fails (and raises), it is not extended silently.
+SETTLE = 1.0e-9
+SETTLE_PER_F = 25e3      # s/F = 25 ns/pF, > 2.5 x the slowest sum cell's output resistance
+# tran tmax = this transient's input ramp / 10 (the lesson from the effort sweep: ramp/10
+# moved delays < 0.05 ps)
+STEPS_PER_RAMP = 10
+OPTIONS = "klu"
+
+
+def port_name(pin: str) -> str:
+    """a[3] -> a_3 (the adder subckt's port names)."""
+    return re.sub(r"\[(\d+)\]", r"_\1", pin)
+
+
+@dataclass
+class Plan:
+    key: str                 # cell name of the characterised macro
+    adder_name: str
+    point: str
+    sizes: tuple
+    slews: tuple
+    loads: tuple
+    vectors: list[Vector]
+    session: Session
+    meas: dict = field(default_factory=dict)   # id -> (pin, variant, out, qty, in_edge, i, j)
+    nominal: tuple = (0, 0)
+
+
+def _grid_index(grid, value, what):
+    for k, v in enumerate(grid):
+        if abs(v - value) < 1e-12:
+            return k
+    raise EvadeError(f"nominal {what} {value} is not a grid point of {grid}")
+
+
+def build_plan(kit, adder, cell: str, point: str, workdir: Path, slews=SLEWS,
+               loads=LOADS, select=None, name=None) -> Plan:
+    conv = kit.conventions
+    tu, cu, vdd = conv.time_unit, conv.cap_unit, conv.nom_voltage
+    nom = (_grid_index(slews, NOMINAL_SLEW, "slew"), _grid_index(loads, NOMINAL_LOAD, "load"))
+    subckt = re.sub(rf"\b{re.escape(adder.name)}\b", cell, adder.spice())
+    vecs = [v for v in vectors(adder) if select is None or select(v)]
+    ports = ([f"a[{x}]" for x in range(adder.width)] + [f"b[{x}]" for x in range(adder.width)]
+             + ["cin"] + [f"s[{x}]" for x in range(adder.width)] + ["cout"])
+    copies, caps = [], []
+    for n, v in enumerate(vecs):
+        nodes = []
+        for p in ports:
+            if p == v.pin:
+                nodes.append(f"in{n}")
+            elif p[0] in "ab" and p != "cin":
+                bit = int(p[2:-1])
+                val = ((v.a if p[0] == "a" else v.b) >> bit) & 1
+                nodes.append("vdd" if val else "0")
+            elif p == "cin":
+                nodes.append("vdd" if v.cin else "0")
+            else:
+                nodes.append(f"c{n}_{port_name(p)}")
+        lds = [port_name(o) for o in v.outputs]
+        caps += [f"cl{n}_{o}" for o in lds]
+        copies.append(dict(n=n, pin=v.pin, variant=v.variant, a=v.a, b=v.b, cin=v.cin,
+                           nodes=nodes, loads=lds))
+    th_in = {e: conv.delay_threshold(e, "input") * vdd for e in ("rise", "fall")}
+    th_out = {e: conv.delay_threshold(e, "output") * vdd for e in ("rise", "fall")}
+    sl = {e: tuple(x * vdd for x in conv.slew_thresholds(e)) for e in ("rise", "fall")}
+    labels, meas, points = {}, {}, []
+    mid = 0
+    where = f"adder {adder.name} point '{point}' (cell {cell})"
+    for i, slew in enumerate(slews):
+        ramp_r = conv.ramp_time(slew * tu, "rise")
+        ramp_f = conv.ramp_time(slew * tu, "fall")
+        for j, load in enumerate(loads):
+            win = max(ramp_r, ramp_f) + SETTLE + SETTLE_PER_F * load * cu
+            t2 = T1 + win
+            tstop = t2 + win
+            pwl = f"0 0 {T1:.6g} 0 {T1 + ramp_r:.6g} {vdd} {t2:.6g} {vdd} {t2 + ramp_f:.6g} 0"
+            grid = f"grid point ({i},{j}) slew {slew} ns load {load} pF"
+            ml = []
+            for c, v in zip(copies, vecs):
+                for o in v.outputs:
+                    node = f"v(c{c['n']}_{port_name(o)})"
+                    for in_edge, td in (("rise", 0.0), ("fall", t2)):
+                        out_edge = ("fall" if in_edge == "rise" else "rise") if v.inverting[o] \
+                            else in_edge
+                        tds = f" td={td:.6g}" if td else ""
+                        d_id, t_id = f"m{mid}", f"m{mid + 1}"
+                        mid += 2
+                        ml.append(dict(id=d_id, line=(
+                            f"meas tran {d_id} trig v(src) val={th_in[in_edge]:.6g}{tds} "
+                            f"{in_edge}=1 targ {node} val={th_out[out_edge]:.6g}{tds} "
+                            f"{out_edge}=1")))
+                        lo, hi = sl[out_edge]
+                        a_, b_ = (lo, hi) if out_edge == "rise" else (hi, lo)
+                        ml.append(dict(id=t_id, line=(
+                            f"meas tran {t_id} trig {node} val={a_:.6g}{tds} {out_edge}=1 "
+                            f"targ {node} val={b_:.6g}{tds} {out_edge}=1")))
+                        arc = f"arc {v.pin}->{o} vector {v.variant} input {in_edge}"
+                        labels[d_id] = f"deck {cell}, {where}, {arc}, delay, {grid}"
+                        labels[t_id] = f"deck {cell}, {where}, {arc}, transition, {grid}"
+                        meas[d_id] = (v.pin, v.variant, o, "delay", out_edge, i, j)
+                        meas[t_id] = (v.pin, v.variant, o, "trans", out_edge, i, j)
+                if (i, j) == nom:
+                    for in_edge, lo_t, hi_t in (("rise", T1, t2), ("fall", t2, tstop)):
+                        q_id = f"m{mid}"
+                        mid += 1
+                        ml.append(dict(id=q_id, line=(
+                            f"meas tran {q_id} integ i(vsense{c['n']}) from={lo_t:.6g} "
+                            f"to={hi_t:.6g}")))
+                        labels[q_id] = (f"deck {cell}, {where}, pin {v.pin} vector {v.variant} "
+                                        f"input {in_edge}, charge, {grid}")
+                        meas[q_id] = (v.pin, v.variant, None, "charge", in_edge, i, j)
+            tmax = min(ramp_r, ramp_f) / STEPS_PER_RAMP
+            points.append(dict(comment=grid, pwl=pwl, load=f"{load * cu:.6g}",
+                               tmax=f"{tmax:.6g}", tstop=f"{tstop:.6g}", meas=ml))
+    deck = render("views_deck.sp.j2", title=f"{cell}: {where}",
+                  model_lib=kit.path("model_lib"), model_section=kit.desc["model_section"],
+                  cell_spice=kit.path("cell_spice"), subckt=subckt,
+                  temperature=conv.nom_temperature, vdd=vdd, options=OPTIONS,
+                  pwl0=points[0]["pwl"], copies=copies, caps=caps, cell=cell, points=points)
+    ntr = sum(kit.transistor_count(d["cell"]) for _, d in adder.cells())
+    cost = ntr * len(copies) * sum(float(p["tstop"]) / float(p["tmax"]) for p in points)
+    sess = Session(name or cell, deck, labels, Path(workdir) / (name or cell), cost)
+    return Plan(cell, adder.name, point, adder.sizes, tuple(slews), tuple(loads), vecs, sess,
+                meas, nom)
+
+
+def collect(runs, kit) -> dict:
+    """RES values -> {'arcs': {(pin, out): {cell_rise, cell_fall, rise_transition,
+    fall_transition: 2-D lists in Liberty units, 'worst_variant': ...}}, 'caps': ...}.
+    Each table point holds the larger of the two sensitising variants."""
+    conv = kit.conventions
+    tu, cu, vdd = conv.time_unit, conv.cap_unit, conv.nom_voltage
+    plan = runs[0][0]
+    ns, nl = len(plan.slews), len(plan.loads)
+    raw: dict = {}
+    charge: dict = {}
+    items = [(p, values, mid, m) for p, values in runs for mid, m in p.meas.items()]
+    for plan, values, mid, (pin, var, out, qty, edge, i, j) in items:
+        val = values[mid]
+        if qty == "charge":
+            charge.setdefault((pin, edge), {})[var] = abs(val) / vdd / cu
+            continue
+        if qty == "delay":
+            name = f"cell_{edge}"
+            v = val / tu
+        else:
+            name = f"{edge}_transition"
+            v = val / conv.slew_derate / tu
+        if not np.isfinite(v) or v <= 0:
+            raise EvadeError(f"non-positive {qty} {v} in deck {plan.key}: "
+                             f"{plan.session.labels[mid]}")
+        t = raw.setdefault((pin, out), {}).setdefault(name, np.full((2, ns, nl), np.nan))
+        t[var, i, j] = v
+    arcs = {}
+    for key, tabs in raw.items():
+        arcs[key] = {}
+        for name, t in tabs.items():
+            if np.isnan(t).any():
+                raise EvadeError(f"deck {plan.key}: table {name} of arc {key[0]}->{key[1]} "
+                                 f"incomplete")
+            arcs[key][name] = t.max(axis=0).tolist()
+            if name.startswith("cell_"):
+                arcs[key].setdefault("variant_worst", {})[name] = int(
+                    (t[1] > t[0]).sum())
+    caps = {}
+    for (pin, edge), d in charge.items():
+        caps.setdefault(pin, {})[edge] = max(d.values())
+    return {"arcs": arcs, "caps": caps}

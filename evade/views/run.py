@@ -1,0 +1,150 @@
+"""Characterise adder-points in ngspice and write their views.
+
+An adder-point is one fan-out vector at one of its six sizing points. Points with the same
+size vector are the same circuit: it is simulated once and its tables serve every cell
+name that shares it (the cell comment says which).
+"""
+from __future__ import annotations
+
+import json
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from evade import EvadeError
+from evade.atomic import write_text
+from evade.views import deck as D
+from evade.views.arcs import timing_senses
+
+POINT_SLUG = {"min size": "p1", "intermediate 1": "p2", "min delay-width": "p3",
+              "intermediate 2": "p4", "intermediate 3": "p5", "min delay": "p6"}
+
+
+@dataclass
+class Item:
+    fo: tuple
+    point: object        # evade.sizing.points.Point
+    cell: str
+    adder: object        # evade.knowles.Adder with the point's sizes
+    width_cdl: float
+
+
+def family(kit, fits, width: int, fos=None):
+    """[(fo, six_points result, SizedAdder)] for every fan-out vector (or those given)."""
+    from evade.check.references import choi_table3
+    from evade.knowles import fanout_vectors
+    from evade.sizing.model import CellModels, SizedAdder
+    from evade.sizing.points import six_points
+    consts = choi_table3()
+    cm = CellModels.from_fits(fits, kit)
+    out = []
+    for fo in (fos or fanout_vectors(width)):
+        sa = SizedAdder(fo, cm, size_in=consts["size_in"])
+        out.append((tuple(fo), six_points(sa, consts), sa))
+    return out
+
+
+def items_of(fam, points=None) -> list[Item]:
+    from evade.knowles import build_adder
+    items = []
+    for fo, res, sa in fam:
+        for p in res["points"]:
+            slug = POINT_SLUG[p.name]
+            if points and slug not in points and p.name not in points:
+                continue
+            ad = build_adder(fo, p.s, size_in=sa.size_in)
+            items.append(Item(fo, p, f"{ad.name}_{slug}", ad, sa.width_cdl(p.s)))
+    return items
+
+
+def characterise(kit, items: list[Item], workdir: Path, grid: str = "default",
+                 jobs: int | None = None, progress: bool = True) -> dict:
+    """{cell: data dict}; one group of ngspice sessions per distinct circuit."""
+    from evade.spice import run_pool, spiceinit_text
+    if grid not in D.GRIDS:
+        raise EvadeError(f"unknown grid '{grid}' (have {', '.join(D.GRIDS)})")
+    slews, loads = D.GRIDS[grid]
+    circuits: dict = {}
+    for it in items:
+        circuits.setdefault((it.fo, it.point.s), []).append(it)
+    plans = {}
+    sessions = []
+    for key, its in circuits.items():
+        it = its[0]
+        pins = sorted({v.pin for v in _vectors(it.adder)}, key=_pin_order)
+        per = max(1, D.COPIES_PER_SESSION // 2)
+        chunks = [pins[k:k + per] for k in range(0, len(pins), per)]
+        plans[key] = []
+        for n, chunk in enumerate(chunks):
+            pl = D.build_plan(kit, it.adder, it.cell, it.point.name, workdir, slews, loads,
+                              select=lambda v, c=set(chunk): v.pin in c,
+                              name=f"{it.cell}_part{n}")
+            plans[key].append(pl)
+            sessions.append(pl.session)
+    t0 = time.perf_counter()
+    results = run_pool(sessions, spiceinit_text(kit), jobs, progress)
+    elapsed = time.perf_counter() - t0
+    out = {}
+    for key, its in circuits.items():
+        runs = [(pl, results[pl.session.name].values) for pl in plans[key]]
+        data = D.collect(runs, kit)
+        senses = timing_senses(its[0].adder)
+        arcs = {}
+        for (pin, o), tabs in data["arcs"].items():
+            if (pin, o) not in senses:
+                raise EvadeError(f"adder {its[0].adder.name}: measured {pin}->{o}, which the "
+                                 f"function says is no arc")
+            arcs[f"{pin}->{o}"] = dict(tabs, sense=senses[(pin, o)])
+        missing = [k for k in senses if f"{k[0]}->{k[1]}" not in arcs]
+        if missing:
+            raise EvadeError(f"adder {its[0].adder.name}: arcs {missing[:3]} not measured")
+        walls = [results[pl.session.name].wall for pl in plans[key]]
+        area = sum(kit.cell(d["cell"]).area for _, d in its[0].adder.cells())
+        for it in its:
+            out[it.cell] = dict(
+                cell=it.cell, adder=it.adder.name, fo=list(it.fo), point=it.point.name,
+                s=list(it.point.s), width=it.adder.width, W=it.width_cdl, D_model=it.point.D,
+                area=area, cells=len(it.adder.cells()), slews=list(slews), loads=list(loads),
+                nominal=list(plans[key][0].nominal), nominal_slew=D.NOMINAL_SLEW,
+                nominal_load=D.NOMINAL_LOAD, grid=grid, arcs=arcs, caps=data["caps"],
+                shared_with=[x.cell for x in its if x is not it],
+                sessions=len(walls), core_seconds=sum(walls), session_wall_max=max(walls))
+    for c in out.values():
+        c["pool_elapsed"] = elapsed
+    return out
+
+
+def _vectors(adder):
+    from evade.views.arcs import vectors
+    return vectors(adder)
+
+
+def _pin_order(p: str):
+    return (p[0] != "a", p[0] != "b", int(p[2:-1]) if "[" in p else 0)
+
+
+def worst_delay(c: dict) -> tuple[float, str, str]:
+    """Largest cell_rise/cell_fall at the nominal point over every arc: (value, arc, table)."""
+    i, j = c["nominal"]
+    best = None
+    for key, arc in c["arcs"].items():
+        for t in ("cell_rise", "cell_fall"):
+            v = arc[t][i][j]
+            if best is None or v > best[0]:
+                best = (v, key, t)
+    return best
+
+
+def save(cells: dict, folder: Path) -> None:
+    for name, c in cells.items():
+        write_text(Path(folder) / "data" / f"{name}.json", json.dumps(c, indent=1))
+
+
+def load(folder: Path, names) -> dict:
+    out = {}
+    for n in names:
+        p = Path(folder) / "data" / f"{n}.json"
+        if not p.exists():
+            raise EvadeError(f"no characterisation data {p}")
+        out[n] = json.loads(p.read_text())
+    return out

@@ -1,0 +1,38 @@
+* EVADE macro characterisation: {{ title }}
+* One session per adder-point. Every sensitising vector (input x variant) is its own copy of
+* the whole adder, all copies toggled by one shared source: one transient per (slew, load)
+* grid point measures every switching output of every arc, both input edges.
+.lib {{ model_lib }} {{ model_section }}
+.include {{ cell_spice }}
+{{ subckt }}
+.temp {{ temperature }}
+.options {{ options }}
+VDD vdd 0 {{ vdd }}
+* input rises at t1, falls at t2; the ramp and edge times are altered per grid point
+VSRC src 0 pwl({{ pwl0 }})
+{% for c in copies %}
+* copy {{ c.n }}: toggles {{ c.pin }} (variant {{ c.variant }}), a={{ c.a }} b={{ c.b }} cin={{ c.cin }}
+VSENSE{{ c.n }} src in{{ c.n }} 0
+XDUT{{ c.n }} {{ c.nodes|join(' ') }} vdd 0 {{ cell }}
+{% for o in c.loads %}
+CL{{ c.n }}_{{ o }} c{{ c.n }}_{{ o }} 0 1e-15
+{% endfor %}
+{% endfor %}
+.control
+rusage all
+{% for p in points %}
+* {{ p.comment }}
+alter @vsrc[pwl] = [ {{ p.pwl }} ]
+let cl = {{ p.load }}
+{% for cap in caps %}
+alter {{ cap }} = cl
+{% endfor %}
+tran {{ p.tmax }} {{ p.tstop }} 0 {{ p.tmax }}
+{% for m in p.meas %}
+{{ m.line }}
+echo "RES {{ m.id }} $&{{ m.id }}"
+{% endfor %}
+{% endfor %}
+rusage trantime
+.endc
+.end

@@ -1,0 +1,240 @@
+"""Macro views (issue 7): Liberty/Verilog/SDF of a characterised 8-bit adder, checked by
+OpenSTA, Yosys and Icarus, and a failed measurement named in full.
+
+The ngspice run is one 8-bit adder (fo 1,2,4) at its min-size point on the 2x2 `ci` grid
+(~600 core-seconds measured on a loaded 8-core machine; EVADE_JOBS sets the sessions).
+The committed sample (samples/) is checked by the same readers without ngspice.
+"""
+from __future__ import annotations
+
+import json
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from evade import EvadeError
+
+ROOT = Path(__file__).resolve().parent.parent
+SAMPLES = ROOT / "samples"
+FO, POINT = (1, 2, 4), "p1"
+CELL = "knowles_w8_fo1_2_4_p1"
+
+need = pytest.mark.skipif(not all(shutil.which(t) for t in ("sta", "yosys", "iverilog", "vvp")),
+                          reason="sta, yosys, iverilog and vvp are needed")
+
+
+def _adder(c):
+    from evade.knowles import build_adder
+    from evade.check.references import choi_table3
+    return build_adder(tuple(c["fo"]), tuple(c["s"]), size_in=choi_table3()["size_in"])
+
+
+@pytest.fixture(scope="module")
+def characterised(tmp_path_factory):
+    """`evade characterise` run as a user would, on the ci grid."""
+    if not shutil.which("ngspice"):
+        pytest.skip("ngspice not on PATH")
+    out = tmp_path_factory.mktemp("views")
+    fits = ROOT / "tests" / "cases" / "effort_fits_sky130A_hd_tt.json"
+    r = subprocess.run([sys.executable, "-m", "evade.cli", "characterise", "--width", "8",
+                        "--fo", ",".join(map(str, FO)), "--point", POINT, "--grid", "ci",
+                        "--fits", str(fits), "--out", str(out)],
+                       capture_output=True, text=True, cwd=ROOT)
+    assert r.returncode == 0, r.stderr[-2000:]
+    folder = out / "views" / "w8"
+    c = json.loads((folder / "data" / f"{CELL}.json").read_text())
+    return folder, c
+
+
+def _sample():
+    lib = SAMPLES / f"{CELL}.lib"
+    if not lib.exists():
+        pytest.skip("no committed sample")
+    c = json.loads((SAMPLES / f"{CELL}.json").read_text())
+    return SAMPLES, c
+
+
+def _nominal_from_liberty(lib: Path, cell: str, nominal_slew, nominal_load):
+    """{(pin, out): (cell_rise, cell_fall)} at the nominal point, parsed from the file."""
+    from liberty.parser import parse_liberty
+    L = parse_liberty(lib.read_text())
+    grp = [g for g in L.get_groups("cell") if str(g.args[0]).strip('"') == cell][0]
+    pins = []
+    for b in grp.get_groups("bus"):
+        pins += b.get_groups("pin")
+    pins += grp.get_groups("pin")
+    res = {}
+    for p in pins:
+        name = str(p.args[0]).strip('"')
+        for t in p.get_groups("timing"):
+            rel = str(t["related_pin"]).strip('"')
+            vals = {}
+            for tn in ("cell_rise", "cell_fall"):
+                arr = t.get_groups(tn)[0].get_array("values")
+                vals[tn] = arr
+            res[(rel, name)] = vals
+    return res
+
+
+def _index(lib: Path):
+    import re
+    text = lib.read_text()
+    m = re.search(r'lu_table_template[^{]*\{[^}]*index_1 \("([^"]+)"\);\s*index_2 \("([^"]+)"\)',
+                  text)
+    return ([float(x) for x in m.group(1).split(",")], [float(x) for x in m.group(2).split(",")])
+
+
+# ---- readers --------------------------------------------------------------------------
+
+def _check_sta(folder, c, lib, tmp_path):
+    from evade.views.check import sta_read
+    out = sta_read(lib, c, folder / f"{c['cell']}.sdf", tmp_path / "sta")
+    assert out == "", out
+
+
+def _check_yosys(folder, c, lib, tmp_path):
+    from evade.views.check import yosys_read
+    rc, out = yosys_read(lib, c, tmp_path / "yosys")
+    assert rc == 0, out[-1500:]
+    assert "warning" not in out.lower(), out[-1500:]
+    import re
+    assert re.search(rf"^\s*1\s+{c['cell']}\s*$", out, re.M), out[-1500:]   # instantiated
+    assert re.search(rf"^\s*{3 * c['width'] + 2}\s+port bits", out, re.M), out[-1500:]
+
+
+def _check_icarus_function(folder, c, tmp_path):
+    from evade.knowles.netlist import verilog_models
+    from evade.views.check import icarus
+    ad = _adder(c)
+    ref = tmp_path / "ref.v"
+    ref.write_text(ad.verilog())
+    out = icarus(dict(mode="function", cell=c["cell"], ref=ad.name, timescale="1ns",
+                      design="evade_top", instance="dut", width=c["width"], settle=10),
+                 [folder / f"{c['cell']}.v", ref, *verilog_models()], tmp_path / "ivf",
+                 defines=("FUNCTIONAL", "UNIT_DELAY="))
+    assert f"CHECKED {2 ** 17} BAD 0" in out, out[-1500:]
+
+
+def _check_icarus_timing(folder, c, lib, tmp_path):
+    """Output change times under the annotated SDF == toggle time + the Liberty's nominal
+    cell_rise/cell_fall (read from the .lib file), to 1 ps, for every arc."""
+    from evade.views.arcs import outputs
+    from evade.views.check import icarus, parse_changes, timing_steps
+    ad = _adder(c)
+    steps = timing_steps(ad)
+    settle = 10
+    out = icarus(dict(mode="timing", cell=c["cell"], ref="-", timescale="1ns", design="evade_top",
+                      instance="dut", width=c["width"], settle=settle, steps=steps,
+                      outputs=outputs(c["width"]),
+                      sdf=str(folder / f"{c['cell']}.icarus.sdf")),
+                 [folder / f"{c['cell']}.v"], tmp_path / "ivt")
+    assert "SDF ERROR" not in out and "SDF WARNING" not in out, out[:1500]
+    tabs = _nominal_from_liberty(lib, c["cell"], None, None)
+    i1, i2 = _index(lib)
+    i, j = i1.index(c["nominal_slew"]), i2.index(c["nominal_load"])
+    ch = parse_changes(out)
+    checked = 0
+    for k, st in enumerate(steps):
+        for e in (0, 1):
+            t0, changes = ch[2 * k + e]
+            got = {o: (v, t) for o, v, t in changes if t0 <= t < t0 + settle}
+            want = {o for (p, o) in tabs if p == st["pin"]}
+            assert set(got) == want, (st, got.keys(), want)
+            for o, (v, t) in got.items():
+                tab = "cell_rise" if v == "1" else "cell_fall"
+                exp = tabs[(st["pin"], o)][tab][i][j]
+                assert abs((t - t0) - exp) <= 1e-3, (st["pin"], o, tab, t - t0, exp)
+                checked += 1
+    assert checked == 2 * len(tabs)   # every arc, both input edges
+
+
+@need
+def test_sample_readers(tmp_path):
+    folder, c = _sample()
+    lib = folder / f"{c['cell']}.lib"
+    _check_sta(folder, c, lib, tmp_path)
+    _check_yosys(folder, c, lib, tmp_path)
+    _check_icarus_timing(folder, c, lib, tmp_path)
+
+
+@need
+def test_sample_function(tmp_path):
+    folder, c = _sample()
+    _check_icarus_function(folder, c, tmp_path)
+
+
+@need
+def test_characterise_readers(characterised, tmp_path):
+    folder, c = characterised
+    lib = folder / f"{c['cell']}.lib"
+    assert len(c["arcs"]) == 97
+    _check_sta(folder, c, lib, tmp_path)
+    _check_yosys(folder, c, lib, tmp_path)
+    _check_icarus_timing(folder, c, lib, tmp_path)
+
+
+@need
+def test_bit_blasted_liberty(characterised, tmp_path):
+    """The bit-blasted form: OpenSTA reads the library alone cleanly, but a design that
+    connects the a/b/s vectors cannot link to it, which is why `bus` is the default."""
+    from evade.kit import Kit
+    from evade.views.check import sta_read, yosys_read
+    from evade.views.writers import liberty_text
+    folder, c = characterised
+    lib = tmp_path / "bits.lib"
+    lib.write_text(liberty_text(Kit(), "bits", [c], False, "test"))
+    rc, out = yosys_read(lib, c, tmp_path / "y")
+    assert rc == 0, out[-800:]
+    out = sta_read(lib, c, None, tmp_path / "s")
+    assert "port a not found" in out
+
+
+def test_senses_and_vectors():
+    """cout is positive unate in every input; every sum is non-unate; 97 arcs at 8 bits."""
+    from evade.knowles import build_adder
+    from evade.views.arcs import timing_senses, vectors
+    ad = build_adder(FO)
+    s = timing_senses(ad)
+    assert len(s) == 97
+    assert all(v == "positive_unate" for (p, o), v in s.items() if o == "cout")
+    assert all(v == "non_unate" for (p, o), v in s.items() if o != "cout")
+    vs = vectors(ad)
+    assert len(vs) == 34
+    # independent of vectors(): plain integer addition
+    for v in vs:
+        i = 0 if v.pin == "cin" else int(v.pin[2:-1])
+        def tot(level):
+            a, b, cin = v.a, v.b, v.cin
+            if v.pin == "cin":
+                cin = level
+            elif v.pin[0] == "a":
+                a |= level << i
+            else:
+                b |= level << i
+            return a + b + cin
+        flips = tot(0) ^ tot(1)
+        assert flips == ((1 << 9) - 1) & ~((1 << i) - 1), (v, bin(flips))
+
+
+def test_failed_measurement_names_everything(tmp_path):
+    """A missing RES value raises EvadeError naming deck, adder, point, arc, grid point."""
+    from evade.kit import Kit
+    from evade.knowles import build_adder
+    from evade.spice.runner import parse_results
+    from evade.views.deck import GRIDS, build_plan
+    ad = build_adder(FO)
+    pl = build_plan(Kit(), ad, CELL, "min size", tmp_path, *GRIDS["ci"])
+    mid = next(iter(pl.session.labels))
+    log = "\n".join(f"RES {m} 1e-10" for m in pl.session.labels if m != mid)
+    with pytest.raises(EvadeError) as e:
+        parse_results(log, pl.session.labels, "deck.sp")
+    msg = str(e.value)
+    for part in (CELL, "knowles_w8_fo1_2_4", "min size", "arc a[0]->s[0]", "grid point (0,0)"):
+        assert part in msg, msg
+    log2 = log + f"\nmeas tran {mid} trig v(src) ... failed!\n"
+    with pytest.raises(EvadeError, match="grid point"):
+        parse_results(log2, pl.session.labels, "deck.sp")
