@@ -75,7 +75,7 @@ def write_datasheet(kit, cells: dict, fo, folder: Path, liberty_name: str,
             vals.append(best[0] * tu / PS)
             if k == 0:
                 pin0 = best[1]
-        rows.append(dict(out=o, values=vals, pin=pin0))
+        rows.append(dict(out=o, vals=vals, pin=pin0))
     caps = ", ".join(f"{p} {max(v['rise'], v['fall']):.4f}"
                      for p, v in mine[0]["caps"].items() if p in ("a[0]", "b[0]", "cin"))
     shared = "; ".join(f"{c['cell']} = {', '.join(c['shared_with'])}" for c in mine
