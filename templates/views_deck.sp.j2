@@ -19,6 +19,8 @@ CL{{ c.n }}_{{ o }} c{{ c.n }}_{{ o }} 0 1e-15
 {% endfor %}
 {% endfor %}
 .control
+* keep only the measured vectors: saving every internal node took ~2 GB per 6-copy session
+save {{ saves|join(' ') }}
 rusage all
 {% for p in points %}
 * {{ p.comment }}

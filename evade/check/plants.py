@@ -10,7 +10,6 @@ PlantResult.
 """
 from __future__ import annotations
 
-import json
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -79,18 +78,16 @@ def _fits(fits_path):
 
 def _path_delays(kit, fits, fo, points, workdir, deck_edit=None, paths=(1,)):
     """Three-path SPICE delays (ps) per (point, path, edge) from evade.decks."""
-    from evade.decks.run import plans, run
-    from evade.sizing.model import CellModels
-    from evade.decks.build import plan_adder
-    from evade.sizing.model import SizedAdder
     from evade.check.references import choi_table3
+    from evade.decks.build import plan_adder
+    from evade.sizing.model import CellModels
+    from evade.spice import run_pool, spiceinit_text
     models = CellModels.from_fits(fits, kit)
     pl = plan_adder(kit, models, fo, points, paths=paths, whole=False,
                     size_in=choi_table3()["size_in"])
     pl.session.workdir = Path(workdir) / pl.adder
     if deck_edit:
         pl.session.deck = deck_edit(pl.session.deck)
-    from evade.decks.run import run_pool, spiceinit_text
     res = run_pool([pl.session], spiceinit_text(kit), jobs=1, progress=False)
     vals = res[pl.adder].values
     out = {}

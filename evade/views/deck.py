@@ -148,7 +148,9 @@ def build_plan(kit, adder, cell: str, point: str, workdir: Path, slews=SLEWS,
                   model_lib=kit.path("model_lib"), model_section=kit.desc["model_section"],
                   cell_spice=kit.path("cell_spice"), subckt=subckt,
                   temperature=conv.nom_temperature, vdd=vdd, options=OPTIONS,
-                  pwl0=points[0]["pwl"], copies=copies, caps=caps, cell=cell, points=points)
+                  pwl0=points[0]["pwl"], copies=copies, caps=caps, cell=cell, points=points,
+                  saves=["v(src)"] + [f"v(c{c['n']}_{o})" for c in copies for o in c["loads"]]
+                  + [f"i(vsense{c['n']})" for c in copies])
     ntr = sum(kit.transistor_count(d["cell"]) for _, d in adder.cells())
     cost = ntr * len(copies) * sum(float(p["tstop"]) / float(p["tmax"]) for p in points)
     sess = Session(name or cell, deck, labels, Path(workdir) / (name or cell), cost)
