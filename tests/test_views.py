@@ -179,8 +179,9 @@ def test_characterise_readers(characterised, tmp_path):
 
 @need
 def test_bit_blasted_liberty(characterised, tmp_path):
-    """The bit-blasted form: OpenSTA reads the library alone cleanly, but a design that
-    connects the a/b/s vectors cannot link to it, which is why `bus` is the default."""
+    """The bit-blasted form: a design that connects the a/b/s vectors links in neither
+    reader (Yosys `hierarchy -check` fails, OpenSTA: port a not found), which is why `bus`
+    is the default."""
     from evade.kit import Kit
     from evade.views.check import sta_read, yosys_read
     from evade.views.writers import liberty_text
@@ -188,7 +189,7 @@ def test_bit_blasted_liberty(characterised, tmp_path):
     lib = tmp_path / "bits.lib"
     lib.write_text(liberty_text(Kit(), "bits", [c], False, "test"))
     rc, out = yosys_read(lib, c, tmp_path / "y")
-    assert rc == 0, out[-800:]
+    assert rc != 0, out[-800:]
     out = sta_read(lib, c, None, tmp_path / "s")
     assert "port a not found" in out
 

@@ -75,10 +75,9 @@ Regenerate it with the command below.
 - OpenSTA: reads the Liberty, links the one-instance wrapper and reads the SDF, printing
   nothing.
 - Yosys: reads the Liberty and instantiates the macro (1 cell, 26 port bits).
-- Bit-blasted pins:
-  - Yosys reads them.
-  - OpenSTA reads the library alone, but a design that connects the a/b/s vectors does not
-    link ("port a not found"), so `bus` is the default.
+- Bit-blasted pins: a design that connects the a/b/s vectors links in neither reader.
+  Yosys fails `hierarchy -check`, and OpenSTA reports "port a not found". So `bus` is the
+  default.
 - Icarus function: the model against the kit gate-level netlist (-DFUNCTIONAL) on all 131072
   vectors, 0 mismatches.
 - Icarus timing: under the SDF, every arc at both input edges changes its output at exactly
@@ -86,6 +85,10 @@ Regenerate it with the command below.
   match to 1 ps. That is 194 output changes.
 - A failed or missing measurement raises an EvadeError that names the deck, adder, point,
   arc, vector, edge and grid point.
+
+## Test time
+`pytest tests/test_views.py`: 235 s with EVADE_JOBS=2 on the loaded machine. 234 s of it is the
+`ci` characterisation; the sample checks alone take 7 s.
 
 ## To regenerate
     .venv/bin/evade family --width 8 --grid ci      # or --grid default (3x3)
