@@ -16,8 +16,9 @@ $(STAMP): pyproject.toml
 install: $(STAMP)
 
 run: $(STAMP)
-	$(BIN)/evade fit inv_1 nand2_1 a21oi_1 --out out --no-paper
+	$(BIN)/evade fit --no-paper --out out
 	$(BIN)/evade show 8 1,2,4 --out out
+	$(BIN)/evade characterise --width 8 --fo 1,2,4 --point p1 --grid ci --fits out/effort_fits.json --out out
 
 test: $(STAMP)
 	$(BIN)/pytest -q

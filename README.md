@@ -19,11 +19,19 @@ OpenSTA (`sta`) and Yosys on PATH.
 
 ```sh
 evade --help
-evade fit [CELLS...] [--report reports/effort_fits.md]   # effort fits from ngspice sweeps
-evade enumerate 16 [--count]                             # Knowles fan-out vectors
-evade show 8 1,2,4                                       # T and S matrices + prefix-graph PNG
-evade netlist 8 1,1,2                                    # structural Verilog + SPICE
-evade verify                                             # counts, structure, Icarus function
+evade fit [CELLS...]                  # effort fits from ngspice sweeps -> out/effort_fits.json
+evade cells [CELLS...] [--validate]   # own NLDM cell library -> out/sky130_fd_sc_hd_tt_evade.lib
+evade enumerate 16 [--count]          # Knowles fan-out vectors
+evade show 8 1,2,4                    # T and S matrices + prefix-graph PNG
+evade netlist 8 1,1,2                 # structural Verilog + SPICE
+evade verify                          # counts, structure, Icarus function of every adder
+evade size 16 1,2,4,8                 # six characteristic points (s, W, D)
+evade size-report                     # reports/sizing.md (8, 16, 32 bits, Table 4 beside)
+evade paths 8 1,2,4                   # three-path and whole-graph SPICE, OpenSTA beside
+evade paths-report                    # reports/decks.md, reports/wd.md
+evade characterise --width 8 --fo 1,2,4 --point p1   # one macro: Liberty, Verilog, SDF
+evade family --width 8                # every adder and point of a width, datasheets
+evade prove --plant all               # planted faults must be caught
 ```
 
 Every command prints a one-line `error: ...` and exits non-zero on bad input (unknown cell,
@@ -38,8 +46,11 @@ fan-out vector). Outputs are written to a temporary file and renamed into place.
 | `evade/spice/` | thin ngspice batch harness: render deck, one session per cell/deck family, process pool, `RES` lines, failed-measurement errors |
 | `evade/effort/` | effort sweeps (h x input slew per arc/edge), lmfit fits, report |
 | `evade/knowles/` | fan-out vectors, T/S matrices, gate graph, netlists, Icarus check |
-| `evade/cells/` | NLDM cell library (issue 3) |
-| `evade/sizing/`, `decks/`, `views/`, `check/` | later pipeline steps; `check/references.py` parses the papers' tables by code |
+| `evade/cells/` | NLDM cell library from our ngspice runs, checker, validation against unseen points, the kit's tables and a peer characteriser |
+| `evade/sizing/` | Delay (Fig. 9) and Width (Fig. 10, and CDL sums) functions, six points |
+| `evade/decks/` | three-path and whole-carry-graph decks, Yosys mapping, OpenSTA cross-check, W-D |
+| `evade/views/` | macro Liberty, Verilog with specify, SDF, datasheets |
+| `evade/check/` | the papers' tables parsed by code (`references.py`), planted faults (`plants.py`) |
 | `templates/` | jinja2 deck, netlist, report templates |
 | `tcl/` | OpenSTA scripts |
 | `tests/cases/` | inputs this project writes; `tests/fixtures/` files taken from elsewhere |
@@ -58,12 +69,25 @@ fan-out vector). Outputs are written to a temporary file and renamed into place.
 - A failed `.meas` leaves ngspice's exit code 0: the harness reads every `RES` line and any
   `failed!` line and raises an error naming cell, arc, edge and point.
 
+## Known limits (measured)
+
+- ngspice memory: sessions that keep every node grew to 2.2-7 GB (cells, whole-graph decks),
+  so eight in parallel exhausted 23 GB here; the views decks now `save` only measured nodes
+  (645 MB for a 2-copy session). Use `--jobs 2`-`4` for `paths-report` and `family`.
+- Our carry graph folds cin into bit 0 with an a222oi (the paper's graph has no cin), so the
+  worst whole-graph launch (b[0]) is on no paper path: three-path vs whole graph is -25 % on
+  all launches, +1.3 % on launches at bits >= 1 (reports/decks.md).
+
 ## Results so far
 
 - `reports/effort_fits.md`: effort fits of inv_1, inv_4, nand2_1, nor2_2, a21oi_1, a21oi_4,
   o21ai_2, xnor2_1, xor2_1 (tau = 11.5 ps), residuals per arc/edge, the paper's way beside the
   paper's Table 2, and the run time against its physical limit.
 - `reports/knowles.md`: generator counts, structure and function checks.
+- `reports/cells.md`: own cell library against unseen SPICE points, the kit's tables, a peer.
+- `reports/sizing.md`: six points of every 8-, 16- and 32-bit adder, Table 4 beside.
+- `reports/decks.md`, `reports/wd.md`: Table-5-style three-path vs whole graph, OpenSTA.
+- `reports/views.md`: macro characterisation status and numbers; sample macro in `samples/`.
 
 ## Packages
 
