@@ -16,7 +16,9 @@ import click
                    "read the library with OpenSTA")
 @click.option("--report", type=click.Path(path_type=Path), default=None,
               help="with --validate: write the markdown report (and PNGs beside it)")
-def cells_cmd(cells, out, build, jobs, validate, report):
+@click.option("--sample", type=click.Path(path_type=Path), default=None,
+              help="also write inv_1, nand2_1, xor2_1 of the library here (they must be in CELLS)")
+def cells_cmd(cells, out, build, jobs, validate, report, sample):
     """Characterise CELLS (default: inv/nand2/nor2/a21oi/o21ai _1/_2/_4, xor2_1, xnor2_1)
     at the kit's tt corner into OUT/sky130_fd_sc_hd_tt_evade.lib."""
     from evade.cells.char import DEFAULT_CELLS
@@ -25,6 +27,9 @@ def cells_cmd(cells, out, build, jobs, validate, report):
     if report and not validate:
         raise click.UsageError("--report needs --validate")
     s = run_cells(Kit(), cells or DEFAULT_CELLS, out, build, jobs, validate, report)
+    if sample:
+        from evade.cells.liberty import write_sample
+        write_sample(Kit(), Path(s["library"]), sample)
     click.echo(summary_table(s))
 
 

@@ -90,3 +90,14 @@ def render_library(kit, cells, name: str = LIB_NAME) -> str:
 
 def write_library(kit, cells, path: Path, name: str = LIB_NAME) -> Path:
     return write_text(path, render_library(kit, cells, name))
+
+
+SAMPLE_CELLS = ("inv_1", "nand2_1", "xor2_1")
+
+
+def write_sample(kit, library: Path, path: Path, cells=SAMPLE_CELLS) -> Path:
+    """A few cells of a written library, its header kept: the committed sample."""
+    from evade.kit.kit import _header_text
+    head = _header_text(library).rstrip() + "\n"
+    body = "\n".join(kit.liberty_cell_text(c, Path(library)) for c in cells)
+    return write_text(path, head + body + "\n}\n")
