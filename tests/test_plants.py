@@ -17,3 +17,16 @@ def test_plant_is_caught(kit, tmp_path, name):
     # detection by value: both runs produced delays, the planted one is off by > tolerance
     for r in caught:
         assert r.clean > 0 and r.planted > 0 and abs(r.error) > r.tolerance
+
+
+def test_clean_macro_liberty_matches_spice_in_sta(tmp_path):
+    """The check the Liberty plants rely on passes on the clean sample (so a catch is the
+    plant's doing): OpenSTA on the clean macro reproduces the SPICE table values."""
+    import json
+    from evade.check.plants import SAMPLE, _spice_arc, _sta_arc
+    data = json.loads(SAMPLE.with_suffix(".json").read_text())
+    for frm, to in (("cin", "cout"), ("a[3]", "cout"), ("b[7]", "cout")):
+        sta = _sta_arc(SAMPLE.with_suffix(".lib"), data, frm, to, tmp_path / frm)
+        ref = _spice_arc(data, frm, to)
+        for e in ("rise", "fall"):
+            assert sta[e] == pytest.approx(ref[e], rel=2e-5), (frm, to, e)

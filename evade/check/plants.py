@@ -39,7 +39,7 @@ class PlantResult:
         return abs(self.error) > self.tolerance
 
     def line(self) -> str:
-        return (f"{self.name:<18} {self.arc:<58} clean {self.clean:9.1f} planted "
+        return (f"{self.name:<18} {self.arc:<58} reference {self.clean:9.1f} planted "
                 f"{self.planted:9.1f} error {100 * self.error:+7.1f}% tol "
                 f"{100 * self.tolerance:.0f}% {'CAUGHT' if self.caught else 'MISSED'}")
 
@@ -145,3 +145,146 @@ def run_plant(name, kit, fits_path, workdir) -> list[PlantResult]:
     if name not in PLANTS:
         raise EvadeError(f"unknown plant '{name}' (have: {', '.join(PLANTS)})")
     return PLANTS[name]["run"](kit, _fits(fits_path), workdir)
+
+
+# ---- Liberty plants on a macro: OpenSTA on the (planted) Liberty vs the SPICE tables ------
+SAMPLE = Path(__file__).resolve().parents[2] / "samples" / "knowles_w8_fo1_2_4_p1"
+
+
+def _sta_arc(lib: Path, data: dict, frm: str, to: str, workdir: Path) -> dict:
+    """OpenSTA arrival (ns) at `to` per output edge; rise slew = first index, fall slew =
+    last index of the table, load = first index."""
+    import os
+    import subprocess
+    from evade import ROOT
+    from evade.atomic import write_text
+    from evade.spice import render
+    workdir.mkdir(parents=True, exist_ok=True)
+    top_v = write_text(workdir / "top.v", render("prove_top.v.j2", top="prove_top",
+                                                 cell=data["cell"], width=data["width"]))
+    env = dict(os.environ, LIB=str(lib), TOP_V=str(top_v), TOP="prove_top", FROM=frm, TO=to,
+               RISE_SLEW=str(data["slews"][0]), FALL_SLEW=str(data["slews"][-1]),
+               LOAD=str(data["loads"][0]))
+    r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit",
+                        str(ROOT / "tcl" / "prove_arc.tcl")], capture_output=True, text=True,
+                       env=env, cwd=workdir, timeout=300)
+    out, edge = {}, None
+    for ln in r.stdout.splitlines():
+        if ln.startswith("EDGE "):
+            edge = ln.split()[1]
+        elif "data arrival time" in ln and edge:
+            out[edge] = float(ln.split()[0])
+    if set(out) != {"rise", "fall"}:
+        raise EvadeError(f"OpenSTA gave no arrival for {frm}->{to} on {lib}: "
+                         f"{(r.stdout + r.stderr).strip().splitlines()[-1:]}")
+    return out
+
+
+def _spice_arc(data: dict, frm: str, to: str) -> dict:
+    """The SPICE value OpenSTA must reproduce, by the measured (function-derived) sense."""
+    a = data["arcs"][f"{frm}->{to}"]
+    rise_i, fall_i = 0, len(data["slews"]) - 1
+    out = {}
+    for oe, table in (("rise", "cell_rise"), ("fall", "cell_fall")):
+        t = a[table]
+        if a["sense"] == "positive_unate":
+            out[oe] = t[rise_i if oe == "rise" else fall_i][0]
+        elif a["sense"] == "negative_unate":
+            out[oe] = t[fall_i if oe == "rise" else rise_i][0]
+        else:
+            out[oe] = max(t[rise_i][0], t[fall_i][0])
+    return out
+
+
+def _timing_group_span(text: str, frm: str, to: str) -> tuple[int, int]:
+    """Character span of the timing group of arc frm->to (output bus/pin `to`)."""
+    base = to.split("[")[0]   # a bus member's timing sits in its bus group (pins to cout only)
+    m = re.search(rf'(bus|pin)\s*\(\s*"?{re.escape(base)}"?\s*\)\s*\{{', text)
+    if not m:
+        raise EvadeError(f"plant: output {to} not in the Liberty")
+    for t in re.finditer(r"timing\s*\(\s*\)\s*\{", text[m.end():]):
+        start = m.end() + t.start()
+        depth, i = 0, m.end() + t.end() - 1
+        while True:
+            depth += {"{": 1, "}": -1}.get(text[i], 0)
+            if depth == 0:
+                break
+            i += 1
+        block = text[start:i + 1]
+        if re.search(rf'related_pin\s*:\s*"{re.escape(frm)}"', block):
+            return start, i + 1
+    raise EvadeError(f"plant: no timing group {frm}->{to}")
+
+
+def _macro_plant(name, edit, frm, to, workdir):
+    data = __import__("json").loads(SAMPLE.with_suffix(".json").read_text())
+    clean_lib = SAMPLE.with_suffix(".lib")
+    text = clean_lib.read_text()
+    planted = Path(workdir) / "planted.lib"
+    planted.parent.mkdir(parents=True, exist_ok=True)
+    planted.write_text(edit(text))
+    ref = _spice_arc(data, frm, to)
+    sta = _sta_arc(planted, data, frm, to, Path(workdir))
+    return [PlantResult(name, f"{data['cell']} {frm}->{to} {e} (STA vs SPICE)", ref[e] * 1e3,
+                        sta[e] * 1e3, PATH_TOLERANCE) for e in ("rise", "fall")]
+
+
+def _swap_tables(text, frm, to):
+    s, e = _timing_group_span(text, frm, to)
+    block = text[s:e]
+    for a, b in (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition")):
+        block = block.replace(a, "@@").replace(b, a).replace("@@", b)
+    return text[:s] + block + text[e:]
+
+
+@plant("swap-cin-cout", PATH_TOLERANCE,
+       "cell_rise/cell_fall (and transitions) swapped on cin -> cout of the sample macro")
+def plant_swap_cin_cout(kit, fits, workdir):
+    return _macro_plant("swap-cin-cout", lambda t: _swap_tables(t, "cin", "cout"), "cin",
+                        "cout", workdir)
+
+
+def _most_asymmetric_arc(data) -> tuple[str, str]:
+    """The bus-free arc (to cout) whose rise and fall differ most at the checked points."""
+    best = None
+    for key, a in data["arcs"].items():
+        frm, to = key.split("->")
+        if to != "cout" or frm == "cin":
+            continue
+        r = _spice_arc(data, frm, to)
+        d = abs(r["rise"] - r["fall"]) / min(r["rise"], r["fall"])
+        if best is None or d > best[0]:
+            best = (d, frm, to)
+    return best[1], best[2]
+
+
+@plant("swap-rise-fall", PATH_TOLERANCE,
+       "rise and fall swapped on the a/b -> cout arc of the sample macro where they differ most")
+def plant_swap_rise_fall(kit, fits, workdir):
+    data = __import__("json").loads(SAMPLE.with_suffix(".json").read_text())
+    frm, to = _most_asymmetric_arc(data)
+    return _macro_plant("swap-rise-fall", lambda t: _swap_tables(t, frm, to), frm, to, workdir)
+
+
+@plant("unit-1000", PATH_TOLERANCE,
+       "time_unit of the sample macro's Liberty off by 1000 (1ns -> 1ps)")
+def plant_unit(kit, fits, workdir):
+    def edit(t):
+        new, n = re.subn(r'time_unit\s*:\s*"1ns"', 'time_unit : "1ps"', t)
+        if n != 1:
+            raise EvadeError("plant: time_unit \"1ns\" not found once")
+        return new
+    return _macro_plant("unit-1000", edit, "cin", "cout", workdir)
+
+
+@plant("wrong-sense", PATH_TOLERANCE,
+       "timing_sense of cin -> cout written negative_unate instead of positive_unate")
+def plant_sense(kit, fits, workdir):
+    def edit(t):
+        s, e = _timing_group_span(t, "cin", "cout")
+        block, n = re.subn(r"timing_sense\s*:\s*\"?positive_unate\"?",
+                           "timing_sense : negative_unate", t[s:e])
+        if n != 1:
+            raise EvadeError("plant: cin->cout is not positive_unate in the sample")
+        return t[:s] + block + t[e:]
+    return _macro_plant("wrong-sense", edit, "cin", "cout", workdir)
