@@ -288,3 +288,45 @@ def plant_sense(kit, fits, workdir):
             raise EvadeError("plant: cin->cout is not positive_unate in the sample")
         return t[:s] + block + t[e:]
     return _macro_plant("wrong-sense", edit, "cin", "cout", workdir)
+
+
+# ---- cell level: our NLDM tables vs ngspice at unseen points on a planted netlist ---------
+PLANT7_CELL = "inv_1"
+
+
+def _use_planted(deck: str, kit, cell: str, sub: str, new_name: str) -> str:
+    full = kit.full_name(cell)
+    out, n = [], 0
+    for ln in deck.splitlines():
+        if ln[:1] in "Xx" and ln.split()[-1] == full:
+            ln = ln[: ln.rfind(full)] + new_name
+            n += 1
+        out.append(ln)
+        if ln.startswith(".include"):
+            out.append(sub)
+    if not n:
+        raise EvadeError(f"plant: no instance of {full} in deck")
+    return "\n".join(out) + "\n"
+
+
+@plant("transistor-length", CELL_TOLERANCE,
+       "one transistor's channel length doubled (the PMOS of inv_1) under the cell tables' "
+       "unseen-point check")
+def plant_transistor_length(kit, fits, workdir):
+    from evade.cells import validate as V
+    from evade.cells.char import characterise, plan_unseen
+    new_name = kit.full_name(PLANT7_CELL) + "_planted"
+    sub = planted_subckt(kit, PLANT7_CELL, new_name, "A", "pfet")
+    unseen = plan_unseen(kit, [PLANT7_CELL], Path(workdir) / "planted")
+    for p in unseen:
+        p.session.deck = _use_planted(p.session.deck, kit, PLANT7_CELL, sub, new_name)
+    data, extra = characterise(kit, [PLANT7_CELL], Path(workdir) / "clean", progress=False,
+                               extra_plans=unseen)
+    errs = V.unseen_errors(kit, data, {k: v for k, v in extra.items() if not k.startswith("_")})
+    out = []
+    for a in errs:
+        slew, load, ours, ref = a.worst_point
+        # checked value: our clean table (ps); measured: ngspice on the planted netlist
+        out.append(PlantResult("transistor-length", f"{a.name} at slew {slew:.3g}, load {load:.3g}",
+                               ours * 1e3, ref * 1e3, CELL_TOLERANCE))
+    return out
