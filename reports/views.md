@@ -92,3 +92,44 @@ Regenerate it with the command below.
 
 ## To regenerate
     .venv/bin/evade family --width 8 --grid ci      # or --grid default (3x3)
+
+## 8-bit family run (`evade family --width 8 --grid ci --jobs 4`, 2026-12-16)
+
+30 macros (5 adders x 6 points), 11 distinct circuits, 2910 arcs (97 per macro); 96 files written to out/views/w8 in 762 s wall (43 min CPU, 4 jobs, machine shared with another engineer's ngspice runs). The family Liberty reads in OpenSTA with zero messages. Worst arc per macro at 0.1 ns / 0.01 pF (ps):
+
+```
+cell                         s       arcs     area  worst ps  worst arc           core s
+knowles_w8_fo1_1_1_p1        1,1       97    446.7     734.9  b[0]->s[4] rise        249  (shared)
+knowles_w8_fo1_1_1_p2        1,1       97    446.7     734.9  b[0]->s[4] rise        249  (shared)
+knowles_w8_fo1_1_1_p3        1,1       97    446.7     734.9  b[0]->s[4] rise        249  (shared)
+knowles_w8_fo1_1_1_p4        1,1       97    446.7     734.9  b[0]->s[4] rise        249  (shared)
+knowles_w8_fo1_1_1_p5        1,1       97    446.7     734.9  b[0]->s[4] rise        249  (shared)
+knowles_w8_fo1_1_1_p6        1,1       97    446.7     734.9  b[0]->s[4] rise        249  (shared)
+knowles_w8_fo1_1_2_p1        1,1       97    439.2     796.6  b[0]->s[7] rise        237  (shared)
+knowles_w8_fo1_1_2_p2        1,1       97    439.2     796.6  b[0]->s[7] rise        237  (shared)
+knowles_w8_fo1_1_2_p3        1,1       97    439.2     796.6  b[0]->s[7] rise        237  (shared)
+knowles_w8_fo1_1_2_p4        1,1       97    439.2     796.6  b[0]->s[7] rise        237  (shared)
+knowles_w8_fo1_1_2_p5        2,2       97    452.9     789.4  b[0]->s[7] rise        288  (shared)
+knowles_w8_fo1_1_2_p6        2,2       97    452.9     789.4  b[0]->s[7] rise        288  (shared)
+knowles_w8_fo1_1_4_p1        1,1       97    427.9     888.6  b[0]->s[7] rise        221
+knowles_w8_fo1_1_4_p2        2,2       97    441.7     825.7  b[0]->s[7] rise        207  (shared)
+knowles_w8_fo1_1_4_p3        2,2       97    441.7     825.7  b[0]->s[7] rise        207  (shared)
+knowles_w8_fo1_1_4_p4        2,2       97    441.7     825.7  b[0]->s[7] rise        207  (shared)
+knowles_w8_fo1_1_4_p5        4,4       97    469.2     862.3  b[0]->s[7] rise        281  (shared)
+knowles_w8_fo1_1_4_p6        4,4       97    469.2     862.3  b[0]->s[7] rise        281  (shared)
+knowles_w8_fo1_2_2_p1        1,1       97    435.4     818.9  b[0]->s[7] rise        222  (shared)
+knowles_w8_fo1_2_2_p2        1,1       97    435.4     818.9  b[0]->s[7] rise        222  (shared)
+knowles_w8_fo1_2_2_p3        1,1       97    435.4     818.9  b[0]->s[7] rise        222  (shared)
+knowles_w8_fo1_2_2_p4        1,1       97    435.4     818.9  b[0]->s[7] rise        222  (shared)
+knowles_w8_fo1_2_2_p5        2,2       97    455.4     802.3  b[0]->s[7] rise        306  (shared)
+knowles_w8_fo1_2_2_p6        2,2       97    455.4     802.3  b[0]->s[7] rise        306  (shared)
+knowles_w8_fo1_2_4_p1        1,1       97    417.9     895.5  b[0]->s[7] rise        248
+knowles_w8_fo1_2_4_p2        2,2       97    437.9     830.2  b[0]->s[7] rise        211  (shared)
+knowles_w8_fo1_2_4_p3        2,2       97    437.9     830.2  b[0]->s[7] rise        211  (shared)
+knowles_w8_fo1_2_4_p4        2,2       97    437.9     830.2  b[0]->s[7] rise        211  (shared)
+knowles_w8_fo1_2_4_p5        4,4       97    478.0     865.6  b[0]->s[7] rise        327  (shared)
+knowles_w8_fo1_2_4_p6        4,4       97    478.0     865.6  b[0]->s[7] rise        327  (shared)
+30 macros, 11 distinct circuits, 2910 arcs; wrote 96 files to out/views/w8 in 762 s
+```
+
+Sample datasheet: samples/datasheet/knowles_w8_fo1_2_4.md.
