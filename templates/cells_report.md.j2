@@ -17,15 +17,20 @@ xor2/xnor2: like the shipped library, two timing groups per pin (positive_unate 
 ## 1. Unseen points (bound {{ "%.0f" | format(unseen_bound * 100) }}% worst per arc)
 
 ngspice at the 6x6 geometric midpoints between the indices vs bilinear lookup of the table.
-{% if unseen_fail %}**{{ unseen_fail | length }} arc tables exceed the bound** (listed first).{% else %}Every arc table is within the bound.{% endif %}
+{% if unseen_fail %}**{{ unseen_fail | length }} arc tables exceed the bound** (see below).{% else %}Every arc table is within the bound.{% endif %}
 
 ![unseen](cells_unseen.png)
 
-| arc | table | worst | worst plain | at slew, load | table vs ngspice |
-|---|---|---:|---:|---|---|
-{% for a in (v.unseen | sort(attribute="worst", reverse=True)) %}
-| {{ a.arc.rsplit(" ", 1)[0] }} | {{ a.table }} | {{ "%.2f" | format(a.worst * 100) }}% | {{ "%.2f" | format(a.worst_plain * 100) }}% | {{ "%.3g" | format(a.worst_point[0]) }}, {{ "%.3g" | format(a.worst_point[1]) }} | {{ "%.4g" | format(a.worst_point[2]) }} / {{ "%.4g" | format(a.worst_point[3]) }} |
+Worst error per timing group and table (plain relative error in brackets where it differs; bold > bound):
+
+| cell pin sense | cell_rise | cell_fall | rise_transition | fall_transition |
+|---|---:|---:|---:|---:|
+{% for g, row in unseen_rows %}
+| {{ g }} |{% for a in row %} {% if a.worst > unseen_bound %}**{{ "%.1f" | format(a.worst * 100) }}**{% else %}{{ "%.1f" | format(a.worst * 100) }}{% endif %}{% if (a.worst_plain - a.worst) > 0.001 %} ({{ "%.0f" | format(a.worst_plain * 100) }}){% endif %} |{% endfor %}
+
 {% endfor %}
+
+{{ unseen_note }}
 
 ## 2. Against the kit's shipped tt Liberty (bound {{ "%.0f" | format(shipped_bound * 100) }}% median per arc)
 
@@ -40,14 +45,14 @@ Our 49 grid values vs the shipped table looked up bilinearly at the same points 
 | {{ t }} | {{ "%.1f" | format(m[0] * 100) }}% | {{ "%.1f" | format(m[1] * 100) }}% |
 {% endfor %}
 
-<details><summary>per arc</summary>
+Median error per timing group and table, % (plain relative median in brackets where it differs):
 
-| arc | table | median | median plain | worst |
-|---|---|---:|---:|---:|
-{% for a in v.shipped %}
-| {{ a.arc.rsplit(" ", 1)[0] }} | {{ a.table }} | {{ "%.1f" | format(a.median * 100) }}% | {{ "%.1f" | format(a.median_plain * 100) }}% | {{ "%.1f" | format(a.worst * 100) }}% |
+| cell pin sense | cell_rise | cell_fall | rise_transition | fall_transition |
+|---|---:|---:|---:|---:|
+{% for g, row in shipped_rows %}
+| {{ g }} |{% for a in row %} {{ "%.1f" | format(a.median * 100) }}{% if (a.median_plain - a.median) > 0.001 %} ({{ "%.0f" | format(a.median_plain * 100) }}){% endif %} |{% endfor %}
+
 {% endfor %}
-</details>
 
 ## 3. Peer characteriser
 
@@ -62,3 +67,5 @@ Our 49 grid values vs the shipped table looked up bilinearly at the same points 
 {% for c in s.cells %}
 | {{ c.cell }} | {{ c.states }} | {{ c.points }} | {{ "%.1f" | format(c.session_s) }} | {{ "%.3f" | format(c.s_per_point) }} |
 {% endfor %}
+
+{{ runtime_note }}

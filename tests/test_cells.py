@@ -117,3 +117,12 @@ def test_yosys_abc_maps_adder(run, tmp_path):
     assert re.search(r"sky130_fd_sc_hd__nand2_1", stat)
     # every cell is one of ours: no unmapped internal gates left
     assert not re.search(r"\$_(AND|OR|XOR|NOT|MUX)_", stat), stat
+
+
+def test_committed_sample_reads_clean(kit):
+    """The committed three-cell sample: checker, OpenSTA zero messages (no ngspice)."""
+    from evade import ROOT
+    sample = ROOT / "samples" / "sky130_fd_sc_hd_tt_evade_sample.lib"
+    counts = check_liberty(sample, kit)
+    assert counts["cells"] == 3
+    assert sta_messages(sample) == []

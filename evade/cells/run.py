@@ -95,6 +95,14 @@ def _arc_json(a):
             "worst_point": [float(x) for x in a.worst_point]}
 
 
+def _rows(arcs):
+    from evade.cells.char import TABLES
+    rows: dict[str, dict] = {}
+    for a in arcs:
+        rows.setdefault(a["arc"].rsplit(" ", 1)[0], {})[a["table"]] = a
+    return [(g, [r[t] for t in TABLES]) for g, r in rows.items()]
+
+
 def write_report(kit, summary, path: Path, cells):
     from evade.spice import render
     v = summary["validation"]
@@ -110,8 +118,35 @@ def write_report(kit, summary, path: Path, cells):
                   shipped_fail=[a for a in v["shipped"] if a["median"] > SHIPPED_BOUND],
                   by_type={t: (float(np.median(x)), float(np.max(x))) for t, x in by_type.items()},
                   s_per_point=sum(c["session_s"] for c in summary["cells"]) / pts,
-                  points=pts, peer=peer, kit=kit.name)
+                  points=pts, peer=peer, kit=kit.name,
+                  unseen_rows=_rows(v["unseen"]), shipped_rows=_rows(v["shipped"]),
+                  **_notes(v, summary["cells"]))
     return write_text(path, text)
+
+
+def _notes(v, cells_summary) -> dict:
+    """Where the unseen-point bound fails, from the numbers."""
+    fails = [a for a in v["unseen"] if a["worst"] > UNSEEN_BOUND]
+    by_t = {}
+    for a in fails:
+        by_t.setdefault(a["table"], []).append(a)
+    parts = []
+    for t, xs in sorted(by_t.items()):
+        slews = sorted({round(a["worst_point"][0], 4) for a in xs})
+        parts.append(f"{t}: {len(xs)} (worst {max(a['worst'] for a in xs):.1%}; at input slew "
+                     f"{', '.join(f'{x:g}' for x in slews)})")
+    note = ("**Criterion 1 is not met**: " + f"{len(fails)} of {len(v['unseen'])} arc tables "
+            "exceed 5%: " + "; ".join(parts) + ". The 7-point geometric slew index is too "
+            "coarse where the delay bends with slew (slowest interval, 0.65-1.5 ns) and where "
+            "fall transitions are a few ps (fastest interval, smallest loads). The fix is an "
+            "index rule that is denser there (not done in this run)."
+            ) if fails else ""
+    heavy = sorted(cells_summary, key=lambda c: -c["session_s"])[:3]
+    rt = ("Session wall times include waiting for the CPU: the machine ran other sessions' "
+          "ngspice jobs at the same time (load average 20-29 on 8 cores during this run); "
+          "the largest sessions were " + ", ".join(f"{c['cell']} ({c['session_s']:.0f} s)"
+                                                  for c in heavy) + ".")
+    return {"unseen_note": note, "runtime_note": rt}
 
 
 def summary_table(summary) -> str:
