@@ -12,6 +12,8 @@ make test   # creates .venv, installs evade, runs the test suite (ngspice, Icaru
 ```
 
 `.ci/run` runs `make test` (and installs ngspice / Python venv support with apt if missing).
+Measured from a fresh clone on two cores (`taskset -c 0,1 bash .ci/run`, 2026-12-16):
+6 min 37 s including the venv install; pytest 88 passed, 1 skipped in 356 s.
 Needs `$PDK_ROOT` holding `sky130A` (default `/opt/pdk` in the tests), ngspice 45, iverilog,
 OpenSTA (`sta`) and Yosys on PATH.
 
@@ -89,7 +91,27 @@ fan-out vector). Outputs are written to a temporary file and renamed into place.
 - `reports/decks.md`, `reports/wd.md`: Table-5-style three-path vs whole graph, OpenSTA.
 - `reports/views.md`: macro characterisation status and numbers; sample macro in `samples/`.
 
+## Peer characteriser (issue 3)
+
+No peer numbers yet. `lctime`, the nearest characteriser named for PyPI, is not served here
+(`pip install lctime` -> "from versions: none"). `charlib 1.0.0` (+ PySpice 1.5) was made to
+start through a wrapper subckt tying VPB/VNB and a YAML config with the kit header's
+thresholds (in `build/peer/`, its own venv `build/peer-venv`, never `.venv`), but on inv_1 with
+2 x 2 points it wrote no library: >= 60 s per point (one PySpice simulation per point, each
+reloading the sky130 models) against 0.24 s per point for ours. Details: `reports/cells.md` s.3.
+
+## Planted faults (issue 8, in progress)
+
+`evade prove --list` shows seven registered plants; `evade prove --plant all` runs them and
+fails unless each pushes a checked delay outside its tolerance on its arc (tests/test_plants.py):
+a21oi NMOS length on Path 1 (+10.5 % on Path 1 rise, 10 % tolerance), S-row size factor
+(+49.8 %), cin->cout rise/fall swapped (+16.4 / -20.9 %), the most asymmetric a/b->cout arc
+swapped (+16.7 / -35.8 %), time unit x1000 (-96.5 %), wrong timing sense (+13.5 / -18.9 %; OpenSTA
+with different rise and fall input slews), inv_1 PMOS length doubled (cell tables at unseen
+points, up to -48.9 %, 5 % tolerance).
+
 ## Packages
 
 Python 3.11: numpy, scipy, lmfit, networkx, jinja2, matplotlib, liberty-parser, click, tqdm,
-pytest (all served by PyPI as named).
+pytest (all served by PyPI as named). Comparison-only peers (charlib, PySpice) go to
+`build/peer-venv`; lctime is not served.
