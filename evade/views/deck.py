@@ -20,6 +20,8 @@ GRIDS = {
     "default": ((0.02, 0.1, 0.5), (0.002, 0.01, 0.05)),
     "full": ((0.01, 0.04, 0.1, 0.4, 1.2), (0.001, 0.004, 0.01, 0.03, 0.08)),
     "ci": ((0.1, 0.5), (0.01, 0.05)),
+    # the geometric midpoint of the ci grid: a point its tables never saw (evade prove)
+    "ci-unseen": ((0.2236, ), (0.02236, )),
 }
 SLEWS, LOADS = GRIDS["default"]
 NOMINAL_SLEW = 0.1       # ns: the Verilog specify / SDF values and pin capacitances
@@ -66,10 +68,13 @@ def _grid_index(grid, value, what):
 
 
 def build_plan(kit, adder, cell: str, point: str, workdir: Path, slews=SLEWS,
-               loads=LOADS, select=None, name=None) -> Plan:
+               loads=LOADS, select=None, name=None, capacitance: bool = True) -> Plan:
+    """capacitance=False: no pin-charge measurement (grids off the nominal point, e.g. the
+    unseen points of `evade prove`)."""
     conv = kit.conventions
     tu, cu, vdd = conv.time_unit, conv.cap_unit, conv.nom_voltage
-    nom = (_grid_index(slews, NOMINAL_SLEW, "slew"), _grid_index(loads, NOMINAL_LOAD, "load"))
+    nom = ((_grid_index(slews, NOMINAL_SLEW, "slew"), _grid_index(loads, NOMINAL_LOAD, "load"))
+           if capacitance else None)
     subckt = re.sub(rf"\b{re.escape(adder.name)}\b", cell, adder.spice())
     vecs = [v for v in vectors(adder) if select is None or select(v)]
     ports = ([f"a[{x}]" for x in range(adder.width)] + [f"b[{x}]" for x in range(adder.width)]

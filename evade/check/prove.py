@@ -1,0 +1,92 @@
+"""Proof of the macros: their NLDM tables at slew/load points the tables never saw, against
+direct transistor runs of the whole adder (the same sensitising vectors as the tables)."""
+from __future__ import annotations
+
+import json
+import math
+import time
+from pathlib import Path
+
+import numpy as np
+
+from evade import EvadeError
+
+MACRO_TOLERANCE = 0.10   # whole timed paths (mission: 10 %)
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def midpoints(index) -> list[float]:
+    """Geometric midpoints between consecutive indices, rounded to 4 significant digits."""
+    return [float(f"{math.sqrt(a * b):.4g}") for a, b in zip(index, index[1:])]
+
+
+def bilinear(i1, i2, table, x, y) -> float:
+    """Bilinear interpolation inside the table (as an STA tool looks it up)."""
+    i1, i2, t = np.asarray(i1, float), np.asarray(i2, float), np.asarray(table, float)
+    a = int(np.clip(np.searchsorted(i1, x) - 1, 0, len(i1) - 2))
+    b = int(np.clip(np.searchsorted(i2, y) - 1, 0, len(i2) - 2))
+    u = (x - i1[a]) / (i1[a + 1] - i1[a])
+    v = (y - i2[b]) / (i2[b + 1] - i2[b])
+    return float((1 - u) * (1 - v) * t[a, b] + u * (1 - v) * t[a + 1, b]
+                 + (1 - u) * v * t[a, b + 1] + u * v * t[a + 1, b + 1])
+
+
+def macro_unseen(kit, fits, width: int, views: Path, workdir: Path, jobs=None, fos=None,
+                 progress=True, points=None) -> dict:
+    """Per macro of the family written by `evade family` (data under VIEWS/data): the worst
+    error of its interpolated tables against ngspice at the grid's midpoints."""
+    from evade.spice import run_pool, spiceinit_text
+    from evade.views import deck as D
+    from evade.views import run as VR
+    items = VR.items_of(VR.family(kit, fits, width, fos), points)
+    data = {}
+    for it in items:
+        p = Path(views) / "data" / f"{it.cell}.json"
+        if not p.exists():
+            raise EvadeError(f"macro data {p} not found (run `evade family --width {width}`)")
+        data[it.cell] = json.loads(p.read_text())
+    circuits: dict = {}
+    for it in items:
+        circuits.setdefault((it.fo, it.point.s), []).append(it)
+    plans, sessions = {}, []
+    for key, its in circuits.items():
+        it = its[0]
+        c = data[it.cell]
+        ms, ml = midpoints(c["slews"]), midpoints(c["loads"])
+        pins = sorted({v.pin for v in VR._vectors(it.adder)}, key=VR._pin_order)
+        per = max(1, D.COPIES_PER_SESSION // 2)
+        plans[key] = []
+        for n, chunk in enumerate(pins[k:k + per] for k in range(0, len(pins), per)):
+            pl = D.build_plan(kit, it.adder, it.cell, it.point.name, Path(workdir), ms, ml,
+                              select=lambda v, ch=set(chunk): v.pin in ch,
+                              name=f"{it.cell}_unseen{n}", capacitance=False)
+            plans[key].append(pl)
+            sessions.append(pl.session)
+    t0 = time.perf_counter()
+    results = run_pool(sessions, spiceinit_text(kit), jobs, progress)
+    wall = time.perf_counter() - t0
+    out = {}
+    for key, its in circuits.items():
+        runs = [(pl, results[pl.session.name].values) for pl in plans[key]]
+        spice = D.collect(runs, kit)["arcs"]
+        ms, ml = plans[key][0].slews, plans[key][0].loads
+        for it in its:
+            c = data[it.cell]
+            errs = []
+            for (pin, o), tabs in spice.items():
+                arc = c["arcs"][f"{pin}->{o}"]
+                for t in TABLES:
+                    for i, s in enumerate(ms):
+                        for j, l in enumerate(ml):
+                            ref = tabs[t][i][j]
+                            got = bilinear(c["slews"], c["loads"], arc[t], s, l)
+                            errs.append(((got - ref) / ref, f"{pin}->{o}", t, s, l, got, ref))
+            delay = [e for e in errs if e[2].startswith("cell_")]
+            worst = max(delay, key=lambda e: abs(e[0]))
+            worst_t = max((e for e in errs if not e[2].startswith("cell_")),
+                          key=lambda e: abs(e[0]))
+            out[it.cell] = {"points": len(errs), "worst_delay": worst,
+                            "worst_transition": worst_t,
+                            "median_delay": float(np.median([abs(e[0]) for e in delay])),
+                            "shared": len(its) > 1}
+    return {"macros": out, "wall_s": wall, "sessions": len(sessions)}
