@@ -159,6 +159,8 @@ def _sta_arc(lib: Path, data: dict, frm: str, to: str, workdir: Path) -> dict:
     from evade import ROOT
     from evade.atomic import write_text
     from evade.spice import render
+    workdir = Path(workdir).resolve()
+    lib = Path(lib).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     top_v = write_text(workdir / "top.v", render("prove_top.v.j2", top="prove_top",
                                                  cell=data["cell"], width=data["width"]))
