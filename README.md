@@ -89,7 +89,8 @@ fan-out vector). Outputs are written to a temporary file and renamed into place.
 - `reports/cells.md`: own cell library against unseen SPICE points, the kit's tables, a peer.
 - `reports/sizing.md`: six points of every 8-, 16- and 32-bit adder, Table 4 beside.
 - `reports/decks.md`, `reports/wd.md`: Table-5-style three-path vs whole graph, OpenSTA.
-- `reports/views.md`: macro characterisation status and numbers; sample macro in `samples/`.
+- `reports/views.md`: the 8-bit family (30 macros, 2910 arcs); sample macro and datasheet in `samples/`.
+- `reports/proof.md`: macros at unseen points, planted faults.
 
 ## Peer characteriser (issue 3)
 
@@ -100,7 +101,12 @@ thresholds (in `build/peer/`, its own venv `build/peer-venv`, never `.venv`), bu
 2 x 2 points it wrote no library: >= 60 s per point (one PySpice simulation per point, each
 reloading the sky130 models) against 0.24 s per point for ours. Details: `reports/cells.md` s.3.
 
-## Planted faults (issue 8, in progress)
+## Proof and planted faults (issue 8, in progress)
+
+`evade prove --width 8` checks every macro of `out/views/w8` (from `evade family`) at slew/load
+points its tables never saw against direct transistor runs of the whole adder, runs the
+planted faults and writes `reports/proof.md`: 30 of 30 8-bit macros within 10 % (worst delay
+error 6.6 %, median about 1.2 %), 66 ngspice sessions, 5 min 17 s with 5 jobs.
 
 `evade prove --list` shows seven registered plants; `evade prove --plant all` runs them and
 fails unless each pushes a checked delay outside its tolerance on its arc (tests/test_plants.py):
