@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from evade import EvadeError
+from evade.cells.validate import bilinear   # the same lookup the cell proof uses
 
 MACRO_TOLERANCE = 0.10   # whole timed paths (mission: 10 %)
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -18,17 +19,6 @@ TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 def midpoints(index) -> list[float]:
     """Geometric midpoints between consecutive indices, rounded to 4 significant digits."""
     return [float(f"{math.sqrt(a * b):.4g}") for a, b in zip(index, index[1:])]
-
-
-def bilinear(i1, i2, table, x, y) -> float:
-    """Bilinear interpolation inside the table (as an STA tool looks it up)."""
-    i1, i2, t = np.asarray(i1, float), np.asarray(i2, float), np.asarray(table, float)
-    a = int(np.clip(np.searchsorted(i1, x) - 1, 0, len(i1) - 2))
-    b = int(np.clip(np.searchsorted(i2, y) - 1, 0, len(i2) - 2))
-    u = (x - i1[a]) / (i1[a + 1] - i1[a])
-    v = (y - i2[b]) / (i2[b + 1] - i2[b])
-    return float((1 - u) * (1 - v) * t[a, b] + u * (1 - v) * t[a + 1, b]
-                 + (1 - u) * v * t[a, b + 1] + u * v * t[a + 1, b + 1])
 
 
 def macro_unseen(kit, fits, width: int, views: Path, workdir: Path, jobs=None, fos=None,
@@ -53,15 +43,9 @@ def macro_unseen(kit, fits, width: int, views: Path, workdir: Path, jobs=None, f
         it = its[0]
         c = data[it.cell]
         ms, ml = midpoints(c["slews"]), midpoints(c["loads"])
-        pins = sorted({v.pin for v in VR._vectors(it.adder)}, key=VR._pin_order)
-        per = max(1, D.COPIES_PER_SESSION // 2)
-        plans[key] = []
-        for n, chunk in enumerate(pins[k:k + per] for k in range(0, len(pins), per)):
-            pl = D.build_plan(kit, it.adder, it.cell, it.point.name, Path(workdir), ms, ml,
-                              select=lambda v, ch=set(chunk): v.pin in ch,
-                              name=f"{it.cell}_unseen{n}", capacitance=False)
-            plans[key].append(pl)
-            sessions.append(pl.session)
+        plans[key] = VR.plan_circuit(kit, it, Path(workdir), ms, ml, "unseen",
+                                     capacitance=False)
+        sessions += [pl.session for pl in plans[key]]
     t0 = time.perf_counter()
     results = run_pool(sessions, spiceinit_text(kit), jobs, progress)
     wall = time.perf_counter() - t0

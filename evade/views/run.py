@@ -70,17 +70,8 @@ def characterise(kit, items: list[Item], workdir: Path, grid: str = "default",
     plans = {}
     sessions = []
     for key, its in circuits.items():
-        it = its[0]
-        pins = sorted({v.pin for v in _vectors(it.adder)}, key=_pin_order)
-        per = max(1, D.COPIES_PER_SESSION // 2)
-        chunks = [pins[k:k + per] for k in range(0, len(pins), per)]
-        plans[key] = []
-        for n, chunk in enumerate(chunks):
-            pl = D.build_plan(kit, it.adder, it.cell, it.point.name, workdir, slews, loads,
-                              select=lambda v, c=set(chunk): v.pin in c,
-                              name=f"{it.cell}_part{n}")
-            plans[key].append(pl)
-            sessions.append(pl.session)
+        plans[key] = plan_circuit(kit, its[0], workdir, slews, loads)
+        sessions += [pl.session for pl in plans[key]]
     t0 = time.perf_counter()
     results = run_pool(sessions, spiceinit_text(kit), jobs, progress)
     elapsed = time.perf_counter() - t0
@@ -112,6 +103,18 @@ def characterise(kit, items: list[Item], workdir: Path, grid: str = "default",
     for c in out.values():
         c["pool_elapsed"] = elapsed
     return out
+
+
+def plan_circuit(kit, it, workdir, slews, loads, part: str = "part",
+                 capacitance: bool = True) -> list:
+    """The ngspice sessions of one distinct circuit: its input pins in chunks of
+    COPIES_PER_SESSION / 2 (two sensitising variants per pin)."""
+    pins = sorted({v.pin for v in _vectors(it.adder)}, key=_pin_order)
+    per = max(1, D.COPIES_PER_SESSION // 2)
+    return [D.build_plan(kit, it.adder, it.cell, it.point.name, workdir, slews, loads,
+                         select=lambda v, c=set(chunk): v.pin in c,
+                         name=f"{it.cell}_{part}{n}", capacitance=capacitance)
+            for n, chunk in enumerate(pins[k:k + per] for k in range(0, len(pins), per))]
 
 
 def _vectors(adder):
