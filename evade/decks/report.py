@@ -15,9 +15,16 @@ OWN_LIB = Path("out") / "sky130_fd_sc_hd_tt_evade.lib"
 def add_sta(kit, results: list[dict], workdir: Path, own_lib: Path = OWN_LIB) -> dict:
     """Every adder and size vector: Yosys map + OpenSTA with the kit tt Liberty and, when it
     exists, our own library. Returns {'own_lib': path or None}."""
+    import re
     libs = {"kit": kit.path("liberty")}
+    missing = []
     if Path(own_lib).exists():
-        libs["own"] = Path(own_lib)
+        have = set(re.findall(r'cell\s*\(\s*"?([\w]+)"?\s*\)', Path(own_lib).read_text()))
+        used = {d["cell"] for r in results for g in r["groups"].values()
+                for _, d in build_adder(r["fo"], g["s"], size_in=r["size_in"]).cells()}
+        missing = sorted(used - have)
+        if not missing:   # a cell the library lacks would be a black box: no timing through it
+            libs["own"] = Path(own_lib).resolve()   # OpenSTA runs in its own folder
     for r in results:
         for gi, g in r["groups"].items():
             ad = build_adder(r["fo"], g["s"], size_in=r["size_in"])
@@ -29,7 +36,8 @@ def add_sta(kit, results: list[dict], workdir: Path, own_lib: Path = OWN_LIB) ->
             base = g["cout"]["avg"]
             for s in g["sta"].values():
                 s["vs_spice_pct"] = 100.0 * (s["avg"] - base) / base
-    return {"own_lib": str(libs["own"]) if "own" in libs else None}
+    return {"own_lib": str(libs["own"]) if "own" in libs else None,
+            "own_missing": missing}
 
 
 def rows(results: list[dict]) -> list[dict]:

@@ -34,15 +34,27 @@ compares against the whole graph restricted to launches at bits 1 and up.
 | knowles_w8_fo1_1_2 | intermediate 2 | (1,1) | 224.3 | 292.9 | 370.6 | 385.5 | 378.0 (1) | 421.0 | 561.9 | 490.0 | launch b[0] (generate toggles, below kill) | -22.85 | +1.61 |
 | knowles_w8_fo1_1_2 | intermediate 3 | (2,2) | 244.7 | 274.0 | 350.3 | 347.5 | 348.9 (1) | 413.1 | 556.9 | 483.3 | launch b[0] (generate toggles, below kill) | -27.82 | +0.70 |
 | knowles_w8_fo1_1_2 | min delay | (2,2) | 244.7 | 274.0 | 350.3 | 347.5 | 348.9 (1) | 413.1 | 556.9 | 483.3 | launch b[0] (generate toggles, below kill) | -27.82 | +0.70 |
+| knowles_w8_fo1_1_4 | min size | (1,1) | 206.5 | 353.4 | 427.2 | 473.0 | 450.1 (1) | 478.2 | 651.6 | 563.5 | launch b[0] (generate toggles, below kill) | -20.13 | +1.55 |
+| knowles_w8_fo1_1_4 | intermediate 1 | (2,2) | 225.2 | 289.7 | 355.2 | 384.4 | 369.8 (1) | 419.5 | 592.8 | 504.6 | launch b[0] (generate toggles, below kill) | -26.72 | +0.43 |
+| knowles_w8_fo1_1_4 | min delay-width | (2,2) | 225.2 | 289.7 | 355.2 | 384.4 | 369.8 (1) | 419.5 | 592.8 | 504.6 | launch b[0] (generate toggles, below kill) | -26.72 | +0.43 |
+| knowles_w8_fo1_1_4 | intermediate 2 | (2,2) | 225.2 | 289.7 | 355.2 | 384.4 | 369.8 (1) | 419.5 | 592.8 | 504.6 | launch b[0] (generate toggles, below kill) | -26.72 | +0.43 |
+| knowles_w8_fo1_1_4 | intermediate 3 | (4,4) | 261.5 | 276.8 | 328.3 | 373.1 | 348.0 (1) | 411.9 | 630.8 | 519.8 | launch b[0] (generate toggles, below kill) | -33.05 | -0.59 |
+| knowles_w8_fo1_1_4 | min delay | (4,4) | 261.5 | 276.8 | 328.3 | 373.1 | 348.0 (1) | 411.9 | 630.8 | 519.8 | launch b[0] (generate toggles, below kill) | -33.05 | -0.59 |
 | knowles_w8_fo1_2_2 | min size | (1,1) | 210.4 | 306.3 | 409.7 | 379.1 | 394.4 (1) | 464.5 | 584.7 | 522.9 | launch b[0] (generate toggles, below kill) | -24.56 | +1.58 |
 | knowles_w8_fo1_2_2 | intermediate 1 | (1,1) | 210.4 | 306.3 | 409.7 | 379.1 | 394.4 (1) | 464.5 | 584.7 | 522.9 | launch b[0] (generate toggles, below kill) | -24.56 | +1.58 |
 | knowles_w8_fo1_2_2 | min delay-width | (1,1) | 210.4 | 306.3 | 409.7 | 379.1 | 394.4 (1) | 464.5 | 584.7 | 522.9 | launch b[0] (generate toggles, below kill) | -24.56 | +1.58 |
 | knowles_w8_fo1_2_2 | intermediate 2 | (1,1) | 210.4 | 306.3 | 409.7 | 379.1 | 394.4 (1) | 464.5 | 584.7 | 522.9 | launch b[0] (generate toggles, below kill) | -24.56 | +1.58 |
 | knowles_w8_fo1_2_2 | intermediate 3 | (2,2) | 239.3 | 273.7 | 365.8 | 332.3 | 349.1 (1) | 434.6 | 570.3 | 500.6 | launch b[0] (generate toggles, below kill) | -30.26 | +0.56 |
 | knowles_w8_fo1_2_2 | min delay | (2,2) | 239.3 | 273.7 | 365.8 | 332.3 | 349.1 (1) | 434.6 | 570.3 | 500.6 | launch b[0] (generate toggles, below kill) | -30.26 | +0.56 |
+| knowles_w8_fo1_2_4 | min size | (1,1) | 193.9 | 349.1 | 444.7 | 455.0 | 449.9 (1) | 500.4 | 657.9 | 577.5 | launch b[0] (generate toggles, below kill) | -22.11 | +1.59 |
+| knowles_w8_fo1_2_4 | intermediate 1 | (2,2) | 221.2 | 280.9 | 361.1 | 363.9 | 362.5 (1) | 430.8 | 596.9 | 512.3 | launch b[0] (generate toggles, below kill) | -29.23 | +0.46 |
+| knowles_w8_fo1_2_4 | min delay-width | (2,2) | 221.2 | 280.9 | 361.1 | 363.9 | 362.5 (1) | 430.8 | 596.9 | 512.3 | launch b[0] (generate toggles, below kill) | -29.23 | +0.46 |
+| knowles_w8_fo1_2_4 | intermediate 2 | (2,2) | 221.2 | 280.9 | 361.1 | 363.9 | 362.5 (1) | 430.8 | 596.9 | 512.3 | launch b[0] (generate toggles, below kill) | -29.23 | +0.46 |
+| knowles_w8_fo1_2_4 | intermediate 3 | (4,4) | 274.0 | 273.6 | 328.0 | 373.1 | 337.4 (1) | 418.5 | 633.7 | 524.2 | launch b[0] (generate toggles, below kill) | -35.64 | -0.78 |
+| knowles_w8_fo1_2_4 | min delay | (4,4) | 274.0 | 273.6 | 328.0 | 373.1 | 337.4 (1) | 418.5 | 633.7 | 524.2 | launch b[0] (generate toggles, below kill) | -35.64 | -0.78 |
 
-Mean error -25.19 % (mean |error| 25.19 %, max 30.26 %);
-against launches at bits >= 1: mean +1.28 % (mean |error| 1.28 %, max 1.61 %).
+Mean error -26.70 % (mean |error| 26.70 %, max 35.64 %);
+against launches at bits >= 1: mean +0.87 % (mean |error| 1.05 %, max 1.61 %).
 The paper: within 4 % on average, up to 14.7 % for large fan-out at minimum size.
 
 ## OpenSTA beside SPICE (worst arrival at cout, ps)
@@ -51,7 +63,7 @@ Yosys (`tcl/decks_yosys.tcl`: read_liberty -lib, read_verilog, hierarchy, flatte
 opt_clean; no abc) keeps every instance; OpenSTA (`tcl/decks_sta.tcl`) uses the input slews
 measured at the adder pins in the SPICE deck (per port and edge) and the same output load.
 SPICE column: the whole-graph maximum at cout over the vectors (max rise, max fall, average).
-Our own library (out/sky130_fd_sc_hd_tt_evade.lib) did not exist when this report was written: that column is pending (`tcl/decks_sta.tcl` takes the library as a parameter).
+Our own library (out/sky130_fd_sc_hd_tt_evade.lib) lacks sky130_fd_sc_hd__a222oi_1, sky130_fd_sc_hd__xor2_2, which the adders use, so OpenSTA would time no path through them: that column is pending until `evade cells` characterises it.
 
 | adder | point | s | instances | SPICE rise | fall | avg | STA kit rise | fall | avg | start | vs SPICE % |
 |---|---|---|---:|---:|---:|---:|---:|---:|---:|---|---:|
@@ -67,14 +79,26 @@ Our own library (out/sky130_fd_sc_hd_tt_evade.lib) did not exist when this repor
 | knowles_w8_fo1_1_2 | intermediate 2 | (1,1) | 63 | 421.0 | 561.9 | 491.5 | 479.2 | 774.0 | 626.6 | b[0]/b[0] | +27.5 |
 | knowles_w8_fo1_1_2 | intermediate 3 | (2,2) | 63 | 413.1 | 556.9 | 485.0 | 479.6 | 770.4 | 625.0 | b[0]/b[0] | +28.9 |
 | knowles_w8_fo1_1_2 | min delay | (2,2) | 63 | 413.1 | 556.9 | 485.0 | 479.6 | 770.4 | 625.0 | b[0]/b[0] | +28.9 |
+| knowles_w8_fo1_1_4 | min size | (1,1) | 61 | 478.2 | 651.6 | 564.9 | 555.3 | 884.5 | 719.9 | b[0]/b[0] | +27.4 |
+| knowles_w8_fo1_1_4 | intermediate 1 | (2,2) | 61 | 419.5 | 592.8 | 506.2 | 497.2 | 818.2 | 657.7 | b[0]/b[0] | +29.9 |
+| knowles_w8_fo1_1_4 | min delay-width | (2,2) | 61 | 419.5 | 592.8 | 506.2 | 497.2 | 818.2 | 657.7 | b[0]/b[0] | +29.9 |
+| knowles_w8_fo1_1_4 | intermediate 2 | (2,2) | 61 | 419.5 | 592.8 | 506.2 | 497.2 | 818.2 | 657.7 | b[0]/b[0] | +29.9 |
+| knowles_w8_fo1_1_4 | intermediate 3 | (4,4) | 61 | 411.9 | 630.8 | 521.4 | 516.3 | 877.0 | 696.7 | b[0]/b[0] | +33.6 |
+| knowles_w8_fo1_1_4 | min delay | (4,4) | 61 | 411.9 | 630.8 | 521.4 | 516.3 | 877.0 | 696.7 | b[0]/b[0] | +33.6 |
 | knowles_w8_fo1_2_2 | min size | (1,1) | 63 | 464.5 | 584.7 | 524.6 | 524.5 | 800.1 | 662.3 | b[0]/b[0] | +26.2 |
 | knowles_w8_fo1_2_2 | intermediate 1 | (1,1) | 63 | 464.5 | 584.7 | 524.6 | 524.5 | 800.1 | 662.3 | b[0]/b[0] | +26.2 |
 | knowles_w8_fo1_2_2 | min delay-width | (1,1) | 63 | 464.5 | 584.7 | 524.6 | 524.5 | 800.1 | 662.3 | b[0]/b[0] | +26.2 |
 | knowles_w8_fo1_2_2 | intermediate 2 | (1,1) | 63 | 464.5 | 584.7 | 524.6 | 524.5 | 800.1 | 662.3 | b[0]/b[0] | +26.2 |
 | knowles_w8_fo1_2_2 | intermediate 3 | (2,2) | 63 | 434.6 | 570.3 | 502.4 | 503.6 | 783.5 | 643.6 | b[0]/b[0] | +28.1 |
 | knowles_w8_fo1_2_2 | min delay | (2,2) | 63 | 434.6 | 570.3 | 502.4 | 503.6 | 783.5 | 643.6 | b[0]/b[0] | +28.1 |
+| knowles_w8_fo1_2_4 | min size | (1,1) | 59 | 500.4 | 657.9 | 579.2 | 561.0 | 887.0 | 724.0 | b[0]/b[0] | +25.0 |
+| knowles_w8_fo1_2_4 | intermediate 1 | (2,2) | 59 | 430.8 | 596.9 | 513.8 | 500.4 | 819.7 | 660.0 | b[0]/b[0] | +28.5 |
+| knowles_w8_fo1_2_4 | min delay-width | (2,2) | 59 | 430.8 | 596.9 | 513.8 | 500.4 | 819.7 | 660.0 | b[0]/b[0] | +28.5 |
+| knowles_w8_fo1_2_4 | intermediate 2 | (2,2) | 59 | 430.8 | 596.9 | 513.8 | 500.4 | 819.7 | 660.0 | b[0]/b[0] | +28.5 |
+| knowles_w8_fo1_2_4 | intermediate 3 | (4,4) | 59 | 418.5 | 633.7 | 526.1 | 518.1 | 878.0 | 698.1 | b[0]/b[0] | +32.7 |
+| knowles_w8_fo1_2_4 | min delay | (4,4) | 59 | 418.5 | 633.7 | 526.1 | 518.1 | 878.0 | 698.1 | b[0]/b[0] | +32.7 |
 
-Kit Liberty vs SPICE: mean +27.6 %, max |.| 28.9 %.
+Kit Liberty vs SPICE: mean +28.5 %, max |.| 33.6 %.
 
 ## Run time
 
@@ -82,7 +106,9 @@ Kit Liberty vs SPICE: mean +27.6 %, max |.| 28.9 %.
 |---|---:|---:|---:|---:|---:|---:|---:|
 | knowles_w8_fo1_1_1 | 1 | 34 | 142 | 5.6 | 82.0 | nan | nan |
 | knowles_w8_fo1_1_2 | 2 | 34 | 220 | 5.7 | 789.4 | nan | nan |
+| knowles_w8_fo1_1_4 | 3 | 34 | 298 | 4.7 | 524.2 | nan | nan |
 | knowles_w8_fo1_2_2 | 2 | 34 | 216 | 6.2 | 779.3 | nan | nan |
+| knowles_w8_fo1_2_4 | 3 | 34 | 298 | 4.4 | 515.2 | nan | nan |
 
 Pool: 0 workers, wall 0.0 s, physical limit 0.0 s (model loads + transients, spread over the workers or the longest session, whichever is larger), ratio nanx.
-Not measured in this report: (1,1,4), (1,2,4). Read back from the logs of earlier runs (their wall time was not recorded, and their transient times were taken on a machine shared with other ngspice jobs, load ~20 on 8 cores): knowles_w8_fo1_1_1, knowles_w8_fo1_1_2, knowles_w8_fo1_2_2.
+Read back from the logs of earlier runs (their wall time was not recorded, and their transient times were taken on a machine shared with other ngspice jobs, load ~20 on 8 cores): knowles_w8_fo1_1_1, knowles_w8_fo1_1_2, knowles_w8_fo1_1_4, knowles_w8_fo1_2_2, knowles_w8_fo1_2_4.
