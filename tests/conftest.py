@@ -1,4 +1,3 @@
-import os
 import re
 import tomllib
 from pathlib import Path
@@ -6,7 +5,6 @@ from pathlib import Path
 import pytest
 
 CASES = Path(__file__).parent / "cases"
-os.environ.setdefault("PDK_ROOT", "/opt/pdk")  # CI's machine; a test of a missing kit unsets it
 
 
 @pytest.fixture(scope="session")

@@ -14,9 +14,8 @@ from evade.knowles.paper import reference_path, table1
 from evade.knowles.structure import check_graph, compare, derive
 from evade.knowles.verify import corner_vectors, random_vectors, run_icarus
 
-os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 need_pdk = pytest.mark.skipif(
-    not os.path.isdir(os.path.join(os.environ["PDK_ROOT"], "sky130A")), reason="no sky130A kit")
+    not os.path.isdir(os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A")), reason="no sky130A kit")
 need_iverilog = pytest.mark.skipif(not shutil.which("iverilog"), reason="no iverilog")
 slow = pytest.mark.skipif(not os.environ.get("EVADE_SLOW"), reason="set EVADE_SLOW=1")
 

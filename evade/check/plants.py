@@ -111,17 +111,7 @@ def plant_a21oi_length(kit, fits, workdir):
     sub = planted_subckt(kit, "a21oi_1", planted_name, "A2", "nfet")
 
     def edit(deck):
-        out, done = [], False
-        for ln in deck.splitlines():
-            if re.match(rf"^X\S*_{PLANT1_CELL}\s", ln) and kit.full_name("a21oi_1") in ln:
-                ln = ln.replace(kit.full_name("a21oi_1"), planted_name)
-                done = True
-            out.append(ln)
-            if ln.startswith(".include"):
-                out.append(sub)
-        if not done:
-            raise EvadeError(f"plant: {PLANT1_CELL} not in the Path 1 deck")
-        return "\n".join(out) + "\n"
+        return _use_planted(deck, kit, "a21oi_1", sub, planted_name, instance=PLANT1_CELL)
     planted = _path_delays(kit, fits, PLANT1_FO, pts, Path(workdir) / "planted", edit)
     return [PlantResult("a21oi-nmos-length", f"Path 1 a[1]->cout (via {PLANT1_CELL}) {e}",
                         clean[(1, e)], planted[(1, e)], PATH_TOLERANCE)
@@ -296,18 +286,22 @@ def plant_sense(kit, fits, workdir):
 PLANT7_CELL = "inv_1"
 
 
-def _use_planted(deck: str, kit, cell: str, sub: str, new_name: str) -> str:
+def _use_planted(deck: str, kit, cell: str, sub: str, new_name: str,
+                 instance: str | None = None) -> str:
+    """Point the instances of `cell` (only those named *_INSTANCE if given) at the planted
+    subckt `sub`, which is added after the kit's cell include."""
     full = kit.full_name(cell)
     out, n = [], 0
     for ln in deck.splitlines():
-        if ln[:1] in "Xx" and ln.split()[-1] == full:
+        if ln.startswith(("X", "x")) and ln.split()[-1] == full and \
+                (instance is None or ln.split()[0].endswith("_" + instance)):
             ln = ln[: ln.rfind(full)] + new_name
             n += 1
         out.append(ln)
         if ln.startswith(".include"):
             out.append(sub)
     if not n:
-        raise EvadeError(f"plant: no instance of {full} in deck")
+        raise EvadeError(f"plant: no instance of {full}{' ' + instance if instance else ''} in deck")
     return "\n".join(out) + "\n"
 
 

@@ -15,7 +15,7 @@ make test   # creates .venv, installs evade, runs the test suite (ngspice, Icaru
 Measured from a fresh clone on two cores (`taskset -c 0,1 bash .ci/run`, 2026-12-16, commit
 58005c5, another ngspice job running on the other cores): 7 min 47 s including the venv
 install; pytest 90 passed, 1 skipped in 433 s.
-Needs `$PDK_ROOT` holding `sky130A` (default `/opt/pdk` in the tests), ngspice 45, iverilog,
+Needs `$PDK_ROOT` holding `sky130A` (the tests read it from the environment), ngspice 45, iverilog,
 OpenSTA (`sta`) and Yosys on PATH.
 
 ## Commands
