@@ -23,10 +23,17 @@ def _execute(kit, fits, fos, jobs, workdir, reuse, progress=True):
             done[pl.adder] = from_log(pl)
         else:
             todo.append(pl)
+    import json
+    pool_file = Path(workdir) / "pool_timing.json"
     timing = {"wall_s": 0.0, "limit_s": 0.0, "ratio": float("nan"), "jobs": 0}
     if todo:
         res, timing = run(kit, todo, jobs=jobs, progress=progress)
         done.update({r["adder"]: r for r in res})
+        pool_file.write_text(json.dumps({**timing, "adders": [pl.adder for pl in todo]}))
+    elif pool_file.exists():   # all read back: the pool timing of the run that wrote them
+        prev = json.loads(pool_file.read_text())
+        if set(prev.pop("adders")) >= set(done):
+            timing = prev
     timing["reused"] = sorted(set(done) - {pl.adder for pl in todo})
     return [done[pl.adder] for pl in pls], timing
 
@@ -105,10 +112,9 @@ def paths_report(fits, jobs, workdir, results, reports, reuse_logs, widths, skip
         timing["note"] = ("Not measured in this report: " + ", ".join(
             f"({','.join(map(str, fo))})" for fo in skipped) + ".")
     if timing["reused"]:
-        timing["note"] = (timing.get("note", "") + " Read back from the logs of earlier runs "
-                          "(their wall time was not recorded, and their transient times were "
-                          "taken on a machine shared with other ngspice jobs, load ~20 on 8 "
-                          "cores): " + ", ".join(timing["reused"]) + ".").strip()
+        timing["note"] = (timing.get("note", "") + " Read back from the session logs of an "
+                          "earlier run (wall, model load and transient times as logged then): "
+                          + ", ".join(timing["reused"]) + ".").strip()
     extra = add_sta(kit, res, workdir / "sta")
     save_json(results, res, timing, extra)
     write_reports(res, timing, extra, reports)

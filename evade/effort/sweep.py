@@ -11,6 +11,7 @@ from pathlib import Path
 from evade import EvadeError
 from evade.effort.arcs import Arc, cell_arcs
 from evade.spice import Session, render
+from evade.spice.meas import charge_lines, delay_line, transition_line
 
 # input slews in Liberty time units (ns): at least 4, from a fast edge to ~1 ns
 SLEWS = (0.01, 0.05, 0.15, 0.4, 1.0)
@@ -147,10 +148,8 @@ def plan_cell(kit, cell: str, workdir: Path, mode: str = "sweep",
         for edge, lo, hi in (("rise", T1, pt["_t2"]), ("fall", pt["_t2"], float(pt["tstop"]))):
             mid = f"q{i}{edge[0]}"
             qids.append(mid)
-            sign = "" if edge == "rise" else "-"
-            pt["meas"].append({"id": mid, "out": mid + "c",
-                               "line": f"meas tran {mid} integ i(vsense{n}) from={lo:.6g} to={hi:.6g}",
-                               "post": [f"let {mid}c = {sign}{mid}/{vdd:.6g}"]})
+            line, post, out = charge_lines(conv, mid, f"vsense{n}", lo, hi, edge)
+            pt["meas"].append({"id": mid, "out": out, "line": line, "post": post})
             labels[mid] = f"cell {short}, arc {arc.key}, {edge}_capacitance"
             meas[mid] = (arc.key, "capacitance", edge, None, None)
         pt["meas"][-1]["post"] += [f"let cin{i} = ({qids[0]}c + {qids[1]}c)/2",
@@ -166,20 +165,14 @@ def plan_cell(kit, cell: str, workdir: Path, mode: str = "sweep",
                 where = f"cell {short}, arc {arc.key}, point h={h:g} slew={s:g}"
                 for in_edge in ("rise", "fall"):
                     oe = arc.out_edge(in_edge)
-                    vin = conv.delay_threshold(in_edge, "input") * vdd
-                    vout = conv.delay_threshold(oe, "output") * vdd
                     mid = f"d{si}c{n}{oe[0]}"
-                    pt["meas"].append({"id": mid, "out": mid, "post": [], "line":
-                                       f"meas tran {mid} trig v(dut_in{n}) val={vin:.6g} {in_edge}=1 "
-                                       f"targ v(out{n}) val={vout:.6g} {oe}=1"})
+                    pt["meas"].append({"id": mid, "out": mid, "post": [], "line": delay_line(
+                        conv, mid, f"v(dut_in{n})", in_edge, f"v(out{n})", oe)})
                     labels[mid] = f"{where}, cell_{oe} (input {in_edge})"
                     meas[mid] = (arc.key, "delay", oe, h, s)
-                    lo, hi = conv.slew_thresholds(oe)
-                    a, b = (lo, hi) if oe == "rise" else (hi, lo)
                     mid = f"t{si}c{n}{oe[0]}"
-                    pt["meas"].append({"id": mid, "out": mid, "post": [], "line":
-                                       f"meas tran {mid} trig v(out{n}) val={a * vdd:.6g} {oe}=1 "
-                                       f"targ v(out{n}) val={b * vdd:.6g} {oe}=1"})
+                    pt["meas"].append({"id": mid, "out": mid, "post": [],
+                                       "line": transition_line(conv, mid, f"v(out{n})", oe)})
                     labels[mid] = f"{where}, {oe}_transition (input {in_edge})"
                     meas[mid] = (arc.key, "transition", oe, h, s)
     # the paper's driver inverts: the source starts high so the cell input rises first

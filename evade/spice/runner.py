@@ -81,7 +81,8 @@ def run_session(session: Session, spiceinit: str, timeout: float = 3600) -> Sess
         raise EvadeError(f"ngspice deck {deck} timed out after {timeout:.0f} s") from None
     wall = time.perf_counter() - t0
     log = proc.stdout + proc.stderr
-    (session.workdir / f"{session.name}.log").write_text(log)
+    # the wall time goes into the log too, so a report read back from logs keeps it
+    (session.workdir / f"{session.name}.log").write_text(log + f"\nEVADE wall {wall:.3f} s\n")
     if proc.returncode != 0:
         tail = [ln for ln in log.splitlines() if ln.strip()][-1:] or ["(no output)"]
         raise EvadeError(f"ngspice failed on deck {deck} (exit {proc.returncode}): {tail[0]}")
@@ -91,6 +92,12 @@ def run_session(session: Session, spiceinit: str, timeout: float = 3600) -> Sess
     return SessionResult(session.name, values, wall,
                          float(load.group(1)) if load else float("nan"),
                          float(trans[-1]) if trans else float("nan"), log)
+
+
+def logged_wall(log: str) -> float:
+    """Wall time run_session wrote at the end of a session log (nan if absent)."""
+    m = re.search(r"^EVADE wall ([0-9.]+) s$", log, re.M)
+    return float(m.group(1)) if m else float("nan")
 
 
 def parse_results(log: str, labels: dict[str, str], deck) -> dict[str, float]:

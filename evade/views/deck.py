@@ -10,6 +10,7 @@ import numpy as np
 
 from evade import EvadeError
 from evade.spice import Session, render
+from evade.spice.meas import charge_lines, delay_line, transition_line
 from evade.views.arcs import Vector, vectors
 
 # Grid (Liberty units: ns, pF). index_1 = input slew, index_2 = output load.
@@ -97,9 +98,6 @@ def build_plan(kit, adder, cell: str, point: str, workdir: Path, slews=SLEWS,
         caps += [f"cl{n}_{o}" for o in lds]
         copies.append(dict(n=n, pin=v.pin, variant=v.variant, a=v.a, b=v.b, cin=v.cin,
                            nodes=nodes, loads=lds))
-    th_in = {e: conv.delay_threshold(e, "input") * vdd for e in ("rise", "fall")}
-    th_out = {e: conv.delay_threshold(e, "output") * vdd for e in ("rise", "fall")}
-    sl = {e: tuple(x * vdd for x in conv.slew_thresholds(e)) for e in ("rise", "fall")}
     labels, meas, points = {}, {}, []
     mid = 0
     where = f"adder {adder.name} point '{point}' (cell {cell})"
@@ -119,18 +117,12 @@ def build_plan(kit, adder, cell: str, point: str, workdir: Path, slews=SLEWS,
                     for in_edge, td in (("rise", 0.0), ("fall", t2)):
                         out_edge = ("fall" if in_edge == "rise" else "rise") if v.inverting[o] \
                             else in_edge
-                        tds = f" td={td:.6g}" if td else ""
                         d_id, t_id = f"m{mid}", f"m{mid + 1}"
                         mid += 2
-                        ml.append(dict(id=d_id, line=(
-                            f"meas tran {d_id} trig v(src) val={th_in[in_edge]:.6g}{tds} "
-                            f"{in_edge}=1 targ {node} val={th_out[out_edge]:.6g}{tds} "
-                            f"{out_edge}=1")))
-                        lo, hi = sl[out_edge]
-                        a_, b_ = (lo, hi) if out_edge == "rise" else (hi, lo)
-                        ml.append(dict(id=t_id, line=(
-                            f"meas tran {t_id} trig {node} val={a_:.6g}{tds} {out_edge}=1 "
-                            f"targ {node} val={b_:.6g}{tds} {out_edge}=1")))
+                        ml.append(dict(id=d_id, line=delay_line(conv, d_id, "v(src)", in_edge,
+                                                                node, out_edge, td)))
+                        ml.append(dict(id=t_id, line=transition_line(conv, t_id, node, out_edge,
+                                                                     td)))
                         arc = f"arc {v.pin}->{o} vector {v.variant} input {in_edge}"
                         labels[d_id] = f"deck {cell}, {where}, {arc}, delay, {grid}"
                         labels[t_id] = f"deck {cell}, {where}, {arc}, transition, {grid}"
@@ -140,9 +132,8 @@ def build_plan(kit, adder, cell: str, point: str, workdir: Path, slews=SLEWS,
                     for in_edge, lo_t, hi_t in (("rise", T1, t2), ("fall", t2, tstop)):
                         q_id = f"m{mid}"
                         mid += 1
-                        ml.append(dict(id=q_id, line=(
-                            f"meas tran {q_id} integ i(vsense{c['n']}) from={lo_t:.6g} "
-                            f"to={hi_t:.6g}")))
+                        ml.append(dict(id=q_id, line=charge_lines(
+                            conv, q_id, f"vsense{c['n']}", lo_t, hi_t, in_edge)[0]))
                         labels[q_id] = (f"deck {cell}, {where}, pin {v.pin} vector {v.variant} "
                                         f"input {in_edge}, charge, {grid}")
                         meas[q_id] = (v.pin, v.variant, None, "charge", in_edge, i, j)

@@ -52,9 +52,27 @@ compares against the whole graph restricted to launches at bits 1 and up.
 | knowles_w8_fo1_2_4 | intermediate 2 | (2,2) | 221.2 | 280.9 | 361.1 | 363.9 | 362.5 (1) | 430.8 | 596.9 | 512.3 | launch b[0] (generate toggles, below kill) | -29.23 | +0.46 |
 | knowles_w8_fo1_2_4 | intermediate 3 | (4,4) | 274.0 | 273.6 | 328.0 | 373.1 | 337.4 (1) | 418.5 | 633.7 | 524.2 | launch b[0] (generate toggles, below kill) | -35.64 | -0.78 |
 | knowles_w8_fo1_2_4 | min delay | (4,4) | 274.0 | 273.6 | 328.0 | 373.1 | 337.4 (1) | 418.5 | 633.7 | 524.2 | launch b[0] (generate toggles, below kill) | -35.64 | -0.78 |
+| knowles_w16_fo1_1_1_1 | min size | (1,1,1) | 579.2 | 375.3 | 456.9 | 447.4 | 445.4 (1) | 602.5 | 482.6 | 542.2 | launch a[0] (generate toggles, below kill) | -17.86 | +1.80 |
+| knowles_w16_fo1_1_1_1 | intermediate 1 | (1,1,1) | 579.2 | 375.3 | 456.9 | 447.4 | 445.4 (1) | 602.5 | 482.6 | 542.2 | launch a[0] (generate toggles, below kill) | -17.86 | +1.80 |
+| knowles_w16_fo1_1_1_1 | min delay-width | (1,1,1) | 579.2 | 375.3 | 456.9 | 447.4 | 445.4 (1) | 602.5 | 482.6 | 542.2 | launch a[0] (generate toggles, below kill) | -17.86 | +1.80 |
+| knowles_w16_fo1_1_1_1 | intermediate 2 | (1,1,1) | 579.2 | 375.3 | 456.9 | 447.4 | 445.4 (1) | 602.5 | 482.6 | 542.2 | launch a[0] (generate toggles, below kill) | -17.86 | +1.80 |
+| knowles_w16_fo1_1_1_1 | intermediate 3 | (1,1,1) | 579.2 | 375.3 | 456.9 | 447.4 | 445.4 (1) | 602.5 | 482.6 | 542.2 | launch a[0] (generate toggles, below kill) | -17.86 | +1.80 |
+| knowles_w16_fo1_1_1_1 | min delay | (1,1,1) | 579.2 | 375.3 | 456.9 | 447.4 | 445.4 (1) | 602.5 | 482.6 | 542.2 | launch a[0] (generate toggles, below kill) | -17.86 | +1.80 |
+| knowles_w16_fo1_1_2_4 | min size | (1,1,1) | 572.6 | 467.2 | 551.7 | 574.6 | 559.0 (1) | 695.1 | 613.9 | 654.2 | launch a[0] (generate toggles, below kill) | -14.55 | +1.83 |
+| knowles_w16_fo1_1_2_4 | intermediate 1 | (1,1,1) | 572.6 | 467.2 | 551.7 | 574.6 | 559.0 (1) | 695.1 | 613.9 | 654.2 | launch a[0] (generate toggles, below kill) | -14.55 | +1.83 |
+| knowles_w16_fo1_1_2_4 | min delay-width | (1,1,1) | 572.6 | 467.2 | 551.7 | 574.6 | 559.0 (1) | 695.1 | 613.9 | 654.2 | launch a[0] (generate toggles, below kill) | -14.55 | +1.83 |
+| knowles_w16_fo1_1_2_4 | intermediate 2 | (1,1,1) | 572.6 | 467.2 | 551.7 | 574.6 | 559.0 (1) | 695.1 | 613.9 | 654.2 | launch a[0] (generate toggles, below kill) | -14.55 | +1.83 |
+| knowles_w16_fo1_1_2_4 | intermediate 3 | (2,2,2) | 667.1 | 412.2 | 510.0 | 474.8 | 489.0 (1) | 685.0 | 530.1 | 607.5 | launch a[0] (generate toggles, below kill) | -19.52 | +1.11 |
+| knowles_w16_fo1_1_2_4 | min delay | (2,2,2) | 667.1 | 412.2 | 510.0 | 474.8 | 489.0 (1) | 685.0 | 530.1 | 607.5 | launch a[0] (generate toggles, below kill) | -19.52 | +1.11 |
+| knowles_w16_fo1_2_4_8 | min size | (1,1,1) | 465.4 | 621.3 | 699.4 | 786.9 | 743.1 (1) | 901.8 | 853.0 | 877.2 | launch a[0] (generate toggles, below kill) | -15.29 | +1.59 |
+| knowles_w16_fo1_2_4_8 | intermediate 1 | (1,2,2) | 492.1 | 497.2 | 552.0 | 626.8 | 589.4 (1) | 763.7 | 698.1 | 730.3 | launch a[0] (generate toggles, below kill) | -19.28 | +1.08 |
+| knowles_w16_fo1_2_4_8 | min delay-width | (1,2,4) | 502.0 | 476.5 | 551.5 | 557.1 | 554.3 (1) | 763.5 | 628.9 | 695.6 | launch a[0] (generate toggles, below kill) | -20.31 | +0.92 |
+| knowles_w16_fo1_2_4_8 | intermediate 2 | (2,2,4) | 558.5 | 432.2 | 541.0 | 475.3 | 508.2 (1) | 770.7 | 559.5 | 665.1 | launch a[0] (generate toggles, below kill) | -23.60 | +0.58 |
+| knowles_w16_fo1_2_4_8 | intermediate 3 | (4,4,4) | 710.3 | 389.6 | 518.6 | 429.1 | 460.4 (1) | 770.6 | 533.8 | 652.2 | launch a[0] (generate toggles, below kill) | -29.41 | -0.20 |
+| knowles_w16_fo1_2_4_8 | min delay | (4,4,4) | 710.3 | 389.6 | 518.6 | 429.1 | 460.4 (1) | 770.6 | 533.8 | 652.2 | launch a[0] (generate toggles, below kill) | -29.41 | -0.20 |
 
-Mean error -26.70 % (mean |error| 26.70 %, max 35.64 %);
-against launches at bits >= 1: mean +0.87 % (mean |error| 1.05 %, max 1.61 %).
+Mean error -23.81 % (mean |error| 23.81 %, max 35.64 %);
+against launches at bits >= 1: mean +1.05 % (mean |error| 1.18 %, max 1.83 %).
 The paper: within 4 % on average, up to 14.7 % for large fan-out at minimum size.
 
 ## OpenSTA beside SPICE (worst arrival at cout, ps)
@@ -63,7 +81,7 @@ Yosys (`tcl/decks_yosys.tcl`: read_liberty -lib, read_verilog, hierarchy, flatte
 opt_clean; no abc) keeps every instance; OpenSTA (`tcl/decks_sta.tcl`) uses the input slews
 measured at the adder pins in the SPICE deck (per port and edge) and the same output load.
 SPICE column: the whole-graph maximum at cout over the vectors (max rise, max fall, average).
-Our own library (out/sky130_fd_sc_hd_tt_evade.lib) lacks sky130_fd_sc_hd__a222oi_1, sky130_fd_sc_hd__xor2_2, which the adders use, so OpenSTA would time no path through them: that column is pending until `evade cells` characterises it.
+Our own library (out/sky130_fd_sc_hd_tt_evade.lib) did not exist when this report was written: that column is pending (`tcl/decks_sta.tcl` takes the library as a parameter).
 
 | adder | point | s | instances | SPICE rise | fall | avg | STA kit rise | fall | avg | start | vs SPICE % |
 |---|---|---|---:|---:|---:|---:|---:|---:|---:|---|---:|
@@ -97,18 +115,39 @@ Our own library (out/sky130_fd_sc_hd_tt_evade.lib) lacks sky130_fd_sc_hd__a222oi
 | knowles_w8_fo1_2_4 | intermediate 2 | (2,2) | 59 | 430.8 | 596.9 | 513.8 | 500.4 | 819.7 | 660.0 | b[0]/b[0] | +28.5 |
 | knowles_w8_fo1_2_4 | intermediate 3 | (4,4) | 59 | 418.5 | 633.7 | 526.1 | 518.1 | 878.0 | 698.1 | b[0]/b[0] | +32.7 |
 | knowles_w8_fo1_2_4 | min delay | (4,4) | 59 | 418.5 | 633.7 | 526.1 | 518.1 | 878.0 | 698.1 | b[0]/b[0] | +32.7 |
+| knowles_w16_fo1_1_1_1 | min size | (1,1,1) | 162 | 535.5 | 641.5 | 588.5 | 608.9 | 912.4 | 760.7 | a[0]/b[0] | +29.3 |
+| knowles_w16_fo1_1_1_1 | intermediate 1 | (1,1,1) | 162 | 535.5 | 641.5 | 588.5 | 608.9 | 912.4 | 760.7 | a[0]/b[0] | +29.3 |
+| knowles_w16_fo1_1_1_1 | min delay-width | (1,1,1) | 162 | 535.5 | 641.5 | 588.5 | 608.9 | 912.4 | 760.7 | a[0]/b[0] | +29.3 |
+| knowles_w16_fo1_1_1_1 | intermediate 2 | (1,1,1) | 162 | 535.5 | 641.5 | 588.5 | 608.9 | 912.4 | 760.7 | a[0]/b[0] | +29.3 |
+| knowles_w16_fo1_1_1_1 | intermediate 3 | (1,1,1) | 162 | 535.5 | 641.5 | 588.5 | 608.9 | 912.4 | 760.7 | a[0]/b[0] | +29.3 |
+| knowles_w16_fo1_1_1_1 | min delay | (1,1,1) | 162 | 535.5 | 641.5 | 588.5 | 608.9 | 912.4 | 760.7 | a[0]/b[0] | +29.3 |
+| knowles_w16_fo1_1_2_4 | min size | (1,1,1) | 158 | 671.7 | 735.1 | 703.4 | 753.1 | 1021.8 | 887.5 | a[0]/b[0] | +26.2 |
+| knowles_w16_fo1_1_2_4 | intermediate 1 | (1,1,1) | 158 | 671.7 | 735.1 | 703.4 | 753.1 | 1021.8 | 887.5 | a[0]/b[0] | +26.2 |
+| knowles_w16_fo1_1_2_4 | min delay-width | (1,1,1) | 158 | 671.7 | 735.1 | 703.4 | 753.1 | 1021.8 | 887.5 | a[0]/b[0] | +26.2 |
+| knowles_w16_fo1_1_2_4 | intermediate 2 | (1,1,1) | 158 | 671.7 | 735.1 | 703.4 | 753.1 | 1021.8 | 887.5 | a[0]/b[0] | +26.2 |
+| knowles_w16_fo1_1_2_4 | intermediate 3 | (2,2,2) | 158 | 585.1 | 724.5 | 654.8 | 686.9 | 1002.2 | 844.6 | a[0]/b[0] | +29.0 |
+| knowles_w16_fo1_1_2_4 | min delay | (2,2,2) | 158 | 585.1 | 724.5 | 654.8 | 686.9 | 1002.2 | 844.6 | a[0]/b[0] | +29.0 |
+| knowles_w16_fo1_2_4_8 | min size | (1,1,1) | 142 | 916.9 | 941.9 | 929.4 | 1003.6 | 1277.4 | 1140.5 | a[0]/b[0] | +22.7 |
+| knowles_w16_fo1_2_4_8 | intermediate 1 | (1,2,2) | 142 | 754.5 | 802.8 | 778.6 | 867.5 | 1132.4 | 1000.0 | a[0]/b[0] | +28.4 |
+| knowles_w16_fo1_2_4_8 | min delay-width | (1,2,4) | 142 | 683.5 | 802.4 | 743.0 | 815.7 | 1133.9 | 974.8 | a[0]/b[0] | +31.2 |
+| knowles_w16_fo1_2_4_8 | intermediate 2 | (2,2,4) | 142 | 612.5 | 810.2 | 711.3 | 760.5 | 1130.8 | 945.6 | a[0]/b[0] | +32.9 |
+| knowles_w16_fo1_2_4_8 | intermediate 3 | (4,4,4) | 142 | 587.9 | 810.1 | 699.0 | 770.0 | 1158.3 | 964.2 | a[0]/b[0] | +37.9 |
+| knowles_w16_fo1_2_4_8 | min delay | (4,4,4) | 142 | 587.9 | 810.1 | 699.0 | 770.0 | 1158.3 | 964.2 | a[0]/b[0] | +37.9 |
 
-Kit Liberty vs SPICE: mean +28.5 %, max |.| 33.6 %.
+Kit Liberty vs SPICE: mean +28.9 %, max |.| 37.9 %.
 
 ## Run time
 
 | adder | copies | vectors | measurements | model load s | transient s | wall s | wall / (load + tran) |
 |---|---:|---:|---:|---:|---:|---:|---:|
-| knowles_w8_fo1_1_1 | 1 | 34 | 142 | 5.6 | 82.0 | nan | nan |
-| knowles_w8_fo1_1_2 | 2 | 34 | 220 | 5.7 | 789.4 | nan | nan |
-| knowles_w8_fo1_1_4 | 3 | 34 | 298 | 4.7 | 524.2 | nan | nan |
-| knowles_w8_fo1_2_2 | 2 | 34 | 216 | 6.2 | 779.3 | nan | nan |
-| knowles_w8_fo1_2_4 | 3 | 34 | 298 | 4.4 | 515.2 | nan | nan |
+| knowles_w8_fo1_1_1 | 1 | 34 | 142 | 5.2 | 83.6 | 91.4 | 1.03 |
+| knowles_w8_fo1_1_2 | 2 | 34 | 220 | 4.7 | 261.0 | 271.3 | 1.02 |
+| knowles_w8_fo1_1_4 | 3 | 34 | 298 | 3.8 | 526.7 | 541.1 | 1.02 |
+| knowles_w8_fo1_2_2 | 2 | 34 | 216 | 3.7 | 230.9 | 239.3 | 1.02 |
+| knowles_w8_fo1_2_4 | 3 | 34 | 298 | 3.4 | 508.7 | 521.8 | 1.02 |
+| knowles_w16_fo1_1_1_1 | 1 | 36 | 224 | 4.2 | 273.3 | 282.2 | 1.02 |
+| knowles_w16_fo1_1_2_4 | 2 | 36 | 376 | 4.1 | 951.9 | 970.6 | 1.02 |
+| knowles_w16_fo1_2_4_8 | 5 | 36 | 834 | 3.9 | 3283.6 | 3396.1 | 1.03 |
 
-Pool: 0 workers, wall 0.0 s, physical limit 0.0 s (model loads + transients, spread over the workers or the longest session, whichever is larger), ratio nanx.
-Read back from the logs of earlier runs (their wall time was not recorded, and their transient times were taken on a machine shared with other ngspice jobs, load ~20 on 8 cores): knowles_w8_fo1_1_1, knowles_w8_fo1_1_2, knowles_w8_fo1_1_4, knowles_w8_fo1_2_2, knowles_w8_fo1_2_4.
+Pool: 3 workers, wall 3396.2 s, physical limit 3287.5 s (model loads + transients, spread over the workers or the longest session, whichever is larger), ratio 1.03x.
+

@@ -6,6 +6,7 @@ delay (average of rise and fall) of the whole carry graph and of the three-path 
 six sizing points (min size ... min delay; equal size vectors give equal points).
 
 ![8-bit W-D](wd_8.png)
+![16-bit W-D](wd_16.png)
 
 | adder | point | s | W um | D whole ps | D three-path ps |
 |---|---|---|---:|---:|---:|
@@ -39,3 +40,21 @@ six sizing points (min size ... min delay; equal size vectors give equal points)
 | knowles_w8_fo1_2_4 | intermediate 2 | (2,2) | 221.2 | 512.3 | 362.5 |
 | knowles_w8_fo1_2_4 | intermediate 3 | (4,4) | 274.0 | 524.2 | 337.4 |
 | knowles_w8_fo1_2_4 | min delay | (4,4) | 274.0 | 524.2 | 337.4 |
+| knowles_w16_fo1_1_1_1 | min size | (1,1,1) | 579.2 | 542.2 | 445.4 |
+| knowles_w16_fo1_1_1_1 | intermediate 1 | (1,1,1) | 579.2 | 542.2 | 445.4 |
+| knowles_w16_fo1_1_1_1 | min delay-width | (1,1,1) | 579.2 | 542.2 | 445.4 |
+| knowles_w16_fo1_1_1_1 | intermediate 2 | (1,1,1) | 579.2 | 542.2 | 445.4 |
+| knowles_w16_fo1_1_1_1 | intermediate 3 | (1,1,1) | 579.2 | 542.2 | 445.4 |
+| knowles_w16_fo1_1_1_1 | min delay | (1,1,1) | 579.2 | 542.2 | 445.4 |
+| knowles_w16_fo1_1_2_4 | min size | (1,1,1) | 572.6 | 654.2 | 559.0 |
+| knowles_w16_fo1_1_2_4 | intermediate 1 | (1,1,1) | 572.6 | 654.2 | 559.0 |
+| knowles_w16_fo1_1_2_4 | min delay-width | (1,1,1) | 572.6 | 654.2 | 559.0 |
+| knowles_w16_fo1_1_2_4 | intermediate 2 | (1,1,1) | 572.6 | 654.2 | 559.0 |
+| knowles_w16_fo1_1_2_4 | intermediate 3 | (2,2,2) | 667.1 | 607.5 | 489.0 |
+| knowles_w16_fo1_1_2_4 | min delay | (2,2,2) | 667.1 | 607.5 | 489.0 |
+| knowles_w16_fo1_2_4_8 | min size | (1,1,1) | 465.4 | 877.2 | 743.1 |
+| knowles_w16_fo1_2_4_8 | intermediate 1 | (1,2,2) | 492.1 | 730.3 | 589.4 |
+| knowles_w16_fo1_2_4_8 | min delay-width | (1,2,4) | 502.0 | 695.6 | 554.3 |
+| knowles_w16_fo1_2_4_8 | intermediate 2 | (2,2,4) | 558.5 | 665.1 | 508.2 |
+| knowles_w16_fo1_2_4_8 | intermediate 3 | (4,4,4) | 710.3 | 652.2 | 460.4 |
+| knowles_w16_fo1_2_4_8 | min delay | (4,4,4) | 710.3 | 652.2 | 460.4 |
