@@ -16,6 +16,9 @@ XDUT{{ c.n }} {{ c.ports }} {{ dut_cell }}
 CLOAD{{ c.n }} out{{ c.n }} 0 {{ c.load }}
 {% endfor %}
 .control
+* keep only the probed vectors, and drop each slew's plot once measured: memory stays flat
+save src{% for c in copies %} dut_in{{ c.n }} out{{ c.n }} vsense{{ c.n }}#branch{% endfor %}
+
 rusage all
 {% for p in points %}
 * {{ p.comment }}
@@ -28,6 +31,7 @@ tran {{ p.tstep }} {{ p.tstop }} 0 {{ p.tstep }}
 {% endfor %}
 echo "RES {{ m.id }} $&{{ m.out }}"
 {% endfor %}
+destroy all
 {% endfor %}
 rusage trantime
 .endc

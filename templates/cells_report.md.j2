@@ -1,14 +1,15 @@
 # Cell characterisation (`evade cells`, issue 3)
 
 Kit `{{ kit }}`; {{ cells | length }} cells: {{ cells | join(", ") }}.
-Library `{{ s.library }}` ({{ s.check.cells }} cells, {{ s.check.arcs }} timing groups, 7x7 tables);
+Library `{{ s.library }}` ({{ s.check.cells }} cells, {{ s.check.arcs }} timing groups, {{ n }}x{{ n }} tables);
 liberty-parser round trip and `check_liberty` pass; OpenSTA printed {{ v.sta_messages | length }} lines reading it.
 All numbers below are from this project's ngspice runs; the kit's shipped Liberty is only read to compare.
 
 Reproduce: `evade cells --validate --report reports/cells.md` (8 cores: {{ "%.0f" | format(s.wall_s) }} s wall, tables and unseen points together).
 
-**Index rule.** Input slew: 7 points geometric from 10 ps to the kit header's `default_max_transition`.
-Load: 7 points geometric from 0.5 fF to drive x 0.1 pF (drive = the `_N` suffix).
+**Index rule** (`evade/cells/grid.py`). Input slew: {{ n }} points from 10 ps to the kit header's `default_max_transition`, at {{ positions.slew|join(", ") }} twentieths of the log range.
+Load: {{ n }} points from 0.5 fF to drive x 0.1 pF (drive = the `_N` suffix), at {{ positions.load|join(", ") }} twentieths of the log range.
+The positions and the size were measured (`evade cells-index`): on dense 21x21 ngspice tables of inv_1, inv_4, nand2_4, nor2_4, xor2_1 and buf_1, comparing every dense point between the indices with the bilinear lookup, the best 7-point positions still leave {{ "%.1f"|format(100 * study[7]) }} % worst error (even geometric spacing {{ "%.1f"|format(100 * study_even[7]) }} %), the chosen 10-point positions {{ "%.1f"|format(100 * study[10]) }} % (even spacing {{ "%.1f"|format(100 * study_even[10]) }} %): the output transition and delay bend along a ridge that runs diagonally through (slew, load), where the output stops following the input edge and starts following the load, and a 7x7 grid cannot hold 5 % across it. The library is therefore 10x10 by default; `--index-points 7` writes the 7x7 form.
 Multi-state arcs (a21oi/o21ai B1, ...): every sensitising side state is simulated; the table is the point-by-point worst, the Liberty comment says which state was worst where.
 xor2/xnor2: like the shipped library, two timing groups per pin (positive_unate and negative_unate), each with the `when` of its side state; OpenSTA reads them without messages.
 
@@ -16,7 +17,7 @@ xor2/xnor2: like the shipped library, two timing groups per pin (positive_unate 
 
 ## 1. Unseen points (bound {{ "%.0f" | format(unseen_bound * 100) }}% worst per arc)
 
-ngspice at the 6x6 geometric midpoints between the indices vs bilinear lookup of the table.
+ngspice at the {{ n - 1 }}x{{ n - 1 }} geometric midpoints between the indices vs bilinear lookup of the table.
 {% if unseen_fail %}**{{ unseen_fail | length }} arc tables exceed the bound** (see below).{% else %}Every arc table is within the bound.{% endif %}
 
 ![unseen](cells_unseen.png)

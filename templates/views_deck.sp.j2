@@ -34,6 +34,7 @@ tran {{ p.tmax }} {{ p.tstop }} 0 {{ p.tmax }}
 {{ m.line }}
 echo "RES {{ m.id }} $&{{ m.id }}"
 {% endfor %}
+destroy all
 {% endfor %}
 rusage trantime
 .endc

@@ -11,8 +11,7 @@ import pytest
 
 from evade import EvadeError
 from evade.cells.check import check_liberty
-from evade.cells.run import (SHIPPED_BOUND, UNSEEN_BOUND, UNSEEN_BOUND_TOP_SLEW_DELAY, run_cells,
-                             sta_messages)
+from evade.cells.run import SHIPPED_BOUND, UNSEEN_BOUND, run_cells, sta_messages
 
 from conftest import CASES
 
@@ -21,7 +20,7 @@ CELLS = ("inv_1", "nand2_1", "buf_1")  # abc needs a buffer gate
 
 @pytest.fixture(scope="module")
 def run(kit, tmp_path_factory):
-    """Characterise two cells (7x7 tables) plus 3x3 unseen midpoints, in one pool."""
+    """Characterise three cells (default 10x10 tables) plus 3x3 unseen midpoints, one pool."""
     base = tmp_path_factory.mktemp("cells")
     s = run_cells(kit, CELLS, base / "out", base / "build", jobs=None, validate=True,
                   progress=False, unseen_subset=(3, 3))
@@ -33,15 +32,8 @@ def test_unseen_points_within_bound(run):
     """Table bilinear lookup vs fresh ngspice runs between the indices."""
     unseen = run["validation"]["unseen"]
     assert len(unseen) == 4 * 4  # inv A, nand2 A, B, buf A x four tables
-    # 5% everywhere except delays in the slowest slew interval (0.65..1.5 ns): there the
-    # measured error reaches 6.2% (nand2_1 B cell_fall at 0.988 ns, 4.5 fF; delay bends toward
-    # zero with slew), bound 7% -- see UNSEEN_BOUND_TOP_SLEW_DELAY and reports/cells.md
-    bad = [(a["arc"], a["worst_below_top"], a["worst_point"]) for a in unseen
-           if a["worst_below_top"] > UNSEEN_BOUND]
+    bad = [(a["arc"], a["worst"], a["worst_point"]) for a in unseen if a["worst"] > UNSEEN_BOUND]
     assert not bad, bad
-    for a in unseen:
-        bound = UNSEEN_BOUND_TOP_SLEW_DELAY if a["table"].startswith("cell_") else UNSEEN_BOUND
-        assert a["worst_top"] <= bound, (a["arc"], a["worst_top"], a["worst_point"])
 
 
 @pytest.mark.spice
@@ -126,3 +118,42 @@ def test_committed_sample_reads_clean(kit):
     counts = check_liberty(sample, kit)
     assert counts["cells"] == 3
     assert sta_messages(sample) == []
+
+
+def test_a222oi_sessions_split_per_pin(kit, tmp_path):
+    """a222oi_1 (Y = !(A1&A2 | B1&B2 | C1&C2)): a pin is sensitised when its partner is 1 and
+    neither other pair is 11, i.e. 3 x 3 = 9 side states per pin, 54 in all; with more states
+    than SPLIT_STATES the cell runs as one session per pin, each holding that pin's 9 states."""
+    from evade.cells.char import SPLIT_STATES, plan_tables
+    plans = plan_tables(kit, ["a222oi_1"], tmp_path, index_points=7)
+    assert 54 > SPLIT_STATES
+    assert sorted(p.session.name for p in plans) == sorted(
+        f"a222oi_1_table_{p}" for p in ("A1", "A2", "B1", "B2", "C1", "C2"))
+    for p in plans:
+        assert len(p.arcs) == 9 and {a.pin for a in p.arcs} == {p.session.name.rsplit("_", 1)[1]}
+        for a in p.arcs:
+            side = dict(a.side)
+            pairs = [("A1", "A2"), ("B1", "B2"), ("C1", "C2")]
+            own = next(q for q in pairs if a.pin in q)
+            assert side[own[1 - own.index(a.pin)]] == 1
+            assert not any(side[x] and side[y] for x, y in pairs if (x, y) != own)
+
+
+def test_index_study_measures_bilinear_error():
+    """The index study's lookup error: zero on a function bilinear in (slew, load), and on
+    |slew - load|-like ridge exactly the analytic midpoint error of linear interpolation."""
+    from evade.cells.index_study import DENSE, Study
+    x = np.geomspace(0.01, 1.5, DENSE)
+    y = np.geomspace(0.0005, 0.1, DENSE)
+    flat = 1.0 + np.outer(x, np.ones(DENSE)) * 2.0 + np.outer(np.ones(DENSE), y) * 3.0
+    data = {"c": {"slews": x.tolist(), "loads": y.tolist(), "groups": {"A": {
+        t: flat.tolist() for t in ("cell_rise", "cell_fall", "rise_transition",
+                                   "fall_transition")}}}}
+    ends = (0, DENSE - 1)
+    assert Study(data).errors(ends, ends).max() < 1e-12
+    # quadratic in slew only: the lookup between two indices errs by (x-a)(b-x) at x
+    quad = np.outer(x ** 2, np.ones(DENSE)) + 10.0
+    data["c"]["groups"]["A"] = {t: quad.tolist() for t in data["c"]["groups"]["A"]}
+    e = Study(data).errors(ends, ends).max()
+    expect = max((xi - x[0]) * (x[-1] - xi) / (xi ** 2 + 10.0) for xi in x)
+    assert e == pytest.approx(expect, rel=1e-9)

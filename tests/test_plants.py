@@ -1,5 +1,6 @@
 """Each planted fault must push a checked delay outside its tolerance on its arc
 (runs ngspice: two small three-path decks per plant)."""
+import math
 from pathlib import Path
 
 import pytest
@@ -14,9 +15,11 @@ def test_plant_is_caught(kit, tmp_path, name):
     results = run_plant(name, kit, FITS, tmp_path)
     caught = [r for r in results if r.caught]
     assert caught, "\n".join(r.line() for r in results)
-    # detection by value: both runs produced delays, the planted one is off by > tolerance
+    # detection by value: both runs produced delays (a cell delay may be negative at a slow
+    # input edge), the planted one is off by more than the tolerance
     for r in caught:
-        assert r.clean > 0 and r.planted > 0 and abs(r.error) > r.tolerance
+        assert math.isfinite(r.clean) and math.isfinite(r.planted) and r.clean != r.planted
+        assert abs(r.error) > r.tolerance
 
 
 def test_clean_macro_liberty_matches_spice_in_sta(tmp_path):

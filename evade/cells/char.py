@@ -10,11 +10,14 @@ import numpy as np
 
 from evade import EvadeError
 from evade.cells.deck import SETTLED, CellPlan, plan_cell
-from evade.cells.grid import cell_index, midpoints
+from evade.cells.grid import N_INDEX, cell_index, midpoints
+from evade.effort.arcs import cell_arcs
 from evade.spice import run_pool, spiceinit_text
 
 DEFAULT_CELLS = tuple(f"{c}_{d}" for c in ("inv", "nand2", "nor2", "a21oi", "o21ai")
-                      for d in (1, 2, 4)) + ("xor2_1", "xnor2_1", "buf_1")
+                      for d in (1, 2, 4)) + ("xor2_1", "xnor2_1", "buf_1", "xor2_2", "a222oi_1")
+# xor2_2 (sum bits at the larger sizing points) and a222oi_1 (cin folded into bit 0): the
+# generator maps to them, so a cell-level STA of the adders needs them
 # buf_1: ABC's mapper (Yosys `abc -liberty`) needs a buffer gate in the library; without one
 # it stops ("genlib library reader cannot detect the buffer gate", ABC status B)
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -129,50 +132,71 @@ def group_arcs(arcs: list[ArcData]) -> list[TimingGroup]:
     return out
 
 
-def plan_tables(kit, cells, build: Path) -> list[CellPlan]:
+# A cell with more sensitising states than this gets one session per input pin: a222oi_1
+# has 54 states (9 per pin), and one session would hold 54 x 7 copies in one matrix and run
+# on one core; per pin, six sessions share the pool. Pins never share a timing group, so the
+# worst-of-states and the tables are the same either way.
+SPLIT_STATES = 8
+
+
+def _sessions(kit, cell, build: Path, slews, loads, tag, **kw) -> list[CellPlan]:
+    arcs = cell_arcs(kit.cell(cell))
+    pins = list(dict.fromkeys(a.pin for a in arcs)) if len(arcs) > SPLIT_STATES else [None]
+    return [plan_cell(kit, cell, Path(build) / "cells", slews, loads, tag, pin=p, **kw)
+            for p in pins]
+
+
+def plan_tables(kit, cells, build: Path, index_points: int = N_INDEX) -> list[CellPlan]:
     plans = []
     for c in cells:
-        slews, loads = cell_index(kit, c)
-        plans.append(plan_cell(kit, c, Path(build) / "cells", slews, loads, "table"))
+        slews, loads = cell_index(kit, c, index_points)
+        plans += _sessions(kit, c, build, slews, loads, "table")
     return plans
 
 
-def plan_unseen(kit, cells, build: Path, n_slew=None, n_load=None) -> list[CellPlan]:
+def plan_unseen(kit, cells, build: Path, n_slew=None, n_load=None,
+                index_points: int = N_INDEX) -> list[CellPlan]:
     """Sessions at the geometric midpoints between table indices (optionally a subset)."""
     plans = []
     for c in cells:
-        slews, loads = cell_index(kit, c)
+        slews, loads = cell_index(kit, c, index_points)
         ms, ml = midpoints(slews), midpoints(loads)
         if n_slew:
             ms = ms[np.linspace(0, len(ms) - 1, n_slew).round().astype(int)]
         if n_load:
             ml = ml[np.linspace(0, len(ml) - 1, n_load).round().astype(int)]
-        plans.append(plan_cell(kit, c, Path(build) / "cells", ms, ml, "unseen",
-                               capacitance=False))
+        plans += _sessions(kit, c, build, ms, ml, "unseen", capacitance=False)
     return plans
 
 
 def characterise(kit, cells=DEFAULT_CELLS, build: Path = Path("build"), jobs=None,
-                 progress=True, extra_plans=()) -> tuple[list[CellData], dict]:
+                 progress=True, extra_plans=(), index_points: int = N_INDEX
+                 ) -> tuple[list[CellData], dict]:
     """Run table sessions (plus any extra plans in the same pool).
 
     Returns (cell data, {session name: (plan, result)} for the extra plans)."""
     cells = list(dict.fromkeys(cells))
     conv = kit.conventions
-    plans = plan_tables(kit, cells, build)
+    plans = plan_tables(kit, cells, build, index_points)
     t0 = time.perf_counter()
     results = run_pool([p.session for p in plans + list(extra_plans)], spiceinit_text(kit),
                        jobs, progress)
     wall = time.perf_counter() - t0
-    data = []
+    by_cell: dict[str, list[CellPlan]] = {}
     for p in plans:
-        r = results[p.session.name]
-        info = kit.cell(p.cell)
-        arcs = collect(p, r, conv)
-        cd = CellData(p.cell, p.short, info.area, info.output.function, info.output.name,
-                      info.inputs, p.slews, p.loads, arcs, pin_caps(p, r, conv),
-                      group_arcs(arcs), r.wall, p.points)
-        data.append(cd)
+        by_cell.setdefault(p.cell, []).append(p)
+    data = []
+    for cell, ps in by_cell.items():
+        info = kit.cell(cell)
+        arcs, caps = [], {}
+        for p in ps:
+            arcs += collect(p, results[p.session.name], conv)
+            caps.update(pin_caps(p, results[p.session.name], conv))
+        p = ps[0]
+        data.append(CellData(p.cell, p.short, info.area, info.output.function, info.output.name,
+                             info.inputs, p.slews, p.loads, arcs, caps, group_arcs(arcs),
+                             sum(results[q.session.name].wall for q in ps),
+                             sum(q.points for q in ps)))
     extra = {p.session.name: (p, results[p.session.name]) for p in extra_plans}
     extra["_wall"] = wall
     return data, extra

@@ -18,7 +18,10 @@ import click
               help="with --validate: write the markdown report (and PNGs beside it)")
 @click.option("--sample", type=click.Path(path_type=Path), default=None,
               help="also write inv_1, nand2_1, xor2_1 of the library here (they must be in CELLS)")
-def cells_cmd(cells, out, build, jobs, validate, report, sample):
+@click.option("--index-points", type=click.Choice(["7", "10"]), default="10", show_default=True,
+              help="table size per axis: 10 holds 5% between indices, 7 is the shipped "
+                   "library's size (see evade/cells/grid.py)")
+def cells_cmd(cells, out, build, jobs, validate, report, sample, index_points):
     """Characterise CELLS (default: inv/nand2/nor2/a21oi/o21ai _1/_2/_4, xor2_1, xnor2_1)
     at the kit's tt corner into OUT/sky130_fd_sc_hd_tt_evade.lib."""
     from evade.cells.char import DEFAULT_CELLS
@@ -26,11 +29,29 @@ def cells_cmd(cells, out, build, jobs, validate, report, sample):
     from evade.kit import Kit
     if report and not validate:
         raise click.UsageError("--report needs --validate")
-    s = run_cells(Kit(), cells or DEFAULT_CELLS, out, build, jobs, validate, report)
+    s = run_cells(Kit(), cells or DEFAULT_CELLS, out, build, jobs, validate, report,
+                  index_points=int(index_points))
     if sample:
         from evade.cells.liberty import write_sample
         write_sample(Kit(), Path(s["library"]), sample)
     click.echo(summary_table(s))
 
 
-commands = [cells_cmd]
+@click.command("cells-index")
+@click.option("--build", type=click.Path(path_type=Path), default=Path("build"),
+              show_default=True, help="scratch folder for the dense decks")
+@click.option("--jobs", type=int, default=None, help="parallel ngspice sessions")
+def cells_index_cmd(build, jobs):
+    """Measure where table indices belong: dense 21x21 ngspice tables of six cells, and the
+    best 7- and 10-point index positions for bilinear lookup (the numbers behind
+    evade/cells/grid.py POSITIONS). Long: about an hour on 8 cores."""
+    from evade.cells.index_study import run_study
+    from evade.kit import Kit
+    out = run_study(Kit(), build, jobs=jobs)
+    for r in out["results"]:
+        click.echo(f"{r['points']:>2} points: even spacing worst {r['even_worst']:.1%}; best "
+                   f"slew {r['slew']} load {r['load']} worst {r['worst']:.1%} "
+                   f"({' '.join(r['worst_table'])})")
+
+
+commands = [cells_cmd, cells_index_cmd]

@@ -16,6 +16,7 @@ from evade import EvadeError
 from evade.effort.arcs import Arc, cell_arcs
 from evade.effort.sweep import STEPS_PER_SLEW, _ports
 from evade.spice import Session, render
+from evade.spice.meas import charge_lines, delay_line, transition_line
 
 T1 = 0.2e-9          # s, first input edge
 # s, settle time after each full input ramp. Slowest measured output (nor2_1 rise at its
@@ -27,9 +28,14 @@ SETTLED = 0.01       # fraction of vdd: "at the rail"
 # small loads. Measured on inv_1: a 10 ps cap moved transitions by up to 1.9 ps (5% of a
 # 40 ps value) against 1 ps; 1 ps vs 0.33 ps moved every table value by < 0.04 ps.
 TMAX_CAP = 1e-12
-# the pin capacitance is measured in the transient of this slew index (~50 ps in the
-# default grid: a typical edge inside a design), output unloaded
-CIN_SLEW_INDEX = 2
+# the pin capacitance is measured in the transient of the slew index nearest this edge (a
+# typical edge inside a design), output unloaded
+CIN_SLEW = 50e-12
+
+
+def cin_slew_index(slews_s) -> int:
+    """Index of the slew (seconds) nearest CIN_SLEW on a log scale."""
+    return int(np.argmin(np.abs(np.log(np.asarray(slews_s, float) / CIN_SLEW))))
 
 
 @dataclass
@@ -47,14 +53,16 @@ class CellPlan:
 
 
 def plan_cell(kit, cell: str, workdir: Path, slews, loads, tag: str = "table",
-              capacitance: bool = True) -> CellPlan:
+              capacitance: bool = True, pin: str | None = None) -> CellPlan:
+    """pin: only that input's arc states (a session of their own, see char.SPLIT_STATES)."""
     conv = kit.conventions
     info = kit.cell(cell)
-    arcs = cell_arcs(info)
+    arcs = [a for a in cell_arcs(info) if pin is None or a.pin == pin]
     short = info.name.removeprefix(kit.prefix)
+    if not arcs:
+        raise EvadeError(f"cell {short}: no arc from pin {pin}")
     slews, loads = np.asarray(slews, float), np.asarray(loads, float)
-    if capacitance and len(slews) <= CIN_SLEW_INDEX:
-        raise EvadeError(f"cell {short}: capacitance needs at least {CIN_SLEW_INDEX + 1} slews")
+    cin_si = cin_slew_index(slews * conv.time_unit)
     tu, cu = conv.time_unit, conv.cap_unit
     vdd = conv.nom_voltage * conv.voltage_unit
     copies, meas, labels, settle = [], {}, {}, {}
@@ -102,17 +110,11 @@ def plan_cell(kit, cell: str, workdir: Path, slews, loads, tag: str = "table",
                 where = f"arc {arc.key}, point slew={s:g} load={c:g}"
                 for in_edge in ("rise", "fall"):
                     oe = arc.out_edge(in_edge)
-                    vin = conv.delay_threshold(in_edge, "input") * vdd
-                    vout = conv.delay_threshold(oe, "output") * vdd
                     mid = f"d{si}c{n}{oe[0]}"
-                    add(mid, f"meas tran {mid} trig v(dut_in{n}) val={vin:.6g} {in_edge}=1 "
-                             f"targ v(out{n}) val={vout:.6g} {oe}=1",
+                    add(mid, delay_line(conv, mid, f"v(dut_in{n})", in_edge, f"v(out{n})", oe),
                         f"{where}, cell_{oe} (input {in_edge})", (i, "cell", oe, si, j))
-                    lo, hi = conv.slew_thresholds(oe)
-                    a, b = (lo, hi) if oe == "rise" else (hi, lo)
                     mid = f"t{si}c{n}{oe[0]}"
-                    add(mid, f"meas tran {mid} trig v(out{n}) val={a * vdd:.6g} {oe}=1 "
-                             f"targ v(out{n}) val={b * vdd:.6g} {oe}=1",
+                    add(mid, transition_line(conv, mid, f"v(out{n})", oe),
                         f"{where}, {oe}_transition (input {in_edge})",
                         (i, "transition", oe, si, j))
                     # the output must have settled before the next edge / the end
@@ -121,15 +123,14 @@ def plan_cell(kit, cell: str, workdir: Path, slews, loads, tag: str = "table",
                     add(mid, f"meas tran {mid} find v(out{n}) at={at:.9g}",
                         f"{where}, output settled after input {in_edge}", None)
                     settle[mid] = (labels[mid], vdd if oe == "rise" else 0.0)
-            if capacitance and si == CIN_SLEW_INDEX:
+            if capacitance and si == cin_si:
                 n = cin_copy[i]
                 for edge, lo_t, hi_t in (("rise", T1, t2), ("fall", t2, tstop)):
                     mid = f"q{i}{edge[0]}"
-                    sign = "" if edge == "rise" else "-"
-                    add(mid, f"meas tran {mid} integ i(vsense{n}) from={lo_t:.6g} to={hi_t:.6g}",
+                    line, post, _ = charge_lines(conv, mid, f"vsense{n}", lo_t, hi_t, edge)
+                    add(mid, line,
                         f"arc {arc.key}, pin {arc.pin} {edge}_capacitance at slew {s:g}",
-                        (i, "capacitance", edge, si, None),
-                        post=[f"let {mid}c = {sign}{mid}/{vdd:.6g}"])
+                        (i, "capacitance", edge, si, None), post=post)
     ramp0 = conv.ramp_time(slews[0] * tu)
     deck = render("cells_deck.sp.j2", title=f"{info.name} ({tag})",
                   model_lib=kit.path("model_lib"), model_section=kit.desc["model_section"],
@@ -137,7 +138,7 @@ def plan_cell(kit, cell: str, workdir: Path, slews, loads, tag: str = "table",
                   vdd=f"{vdd:.6g}", t1=f"{T1:.6g}", ramp0=f"{ramp0:.6g}",
                   window0=f"{ramp0 + SETTLE:.6g}", copies=copies, dut_cell=info.name,
                   points=points)
-    name = f"{short}_{tag}"
+    name = f"{short}_{tag}" + (f"_{pin}" if pin else "")
     steps = sum(float(p["tstop"]) / float(p["tstep"]) for p in points)
     cost = len(copies) * kit.transistor_count(info.name) * steps
     return CellPlan(info.name, short, arcs, slews, loads,

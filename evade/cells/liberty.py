@@ -5,12 +5,11 @@ from pathlib import Path
 
 from evade import EvadeError
 from evade.atomic import write_text
-from evade.cells.deck import CIN_SLEW_INDEX
-from evade.cells.grid import LOAD_MAX_PER_DRIVE, LOAD_MIN, N_INDEX, SLEW_MIN, max_transition
+from evade.cells.deck import cin_slew_index
+from evade.cells.grid import LOAD_MAX_PER_DRIVE, LOAD_MIN, POSITIONS, SLEW_MIN, max_transition
 from evade.spice import render
 
 LIB_NAME = "sky130_fd_sc_hd_tt_evade"
-TEMPLATE = f"delay_{N_INDEX}x{N_INDEX}"
 
 _TIME = {1e-15: "1fs", 1e-12: "1ps", 1e-9: "1ns", 1e-6: "1us", 1e-3: "1ms", 1.0: "1s"}
 _VOLT = {1e-3: "1mV", 1.0: "1V"}
@@ -73,18 +72,21 @@ def render_library(kit, cells, name: str = LIB_NAME) -> str:
             "groups": groups, "index_1": _row(cd.slews), "index_2": _row(cd.loads)})
     tu, cu = conv.time_unit, conv.cap_unit
     slews0 = cells[0].slews if cells else None
+    n = len(slews0) if cells else 0
     return render(
         "cells_library.lib.j2", name=name, kit=kit.name, model_lib=kit.desc["model_lib"],
         model_section=kit.desc["model_section"], temperature=f"{conv.nom_temperature:g}",
         voltage=f"{conv.nom_voltage:g}", units=units(conv), th=th,
         slew_derate=f"{conv.slew_derate:g}", max_transition=fmt(max_transition(kit) / tu),
         op_name=f"{kit.desc['corner']}_{conv.nom_temperature:g}C_{conv.nom_voltage:g}V".replace(".", "v"),
-        table_template=TEMPLATE, template_index=", ".join(str(i + 1) for i in range(N_INDEX)),
-        slew_rule=f"{N_INDEX} points geometric from {fmt(SLEW_MIN / tu)} to the header's "
-                  f"default_max_transition {fmt(max_transition(kit) / tu)}",
-        load_rule=f"{N_INDEX} points geometric from {fmt(LOAD_MIN / cu)} to drive x "
-                  f"{fmt(LOAD_MAX_PER_DRIVE / cu)} (drive = the _N suffix)",
-        cin_slew=fmt(slews0[CIN_SLEW_INDEX]) if slews0 is not None else "-",
+        table_template=f"delay_{n}x{n}", template_index=", ".join(str(i + 1) for i in range(n)),
+        slew_rule=f"{n} points from {fmt(SLEW_MIN / tu)} to the header's "
+                  f"default_max_transition {fmt(max_transition(kit) / tu)}, at "
+                  f"{POSITIONS[n]['slew']} twentieths of the log range",
+        load_rule=f"{n} points from {fmt(LOAD_MIN / cu)} to drive x "
+                  f"{fmt(LOAD_MAX_PER_DRIVE / cu)} (drive = the _N suffix), at "
+                  f"{POSITIONS[n]['load']} twentieths of the log range",
+        cin_slew=fmt(slews0[cin_slew_index(slews0 * tu)]) if slews0 is not None else "-",
         n_points=n_points or 0, cells=cells_ctx)
 
 

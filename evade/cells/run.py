@@ -14,15 +14,10 @@ from evade import ROOT, EvadeError
 from evade.atomic import write_text
 from evade.cells.char import DEFAULT_CELLS, characterise, plan_unseen
 from evade.cells.check import check_liberty
+from evade.cells.grid import N_INDEX, POSITIONS, STUDY_EVEN_WORST, STUDY_WORST
 from evade.cells.liberty import LIB_NAME, write_library
 
 UNSEEN_BOUND = 0.05   # issue 3: worst unseen-point error per arc
-# Wider bound, only for delays in the slowest slew interval (between the last two slew
-# indices, 0.65..1.5 ns). Measured reason: there, at loads below ~5 fF, the delay bends with
-# slew (it falls toward zero) and bilinear lookup is off by up to 5-6 ps: 5.6% (inv_1
-# cell_fall) and 6.2% (nand2_1 B cell_fall) at 0.988 ns / 4.5 fF. The 5% bound is NOT met
-# there; a denser top slew index is the fix (reported in reports/cells.md).
-UNSEEN_BOUND_TOP_SLEW_DELAY = 0.07
 SHIPPED_BOUND = 0.25  # issue 3: median error per arc against the shipped tables
 STA_SCRIPT = ROOT / "tcl" / "cells_read.tcl"
 
@@ -42,15 +37,18 @@ def sta_messages(lib: Path) -> list[str]:
 
 
 def run_cells(kit, cells=DEFAULT_CELLS, out=Path("out"), build=Path("build"), jobs=None,
-              validate=False, report=None, progress=True, unseen_subset=(None, None)):
+              validate=False, report=None, progress=True, unseen_subset=(None, None),
+              index_points=N_INDEX):
     cells = list(dict.fromkeys(cells))
-    extra = plan_unseen(kit, cells, build, *unseen_subset) if validate else []
+    extra = plan_unseen(kit, cells, build, *unseen_subset, index_points=index_points) \
+        if validate else []
     t0 = time.perf_counter()
-    data, extra_res = characterise(kit, cells, build, jobs, progress, extra)
+    data, extra_res = characterise(kit, cells, build, jobs, progress, extra, index_points)
     wall = time.perf_counter() - t0
     lib = write_library(kit, data, Path(out) / f"{LIB_NAME}.lib")
     checked = check_liberty(lib, kit)
-    summary = {"library": str(lib), "cells": [], "wall_s": wall, "check": {
+    summary = {"library": str(lib), "cells": [], "wall_s": wall, "index_points": index_points,
+               "check": {
         "cells": checked["cells"], "arcs": checked["arcs"]}}
     for cd in data:
         n_states = len(cd.arcs)
@@ -84,12 +82,7 @@ def run_cells(kit, cells=DEFAULT_CELLS, out=Path("out"), build=Path("build"), jo
 
 
 def _arc_json(a):
-    extra = {}
-    if a.top is not None:
-        e = np.abs(a.errors)
-        extra = {"worst_below_top": float(e[~a.top].max()) if (~a.top).any() else 0.0,
-                 "worst_top": float(e[a.top].max()) if a.top.any() else 0.0}
-    return {**extra, "arc": a.name, "cell": a.cell, "table": a.table, "worst": a.worst,
+    return {"arc": a.name, "cell": a.cell, "table": a.table, "worst": a.worst,
             "worst_plain": a.worst_plain, "median": a.median,
             "median_plain": float(np.median(np.abs(a.plain))),
             "worst_point": [float(x) for x in a.worst_point]}
@@ -108,6 +101,11 @@ def write_report(kit, summary, path: Path, cells):
     v = summary["validation"]
     peer_file = Path(summary.get("peer_json") or (ROOT / "build" / "peer" / "peer.json"))
     peer = json.loads(peer_file.read_text()) if peer_file.exists() else None
+    if peer is None and (ROOT / "reports" / "cells_peer.md").exists():
+        # the committed record of the peer attempt (its runs are not repeated on every report)
+        text = (ROOT / "reports" / "cells_peer.md").read_text().split("\n", 2)[2].strip()
+        peer = {"text": text + "\n\n(From `reports/cells_peer.md`, the founding session's "
+                "measured attempt.)"}
     by_type = {}
     for a in v["shipped"]:
         by_type.setdefault(a["table"], []).append(a["median"])
@@ -120,6 +118,8 @@ def write_report(kit, summary, path: Path, cells):
                   s_per_point=sum(c["session_s"] for c in summary["cells"]) / pts,
                   points=pts, peer=peer, kit=kit.name,
                   unseen_rows=_rows(v["unseen"]), shipped_rows=_rows(v["shipped"]),
+                  n=summary["index_points"], positions=POSITIONS[summary["index_points"]],
+                  study=STUDY_WORST, study_even=STUDY_EVEN_WORST,
                   **_notes(v, summary["cells"]))
     return write_text(path, text)
 
@@ -136,16 +136,11 @@ def _notes(v, cells_summary) -> dict:
         parts.append(f"{t}: {len(xs)} (worst {max(a['worst'] for a in xs):.1%}; at input slew "
                      f"{', '.join(f'{x:g}' for x in slews)})")
     note = ("**Criterion 1 is not met**: " + f"{len(fails)} of {len(v['unseen'])} arc tables "
-            "exceed 5%: " + "; ".join(parts) + ". The 7-point geometric slew index is too "
-            "coarse where the delay bends with slew (slowest interval, 0.65-1.5 ns) and where "
-            "fall transitions are a few ps (fastest interval, smallest loads). The fix is an "
-            "index rule that is denser there (not done in this run)."
+            "exceed 5%: " + "; ".join(parts) + "."
             ) if fails else ""
     heavy = sorted(cells_summary, key=lambda c: -c["session_s"])[:3]
-    rt = ("Session wall times include waiting for the CPU: the machine ran other sessions' "
-          "ngspice jobs at the same time (load average 20-29 on 8 cores during this run); "
-          "the largest sessions were " + ", ".join(f"{c['cell']} ({c['session_s']:.0f} s)"
-                                                  for c in heavy) + ".")
+    rt = ("The largest sessions were " + ", ".join(f"{c['cell']} ({c['session_s']:.0f} s)"
+                                                 for c in heavy) + ".")
     return {"unseen_note": note, "runtime_note": rt}
 
 

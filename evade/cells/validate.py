@@ -40,7 +40,6 @@ class ArcError:
     errors: np.ndarray     # relative errors over the compared points (see module doc)
     worst_point: tuple     # (slew, load, ours, reference)
     plain: np.ndarray = None  # plain (ours - ref) / |ref|
-    top: np.ndarray = None    # True where the point lies in the slowest slew interval
 
     @property
     def name(self):
@@ -71,12 +70,13 @@ def unseen_errors(kit, cells, unseen) -> list[ArcError]:
         cd = by_cell[plan.short]
         groups = {(g.pin, g.positive): g for g in group_arcs(collect(plan, res, conv))}
         for g in cd.groups:
+            if (g.pin, g.positive) not in groups:  # another session of this cell has it
+                continue
             ref = groups[(g.pin, g.positive)]
             for t in TABLES:
-                errs, plain, worst, top = [], [], None, []
+                errs, plain, worst = [], [], None
                 for si, s in enumerate(plan.slews):
                     for lj, c in enumerate(plan.loads):
-                        top.append(s > cd.slews[-2])
                         spice = ref.tables[t][si, lj]
                         tab = bilinear(cd.slews, cd.loads, g.tables[t], s, c)
                         e = (tab - spice) / _scale(ref.tables, t, si, lj)
@@ -85,7 +85,13 @@ def unseen_errors(kit, cells, unseen) -> list[ArcError]:
                         if worst is None or abs(e) > abs(worst[0]):
                             worst = (e, (s, c, tab, spice))
                 out.append(ArcError(cd.short, g.pin, g.timing_sense, t, np.array(errs),
-                                    worst[1], np.array(plain), np.array(top)))
+                                    worst[1], np.array(plain)))
+    seen = {(a.cell, a.pin, a.sense) for a in out}
+    for cd in cells:
+        for g in cd.groups:
+            if (cd.short, g.pin, g.timing_sense) not in seen:
+                raise EvadeError(f"cell {cd.short} pin {g.pin} {g.timing_sense}: no unseen-point "
+                                 f"session measured it")
     return out
 
 

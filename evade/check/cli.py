@@ -16,14 +16,27 @@ FITS = Path("out") / "effort_fits.json"
 @click.option("--fits", type=click.Path(path_type=Path), default=FITS, show_default=True)
 @click.option("--build", type=click.Path(path_type=Path), default=Path("build") / "prove",
               show_default=True)
-@click.option("--width", type=int, default=8, show_default=True,
-              help="Family whose macros (out/views/w<W>, from `evade family`) are proved.")
+@click.option("--width", "widths", type=int, multiple=True, default=(8,), show_default=True,
+              help="Family whose macros (out/views/w<W>, from `evade family`) are proved "
+                   "(repeatable). 16: the three adders of the decks report, see --fos.")
+@click.option("--fos", default=None,
+              help="Only these fan-out vectors, ';'-separated (one --width only); default "
+                   "every vector at 8 bits and (1,1,1,1);(1,1,2,4);(1,2,4,8) at 16.")
+@click.option("--points", default=None, help="Only these sizing points, ','-separated slugs "
+              "(e.g. 'p1,p6'); default all six.")
 @click.option("--out", type=click.Path(path_type=Path), default=Path("out"), show_default=True)
 @click.option("--jobs", "-j", type=int, default=None)
 @click.option("--report", type=click.Path(path_type=Path), default=Path("reports/proof.md"),
               show_default=True)
 @click.option("--no-plants", is_flag=True, help="Skip the planted faults in the proof run.")
-def prove(plants, list_only, fits, build, width, out, jobs, report, no_plants):
+@click.option("--decks-results", type=click.Path(path_type=Path),
+              default=Path("out") / "decks_results.json", show_default=True,
+              help="`evade paths-report` results, summarised in the report if present.")
+@click.option("--cells-summary", type=click.Path(path_type=Path),
+              default=Path("build") / "cells" / "summary.json", show_default=True,
+              help="`evade cells --validate` summary, summarised in the report if present.")
+def prove(plants, list_only, fits, build, widths, fos, points, out, jobs, report, no_plants,
+          decks_results, cells_summary):
     """Prove the macros against direct transistor runs at unseen points and plant faults.
 
     With --plant NAME only that plant runs; it fails unless each plant pushes a checked
@@ -55,24 +68,67 @@ def prove(plants, list_only, fits, build, width, out, jobs, report, no_plants):
     from evade.check.prove import MACRO_TOLERANCE, macro_unseen
     from evade.sizing.run import load_fits
     from evade.spice import render
-    views = Path(out) / "views" / f"w{width}"
-    r = macro_unseen(kit, load_fits(fits), width, views, build / f"w{width}", jobs)
-    macros = sorted(r["macros"].items())
-    worst = max(abs(m["worst_delay"][0]) for _, m in macros)
-    n_ok = sum(abs(m["worst_delay"][0]) <= MACRO_TOLERANCE for _, m in macros)
+    from evade.decks.run import SIXTEEN
+    from evade.knowles.matrices import check_fanout, parse_fanout
+    if fos and len(widths) != 1:
+        raise click.UsageError("--fos needs exactly one --width")
+    sections = []
+    for width in widths:
+        if fos:
+            chosen = [check_fanout(width, parse_fanout(x)) for x in fos.split(";") if x.strip()]
+        else:
+            chosen = SIXTEEN if width == 16 else None
+        views = Path(out) / "views" / f"w{width}"
+        r = macro_unseen(kit, load_fits(fits), width, views, build / f"w{width}", jobs,
+                         fos=chosen, points=[p.strip() for p in points.split(",")]
+                         if points else None)
+        macros = sorted(r["macros"].items())
+        sections.append(dict(
+            width=width, sessions=r["sessions"], wall=r["wall_s"], macros=macros,
+            worst=max(abs(m["worst_delay"][0]) for _, m in macros),
+            n_ok=sum(abs(m["worst_delay"][0]) <= MACRO_TOLERANCE for _, m in macros),
+            adders=len({name.rsplit("_p", 1)[0] for name, _ in macros})))
     grid = ", ".join(f"{k}" for k in ("slew midpoints", "load midpoints"))
-    write_text(report, render("proof.md.j2", width=width, grid=grid, sessions=r["sessions"],
-                              wall=r["wall_s"], macros=macros, tol=MACRO_TOLERANCE,
-                              worst=worst, n_ok=n_ok, plants=results_all))
+    write_text(report, render("proof.md.j2", widths=list(widths), grid=grid, sections=sections,
+                              tol=MACRO_TOLERANCE, plants=results_all,
+                              **other_results(decks_results, cells_summary)))
     click.echo(f"{'macro':<26} {'worst delay err %':>18}  arc")
-    for name, m in macros:
-        click.echo(f"{name:<26} {100 * m['worst_delay'][0]:>+18.1f}  {m['worst_delay'][1]}")
-    click.echo(f"{n_ok}/{len(macros)} macros within {100 * MACRO_TOLERANCE:.0f} %; wrote {report}")
+    for sec in sections:
+        for name, m in sec["macros"]:
+            click.echo(f"{name:<26} {100 * m['worst_delay'][0]:>+18.1f}  {m['worst_delay'][1]}")
+    n_ok = sum(sec["n_ok"] for sec in sections)
+    n_all = sum(len(sec["macros"]) for sec in sections)
+    click.echo(f"{n_ok}/{n_all} macros within {100 * MACRO_TOLERANCE:.0f} %; wrote {report}")
     if missed:
         raise EvadeError(f"planted fault(s) not caught: {', '.join(missed)}")
-    if n_ok < len(macros):
-        raise EvadeError(f"{len(macros) - n_ok} macro(s) outside {100 * MACRO_TOLERANCE:.0f} % "
+    if n_ok < n_all:
+        raise EvadeError(f"{n_all - n_ok} macro(s) outside {100 * MACRO_TOLERANCE:.0f} % "
                          f"at unseen points (see {report})")
+
+
+def other_results(decks_results: Path, cells_summary: Path) -> dict:
+    """Numbers of the other proof runs (their own commands), if their outputs exist."""
+    import json
+    import numpy as np
+    out = {"decks": None, "cells": None}
+    if Path(decks_results).exists():
+        from evade.decks.report import load_json, summary_stats
+        out["decks"] = summary_stats(load_json(decks_results)[0])
+    if Path(cells_summary).exists():
+        v = json.loads(Path(cells_summary).read_text()).get("validation")
+        if v:
+            by_t = {}
+            for a in v["shipped"]:
+                by_t.setdefault(a["table"], []).append(a["median"])
+            worst_u = max(v["unseen"], key=lambda a: a["worst"])
+            out["cells"] = {
+                "tables": len(v["unseen"]), "unseen_worst": worst_u["worst"],
+                "unseen_arc": worst_u["arc"],
+                "unseen_over": sum(a["worst"] > 0.05 for a in v["unseen"]),
+                "shipped": {t: (float(np.median(x)), float(np.max(x)))
+                            for t, x in sorted(by_t.items())},
+                "sta_messages": len(v["sta_messages"])}
+    return out
 
 
 commands = [prove]

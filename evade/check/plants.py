@@ -10,6 +10,8 @@ PlantResult.
 """
 from __future__ import annotations
 
+import numpy as np
+
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -29,10 +31,13 @@ class PlantResult:
     clean: float
     planted: float
     tolerance: float
+    # denominator of the error; default |clean|. The cell-table check divides a delay by
+    # max(|delay|, transition) because a delay crosses zero at slow input edges.
+    scale: float | None = None
 
     @property
     def error(self) -> float:
-        return (self.planted - self.clean) / abs(self.clean)
+        return (self.planted - self.clean) / (self.scale or abs(self.clean))
 
     @property
     def caught(self) -> bool:
@@ -322,7 +327,10 @@ def plant_transistor_length(kit, fits, workdir):
     out = []
     for a in errs:
         slew, load, ours, ref = a.worst_point
-        # checked value: our clean table (ps); measured: ngspice on the planted netlist
+        signed = a.errors[int(np.argmax(np.abs(a.errors)))]
+        # checked value: our clean table (ps); measured: ngspice on the planted netlist; the
+        # error on the validation's own scale
         out.append(PlantResult("transistor-length", f"{a.name} at slew {slew:.3g}, load {load:.3g}",
-                               ours * 1e3, ref * 1e3, CELL_TOLERANCE))
+                               ours * 1e3, ref * 1e3, CELL_TOLERANCE,
+                               scale=abs((ours - ref) / signed) * 1e3 if signed else None))
     return out

@@ -102,26 +102,35 @@ def wd_plots(results, outdir: Path) -> dict:
     return figs
 
 
-def write_reports(results, timing, extra, outdir: Path):
+def summary_stats(results) -> dict:
+    """Three-path vs whole-graph errors and OpenSTA vs SPICE over every adder and point (%)."""
     import numpy as np
+    rs = rows(results)
+    errs = [r["g"]["error_pct"] for r in rs]
+    errs_nc = [r["g"]["error_nocin_pct"] for r in rs]
+    sta_k = [r["g"]["sta"]["kit"]["vs_spice_pct"] for r in rs if "sta" in r["g"]]
+    sta_o = [r["g"]["sta"]["own"]["vs_spice_pct"] for r in rs
+             if "sta" in r["g"] and "own" in r["g"]["sta"]]
+    return dict(mean_abs=float(np.mean(np.abs(errs))), mean=float(np.mean(errs)),
+                max_abs=float(np.max(np.abs(errs))),
+                mean_abs_nc=float(np.mean(np.abs(errs_nc))), mean_nc=float(np.mean(errs_nc)),
+                max_abs_nc=float(np.max(np.abs(errs_nc))),
+                sta_kit_mean=float(np.mean(sta_k)) if sta_k else None,
+                sta_kit_max=float(np.max(np.abs(sta_k))) if sta_k else None,
+                sta_own_mean=float(np.mean(sta_o)) if sta_o else None,
+                sta_own_max=float(np.max(np.abs(sta_o))) if sta_o else None,
+                adders=len(results), rows=len(rs),
+                widths=sorted({2 ** len(r["fo"]) for r in results}))
+
+
+def write_reports(results, timing, extra, outdir: Path):
     from evade.decks import build
     from evade.decks.run import TMAX
     from evade.spice import render
     outdir = Path(outdir)
     rs = rows(results)
     figs = wd_plots(results, outdir)
-    errs = [r["g"]["error_pct"] for r in rs]
-    errs_nc = [r["g"]["error_nocin_pct"] for r in rs]
-    sta_k = [r["g"]["sta"]["kit"]["vs_spice_pct"] for r in rs if "sta" in r["g"]]
-    sta_o = [r["g"]["sta"]["own"]["vs_spice_pct"] for r in rs
-             if "sta" in r["g"] and "own" in r["g"]["sta"]]
-    stats = dict(mean_abs=float(np.mean(np.abs(errs))), mean=float(np.mean(errs)),
-                 max_abs=float(np.max(np.abs(errs))),
-                 mean_abs_nc=float(np.mean(np.abs(errs_nc))), mean_nc=float(np.mean(errs_nc)),
-                 max_abs_nc=float(np.max(np.abs(errs_nc))),
-                 sta_kit_mean=float(np.mean(sta_k)) if sta_k else None,
-                 sta_kit_max=float(np.max(np.abs(sta_k))) if sta_k else None,
-                 sta_own_mean=float(np.mean(sta_o)) if sta_o else None)
+    stats = summary_stats(results)
     setup = " ".join(build.__doc__.split("\n\n", 1)[1].split())
     text = render("decks_report.md.j2", rows=rs, results=results, timing=timing, extra=extra,
                   stats=stats, setup=setup, tmax_ps=TMAX * 1e12)

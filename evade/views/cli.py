@@ -99,8 +99,10 @@ def characterise_cmd(width, fo_text, point, fits, out, grid, pins, jobs, workdir
 @click.option("--width", type=int, required=True, help="Adder width (bits).")
 @click.option("--fos", default=None, help="Only these fan-out vectors, ';'-separated "
               "(e.g. '1,1,1;1,2,4'); default every vector of WIDTH.")
+@click.option("--points", default=None, help="Only these sizing points, ','-separated slugs "
+              "(e.g. 'p1,p6'); default all six. Datasheets need all six and are skipped.")
 @_common
-def family_cmd(width, fos, fits, out, grid, pins, jobs, workdir):
+def family_cmd(width, fos, points, fits, out, grid, pins, jobs, workdir):
     """Characterise every adder of WIDTH at its six sizing points; write one Liberty for the
     family and corner, Verilog + SDF per macro, and a datasheet per adder."""
     from evade.kit import Kit
@@ -114,13 +116,14 @@ def family_cmd(width, fos, fits, out, grid, pins, jobs, workdir):
     kit = Kit()
     folder = out / "views" / f"w{width}"
     fam = R.family(kit, load_fits(fits), width, fo_list)
-    items = R.items_of(fam)
+    chosen = [p.strip() for p in points.split(",")] if points else None
+    items = R.items_of(fam, chosen)
     t0 = time.perf_counter()
     cells = R.characterise(kit, items, workdir or folder / "spice", grid, jobs)
     R.save(cells, folder)
     lib_name = _lib_name(kit, width)
     paths = write_views(kit, cells, folder, lib_name, pins, "family")
-    for fo, _, _ in fam:
+    for fo, _, _ in (fam if not chosen else []):
         paths.append(write_datasheet(kit, cells, fo, folder, f"{lib_name}.lib", "family"))
     _summary(kit, cells)
     click.echo(f"{len(cells)} macros, {len({(tuple(c['fo']), tuple(c['s'])) for c in cells.values()})}"
