@@ -89,6 +89,12 @@ def prove(plants, list_only, fits, build, widths, fos, points, out, jobs, report
             n_ok=sum(abs(m["worst_delay"][0]) <= MACRO_TOLERANCE for _, m in macros),
             adders=len({name.rsplit("_p", 1)[0] for name, _ in macros})))
     grid = ", ".join(f"{k}" for k in ("slew midpoints", "load midpoints"))
+    # the measured part, kept so `evade prove-report` can re-render once the other runs land
+    import dataclasses
+    import json
+    write_text(build / "proof.json", json.dumps(
+        {"widths": list(widths), "sections": sections,
+         "plants": [dataclasses.asdict(r) for r in results_all]}, default=float))
     write_text(report, render("proof.md.j2", widths=list(widths), grid=grid, sections=sections,
                               tol=MACRO_TOLERANCE, plants=results_all,
                               **other_results(decks_results, cells_summary)))
@@ -104,6 +110,35 @@ def prove(plants, list_only, fits, build, widths, fos, points, out, jobs, report
     if n_ok < n_all:
         raise EvadeError(f"{n_all - n_ok} macro(s) outside {100 * MACRO_TOLERANCE:.0f} % "
                          f"at unseen points (see {report})")
+
+
+@click.command("prove-report")
+@click.option("--build", type=click.Path(path_type=Path), default=Path("build") / "prove",
+              show_default=True)
+@click.option("--report", type=click.Path(path_type=Path), default=Path("reports/proof.md"),
+              show_default=True)
+@click.option("--decks-results", type=click.Path(path_type=Path),
+              default=Path("out") / "decks_results.json", show_default=True)
+@click.option("--cells-summary", type=click.Path(path_type=Path),
+              default=Path("build") / "cells" / "summary.json", show_default=True)
+def prove_report(build, report, decks_results, cells_summary):
+    """Re-render reports/proof.md from the last `evade prove` run (BUILD/proof.json) with the
+    current results of `evade cells --validate` and `evade paths-report`; runs nothing."""
+    import json
+    from evade import EvadeError
+    from evade.atomic import write_text
+    from evade.check.plants import PlantResult
+    from evade.check.prove import MACRO_TOLERANCE
+    from evade.spice import render
+    src = Path(build) / "proof.json"
+    if not src.exists():
+        raise EvadeError(f"{src} not found (run `evade prove` first)")
+    d = json.loads(src.read_text())
+    write_text(report, render("proof.md.j2", widths=d["widths"], grid="slew midpoints, load "
+                              "midpoints", sections=d["sections"], tol=MACRO_TOLERANCE,
+                              plants=[PlantResult(**r) for r in d["plants"]],
+                              **other_results(decks_results, cells_summary)))
+    click.echo(f"wrote {report}")
 
 
 def other_results(decks_results: Path, cells_summary: Path) -> dict:
@@ -131,4 +166,4 @@ def other_results(decks_results: Path, cells_summary: Path) -> dict:
     return out
 
 
-commands = [prove]
+commands = [prove, prove_report]

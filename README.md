@@ -24,6 +24,7 @@ OpenSTA (`sta`) and Yosys on PATH.
 evade --help
 evade fit [CELLS...]                  # effort fits from ngspice sweeps -> out/effort_fits.json
 evade cells [CELLS...] [--validate]   # own NLDM cell library -> out/sky130_fd_sc_hd_tt_evade.lib
+evade cells-index                     # where table indices belong (dense ngspice tables, ~1 h)
 evade enumerate 16 [--count]          # Knowles fan-out vectors
 evade show 8 1,2,4                    # T and S matrices + prefix-graph PNG
 evade netlist 8 1,1,2                 # structural Verilog + SPICE
@@ -34,6 +35,7 @@ evade paths 8 1,2,4                   # three-path and whole-graph SPICE, OpenST
 evade paths-report                    # reports/decks.md, reports/wd.md
 evade characterise --width 8 --fo 1,2,4 --point p1   # one macro: Liberty, Verilog, SDF
 evade family --width 8                # every adder and point of a width, datasheets
+evade prove --width 8 [--width 16]    # macros at unseen points, plants -> reports/proof.md
 evade prove --plant all               # planted faults must be caught
 ```
 
@@ -74,9 +76,16 @@ fan-out vector). Outputs are written to a temporary file and renamed into place.
 
 ## Known limits (measured)
 
-- ngspice memory: sessions that keep every node grew to 2.2-7 GB (cells, whole-graph decks),
-  so eight in parallel exhausted 23 GB here; the views decks now `save` only measured nodes
-  (645 MB for a 2-copy session). Use `--jobs 2`-`4` for `paths-report` and `family`.
+- ngspice memory is mostly the circuit (sky130 device instances), not the waveforms: the
+  decks `save` only the measured vectors and `destroy` each point's plot, yet a 16-bit macro
+  deck part holds 5.4 GB and the 16-bit (1,2,4,8) whole-graph deck 7.2 GB. Three 16-bit
+  macro parts beside the cell run reached 23.5 of 23.6 GB here and were stopped: use
+  `--jobs 2`-`3` for `paths-report` and 16-bit `family`/`prove`.
+- Cell tables: a 7x7 NLDM table cannot hold 5 % between its indices on these cells
+  (measured with `evade cells-index`: best 7-point positions 7.6 %, even geometric 9.9 %;
+  the delay and transition bend along a diagonal ridge in (slew, load)). The library is
+  10x10 at measured positions (4.6 % on the study's dense points); `--index-points 7` writes
+  the 7x7 form the shipped library uses.
 - Our carry graph folds cin into bit 0 with an a222oi (the paper's graph has no cin), so the
   worst whole-graph launch (b[0]) is on no paper path: three-path vs whole graph is -25 % on
   all launches, +1.3 % on launches at bits >= 1 (reports/decks.md).
@@ -95,12 +104,13 @@ fan-out vector). Outputs are written to a temporary file and renamed into place.
 
 ## Peer characteriser (issue 3)
 
-No peer numbers yet. `lctime`, the nearest characteriser named for PyPI, is not served here
-(`pip install lctime` -> "from versions: none"). `charlib 1.0.0` (+ PySpice 1.5) was made to
-start through a wrapper subckt tying VPB/VNB and a YAML config with the kit header's
-thresholds (in `build/peer/`, its own venv `build/peer-venv`, never `.venv`), but on inv_1 with
-2 x 2 points it wrote no library: >= 60 s per point (one PySpice simulation per point, each
-reloading the sky130 models) against 0.24 s per point for ours. Details: `reports/cells.md` s.3.
+No peer numbers. `lctime`, the nearest characteriser named for PyPI, is not served here
+(`pip install lctime` -> "from versions: none"; not asked for again). `charlib 1.0.0`
+(+ PySpice 1.5) was made to start through a wrapper subckt tying VPB/VNB and a YAML config with
+the kit header's thresholds (in `build/peer/`, its own venv `build/peer-venv`, never `.venv`),
+but on inv_1 with 2 x 2 points it wrote no library: >= 60 s per point (one PySpice simulation
+per point, each reloading the sky130 models) against 0.24 s per point for ours. The measured
+record is `reports/cells_peer.md`; `reports/cells.md` s.3 repeats it.
 
 ## Proof and planted faults (issue 8, in progress)
 
