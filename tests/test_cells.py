@@ -11,6 +11,7 @@ import pytest
 
 from evade import EvadeError
 from evade.cells.check import check_liberty
+from evade.cells.grid import N_INDEX
 from evade.cells.run import SHIPPED_BOUND, UNSEEN_BOUND, run_cells, sta_messages
 
 from conftest import CASES
@@ -58,7 +59,8 @@ def test_readers(run, kit):
                 tables = {g.group_name: np.asarray(g.get_array("values")) for g in t.groups}
                 assert sorted(tables) == sorted(["cell_rise", "cell_fall", "rise_transition",
                                                  "fall_transition"])
-                assert all(v.shape == (7, 7) for v in tables.values())
+                n = N_INDEX
+                assert all(v.shape == (n, n) for v in tables.values())
 
 
 def _corrupt(src, dst, pattern, repl, count=1):
@@ -73,7 +75,7 @@ def _corrupt(src, dst, pattern, repl, count=1):
 def test_checker_rejects_missing_table(run, kit, tmp_path):
     bad = _corrupt(run["library"], tmp_path / "missing.lib",
                    r'(cell \("sky130_fd_sc_hd__nand2_1"\).*?related_pin : "B";.*?)'
-                   r'rise_transition \("delay_7x7"\) \{.*?\}\n', r"\1")
+                   rf'rise_transition \("delay_{N_INDEX}x{N_INDEX}"\) \{{.*?\}}\n', r"\1")
     with pytest.raises(EvadeError, match=r"nand2_1, arc B->Y .*rise_transition table missing"):
         check_liberty(bad, kit)
     assert sta_messages(run["library"]) == []
