@@ -5,7 +5,7 @@ Library `{{ s.library }}` ({{ s.check.cells }} cells, {{ s.check.arcs }} timing 
 liberty-parser round trip and `check_liberty` pass; OpenSTA printed {{ v.sta_messages | length }} lines reading it.
 All numbers below are from this project's ngspice runs; the kit's shipped Liberty is only read to compare.
 
-Reproduce: `evade cells --validate --report reports/cells.md` (8 cores: {{ "%.0f" | format(s.wall_s) }} s wall, tables and unseen points together).
+Reproduce: `evade cells --validate --report reports/cells.md` (tables and unseen points in one pool; session wall times in the last table, each with model load included).
 
 **Index rule** (`evade/cells/grid.py`). Input slew: {{ n }} points from 10 ps to the kit header's `default_max_transition`, at {{ positions.slew|join(", ") }} twentieths of the log range.
 Load: {{ n }} points from 0.5 fF to drive x 0.1 pF (drive = the `_N` suffix), at {{ positions.load|join(", ") }} twentieths of the log range.

@@ -170,8 +170,8 @@ def plan_unseen(kit, cells, build: Path, n_slew=None, n_load=None,
 
 
 def characterise(kit, cells=DEFAULT_CELLS, build: Path = Path("build"), jobs=None,
-                 progress=True, extra_plans=(), index_points: int = N_INDEX
-                 ) -> tuple[list[CellData], dict]:
+                 progress=True, extra_plans=(), index_points: int = N_INDEX,
+                 reuse: bool = False) -> tuple[list[CellData], dict]:
     """Run table sessions (plus any extra plans in the same pool).
 
     Returns (cell data, {session name: (plan, result)} for the extra plans)."""
@@ -180,7 +180,7 @@ def characterise(kit, cells=DEFAULT_CELLS, build: Path = Path("build"), jobs=Non
     plans = plan_tables(kit, cells, build, index_points)
     t0 = time.perf_counter()
     results = run_pool([p.session for p in plans + list(extra_plans)], spiceinit_text(kit),
-                       jobs, progress)
+                       jobs, progress, reuse=reuse)
     wall = time.perf_counter() - t0
     by_cell: dict[str, list[CellPlan]] = {}
     for p in plans:

@@ -21,7 +21,9 @@ import click
 @click.option("--index-points", type=click.Choice(["7", "10"]), default="10", show_default=True,
               help="table size per axis: 10 holds 5% between indices, 7 is the shipped "
                    "library's size (see evade/cells/grid.py)")
-def cells_cmd(cells, out, build, jobs, validate, report, sample, index_points):
+@click.option("--reuse-logs", is_flag=True,
+              help="read back sessions whose identical deck already ran to the end in BUILD")
+def cells_cmd(cells, out, build, jobs, validate, report, sample, index_points, reuse_logs):
     """Characterise CELLS (default: inv/nand2/nor2/a21oi/o21ai _1/_2/_4, xor2_1, xnor2_1)
     at the kit's tt corner into OUT/sky130_fd_sc_hd_tt_evade.lib."""
     from evade.cells.char import DEFAULT_CELLS
@@ -30,7 +32,7 @@ def cells_cmd(cells, out, build, jobs, validate, report, sample, index_points):
     if report and not validate:
         raise click.UsageError("--report needs --validate")
     s = run_cells(Kit(), cells or DEFAULT_CELLS, out, build, jobs, validate, report,
-                  index_points=int(index_points))
+                  index_points=int(index_points), reuse=reuse_logs)
     if sample:
         from evade.cells.liberty import write_sample
         write_sample(Kit(), Path(s["library"]), sample)

@@ -38,12 +38,13 @@ def sta_messages(lib: Path) -> list[str]:
 
 def run_cells(kit, cells=DEFAULT_CELLS, out=Path("out"), build=Path("build"), jobs=None,
               validate=False, report=None, progress=True, unseen_subset=(None, None),
-              index_points=N_INDEX):
+              index_points=N_INDEX, reuse=False):
     cells = list(dict.fromkeys(cells))
     extra = plan_unseen(kit, cells, build, *unseen_subset, index_points=index_points) \
         if validate else []
     t0 = time.perf_counter()
-    data, extra_res = characterise(kit, cells, build, jobs, progress, extra, index_points)
+    data, extra_res = characterise(kit, cells, build, jobs, progress, extra, index_points,
+                                   reuse)
     wall = time.perf_counter() - t0
     lib = write_library(kit, data, Path(out) / f"{LIB_NAME}.lib")
     checked = check_liberty(lib, kit)

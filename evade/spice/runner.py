@@ -124,14 +124,43 @@ def parse_results(log: str, labels: dict[str, str], deck) -> dict[str, float]:
     return values
 
 
+def reused_result(session: Session) -> SessionResult | None:
+    """The result of an earlier run of exactly this deck, read back from its log (None if the
+    deck text differs or the log is missing or incomplete)."""
+    deck = session.workdir / f"{session.name}.sp"
+    log_path = session.workdir / f"{session.name}.log"
+    if not (deck.exists() and log_path.exists() and deck.read_text() == session.deck):
+        return None
+    log = log_path.read_text()
+    wall = logged_wall(log)
+    if wall != wall:   # no wall line: the run did not finish
+        return None
+    values = parse_results(log, session.labels, deck)
+    load = re.search(r"Netlist loading time\s*=\s*([0-9.eE+-]+)", log)
+    trans = re.findall(r"Transient analysis time\s*=\s*([0-9.eE+-]+)", log)
+    return SessionResult(session.name, values, wall,
+                         float(load.group(1)) if load else float("nan"),
+                         float(trans[-1]) if trans else float("nan"), log)
+
+
 def run_pool(sessions: list[Session], spiceinit: str, jobs: int | None = None,
-             progress: bool = True) -> dict[str, SessionResult]:
-    """Process pool over sessions, one ngspice process each."""
+             progress: bool = True, reuse: bool = False) -> dict[str, SessionResult]:
+    """Process pool over sessions, one ngspice process each. With reuse, a session whose
+    identical deck already ran to completion is read back from its log instead."""
     from tqdm import tqdm
     jobs = jobs or int(os.environ.get("EVADE_JOBS", 0)) or os.cpu_count() or 1
     jobs = max(1, min(jobs, len(sessions)))
     ngspice_binary()
     results: dict[str, SessionResult] = {}
+    if reuse:
+        for s in list(sessions):
+            r = reused_result(s)
+            if r is not None:
+                results[s.name] = r
+        sessions = [s for s in sessions if s.name not in results]
+        if not sessions:
+            return results
+        jobs = max(1, min(jobs, len(sessions)))
     # longest decks first so the slowest session doesn't start last
     order = sorted(sessions, key=lambda s: -s.cost)
     with ProcessPoolExecutor(max_workers=jobs) as pool:
