@@ -61,7 +61,7 @@ Median error per timing group and table, % (plain relative median in brackets wh
 
 ## Run time
 
-{{ points }} table points (arc states x 49) in {{ s.cells | length }} sessions: {{ "%.3f" | format(s_per_point) }} s of session wall per point (one ngspice process, model load included).
+{{ points }} table points (arc states x {{ n * n }}) in {{ s.cells | length }} sessions: {{ "%.3f" | format(s_per_point) }} s of session wall per point (one ngspice process, model load included).
 
 | cell | states | points | session s | s/point |
 |---|---:|---:|---:|---:|

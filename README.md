@@ -96,9 +96,13 @@ fan-out vector). Outputs are written to a temporary file and renamed into place.
   o21ai_2, xnor2_1, xor2_1 (tau = 11.5 ps), residuals per arc/edge, the paper's way beside the
   paper's Table 2, and the run time against its physical limit.
 - `reports/knowles.md`: generator counts, structure and function checks.
-- `reports/cells.md`: own cell library against unseen SPICE points, the kit's tables, a peer.
+- `reports/cells.md`: own cell library (19 cells, 10x10) against unseen SPICE points (all 184
+  tables within 5 %, worst 4.7 %), the kit's tables (every per-arc median within 25 %), a peer.
+  a222oi_1 is not in it yet: at 0.1 pF its output had not settled 8 ns after an input edge
+  (1.778 V of 1.8 V), and the settle check stopped the run, naming the deck and point.
 - `reports/sizing.md`: six points of every 8-, 16- and 32-bit adder, Table 4 beside.
-- `reports/decks.md`, `reports/wd.md`: Table-5-style three-path vs whole graph, OpenSTA.
+- `reports/decks.md`, `reports/wd.md`: Table-5-style three-path vs whole graph, OpenSTA, for
+  all five 8-bit adders and three 16-bit ones ((1,1,1,1), (1,1,2,4), (1,2,4,8)).
 - `reports/views.md`: the 8-bit family (30 macros, 2910 arcs); sample macro and datasheet in `samples/`.
 - `reports/proof.md`: macros at unseen points, planted faults.
 
@@ -114,7 +118,7 @@ record is `reports/cells_peer.md`; `reports/cells.md` s.3 repeats it.
 
 ## Proof and planted faults (issue 8, in progress)
 
-`evade prove --width 8` checks every macro of `out/views/w8` (from `evade family`) at slew/load
+`evade prove --width 8 [--width 16]` checks every macro of `out/views/w8` (from `evade family`) at slew/load
 points its tables never saw against direct transistor runs of the whole adder, runs the
 planted faults and writes `reports/proof.md`: 30 of 30 8-bit macros within 10 % (worst delay
 error 6.6 %, median about 1.2 %), 66 ngspice sessions, 5 min 17 s with 5 jobs.

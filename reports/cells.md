@@ -150,7 +150,7 @@ So section 3's comparison is not done; sections 1-2 (fresh ngspice at unseen poi
 (From `reports/cells_peer.md`, the founding session's measured attempt.)
 ## Run time
 
-5800 table points (arc states x 49) in 19 sessions: 1.668 s of session wall per point (one ngspice process, model load included).
+5800 table points (arc states x 100) in 19 sessions: 1.668 s of session wall per point (one ngspice process, model load included).
 
 | cell | states | points | session s | s/point |
 |---|---:|---:|---:|---:|
