@@ -12,9 +12,8 @@ make test   # creates .venv, installs evade, runs the test suite (ngspice, Icaru
 ```
 
 `.ci/run` runs `make test` (and installs ngspice / Python venv support with apt if missing).
-Measured from a fresh clone on two cores (`taskset -c 0,1 bash .ci/run`, 2026-12-16, commit
-58005c5, another ngspice job running on the other cores): 7 min 47 s including the venv
-install; pytest 90 passed, 1 skipped in 433 s.
+Measured from a fresh clone on two cores (`taskset -c 0,1 bash .ci/run`, 2026-12-16, with
+`shared/` beside it): 6 min 56 s including the venv install; pytest 92 passed, 1 skipped in 389 s.
 Needs `$PDK_ROOT` holding `sky130A` (the tests read it from the environment), ngspice 45, iverilog,
 OpenSTA (`sta`) and Yosys on PATH.
 
