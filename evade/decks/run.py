@@ -142,15 +142,10 @@ def assemble(pl, sres) -> dict:
 
 def from_log(pl):
     """Assemble a plan's result from the log its session already wrote (no re-run)."""
-    import re
-    from evade.spice import SessionResult, parse_results
-    from evade.spice.runner import logged_wall
+    from evade.spice.runner import logged_wall, result_from_log
     log_path = pl.session.workdir / f"{pl.adder}.log"
     if not log_path.exists():
         raise EvadeError(f"{pl.adder}: no session log {log_path}")
     log = log_path.read_text()
-    values = parse_results(log, pl.session.labels, log_path)
-    load = re.search(r"Netlist loading time\s*=\s*([0-9.eE+-]+)", log)
-    trans = re.findall(r"Transient analysis time\s*=\s*([0-9.eE+-]+)", log)
-    lt, tt = float(load.group(1)), float(trans[-1])
-    return assemble(pl, SessionResult(pl.adder, values, logged_wall(log), lt, tt, ""))
+    return assemble(pl, result_from_log(pl.adder, log, pl.session.labels, log_path,
+                                        logged_wall(log)))

@@ -86,10 +86,16 @@ def run_session(session: Session, spiceinit: str, timeout: float = 3600) -> Sess
     if proc.returncode != 0:
         tail = [ln for ln in log.splitlines() if ln.strip()][-1:] or ["(no output)"]
         raise EvadeError(f"ngspice failed on deck {deck} (exit {proc.returncode}): {tail[0]}")
-    values = parse_results(log, session.labels, deck)
+    return result_from_log(session.name, log, session.labels, deck, wall)
+
+
+def result_from_log(name: str, log: str, labels: dict[str, str], deck, wall: float
+                    ) -> SessionResult:
+    """Measurements and ngspice's own load/transient times from one session log."""
+    values = parse_results(log, labels, deck)
     load = re.search(r"Netlist loading time\s*=\s*([0-9.eE+-]+)", log)
     trans = re.findall(r"Transient analysis time\s*=\s*([0-9.eE+-]+)", log)
-    return SessionResult(session.name, values, wall,
+    return SessionResult(name, values, wall,
                          float(load.group(1)) if load else float("nan"),
                          float(trans[-1]) if trans else float("nan"), log)
 
@@ -135,12 +141,7 @@ def reused_result(session: Session) -> SessionResult | None:
     wall = logged_wall(log)
     if wall != wall:   # no wall line: the run did not finish
         return None
-    values = parse_results(log, session.labels, deck)
-    load = re.search(r"Netlist loading time\s*=\s*([0-9.eE+-]+)", log)
-    trans = re.findall(r"Transient analysis time\s*=\s*([0-9.eE+-]+)", log)
-    return SessionResult(session.name, values, wall,
-                         float(load.group(1)) if load else float("nan"),
-                         float(trans[-1]) if trans else float("nan"), log)
+    return result_from_log(session.name, log, session.labels, deck, wall)
 
 
 def run_pool(sessions: list[Session], spiceinit: str, jobs: int | None = None,
