@@ -81,7 +81,7 @@ Yosys (`tcl/decks_yosys.tcl`: read_liberty -lib, read_verilog, hierarchy, flatte
 opt_clean; no abc) keeps every instance; OpenSTA (`tcl/decks_sta.tcl`) uses the input slews
 measured at the adder pins in the SPICE deck (per port and edge) and the same output load.
 SPICE column: the whole-graph maximum at cout over the vectors (max rise, max fall, average).
-Our own library (out/sky130_fd_sc_hd_tt_evade.lib) did not exist when this report was written: that column is pending (`tcl/decks_sta.tcl` takes the library as a parameter).
+Our own library (out/sky130_fd_sc_hd_tt_evade.lib) lacks sky130_fd_sc_hd__a222oi_1, which the adders use, so OpenSTA would time no path through them: that column is pending until `evade cells` characterises it.
 
 | adder | point | s | instances | SPICE rise | fall | avg | STA kit rise | fall | avg | start | vs SPICE % |
 |---|---|---|---:|---:|---:|---:|---:|---:|---:|---|---:|
@@ -150,4 +150,4 @@ Kit Liberty vs SPICE: mean +28.9 %, max |.| 37.9 %.
 | knowles_w16_fo1_2_4_8 | 5 | 36 | 834 | 3.9 | 3283.6 | 3396.1 | 1.03 |
 
 Pool: 3 workers, wall 3396.2 s, physical limit 3287.5 s (model loads + transients, spread over the workers or the longest session, whichever is larger), ratio 1.03x.
-
+Read back from the session logs of an earlier run (wall, model load and transient times as logged then): knowles_w16_fo1_1_1_1, knowles_w16_fo1_1_2_4, knowles_w16_fo1_2_4_8, knowles_w8_fo1_1_1, knowles_w8_fo1_1_2, knowles_w8_fo1_1_4, knowles_w8_fo1_2_2, knowles_w8_fo1_2_4.
