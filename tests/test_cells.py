@@ -159,3 +159,35 @@ def test_index_study_measures_bilinear_error():
     e = Study(data).errors(ends, ends).max()
     expect = max((xi - x[0]) * (x[-1] - xi) / (xi ** 2 + 10.0) for xi in x)
     assert e == pytest.approx(expect, rel=1e-9)
+
+
+def test_stack_depth_from_subckt(kit):
+    """Series transistors between a rail and the output, read from the kit's subckts, match
+    each cell's logic: an inverter 1, two-input NAND/NOR and AOI21 2, AOI222 3 (its three
+    PMOS in series). The settle window grows only past 2."""
+    from evade.cells.deck import SETTLE, settle_time
+    expect = {"inv_1": 1, "buf_1": 1, "nand2_4": 2, "nor2_1": 2, "a21oi_1": 2, "o21ai_4": 2,
+              "a222oi_1": 3}
+    assert {c: kit.stack_depth(c) for c in expect} == expect
+    assert settle_time(kit, "nor2_1") == SETTLE
+    assert settle_time(kit, "a222oi_1") == pytest.approx(1.5 * SETTLE)
+
+
+@pytest.mark.spice
+def test_a222oi_settles_at_its_largest_load(kit, tmp_path):
+    """a222oi_1 pin A1, all 9 side states, at the table's largest load and slowest slew (where
+    the 8 ns window left the output at 1.778 V): fresh ngspice, every output within 1 % of its
+    rail before the next edge and at the end, else collect() raises naming deck and arc."""
+    from evade.cells.char import collect
+    from evade.cells.deck import plan_cell
+    from evade.cells.grid import cell_index
+    from evade.spice import run_pool, spiceinit_text
+    slews, loads = cell_index(kit, "a222oi_1")
+    plan = plan_cell(kit, "a222oi_1", tmp_path, slews[[0, -1]], loads[-1:], "settle",
+                     capacitance=False, pin="A1")
+    res = run_pool([plan.session], spiceinit_text(kit), 1, progress=False)
+    arcs = collect(plan, res[plan.session.name], kit.conventions)
+    assert len(arcs) == 9
+    # the slow pull-up at 0.1 pF: a rise transition of nanoseconds, and positive
+    rise = np.array([a.tables["rise_transition"] for a in arcs])
+    assert (rise > 0).all() and rise.max() * kit.conventions.time_unit > 1e-9

@@ -19,10 +19,14 @@ from evade.spice import Session, render
 from evade.spice.meas import charge_lines, delay_line, transition_line
 
 T1 = 0.2e-9          # s, first input edge
-# s, settle time after each full input ramp. Slowest measured output (nor2_1 rise at its
-# 0.1 pF corner, 1.5 ns input) settles within ~3 ns; every copy's output is checked to be
-# within SETTLED of its rail before the next edge and at the end (else EvadeError).
+# s, settle time after each full input ramp, for stacks of up to SETTLE_STACK transistors in
+# series. Slowest measured 2-stack output (nor2_1 rise at its 0.1 pF corner, 1.5 ns input)
+# settles within ~3 ns. A deeper stack scales it by depth / SETTLE_STACK: a222oi_1 (3 hvt
+# PMOS in series) was at 1.778 V of 1.8 V 8 ns after its input at 0.1 pF. Every copy's
+# output is checked to be within SETTLED of its rail before the next edge and at the end
+# (else EvadeError).
 SETTLE = 8e-9
+SETTLE_STACK = 2
 SETTLED = 0.01       # fraction of vdd: "at the rail"
 # s, largest time step even for slow input edges: a slow input still gives a fast output at
 # small loads. Measured on inv_1: a 10 ps cap moved transitions by up to 1.9 ps (5% of a
@@ -36,6 +40,11 @@ CIN_SLEW = 50e-12
 def cin_slew_index(slews_s) -> int:
     """Index of the slew (seconds) nearest CIN_SLEW on a log scale."""
     return int(np.argmin(np.abs(np.log(np.asarray(slews_s, float) / CIN_SLEW))))
+
+
+def settle_time(kit, cell: str) -> float:
+    """Settle window after an input ramp (s), from the cell's deepest series stack."""
+    return SETTLE * max(1.0, kit.stack_depth(cell) / SETTLE_STACK)
 
 
 @dataclass
@@ -66,6 +75,7 @@ def plan_cell(kit, cell: str, workdir: Path, slews, loads, tag: str = "table",
     tu, cu = conv.time_unit, conv.cap_unit
     vdd = conv.nom_voltage * conv.voltage_unit
     copies, meas, labels, settle = [], {}, {}, {}
+    settle_s = settle_time(kit, cell)
 
     def copy_n(i, j):
         return i * len(loads) + j
@@ -89,7 +99,7 @@ def plan_cell(kit, cell: str, workdir: Path, slews, loads, tag: str = "table",
     points = []
     for si, s in enumerate(slews):
         ramp = conv.ramp_time(s * tu)
-        window = ramp + SETTLE
+        window = ramp + settle_s
         t2 = T1 + ramp + window
         tstop = t2 + ramp + window
         tstep = min(s * tu * conv.slew_derate / STEPS_PER_SLEW, TMAX_CAP)
@@ -136,7 +146,7 @@ def plan_cell(kit, cell: str, workdir: Path, slews, loads, tag: str = "table",
                   model_lib=kit.path("model_lib"), model_section=kit.desc["model_section"],
                   cell_spice=kit.path("cell_spice"), temperature=conv.nom_temperature,
                   vdd=f"{vdd:.6g}", t1=f"{T1:.6g}", ramp0=f"{ramp0:.6g}",
-                  window0=f"{ramp0 + SETTLE:.6g}", copies=copies, dut_cell=info.name,
+                  window0=f"{ramp0 + settle_s:.6g}", copies=copies, dut_cell=info.name,
                   points=points)
     name = f"{short}_{tag}" + (f"_{pin}" if pin else "")
     steps = sum(float(p["tstop"]) / float(p["tstep"]) for p in points)

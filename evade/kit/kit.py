@@ -210,6 +210,28 @@ class Kit:
     def transistor_count(self, cell: str) -> int:
         return len(re.findall(r"^[XM]", self.subckt_text(cell), re.M | re.I))
 
+    def stack_depth(self, cell: str) -> int:
+        """Most transistors in series between a rail and the output, in the cell's subckt
+        (the output edge's time constant grows with it at equal widths)."""
+        import networkx as nx
+        ports = self.subckt_ports(cell)
+        rails = list(self.power_pins)   # bulk pins are on no channel, so never on a path
+        g = nx.MultiGraph()
+        for line in self.subckt_text(cell).splitlines()[1:]:
+            tok = line.split()
+            if tok and tok[0][0] in "XMxm" and len(tok) >= 5:
+                g.add_edge(tok[1], tok[3])   # drain - source
+        out = self.cell(cell).output.name
+        if out not in ports or out not in g:
+            raise EvadeError(f"cell '{cell}': output {out} not on a transistor of its subckt")
+        depth = 0
+        for r in rails:
+            if r in g:
+                for path in nx.all_simple_paths(g, r, out):
+                    if not any(n in rails for n in path[1:-1]):
+                        depth = max(depth, len(path) - 1)
+        return depth
+
     @cached_property
     def _cdl_text(self) -> str:
         return self.path("cdl").read_text()
