@@ -56,4 +56,34 @@ def cells_index_cmd(build, jobs):
                    f"({' '.join(r['worst_table'])})")
 
 
-commands = [cells_cmd, cells_index_cmd]
+@click.command("cells-peer")
+@click.argument("cells", nargs=-1)
+@click.option("--points", type=click.Choice(["2", "3"]), default="3", show_default=True,
+              help="(slew, load) points per axis, picked from our 10-point index")
+@click.option("--build", type=click.Path(path_type=Path), default=None,
+              help="scratch folder for CharLib configs, wrapper netlists and our decks "
+                   "[default: build/peer]")
+@click.option("--report", type=click.Path(path_type=Path), default=None,
+              help="markdown report (PNG beside it) [default: reports/cells_peer.md]")
+@click.option("--timeout", type=float, default=1800.0, show_default=True,
+              help="seconds per CharLib process (one per cell)")
+@click.option("--jobs", type=click.IntRange(1, 2), default=2, show_default=True,
+              help="parallel CharLib processes (and our ngspice sessions)")
+def cells_peer_cmd(cells, points, build, report, timeout, jobs):
+    """Compare our tables with the CharLib peer characteriser on the same netlists: CharLib
+    (from build/peer-venv) and our ngspice at the same (slew, load) points, per-arc errors
+    and time per point -> reports/cells_peer.md and .png (default CELLS: inv_1 nand2_1 xor2_1)."""
+    from evade import ROOT
+    from evade.cells.peer import PEER_BUILD, PEER_CELLS, run_peer
+    from evade.kit import Kit
+    s = run_peer(Kit(), cells or PEER_CELLS, int(points), build or PEER_BUILD,
+                 report or ROOT / "reports" / "cells_peer.md", timeout, jobs, echo=click.echo)
+    for a in s["arcs"]:
+        click.echo(f"{a['arc']:34} worst {a['worst']:7.2%}  median {a['median']:7.2%}")
+    for c in s["cells"]:
+        click.echo(f"{c['cell']:8} CharLib {c['charlib_s_per_point']:.1f} s/point "
+                   f"({c['charlib_sims']} sims, {c['charlib_s']:.0f} s); ours "
+                   f"{c['ours_s_per_point']:.2f} s/point ({c['ours_s']:.1f} s)")
+
+
+commands = [cells_cmd, cells_index_cmd, cells_peer_cmd]

@@ -4,7 +4,6 @@ from __future__ import annotations
 
 import json
 import math
-import time
 from pathlib import Path
 
 import numpy as np
@@ -25,7 +24,6 @@ def macro_unseen(kit, fits, width: int, views: Path, workdir: Path, jobs=None, f
                  progress=True, points=None) -> dict:
     """Per macro of the family written by `evade family` (data under VIEWS/data): the worst
     error of its interpolated tables against ngspice at the grid's midpoints."""
-    from evade.spice import run_pool, spiceinit_text
     from evade.views import deck as D
     from evade.views import run as VR
     items = VR.items_of(VR.family(kit, fits, width, fos), points)
@@ -35,20 +33,14 @@ def macro_unseen(kit, fits, width: int, views: Path, workdir: Path, jobs=None, f
         if not p.exists():
             raise EvadeError(f"macro data {p} not found (run `evade family --width {width}`)")
         data[it.cell] = json.loads(p.read_text())
-    circuits: dict = {}
-    for it in items:
-        circuits.setdefault((it.fo, it.point.s), []).append(it)
-    plans, sessions = {}, []
-    for key, its in circuits.items():
-        it = its[0]
+
+    def plan(it):
         c = data[it.cell]
-        ms, ml = midpoints(c["slews"]), midpoints(c["loads"])
-        plans[key] = VR.plan_circuit(kit, it, Path(workdir), ms, ml, "unseen",
-                                     capacitance=False)
-        sessions += [pl.session for pl in plans[key]]
-    t0 = time.perf_counter()
-    results = run_pool(sessions, spiceinit_text(kit), jobs, progress)
-    wall = time.perf_counter() - t0
+        return VR.plan_circuit(kit, it, Path(workdir), midpoints(c["slews"]),
+                               midpoints(c["loads"]), "unseen", capacitance=False)
+
+    circuits, plans, results, wall = VR.run_circuits(kit, items, plan, jobs, progress)
+    sessions = sum(len(p) for p in plans.values())
     out = {}
     for key, its in circuits.items():
         runs = [(pl, results[pl.session.name].values) for pl in plans[key]]
@@ -73,4 +65,4 @@ def macro_unseen(kit, fits, width: int, views: Path, workdir: Path, jobs=None, f
                             "worst_transition": worst_t,
                             "median_delay": float(np.median([abs(e[0]) for e in delay])),
                             "shared": len(its) > 1}
-    return {"macros": out, "wall_s": wall, "sessions": len(sessions)}
+    return {"macros": out, "wall_s": wall, "sessions": sessions}

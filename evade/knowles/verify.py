@@ -58,7 +58,7 @@ def _testbench(width: int, names: list[str], nvec: int | None) -> str:
     if nvec is None:
         n2 = 1 << W
         init += [f"    for (i = 0; i < {2 * n2 * n2}; i = i + 1) begin",
-                 f"      {{a, b, cin}} = i; step;", "    end"]
+                 "      {a, b, cin} = i; step;", "    end"]
     else:
         init += [f"    begin : rd reg [{2 * W + 3}:0] mem [0:{nvec - 1}];",
                  "      $readmemh(\"vec.hex\", mem);",

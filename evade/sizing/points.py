@@ -13,7 +13,6 @@ Search: the sizes the kit can deliver for AOI/OAI (the variable-size cells) are 
 from __future__ import annotations
 
 import itertools
-import math
 from dataclasses import dataclass
 
 import numpy as np

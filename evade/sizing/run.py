@@ -4,7 +4,6 @@ from __future__ import annotations
 import json
 from pathlib import Path
 
-import numpy as np
 from scipy.stats import spearmanr
 
 from evade import EvadeError

@@ -60,25 +60,14 @@ def items_of(fam, points=None) -> list[Item]:
 def characterise(kit, items: list[Item], workdir: Path, grid: str = "default",
                  jobs: int | None = None, progress: bool = True) -> dict:
     """{cell: data dict}; one group of ngspice sessions per distinct circuit."""
-    from evade.spice import run_pool, spiceinit_text
     if grid not in D.GRIDS:
         raise EvadeError(f"unknown grid '{grid}' (have {', '.join(D.GRIDS)})")
     slews, loads = D.GRIDS[grid]
-    circuits: dict = {}
-    for it in items:
-        circuits.setdefault((it.fo, it.point.s), []).append(it)
-    plans = {}
-    sessions = []
-    for key, its in circuits.items():
-        plans[key] = plan_circuit(kit, its[0], workdir, slews, loads)
-        sessions += [pl.session for pl in plans[key]]
-    t0 = time.perf_counter()
-    results = run_pool(sessions, spiceinit_text(kit), jobs, progress)
-    elapsed = time.perf_counter() - t0
+    circuits, plans, results, elapsed = run_circuits(
+        kit, items, lambda it: plan_circuit(kit, it, workdir, slews, loads), jobs, progress)
     out = {}
     for key, its in circuits.items():
-        runs = [(pl, results[pl.session.name].values) for pl in plans[key]]
-        data = D.collect(runs, kit)
+        data = D.collect([(pl, results[pl.session.name].values) for pl in plans[key]], kit)
         senses = timing_senses(its[0].adder)
         arcs = {}
         for (pin, o), tabs in data["arcs"].items():
@@ -103,6 +92,21 @@ def characterise(kit, items: list[Item], workdir: Path, grid: str = "default",
     for c in out.values():
         c["pool_elapsed"] = elapsed
     return out
+
+
+def run_circuits(kit, items: list[Item], plan, jobs=None, progress=True):
+    """Group items into distinct circuits (same fan-out vector and sizes), plan each once
+    with plan(item) -> [session plans], and run every session in one pool.
+    Returns (circuits {key: items}, plans {key: [plan]}, results, pool seconds)."""
+    from evade.spice import run_pool, spiceinit_text
+    circuits: dict = {}
+    for it in items:
+        circuits.setdefault((it.fo, it.point.s), []).append(it)
+    plans = {key: plan(its[0]) for key, its in circuits.items()}
+    t0 = time.perf_counter()
+    results = run_pool([pl.session for key in plans for pl in plans[key]],
+                       spiceinit_text(kit), jobs, progress)
+    return circuits, plans, results, time.perf_counter() - t0
 
 
 def plan_circuit(kit, it, workdir, slews, loads, part: str = "part",
