@@ -145,7 +145,18 @@ def other_results(decks_results: Path, cells_summary: Path) -> dict:
     """Numbers of the other proof runs (their own commands), if their outputs exist."""
     import json
     import numpy as np
-    out = {"decks": None, "cells": None}
+    out = {"decks": None, "cells": None, "peer": None}
+    peer = Path("build") / "peer" / "peer.json"
+    if peer.exists():
+        d = json.loads(peer.read_text())
+        worst = {}
+        for a in d["arcs"]:
+            worst[a["cell"]] = max(worst.get(a["cell"], 0.0), a["worst"])
+        pts = sum(c["points"] for c in d["cells"])
+        out["peer"] = {"version": d["versions"]["charlib"], "cells": list(worst),
+                       "n": d["n_points"], "worst": worst,
+                       "charlib_s_per_point": sum(c["charlib_s"] for c in d["cells"]) / pts,
+                       "ours_s_per_point": sum(c["ours_s"] for c in d["cells"]) / pts}
     if Path(decks_results).exists():
         from evade.decks.report import load_json, summary_stats
         out["decks"] = summary_stats(load_json(decks_results)[0])

@@ -68,7 +68,14 @@ def ngspice_binary() -> str:
     return exe
 
 
-def run_session(session: Session, spiceinit: str, timeout: float = 3600) -> SessionResult:
+# s, hang guard per session (EVADE_SESSION_TIMEOUT overrides). Not a tolerance: the 16-bit
+# (1,2,4,8) whole-graph deck took 3396 s alone and passed 3600 s with 8 sessions on 8 cores.
+SESSION_TIMEOUT = 4 * 3600.0
+
+
+def run_session(session: Session, spiceinit: str, timeout: float | None = None
+                ) -> SessionResult:
+    timeout = timeout or float(os.environ.get("EVADE_SESSION_TIMEOUT", SESSION_TIMEOUT))
     session.workdir.mkdir(parents=True, exist_ok=True)
     (session.workdir / ".spiceinit").write_text(spiceinit)
     deck = session.workdir / f"{session.name}.sp"
