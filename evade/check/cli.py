@@ -87,16 +87,27 @@ def prove(plants, list_only, fits, build, widths, fos, points, out, jobs, report
             width=width, sessions=r["sessions"], wall=r["wall_s"], macros=macros,
             worst=max(abs(m["worst_delay"][0]) for _, m in macros),
             n_ok=sum(abs(m["worst_delay"][0]) <= MACRO_TOLERANCE for _, m in macros),
-            adders=len({name.rsplit("_p", 1)[0] for name, _ in macros})))
+            adders=len({name.rsplit("_p", 1)[0] for name, _ in macros}),
+            points=points or "all six"))
     grid = ", ".join(f"{k}" for k in ("slew midpoints", "load midpoints"))
     # the measured part, kept so `evade prove-report` can re-render once the other runs land
     import dataclasses
     import json
+    # one section per width: a run of some widths keeps the kept sections of the others, and
+    # the kept plants when it plants nothing (each section says its own run)
+    kept = json.loads((build / "proof.json").read_text()) if (build / "proof.json").exists() \
+        else {"sections": [], "plants": []}
+    merged = sorted([x for x in kept["sections"] if x["width"] not in widths] + sections,
+                    key=lambda x: x["width"])
+    plant_rows = [dataclasses.asdict(r) for r in results_all] if names else kept["plants"]
+    from evade.check.plants import PlantResult
     write_text(build / "proof.json", json.dumps(
-        {"widths": list(widths), "sections": sections,
-         "plants": [dataclasses.asdict(r) for r in results_all]}, default=float))
-    write_text(report, render("proof.md.j2", widths=list(widths), grid=grid, sections=sections,
-                              tol=MACRO_TOLERANCE, plants=results_all,
+        {"widths": [x["width"] for x in merged], "sections": merged, "plants": plant_rows},
+        default=float))
+    write_text(report, render("proof.md.j2", widths=[x["width"] for x in merged], grid=grid,
+                              sections=json.loads(json.dumps(merged, default=float)),
+                              tol=MACRO_TOLERANCE,
+                              plants=[PlantResult(**r) for r in plant_rows],
                               **other_results(decks_results, cells_summary)))
     click.echo(f"{'macro':<26} {'worst delay err %':>18}  arc")
     for sec in sections:

@@ -101,8 +101,10 @@ def characterise_cmd(width, fo_text, point, fits, out, grid, pins, jobs, workdir
               "(e.g. '1,1,1;1,2,4'); default every vector of WIDTH.")
 @click.option("--points", default=None, help="Only these sizing points, ','-separated slugs "
               "(e.g. 'p1,p6'); default all six. Datasheets need all six and are skipped.")
+@click.option("--reuse-logs", is_flag=True,
+              help="Read back sessions whose identical deck already ran to the end in WORKDIR.")
 @_common
-def family_cmd(width, fos, points, fits, out, grid, pins, jobs, workdir):
+def family_cmd(width, fos, points, fits, out, grid, pins, jobs, workdir, reuse_logs):
     """Characterise every adder of WIDTH at its six sizing points; write one Liberty for the
     family and corner, Verilog + SDF per macro, and a datasheet per adder."""
     from evade.kit import Kit
@@ -119,7 +121,8 @@ def family_cmd(width, fos, points, fits, out, grid, pins, jobs, workdir):
     chosen = [p.strip() for p in points.split(",")] if points else None
     items = R.items_of(fam, chosen)
     t0 = time.perf_counter()
-    cells = R.characterise(kit, items, workdir or folder / "spice", grid, jobs)
+    cells = R.characterise(kit, items, workdir or folder / "spice", grid, jobs,
+                           reuse=reuse_logs)
     R.save(cells, folder)
     lib_name = _lib_name(kit, width)
     paths = write_views(kit, cells, folder, lib_name, pins, "family")

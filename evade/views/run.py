@@ -58,13 +58,15 @@ def items_of(fam, points=None) -> list[Item]:
 
 
 def characterise(kit, items: list[Item], workdir: Path, grid: str = "default",
-                 jobs: int | None = None, progress: bool = True) -> dict:
-    """{cell: data dict}; one group of ngspice sessions per distinct circuit."""
+                 jobs: int | None = None, progress: bool = True, reuse: bool = False) -> dict:
+    """{cell: data dict}; one group of ngspice sessions per distinct circuit. With reuse, a
+    session whose identical deck already ran to the end in workdir is read back."""
     if grid not in D.GRIDS:
         raise EvadeError(f"unknown grid '{grid}' (have {', '.join(D.GRIDS)})")
     slews, loads = D.GRIDS[grid]
     circuits, plans, results, elapsed = run_circuits(
-        kit, items, lambda it: plan_circuit(kit, it, workdir, slews, loads), jobs, progress)
+        kit, items, lambda it: plan_circuit(kit, it, workdir, slews, loads), jobs, progress,
+        reuse)
     out = {}
     for key, its in circuits.items():
         data = D.collect([(pl, results[pl.session.name].values) for pl in plans[key]], kit)
@@ -94,7 +96,7 @@ def characterise(kit, items: list[Item], workdir: Path, grid: str = "default",
     return out
 
 
-def run_circuits(kit, items: list[Item], plan, jobs=None, progress=True):
+def run_circuits(kit, items: list[Item], plan, jobs=None, progress=True, reuse=False):
     """Group items into distinct circuits (same fan-out vector and sizes), plan each once
     with plan(item) -> [session plans], and run every session in one pool.
     Returns (circuits {key: items}, plans {key: [plan]}, results, pool seconds)."""
@@ -105,7 +107,7 @@ def run_circuits(kit, items: list[Item], plan, jobs=None, progress=True):
     plans = {key: plan(its[0]) for key, its in circuits.items()}
     t0 = time.perf_counter()
     results = run_pool([pl.session for key in plans for pl in plans[key]],
-                       spiceinit_text(kit), jobs, progress)
+                       spiceinit_text(kit), jobs, progress, reuse=reuse)
     return circuits, plans, results, time.perf_counter() - t0
 
 

@@ -75,6 +75,10 @@ fan-out vector). Outputs are written to a temporary file and renamed into place.
 
 ## Known limits (measured)
 
+- ngspice memory is about 0.65 MB per transistor (a chain of 1000 inv_1: 1.36 GB; of 100:
+  0.16 GB). The kit's `sky130_fd_pr__nfet_01v8` and `pfet_01v8_hvt` are subckts whose `.model`
+  bins take instance parameters (`rsh = {swx_nrds}`); ngspice then expands the bins per
+  instance, the likely cause (inferred from the model text, not measured apart).
 - ngspice memory is mostly the circuit (sky130 device instances), not the waveforms: the
   decks `save` only the measured vectors and `destroy` each point's plot, yet a 16-bit macro
   deck part holds 5.4 GB and the 16-bit (1,2,4,8) whole-graph deck 7.2 GB. Three 16-bit
@@ -107,13 +111,18 @@ fan-out vector). Outputs are written to a temporary file and renamed into place.
 
 ## Peer characteriser (issue 3)
 
-No peer numbers. `lctime`, the nearest characteriser named for PyPI, is not served here
-(`pip install lctime` -> "from versions: none"; not asked for again). `charlib 1.0.0`
-(+ PySpice 1.5) was made to start through a wrapper subckt tying VPB/VNB and a YAML config with
-the kit header's thresholds (in `build/peer/`, its own venv `build/peer-venv`, never `.venv`),
-but on inv_1 with 2 x 2 points it wrote no library: >= 60 s per point (one PySpice simulation
-per point, each reloading the sky130 models) against 0.24 s per point for ours. The measured
-record is `reports/cells_peer.md`; `reports/cells.md` s.3 repeats it.
+`evade cells-peer` runs CharLib 1.0.0 (PyPI, with PySpice 1.5) on inv_1, nand2_1 and xor2_1
+(3 x 3 points each) and compares it with our characteriser run fresh at exactly its points:
+`reports/cells_peer.md`. CharLib and PySpice go to their own venv `build/peer-venv`, never
+`.venv`. It runs through a thin wrapper: a subckt tying VPB/VNB (`templates/peer_wrapper.sp.j2`),
+its YAML config with the kit header's thresholds (`templates/peer_charlib.yaml.j2`), and a
+launcher (`templates/peer_launch.py.j2`) that hands ngspice's printed `.meas` values to PySpice
+(PyPI's PySpice 1.5 drops them; CharLib's README asks for its own PySpice fork from git, which
+was not fetched) and runs each simulation in a fresh ngspice (in one libngspice process each
+circuit load took longer than the last: 8.3, 20.5, 45.7 s). Measured: ours within 0.01 % of
+CharLib on inv_1 and nand2_1, 1.82 % on xor2_1; CharLib 18-68 s per point against ours 1-7 s.
+`lctime`, the other characteriser named, is not served by the index here
+(`pip install lctime` -> "from versions: none") and was not asked for again.
 
 ## Proof and planted faults (issue 8, in progress)
 
