@@ -29,6 +29,8 @@ FITS = Path("out") / "effort_fits.json"
 @click.option("--report", type=click.Path(path_type=Path), default=Path("reports/proof.md"),
               show_default=True)
 @click.option("--no-plants", is_flag=True, help="Skip the planted faults in the proof run.")
+@click.option("--reuse-logs", is_flag=True,
+              help="Read back sessions whose identical deck already ran to the end in BUILD.")
 @click.option("--decks-results", type=click.Path(path_type=Path),
               default=Path("out") / "decks_results.json", show_default=True,
               help="`evade paths-report` results, summarised in the report if present.")
@@ -36,7 +38,7 @@ FITS = Path("out") / "effort_fits.json"
               default=Path("build") / "cells" / "summary.json", show_default=True,
               help="`evade cells --validate` summary, summarised in the report if present.")
 def prove(plants, list_only, fits, build, widths, fos, points, out, jobs, report, no_plants,
-          decks_results, cells_summary):
+          reuse_logs, decks_results, cells_summary):
     """Prove the macros against direct transistor runs at unseen points and plant faults.
 
     With --plant NAME only that plant runs; it fails unless each plant pushes a checked
@@ -81,7 +83,7 @@ def prove(plants, list_only, fits, build, widths, fos, points, out, jobs, report
         views = Path(out) / "views" / f"w{width}"
         r = macro_unseen(kit, load_fits(fits), width, views, build / f"w{width}", jobs,
                          fos=chosen, points=[p.strip() for p in points.split(",")]
-                         if points else None)
+                         if points else None, reuse=reuse_logs)
         macros = sorted(r["macros"].items())
         sections.append(dict(
             width=width, sessions=r["sessions"], wall=r["wall_s"], macros=macros,

@@ -21,7 +21,7 @@ def midpoints(index) -> list[float]:
 
 
 def macro_unseen(kit, fits, width: int, views: Path, workdir: Path, jobs=None, fos=None,
-                 progress=True, points=None) -> dict:
+                 progress=True, points=None, reuse=False) -> dict:
     """Per macro of the family written by `evade family` (data under VIEWS/data): the worst
     error of its interpolated tables against ngspice at the grid's midpoints."""
     from evade.views import deck as D
@@ -39,7 +39,8 @@ def macro_unseen(kit, fits, width: int, views: Path, workdir: Path, jobs=None, f
         return VR.plan_circuit(kit, it, Path(workdir), midpoints(c["slews"]),
                                midpoints(c["loads"]), "unseen", capacitance=False)
 
-    circuits, plans, results, wall = VR.run_circuits(kit, items, plan, jobs, progress)
+    circuits, plans, results, wall = VR.run_circuits(kit, items, plan, jobs, progress,
+                                                      reuse=reuse)
     sessions = sum(len(p) for p in plans.values())
     out = {}
     for key, its in circuits.items():
