@@ -20,7 +20,7 @@ def _common(f):
                      default=Path("out"), show_default=True,
                      help="Output folder; views go to OUT/views/w<WIDTH>/.")(f)
     f = click.option("--grid", type=click.Choice(["default", "full", "ci"]), default="default",
-                     show_default=True, help="Slew x load grid: default 3x3, full 5x5, ci 2x2 "
+                     show_default=True, help="Slew x load grid: default 4x4, full 5x5, ci 2x2 "
                      "(see evade/views/deck.py GRIDS).")(f)
     f = click.option("--pins", type=click.Choice(["bus", "bits"]), default="bus",
                      show_default=True, help="Liberty a/b/s as bus groups or bit-blasted "

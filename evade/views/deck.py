@@ -18,7 +18,10 @@ from evade.views.arcs import Vector, vectors
 # 0.05 ns 1.6 s, 0.15 ns 1.0 s, 0.5 ns 0.5 s; 34 copies per adder-point); `--grid full`
 # runs 5 x 5.
 GRIDS = {
-    "default": ((0.02, 0.1, 0.5), (0.002, 0.01, 0.05)),
+    # 4x4: on 3x3 (0.02, 0.1, 0.5) x (0.002, 0.01, 0.05) `evade prove` measured cin->s[0]
+    # cell_fall -14.2 % at (0.224 ns, 0.0045 pF) and a dense probe of one adder -14.8 % at
+    # (0.332, 0.002); with 0.22 ns and 0.0224 pF added the same probe's worst is -9.5 %
+    "default": ((0.02, 0.1, 0.22, 0.5), (0.002, 0.01, 0.0224, 0.05)),
     "full": ((0.01, 0.04, 0.1, 0.4, 1.2), (0.001, 0.004, 0.01, 0.03, 0.08)),
     "ci": ((0.1, 0.5), (0.01, 0.05)),
     # the geometric midpoint of the ci grid: a point its tables never saw (evade prove)
