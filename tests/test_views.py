@@ -239,3 +239,27 @@ def test_failed_measurement_names_everything(tmp_path):
     log2 = log + f"\nmeas tran {mid} trig v(src) ... failed!\n"
     with pytest.raises(EvadeError, match="grid point"):
         parse_results(log2, pl.session.labels, "deck.sp")
+
+
+@pytest.mark.parametrize("fo", [(1, 2, 4), (1, 2, 4, 8)])
+def test_sessions_partition_vectors_within_memory_budget(fo, tmp_path):
+    """Every sensitising vector lands in exactly one session, and a session holds at most
+    SESSION_TRANSISTORS transistor instances (one pin is the floor): 6 copies at 8 bits
+    (2.25 GB measured), 2 at 16 bits (1.37 GB measured, where 6 copies held 5.4 GB)."""
+    from types import SimpleNamespace
+    from evade.kit import Kit
+    from evade.check.references import choi_table3
+    from evade.knowles import build_adder
+    from evade.views import deck as D
+    from evade.views.arcs import vectors
+    from evade.views.run import plan_circuit
+    kit = Kit()
+    ad = build_adder(fo, size_in=choi_table3()["size_in"])   # as `evade family` builds it
+    it = SimpleNamespace(adder=ad, cell=ad.name, point=SimpleNamespace(name="min size"))
+    plans = plan_circuit(kit, it, tmp_path, *D.GRIDS["ci"])
+    got = sorted((v.pin, v.variant) for pl in plans for v in pl.vectors)
+    assert got == sorted((v.pin, v.variant) for v in vectors(ad))
+    ntr = D.transistors(kit, ad)
+    for pl in plans:
+        assert len(pl.vectors) == 2 or len(pl.vectors) * ntr <= D.SESSION_TRANSISTORS
+    assert max(len(pl.vectors) for pl in plans) == (6 if len(fo) == 3 else 2)

@@ -30,10 +30,18 @@ GRIDS = {
 SLEWS, LOADS = GRIDS["default"]
 NOMINAL_SLEW = 0.1       # ns: the Verilog specify / SDF values and pin capacitances
 NOMINAL_LOAD = 0.01      # pF
-# copies (sensitising vectors) per ngspice session: subckt expansion grows ~quadratically
-# with the instance count (measured: 4 copies 3.6 s, 34 copies 93 s), so an adder-point's
-# 34 copies run as sessions of up to 6
-COPIES_PER_SESSION = 6
+# Copies (sensitising vectors) per ngspice session, set by memory: ngspice holds ~0.65 MB
+# per sky130 transistor instance (measured: 8-bit p5 of (1,2,4), 6 x 574 transistors,
+# 2.25 GB; 16-bit (1,2,4,8), 6 x ~1300, 5.4 GB), and subckt expansion grows ~quadratically
+# with the instance count (4 copies 3.6 s, 34 copies 93 s). A budget of 3500 transistors
+# (~2.3 GB) gives 6 copies at 8 bits and 2 (one pin) at 16 bits, so 8 sessions fit in 24 GB.
+SESSION_TRANSISTORS = 3500
+
+
+def copies_per_session(transistors: int) -> int:
+    """Even number of copies (two sensitising variants per pin) within the session budget;
+    at least one pin."""
+    return max(2, 2 * (SESSION_TRANSISTORS // (2 * transistors)))
 T1 = 0.1e-9              # first input edge (s)
 # Window after each input edge: ramp + SETTLE + SETTLE_PER_F x load; a measurement that falls
 # outside it fails (and raises), it is not extended silently.
@@ -150,11 +158,15 @@ def build_plan(kit, adder, cell: str, point: str, workdir: Path, slews=SLEWS,
                   pwl0=points[0]["pwl"], copies=copies, caps=caps, cell=cell, points=points,
                   saves=["v(src)"] + [f"v(c{c['n']}_{o})" for c in copies for o in c["loads"]]
                   + [f"i(vsense{c['n']})" for c in copies])
-    ntr = sum(kit.transistor_count(d["cell"]) for _, d in adder.cells())
+    ntr = transistors(kit, adder)
     cost = ntr * len(copies) * sum(float(p["tstop"]) / float(p["tmax"]) for p in points)
     sess = Session(name or cell, deck, labels, Path(workdir) / (name or cell), cost)
     return Plan(cell, adder.name, point, adder.sizes, tuple(slews), tuple(loads), vecs, sess,
                 meas, nom)
+
+
+def transistors(kit, adder) -> int:
+    return sum(kit.transistor_count(d["cell"]) for _, d in adder.cells())
 
 
 def collect(runs, kit) -> dict:

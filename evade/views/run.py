@@ -113,10 +113,10 @@ def run_circuits(kit, items: list[Item], plan, jobs=None, progress=True, reuse=F
 
 def plan_circuit(kit, it, workdir, slews, loads, part: str = "part",
                  capacitance: bool = True) -> list:
-    """The ngspice sessions of one distinct circuit: its input pins in chunks of
-    COPIES_PER_SESSION / 2 (two sensitising variants per pin)."""
+    """The ngspice sessions of one distinct circuit: its input pins in chunks that fit the
+    session's memory budget (two sensitising variants per pin)."""
     pins = sorted({v.pin for v in _vectors(it.adder)}, key=_pin_order)
-    per = max(1, D.COPIES_PER_SESSION // 2)
+    per = D.copies_per_session(D.transistors(kit, it.adder)) // 2
     return [D.build_plan(kit, it.adder, it.cell, it.point.name, workdir, slews, loads,
                          select=lambda v, c=set(chunk): v.pin in c,
                          name=f"{it.cell}_{part}{n}", capacitance=capacitance)

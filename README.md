@@ -89,6 +89,12 @@ fan-out vector). Outputs are written to a temporary file and renamed into place.
   the delay and transition bend along a diagonal ridge in (slew, load)). The library is
   10x10 at measured positions (4.6 % on the study's dense points); `--index-points 7` writes
   the 7x7 form the shipped library uses.
+- Macro tables: the first 8-bit family on a 3x3 grid (slews 0.02, 0.1, 0.5 ns x loads 0.002,
+  0.01, 0.05 pF) missed `evade prove` by 14.2 % (cin->s[0] cell_fall at 0.224 ns, 0.0045 pF,
+  every macro; 0 of 30 within 10 %): between 0.1 and 0.5 ns the short cin->s[0] delay bends with
+  input slew. A dense probe of one adder (7 slews x 5 loads, cin, a[0], a[7]) gave -14.8 % worst
+  on 3x3 and -9.5 % on the 4x4 grid that is now `default` (0.22 ns and 0.0224 pF added).
+  Output transitions interpolate worse there (up to 42 % at 0.33 ns, 0.002 pF), reported only.
 - Our carry graph folds cin into bit 0 with an a222oi (the paper's graph has no cin), so the
   worst whole-graph launch (b[0]) is on no paper path: three-path vs whole graph is -25 % on
   all launches, +1.3 % on launches at bits >= 1 (reports/decks.md).
