@@ -88,8 +88,12 @@ def run_session(session: Session, spiceinit: str, timeout: float | None = None
         raise EvadeError(f"ngspice deck {deck} timed out after {timeout:.0f} s") from None
     wall = time.perf_counter() - t0
     log = proc.stdout + proc.stderr
-    # the wall time goes into the log too, so a report read back from logs keeps it
-    (session.workdir / f"{session.name}.log").write_text(log + f"\nEVADE wall {wall:.3f} s\n")
+    # the wall time goes into the log too, so a report read back from logs keeps it; only a
+    # clean exit gets the wall line that --reuse-logs reads as "ran to the end" (a session
+    # killed by the OOM killer, exit -9, once had it and was read back as finished)
+    end = (f"EVADE wall {wall:.3f} s" if proc.returncode == 0
+           else f"EVADE failed: exit {proc.returncode} after {wall:.3f} s")
+    (session.workdir / f"{session.name}.log").write_text(log + f"\n{end}\n")
     if proc.returncode != 0:
         tail = [ln for ln in log.splitlines() if ln.strip()][-1:] or ["(no output)"]
         raise EvadeError(f"ngspice failed on deck {deck} (exit {proc.returncode}): {tail[0]}")

@@ -1,0 +1,34 @@
+"""The ngspice harness: a session that did not exit cleanly is never read back as finished."""
+from __future__ import annotations
+
+import os
+import stat
+from pathlib import Path
+
+import pytest
+
+from evade import EvadeError
+from evade.spice.runner import Session, run_pool
+
+
+def _fake_ngspice(path: Path, value: str, code: int) -> str:
+    """A stand-in for ngspice that prints one RES line and exits with CODE."""
+    path.write_text(f"#!/bin/sh\necho 'RES m0 {value}'\nexit {code}\n")
+    path.chmod(path.stat().st_mode | stat.S_IEXEC)
+    return str(path)
+
+
+def test_killed_session_is_not_reused(tmp_path, monkeypatch):
+    s = Session("deck", "* deck\n.end\n", {"m0": "deck, arc x, point y"}, tmp_path / "w")
+    # killed after printing its measurement (the OOM killer's exit -9 shows as 137 from sh)
+    monkeypatch.setenv("NGSPICE", _fake_ngspice(tmp_path / "killed", "1e-10", 137))
+    with pytest.raises(EvadeError, match="exit 137"):
+        run_pool([s], "", 1, progress=False)
+    # the rerun must run again, not read back the killed log's value
+    monkeypatch.setenv("NGSPICE", _fake_ngspice(tmp_path / "clean", "2e-10", 0))
+    r = run_pool([s], "", 1, progress=False, reuse=True)
+    assert r["deck"].values["m0"] == pytest.approx(2e-10)
+    # a clean log is read back: a failing binary is never started
+    monkeypatch.setenv("NGSPICE", _fake_ngspice(tmp_path / "broken", "3e-10", 1))
+    r = run_pool([s], "", 1, progress=False, reuse=True)
+    assert r["deck"].values["m0"] == pytest.approx(2e-10)
