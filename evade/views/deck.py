@@ -47,10 +47,20 @@ T1 = 0.1e-9              # first input edge (s)
 # outside it fails (and raises), it is not extended silently.
 SETTLE = 1.0e-9
 SETTLE_PER_F = 25e3      # s/F = 25 ns/pF, > 2.5 x the slowest sum cell's output resistance
-# tran tmax = this transient's input ramp / 10 (the lesson from the effort sweep: ramp/10
-# moved delays < 0.05 ps)
+# tran tmax = this transient's input ramp / 10, at most TMAX_CAP: a slow input edge still
+# gives a fast output at small loads. Measured on the 16-bit (1,2,4,8) p5 deck of a[2] (one
+# copy, 16 grid points) against a 3.33 ps cap: ramp/10 alone (83 ps at 0.5 ns) was off by up
+# to 11.8 % in delay and 232 % in transition (0.5 ns, 0.002 pF); a 8.3 ps cap 0.16 % / 4.2 %;
+# 5 ps 0.04 % / 1.4 % at 1.9x the transient time. At that deck's worst point (0.5 ns,
+# 0.002 pF) 3.33 ps was within 0.03 % / 0.6 % of 0.33 ps.
 STEPS_PER_RAMP = 10
-OPTIONS = "klu"
+TMAX_CAP = 5e-12
+# gminsteps=0: straight to source stepping when the first Newton solve of the operating
+# point fails. Measured on the 16-bit (1,2,4,8) p5 deck of a[2] (2 copies): gmin stepping
+# failed twice per grid point (~70 s each, 16 points) before source stepping converged;
+# with gminsteps=0 the operating point took 2.9 s. The point it reaches moved first-edge
+# delays by up to 1.2 % (2.7 ps) at the 3.33 ps step: stack-node voltages set by leakage.
+OPTIONS = "klu gminsteps=0"
 
 
 def port_name(pin: str) -> str:
@@ -148,7 +158,7 @@ def build_plan(kit, adder, cell: str, point: str, workdir: Path, slews=SLEWS,
                         labels[q_id] = (f"deck {cell}, {where}, pin {v.pin} vector {v.variant} "
                                         f"input {in_edge}, charge, {grid}")
                         meas[q_id] = (v.pin, v.variant, None, "charge", in_edge, i, j)
-            tmax = min(ramp_r, ramp_f) / STEPS_PER_RAMP
+            tmax = min(min(ramp_r, ramp_f) / STEPS_PER_RAMP, TMAX_CAP)
             points.append(dict(comment=grid, pwl=pwl, load=f"{load * cu:.6g}",
                                tmax=f"{tmax:.6g}", tstop=f"{tstop:.6g}", meas=ml))
     deck = render("views_deck.sp.j2", title=f"{cell}: {where}",
