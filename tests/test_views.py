@@ -263,3 +263,29 @@ def test_sessions_partition_vectors_within_memory_budget(fo, tmp_path):
     for pl in plans:
         assert len(pl.vectors) == 2 or len(pl.vectors) * ntr <= D.SESSION_TRANSISTORS
     assert max(len(pl.vectors) for pl in plans) == (6 if len(fo) == 3 else 2)
+
+
+@pytest.mark.skipif(not shutil.which("ngspice"), reason="ngspice not on PATH")
+def test_time_step_holds_at_slow_input_fast_output(tmp_path, monkeypatch):
+    """At a slow input edge into a small load (0.5 ns, 0.002 pF) the output is fast; the
+    deck's step rule must resolve it. Reference: the same deck at a 0.5 ps step. Bounds are
+    the macro delay error budget's tenth (1 %) and the cell tables' 5 % for transitions; the
+    old rule (ramp/10 = 83 ps here) was off by up to 11.8 % / 232 % on a 16-bit deck."""
+    from evade.check.references import choi_table3
+    from evade.kit import Kit
+    from evade.knowles import build_adder
+    from evade.spice import run_pool, spiceinit_text
+    from evade.views import deck as D
+    kit = Kit()
+    ad = build_adder(FO, size_in=choi_table3()["size_in"])
+    plan = lambda d: D.build_plan(kit, ad, CELL, "min size", tmp_path / d, (0.5,), (0.002,),
+                                  select=lambda v: v.pin == "a[0]", name=d, capacitance=False)
+    ours = plan("ours")
+    monkeypatch.setattr(D, "TMAX_CAP", 0.5e-12)
+    ref = plan("fine")
+    assert "tran 5e-12" in ours.session.deck and "tran 5e-13" in ref.session.deck
+    r = run_pool([ours.session, ref.session], spiceinit_text(kit), 2, progress=False)
+    for mid, (pin, var, out, qty, edge, i, j) in ours.meas.items():
+        a, b = r["ours"].values[mid], r["fine"].values[mid]
+        bound = 0.01 if qty == "delay" else 0.05
+        assert abs(a - b) <= bound * abs(b), (pin, var, out, qty, edge, a, b)
