@@ -12,103 +12,103 @@
     (INSTANCE dut)
     (DELAY
       (ABSOLUTE
-        (IOPATH a[0] s[0] (0.3527:0.3527:0.3527) (0.2054:0.2054:0.2054))
-        (IOPATH a[0] s[1] (0.4977:0.4977:0.4977) (0.2506:0.2506:0.2506))
-        (IOPATH a[0] s[2] (0.6127:0.6127:0.6127) (0.4415:0.4415:0.4415))
-        (IOPATH a[0] s[3] (0.6834:0.6834:0.6834) (0.4796:0.4796:0.4796))
-        (IOPATH a[0] s[4] (0.8351:0.8351:0.8351) (0.5507:0.5507:0.5507))
-        (IOPATH a[0] s[5] (0.8625:0.8625:0.8625) (0.6310:0.6310:0.6310))
-        (IOPATH a[0] s[6] (0.8627:0.8627:0.8627) (0.6310:0.6310:0.6310))
-        (IOPATH a[0] s[7] (0.8629:0.8629:0.8629) (0.6311:0.6311:0.6311))
-        (IOPATH a[0] cout (0.6280:0.6280:0.6280) (0.7059:0.7059:0.7059))
-        (IOPATH a[1] s[1] (0.3525:0.3525:0.3525) (0.2063:0.2063:0.2063))
-        (IOPATH a[1] s[2] (0.4380:0.4380:0.4380) (0.3766:0.3766:0.3766))
-        (IOPATH a[1] s[3] (0.5106:0.5106:0.5106) (0.4148:0.4148:0.4148))
-        (IOPATH a[1] s[4] (0.6616:0.6616:0.6616) (0.4857:0.4857:0.4857))
-        (IOPATH a[1] s[5] (0.6888:0.6888:0.6888) (0.5660:0.5660:0.5660))
-        (IOPATH a[1] s[6] (0.6890:0.6890:0.6890) (0.5660:0.5660:0.5660))
-        (IOPATH a[1] s[7] (0.6892:0.6892:0.6892) (0.5661:0.5661:0.5661))
-        (IOPATH a[1] cout (0.5630:0.5630:0.5630) (0.5324:0.5324:0.5324))
-        (IOPATH a[2] s[2] (0.3525:0.3525:0.3525) (0.2063:0.2063:0.2063))
-        (IOPATH a[2] s[3] (0.4526:0.4526:0.4526) (0.2578:0.2578:0.2578))
-        (IOPATH a[2] s[4] (0.6099:0.6099:0.6099) (0.3622:0.3622:0.3622))
-        (IOPATH a[2] s[5] (0.6369:0.6369:0.6369) (0.4426:0.4426:0.4426))
-        (IOPATH a[2] s[6] (0.6371:0.6371:0.6371) (0.4426:0.4426:0.4426))
-        (IOPATH a[2] s[7] (0.6373:0.6373:0.6373) (0.4426:0.4426:0.4426))
-        (IOPATH a[2] cout (0.4395:0.4395:0.4395) (0.4800:0.4800:0.4800))
-        (IOPATH a[3] s[3] (0.3525:0.3525:0.3525) (0.2063:0.2063:0.2063))
-        (IOPATH a[3] s[4] (0.6229:0.6229:0.6229) (0.3227:0.3227:0.3227))
-        (IOPATH a[3] s[5] (0.6501:0.6501:0.6501) (0.4022:0.4022:0.4022))
-        (IOPATH a[3] s[6] (0.6503:0.6503:0.6503) (0.4022:0.4022:0.4022))
-        (IOPATH a[3] s[7] (0.6505:0.6505:0.6505) (0.4022:0.4022:0.4022))
-        (IOPATH a[3] cout (0.3960:0.3960:0.3960) (0.4932:0.4932:0.4932))
-        (IOPATH a[4] s[4] (0.3525:0.3525:0.3525) (0.2064:0.2064:0.2064))
-        (IOPATH a[4] s[5] (0.3748:0.3748:0.3748) (0.2727:0.2727:0.2727))
-        (IOPATH a[4] s[6] (0.4576:0.4576:0.4576) (0.4414:0.4414:0.4414))
-        (IOPATH a[4] s[7] (0.4861:0.4861:0.4861) (0.4629:0.4629:0.4629))
-        (IOPATH a[4] cout (0.4559:0.4559:0.4559) (0.3182:0.3182:0.3182))
-        (IOPATH a[5] s[5] (0.3525:0.3525:0.3525) (0.2069:0.2069:0.2069))
-        (IOPATH a[5] s[6] (0.4818:0.4818:0.4818) (0.3782:0.3782:0.3782))
-        (IOPATH a[5] s[7] (0.5512:0.5512:0.5512) (0.4127:0.4127:0.4127))
-        (IOPATH a[5] cout (0.3669:0.3669:0.3669) (0.3823:0.3823:0.3823))
-        (IOPATH a[6] s[6] (0.3525:0.3525:0.3525) (0.2069:0.2069:0.2069))
-        (IOPATH a[6] s[7] (0.4867:0.4867:0.4867) (0.2787:0.2787:0.2787))
-        (IOPATH a[6] cout (0.3027:0.3027:0.3027) (0.3199:0.3199:0.3199))
-        (IOPATH a[7] s[7] (0.3526:0.3526:0.3526) (0.2069:0.2069:0.2069))
-        (IOPATH a[7] cout (0.2720:0.2720:0.2720) (0.3231:0.3231:0.3231))
-        (IOPATH b[0] s[0] (0.3423:0.3423:0.3423) (0.2086:0.2086:0.2086))
-        (IOPATH b[0] s[1] (0.5276:0.5276:0.5276) (0.2508:0.2508:0.2508))
-        (IOPATH b[0] s[2] (0.6454:0.6454:0.6454) (0.4418:0.4418:0.4418))
-        (IOPATH b[0] s[3] (0.7161:0.7161:0.7161) (0.4800:0.4800:0.4800))
-        (IOPATH b[0] s[4] (0.8678:0.8678:0.8678) (0.5510:0.5510:0.5510))
-        (IOPATH b[0] s[5] (0.8951:0.8951:0.8951) (0.6313:0.6313:0.6313))
-        (IOPATH b[0] s[6] (0.8953:0.8953:0.8953) (0.6314:0.6314:0.6314))
-        (IOPATH b[0] s[7] (0.8955:0.8955:0.8955) (0.6314:0.6314:0.6314))
-        (IOPATH b[0] cout (0.6283:0.6283:0.6283) (0.7385:0.7385:0.7385))
-        (IOPATH b[1] s[1] (0.3420:0.3420:0.3420) (0.2098:0.2098:0.2098))
-        (IOPATH b[1] s[2] (0.4271:0.4271:0.4271) (0.3646:0.3646:0.3646))
-        (IOPATH b[1] s[3] (0.4983:0.4983:0.4983) (0.4032:0.4032:0.4032))
-        (IOPATH b[1] s[4] (0.6497:0.6497:0.6497) (0.4743:0.4743:0.4743))
-        (IOPATH b[1] s[5] (0.6770:0.6770:0.6770) (0.5545:0.5545:0.5545))
-        (IOPATH b[1] s[6] (0.6771:0.6771:0.6771) (0.5545:0.5545:0.5545))
-        (IOPATH b[1] s[7] (0.6773:0.6773:0.6773) (0.5546:0.5546:0.5546))
-        (IOPATH b[1] cout (0.5515:0.5515:0.5515) (0.5205:0.5205:0.5205))
-        (IOPATH b[2] s[2] (0.3421:0.3421:0.3421) (0.2098:0.2098:0.2098))
-        (IOPATH b[2] s[3] (0.4434:0.4434:0.4434) (0.2503:0.2503:0.2503))
-        (IOPATH b[2] s[4] (0.5991:0.5991:0.5991) (0.3558:0.3558:0.3558))
-        (IOPATH b[2] s[5] (0.6261:0.6261:0.6261) (0.4361:0.4361:0.4361))
-        (IOPATH b[2] s[6] (0.6263:0.6263:0.6263) (0.4361:0.4361:0.4361))
-        (IOPATH b[2] s[7] (0.6265:0.6265:0.6265) (0.4362:0.4362:0.4362))
-        (IOPATH b[2] cout (0.4331:0.4331:0.4331) (0.4692:0.4692:0.4692))
-        (IOPATH b[3] s[3] (0.3421:0.3421:0.3421) (0.2098:0.2098:0.2098))
-        (IOPATH b[3] s[4] (0.6109:0.6109:0.6109) (0.3157:0.3157:0.3157))
-        (IOPATH b[3] s[5] (0.6380:0.6380:0.6380) (0.3953:0.3953:0.3953))
-        (IOPATH b[3] s[6] (0.6381:0.6381:0.6381) (0.3953:0.3953:0.3953))
-        (IOPATH b[3] s[7] (0.6384:0.6384:0.6384) (0.3954:0.3954:0.3954))
-        (IOPATH b[3] cout (0.3891:0.3891:0.3891) (0.4811:0.4811:0.4811))
-        (IOPATH b[4] s[4] (0.3421:0.3421:0.3421) (0.2098:0.2098:0.2098))
-        (IOPATH b[4] s[5] (0.3638:0.3638:0.3638) (0.2656:0.2656:0.2656))
-        (IOPATH b[4] s[6] (0.4456:0.4456:0.4456) (0.4348:0.4348:0.4348))
-        (IOPATH b[4] s[7] (0.4972:0.4972:0.4972) (0.4567:0.4567:0.4567))
-        (IOPATH b[4] cout (0.4496:0.4496:0.4496) (0.3290:0.3290:0.3290))
-        (IOPATH b[5] s[5] (0.3421:0.3421:0.3421) (0.2096:0.2096:0.2096))
-        (IOPATH b[5] s[6] (0.4705:0.4705:0.4705) (0.3719:0.3719:0.3719))
-        (IOPATH b[5] s[7] (0.5398:0.5398:0.5398) (0.4060:0.4060:0.4060))
-        (IOPATH b[5] cout (0.3598:0.3598:0.3598) (0.3712:0.3712:0.3712))
-        (IOPATH b[6] s[6] (0.3421:0.3421:0.3421) (0.2096:0.2096:0.2096))
-        (IOPATH b[6] s[7] (0.4751:0.4751:0.4751) (0.2721:0.2721:0.2721))
-        (IOPATH b[6] cout (0.3049:0.3049:0.3049) (0.3090:0.3090:0.3090))
-        (IOPATH b[7] s[7] (0.3421:0.3421:0.3421) (0.2096:0.2096:0.2096))
-        (IOPATH b[7] cout (0.2659:0.2659:0.2659) (0.3103:0.3103:0.3103))
-        (IOPATH cin s[0] (0.2318:0.2318:0.2318) (0.1075:0.1075:0.1075))
-        (IOPATH cin s[1] (0.5036:0.5036:0.5036) (0.2377:0.2377:0.2377))
-        (IOPATH cin s[2] (0.6202:0.6202:0.6202) (0.4274:0.4274:0.4274))
-        (IOPATH cin s[3] (0.6927:0.6927:0.6927) (0.4658:0.4658:0.4658))
-        (IOPATH cin s[4] (0.8438:0.8438:0.8438) (0.5368:0.5368:0.5368))
-        (IOPATH cin s[5] (0.8711:0.8711:0.8711) (0.6171:0.6171:0.6171))
-        (IOPATH cin s[6] (0.8712:0.8712:0.8712) (0.6171:0.6171:0.6171))
-        (IOPATH cin s[7] (0.8715:0.8715:0.8715) (0.6171:0.6171:0.6171))
-        (IOPATH cin cout (0.6141:0.6141:0.6141) (0.7146:0.7146:0.7146))
+        (IOPATH a[0] s[0] (0.3519:0.3519:0.3519) (0.2050:0.2050:0.2050))
+        (IOPATH a[0] s[1] (0.4973:0.4973:0.4973) (0.2503:0.2503:0.2503))
+        (IOPATH a[0] s[2] (0.6105:0.6105:0.6105) (0.4405:0.4405:0.4405))
+        (IOPATH a[0] s[3] (0.6824:0.6824:0.6824) (0.4789:0.4789:0.4789))
+        (IOPATH a[0] s[4] (0.8344:0.8344:0.8344) (0.5501:0.5501:0.5501))
+        (IOPATH a[0] s[5] (0.8618:0.8618:0.8618) (0.6306:0.6306:0.6306))
+        (IOPATH a[0] s[6] (0.8619:0.8619:0.8619) (0.6306:0.6306:0.6306))
+        (IOPATH a[0] s[7] (0.8621:0.8621:0.8621) (0.6307:0.6307:0.6307))
+        (IOPATH a[0] cout (0.6277:0.6277:0.6277) (0.7058:0.7058:0.7058))
+        (IOPATH a[1] s[1] (0.3517:0.3517:0.3517) (0.2060:0.2060:0.2060))
+        (IOPATH a[1] s[2] (0.4361:0.4361:0.4361) (0.3733:0.3733:0.3733))
+        (IOPATH a[1] s[3] (0.5082:0.5082:0.5082) (0.4117:0.4117:0.4117))
+        (IOPATH a[1] s[4] (0.6601:0.6601:0.6601) (0.4828:0.4828:0.4828))
+        (IOPATH a[1] s[5] (0.6875:0.6875:0.6875) (0.5633:0.5633:0.5633))
+        (IOPATH a[1] s[6] (0.6876:0.6876:0.6876) (0.5633:0.5633:0.5633))
+        (IOPATH a[1] s[7] (0.6878:0.6878:0.6878) (0.5634:0.5634:0.5634))
+        (IOPATH a[1] cout (0.5604:0.5604:0.5604) (0.5315:0.5315:0.5315))
+        (IOPATH a[2] s[2] (0.3517:0.3517:0.3517) (0.2060:0.2060:0.2060))
+        (IOPATH a[2] s[3] (0.4513:0.4513:0.4513) (0.2570:0.2570:0.2570))
+        (IOPATH a[2] s[4] (0.6082:0.6082:0.6082) (0.3618:0.3618:0.3618))
+        (IOPATH a[2] s[5] (0.6354:0.6354:0.6354) (0.4423:0.4423:0.4423))
+        (IOPATH a[2] s[6] (0.6355:0.6355:0.6355) (0.4423:0.4423:0.4423))
+        (IOPATH a[2] s[7] (0.6357:0.6357:0.6357) (0.4424:0.4424:0.4424))
+        (IOPATH a[2] cout (0.4394:0.4394:0.4394) (0.4790:0.4790:0.4790))
+        (IOPATH a[3] s[3] (0.3517:0.3517:0.3517) (0.2060:0.2060:0.2060))
+        (IOPATH a[3] s[4] (0.6212:0.6212:0.6212) (0.3214:0.3214:0.3214))
+        (IOPATH a[3] s[5] (0.6484:0.6484:0.6484) (0.4012:0.4012:0.4012))
+        (IOPATH a[3] s[6] (0.6486:0.6486:0.6486) (0.4012:0.4012:0.4012))
+        (IOPATH a[3] s[7] (0.6488:0.6488:0.6488) (0.4013:0.4013:0.4013))
+        (IOPATH a[3] cout (0.3951:0.3951:0.3951) (0.4920:0.4920:0.4920))
+        (IOPATH a[4] s[4] (0.3517:0.3517:0.3517) (0.2060:0.2060:0.2060))
+        (IOPATH a[4] s[5] (0.3740:0.3740:0.3740) (0.2719:0.2719:0.2719))
+        (IOPATH a[4] s[6] (0.4549:0.4549:0.4549) (0.4406:0.4406:0.4406))
+        (IOPATH a[4] s[7] (0.4854:0.4854:0.4854) (0.4626:0.4626:0.4626))
+        (IOPATH a[4] cout (0.4556:0.4556:0.4556) (0.3181:0.3181:0.3181))
+        (IOPATH a[5] s[5] (0.3517:0.3517:0.3517) (0.2065:0.2065:0.2065))
+        (IOPATH a[5] s[6] (0.4800:0.4800:0.4800) (0.3770:0.3770:0.3770))
+        (IOPATH a[5] s[7] (0.5496:0.5496:0.5496) (0.4114:0.4114:0.4114))
+        (IOPATH a[5] cout (0.3655:0.3655:0.3655) (0.3815:0.3815:0.3815))
+        (IOPATH a[6] s[6] (0.3517:0.3517:0.3517) (0.2065:0.2065:0.2065))
+        (IOPATH a[6] s[7] (0.4851:0.4851:0.4851) (0.2776:0.2776:0.2776))
+        (IOPATH a[6] cout (0.3023:0.3023:0.3023) (0.3193:0.3193:0.3193))
+        (IOPATH a[7] s[7] (0.3517:0.3517:0.3517) (0.2065:0.2065:0.2065))
+        (IOPATH a[7] cout (0.2710:0.2710:0.2710) (0.3221:0.3221:0.3221))
+        (IOPATH b[0] s[0] (0.3402:0.3402:0.3402) (0.2072:0.2072:0.2072))
+        (IOPATH b[0] s[1] (0.5270:0.5270:0.5270) (0.2503:0.2503:0.2503))
+        (IOPATH b[0] s[2] (0.6430:0.6430:0.6430) (0.4407:0.4407:0.4407))
+        (IOPATH b[0] s[3] (0.7150:0.7150:0.7150) (0.4791:0.4791:0.4791))
+        (IOPATH b[0] s[4] (0.8670:0.8670:0.8670) (0.5503:0.5503:0.5503))
+        (IOPATH b[0] s[5] (0.8944:0.8944:0.8944) (0.6308:0.6308:0.6308))
+        (IOPATH b[0] s[6] (0.8945:0.8945:0.8945) (0.6308:0.6308:0.6308))
+        (IOPATH b[0] s[7] (0.8947:0.8947:0.8947) (0.6309:0.6309:0.6309))
+        (IOPATH b[0] cout (0.6279:0.6279:0.6279) (0.7383:0.7383:0.7383))
+        (IOPATH b[1] s[1] (0.3399:0.3399:0.3399) (0.2084:0.2084:0.2084))
+        (IOPATH b[1] s[2] (0.4248:0.4248:0.4248) (0.3640:0.3640:0.3640))
+        (IOPATH b[1] s[3] (0.4969:0.4969:0.4969) (0.4023:0.4023:0.4023))
+        (IOPATH b[1] s[4] (0.6488:0.6488:0.6488) (0.4734:0.4734:0.4734))
+        (IOPATH b[1] s[5] (0.6762:0.6762:0.6762) (0.5539:0.5539:0.5539))
+        (IOPATH b[1] s[6] (0.6763:0.6763:0.6763) (0.5539:0.5539:0.5539))
+        (IOPATH b[1] s[7] (0.6765:0.6765:0.6765) (0.5540:0.5540:0.5540))
+        (IOPATH b[1] cout (0.5510:0.5510:0.5510) (0.5202:0.5202:0.5202))
+        (IOPATH b[2] s[2] (0.3400:0.3400:0.3400) (0.2084:0.2084:0.2084))
+        (IOPATH b[2] s[3] (0.4400:0.4400:0.4400) (0.2489:0.2489:0.2489))
+        (IOPATH b[2] s[4] (0.5968:0.5968:0.5968) (0.3537:0.3537:0.3537))
+        (IOPATH b[2] s[5] (0.6240:0.6240:0.6240) (0.4343:0.4343:0.4343))
+        (IOPATH b[2] s[6] (0.6242:0.6242:0.6242) (0.4343:0.4343:0.4343))
+        (IOPATH b[2] s[7] (0.6244:0.6244:0.6244) (0.4344:0.4344:0.4344))
+        (IOPATH b[2] cout (0.4314:0.4314:0.4314) (0.4676:0.4676:0.4676))
+        (IOPATH b[3] s[3] (0.3400:0.3400:0.3400) (0.2084:0.2084:0.2084))
+        (IOPATH b[3] s[4] (0.6099:0.6099:0.6099) (0.3135:0.3135:0.3135))
+        (IOPATH b[3] s[5] (0.6371:0.6371:0.6371) (0.3934:0.3934:0.3934))
+        (IOPATH b[3] s[6] (0.6372:0.6372:0.6372) (0.3934:0.3934:0.3934))
+        (IOPATH b[3] s[7] (0.6375:0.6375:0.6375) (0.3934:0.3934:0.3934))
+        (IOPATH b[3] cout (0.3872:0.3872:0.3872) (0.4807:0.4807:0.4807))
+        (IOPATH b[4] s[4] (0.3399:0.3399:0.3399) (0.2084:0.2084:0.2084))
+        (IOPATH b[4] s[5] (0.3627:0.3627:0.3627) (0.2641:0.2641:0.2641))
+        (IOPATH b[4] s[6] (0.4436:0.4436:0.4436) (0.4327:0.4327:0.4327))
+        (IOPATH b[4] s[7] (0.4956:0.4956:0.4956) (0.4547:0.4547:0.4547))
+        (IOPATH b[4] cout (0.4477:0.4477:0.4477) (0.3284:0.3284:0.3284))
+        (IOPATH b[5] s[5] (0.3400:0.3400:0.3400) (0.2082:0.2082:0.2082))
+        (IOPATH b[5] s[6] (0.4687:0.4687:0.4687) (0.3691:0.3691:0.3691))
+        (IOPATH b[5] s[7] (0.5383:0.5383:0.5383) (0.4036:0.4036:0.4036))
+        (IOPATH b[5] cout (0.3577:0.3577:0.3577) (0.3702:0.3702:0.3702))
+        (IOPATH b[6] s[6] (0.3400:0.3400:0.3400) (0.2082:0.2082:0.2082))
+        (IOPATH b[6] s[7] (0.4739:0.4739:0.4739) (0.2695:0.2695:0.2695))
+        (IOPATH b[6] cout (0.3041:0.3041:0.3041) (0.3080:0.3080:0.3080))
+        (IOPATH b[7] s[7] (0.3400:0.3400:0.3400) (0.2082:0.2082:0.2082))
+        (IOPATH b[7] cout (0.2632:0.2632:0.2632) (0.3108:0.3108:0.3108))
+        (IOPATH cin s[0] (0.2318:0.2318:0.2318) (0.1077:0.1077:0.1077))
+        (IOPATH cin s[1] (0.5033:0.5033:0.5033) (0.2370:0.2370:0.2370))
+        (IOPATH cin s[2] (0.6192:0.6192:0.6192) (0.4264:0.4264:0.4264))
+        (IOPATH cin s[3] (0.6912:0.6912:0.6912) (0.4648:0.4648:0.4648))
+        (IOPATH cin s[4] (0.8432:0.8432:0.8432) (0.5359:0.5359:0.5359))
+        (IOPATH cin s[5] (0.8706:0.8706:0.8706) (0.6164:0.6164:0.6164))
+        (IOPATH cin s[6] (0.8707:0.8707:0.8707) (0.6165:0.6165:0.6165))
+        (IOPATH cin s[7] (0.8709:0.8709:0.8709) (0.6165:0.6165:0.6165))
+        (IOPATH cin cout (0.6135:0.6135:0.6135) (0.7145:0.7145:0.7145))
       )
     )
   )
