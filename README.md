@@ -70,8 +70,18 @@ fan-out vector). Outputs are written to a temporary file and renamed into place.
   so one transient per input slew measures every arc and load.
 - Maximum time step = fastest slew / 10: against a 0.33 ps step, 1 ps moved delays by at most
   0.045 ps (2 ps: 0.16 ps; 5 ps: 0.58 ps).
+- Macro decks (`evade/views/deck.py`): the step is input ramp / 10 but at most 5 ps, because
+  a slow input still gives a fast output at a small load. Measured on a 16-bit macro deck
+  (16 grid points) against a 3.33 ps cap: ramp/10 alone (83 ps at 0.5 ns) was off by up to
+  11.8 % in delay and 232 % in transition; 8.3 ps 0.16 % / 4.2 %; 5 ps 0.04 % / 1.4 % at 1.9x
+  the transient time. Tables written before this (the committed sample, the 3x3 family and
+  its proof) moved by up to 12 % in delay at 0.5 ns and were rerun.
+- Macro decks use `.options gminsteps=0`: on one 16-bit deck the operating point failed
+  Newton, then gmin stepping twice (~70 s per grid point, 16 points), before source stepping
+  converged; going straight to source stepping took 2.9 s.
 - A failed `.meas` leaves ngspice's exit code 0: the harness reads every `RES` line and any
-  `failed!` line and raises an error naming cell, arc, edge and point.
+  `failed!` line and raises an error naming cell, arc, edge and point. A session that exits
+  non-zero (e.g. killed by the OOM killer) is never read back by `--reuse-logs`.
 
 ## Known limits (measured)
 
@@ -80,10 +90,11 @@ fan-out vector). Outputs are written to a temporary file and renamed into place.
   bins take instance parameters (`rsh = {swx_nrds}`); ngspice then expands the bins per
   instance, the likely cause (inferred from the model text, not measured apart).
 - ngspice memory is mostly the circuit (sky130 device instances), not the waveforms: the
-  decks `save` only the measured vectors and `destroy` each point's plot, yet a 16-bit macro
-  deck part holds 5.4 GB and the 16-bit (1,2,4,8) whole-graph deck 7.2 GB. Three 16-bit
-  macro parts beside the cell run reached 23.5 of 23.6 GB here and were stopped: use
-  `--jobs 2`-`3` for `paths-report` and 16-bit `family`/`prove`.
+  decks `save` only the measured vectors and `destroy` each point's plot, yet a 6-copy 16-bit
+  macro deck part held 5.4 GB and the 16-bit (1,2,4,8) whole-graph deck holds 7.2 GB. Macro
+  sessions are therefore split by a budget of 3500 transistor instances (~2.3 GB): 6 copies
+  (3 pins) at 8 bits, 2 copies (one pin, 1.4-1.8 GB) at 16 bits, so 8 jobs fit in 24 GB.
+  The whole-graph deck is one session per adder (issue 6); give `paths-report` `--jobs 2`.
 - Cell tables: a 7x7 NLDM table cannot hold 5 % between its indices on these cells
   (measured with `evade cells-index`: best 7-point positions 7.6 %, even geometric 9.9 %;
   the delay and transition bend along a diagonal ridge in (slew, load)). The library is
