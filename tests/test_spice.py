@@ -32,3 +32,23 @@ def test_killed_session_is_not_reused(tmp_path, monkeypatch):
     monkeypatch.setenv("NGSPICE", _fake_ngspice(tmp_path / "broken", "3e-10", 1))
     r = run_pool([s], "", 1, progress=False, reuse=True)
     assert r["deck"].values["m0"] == pytest.approx(2e-10)
+
+
+def test_log_of_an_earlier_deck_is_not_reused(tmp_path, monkeypatch):
+    """A run of a new deck that is killed leaves no earlier deck's log behind it."""
+    old = Session("deck", "* old deck\n.end\n", {"m0": "m0"}, tmp_path / "w")
+    monkeypatch.setenv("NGSPICE", _fake_ngspice(tmp_path / "clean", "1e-10", 0))
+    run_pool([old], "", 1, progress=False)
+    new = Session("deck", "* new deck\n.end\n", {"m0": "m0"}, tmp_path / "w")
+    # stopped before it could write any log (here by the hang guard)
+    hang = tmp_path / "hang"
+    hang.write_text("#!/bin/sh\nsleep 5\n")
+    hang.chmod(hang.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("NGSPICE", str(hang))
+    monkeypatch.setenv("EVADE_SESSION_TIMEOUT", "0.2")
+    with pytest.raises(EvadeError, match="timed out"):
+        run_pool([new], "", 1, progress=False)
+    monkeypatch.delenv("EVADE_SESSION_TIMEOUT")
+    monkeypatch.setenv("NGSPICE", _fake_ngspice(tmp_path / "clean3", "3e-10", 0))
+    assert run_pool([new], "", 1, progress=False, reuse=True)["deck"].values["m0"] == \
+        pytest.approx(3e-10)

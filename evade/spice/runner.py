@@ -79,6 +79,9 @@ def run_session(session: Session, spiceinit: str, timeout: float | None = None
     session.workdir.mkdir(parents=True, exist_ok=True)
     (session.workdir / ".spiceinit").write_text(spiceinit)
     deck = session.workdir / f"{session.name}.sp"
+    # an earlier run's log beside this deck would be read back as this deck's result if this
+    # run were killed before writing its own
+    (session.workdir / f"{session.name}.log").unlink(missing_ok=True)
     deck.write_text(session.deck)
     t0 = time.perf_counter()
     try:
