@@ -52,3 +52,19 @@ def test_log_of_an_earlier_deck_is_not_reused(tmp_path, monkeypatch):
     monkeypatch.setenv("NGSPICE", _fake_ngspice(tmp_path / "clean3", "3e-10", 0))
     assert run_pool([new], "", 1, progress=False, reuse=True)["deck"].values["m0"] == \
         pytest.approx(3e-10)
+
+
+def test_default_jobs_follow_the_cores_this_process_may_use(monkeypatch):
+    """Under `taskset -c 0,1` (CI's two cores) the pool must not size itself from the
+    machine's core count."""
+    from evade.spice import default_jobs
+    monkeypatch.delenv("EVADE_JOBS", raising=False)
+    allowed = os.sched_getaffinity(0)
+    try:
+        os.sched_setaffinity(0, {min(allowed)})
+        assert default_jobs() == 1
+        monkeypatch.setenv("EVADE_JOBS", "3")
+        assert default_jobs() == 3
+        assert default_jobs(2) == 2
+    finally:
+        os.sched_setaffinity(0, allowed)

@@ -10,7 +10,7 @@ from evade.check.references import choi_table3
 from evade.decks.build import plan_adder
 from evade.sizing.model import CellModels, SizedAdder
 from evade.sizing.points import six_points
-from evade.spice import run_pool, spiceinit_text
+from evade.spice import default_jobs, run_pool, spiceinit_text
 
 # transient step ceiling: 20 ps. Measured on knowles_w8_fo1_1_1 (min size, 34 vectors, 74
 # delays) against tmax = input ramp/10 (6.2 ps): max |difference| 4.2 ps, mean 1.3 ps, at 2x
@@ -60,9 +60,7 @@ def run(kit, plan_list, jobs=None, progress=True):
     wall = time.perf_counter() - t0
     out = [assemble(pl, res[pl.adder]) for pl in plan_list]
     busy = [r.load_time + r.tran_time for r in res.values()]
-    import os
-    n_jobs = max(1, min(jobs or int(os.environ.get("EVADE_JOBS", 0)) or os.cpu_count() or 1,
-                        len(plan_list)))
+    n_jobs = max(1, min(default_jobs(jobs), len(plan_list)))
     limit = max(max(busy), sum(busy) / n_jobs)
     timing = {"wall_s": wall, "limit_s": limit, "ratio": wall / limit, "jobs": n_jobs}
     return out, timing

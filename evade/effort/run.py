@@ -2,13 +2,12 @@
 from __future__ import annotations
 
 import json
-import os
 import time
 from pathlib import Path
 
 from evade.effort import fit as F
 from evade.effort.sweep import plan_cell
-from evade.spice import run_pool, spiceinit_text
+from evade.spice import default_jobs, run_pool, spiceinit_text
 
 DEFAULT_CELLS = ("inv_1", "inv_4", "nand2_1", "nor2_2", "a21oi_1", "a21oi_4", "o21ai_2",
                  "xnor2_1", "xor2_1")
@@ -33,8 +32,7 @@ def run_fits(kit, cells=DEFAULT_CELLS, build: Path = Path("build"), jobs=None,
     fits = F.fit_cells(collected["sweep"], "sweep")
     if paper:
         fits["paper"] = F.fit_cells(collected["paper"], "paper")
-    n_jobs = max(1, min(jobs or int(os.environ.get("EVADE_JOBS", 0)) or os.cpu_count() or 1,
-                        len(plans)))
+    n_jobs = max(1, min(default_jobs(jobs), len(plans)))
     sessions = {r.name: {"wall_s": r.wall, "load_s": r.load_time, "tran_s": r.tran_time}
                 for r in results.values()}
     busy = [s["load_s"] + s["tran_s"] for s in sessions.values()]

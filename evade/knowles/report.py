@@ -1,7 +1,6 @@
 """`evade verify`: the full check, written to reports/knowles.md."""
 from __future__ import annotations
 
-import os
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -13,6 +12,7 @@ from evade.knowles.matrices import fanout_vectors, s_matrix, t_matrix
 from evade.knowles.paper import table1
 from evade.knowles.structure import check_graph, compare, derive
 from evade.knowles.verify import corner_vectors, random_vectors, run_icarus
+from evade.spice import default_jobs
 
 
 def _chunks(seq, k):
@@ -24,7 +24,7 @@ def simulate_width(width, n_random, jobs=None, bracket="ceil"):
     """Icarus run over every fan-out vector of `width`; exhaustive for width <= 8."""
     adders = [build_adder(fo, bracket=bracket) for fo in fanout_vectors(width)]
     vec = None if width <= 8 else corner_vectors(width) + random_vectors(width, n_random)
-    jobs = jobs or os.cpu_count() or 1
+    jobs = default_jobs(jobs)
     t0 = time.time()
     with ThreadPoolExecutor(jobs) as ex:  # each job is an iverilog/vvp subprocess
         parts = list(ex.map(lambda ch: run_icarus(ch, vec), _chunks(adders, jobs)))

@@ -73,6 +73,13 @@ def ngspice_binary() -> str:
 SESSION_TIMEOUT = 4 * 3600.0
 
 
+def default_jobs(jobs: int | None = None) -> int:
+    """JOBS, else EVADE_JOBS, else the cores this process may run on (taskset and cgroup
+    cpusets count: os.cpu_count() gave 8 under `taskset -c 0,1`, and 8 macro sessions of
+    2.2 GB on a machine meant for 2)."""
+    return jobs or int(os.environ.get("EVADE_JOBS", 0)) or len(os.sched_getaffinity(0)) or 1
+
+
 def run_session(session: Session, spiceinit: str, timeout: float | None = None
                 ) -> SessionResult:
     timeout = timeout or float(os.environ.get("EVADE_SESSION_TIMEOUT", SESSION_TIMEOUT))
@@ -163,7 +170,7 @@ def run_pool(sessions: list[Session], spiceinit: str, jobs: int | None = None,
     """Process pool over sessions, one ngspice process each. With reuse, a session whose
     identical deck already ran to completion is read back from its log instead."""
     from tqdm import tqdm
-    jobs = jobs or int(os.environ.get("EVADE_JOBS", 0)) or os.cpu_count() or 1
+    jobs = default_jobs(jobs)
     jobs = max(1, min(jobs, len(sessions)))
     ngspice_binary()
     results: dict[str, SessionResult] = {}
