@@ -12,10 +12,11 @@ make test   # creates .venv, installs evade, runs the test suite (ngspice, Icaru
 ```
 
 `.ci/run` runs `make test` (and installs ngspice / Python venv support with apt if missing).
-Measured from a fresh clone on two cores (`taskset -c 0,1 bash .ci/run`, 2026-12-16, with
-`shared/` beside it): 6 min 56 s including the venv install; pytest 92 passed, 1 skipped in 389 s.
-Needs `$PDK_ROOT` holding `sky130A` (the tests read it from the environment), ngspice 45, iverilog,
-OpenSTA (`sta`) and Yosys on PATH.
+Measured from a fresh clone on two cores (`CI=true taskset -c 0,1 bash .ci/run`, 2026-12-16,
+with `shared/` beside it and the other six cores running ngspice): 13 min 58 s including the
+venv install; pytest 109 passed, 1 skipped in 791 s. Needs `$PDK_ROOT` holding `sky130A` (the
+tests read it from the environment), ngspice 45, iverilog, OpenSTA (`sta`) and Yosys on PATH.
+Pools size themselves from the cores the process may use (`taskset`), or `EVADE_JOBS`.
 
 ## Commands
 
