@@ -55,7 +55,8 @@ def charlib_exe(venv: Path = PEER_VENV) -> Path:
     exe = Path(venv) / "bin" / "charlib"
     if not exe.exists():
         raise EvadeError(f"CharLib not installed: {exe} missing (python3.11 -m venv {venv} && "
-                         f"{venv}/bin/pip install charlib==1.0.0)")
+                         f"{venv}/bin/pip install charlib==1.0.0 PySpice==1.5; CharLib 1.0.0 does not "
+                         f"pull PySpice in)")
     return exe
 
 

@@ -132,7 +132,8 @@ fan-out vector). Outputs are written to a temporary file and renamed into place.
 `evade cells-peer` runs CharLib 1.0.0 (PyPI, with PySpice 1.5) on inv_1, nand2_1 and xor2_1
 (3 x 3 points each) and compares it with our characteriser run fresh at exactly its points:
 `reports/cells_peer.md`. CharLib and PySpice go to their own venv `build/peer-venv`, never
-`.venv`. It runs through a thin wrapper: a subckt tying VPB/VNB (`templates/peer_wrapper.sp.j2`),
+`.venv` (set-up: `python3.11 -m venv build/peer-venv && build/peer-venv/bin/pip install
+charlib==1.0.0 PySpice==1.5`; CharLib does not pull PySpice in). It runs through a thin wrapper: a subckt tying VPB/VNB (`templates/peer_wrapper.sp.j2`),
 its YAML config with the kit header's thresholds (`templates/peer_charlib.yaml.j2`), and a
 launcher (`templates/peer_launch.py.j2`) that hands ngspice's printed `.meas` values to PySpice
 (PyPI's PySpice 1.5 drops them; CharLib's README asks for its own PySpice fork from git, which
