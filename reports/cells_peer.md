@@ -45,8 +45,8 @@ A point is one (cell, slew, load): CharLib runs one transient per sensitising in
 
 | cell | points | CharLib s | CharLib sims | CharLib s/sim | CharLib s/point | ours s | ours s/point |
 |---|---:|---:|---:|---:|---:|---:|---:|
-| inv_1 | 9 | 163 | 18 | 9.1 | 18.2 | 9.3 | 1.03 |
-| nand2_1 | 9 | 319 | 36 | 8.9 | 35.5 | 15.2 | 1.69 |
-| xor2_1 | 9 | 612 | 72 | 8.5 | 68.0 | 61.7 | 6.85 |
+| inv_1 | 9 | 79 | 18 | 4.4 | 8.7 | 7.5 | 0.83 |
+| nand2_1 | 9 | 199 | 36 | 5.5 | 22.1 | 13.0 | 1.45 |
+| xor2_1 | 9 | 494 | 72 | 6.9 | 54.9 | 49.7 | 5.53 |
 
-CharLib wall for all cells (3 processes, two at a time): 775 s.
+CharLib wall for all cells (3 processes, two at a time): 772 s.
