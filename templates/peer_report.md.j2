@@ -32,4 +32,4 @@ A point is one (cell, slew, load): CharLib runs one transient per sensitising in
 | {{ c.cell }} | {{ c.points }} | {{ '%.0f' | format(c.charlib_s) }} | {{ c.charlib_sims }} | {{ '%.1f' | format(c.charlib_s_per_sim) }} | {{ '%.1f' | format(c.charlib_s_per_point) }} | {{ '%.1f' | format(c.ours_s) }} | {{ '%.2f' | format(c.ours_s_per_point) }} |
 {% endfor %}
 
-CharLib wall for all cells ({{ s.cells | length }} processes, two at a time): {{ '%.0f' | format(s.charlib_wall_s) }} s.
+CharLib wall for all cells ({{ s.cells | length }} processes, {{ s.charlib_jobs | default(2) }} at a time): {{ '%.0f' | format(s.charlib_wall_s) }} s.

@@ -338,7 +338,8 @@ def run_peer(kit, cells=PEER_CELLS, n_points: int = 3, build: Path = PEER_BUILD,
     pcs = [render_cell(kit, c, *pts[c], build) for c in cells]
     echo(f"CharLib: {len(pcs)} cells, {n_points}x{n_points} points, {jobs} at a time")
     t0 = time.perf_counter()
-    with ThreadPoolExecutor(max_workers=max(1, min(jobs, 2))) as ex:
+    jobs = max(1, min(jobs, PEER_JOBS))
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
         futs = {pc.short: ex.submit(run_charlib, pc, launcher, timeout, venv) for pc in pcs}
         runs = {k: f.result() for k, f in futs.items()}
     peer_wall = time.perf_counter() - t0
@@ -360,6 +361,7 @@ def run_peer(kit, cells=PEER_CELLS, n_points: int = 3, build: Path = PEER_BUILD,
             "ours_s": wall, "ours_states": states, "ours_points": points,
             "ours_s_per_point": wall / pc.points})
     summary = {"cells": cells_json, "n_points": n_points, "charlib_wall_s": peer_wall,
+               "charlib_jobs": jobs,
                "simulator": SIMULATOR, "versions": versions,
                "timestep_ns": TMAX_CAP / conv.time_unit,
                "arcs": [{"arc": a.name, "cell": a.cell, "table": a.table, "worst": a.worst,

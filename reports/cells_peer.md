@@ -49,4 +49,4 @@ A point is one (cell, slew, load): CharLib runs one transient per sensitising in
 | nand2_1 | 9 | 199 | 36 | 5.5 | 22.1 | 13.0 | 1.45 |
 | xor2_1 | 9 | 494 | 72 | 6.9 | 54.9 | 49.7 | 5.53 |
 
-CharLib wall for all cells (3 processes, two at a time): 772 s.
+CharLib wall for all cells (3 processes, 1 at a time): 772 s.
