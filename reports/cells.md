@@ -1,7 +1,7 @@
 # Cell characterisation (`evade cells`, issue 3)
 
-Kit `sky130A_hd_tt`; 19 cells: inv_1, inv_2, inv_4, nand2_1, nand2_2, nand2_4, nor2_1, nor2_2, nor2_4, a21oi_1, a21oi_2, a21oi_4, o21ai_1, o21ai_2, o21ai_4, xor2_1, xnor2_1, buf_1, xor2_2.
-Library `out/sky130_fd_sc_hd_tt_evade.lib` (19 cells, 46 timing groups, 10x10 tables);
+Kit `sky130A_hd_tt`; 20 cells: inv_1, inv_2, inv_4, nand2_1, nand2_2, nand2_4, nor2_1, nor2_2, nor2_4, a21oi_1, a21oi_2, a21oi_4, o21ai_1, o21ai_2, o21ai_4, xor2_1, xnor2_1, buf_1, xor2_2, a222oi_1.
+Library `out/sky130_fd_sc_hd_tt_evade.lib` (20 cells, 52 timing groups, 10x10 tables);
 liberty-parser round trip and `check_liberty` pass; OpenSTA printed 0 lines reading it.
 All numbers below are from this project's ngspice runs; the kit's shipped Liberty is only read to compare.
 
@@ -71,6 +71,12 @@ Worst error per timing group and table (plain relative error in brackets where i
 | xor2_2 A negative | 1.6 | 3.9 | 1.4 | 1.6 |
 | xor2_2 B positive | 2.5 | 1.6 | 2.8 | 2.9 |
 | xor2_2 B negative | 1.8 | 3.6 (4) | 1.5 | 2.3 |
+| a222oi_1 A1 negative | 1.0 | 2.9 | 1.1 | 2.0 |
+| a222oi_1 A2 negative | 0.9 | 2.8 | 1.0 | 1.6 |
+| a222oi_1 B1 negative | 1.3 | 2.9 (3) | 1.5 | 2.0 |
+| a222oi_1 B2 negative | 1.1 | 3.0 | 1.4 | 1.6 |
+| a222oi_1 C1 negative | 1.7 | 3.3 (5) | 1.8 | 2.1 |
+| a222oi_1 C2 negative | 1.7 | 3.4 (5) | 2.0 | 1.6 |
 
 
 
@@ -82,10 +88,10 @@ Every arc table's median is within the bound.
 
 | table type | median of per-arc medians | largest per-arc median |
 |---|---:|---:|
-| cell_rise | 9.7% | 21.3% |
+| cell_rise | 8.6% | 21.3% |
 | cell_fall | 7.7% | 22.6% |
-| rise_transition | 10.2% | 22.6% |
-| fall_transition | 8.7% | 21.3% |
+| rise_transition | 9.8% | 22.6% |
+| fall_transition | 7.6% | 21.3% |
 
 Median error per timing group and table, % (plain relative median in brackets where it differs):
 
@@ -137,41 +143,90 @@ Median error per timing group and table, % (plain relative median in brackets wh
 | xor2_2 A negative | 11.9 (13) | 16.6 | 12.7 | 14.4 |
 | xor2_2 B positive | 17.9 (18) | 17.8 | 15.3 | 20.0 |
 | xor2_2 B negative | 10.9 (11) | 11.5 (12) | 9.8 | 14.4 |
+| a222oi_1 A1 negative | 10.7 (11) | 7.5 (8) | 8.2 | 4.9 |
+| a222oi_1 A2 negative | 8.7 | 11.5 | 6.7 | 4.1 |
+| a222oi_1 B1 negative | 6.3 (7) | 5.0 (6) | 6.5 | 3.6 |
+| a222oi_1 B2 negative | 6.1 | 7.9 | 7.5 | 5.1 |
+| a222oi_1 C1 negative | 4.0 (5) | 7.6 (8) | 8.0 | 6.0 |
+| a222oi_1 C2 negative | 3.7 (5) | 8.5 | 8.0 | 5.9 |
 
 ## 3. Peer characteriser
 
-**No peer numbers.** Measured reasons (peers installed only into `build/peer-venv`, never `.venv`):
+Written by `evade cells-peer` (evade/cells/peer.py). CharLib 1.0.0 with PySpice 1.5 (`simulator: ngspice-shared`, ngspice 45's libngspice), installed only in `build/peer-venv`; cells inv_1, nand2_1, xor2_1, 3 x 3 (slew, load) points each, inside our index range (our 10-point index positions 0.0212038, 0.0953325, 0.908829 ns x 0.00245064, 0.0120112, 0.0588704 pF for inv_1).
 
-- **lctime** (the nearest characteriser on PyPI): `build/peer-venv/bin/pip install lctime` -> `Could not find a version that satisfies the requirement lctime (from versions: none)`: the package index reachable here serves no distribution of it, so it cannot be run.
-- **charlib 1.0.0** (+ PySpice 1.5, `simulator: ngspice-shared` on ngspice 45's libngspice): made to start through a thin wrapper in `build/peer/charlib/`: a subckt `INV1W A Y VPWR VGND` that ties VPB->VPWR and VNB->VGND (charlib wires every pin it does not know to one floating node `wfloat0`), and a YAML config with the kit header's thresholds (20/80 slew, 50/50 delay) and full-ramp input slews (charlib drives a 0-100% PWL ramp, so the slews given were the Liberty slews x derate / 0.6), sky130 models `.lib ... tt`, 1 ps time step. On inv_1 with only 2 slews x 2 loads: the first run (400 s timeout) finished input capacitance and 4 of the 8 delay simulations and wrote no library; the second run did 1 simulation in 14 min before its process died, with nothing in the log and no library (the machine had a load average of 26-29 on 8 cores from other sessions' ngspice runs). charlib runs every (slew, load, arc) point as its own PySpice simulation that loads the sky130 models again (~5 s alone) and runs 0-100% ramps with long settle times: measured >= 60 s per point under that load (about 100 s per point in the first run), against about 0.2-1 s per point for ours (table below). It produced no numbers to compare within the 20-minute timebox.
+**Method.** CharLib runs one subprocess per cell (at most two at a time, timeout each) on the kit's own netlist and models (`.lib sky130A/libs.tech/combined/sky130.lib.spice tt`, 0.001 ns time step), through:
 
-So section 3's comparison is not done; sections 1-2 (fresh ngspice at unseen points, the shipped tables) are the independent references.
+- a wrapper subckt (`templates/peer_wrapper.sp.j2`) that ties VPB->VPWR and VNB->VGND around the kit cell: CharLib wires every port it does not know to one floating node;
+- a YAML config (`templates/peer_charlib.yaml.j2`) with the kit header's thresholds (20/80 slew, 50/50 delay). CharLib drives a 0-100% linear ramp, so its slews are the Liberty slews x derate (1) / 0.6, and its index_1 is mapped back the same way;
+- a launcher (`templates/peer_launch.py.j2`) with two shims around the registry's PySpice: the `.measure` values ngspice prints are handed to PySpice's Analysis (CharLib's README asks for a modified PySpice from git for that), and each simulation runs in a fresh forked ngspice (with ngspice 45's shared library each circuit load got slower than the one before in the same process: 8.3, 20.5, 45.7 s for the first three loads of one inv_1 deck, which is what stalled the earlier attempt). CharLib's decks, measurements and table writer are unchanged.
 
-(From `reports/cells_peer.md`, the founding session's measured attempt.)
+Ours: `plan_cell` + `run_pool` + `collect`, a fresh ngspice session per cell at exactly CharLib's (slew, load) points (no interpolation). CharLib keeps, per input pin and output edge, the sensitising state with the largest mean delay; that rule picks our state where a pin has several (xor2_1). Error = (ours - CharLib) / |CharLib|, for a delay over max(|delay|, CharLib's transition of that edge), as in `evade/cells/validate.py`.
+
+## Error per arc (ours vs CharLib)
+
+| arc | worst | median | worst plain | worst at (slew ns, load pF): ours / CharLib |
+|---|---:|---:|---:|---|
+| inv_1 A negative cell_rise | 0.00% | 0.00% | 0.00% | (0.0212038, 0.00245064): 0.03763 / 0.03763 |
+| inv_1 A negative rise_transition | 0.00% | 0.00% | 0.00% | (0.908829, 0.00245064): 0.15105 / 0.15105 |
+| inv_1 A negative cell_fall | 0.00% | 0.00% | 0.00% | (0.0212038, 0.0120112): 0.05240 / 0.05240 |
+| inv_1 A negative fall_transition | 0.00% | 0.00% | 0.00% | (0.0212038, 0.00245064): 0.01315 / 0.01315 |
+| nand2_1 A negative cell_rise | 0.00% | 0.00% | 0.00% | (0.0953325, 0.0120112): 0.14562 / 0.14562 |
+| nand2_1 A negative rise_transition | 0.01% | 0.00% | 0.01% | (0.908829, 0.00245064): 0.15745 / 0.15744 |
+| nand2_1 A negative cell_fall | 0.00% | 0.00% | 0.00% | (0.0212038, 0.00245064): 0.03079 / 0.03079 |
+| nand2_1 A negative fall_transition | 0.00% | 0.00% | 0.00% | (0.908829, 0.0120112): 0.24517 / 0.24517 |
+| nand2_1 B negative cell_rise | 0.01% | 0.00% | 0.01% | (0.908829, 0.00245064): 0.29332 / 0.29330 |
+| nand2_1 B negative rise_transition | 0.01% | 0.00% | 0.01% | (0.908829, 0.00245064): 0.16269 / 0.16267 |
+| nand2_1 B negative cell_fall | 0.00% | 0.00% | 0.00% | (0.0953325, 0.00245064): 0.05251 / 0.05251 |
+| nand2_1 B negative fall_transition | 0.00% | 0.00% | 0.00% | (0.908829, 0.0120112): 0.20494 / 0.20494 |
+| xor2_1 A@B=1 negative cell_rise | 1.19% | 0.44% | 1.19% | (0.0953325, 0.00245064): 0.13187 / 0.13345 |
+| xor2_1 A@B=1 negative rise_transition | 1.18% | 0.01% | 1.18% | (0.908829, 0.00245064): 0.17746 / 0.17540 |
+| xor2_1 A@B=0 positive cell_fall | 0.73% | 0.42% | 0.73% | (0.0953325, 0.00245064): 0.13655 / 0.13756 |
+| xor2_1 A@B=0 positive fall_transition | 0.42% | 0.01% | 0.42% | (0.908829, 0.00245064): 0.03934 / 0.03918 |
+| xor2_1 B@A=1 negative cell_rise | 1.82% | 0.64% | 1.82% | (0.0212038, 0.00245064): 0.08580 / 0.08740 |
+| xor2_1 B@A=1 negative rise_transition | 1.47% | 0.05% | 1.47% | (0.908829, 0.00245064): 0.16981 / 0.16735 |
+| xor2_1 B@A=0 positive cell_fall | 0.01% | 0.00% | 0.01% | (0.0212038, 0.00245064): 0.09447 / 0.09448 |
+| xor2_1 B@A=0 positive fall_transition | 0.00% | 0.00% | 0.00% | (0.908829, 0.0588704): 0.26129 / 0.26130 |
+
+Worst per cell: inv_1 0.00%, nand2_1 0.01%, xor2_1 1.82%; largest xor2_1 B@A=1 negative cell_rise, 1.82%. Where one cell differs more than another the cause was not measured here. One difference between the set-ups: CharLib starts every simulation from a DC operating point, ours measures the falling input edge after a rising one and a settle window (`evade/cells/deck.py`), which can matter for internal nodes that float in a side-input state.
+
+![errors](cells_peer.png)
+
+## Time per point
+
+A point is one (cell, slew, load): CharLib runs one transient per sensitising input edge there (plus an AC run per pin for capacitance); ours measures every state and both edges in one transient per slew, one session per cell. Machine shared with other ngspice runs (about 8 processes on 8 cores).
+
+| cell | points | CharLib s | CharLib sims | CharLib s/sim | CharLib s/point | ours s | ours s/point |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| inv_1 | 9 | 79 | 18 | 4.4 | 8.7 | 7.5 | 0.83 |
+| nand2_1 | 9 | 199 | 36 | 5.5 | 22.1 | 13.0 | 1.45 |
+| xor2_1 | 9 | 494 | 72 | 6.9 | 54.9 | 49.7 | 5.53 |
+
+CharLib wall for all cells (3 processes, 1 at a time): 772 s.
 ## Run time
 
-5800 table points (arc states x 100) in 19 sessions: 1.668 s of session wall per point (one ngspice process, model load included).
+11200 table points (arc states x 100) in 20 sessions: 2.423 s of session wall per point (one ngspice process, model load included).
 
 | cell | states | points | session s | s/point |
 |---|---:|---:|---:|---:|
-| inv_1 | 1 | 100 | 15.4 | 0.154 |
-| inv_2 | 1 | 100 | 28.7 | 0.287 |
-| inv_4 | 1 | 100 | 57.9 | 0.579 |
-| nand2_1 | 2 | 200 | 56.9 | 0.284 |
-| nand2_2 | 2 | 200 | 125.8 | 0.629 |
-| nand2_4 | 2 | 200 | 303.1 | 1.516 |
-| nor2_1 | 2 | 200 | 55.6 | 0.278 |
-| nor2_2 | 2 | 200 | 118.7 | 0.594 |
-| nor2_4 | 2 | 200 | 294.9 | 1.475 |
-| a21oi_1 | 5 | 500 | 305.0 | 0.610 |
-| a21oi_2 | 5 | 500 | 662.4 | 1.325 |
-| a21oi_4 | 5 | 500 | 2336.2 | 4.672 |
-| o21ai_1 | 5 | 500 | 306.7 | 0.613 |
-| o21ai_2 | 5 | 500 | 626.8 | 1.254 |
-| o21ai_4 | 5 | 500 | 2353.5 | 4.707 |
-| xor2_1 | 4 | 400 | 416.4 | 1.041 |
-| xnor2_1 | 4 | 400 | 412.9 | 1.032 |
-| buf_1 | 1 | 100 | 30.0 | 0.300 |
-| xor2_2 | 4 | 400 | 1165.1 | 2.913 |
+| inv_1 | 1 | 100 | 21.3 | 0.213 |
+| inv_2 | 1 | 100 | 38.8 | 0.388 |
+| inv_4 | 1 | 100 | 67.7 | 0.677 |
+| nand2_1 | 2 | 200 | 75.7 | 0.378 |
+| nand2_2 | 2 | 200 | 174.8 | 0.874 |
+| nand2_4 | 2 | 200 | 505.1 | 2.525 |
+| nor2_1 | 2 | 200 | 67.3 | 0.336 |
+| nor2_2 | 2 | 200 | 157.4 | 0.787 |
+| nor2_4 | 2 | 200 | 465.5 | 2.327 |
+| a21oi_1 | 5 | 500 | 472.3 | 0.945 |
+| a21oi_2 | 5 | 500 | 702.2 | 1.404 |
+| a21oi_4 | 5 | 500 | 1684.2 | 3.368 |
+| o21ai_1 | 5 | 500 | 498.4 | 0.997 |
+| o21ai_2 | 5 | 500 | 740.0 | 1.480 |
+| o21ai_4 | 5 | 500 | 1705.0 | 3.410 |
+| xor2_1 | 4 | 400 | 587.5 | 1.469 |
+| xnor2_1 | 4 | 400 | 601.0 | 1.502 |
+| buf_1 | 1 | 100 | 43.7 | 0.437 |
+| xor2_2 | 4 | 400 | 1007.7 | 2.519 |
+| a222oi_1 | 54 | 5400 | 17527.4 | 3.246 |
 
-The largest sessions were o21ai_4 (2353 s), a21oi_4 (2336 s), xor2_2 (1165 s).
+The largest sessions were a222oi_1 (17527 s), o21ai_4 (1705 s), a21oi_4 (1684 s).
