@@ -13,14 +13,14 @@ WORK = Path("build") / "decks"
 def _execute(kit, fits, fos, jobs, workdir, reuse, progress=True):
     """Plans for `fos`; sessions whose deck and complete log already sit in workdir are read
     back (with --reuse-logs), the others run in one process pool."""
-    from evade.decks.run import from_log, plans, run
+    from evade.decks.run import assemble, plans, run
+    from evade.spice.runner import reused_result
     pls = plans(kit, fits, fos, workdir=workdir)
     done, todo = {}, []
     for pl in pls:
-        deck = pl.session.workdir / f"{pl.adder}.sp"
-        if reuse and deck.exists() and deck.read_text() == pl.session.deck \
-                and (pl.session.workdir / f"{pl.adder}.log").exists():
-            done[pl.adder] = from_log(pl)
+        r = reused_result(pl.session) if reuse else None   # the same rule as run_pool's
+        if r is not None:
+            done[pl.adder] = assemble(pl, r)
         else:
             todo.append(pl)
     import json
@@ -29,11 +29,10 @@ def _execute(kit, fits, fos, jobs, workdir, reuse, progress=True):
     if todo:
         res, timing = run(kit, todo, jobs=jobs, progress=progress)
         done.update({r["adder"]: r for r in res})
-        pool_file.write_text(json.dumps({**timing, "adders": [pl.adder for pl in todo]}))
-    elif pool_file.exists():   # all read back: the pool timing of the run that wrote them
-        prev = json.loads(pool_file.read_text())
-        if set(prev.pop("adders")) >= set(done):
-            timing = prev
+        timing["adders"] = [pl.adder for pl in todo]
+        pool_file.write_text(json.dumps(timing))
+    elif pool_file.exists():   # all read back: the last pool that ran, and what it ran
+        timing = json.loads(pool_file.read_text())
     timing["reused"] = sorted(set(done) - {pl.adder for pl in todo})
     return [done[pl.adder] for pl in pls], timing
 

@@ -37,6 +37,7 @@ def add_sta(kit, results: list[dict], workdir: Path, own_lib: Path = OWN_LIB) ->
             for s in g["sta"].values():
                 s["vs_spice_pct"] = 100.0 * (s["avg"] - base) / base
     return {"own_lib": str(libs["own"]) if "own" in libs else None,
+            "own_lib_name": Path(own_lib).name,
             "own_missing": missing}
 
 

@@ -138,12 +138,3 @@ def assemble(pl, sres) -> dict:
             "n_meas": len(pl.meas), "n_vectors": len(pl.vectors)}
 
 
-def from_log(pl):
-    """Assemble a plan's result from the log its session already wrote (no re-run)."""
-    from evade.spice.runner import logged_wall, result_from_log
-    log_path = pl.session.workdir / f"{pl.adder}.log"
-    if not log_path.exists():
-        raise EvadeError(f"{pl.adder}: no session log {log_path}")
-    log = log_path.read_text()
-    return assemble(pl, result_from_log(pl.adder, log, pl.session.labels, log_path,
-                                        logged_wall(log)))
