@@ -289,3 +289,19 @@ def test_time_step_holds_at_slow_input_fast_output(tmp_path, monkeypatch):
         a, b = r["ours"].values[mid], r["fine"].values[mid]
         bound = 0.01 if qty == "delay" else 0.05
         assert abs(a - b) <= bound * abs(b), (pin, var, out, qty, edge, a, b)
+
+
+@need
+def test_readers_check_names_the_macro(tmp_path):
+    """The check every written family runs: clean on the sample, and an SDF path to a pin
+    the macro lacks makes OpenSTA print, which fails naming the macro's SDF."""
+    from evade.views.check import readers_check
+    folder, c = _sample()
+    assert readers_check(folder / f"{CELL}.lib", [c], folder) == 1
+    bad = tmp_path / "bad"
+    bad.mkdir()
+    shutil.copy(folder / f"{CELL}.lib", bad)
+    sdf = (folder / f"{CELL}.sdf").read_text().replace("(IOPATH a[0] s[0]", "(IOPATH a[9] s[0]")
+    (bad / f"{CELL}.sdf").write_text(sdf)
+    with pytest.raises(EvadeError, match=rf"OpenSTA on {CELL}.lib / {CELL}.sdf printed"):
+        readers_check(bad / f"{CELL}.lib", [c], bad)

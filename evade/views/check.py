@@ -80,3 +80,26 @@ def parse_changes(out: str) -> dict:
         if m and cur is not None:
             res[cur][1].append((m.group(1), m.group(2), float(m.group(3))))
     return res
+
+
+def readers_check(lib: Path, cells: list[dict], folder: Path) -> int:
+    """OpenSTA reads LIB, links each macro and reads its SDF printing nothing, and Yosys
+    instantiates each macro from LIB. Raises naming the macro and the first line printed.
+    Returns the number of macros checked."""
+    import shutil
+    import tempfile
+    for tool in ("sta", "yosys"):
+        if not shutil.which(tool):
+            raise EvadeError(f"{tool} not found on PATH: the written views cannot be checked")
+    with tempfile.TemporaryDirectory(prefix="evade-read-") as tmp:
+        for c in cells:
+            out = sta_read(lib, c, folder / f"{c['cell']}.sdf", Path(tmp) / c["cell"] / "sta")
+            if out:
+                raise EvadeError(f"OpenSTA on {lib.name} / {c['cell']}.sdf printed: "
+                                 f"{out.splitlines()[0]}")
+            rc, out = yosys_read(lib, c, Path(tmp) / c["cell"] / "yosys")
+            if rc:
+                err = [ln for ln in out.splitlines() if "ERROR" in ln] or out.splitlines()[-1:]
+                raise EvadeError(f"Yosys could not instantiate {c['cell']} from {lib.name}: "
+                                 f"{err[0] if err else '(no output)'}")
+    return len(cells)

@@ -49,6 +49,11 @@ def write_views(kit, cells: dict, folder: Path, lib_name: str, pins: str, comman
         paths.append(write_text(folder / f"{c['cell']}.v", verilog_text(kit, c, lib.name)))
         paths.append(write_text(folder / f"{c['cell']}.sdf", sdf_text(kit, c)))
         paths.append(write_text(folder / f"{c['cell']}.icarus.sdf", sdf_text(kit, c, True)))
+    if pins == "bus":   # bit-blasted pins link in neither reader (reports/views.md)
+        from evade.views.check import readers_check
+        n = readers_check(lib, order, folder)
+        click.echo(f"OpenSTA read {lib.name} and {n} SDF files printing nothing; "
+                   f"Yosys instantiated {n} macros")
     return paths
 
 
