@@ -14,12 +14,12 @@ level excluded), for comparison only.
 
 | point | cell | s | W um | area um2 | D ps | worst arc | D model ps |
 |---|---|---|---:|---:|---:|---|---:|
-| min size | `knowles_w8_fo1_2_4_p1` | (1,1) | 193.9 | 417.9 | 895.5 | b[0]->s[7] (cell_rise) | 349.1 |
-| intermediate 1 | `knowles_w8_fo1_2_4_p2` | (2,2) | 221.2 | 437.9 | 830.2 | b[0]->s[7] (cell_rise) | 280.9 |
-| min delay-width | `knowles_w8_fo1_2_4_p3` | (2,2) | 221.2 | 437.9 | 830.2 | b[0]->s[7] (cell_rise) | 280.9 |
-| intermediate 2 | `knowles_w8_fo1_2_4_p4` | (2,2) | 221.2 | 437.9 | 830.2 | b[0]->s[7] (cell_rise) | 280.9 |
-| intermediate 3 | `knowles_w8_fo1_2_4_p5` | (4,4) | 274.0 | 478.0 | 865.6 | b[0]->s[7] (cell_rise) | 273.6 |
-| min delay | `knowles_w8_fo1_2_4_p6` | (4,4) | 274.0 | 478.0 | 865.6 | b[0]->s[7] (cell_rise) | 273.6 |
+| min size | `knowles_w8_fo1_2_4_p1` | (1,1) | 193.9 | 417.9 | 894.7 | b[0]->s[7] (cell_rise) | 349.1 |
+| intermediate 1 | `knowles_w8_fo1_2_4_p2` | (2,2) | 221.2 | 437.9 | 829.2 | b[0]->s[7] (cell_rise) | 280.9 |
+| min delay-width | `knowles_w8_fo1_2_4_p3` | (2,2) | 221.2 | 437.9 | 829.2 | b[0]->s[7] (cell_rise) | 280.9 |
+| intermediate 2 | `knowles_w8_fo1_2_4_p4` | (2,2) | 221.2 | 437.9 | 829.2 | b[0]->s[7] (cell_rise) | 280.9 |
+| intermediate 3 | `knowles_w8_fo1_2_4_p5` | (4,4) | 274.0 | 478.0 | 864.3 | b[0]->s[7] (cell_rise) | 273.6 |
+| min delay | `knowles_w8_fo1_2_4_p6` | (4,4) | 274.0 | 478.0 | 864.3 | b[0]->s[7] (cell_rise) | 273.6 |
 
 Identical circuits (same size vector) are simulated once: knowles_w8_fo1_2_4_p2 = knowles_w8_fo1_2_4_p3, knowles_w8_fo1_2_4_p4; knowles_w8_fo1_2_4_p5 = knowles_w8_fo1_2_4_p6.
 
@@ -27,17 +27,17 @@ Identical circuits (same size vector) are simulated once: knowles_w8_fo1_2_4_p2 
 
 | output | p1 | p2 | p3 | p4 | p5 | p6 | worst input (p1) |
 |---|---:|---:|---:|---:|---:|---:|---|
-| s[0] | 352.7 | 352.7 | 352.7 | 352.7 | 352.7 | 352.7 | a[0] |
-| s[1] | 527.6 | 576.0 | 576.0 | 576.0 | 670.2 | 670.2 | b[0] |
-| s[2] | 645.4 | 676.4 | 676.4 | 676.4 | 761.8 | 761.8 | b[0] |
-| s[3] | 716.1 | 747.5 | 747.5 | 747.5 | 832.3 | 832.3 | b[0] |
-| s[4] | 867.8 | 806.4 | 806.4 | 806.4 | 842.9 | 842.9 | b[0] |
-| s[5] | 895.1 | 829.5 | 829.5 | 829.5 | 864.4 | 864.4 | b[0] |
-| s[6] | 895.3 | 829.8 | 829.8 | 829.8 | 864.9 | 864.9 | b[0] |
-| s[7] | 895.5 | 830.2 | 830.2 | 830.2 | 865.6 | 865.6 | b[0] |
-| cout | 738.5 | 665.2 | 665.2 | 665.2 | 696.8 | 696.8 | b[0] |
+| s[0] | 351.9 | 351.9 | 351.9 | 351.9 | 351.9 | 351.9 | a[0] |
+| s[1] | 527.0 | 575.5 | 575.5 | 575.5 | 669.9 | 669.9 | b[0] |
+| s[2] | 643.0 | 674.2 | 674.2 | 674.2 | 759.5 | 759.5 | b[0] |
+| s[3] | 715.0 | 746.0 | 746.0 | 746.0 | 831.1 | 831.1 | b[0] |
+| s[4] | 867.0 | 805.3 | 805.3 | 805.3 | 841.3 | 841.3 | b[0] |
+| s[5] | 894.4 | 828.5 | 828.5 | 828.5 | 863.1 | 863.1 | b[0] |
+| s[6] | 894.5 | 828.8 | 828.8 | 828.8 | 863.6 | 863.6 | b[0] |
+| s[7] | 894.7 | 829.2 | 829.2 | 829.2 | 864.3 | 864.3 | b[0] |
+| cout | 738.3 | 664.8 | 664.8 | 664.8 | 696.3 | 696.3 | b[0] |
 
-Pin capacitance (p1): a[0] 0.0117, b[0] 0.0106, cin 0.0072 (pF, max of rise/fall).
+Pin capacitance (p1): a[0] 0.0117, b[0] 0.0107, cin 0.0072 (pF, max of rise/fall).
 Timing arcs per macro: 97 (80 non_unate, 17 positive_unate).
 
 ## T and S matrices (top row = highest level)
