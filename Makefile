@@ -3,8 +3,11 @@ PY ?= python3.11
 VENV := .venv
 BIN := $(VENV)/bin
 STAMP := $(VENV)/.installed
+# where the main job writes (tests run it into a temporary folder)
+OUT ?= out
+BUILD ?= build
 
-.PHONY: run test install clean
+.PHONY: run test install clean unmet release
 
 $(STAMP): pyproject.toml
 	@command -v $(PY) >/dev/null || { echo "error: $(PY) not found"; exit 1; }
@@ -15,13 +18,29 @@ $(STAMP): pyproject.toml
 
 install: $(STAMP)
 
+# The main job on a small default: effort fits of the nine adder cells afresh in ngspice, the
+# 8-bit (1,2,4) prefix graph, and its minimum-size macro (Liberty, Verilog, SDF) on the 2x2
+# grid. Reads nothing beside the repository but $PDK_ROOT.
 run: $(STAMP)
-	$(BIN)/evade fit --no-paper --out out
-	$(BIN)/evade show 8 1,2,4 --out out
-	$(BIN)/evade characterise --width 8 --fo 1,2,4 --point p1 --grid ci --fits out/effort_fits.json --out out
+	$(BIN)/evade fit --no-paper --out $(OUT) --build $(BUILD)/fit
+	$(BIN)/evade show 8 1,2,4 --out $(OUT)
+	$(BIN)/evade characterise --width 8 --fo 1,2,4 --point p1 --grid ci --fits $(OUT)/effort_fits.json --out $(OUT)
 
 test: $(STAMP)
 	$(BIN)/pytest -q
+
+# every row of brief.toml not yet met (CI prints it after the tests)
+unmet: $(STAMP)
+	$(BIN)/evade unmet
+
+# A release is a version bump and a tag; refused while the unmet list holds a row.
+# make release VERSION=x.y.z   (UNMET_FLAGS: extra `evade unmet` options, for its test)
+release: $(STAMP)
+	@test -n "$(VERSION)" || { echo "error: give VERSION=x.y.z"; exit 1; }
+	$(BIN)/evade unmet --strict --unmet-only $(UNMET_FLAGS)
+	sed -i 's/^version = ".*"/version = "$(VERSION)"/' pyproject.toml
+	git commit -q -m "Release $(VERSION)" pyproject.toml
+	git tag -a "v$(VERSION)" -m "EVADE $(VERSION)"
 
 clean:
 	rm -rf build out

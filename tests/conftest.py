@@ -1,16 +1,33 @@
+import os
 import re
+import subprocess
 import tomllib
 from pathlib import Path
 
 import pytest
 
 CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
 
 
 @pytest.fixture(scope="session")
 def kit():
     from evade.kit import Kit
     return Kit()
+
+
+@pytest.fixture(scope="session")
+def main_job(tmp_path_factory):
+    """`make run` as a user runs it, with no references beside the repository (a bare
+    clone): returns its OUT folder. Tests of the effort fits and of the macro views read
+    what it wrote afresh."""
+    base = tmp_path_factory.mktemp("main_job")
+    env = dict(os.environ, EVADE_REFERENCES=str(base / "no-references-here"))
+    r = subprocess.run(["make", "-C", str(ROOT), "run", f"OUT={base / 'out'}",
+                        f"BUILD={base / 'build'}"], capture_output=True, text=True, env=env)
+    (base / "make_run.log").write_text(r.stdout + r.stderr)
+    assert r.returncode == 0, (r.stdout + r.stderr)[-3000:]
+    return base / "out"
 
 
 def modified_header(kit, case: str, dest: Path) -> Path:
@@ -23,3 +40,32 @@ def modified_header(kit, case: str, dest: Path) -> Path:
         assert n == 1, f"{name} not found once in the kit header"
     dest.write_text(text)
     return dest
+
+
+# ---- figures for the unmet list (brief.toml rows with source = "test") ------------------
+_FIGURES = None
+
+
+def _figure_log():
+    global _FIGURES
+    if _FIGURES is None:
+        from evade.check.evidence import FigureLog
+        _FIGURES = FigureLog()
+    return _FIGURES
+
+
+@pytest.fixture
+def evidence(request):
+    """`evidence.record(key, value)`: a figure this test measured, for `evade unmet`. Record
+    before asserting, so a failing figure is listed with its value."""
+    log = _figure_log()
+
+    class _Recorder:
+        def record(self, key, value, keep="last"):
+            log.record(key, value, request.node.nodeid, keep)
+    return _Recorder()
+
+
+def pytest_sessionfinish(session, exitstatus):
+    if _FIGURES is not None:
+        _FIGURES.write()

@@ -45,9 +45,11 @@ def test_shipped_median_within_bound(run):
 
 
 @pytest.mark.spice
-def test_readers(run, kit):
+def test_readers(run, kit, evidence):
     lib = run["library"]
-    assert sta_messages(lib) == []          # OpenSTA: zero printed lines
+    msgs = sta_messages(lib)
+    evidence.record("ci.sta_lines.cells", len(msgs))
+    assert msgs == []          # OpenSTA: zero printed lines
     counts = check_liberty(lib, kit)        # liberty-parser round trip + structure
     assert counts["cells"] == 3 and counts["arcs"] == 4
     from liberty.parser import parse_liberty
@@ -97,17 +99,19 @@ def test_checker_rejects_unit_off_by_1000(run, kit, tmp_path):
 
 
 @pytest.mark.spice
-def test_yosys_abc_maps_adder(run, tmp_path):
+def test_yosys_abc_maps_adder(run, tmp_path, evidence):
     yosys = shutil.which("yosys")
     assert yosys, "yosys not on PATH"
     lib = run["library"]
     script = (f"read_verilog {CASES / 'cells_adder8.v'}; synth -top adder8 -flatten; "
               f"abc -liberty {lib}; opt_clean; stat -liberty {lib}")
     p = subprocess.run([yosys, "-q", "-p", script + "; tee -o " + str(tmp_path / "stat.txt") +
-                        f" stat -liberty {lib}"], capture_output=True, text=True, timeout=300,
+                        f" stat -liberty {lib}"], capture_output=True, text=True,
                        env={**os.environ, "TMPDIR": tempfile.mkdtemp(prefix="ey", dir="/tmp")})  # abc hangs with a long TMPDIR
+    stat = (tmp_path / "stat.txt").read_text() if p.returncode == 0 else ""
+    evidence.record("ci.yosys_failed.cells",
+                    int(p.returncode != 0 or bool(re.search(r"\$_(AND|OR|XOR|NOT|MUX)_", stat))))
     assert p.returncode == 0, p.stdout + p.stderr
-    stat = (tmp_path / "stat.txt").read_text()
     assert re.search(r"sky130_fd_sc_hd__nand2_1", stat)
     # every cell is one of ours: no unmapped internal gates left
     assert not re.search(r"\$_(AND|OR|XOR|NOT|MUX)_", stat), stat

@@ -4,7 +4,6 @@ One 8-bit adder (Kogge-Stone (1,1,1)) at one sizing point (min size): one ngspic
 ~90 s of transient on one core.
 """
 import re
-import shutil
 from pathlib import Path
 
 import pytest
@@ -75,7 +74,6 @@ def test_impossible_measurement_names_adder_point_path_edge(kit, fits, tmp_path)
     assert "path 1" in msg and re.search(r"edge (rise|fall)", msg), msg
 
 
-@pytest.mark.skipif(shutil.which("yosys") is None, reason="yosys not on PATH")
 def test_yosys_mapping_keeps_every_instance(kit, tmp_path):
     from evade.decks.sta import map_netlist
     from evade.knowles import build_adder

@@ -22,13 +22,13 @@ HELD_SLEWS = (0.08, 0.25)
 
 
 @pytest.fixture(scope="module")
-def fits(kit, tmp_path_factory):
-    return run_fits(kit, FIT_CELLS, tmp_path_factory.mktemp("fit"), paper=False,
-                    progress=False)
+def fits(main_job):
+    """The fits `make run` wrote afresh (the nine default cells, no paper decks)."""
+    return json.loads((main_job / "effort_fits.json").read_text())
 
 
 def test_fit_structure(fits):
-    assert set(c.split("__")[-1] for c in fits["cells"]) == set(FIT_CELLS)
+    assert set(c.split("__")[-1] for c in fits["cells"]) >= set(FIT_CELLS)
     inv = fits["cells"]["sky130_fd_sc_hd__inv_1"]["A"]["edges"]
     # tau is set by inv_1: its g averages to 1 over the two edges
     assert np.mean([inv[e]["g"] for e in ("rise", "fall")]) == pytest.approx(1.0, abs=1e-6)
@@ -38,13 +38,13 @@ def test_fit_structure(fits):
                 assert e["points"] >= 20 and len(e["h"]) >= 5 and len(e["slews"]) >= 4
 
 
-def test_predicts_unseen_points(kit, fits, tmp_path):
-    """Fresh ngspice at held-out (h, slew): the model is within the max residual it reports."""
+def test_predicts_unseen_points(kit, fits, tmp_path, evidence):
+    """Fresh ngspice at held-out (h, slew): the model is within the max residual it reports
+    (the effort fits are the model neither OpenSTA nor Yosys reads: played back here)."""
     plans = [plan_cell(kit, c, tmp_path, "sweep", efforts=HELD_H, slews=HELD_SLEWS)
              for c in FIT_CELLS]
     results = run_pool([p.session for p in plans], spiceinit_text(kit), progress=False)
-    checked = 0
-    worst = []
+    checked, outside = 0, []
     for p in plans:
         col = F.collect(p, results[p.session.name], kit.conventions.time_unit)
         for arc, a in col.items():
@@ -54,9 +54,11 @@ def test_predicts_unseen_points(kit, fits, tmp_path):
                 pred = F.predict(fits, p.cell, arc, edge, d["h"], d["slew"])
                 bound = fits["cells"][p.cell][arc]["edges"][edge]["residual"]["max_ps"]
                 err = np.abs(pred - d["delay_ps"])
-                worst.append((err.max(), bound, p.cell, arc, edge))
-                assert np.all(err <= bound), (p.cell, arc, edge, err, bound)
+                outside += [(p.cell, arc, edge, float(e), bound) for e in err if e > bound]
                 checked += len(err)
+    evidence.record("effort.heldout_points", checked)
+    evidence.record("effort.heldout_outside_residual", len(outside))
+    assert not outside, outside
     assert checked >= 3 * 2 * 4
 
 

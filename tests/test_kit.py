@@ -66,3 +66,15 @@ def test_malformed_header(tmp_path):
     bad.write_text('library (x) {\n  time_unit : "1ns" ;\n  operating_conditions ( {\n')
     with pytest.raises(EvadeError, match="malformed Liberty header"):
         read_conventions(bad)
+
+
+def test_wrong_kit_name(monkeypatch):
+    """A kit description that does not exist, by the made-up name `nokit`."""
+    with pytest.raises(EvadeError, match="unknown kit description 'nokit'"):
+        Kit("nokit")
+    import subprocess
+    import sys
+    r = subprocess.run([sys.executable, "-m", "evade.cli", "fit", "inv_1", "--kit", "nokit",
+                        "--no-paper"], capture_output=True, text=True)
+    lines = [ln for ln in r.stderr.splitlines() if ln.strip()]
+    assert r.returncode != 0 and len(lines) == 1 and "unknown kit description 'nokit'" in lines[0]

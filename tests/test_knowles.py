@@ -1,29 +1,25 @@
 """Knowles generator: counts vs the paper's Table 1, structure vs an independent derivation,
-function vs Icarus Verilog running the kit's own cell models."""
-import os
+function vs Icarus Verilog running the kit's own cell models. The full sweep (every adder to
+64 bits, structure to 256) is the long-run command `evade verify` (reports/knowles.json)."""
 import re
-import shutil
 
 import numpy as np
 import pytest
 
+from evade.check.references import choi_table1
 from evade.knowles.graph import build_adder, quantise_drive
 from evade.knowles.matrices import fanout_vectors, s_matrix, t_matrix
 from evade.knowles.netlist import spice_pin_order
-from evade.knowles.paper import reference_path, table1
 from evade.knowles.structure import check_graph, compare, derive
 from evade.knowles.verify import corner_vectors, random_vectors, run_icarus
 
-need_pdk = pytest.mark.skipif(
-    not os.path.isdir(os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A")), reason="no sky130A kit")
-need_iverilog = pytest.mark.skipif(not shutil.which("iverilog"), reason="no iverilog")
-slow = pytest.mark.skipif(not os.environ.get("EVADE_SLOW"), reason="set EVADE_SLOW=1")
 
-
-@pytest.mark.skipif(not reference_path().is_file(), reason="reference text not available")
-def test_counts_match_table1():
-    t1 = table1()  # parsed by regex from the reference text
-    assert set(t1) >= {4, 8, 16, 32, 64}
+def test_counts_match_table1(evidence):
+    t1 = choi_table1()  # parsed by regex from the reference text
+    widths = (4, 8, 16, 32, 64)
+    matched = [w for w in widths if w in t1 and len(fanout_vectors(w)) == t1[w]]
+    evidence.record("generator.table1_widths_matched", len(matched))
+    assert matched == list(widths)
     for w, c in t1.items():
         assert len(fanout_vectors(w)) == c, w
 
@@ -50,11 +46,13 @@ def test_t_matrix_ks_lf_by_hand():
 
 
 @pytest.mark.parametrize("w", [4, 8, 16, 32, 64])
-def test_t_matrix_matches_independent_derivation(w):
-    for fo in fanout_vectors(w):
-        d = derive(fo)
-        assert d["ok"], fo
-        assert compare(t_matrix(fo), fo) == [], fo
+def test_t_matrix_matches_independent_derivation(w, evidence):
+    bad = {fo: compare(t_matrix(fo), fo) for fo in fanout_vectors(w)}
+    not_ok = [fo for fo in bad if not derive(fo)["ok"]]
+    evidence.record(f"generator.t_cells_differing.w{w}",
+                    sum(len(v) for v in bad.values()) + len(not_ok))
+    assert not not_ok, not_ok
+    assert not any(bad.values()), {fo: v for fo, v in bad.items() if v}
 
 
 def test_floor_reading_of_fig6_is_caught():
@@ -69,18 +67,27 @@ def test_netlist_structure_matches_derivation(w):
         assert check_graph(build_adder(fo)) == [], fo
 
 
-def test_s_matrix_lf16():
+def test_s_matrix_lf16(evidence):
     fo = (1, 2, 4, 8)
-    S = s_matrix(t_matrix(fo), fo, remove_inverters=False)
-    # multiple-lateral-fan-out drivers are variable size in their own row
-    assert S[2, 7] == 3 and S[1, 3] == 2 and S[0, 1] == 1
-    assert (S[3] == 0).all()                                   # last level minimum size
+    S0 = s_matrix(t_matrix(fo), fo, remove_inverters=False)
     S = s_matrix(t_matrix(fo), fo)
-    # column 1 is four inverters with no multi-fan-out driver: both pairs removed
-    assert (S[:, 0] == -1).all()
-    # bit 1's gray cell drives two laterals: its output inverter stays, the next pair goes
-    assert list(S[:, 1]) == [1, 0, -1, -1]
-    assert (s_matrix(t_matrix((1, 1, 1, 1)), (1, 1, 1, 1)) == 0).all()  # KS keeps everything
+    KS = s_matrix(t_matrix((1, 1, 1, 1)), (1, 1, 1, 1))
+    # (matrix, entry, expected), worked by hand from Fig. 7's words
+    cases = [
+        # multiple-lateral-fan-out drivers are variable size in their own row
+        (S0, (2, 7), 3), (S0, (1, 3), 2), (S0, (0, 1), 1),
+        # last level minimum size
+        *[(S0, (3, j), 0) for j in range(S0.shape[1])],
+        # column 1 is four inverters with no multi-fan-out driver: both pairs removed
+        *[(S, (i, 0), -1) for i in range(4)],
+        # bit 1's gray cell drives two laterals: its output inverter stays, the next pair goes
+        *[(S, (i, 1), v) for i, v in enumerate((1, 0, -1, -1))],
+        # Kogge-Stone keeps everything
+        *[(KS, (i, j), 0) for i in range(KS.shape[0]) for j in range(KS.shape[1])],
+    ]
+    wrong = [(e, int(m[e]), v) for m, e, v in cases if m[e] != v]
+    evidence.record("generator.s_entries_differing", len(wrong))
+    assert not wrong, wrong
 
 
 def test_python_graph_eval_wide():
@@ -94,18 +101,22 @@ def test_python_graph_eval_wide():
         assert ad.simulate(a, b, c) == [x + y + z for x, y, z in vs], fo
 
 
-def test_drive_quantisation():
-    assert [quantise_drive(s, "inv") for s in (0.3, 1.0, 1.4, 2 ** 0.5, 2.0, 2.8, 2.9, 9)] == \
-        [1, 1, 1, 2, 2, 2, 4, 4]
-    assert quantise_drive(4, "a222oi") == 1
-    ad = build_adder((1, 2, 4, 8), sizes=(1.5, 3.0, 6.0))
-    g = ad.graph
-    assert g.nodes["C3_8_G"]["size_req"] == 6.0 and g.nodes["C3_8_G"]["cell"].endswith("__o21ai_4")
-    assert g.nodes["C2_4_G"]["size_req"] == 3.0 and g.nodes["C2_4_G"]["drive"] == 4
-    assert g.nodes["C4_16_G"]["drive"] == 1
+def test_drive_quantisation(evidence):
+    sizes = (0.3, 1.0, 1.4, 2 ** 0.5, 2.0, 2.8, 2.9, 9)
+    cases = [(f"inv {s:.3g}", quantise_drive(s, "inv"), d)
+             for s, d in zip(sizes, (1, 1, 1, 2, 2, 2, 4, 4))]
+    cases.append(("a222oi 4", quantise_drive(4, "a222oi"), 1))
+    g = build_adder((1, 2, 4, 8), sizes=(1.5, 3.0, 6.0)).graph
+    cases += [("C3_8_G size_req", g.nodes["C3_8_G"]["size_req"], 6.0),
+              ("C3_8_G cell", g.nodes["C3_8_G"]["cell"].rsplit("__", 1)[1], "o21ai_4"),
+              ("C2_4_G size_req", g.nodes["C2_4_G"]["size_req"], 3.0),
+              ("C2_4_G drive", g.nodes["C2_4_G"]["drive"], 4),
+              ("C4_16_G drive", g.nodes["C4_16_G"]["drive"], 1)]
+    wrong = [c for c in cases if c[1] != c[2]]
+    evidence.record("generator.drive_cases_wrong", len(wrong))
+    assert not wrong, wrong
 
 
-@need_pdk
 def test_spice_netlist_against_kit():
     order = spice_pin_order()
     ad = build_adder((1, 1, 2, 4), sizes=(2, 2, 4))
@@ -121,33 +132,33 @@ def test_spice_netlist_against_kit():
     assert "a_15" in head and "cout" in head and head.endswith("VPWR VGND")
 
 
-@need_pdk
-@need_iverilog
 @pytest.mark.parametrize("w", [4, 8])
-def test_icarus_exhaustive_all_small(w):
+def test_icarus_exhaustive_all_small(w, evidence):
     ads = [build_adder(fo) for fo in fanout_vectors(w)]
     res = run_icarus(ads)
+    evidence.record(f"generator.icarus_errors.w{w}",
+                    sum(r["errors"] + (r["vectors"] != 2 ** (2 * w + 1)) for r in res.values())
+                    + len(ads) - len(res))
     for ad in ads:
         r = res[ad.name]
         assert r["vectors"] == 2 ** (2 * w + 1)
         assert r["errors"] == 0, r["first"]
 
 
-@need_pdk
-@need_iverilog
 @pytest.mark.parametrize("w", [16, 32, 64])
-def test_icarus_wide_sample(w):
+def test_icarus_wide_sample(w, evidence):
     vs = fanout_vectors(w)
     pick = [vs[0], vs[len(vs) // 2], vs[-1]]
     ads = [build_adder(fo, sizes=[2.0] * (len(fo) - 1)) for fo in pick]
     vec = corner_vectors(w) + random_vectors(w, 300)
     res = run_icarus(ads, vec)
+    evidence.record(f"generator.icarus_errors.w{w}",
+                    sum(r["errors"] + (r["vectors"] != len(vec)) for r in res.values())
+                    + len(ads) - len(res))
     for ad in ads:
         assert res[ad.name] == {"vectors": len(vec), "errors": 0, "first": None}
 
 
-@need_pdk
-@need_iverilog
 def test_icarus_power_pins_and_broken_netlist_detected():
     ad = build_adder((1, 2, 2))
     assert run_icarus([ad], power_pins=True)[ad.name]["errors"] == 0
@@ -209,17 +220,3 @@ def test_cli_bad_input(args, word, capsys):
 def test_cli_help(cmd, capsys):
     rc, out, _ = _cli(capsys, cmd, "--help")
     assert rc == 0 and "Usage" in out
-
-
-@slow
-@need_pdk
-@need_iverilog
-def test_full_sweep_slow():
-    from evade.knowles.report import simulate_width
-    for w in (16, 32, 64):
-        ads, res, _ = simulate_width(w, 10000, jobs=4)
-        assert len(res) == len(ads)
-        assert all(r["errors"] == 0 and r["vectors"] >= 10000 for r in res.values())
-    for w in (128, 256):
-        for fo in fanout_vectors(w):
-            assert derive(fo)["ok"] and compare(t_matrix(fo), fo) == []

@@ -11,9 +11,12 @@ FITS = Path(__file__).parent / "cases" / "effort_fits_sky130A_hd_tt.json"
 
 
 @pytest.mark.parametrize("name", sorted(PLANTS))
-def test_plant_is_caught(kit, tmp_path, name):
+def test_plant_is_caught(kit, tmp_path, name, evidence):
     results = run_plant(name, kit, FITS, tmp_path)
     caught = [r for r in results if r.caught]
+    evidence.record(f"plant.{name}.caught", len(caught))
+    evidence.record(f"plant.{name}.error_pct", 100 * max((abs(r.error) for r in results
+                                                         if math.isfinite(r.error)), default=0))
     assert caught, "\n".join(r.line() for r in results)
     # detection by value: both runs produced delays (a cell delay may be negative at a slow
     # input edge), the planted one is off by more than the tolerance

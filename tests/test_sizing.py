@@ -9,7 +9,7 @@ import pytest
 from evade.check.references import choi_table3, choi_table4
 from evade.effort import fit as F
 from evade.knowles import build_adder
-from evade.sizing.model import INPUT_SLEW, REPRESENTATIVE, CellModels, SizedAdder
+from evade.sizing.model import INPUT_SLEW, REPRESENTATIVE, SIZE_IN, CellModels, SizedAdder
 from evade.sizing.points import six_points
 
 FITS = Path(__file__).parent / "cases" / "effort_fits_sky130A_hd_tt.json"
@@ -42,9 +42,9 @@ def _cdl_widths_by_hand(kit):
 
 
 @pytest.mark.parametrize("fo,s", [((1, 2), (2,)), ((1, 1, 2), (4, 2)), ((1, 2, 4), (1, 2))])
-def test_width_equals_hand_summed_cdl(kit, models, fo, s):
+def test_width_equals_hand_summed_cdl(kit, models, fo, s, evidence):
     widths = _cdl_widths_by_hand(kit)
-    adder = build_adder(fo, s, size_in=choi_table3()["size_in"])
+    adder = build_adder(fo, s, size_in=SIZE_IN)
     # the carry graph: level-0 gates and rows 1..L, read off the emitted SPICE netlist
     total = 0.0
     for line in adder.spice().splitlines():
@@ -52,7 +52,8 @@ def test_width_equals_hand_summed_cdl(kit, models, fo, s):
         if m:
             total += widths[m.group(2)]
     assert total > 0
-    sa = SizedAdder(fo, models, size_in=choi_table3()["size_in"])
+    sa = SizedAdder(fo, models)
+    evidence.record("sizing.width_cdl_diff_um", abs(sa.width_cdl(s) - total), keep="max")
     assert sa.width_cdl(s) == pytest.approx(total, rel=1e-9)
 
 
@@ -107,9 +108,8 @@ def test_one_stage_delay_equals_effort_model(kit, models):
 @pytest.mark.parametrize("width", [8, 16])
 def test_six_points_ordered(models, width):
     from evade.knowles import fanout_vectors
-    c = choi_table3()
     for fo in fanout_vectors(width)[:: 1 if width == 8 else 4]:
-        r = six_points(SizedAdder(fo, models, size_in=c["size_in"]), c)
+        r = six_points(SizedAdder(fo, models))
         assert r["ordered"] == [], (fo, r["ordered"])
         ws = [p.W for p in r["points"]]
         ds = [p.D for p in r["points"]]

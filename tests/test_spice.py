@@ -40,15 +40,13 @@ def test_log_of_an_earlier_deck_is_not_reused(tmp_path, monkeypatch):
     monkeypatch.setenv("NGSPICE", _fake_ngspice(tmp_path / "clean", "1e-10", 0))
     run_pool([old], "", 1, progress=False)
     new = Session("deck", "* new deck\n.end\n", {"m0": "m0"}, tmp_path / "w")
-    # stopped before it could write any log (here by the hang guard)
-    hang = tmp_path / "hang"
-    hang.write_text("#!/bin/sh\nsleep 5\n")
-    hang.chmod(hang.stat().st_mode | stat.S_IEXEC)
-    monkeypatch.setenv("NGSPICE", str(hang))
-    monkeypatch.setenv("EVADE_SESSION_TIMEOUT", "0.2")
-    with pytest.raises(EvadeError, match="timed out"):
+    # killed before it could print anything
+    dies = tmp_path / "dies"
+    dies.write_text("#!/bin/sh\nkill -9 $$\n")
+    dies.chmod(dies.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("NGSPICE", str(dies))
+    with pytest.raises(EvadeError, match="ngspice failed on deck"):
         run_pool([new], "", 1, progress=False)
-    monkeypatch.delenv("EVADE_SESSION_TIMEOUT")
     monkeypatch.setenv("NGSPICE", _fake_ngspice(tmp_path / "clean3", "3e-10", 0))
     assert run_pool([new], "", 1, progress=False, reuse=True)["deck"].values["m0"] == \
         pytest.approx(3e-10)
@@ -68,3 +66,31 @@ def test_default_jobs_follow_the_cores_this_process_may_use(monkeypatch):
         assert default_jobs(2) == 2
     finally:
         os.sched_setaffinity(0, allowed)
+
+
+def test_sessions_run_under_stated_iteration_limits(kit, tmp_path):
+    """A session ends by ngspice's own counts (ITERATION_LIMITS), never by a clock: the
+    limits reach ngspice through .spiceinit, as a real session reports them."""
+    from evade.spice.runner import ITERATION_LIMITS, spiceinit_text
+    deck = "* limits\nv1 a 0 1\nr1 a 0 1k\n.control\nop\noption\n.endc\n.end\n"
+    s = Session("limits", deck, {}, tmp_path / "w")
+    r = run_pool([s], spiceinit_text(kit), 1, progress=False)
+    for name, value in ITERATION_LIMITS.items():
+        assert f"{name} (" in r["limits"].log and \
+            any(ln.split("=")[-1].strip() == str(value)
+                for ln in r["limits"].log.splitlines() if ln.startswith(f"{name} (")), name
+
+
+def test_no_clock_limits_in_the_code():
+    """Limits are counts: no subprocess timeout and no seconds-based guard in evade/ or
+    tests/ (a slow or busy machine fails nothing)."""
+    import re
+    root = Path(__file__).resolve().parent.parent
+    hits = []
+    for path in list((root / "evade").rglob("*.py")) + list((root / "tests").glob("*.py")):
+        for n, line in enumerate(path.read_text().splitlines(), 1):
+            code = line.split("#", 1)[0]
+            if re.search(r"\btimeout\s*=|TIMEOUT|TimeoutExpired", code) and \
+                    "re.search" not in code:
+                hits.append(f"{path.relative_to(root)}:{n}")
+    assert not hits, hits

@@ -1,13 +1,15 @@
 """Macro views (issue 7): Liberty/Verilog/SDF of a characterised 8-bit adder, checked by
 OpenSTA, Yosys and Icarus, and a failed measurement named in full.
 
-The ngspice run is one 8-bit adder (fo 1,2,4) at its min-size point on the 2x2 `ci` grid
-(~600 core-seconds measured on a loaded 8-core machine; EVADE_JOBS sets the sessions).
-The committed sample (samples/) is checked by the same readers without ngspice.
+The ngspice run is the main job's (`make run`, conftest.main_job): one 8-bit adder (fo 1,2,4)
+at its min-size point on the 2x2 `ci` grid (~600 core-seconds measured on a loaded 8-core
+machine; EVADE_JOBS sets the sessions). The committed sample (samples/) is checked by the same
+readers without ngspice. A missing reader or simulator fails these tests.
 """
 from __future__ import annotations
 
 import json
+import re
 import os
 import shutil
 import subprocess
@@ -23,37 +25,23 @@ SAMPLES = ROOT / "samples"
 FO, POINT = (1, 2, 4), "p1"
 CELL = "knowles_w8_fo1_2_4_p1"
 
-need = pytest.mark.skipif(not all(shutil.which(t) for t in ("sta", "yosys", "iverilog", "vvp")),
-                          reason="sta, yosys, iverilog and vvp are needed")
 
 
 def _adder(c):
     from evade.knowles import build_adder
-    from evade.check.references import choi_table3
-    return build_adder(tuple(c["fo"]), tuple(c["s"]), size_in=choi_table3()["size_in"])
+    from evade.sizing.model import SIZE_IN
+    return build_adder(tuple(c["fo"]), tuple(c["s"]), size_in=SIZE_IN)
 
 
 @pytest.fixture(scope="module")
-def characterised(tmp_path_factory):
-    """`evade characterise` run as a user would, on the ci grid."""
-    if not shutil.which("ngspice"):
-        pytest.skip("ngspice not on PATH")
-    out = tmp_path_factory.mktemp("views")
-    fits = ROOT / "tests" / "cases" / "effort_fits_sky130A_hd_tt.json"
-    r = subprocess.run([sys.executable, "-m", "evade.cli", "characterise", "--width", "8",
-                        "--fo", ",".join(map(str, FO)), "--point", POINT, "--grid", "ci",
-                        "--fits", str(fits), "--out", str(out)],
-                       capture_output=True, text=True, cwd=ROOT)
-    assert r.returncode == 0, r.stderr[-2000:]
-    folder = out / "views" / "w8"
+def characterised(main_job):
+    """`evade characterise` as the main job ran it (`make run`), on the ci grid."""
+    folder = main_job / "views" / "w8"
     c = json.loads((folder / "data" / f"{CELL}.json").read_text())
     return folder, c
 
 
 def _sample():
-    lib = SAMPLES / f"{CELL}.lib"
-    if not lib.exists():
-        pytest.skip("no committed sample")
     c = json.loads((SAMPLES / f"{CELL}.json").read_text())
     return SAMPLES, c
 
@@ -90,15 +78,17 @@ def _index(lib: Path):
 
 # ---- readers --------------------------------------------------------------------------
 
-def _check_sta(folder, c, lib, tmp_path):
+def _check_sta(folder, c, lib, tmp_path, evidence, which):
     from evade.views.check import sta_read
     out = sta_read(lib, c, folder / f"{c['cell']}.sdf", tmp_path / "sta")
+    evidence.record(f"ci.sta_lines.{which}", len(out.splitlines()))
     assert out == "", out
 
 
-def _check_yosys(folder, c, lib, tmp_path):
+def _check_yosys(folder, c, lib, tmp_path, evidence, which):
     from evade.views.check import yosys_read
     rc, out = yosys_read(lib, c, tmp_path / "yosys")
+    evidence.record(f"ci.yosys_failed.{which}", int(rc != 0 or "warning" in out.lower()))
     assert rc == 0, out[-1500:]
     assert "warning" not in out.lower(), out[-1500:]
     import re
@@ -106,7 +96,7 @@ def _check_yosys(folder, c, lib, tmp_path):
     assert re.search(rf"^\s*{3 * c['width'] + 2}\s+port bits", out, re.M), out[-1500:]
 
 
-def _check_icarus_function(folder, c, tmp_path):
+def _check_icarus_function(folder, c, tmp_path, evidence):
     from evade.knowles.netlist import verilog_models
     from evade.views.check import icarus
     ad = _adder(c)
@@ -116,10 +106,13 @@ def _check_icarus_function(folder, c, tmp_path):
                       design="evade_top", instance="dut", width=c["width"], settle=10),
                  [folder / f"{c['cell']}.v", ref, *verilog_models()], tmp_path / "ivf",
                  defines=("FUNCTIONAL", "UNIT_DELAY="))
+    m = re.search(r"CHECKED (\d+) BAD (\d+)", out)
+    evidence.record("views.icarus_function_bad",
+                    int(m.group(2)) + (2 ** 17 - int(m.group(1))) if m else 2 ** 17)
     assert f"CHECKED {2 ** 17} BAD 0" in out, out[-1500:]
 
 
-def _check_icarus_timing(folder, c, lib, tmp_path):
+def _check_icarus_timing(folder, c, lib, tmp_path, evidence):
     """Output change times under the annotated SDF == toggle time + the Liberty's nominal
     cell_rise/cell_fall (read from the .lib file), to 1 ps, for every arc."""
     from evade.views.arcs import outputs
@@ -137,47 +130,51 @@ def _check_icarus_timing(folder, c, lib, tmp_path):
     i1, i2 = _index(lib)
     i, j = i1.index(c["nominal_slew"]), i2.index(c["nominal_load"])
     ch = parse_changes(out)
-    checked = 0
+    checked, off, wrong_outputs = 0, [], []
     for k, st in enumerate(steps):
         for e in (0, 1):
             t0, changes = ch[2 * k + e]
             got = {o: (v, t) for o, v, t in changes if t0 <= t < t0 + settle}
             want = {o for (p, o) in tabs if p == st["pin"]}
-            assert set(got) == want, (st, got.keys(), want)
+            if set(got) != want:
+                wrong_outputs.append((st, sorted(got), sorted(want)))
             for o, (v, t) in got.items():
+                if (st["pin"], o) not in tabs:
+                    continue
                 tab = "cell_rise" if v == "1" else "cell_fall"
                 exp = tabs[(st["pin"], o)][tab][i][j]
-                assert abs((t - t0) - exp) <= 1e-3, (st["pin"], o, tab, t - t0, exp)
+                if abs((t - t0) - exp) > 1e-3:
+                    off.append((st["pin"], o, tab, t - t0, exp))
                 checked += 1
+    evidence.record("views.icarus_arcs_off", len(off) + len(wrong_outputs), keep="sum")
+    evidence.record("views.icarus_arcs_checked", checked, keep="sum")
+    assert not wrong_outputs, wrong_outputs[:3]
+    assert not off, off[:5]
     assert checked == 2 * len(tabs)   # every arc, both input edges
 
 
-@need
-def test_sample_readers(tmp_path):
+def test_sample_readers(tmp_path, evidence):
     folder, c = _sample()
     lib = folder / f"{c['cell']}.lib"
-    _check_sta(folder, c, lib, tmp_path)
-    _check_yosys(folder, c, lib, tmp_path)
-    _check_icarus_timing(folder, c, lib, tmp_path)
+    _check_sta(folder, c, lib, tmp_path, evidence, "sample")
+    _check_yosys(folder, c, lib, tmp_path, evidence, "sample")
+    _check_icarus_timing(folder, c, lib, tmp_path, evidence)
 
 
-@need
-def test_sample_function(tmp_path):
+def test_sample_function(tmp_path, evidence):
     folder, c = _sample()
-    _check_icarus_function(folder, c, tmp_path)
+    _check_icarus_function(folder, c, tmp_path, evidence)
 
 
-@need
-def test_characterise_readers(characterised, tmp_path):
+def test_characterise_readers(characterised, tmp_path, evidence):
     folder, c = characterised
     lib = folder / f"{c['cell']}.lib"
     assert len(c["arcs"]) == 97
-    _check_sta(folder, c, lib, tmp_path)
-    _check_yosys(folder, c, lib, tmp_path)
-    _check_icarus_timing(folder, c, lib, tmp_path)
+    _check_sta(folder, c, lib, tmp_path, evidence, "macro")
+    _check_yosys(folder, c, lib, tmp_path, evidence, "macro")
+    _check_icarus_timing(folder, c, lib, tmp_path, evidence)
 
 
-@need
 def test_bit_blasted_liberty(characterised, tmp_path):
     """The bit-blasted form: a design that connects the a/b/s vectors links in neither
     reader (Yosys `hierarchy -check` fails, OpenSTA: port a not found), which is why `bus`
@@ -248,13 +245,13 @@ def test_sessions_partition_vectors_within_memory_budget(fo, tmp_path):
     (2.25 GB measured), 2 at 16 bits (1.37 GB measured, where 6 copies held 5.4 GB)."""
     from types import SimpleNamespace
     from evade.kit import Kit
-    from evade.check.references import choi_table3
     from evade.knowles import build_adder
+    from evade.sizing.model import SIZE_IN
     from evade.views import deck as D
     from evade.views.arcs import vectors
     from evade.views.run import plan_circuit
     kit = Kit()
-    ad = build_adder(fo, size_in=choi_table3()["size_in"])   # as `evade family` builds it
+    ad = build_adder(fo, size_in=SIZE_IN)   # as `evade family` builds it
     it = SimpleNamespace(adder=ad, cell=ad.name, point=SimpleNamespace(name="min size"))
     plans = plan_circuit(kit, it, tmp_path, *D.GRIDS["ci"])
     got = sorted((v.pin, v.variant) for pl in plans for v in pl.vectors)
@@ -265,19 +262,18 @@ def test_sessions_partition_vectors_within_memory_budget(fo, tmp_path):
     assert max(len(pl.vectors) for pl in plans) == (6 if len(fo) == 3 else 2)
 
 
-@pytest.mark.skipif(not shutil.which("ngspice"), reason="ngspice not on PATH")
 def test_time_step_holds_at_slow_input_fast_output(tmp_path, monkeypatch):
     """At a slow input edge into a small load (0.5 ns, 0.002 pF) the output is fast; the
     deck's step rule must resolve it. Reference: the same deck at a 0.5 ps step. Bounds are
     the macro delay error budget's tenth (1 %) and the cell tables' 5 % for transitions; the
     old rule (ramp/10 = 83 ps here) was off by up to 11.8 % / 232 % on a 16-bit deck."""
-    from evade.check.references import choi_table3
     from evade.kit import Kit
     from evade.knowles import build_adder
+    from evade.sizing.model import SIZE_IN
     from evade.spice import run_pool, spiceinit_text
     from evade.views import deck as D
     kit = Kit()
-    ad = build_adder(FO, size_in=choi_table3()["size_in"])
+    ad = build_adder(FO, size_in=SIZE_IN)
     plan = lambda d: D.build_plan(kit, ad, CELL, "min size", tmp_path / d, (0.5,), (0.002,),
                                   select=lambda v: v.pin == "a[0]", name=d, capacitance=False)
     ours = plan("ours")
@@ -291,7 +287,6 @@ def test_time_step_holds_at_slow_input_fast_output(tmp_path, monkeypatch):
         assert abs(a - b) <= bound * abs(b), (pin, var, out, qty, edge, a, b)
 
 
-@need
 def test_readers_check_names_the_macro(tmp_path):
     """The check every written family runs: clean on the sample, and an SDF path to a pin
     the macro lacks makes OpenSTA print, which fails naming the macro's SDF."""
@@ -305,3 +300,23 @@ def test_readers_check_names_the_macro(tmp_path):
     (bad / f"{CELL}.sdf").write_text(sdf)
     with pytest.raises(EvadeError, match=rf"OpenSTA on {CELL}.lib / {CELL}.sdf printed"):
         readers_check(bad / f"{CELL}.lib", [c], bad)
+
+
+def test_written_figures_read_the_files_back(tmp_path):
+    """The counts behind the views rows of the unmet list come from the written files: a
+    Liberty arc without its timing_sense, a specify path or an IOPATH removed, each drops
+    its macro from its count."""
+    from evade.views.check import written_figures
+    folder, c = _sample()
+    assert written_figures(folder / f"{CELL}.lib", [c], folder) == \
+        {"liberty": 1, "verilog": 1, "sdf": 1}
+    for f in (f"{CELL}.lib", f"{CELL}.v", f"{CELL}.sdf"):
+        shutil.copy(folder / f, tmp_path / f)
+    lib = (tmp_path / f"{CELL}.lib").read_text()
+    (tmp_path / f"{CELL}.lib").write_text(lib.replace("timing_sense", "xtiming_sense", 1))
+    v = (tmp_path / f"{CELL}.v").read_text()
+    (tmp_path / f"{CELL}.v").write_text(re.sub(r"\n[^\n]*=>[^\n]*", "", v, count=1))
+    sdf = (tmp_path / f"{CELL}.sdf").read_text()
+    (tmp_path / f"{CELL}.sdf").write_text(re.sub(r"\n[^\n]*\(IOPATH [^\n]*", "", sdf, count=1))
+    assert written_figures(tmp_path / f"{CELL}.lib", [c], tmp_path) == \
+        {"liberty": 0, "verilog": 0, "sdf": 0}

@@ -65,11 +65,9 @@ def cells_index_cmd(build, jobs):
                    "[default: build/peer]")
 @click.option("--report", type=click.Path(path_type=Path), default=None,
               help="markdown report (PNG beside it) [default: reports/cells_peer.md]")
-@click.option("--timeout", type=float, default=1800.0, show_default=True,
-              help="seconds per CharLib process (one per cell)")
 @click.option("--jobs", type=click.IntRange(1, 2), default=2, show_default=True,
               help="parallel CharLib processes (and our ngspice sessions)")
-def cells_peer_cmd(cells, points, build, report, timeout, jobs):
+def cells_peer_cmd(cells, points, build, report, jobs):
     """Compare our tables with the CharLib peer characteriser on the same netlists: CharLib
     (from build/peer-venv) and our ngspice at the same (slew, load) points, per-arc errors
     and time per point -> reports/cells_peer.md and .png (default CELLS: inv_1 nand2_1 xor2_1)."""
@@ -77,7 +75,7 @@ def cells_peer_cmd(cells, points, build, report, timeout, jobs):
     from evade.cells.peer import PEER_BUILD, PEER_CELLS, run_peer
     from evade.kit import Kit
     s = run_peer(Kit(), cells or PEER_CELLS, int(points), build or PEER_BUILD,
-                 report or ROOT / "reports" / "cells_peer.md", timeout, jobs, echo=click.echo)
+                 report or ROOT / "reports" / "cells_peer.md", jobs=jobs, echo=click.echo)
     for a in s["arcs"]:
         click.echo(f"{a['arc']:34} worst {a['worst']:7.2%}  median {a['median']:7.2%}")
     for c in s["cells"]:

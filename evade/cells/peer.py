@@ -1,8 +1,9 @@
 """Peer characteriser (issue 3, part 3): CharLib 1.0.0 (PySpice, ngspice-shared) on the same
 kit netlists and models, against our own ngspice run at exactly CharLib's (slew, load) points.
 
-CharLib runs from its own venv (build/peer-venv, never .venv), one subprocess per cell with a
-timeout, at most PEER_JOBS at a time. It is given:
+CharLib runs from its own venv (build/peer-venv, never .venv), one subprocess per cell, at most
+PEER_JOBS at a time; its work is bounded by count (the points and arcs of its config, one ngspice
+run each), never by a clock. It is given:
 
 - a wrapper subckt (templates/peer_wrapper.sp.j2) around the kit cell that ties VPB->VPWR and
   VNB->VGND: CharLib connects every port it does not know to one floating node;
@@ -43,7 +44,6 @@ PEER_CELLS = ("inv_1", "nand2_1", "xor2_1")
 PEER_VENV = ROOT / "build" / "peer-venv"
 PEER_BUILD = ROOT / "build" / "peer"
 PEER_JOBS = 2            # at most this many CharLib processes at once (a shared machine)
-PEER_TIMEOUT = 1800.0    # s per CharLib process
 SIMULATOR = "ngspice-shared"
 LIB_NAME = "evade_peer"
 # positions in our 10-point index (grid.py) of the compared points, per points per axis:
@@ -182,7 +182,7 @@ def peer_versions(venv: Path = PEER_VENV) -> dict[str, str]:
     py = Path(venv) / "bin" / "python"
     p = subprocess.run([str(py), "-c", "import importlib.metadata as m; "
                         "print(m.version('charlib'), m.version('PySpice'))"],
-                       capture_output=True, text=True, timeout=120)
+                       capture_output=True, text=True)
     if p.returncode != 0:
         raise EvadeError(f"peer venv {venv}: cannot read CharLib/PySpice versions: "
                          f"{(p.stderr.strip().splitlines() or ['?'])[-1][:160]}")
@@ -197,8 +197,7 @@ def render_launcher(versions: dict, build: Path = PEER_BUILD) -> Path:
                              pyspice_version=versions["PySpice"]))
 
 
-def run_charlib(pc: PeerCell, launcher: Path, timeout: float = PEER_TIMEOUT,
-                venv: Path = PEER_VENV) -> PeerRun:
+def run_charlib(pc: PeerCell, launcher: Path, venv: Path = PEER_VENV) -> PeerRun:
     charlib_exe(venv)
     py = Path(venv) / "bin" / "python"
     log = pc.workdir / "charlib.log"
@@ -208,13 +207,8 @@ def run_charlib(pc: PeerCell, launcher: Path, timeout: float = PEER_TIMEOUT,
     env = {**os.environ, "MPLBACKEND": "Agg", "OMP_NUM_THREADS": "1"}
     t0 = time.perf_counter()
     with open(log, "w") as f:
-        try:
-            p = subprocess.run([str(py), str(Path(launcher).resolve()), "."], cwd=pc.workdir,
-                               stdout=f, stderr=subprocess.STDOUT, timeout=timeout, env=env)
-        except subprocess.TimeoutExpired:
-            raise EvadeError(f"cell {pc.short}: CharLib timed out after {timeout:.0f} s, at "
-                             f"{_last_trial(log.read_text())} ({_sims(log)} simulations "
-                             f"started; log {log})") from None
+        p = subprocess.run([str(py), str(Path(launcher).resolve()), "."], cwd=pc.workdir,
+                           stdout=f, stderr=subprocess.STDOUT, env=env)
     wall = time.perf_counter() - t0
     text = log.read_text()
     with open(log, "a") as f:
@@ -327,8 +321,10 @@ def run_ours(kit, cells, slews_loads: dict, build: Path, jobs: int = PEER_JOBS):
 
 
 def run_peer(kit, cells=PEER_CELLS, n_points: int = 3, build: Path = PEER_BUILD,
-             report: Path = ROOT / "reports" / "cells_peer.md", timeout: float = PEER_TIMEOUT,
+             report: Path = ROOT / "reports" / "cells_peer.md",
              jobs: int = PEER_JOBS, venv: Path = PEER_VENV, echo=print) -> dict:
+    from evade.check.evidence import git_state, write_summary
+    state = git_state()
     cells = list(dict.fromkeys(cells))
     conv = kit.conventions
     charlib_exe(venv)
@@ -340,7 +336,7 @@ def run_peer(kit, cells=PEER_CELLS, n_points: int = 3, build: Path = PEER_BUILD,
     t0 = time.perf_counter()
     jobs = max(1, min(jobs, PEER_JOBS))
     with ThreadPoolExecutor(max_workers=jobs) as ex:
-        futs = {pc.short: ex.submit(run_charlib, pc, launcher, timeout, venv) for pc in pcs}
+        futs = {pc.short: ex.submit(run_charlib, pc, launcher, venv) for pc in pcs}
         runs = {k: f.result() for k, f in futs.items()}
     peer_wall = time.perf_counter() - t0
     echo(f"CharLib done in {peer_wall:.0f} s; our ngspice at the same points")
@@ -369,6 +365,13 @@ def run_peer(kit, cells=PEER_CELLS, n_points: int = 3, build: Path = PEER_BUILD,
                          "worst_point": list(a.worst_point), "errors": a.errors.tolist()}
                         for a in errors]}
     write_report(kit, summary, report, build)
+    per_cell = {}
+    for a in errors:
+        per_cell[a.cell] = max(per_cell.get(a.cell, 0.0), 100 * a.worst)
+    write_summary(report, {"worst_pct": max(per_cell.values()), "worst_pct_by_cell": per_cell,
+                           "cells": len(cells), "points_per_cell": n_points ** 2,
+                           "charlib": versions.get("charlib")},
+                  f"evade cells-peer {' '.join(cells)} --points {n_points}", state)
     return summary
 
 

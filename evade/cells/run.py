@@ -28,7 +28,7 @@ def sta_messages(lib: Path) -> list[str]:
     if not exe:
         raise EvadeError("OpenSTA 'sta' not found on PATH")
     p = subprocess.run([exe, "-no_init", "-no_splash", "-exit", str(STA_SCRIPT)],
-                       capture_output=True, text=True, timeout=300,
+                       capture_output=True, text=True,
                        env={**os.environ, "EVADE_LIB": str(Path(lib).resolve())})
     lines = [ln for ln in (p.stdout + p.stderr).splitlines() if ln.strip()]
     if p.returncode != 0 and not lines:
@@ -39,6 +39,8 @@ def sta_messages(lib: Path) -> list[str]:
 def run_cells(kit, cells=DEFAULT_CELLS, out=Path("out"), build=Path("build"), jobs=None,
               validate=False, report=None, progress=True, unseen_subset=(None, None),
               index_points=N_INDEX, reuse=False):
+    from evade.check.evidence import git_state
+    state = git_state()
     cells = list(dict.fromkeys(cells))
     extra = plan_unseen(kit, cells, build, *unseen_subset, index_points=index_points) \
         if validate else []
@@ -77,6 +79,16 @@ def run_cells(kit, cells=DEFAULT_CELLS, out=Path("out"), build=Path("build"), jo
             V.histogram_png(shipped, report.with_name("cells_shipped.png"),
                             "ours vs the kit's shipped tt tables at our grid points")
             write_report(kit, summary, report, cells)
+            from evade.check.evidence import write_summary
+            write_summary(report, {
+                "cells": len(data), "tables": len(unseen),
+                "unseen_worst_pct": 100 * max(a.worst for a in unseen),
+                "unseen_tables_over_bound": sum(a.worst > UNSEEN_BOUND for a in unseen),
+                "shipped_median_max_pct": 100 * max(a.median for a in shipped),
+                "shipped_arcs": len(shipped), "sta_lines": len(msgs),
+                "index_points": index_points, "wall_s": wall},
+                f"evade cells --validate --index-points {index_points} ({len(data)} cells)",
+                state)
     write_text(Path(build) / "cells" / "summary.json", json.dumps(summary, indent=1,
                                                                   default=float))
     return summary

@@ -44,8 +44,10 @@ def prove(plants, list_only, fits, build, widths, fos, points, out, jobs, report
     With --plant NAME only that plant runs; it fails unless each plant pushes a checked
     delay outside its tolerance on its arc."""
     from evade import EvadeError
+    from evade.check.evidence import git_state
     from evade.check.plants import PLANTS, run_plant
     from evade.kit import Kit
+    state = git_state()
     if list_only:
         for name, p in PLANTS.items():
             click.echo(f"{name:<18} tol {100 * p['tolerance']:.0f}%  {p['doc']}")
@@ -111,6 +113,20 @@ def prove(plants, list_only, fits, build, widths, fos, points, out, jobs, report
                               tol=MACRO_TOLERANCE,
                               plants=[PlantResult(**r) for r in plant_rows],
                               **other_results(decks_results, cells_summary)))
+    from evade.check.evidence import write_summary
+    for sec in sections:
+        if fos or points:
+            click.echo(f"no summary for the unmet list at {sec['width']} bits: a partial proof "
+                       "(--fos or --points)")
+            continue
+        write_summary(report, {
+            "macros_proved": len(sec["macros"]), "macros_within": sec["n_ok"],
+            "adders": sec["adders"], "worst_delay_pct": 100 * sec["worst"],
+            "worst_transition_pct": 100 * max(abs(m["worst_transition"][0])
+                                              for _, m in sec["macros"]),
+            "sessions": sec["sessions"], "wall_s": sec["wall"]},
+            f"evade prove --width {sec['width']}" + (" --reuse-logs" if reuse_logs else ""),
+            state, name=f"proof_{kit.name}_w{sec['width']}")
     click.echo(f"{'macro':<26} {'worst delay err %':>18}  arc")
     for sec in sections:
         for name, m in sec["macros"]:
@@ -190,4 +206,27 @@ def other_results(decks_results: Path, cells_summary: Path) -> dict:
     return out
 
 
-commands = [prove, prove_report]
+@click.command("unmet")
+@click.option("--brief", type=click.Path(path_type=Path, dir_okay=False), default=None,
+              help="The brief [default: brief.toml at the repository root].")
+@click.option("--tests", "tests_json", type=click.Path(path_type=Path, dir_okay=False),
+              default=None, help="Figures the test suite recorded in this run "
+              "[default: build/evidence/tests.json].")
+@click.option("--ci", "ci_json", type=click.Path(path_type=Path, dir_okay=False), default=None,
+              help="CI's wall time and cores [default: build/evidence/ci.json].")
+@click.option("--unmet-only", is_flag=True, help="Print only the unmet rows and the count.")
+@click.option("--strict", is_flag=True,
+              help="Exit 1 while any row is unmet (the release guard); default exit 0.")
+def unmet_cmd(brief, tests_json, ci_json, unmet_only, strict):
+    """Print every row of the brief whose evidence is missing or outside its bound (with the
+    figure it has), the met rows with theirs, then the count. Exits 0 unless --strict."""
+    from evade import EvadeError
+    from evade.check.brief import BRIEF, Evidence, listing, statuses
+    done = statuses(brief or BRIEF, Evidence(tests_json, ci_json))
+    click.echo(listing(done, show_met=not unmet_only))
+    n = sum(not s.met for s in done)
+    if strict and n:
+        raise EvadeError(f"{n} row(s) of the brief unmet: no release")
+
+
+commands = [prove, prove_report, unmet_cmd]

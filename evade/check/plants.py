@@ -83,13 +83,11 @@ def _fits(fits_path):
 
 def _path_delays(kit, fits, fo, points, workdir, deck_edit=None, paths=(1,)):
     """Three-path SPICE delays (ps) per (point, path, edge) from evade.decks."""
-    from evade.check.references import choi_table3
     from evade.decks.build import plan_adder
     from evade.sizing.model import CellModels
     from evade.spice import run_pool, spiceinit_text
     models = CellModels.from_fits(fits, kit)
-    pl = plan_adder(kit, models, fo, points, paths=paths, whole=False,
-                    size_in=choi_table3()["size_in"])
+    pl = plan_adder(kit, models, fo, points, paths=paths, whole=False)
     pl.session.workdir = Path(workdir) / pl.adder
     if deck_edit:
         pl.session.deck = deck_edit(pl.session.deck)
@@ -164,7 +162,7 @@ def _sta_arc(lib: Path, data: dict, frm: str, to: str, workdir: Path) -> dict:
                LOAD=str(data["loads"][0]))
     r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit",
                         str(ROOT / "tcl" / "prove_arc.tcl")], capture_output=True, text=True,
-                       env=env, cwd=workdir, timeout=300)
+                       env=env, cwd=workdir)
     out, edge = {}, None
     for ln in r.stdout.splitlines():
         if ln.startswith("EDGE "):

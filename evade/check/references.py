@@ -25,6 +25,17 @@ def _text(name: str) -> str:
     return p.read_text()
 
 
+def choi_table1() -> dict[int, int]:
+    """Table 1 'Number of Knowles adders': {operand width: count}."""
+    text = _text(CHOI)
+    m = re.search(r"Table 1\.\s*Number of Knowles adders\.(.*?)(?:\n\s*\n\(|\nFigure|\Z)",
+                  text, re.S)
+    rows = re.findall(r"^\s*(\d+)\s+(\d+)\s*$", m.group(1), re.M) if m else []
+    if not rows:
+        raise EvadeError(f"could not parse Table 1 of {CHOI}")
+    return {int(w): int(c) for w, c in rows}
+
+
 def choi_table2() -> dict[str, dict[str, float]]:
     """Table 2 (0.18 um effort models): {'Inv': {'tau_g': 14.43, 'tau_p': 29.97}, ...}."""
     text = _text(CHOI)
@@ -86,3 +97,23 @@ def choi_table4() -> dict[tuple, list[dict]]:
     if len(out) != 42 or any(len(v) != 6 for v in out.values()):
         raise EvadeError(f"could not parse Table 4 of {CHOI} ({len(out)} rows)")
     return out
+
+
+def choi_out_load_aoai() -> float:
+    """Sec. 5: the last level's output load for simulation, in units of C_in of the AOI/OAI."""
+    m = re.search(r"last level.*?assumed to be of \$([0-9.]+)\s*\\times\s*C_\{in_\{aoai\}\}\$",
+                  _text(CHOI), re.S)
+    if not m:
+        raise EvadeError(f"could not find the last level's output load in {CHOI}")
+    return float(m.group(1))
+
+
+def paper_value(ref: str) -> float:
+    """A method parameter's paper value by its reference in evade/sizing/method.toml:
+    'choi_table3:size_in' or 'choi_out_load_aoai'."""
+    fn, _, key = ref.partition(":")
+    table = {"choi_table3": choi_table3, "choi_out_load_aoai": choi_out_load_aoai}
+    if fn not in table:
+        raise EvadeError(f"unknown paper reference {ref!r}")
+    v = table[fn]()
+    return float(v[key]) if key else float(v)

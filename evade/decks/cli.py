@@ -94,11 +94,13 @@ def paths_cmd(width, fo, fits, jobs, workdir, sta):
 def paths_report(fits, jobs, workdir, results, reports, reuse_logs, widths, skip):
     """Run the decks of every 8-bit adder and three 16-bit adders at the six sizing points,
     time them with OpenSTA, and write reports/decks.md, reports/wd.md and W-D plots."""
-    from evade.decks.report import add_sta, rows, save_json, write_reports
+    from evade.check.evidence import git_state, write_summary
+    from evade.decks.report import add_sta, decks_figures, rows, save_json, write_reports
     from evade.decks.run import SIXTEEN
     from evade.kit import Kit
     from evade.knowles import fanout_vectors
     from evade.sizing.run import load_fits
+    state = git_state()
     kit = Kit()
     fos = []
     for w in (int(x) for x in widths.split(",")):
@@ -117,6 +119,9 @@ def paths_report(fits, jobs, workdir, results, reports, reuse_logs, widths, skip
     extra = add_sta(kit, res, workdir / "sta")
     save_json(results, res, timing, extra)
     write_reports(res, timing, extra, reports)
+    write_summary(Path(reports) / "decks.md", decks_figures(res),
+                  f"evade paths-report --widths {widths}" + (" --reuse-logs" if reuse_logs
+                                                             else ""), state)
     _table(rows(res))
     click.echo(f"wrote {results}, {reports / 'decks.md'}, {reports / 'wd.md'}")
 

@@ -124,6 +124,32 @@ def summary_stats(results) -> dict:
                 widths=sorted({2 ** len(r["fo"]) for r in results}))
 
 
+ORDER_TOLERANCE = 0.01   # issue 19: D at a point no more than 1 % above the point before it
+
+
+def decks_figures(results) -> dict:
+    """Figures of reports/decks.md for the unmet list."""
+    st = summary_stats(results)
+    figs = {f"adders.w{w}": sum(2 ** len(r["fo"]) == w and len(r["points"]) == 6
+                                for r in results) for w in (8, 16, 32)}
+    figs.update(three_path_vs_whole_mean_abs_pct=st["mean_abs"],
+                three_path_vs_whole_worst_abs_pct=st["max_abs"],
+                three_path_vs_whole_nocin_mean_abs_pct=st["mean_abs_nc"],
+                sta_kit_vs_spice_mean_pct=st["sta_kit_mean"],
+                sta_own_vs_spice_mean_pct=st["sta_own_mean"], adder_points=st["rows"])
+    unordered = 0
+    by_adder = {}
+    for row in rows(results):
+        by_adder.setdefault(row["adder"], []).append(row["g"]["whole"]["D"])
+    for ds in by_adder.values():
+        unordered += sum(b > a * (1 + ORDER_TOLERANCE) for a, b in zip(ds, ds[1:]))
+    figs["points_unordered_spice"] = unordered
+    for r in results:
+        figs[f"wall_s.whole_w{2 ** len(r['fo'])}_{'_'.join(map(str, r['fo']))}"] = \
+            r["time"]["wall"]
+    return figs
+
+
 def write_reports(results, timing, extra, outdir: Path):
     from evade.decks import build
     from evade.decks.run import TMAX

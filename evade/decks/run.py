@@ -6,7 +6,6 @@ import time
 from pathlib import Path
 
 from evade import EvadeError
-from evade.check.references import choi_table3
 from evade.decks.build import plan_adder
 from evade.sizing.model import CellModels, SizedAdder
 from evade.sizing.points import six_points
@@ -24,9 +23,8 @@ SIXTEEN = ((1, 1, 1, 1), (1, 1, 2, 4), (1, 2, 4, 8))
 
 
 def points_of(kit, models, fo):
-    consts = choi_table3()
-    sa = SizedAdder(fo, models, size_in=consts["size_in"])
-    r = six_points(sa, consts)
+    sa = SizedAdder(fo, models)
+    r = six_points(sa)
     return sa, [(p.name, p.s) for p in r["points"]], r["points"]
 
 

@@ -33,7 +33,7 @@ def map_netlist(kit, adder, workdir: Path) -> tuple[Path, int]:
                EVADE_NETLIST=str(src), EVADE_TOP=adder.name, EVADE_OUT=str(out),
                EVADE_TIE=kit.full_name("conb_1"))
     p = subprocess.run([_tool("yosys"), "-q", "-c", str(TCL / "decks_yosys.tcl")], env=env,
-                       cwd=workdir, capture_output=True, text=True, timeout=600)
+                       cwd=workdir, capture_output=True, text=True)
     if p.returncode != 0 or not out.exists():
         tail = (p.stdout + p.stderr).strip().splitlines()[-3:]
         raise EvadeError(f"yosys failed on {adder.name}: {' | '.join(tail)}")
@@ -69,7 +69,7 @@ def time_netlist(kit, netlist: Path, top: str, slews: dict, load_ff: float, libe
         f"set load {load_ff * 1e-15 / cu:.6g}", "set slews [list " + " ".join(items) + "]",
         f"source {{{TCL / 'decks_sta.tcl'}}}", ""]))
     p = subprocess.run([_tool("sta"), "-no_init", "-exit", str(params)], cwd=workdir,
-                       capture_output=True, text=True, timeout=600)
+                       capture_output=True, text=True)
     log = p.stdout + p.stderr
     write_text(params.with_suffix(".log"), log)
     if p.returncode != 0:

@@ -25,15 +25,21 @@ from evade.effort.run import DEFAULT_CELLS
 def fit(cells, out, build, report, jobs, no_paper, kit, liberty):
     """Fit logical-effort models d = tau (g h + p) of CELLS (default: the 9 adder cells)
     from ngspice sweeps of h and input slew; writes OUT/effort_fits.json."""
-    from evade.effort.report import write_report
+    from evade.check.evidence import git_state, write_summary
+    from evade.effort.report import fit_figures, write_report
     from evade.effort.run import run_fits, save_json
     from evade.kit import Kit
     k = Kit(kit, liberty_override=liberty)
     full = (not cells or tuple(cells) == DEFAULT_CELLS) and not no_paper and liberty is None
     report = report or (Path("reports/effort_fits.md") if full else Path(out) / "effort_fits.md")
+    state = git_state()
     fits = run_fits(k, cells or DEFAULT_CELLS, build, jobs, paper=not no_paper)
     path = save_json(fits, Path(out) / "effort_fits.json")
     write_report(fits, report)
+    r = fits["run"]
+    write_summary(report, {**fit_figures(fits), "kit": kit, "wall_s": r["wall_s"],
+                           "limit_s": r["limit_s"], "jobs": r["jobs"]},
+                  "evade fit" + (" --no-paper" if no_paper else ""), state)
     _summary(fits)
     click.echo(f"wrote {path} and {report}")
 

@@ -105,3 +105,21 @@ def write_report(fits: dict, path: Path, figure: Path | None = None) -> Path:
                   run=run_line(fits))
     plot_gp(fits, figure)
     return write_text(path, text)
+
+
+def fit_figures(fits: dict, cells=None) -> dict:
+    """Figures for the unmet list: how many of CELLS have g, p and residuals on every arc and
+    both edges, tau, and the worst residual."""
+    from evade.effort.run import DEFAULT_CELLS
+    want = list(cells or DEFAULT_CELLS)
+    done = []
+    for c in want:
+        arcs = next((a for full, a in fits["cells"].items() if _short(full) == c), None)
+        if arcs and all(all(k in a["edges"].get(e, {}) for k in ("g", "p", "residual"))
+                        for a in arcs.values() for e in ("rise", "fall")):
+            done.append(c)
+    res = [e["residual"] for a in fits["cells"].values() for arc in a.values()
+           for e in arc["edges"].values()]
+    return {"cells_fitted": len(done), "cells": done, "tau_ps": fits["tau_ps"],
+            "worst_residual_pct": max(r["max_pct"] for r in res),
+            "worst_residual_ps": max(r["max_ps"] for r in res)}

@@ -9,7 +9,7 @@ import numpy as np
 
 from evade.knowles.graph import AVAILABLE, build_adder
 from evade.knowles.matrices import fanout_vectors, s_matrix, t_matrix
-from evade.knowles.paper import table1
+from evade.check.references import choi_table1 as table1
 from evade.knowles.structure import check_graph, compare, derive
 from evade.knowles.verify import corner_vectors, random_vectors, run_icarus
 from evade.spice import default_jobs
@@ -33,6 +33,11 @@ def simulate_width(width, n_random, jobs=None, bracket="ceil"):
 
 
 def write_report(path: Path, widths=(4, 8, 16, 32, 64), n_random=10000, jobs=None, echo=print):
+    """The markdown report and its JSON summary (reports/knowles.json, for `evade unmet`)."""
+    from evade.check.evidence import git_state, write_summary
+    state = git_state()
+    figs = {"t_cells_differing": 0, "netlist_cells_differing": 0, "adders_simulated": 0,
+            "adders_failed": 0, "vectors_per_adder_min": None}
     L = []
     add = L.append
     add("# Knowles adder generator: verification report\n")
@@ -69,6 +74,8 @@ def write_report(path: Path, widths=(4, 8, 16, 32, 64), n_random=10000, jobs=Non
                     floor_cells.append((w, fo, c))
         ng = sum(len(check_graph(build_adder(fo))) for fo in vs) if w <= 64 else "-"
         bad = sum(not derive(fo)["ok"] for fo in vs)
+        figs["t_cells_differing"] += dc + bad
+        figs["netlist_cells_differing"] += ng if w <= 64 else 0
         add(f"| {w} | {len(vs)} | {dc} | {fl} | {ng} |" + (f" derived graphs invalid: {bad}" if bad else ""))
     add("")
     add("Fig. 6 line 7 compares `[k*fo(i-1)/2^m]` with `[(k*fo(i-1) - 2^(i-1))/2^m]`; the "
@@ -130,6 +137,10 @@ def write_report(path: Path, widths=(4, 8, 16, 32, 64), n_random=10000, jobs=Non
         bad = [k for k, r in res.items() if r["errors"]]
         total_bad += len(bad)
         errs = sum(r["errors"] for r in res.values())
+        figs["adders_simulated"] += len(res)
+        figs["adders_failed"] += len(bad) + len(adders) - len(res)
+        figs["vectors_per_adder_min"] = min(nv | ({figs["vectors_per_adder_min"]}
+                                                  if figs["vectors_per_adder_min"] else set()))
         add(f"| {w} | {len(adders)} | {','.join(map(str, sorted(nv)))} | {len(bad)} | {errs} | {dt:.1f} |")
         echo(f"width {w}: {len(adders)} adders, {sorted(nv)} vectors each, {len(bad)} failing, {dt:.1f}s")
         for k in bad:
@@ -161,6 +172,10 @@ def write_report(path: Path, widths=(4, 8, 16, 32, 64), n_random=10000, jobs=Non
         "column 1 is `a222oi(a0,b0, a0,cin, b0,cin)` = NOT maj(a0, b0, cin), so column 1 is "
         "complete from level 0 (all type 1, as Fig. 6 line 3 has it) and needs no kill signal; "
         "this is also the paper's count of 2n-1 level-0 gates (Fig. 10 line 3). s0 = p0 ^ cin.\n")
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text("\n".join(L))
+    from evade.atomic import write_text
+    write_text(path, "\n".join(L))
+    figs["widths_simulated"] = list(widths)
+    figs["structure_widths"] = sorted(t1)
+    write_summary(path, figs, f"evade verify --widths {','.join(map(str, widths))} "
+                  f"--random {n_random}", state)
     return total_bad

@@ -8,7 +8,9 @@ The discrete _1/_2/_4 mapping is applied only when a netlist is built.
 from __future__ import annotations
 
 import math
+import tomllib
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 
@@ -20,9 +22,12 @@ from evade.knowles import build_adder
 # function -> fitted cell whose model and per-unit input capacitance stand for it
 REPRESENTATIVE = {"inv": "inv_1", "nand2": "nand2_1", "nor2": "nor2_2", "a21oi": "a21oi_1",
                   "o21ai": "o21ai_2", "xor2": "xor2_1", "xnor2": "xnor2_1"}
-SIZE_IN = 2.0          # the paper's size_in (Sec. 5), the level-0 size factor
-INPUT_SLEW = 0.05      # slew (Liberty units) of the adder's primary inputs
-OUT_LOAD_AOAI = 1.5    # output load of the last level: 1.5 x C_in of the AOI/OAI (Sec. 5)
+# the method's parameters, each with its source: evade/sizing/method.toml
+METHOD = {k: v["value"] for k, v in tomllib.loads(
+    (Path(__file__).with_name("method.toml")).read_text()).items()}
+SIZE_IN = METHOD["size_in"]              # level-0 size factor
+INPUT_SLEW = METHOD["input_slew"]        # slew (Liberty units) of the adder's primary inputs
+OUT_LOAD_AOAI = METHOD["out_load_aoai"]  # last level's load, x C_in of the AOI/OAI
 EDGES = ("rise", "fall")
 
 

@@ -33,14 +33,15 @@ class Point:
     D: float              # effort-model delay (ps), last level excluded
     critical: int         # which of Paths 1-3
     W: float              # CDL width of the delivered cells (um)
-    W_paper: float        # Fig. 10 with the paper's Table 3 constants (w_min units)
+    W_paper: float | None  # Fig. 10 with the paper's Table 3 constants (w_min units), a
+                           # comparison: only when those constants are given
 
 
 def _q(v) -> tuple:
     return tuple(quantise_drive(float(x), "a21oi") for x in v)
 
 
-def six_points(sa: SizedAdder, paper_consts: dict) -> dict:
+def six_points(sa: SizedAdder, paper_consts: dict | None = None) -> dict:
     L1 = sa.L - 1
     cache = {}
 
@@ -71,8 +72,9 @@ def six_points(sa: SizedAdder, paper_consts: dict) -> dict:
     pts = []
     for name, s in zip(NAMES, vecs):
         D, crit, W = evaluate(s)
-        Wp = sa.width_paper(s, paper_consts["w_inv"], paper_consts["w_ndnr"],
-                            paper_consts["w_aoai"], paper_consts["size_in"])
+        Wp = None if paper_consts is None else sa.width_paper(
+            s, paper_consts["w_inv"], paper_consts["w_ndnr"], paper_consts["w_aoai"],
+            paper_consts["size_in"])
         pts.append(Point(name, tuple(int(v) for v in s), D, crit, W, Wp))
     return {"points": pts, "continuous": cont, "lattice": len(lattice),
             "ordered": ordering(pts)}

@@ -26,11 +26,11 @@ def load_fits(path: Path) -> dict:
 def size_family(kit, fits, width: int, progress=True) -> dict:
     from tqdm import tqdm
     cm = CellModels.from_fits(fits, kit)
-    consts = choi_table3()
+    consts = choi_table3()    # W_paper beside ours: this report compares with the paper
     out = {}
     for fo in tqdm(fanout_vectors(width), desc=f"sizing {width}-bit", disable=not progress,
                    leave=False):
-        out[fo] = six_points(SizedAdder(fo, cm, size_in=consts["size_in"]), consts)
+        out[fo] = six_points(SizedAdder(fo, cm), consts)
     return out
 
 

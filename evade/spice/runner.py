@@ -29,12 +29,22 @@ def render(template: str, **ctx) -> str:
     return _ENV.get_template(template).render(**ctx)
 
 
+# Every session ends by ngspice's own counts, never by a clock: the operating point within
+# ITL1 Newton iterations (then the decks' gmin/source stepping, a bounded number of steps),
+# each transient timepoint within ITL4 iterations (else the step is cut, and a step below
+# ngspice's minimum aborts the run with an error). These are ngspice 45's defaults, stated
+# here so every deck runs under the same written limits; a slow or busy machine changes no
+# count, so no run fails for being slow.
+ITERATION_LIMITS = {"itl1": 100, "itl2": 50, "itl4": 10}
+
+
 def spiceinit_text(kit) -> str:
-    """The kit's own spinit settings plus one solver thread per session (8 parallel
-    sessions ran ~8x slower without it here)."""
+    """The kit's own spinit settings, one solver thread per session (8 parallel sessions ran
+    ~8x slower without it here) and the iteration limits."""
     lines = [ln for ln in kit.path("spinit").read_text().splitlines()
              if ln.strip() and not ln.lstrip().startswith("*")]
-    return "\n".join(lines + ["set num_threads=1", ""])
+    limits = " ".join(f"{k}={v}" for k, v in ITERATION_LIMITS.items())
+    return "\n".join(lines + ["set num_threads=1", f"option {limits}", ""])
 
 
 @dataclass
@@ -68,11 +78,6 @@ def ngspice_binary() -> str:
     return exe
 
 
-# s, hang guard per session (EVADE_SESSION_TIMEOUT overrides). Not a tolerance: the 16-bit
-# (1,2,4,8) whole-graph deck took 3396 s alone and passed 3600 s with 8 sessions on 8 cores.
-SESSION_TIMEOUT = 4 * 3600.0
-
-
 def default_jobs(jobs: int | None = None) -> int:
     """JOBS, else EVADE_JOBS, else the cores this process may run on (taskset and cgroup
     cpusets count: os.cpu_count() gave 8 under `taskset -c 0,1`, and 8 macro sessions of
@@ -80,9 +85,7 @@ def default_jobs(jobs: int | None = None) -> int:
     return jobs or int(os.environ.get("EVADE_JOBS", 0)) or len(os.sched_getaffinity(0)) or 1
 
 
-def run_session(session: Session, spiceinit: str, timeout: float | None = None
-                ) -> SessionResult:
-    timeout = timeout or float(os.environ.get("EVADE_SESSION_TIMEOUT", SESSION_TIMEOUT))
+def run_session(session: Session, spiceinit: str) -> SessionResult:
     session.workdir.mkdir(parents=True, exist_ok=True)
     (session.workdir / ".spiceinit").write_text(spiceinit)
     deck = session.workdir / f"{session.name}.sp"
@@ -91,11 +94,8 @@ def run_session(session: Session, spiceinit: str, timeout: float | None = None
     (session.workdir / f"{session.name}.log").unlink(missing_ok=True)
     deck.write_text(session.deck)
     t0 = time.perf_counter()
-    try:
-        proc = subprocess.run([ngspice_binary(), "-b", deck.name], cwd=session.workdir,
-                              capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise EvadeError(f"ngspice deck {deck} timed out after {timeout:.0f} s") from None
+    proc = subprocess.run([ngspice_binary(), "-b", deck.name], cwd=session.workdir,
+                          capture_output=True, text=True)
     wall = time.perf_counter() - t0
     log = proc.stdout + proc.stderr
     # the wall time goes into the log too, so a report read back from logs keeps it; only a

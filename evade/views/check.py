@@ -13,8 +13,8 @@ from evade.views.writers import SDF_DESIGN, top_text
 TCL = ROOT / "tcl" / "views_read.tcl"
 
 
-def _run(cmd, cwd=None, env=None, timeout=900):
-    r = subprocess.run(cmd, cwd=cwd, env=env, capture_output=True, text=True, timeout=timeout)
+def _run(cmd, cwd=None, env=None):
+    r = subprocess.run(cmd, cwd=cwd, env=env, capture_output=True, text=True)
     return r.returncode, r.stdout + r.stderr
 
 
@@ -103,3 +103,39 @@ def readers_check(lib: Path, cells: list[dict], folder: Path) -> int:
                 raise EvadeError(f"Yosys could not instantiate {c['cell']} from {lib.name}: "
                                  f"{err[0] if err else '(no output)'}")
     return len(cells)
+
+
+def written_figures(lib: Path, cells: list[dict], folder: Path) -> dict:
+    """Counts for the unmet list, read back from the written files (not from the data the
+    writers took): macros whose Liberty cell has, for every arc of its function, a timing
+    group with related_pin, the timing_sense and the four NLDM tables of the grid's size;
+    whose Verilog has one specify path per arc; whose SDF has one IOPATH per arc."""
+    from liberty.parser import parse_liberty
+    from evade.views.writers import TABLES
+    parsed = parse_liberty(Path(lib).read_text())
+    by_name = {str(g.args[0]).strip('"'): g for g in parsed.get_groups("cell")}
+    ok = {"liberty": 0, "verilog": 0, "sdf": 0}
+    for c in cells:
+        want = {tuple(k.split("->")): a["sense"] for k, a in c["arcs"].items()}
+        shape = (len(c["slews"]), len(c["loads"]))
+        grp = by_name.get(c["cell"])
+        got = {}
+        if grp is not None:
+            pins = [p for b in grp.get_groups("bus") for p in b.get_groups("pin")]
+            pins += grp.get_groups("pin")
+            for p in pins:
+                for t in p.get_groups("timing"):
+                    tabs = {g.group_name: g.get_array("values") for g in t.groups}
+                    full = all(t_ in tabs and tuple(tabs[t_].shape) == shape for t_ in TABLES)
+                    sense = str(t["timing_sense"]).strip('"') if t["timing_sense"] else None
+                    rel = str(t["related_pin"]).strip('"') if t["related_pin"] else None
+                    if full and rel:
+                        got[(rel, str(p.args[0]).strip('"'))] = sense
+        ok["liberty"] += got == want
+        v = (Path(folder) / f"{c['cell']}.v").read_text() if \
+            (Path(folder) / f"{c['cell']}.v").exists() else ""
+        spec = v.split("specify", 1)[1].split("endspecify", 1)[0] if "endspecify" in v else ""
+        ok["verilog"] += len(re.findall(r"=>", spec)) == len(want)
+        sdf = (Path(folder) / f"{c['cell']}.sdf")
+        ok["sdf"] += sdf.exists() and len(re.findall(r"\(IOPATH ", sdf.read_text())) == len(want)
+    return ok

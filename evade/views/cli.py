@@ -117,6 +117,8 @@ def family_cmd(width, fos, points, fits, out, grid, pins, jobs, workdir, reuse_l
     from evade.sizing.run import load_fits
     from evade.views import run as R
     from evade.views.datasheet import write_datasheet
+    from evade.check.evidence import git_state
+    state = git_state()
     check_width(width)
     fo_list = ([check_fanout(width, parse_fanout(t)) for t in fos.split(";")] if fos
                else None)
@@ -131,12 +133,41 @@ def family_cmd(width, fos, points, fits, out, grid, pins, jobs, workdir, reuse_l
     R.save(cells, folder)
     lib_name = _lib_name(kit, width)
     paths = write_views(kit, cells, folder, lib_name, pins, "family")
-    for fo, _, _ in (fam if not chosen else []):
-        paths.append(write_datasheet(kit, cells, fo, folder, f"{lib_name}.lib", "family"))
+    sheets = [write_datasheet(kit, cells, fo, folder, f"{lib_name}.lib", "family")
+              for fo, _, _ in (fam if not chosen else [])]
+    paths += sheets
     _summary(kit, cells)
+    if fo_list or chosen or grid != "default" or pins != "bus":
+        click.echo("no summary for the unmet list: a partial family (--fos, --points, a grid "
+                   "other than default or bit-blasted pins)")
+    else:
+        _family_summary(kit, cells, folder, folder / f"{lib_name}.lib", sheets, width, state,
+                        reuse_logs)
     click.echo(f"{len(cells)} macros, {len({(tuple(c['fo']), tuple(c['s'])) for c in cells.values()})}"
                f" distinct circuits, {sum(len(c['arcs']) for c in cells.values())} arcs; "
                f"wrote {len(paths)} files to {folder} in {time.perf_counter() - t0:.0f} s")
+
+
+def _family_summary(kit, cells, folder, lib, sheets, width, state, reuse):
+    """reports/views_w<WIDTH>.summary.json: macros whose written views are complete, read
+    back from the files, and the family's cost."""
+    from evade import ROOT
+    from evade.check.evidence import write_summary
+    from evade.views.check import written_figures
+    order = sorted(cells.values(), key=lambda c: c["cell"])
+    ok = written_figures(lib, order, folder)
+    c0 = order[0]
+    circuits = {(tuple(c["fo"]), tuple(c["s"])): c for c in order}
+    figs = {"liberty_macros": ok["liberty"], "verilog_macros": ok["verilog"],
+            "sdf_macros": ok["sdf"], "macros": len(order),
+            "datasheets": sum(Path(p).exists() and Path(p).with_name(
+                Path(p).stem + "_wd.png").exists() for p in sheets),
+            "circuits": len(circuits), "wall_s": c0["pool_elapsed"],
+            "core_s": sum(c["core_seconds"] for c in circuits.values()),
+            "grid": c0["grid"], "kit": kit.name}
+    write_summary(ROOT / "reports" / "views.md", figs,
+                  f"evade family --width {width}" + (" --reuse-logs" if reuse else ""), state,
+                  name=f"views_{kit.name}_w{width}")
 
 
 commands = [characterise_cmd, family_cmd]

@@ -31,16 +31,14 @@ class Item:
 
 def family(kit, fits, width: int, fos=None):
     """[(fo, six_points result, SizedAdder)] for every fan-out vector (or those given)."""
-    from evade.check.references import choi_table3
     from evade.knowles import fanout_vectors
     from evade.sizing.model import CellModels, SizedAdder
     from evade.sizing.points import six_points
-    consts = choi_table3()
     cm = CellModels.from_fits(fits, kit)
     out = []
     for fo in (fos or fanout_vectors(width)):
-        sa = SizedAdder(fo, cm, size_in=consts["size_in"])
-        out.append((tuple(fo), six_points(sa, consts), sa))
+        sa = SizedAdder(fo, cm)
+        out.append((tuple(fo), six_points(sa), sa))
     return out
 
 

@@ -1,0 +1,172 @@
+"""The unmet list: every row of brief.toml whose evidence is missing or outside its bound."""
+from __future__ import annotations
+
+import json
+import math
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from evade import ROOT, EvadeError
+from evade.check import evidence as E
+
+BRIEF = ROOT / "brief.toml"
+SOURCES = ("test", "ci", "report")
+
+
+@dataclass
+class Status:
+    id: str
+    group: str
+    text: str
+    met: bool
+    figures: list[str] = field(default_factory=list)   # "name = value" per check and shown
+    why: str = ""                                      # why unmet, one phrase
+
+
+def load_brief(path: Path = BRIEF) -> list[dict]:
+    try:
+        rows = tomllib.loads(Path(path).read_text())["row"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError) as e:
+        raise EvadeError(f"brief {path} unreadable: {e}") from None
+    ids = set()
+    for r in rows:
+        for k in ("id", "group", "text", "source", "check"):
+            if k not in r:
+                raise EvadeError(f"brief row {r.get('id', '?')}: no '{k}'")
+        if r["id"] in ids:
+            raise EvadeError(f"brief row {r['id']} appears twice")
+        ids.add(r["id"])
+        if r["source"].split(":")[0] not in SOURCES:
+            raise EvadeError(f"brief row {r['id']}: unknown source {r['source']}")
+    return rows
+
+
+def _read(path: Path) -> dict | None:
+    try:
+        return json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        return None
+    except json.JSONDecodeError as e:
+        raise EvadeError(f"evidence {path} is not JSON: {e}") from None
+
+
+class Evidence:
+    """Where each source's figures come from, read once."""
+
+    def __init__(self, tests: Path | None = None, ci: Path | None = None,
+                 reports: Path | None = None):
+        self.tests_path = Path(tests or E.TEST_EVIDENCE)
+        self.ci_path = Path(ci or E.CI_EVIDENCE)
+        self.reports = Path(reports or E.REPORTS)
+        self._cache: dict[str, tuple[dict | None, str]] = {}
+
+    def figures(self, source: str) -> tuple[dict | None, str]:
+        """(figures, '') or (None, why there are none)."""
+        if source not in self._cache:
+            self._cache[source] = self._load(source)
+        return self._cache[source]
+
+    def _load(self, source: str):
+        kind, _, name = source.partition(":")
+        if kind == "test":
+            doc = _read(self.tests_path)
+            if doc is None:
+                return None, "no test figures from this run"
+            head = E.git_state()["commit"]
+            if doc.get("commit") != head:
+                return None, f"test figures are from commit {str(doc.get('commit'))[:10]}, not HEAD"
+            return {k: v["value"] for k, v in doc["figures"].items()}, ""
+        if kind == "ci":
+            doc = _read(self.ci_path)
+            return (doc, "") if doc is not None else (None, "no CI timing from this run")
+        path = E.summary_path(name, self.reports)
+        doc = _read(path)
+        if doc is None:
+            return None, f"no {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}"
+        c = str(doc.get("commit", ""))
+        if doc.get("code_dirty", True):
+            return None, f"{path.name} measured on uncommitted code (base {c[:10]})"
+        if not E.is_ancestor(c):
+            return None, f"{path.name} names commit {c[:10]}, not in this history"
+        return doc.get("figures", {}), ""
+
+
+def _value(figs: dict, key, combine: str):
+    keys = key if isinstance(key, list) else [key]
+    vals = [figs.get(k) for k in keys]
+    missing = [k for k, v in zip(keys, vals) if v is None]
+    if missing:
+        return None, missing
+    if len(vals) == 1:
+        return vals[0], []
+    return (sum(vals) if combine == "sum" else max(vals)), []
+
+
+def _fmt(v) -> str:
+    if isinstance(v, float):
+        return f"{v:.4g}"
+    return str(v)
+
+
+def _name(key) -> str:
+    if isinstance(key, list):
+        common = key[0].rsplit(".", 1)[0]
+        return common + ".*" if all(k.startswith(common + ".") for k in key) else "+".join(key)
+    return key
+
+
+def evaluate(row: dict, ev: Evidence) -> Status:
+    st = Status(row["id"], row["group"], row["text"], True)
+    figs, why = ev.figures(row["source"])
+    if figs is None:
+        st.met = False
+        st.why = ("not built" + (f" ({why})" if why else "")) if row.get("built") is False else why
+        return st
+    for chk in row["check"]:
+        v, missing = _value(figs, chk["figure"], chk.get("combine", "max"))
+        name = _name(chk["figure"])
+        if v is None:
+            st.met = False
+            st.why = st.why or ("not built" if row.get("built") is False else
+                                f"no figure {', '.join(missing)}")
+            continue
+        st.figures.append(f"{name} = {_fmt(v)}")
+        bad = isinstance(v, (int, float)) and not math.isfinite(v)
+        lo, hi = chk.get("min"), chk.get("max")
+        if lo is not None and not (bad or v >= lo):
+            st.met, st.why = False, st.why or f"{name} below {lo}"
+        if hi is not None and not (bad or v <= hi):
+            st.met, st.why = False, st.why or f"{name} above {hi}"
+        if bad and (lo is not None or hi is not None):
+            st.met, st.why = False, st.why or f"{name} is {v}"
+    for key in row.get("show", []):
+        if figs.get(key) is not None:
+            st.figures.append(f"{key} = {_fmt(figs[key])}")
+    return st
+
+
+def statuses(brief: Path = BRIEF, ev: Evidence | None = None) -> list[Status]:
+    ev = ev or Evidence()
+    return [evaluate(r, ev) for r in load_brief(brief)]
+
+
+def listing(done: list[Status], show_met: bool = True) -> str:
+    """Rows by group, met ones with their figures, unmet ones with why and the row's text;
+    the count last."""
+    lines, group = [], None
+    for s in done:
+        if s.met and not show_met:
+            continue
+        if s.group != group:
+            group = s.group
+            lines.append(f"{group}")
+        figs = "; ".join(s.figures)
+        if s.met:
+            lines.append(f"  met    {s.id:<24} {figs}")
+        else:
+            lines.append(f"  UNMET  {s.id:<24} {s.why}" + (f" [{figs}]" if figs else ""))
+            lines.append(f"         {s.text}")
+    n = sum(not s.met for s in done)
+    lines.append(f"unmet: {n} of {len(done)} rows")
+    return "\n".join(lines)

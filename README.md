@@ -11,12 +11,37 @@ make run    # creates .venv, installs evade, runs the main job on a small defaul
 make test   # creates .venv, installs evade, runs the test suite (ngspice, Icarus, OpenSTA, Yosys)
 ```
 
-`.ci/run` runs `make test` (and installs ngspice / Python venv support with apt if missing).
-Measured from a fresh clone on two cores (`CI=true taskset -c 0,1 bash .ci/run`, 2026-12-16,
-with `shared/` beside it and the other six cores running ngspice): 13 min 58 s including the
-venv install; pytest 109 passed, 1 skipped in 791 s. Needs `$PDK_ROOT` holding `sky130A` (the
-tests read it from the environment), ngspice 45, iverilog, OpenSTA (`sta`) and Yosys on PATH.
-Pools size themselves from the cores the process may use (`taskset`), or `EVADE_JOBS`.
+`make run` needs nothing beside the repository but `$PDK_ROOT` (holding `sky130A`): it fits the
+nine adder cells afresh in ngspice, draws the 8-bit (1,2,4) prefix graph and characterises that
+adder's minimum-size macro (Liberty, Verilog, SDF) on the 2x2 grid into `out/`. The method's own
+parameters (`size_in`, the output load, the input slew) live in `evade/sizing/method.toml`,
+each with its source; only comparisons with the papers read `../shared/references`. A test runs
+`make run` with the references folder pointed at nothing (`tests/test_main_job.py`).
+
+`.ci/run` installs what it uses when missing (apt: ngspice, iverilog, yosys, netgen-lvs,
+klayout, python3-venv; OpenSTA and Magic have no usable Debian package, so a missing one is a
+one-line error), runs `make test`, then prints the unmet list. Nothing in `tests/` can skip
+(a test greps for it): a missing tool fails its test. Needs ngspice 45, iverilog, OpenSTA
+(`sta`) and Yosys on PATH. Pools size themselves from the cores the process may use
+(`taskset`), or `EVADE_JOBS`. Limits are counts, never seconds: ngspice's iteration limits
+(`evade/spice/runner.py` ITERATION_LIMITS, in every session's `.spiceinit`), the points per
+session, the sessions per run; no run or test fails because a machine is slow.
+
+CI_TIME_LINE
+
+## The unmet list
+
+`brief.toml` holds the brief as data: one row per item (effort fits, generator, sizing, decks,
+views at 8/16/32 bits, proof, planted faults, CI, next release, beyond, and the figures of the
+open issues), each with its bound where the brief gives one and where its evidence comes from:
+a figure a test recorded in this run (`build/evidence/tests.json`), or the JSON summary a
+long-run command wrote beside its report (`reports/*.summary.json`), naming the commit whose
+committed code measured it. `evade unmet` prints every row, met ones with their figures, unmet
+ones with the figure they have (or "not built") and why, then the count; `make unmet` is the
+same. CI ends with it. No release while it holds a row: `make release VERSION=x.y.z` runs
+`evade unmet --strict` first and stops there (tested in `tests/test_brief.py`).
+
+UNMET_LINE
 
 ## Commands
 
@@ -28,7 +53,7 @@ evade cells-index                     # where table indices belong (dense ngspic
 evade enumerate 16 [--count]          # Knowles fan-out vectors
 evade show 8 1,2,4                    # T and S matrices + prefix-graph PNG
 evade netlist 8 1,1,2                 # structural Verilog + SPICE
-evade verify                          # counts, structure, Icarus function of every adder
+evade verify                          # counts, structure, Icarus function of every adder (long)
 evade size 16 1,2,4,8                 # six characteristic points (s, W, D)
 evade size-report                     # reports/sizing.md (8, 16, 32 bits, Table 4 beside)
 evade paths 8 1,2,4                   # three-path and whole-graph SPICE, OpenSTA beside
@@ -37,6 +62,7 @@ evade characterise --width 8 --fo 1,2,4 --point p1   # one macro: Liberty, Veril
 evade family --width 8                # every adder and point of a width, datasheets
 evade prove --width 8 [--width 16]    # macros at unseen points, plants -> reports/proof.md
 evade prove --plant all               # planted faults must be caught
+evade unmet [--unmet-only] [--strict] # the brief's rows not yet met, with their figures
 ```
 
 Every command prints a one-line `error: ...` and exits non-zero on bad input (unknown cell,
@@ -117,10 +143,9 @@ fan-out vector). Outputs are written to a temporary file and renamed into place.
   o21ai_2, xnor2_1, xor2_1 (tau = 11.5 ps), residuals per arc/edge, the paper's way beside the
   paper's Table 2, and the run time against its physical limit.
 - `reports/knowles.md`: generator counts, structure and function checks.
-- `reports/cells.md`: own cell library (19 cells, 10x10) against unseen SPICE points (all 184
-  tables within 5 %, worst 4.7 %), the kit's tables (every per-arc median within 25 %), a peer.
-  a222oi_1 is not in it yet: at 0.1 pF its output had not settled 8 ns after an input edge
-  (1.778 V of 1.8 V), and the settle check stopped the run, naming the deck and point.
+- `reports/cells.md`: own cell library (20 cells with a222oi_1, 10x10) against unseen SPICE
+  points (every table within 5 %, worst 4.7 %), the kit's tables (every per-arc median within
+  25 %), a peer.
 - `reports/sizing.md`: six points of every 8-, 16- and 32-bit adder, Table 4 beside.
 - `reports/decks.md`, `reports/wd.md`: Table-5-style three-path vs whole graph, OpenSTA, for
   all five 8-bit adders and three 16-bit ones ((1,1,1,1), (1,1,2,4), (1,2,4,8)).
@@ -147,8 +172,10 @@ CharLib on inv_1 and nand2_1, 1.82 % on xor2_1; CharLib 18-68 s per point agains
 
 `evade prove --width 8 [--width 16]` checks every macro of `out/views/w8` (from `evade family`) at slew/load
 points its tables never saw against direct transistor runs of the whole adder, runs the
-planted faults and writes `reports/proof.md`: 30 of 30 8-bit macros within 10 % (worst delay
-error 6.6 %, median about 1.2 %), 66 ngspice sessions, 5 min 17 s with 5 jobs.
+planted faults and writes `reports/proof.md`. The committed report measured the first 8-bit
+family, on the 3x3 grid before the 5 ps step cap (30 of 30 within 10 %, worst 6.6 %); the
+family on today's 4x4 grid has not been proved yet, so `proof.macros.w8` is a row of the unmet
+list until `evade prove --width 8` runs on it and writes its summary.
 
 `evade prove --list` shows seven registered plants; `evade prove --plant all` runs them and
 fails unless each pushes a checked delay outside its tolerance on its arc (tests/test_plants.py):
