@@ -10,7 +10,6 @@ import sys
 import tomllib
 from pathlib import Path
 
-import pytest
 
 from evade.check import brief as B
 from evade.check.evidence import git_state

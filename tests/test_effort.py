@@ -2,14 +2,12 @@
 import json
 import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from evade import EvadeError
 from evade.effort import fit as F
-from evade.effort.run import run_fits
 from evade.effort.sweep import plan_cell
 from evade.kit import Kit
 from evade.spice import run_pool, run_session, spiceinit_text

@@ -72,8 +72,6 @@ def test_wrong_kit_name(monkeypatch):
     """A kit description that does not exist, by the made-up name `nokit`."""
     with pytest.raises(EvadeError, match="unknown kit description 'nokit'"):
         Kit("nokit")
-    import subprocess
-    import sys
     r = subprocess.run([sys.executable, "-m", "evade.cli", "fit", "inv_1", "--kit", "nokit",
                         "--no-paper"], capture_output=True, text=True)
     lines = [ln for ln in r.stderr.splitlines() if ln.strip()]

@@ -10,10 +10,7 @@ from __future__ import annotations
 
 import json
 import re
-import os
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
