@@ -2,7 +2,7 @@
 
 Written by `evade cells-peer` (evade/cells/peer.py). CharLib {{ s.versions.charlib }} with PySpice {{ s.versions.PySpice }} (`simulator: {{ s.simulator }}`, ngspice 45's libngspice), installed only in `build/peer-venv`; cells {{ cell_names }}, {{ s.n_points }} x {{ s.n_points }} (slew, load) points each, inside our index range (our 10-point index positions {{ s.cells[0].slews | map('string') | join(', ') }} ns x {{ s.cells[0].loads | map('string') | join(', ') }} pF for {{ s.cells[0].cell }}).
 
-**Method.** CharLib runs one subprocess per cell (at most two at a time, timeout each) on the kit's own netlist and models (`.lib {{ model_lib }} {{ section }}`, {{ s.timestep_ns }} ns time step), through:
+**Method.** CharLib runs one subprocess per cell (at most two at a time, bounded by the points of its config, never by a clock) on the kit's own netlist and models (`.lib {{ model_lib }} {{ section }}`, {{ s.timestep_ns }} ns time step), through:
 
 - a wrapper subckt (`templates/peer_wrapper.sp.j2`) that ties VPB->VPWR and VNB->VGND around the kit cell: CharLib wires every port it does not know to one floating node;
 - a YAML config (`templates/peer_charlib.yaml.j2`) with the kit header's thresholds ({{ '%g' | format(100 * lo) }}/{{ '%g' | format(100 * hi) }} slew, {{ '%g' | format(100 * conv.input_threshold_rise) }}/{{ '%g' | format(100 * conv.output_threshold_rise) }} delay). CharLib drives a 0-100% linear ramp, so its slews are the Liberty slews x derate ({{ '%g' | format(derate) }}) / {{ '%g' | format(hi - lo) }}, and its index_1 is mapped back the same way;

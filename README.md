@@ -27,7 +27,11 @@ one-line error), runs `make test`, then prints the unmet list. Nothing in `tests
 (`evade/spice/runner.py` ITERATION_LIMITS, in every session's `.spiceinit`), the points per
 session, the sessions per run; no run or test fails because a machine is slow.
 
-CI_TIME_LINE
+Measured from a fresh clone (`../shared/tools/ci-fresh`: `shared/` beside it, empty `HOME`,
+`taskset -c 0,1`, 2026-12-17, the other six cores running ngspice): 15 min 21 s in all, pytest
+125 passed in 894 s (the main job `make run` inside it: effort fits and one macro afresh). A
+bare clone with no `shared/` beside it ran `make run` to the end in 7 min 19 s on two cores,
+venv install included.
 
 ## The unmet list
 
@@ -41,7 +45,13 @@ ones with the figure they have (or "not built") and why, then the count; `make u
 same. CI ends with it. No release while it holds a row: `make release VERSION=x.y.z` runs
 `evade unmet --strict` first and stops there (tested in `tests/test_brief.py`).
 
-UNMET_LINE
+At the CI run above the list held 45 of 66 rows; with the report summaries of `evade fit`,
+`evade verify`, `evade size-report` and `evade cells-peer` committed since, the rows still
+unmet are the unbuilt ones (16- and 32-bit views, 32-bit decks, the 16-bit macro proof, Magic
+wires and the resistance share, sg13g2, the ss/ff and slow/fast corners, extracted-cell
+tables, SPEF reads, the open issues' figures) and the built ones whose summary has not been
+written yet by a run of the summary-writing code (cells, decks, the 8-bit family and its
+proof), each with the reason it prints.
 
 ## Commands
 

@@ -154,7 +154,7 @@ Median error per timing group and table, % (plain relative median in brackets wh
 
 Written by `evade cells-peer` (evade/cells/peer.py). CharLib 1.0.0 with PySpice 1.5 (`simulator: ngspice-shared`, ngspice 45's libngspice), installed only in `build/peer-venv`; cells inv_1, nand2_1, xor2_1, 3 x 3 (slew, load) points each, inside our index range (our 10-point index positions 0.0212038, 0.0953325, 0.908829 ns x 0.00245064, 0.0120112, 0.0588704 pF for inv_1).
 
-**Method.** CharLib runs one subprocess per cell (at most two at a time, timeout each) on the kit's own netlist and models (`.lib sky130A/libs.tech/combined/sky130.lib.spice tt`, 0.001 ns time step), through:
+**Method.** CharLib runs one subprocess per cell (at most two at a time, bounded by the points of its config, never by a clock) on the kit's own netlist and models (`.lib sky130A/libs.tech/combined/sky130.lib.spice tt`, 0.001 ns time step), through:
 
 - a wrapper subckt (`templates/peer_wrapper.sp.j2`) that ties VPB->VPWR and VNB->VGND around the kit cell: CharLib wires every port it does not know to one floating node;
 - a YAML config (`templates/peer_charlib.yaml.j2`) with the kit header's thresholds (20/80 slew, 50/50 delay). CharLib drives a 0-100% linear ramp, so its slews are the Liberty slews x derate (1) / 0.6, and its index_1 is mapped back the same way;

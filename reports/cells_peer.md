@@ -2,7 +2,7 @@
 
 Written by `evade cells-peer` (evade/cells/peer.py). CharLib 1.0.0 with PySpice 1.5 (`simulator: ngspice-shared`, ngspice 45's libngspice), installed only in `build/peer-venv`; cells inv_1, nand2_1, xor2_1, 3 x 3 (slew, load) points each, inside our index range (our 10-point index positions 0.0212038, 0.0953325, 0.908829 ns x 0.00245064, 0.0120112, 0.0588704 pF for inv_1).
 
-**Method.** CharLib runs one subprocess per cell (at most two at a time, timeout each) on the kit's own netlist and models (`.lib sky130A/libs.tech/combined/sky130.lib.spice tt`, 0.001 ns time step), through:
+**Method.** CharLib runs one subprocess per cell (at most two at a time, bounded by the points of its config, never by a clock) on the kit's own netlist and models (`.lib sky130A/libs.tech/combined/sky130.lib.spice tt`, 0.001 ns time step), through:
 
 - a wrapper subckt (`templates/peer_wrapper.sp.j2`) that ties VPB->VPWR and VNB->VGND around the kit cell: CharLib wires every port it does not know to one floating node;
 - a YAML config (`templates/peer_charlib.yaml.j2`) with the kit header's thresholds (20/80 slew, 50/50 delay). CharLib drives a 0-100% linear ramp, so its slews are the Liberty slews x derate (1) / 0.6, and its index_1 is mapped back the same way;
@@ -45,8 +45,8 @@ A point is one (cell, slew, load): CharLib runs one transient per sensitising in
 
 | cell | points | CharLib s | CharLib sims | CharLib s/sim | CharLib s/point | ours s | ours s/point |
 |---|---:|---:|---:|---:|---:|---:|---:|
-| inv_1 | 9 | 79 | 18 | 4.4 | 8.7 | 7.5 | 0.83 |
-| nand2_1 | 9 | 199 | 36 | 5.5 | 22.1 | 13.0 | 1.45 |
-| xor2_1 | 9 | 494 | 72 | 6.9 | 54.9 | 49.7 | 5.53 |
+| inv_1 | 9 | 78 | 18 | 4.3 | 8.7 | 5.5 | 0.61 |
+| nand2_1 | 9 | 149 | 36 | 4.1 | 16.6 | 8.9 | 0.99 |
+| xor2_1 | 9 | 327 | 72 | 4.5 | 36.3 | 29.6 | 3.29 |
 
-CharLib wall for all cells (3 processes, 1 at a time): 772 s.
+CharLib wall for all cells (3 processes, 1 at a time): 554 s.

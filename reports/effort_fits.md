@@ -144,4 +144,4 @@ Paper-way tau (inv_1, size 3, FO3 input) = 12.34 ps; residuals of the 3-point fi
 
 ## Run time
 
-`evade fit` on 9 cells (18 ngspice sessions incl. the paper-way decks) with 8 workers: wall 209.3 s; physical limit 206.5 s (model loads 153.4 s + transient analysis 610.5 s summed, spread over 8 workers or the longest session, whichever is larger); ratio **1.01x**.
+`evade fit` on 9 cells (18 ngspice sessions incl. the paper-way decks) with 6 workers: wall 54.1 s; physical limit 52.9 s (model loads 60.2 s + transient analysis 179.5 s summed, spread over 6 workers or the longest session, whichever is larger); ratio **1.02x**.

@@ -63,11 +63,11 @@ Reference is the simulator's own `a + b + cin` on the same inputs. Widths <= 8: 
 
 | width | adders | vectors per adder | failing adders | errors | seconds |
 |---|---|---|---|---|---|
-| 4 | 2 | 512 | 0 | 0 | 0.2 |
-| 8 | 5 | 131072 | 0 | 0 | 1.4 |
-| 16 | 14 | 10074 | 0 | 0 | 1.6 |
-| 32 | 42 | 10138 | 0 | 0 | 9.0 |
-| 64 | 132 | 10266 | 0 | 0 | 124.1 |
+| 4 | 2 | 512 | 0 | 0 | 0.1 |
+| 8 | 5 | 131072 | 0 | 0 | 1.0 |
+| 16 | 14 | 10074 | 0 | 0 | 1.3 |
+| 32 | 42 | 10138 | 0 | 0 | 8.2 |
+| 64 | 132 | 10266 | 0 | 0 | 155.2 |
 
 With the floor reading of Fig. 6 the adders are wrong; exhaustive 8-bit runs (FIRST line: a b cin got want, hex):
 
