@@ -197,36 +197,36 @@ A point is one (cell, slew, load): CharLib runs one transient per sensitising in
 
 | cell | points | CharLib s | CharLib sims | CharLib s/sim | CharLib s/point | ours s | ours s/point |
 |---|---:|---:|---:|---:|---:|---:|---:|
-| inv_1 | 9 | 79 | 18 | 4.4 | 8.7 | 7.5 | 0.83 |
-| nand2_1 | 9 | 199 | 36 | 5.5 | 22.1 | 13.0 | 1.45 |
-| xor2_1 | 9 | 494 | 72 | 6.9 | 54.9 | 49.7 | 5.53 |
+| inv_1 | 9 | 78 | 18 | 4.3 | 8.7 | 5.5 | 0.61 |
+| nand2_1 | 9 | 149 | 36 | 4.1 | 16.6 | 8.9 | 0.99 |
+| xor2_1 | 9 | 327 | 72 | 4.5 | 36.3 | 29.6 | 3.29 |
 
-CharLib wall for all cells (3 processes, 1 at a time): 772 s.
+CharLib wall for all cells (3 processes, 1 at a time): 554 s.
 ## Run time
 
-11200 table points (arc states x 100) in 20 sessions: 2.423 s of session wall per point (one ngspice process, model load included).
+11200 table points (arc states x 100) in 20 sessions: 1.888 s of session wall per point (one ngspice process, model load included).
 
 | cell | states | points | session s | s/point |
 |---|---:|---:|---:|---:|
-| inv_1 | 1 | 100 | 21.3 | 0.213 |
-| inv_2 | 1 | 100 | 38.8 | 0.388 |
-| inv_4 | 1 | 100 | 67.7 | 0.677 |
-| nand2_1 | 2 | 200 | 75.7 | 0.378 |
-| nand2_2 | 2 | 200 | 174.8 | 0.874 |
-| nand2_4 | 2 | 200 | 505.1 | 2.525 |
-| nor2_1 | 2 | 200 | 67.3 | 0.336 |
-| nor2_2 | 2 | 200 | 157.4 | 0.787 |
-| nor2_4 | 2 | 200 | 465.5 | 2.327 |
-| a21oi_1 | 5 | 500 | 472.3 | 0.945 |
-| a21oi_2 | 5 | 500 | 702.2 | 1.404 |
-| a21oi_4 | 5 | 500 | 1684.2 | 3.368 |
-| o21ai_1 | 5 | 500 | 498.4 | 0.997 |
-| o21ai_2 | 5 | 500 | 740.0 | 1.480 |
-| o21ai_4 | 5 | 500 | 1705.0 | 3.410 |
-| xor2_1 | 4 | 400 | 587.5 | 1.469 |
-| xnor2_1 | 4 | 400 | 601.0 | 1.502 |
-| buf_1 | 1 | 100 | 43.7 | 0.437 |
-| xor2_2 | 4 | 400 | 1007.7 | 2.519 |
-| a222oi_1 | 54 | 5400 | 17527.4 | 3.246 |
+| inv_1 | 1 | 100 | 19.7 | 0.197 |
+| inv_2 | 1 | 100 | 35.6 | 0.356 |
+| inv_4 | 1 | 100 | 83.7 | 0.837 |
+| nand2_1 | 2 | 200 | 85.4 | 0.427 |
+| nand2_2 | 2 | 200 | 145.4 | 0.727 |
+| nand2_4 | 2 | 200 | 317.1 | 1.585 |
+| nor2_1 | 2 | 200 | 74.2 | 0.371 |
+| nor2_2 | 2 | 200 | 153.2 | 0.766 |
+| nor2_4 | 2 | 200 | 293.1 | 1.466 |
+| a21oi_1 | 5 | 500 | 303.2 | 0.606 |
+| a21oi_2 | 5 | 500 | 738.3 | 1.477 |
+| a21oi_4 | 5 | 500 | 1710.3 | 3.421 |
+| o21ai_1 | 5 | 500 | 306.2 | 0.612 |
+| o21ai_2 | 5 | 500 | 706.6 | 1.413 |
+| o21ai_4 | 5 | 500 | 1657.8 | 3.316 |
+| xor2_1 | 4 | 400 | 460.9 | 1.152 |
+| xnor2_1 | 4 | 400 | 430.3 | 1.076 |
+| buf_1 | 1 | 100 | 35.4 | 0.354 |
+| xor2_2 | 4 | 400 | 1088.6 | 2.722 |
+| a222oi_1 | 54 | 5400 | 12504.2 | 2.316 |
 
-The largest sessions were a222oi_1 (17527 s), o21ai_4 (1705 s), a21oi_4 (1684 s).
+The largest sessions were a222oi_1 (12504 s), a21oi_4 (1710 s), o21ai_4 (1658 s).
