@@ -7,8 +7,15 @@ from evade import EvadeError
 
 
 @click.group(context_settings={"help_option_names": ["-h", "--help"]})
-def cli():
+@click.option("--scheduler", default=None, metavar="tcp://HOST:PORT",
+              help="Run the ngspice sessions on an existing Dask distributed scheduler "
+                   "(its workers share this file system, ngspice and $PDK_ROOT) instead of "
+                   "the local process pool.")
+def cli(scheduler):
     """EVADE: characterised Knowles prefix adders for sky130_fd_sc_hd."""
+    if scheduler:
+        import os
+        os.environ["EVADE_SCHEDULER"] = scheduler
 
 
 # each pipeline folder with commands exposes `commands` in its cli module

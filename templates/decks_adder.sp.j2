@@ -1,8 +1,9 @@
 * EVADE decks: {{ title }}
-* One session per adder: the model library loads once. Every sizing point is an independent
-* copy (whole carry graph: the emitted adder subcircuit; three-path: the path cells with every
-* gate that loads a path node), all driven by shared ideal sources through their own kit
-* inverter chains ({{ chain|join(' -> ') }}), so one transient measures every point.
+* Every copy is independent and starts from the operating point: whole carry graph, one copy
+* per (sizing point, sensitising vector), the cone of its launch (evade/knowles/cone.py) with
+* its side inputs held at the vector's DC values; three-path, the path cells with every gate
+* that loads a path node. All are launched at once by one ideal source through their own kit
+* inverter chains ({{ chain|join(' -> ') }}), so one transient measures every copy.
 .lib {{ model_lib }} {{ model_section }}
 .include {{ cell_spice }}
 .temp {{ temperature }}

@@ -1,10 +1,13 @@
 * EVADE macro characterisation: {{ title }}
-* One session per adder-point. Every sensitising vector (input x variant) is its own copy of
-* the whole adder, all copies toggled by one shared source: one transient per (slew, load)
-* grid point measures every switching output of every arc, both input edges.
+* Every sensitising vector (input x variant) is its own copy: the cone of its input with the
+* side drivers (evade/knowles/cone.py), the rest of the adder at DC left out; all copies are
+* toggled by one shared source: one transient per (slew, load) grid point measures every
+* switching output of every arc, both input edges.
 .lib {{ model_lib }} {{ model_section }}
 .include {{ cell_spice }}
-{{ subckt }}
+{% for sub in subckts %}
+{{ sub }}
+{% endfor %}
 .temp {{ temperature }}
 .options {{ options }}
 VDD vdd 0 {{ vdd }}
@@ -13,7 +16,7 @@ VSRC src 0 pwl({{ pwl0 }})
 {% for c in copies %}
 * copy {{ c.n }}: toggles {{ c.pin }} (variant {{ c.variant }}), a={{ c.a }} b={{ c.b }} cin={{ c.cin }}
 VSENSE{{ c.n }} src in{{ c.n }} 0
-XDUT{{ c.n }} {{ c.nodes|join(' ') }} vdd 0 {{ cell }}
+XDUT{{ c.n }} {{ c.nodes|join(' ') }} vdd 0 {{ c.subckt }}
 {% for o in c.loads %}
 CL{{ c.n }}_{{ o }} c{{ c.n }}_{{ o }} 0 1e-15
 {% endfor %}

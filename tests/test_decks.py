@@ -26,7 +26,7 @@ def measured(kit, fits, tmp_path_factory):
     from evade.decks.run import plans, run
     pl = plans(kit, fits, [FO], only_points=[POINT],
                workdir=tmp_path_factory.mktemp("decks"))
-    res, timing = run(kit, pl, jobs=1, progress=False)
+    res, timing = run(kit, pl, progress=False)
     return res[0]
 
 

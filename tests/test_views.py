@@ -236,10 +236,9 @@ def test_failed_measurement_names_everything(tmp_path):
 
 
 @pytest.mark.parametrize("fo", [(1, 2, 4), (1, 2, 4, 8)])
-def test_sessions_partition_vectors_within_memory_budget(fo, tmp_path):
-    """Every sensitising vector lands in exactly one session, and a session holds at most
-    SESSION_TRANSISTORS transistor instances (one pin is the floor): 6 copies at 8 bits
-    (2.25 GB measured), 2 at 16 bits (1.37 GB measured, where 6 copies held 5.4 GB)."""
+def test_sessions_partition_vectors(fo, tmp_path):
+    """Every sensitising vector lands in exactly one session, COPIES_PER_SESSION to a
+    session, and each copy (a cone) holds fewer transistors than the whole adder."""
     from types import SimpleNamespace
     from evade.kit import Kit
     from evade.knowles import build_adder
@@ -253,10 +252,11 @@ def test_sessions_partition_vectors_within_memory_budget(fo, tmp_path):
     plans = plan_circuit(kit, it, tmp_path, *D.GRIDS["ci"])
     got = sorted((v.pin, v.variant) for pl in plans for v in pl.vectors)
     assert got == sorted((v.pin, v.variant) for v in vectors(ad))
-    ntr = D.transistors(kit, ad)
-    for pl in plans:
-        assert len(pl.vectors) == 2 or len(pl.vectors) * ntr <= D.SESSION_TRANSISTORS
-    assert max(len(pl.vectors) for pl in plans) == (6 if len(fo) == 3 else 2)
+    assert all(len(pl.vectors) <= D.COPIES_PER_SESSION for pl in plans)
+    full = D.transistors(kit, ad)
+    # measured: cones hold 0.65x (1,2,4) and 0.54x (1,2,4,8) of whole-adder copies
+    sizes = [D.copy_transistors(kit, ad, v) for v in vectors(ad)]
+    assert all(n <= full for n in sizes) and sum(sizes) < 0.75 * full * len(sizes)
 
 
 def test_time_step_holds_at_slow_input_fast_output(tmp_path, monkeypatch):

@@ -109,11 +109,15 @@ def _fmt(v) -> str:
     return str(v)
 
 
-def _name(key) -> str:
-    if isinstance(key, list):
-        common = key[0].rsplit(".", 1)[0]
-        return common + ".*" if all(k.startswith(common + ".") for k in key) else "+".join(key)
-    return key
+def _name(key, combine: str = "max") -> str:
+    """KEY, or for several: 'prefix.*' when they differ in their last part only, else
+    'max(a, b)' / 'sum(a, b)'."""
+    if not isinstance(key, list):
+        return key
+    heads = {k.rsplit(".", 1)[0] for k in key}
+    if len(heads) == 1 and "." in next(iter(heads)):
+        return heads.pop() + ".*"
+    return f"{combine}({', '.join(key)})"
 
 
 def evaluate(row: dict, ev: Evidence) -> Status:
@@ -125,7 +129,7 @@ def evaluate(row: dict, ev: Evidence) -> Status:
         return st
     for chk in row["check"]:
         v, missing = _value(figs, chk["figure"], chk.get("combine", "max"))
-        name = _name(chk["figure"])
+        name = _name(chk["figure"], chk.get("combine", "max"))
         if v is None:
             st.met = False
             st.why = st.why or ("not built" if row.get("built") is False else

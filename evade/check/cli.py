@@ -230,3 +230,72 @@ def unmet_cmd(brief, tests_json, ci_json, unmet_only, strict):
 
 
 commands = [prove, prove_report, unmet_cmd]
+
+
+@click.command("cone-check")
+@click.option("--width", type=int, default=8, show_default=True)
+@click.option("--fo", "fo_text", default="1,2,4", show_default=True, help="Fan-out vector.")
+@click.option("--point", default="p1", show_default=True,
+              help="Sizing point: p1..p6 or its name.")
+@click.option("--grid", type=click.Choice(["default", "full", "ci"]), default="default",
+              show_default=True, help="Macro grid (every grid point is compared).")
+@click.option("--fits", type=click.Path(path_type=Path), default=FITS, show_default=True)
+@click.option("--build", type=click.Path(path_type=Path), default=Path("build") / "cone",
+              show_default=True)
+@click.option("--report", type=click.Path(path_type=Path), default=None,
+              help="Markdown report [default: reports/cone_w<WIDTH>.md]; its JSON summary "
+                   "beside it.")
+@click.option("--jobs", "-j", type=int, default=None)
+def cone_check_cmd(width, fo_text, point, grid, fits, build, report, jobs):
+    """Cone-reduced decks against full-adder decks on one adder-point: the macro's tables at
+    every grid point and the whole-graph delays at that point. Fails outside 0.5 % (delay)
+    or 1 % (transition, capacitance)."""
+    from evade import EvadeError
+    from evade.atomic import write_text
+    from evade.check import cone as CC
+    from evade.check.evidence import git_state, write_summary
+    from evade.kit import Kit
+    from evade.knowles.cone import CONE_DEPTH
+    from evade.knowles.matrices import check_fanout, check_width, parse_fanout
+    from evade.sizing.run import load_fits
+    from evade.spice import render
+    from evade.views import run as VR
+    state = git_state()
+    check_width(width)
+    fo = check_fanout(width, parse_fanout(fo_text))
+    kit = Kit()
+    f = load_fits(fits)
+    items = VR.items_of(VR.family(kit, f, width, [fo]), [point])
+    if not items:
+        raise EvadeError(f"unknown point '{point}' (use p1..p6 or a point name)")
+    it = items[0]
+    results = [CC.macro(kit, it.adder, it.cell, grid, build / it.cell, jobs, progress=True),
+               CC.whole_graph(kit, f, fo, it.point.name, build / f"{it.cell}_whole", jobs,
+                              progress=True)]
+    for r in results:
+        r["ok"] = CC.within(r)
+        click.echo(f"{r['kind']}: {r['what']}: " + ", ".join(
+            f"{k} {100 * e:+.3f} %" for k, (e, _) in r["worst"].items())
+            + f"; core s full {r['cost']['full']['core_s']:.0f}, cone "
+              f"{r['cost']['cone']['core_s']:.0f}")
+    report = report or Path("reports") / f"cone_w{width}.md"
+    command = f"evade cone-check --width {width} --fo {fo_text} --point {point} --grid {grid}"
+    write_text(report, render("cone_report.md.j2", command=command, results=results,
+                              depth=CONE_DEPTH, delay_bound=CC.DELAY_BOUND,
+                              trans_bound=CC.TRANSITION_BOUND))
+    worst = {k: max(abs(r["worst"][k][0]) for r in results if k in r["worst"])
+             for k in ("delay", "transition")}
+    write_summary(report, {
+        "delay_worst_pct": 100 * worst["delay"], "transition_worst_pct": 100 * worst["transition"],
+        "capacitance_worst_pct": 100 * abs(results[0]["worst"]["capacitance"][0]),
+        "macro_core_s_full": results[0]["cost"]["full"]["core_s"],
+        "macro_core_s_cone": results[0]["cost"]["cone"]["core_s"],
+        "whole_core_s_full": results[1]["cost"]["full"]["core_s"],
+        "whole_core_s_cone": results[1]["cost"]["cone"]["core_s"],
+        "grid": grid, "adder": it.cell}, command, state)
+    click.echo(f"wrote {report}")
+    if not all(r["ok"] for r in results):
+        raise EvadeError(f"cone decks outside their bounds (see {report})")
+
+
+commands.append(cone_check_cmd)

@@ -88,7 +88,7 @@ def _path_delays(kit, fits, fo, points, workdir, deck_edit=None, paths=(1,)):
     from evade.spice import run_pool, spiceinit_text
     models = CellModels.from_fits(fits, kit)
     pl = plan_adder(kit, models, fo, points, paths=paths, whole=False)
-    pl.session.workdir = Path(workdir) / pl.adder
+    pl.set_workdir(Path(workdir))
     if deck_edit:
         pl.session.deck = deck_edit(pl.session.deck)
     res = run_pool([pl.session], spiceinit_text(kit), jobs=1, progress=False)

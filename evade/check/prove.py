@@ -35,9 +35,11 @@ def macro_unseen(kit, fits, width: int, views: Path, workdir: Path, jobs=None, f
         data[it.cell] = json.loads(p.read_text())
 
     def plan(it):
+        # the whole adder in every copy (cone=False): the proof shares no reduction with the
+        # tables it checks (the cone itself is checked by `evade cone-check`)
         c = data[it.cell]
         return VR.plan_circuit(kit, it, Path(workdir), midpoints(c["slews"]),
-                               midpoints(c["loads"]), "unseen", capacitance=False)
+                               midpoints(c["loads"]), "unseen", capacitance=False, cone=False)
 
     circuits, plans, results, wall = VR.run_circuits(kit, items, plan, jobs, progress,
                                                       reuse=reuse)

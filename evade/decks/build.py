@@ -30,6 +30,13 @@ from evade.sizing.model import INPUT_SLEW, OUT_LOAD_AOAI, SIZE_IN, SizedAdder
 from evade.spice import Session, render
 
 CHAIN = ("inv_1", "inv_4")
+# Whole-graph copies per session. A copy's transient here is one launch (~3 s at 16 bits)
+# against ~4 s of model load per session, so the load counts: measured on the 16-bit
+# (1,2,4,8) adder at its five size vectors, 8 jobs: 1 copy a session 181 sessions, 1550
+# core-s, 222 s wall; 2 copies 91 sessions, 1440 core-s, 206 s; 3.5 copies on average (a
+# 3500-transistor budget) 52 sessions, 1870 core-s, 291 s; 4 copies held 3.2 GB a session
+# and 8 of them were killed for memory (24 GB).
+COPIES_PER_SESSION = 2
 POWER = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 
 
@@ -65,13 +72,24 @@ class Plan:
     adder: str
     fo: tuple
     groups: list               # [(s, [point names])]
-    session: Session
+    sessions: list             # [Session]: the copies split by the session budget
     meas: list
     window: float              # s
     vectors: list              # whole-graph vectors
     path_routes: dict = field(default_factory=dict)   # (gi, w) -> [(route, vector)]
     load_ff: float = 0.0
     model_paths: dict = field(default_factory=dict)   # (gi, w) -> effort-model delays
+
+    @property
+    def session(self) -> Session:
+        """The one session of a plan that fits in one (three-path decks, small adders)."""
+        if len(self.sessions) != 1:
+            raise EvadeError(f"{self.adder}: {len(self.sessions)} sessions, not one")
+        return self.sessions[0]
+
+    def set_workdir(self, workdir: Path) -> None:
+        for s in self.sessions:
+            s.workdir = Path(workdir) / s.name
 
 
 def _edge(v0: bool, v1: bool) -> str:
@@ -101,8 +119,15 @@ def _flat_cell(name, d, netmap):
 
 
 def plan_adder(kit, models, fo, points, *, paths=(1, 2, 3), whole=True, tmax=None,
-               window=None, size_in=SIZE_IN, options="", options_reason="", pins=("a", "b")) -> Plan:
-    """points: [(name, s)]. Returns the session and its measurement plan."""
+               window=None, size_in=SIZE_IN, options="", options_reason="", pins=("a", "b"),
+               cone: bool = True) -> Plan:
+    """points: [(name, s)]. Returns the sessions and their measurement plan.
+
+    Whole graph: each vector is its own copy, every copy toggled at once by one source from
+    its DC operating point; cone=True (default) keeps the cone of the launch with the side
+    drivers (evade.knowles.cone), cone=False the whole adder (the reference of the cone's
+    independent check). Whole-graph copies go COPIES_PER_SESSION to a session; the
+    three-path copies, small, share one."""
     cv = kit.conventions
     vdd = cv.nom_voltage
     tu = cv.time_unit
@@ -175,27 +200,8 @@ def plan_adder(kit, models, fo, points, *, paths=(1, 2, 3), whole=True, tmax=Non
             verify(ad, vectors, en)
     # ---------------- sources ----------------
     t_rise, t_fall = window, 2 * window          # launch edges within a slot
-    if whole:
-        inputs = [f"a[{x}]" for x in range(ads[0].width)] + \
-                 [f"b[{x}]" for x in range(ads[0].width)] + ["cin"]
-        for p in inputs:
-            pts, cur = [], vectors[0].values[p]
-            pts.append((0.0, cur))
-            for v, vec in enumerate(vectors):
-                t0 = v * T
-                new = vec.values[p]
-                if v > 0 and new != cur:
-                    pts += [(t0, cur), (t0 + ramp["rise" if new else "fall"], new)]
-                    cur = new
-                if p == vec.launch:
-                    pts += [(t0 + t_rise, 0), (t0 + t_rise + ramp["rise"], 1),
-                            (t0 + t_fall, 1), (t0 + t_fall + ramp["fall"], 0)]
-            pwl = " ".join(f"{t:.6g} {val * vdd:.6g}" for t, val in pts)
-            lines_src.append(dict(name=f"S_{snet(p)}", node=f"src_{snet(p)}", pwl=pwl))
-        tstop = len(vectors) * T
-    else:
-        tstop = T
-    if paths:
+    tstop = T
+    if paths or whole:
         lines_src.append(dict(name="LAUNCH", node="src_launch", pwl=" ".join(
             f"{t:.6g} {val * vdd:.6g}" for t, val in
             [(0.0, 0), (t_rise, 0), (t_rise + ramp["rise"], 1), (t_fall, 1),
@@ -203,43 +209,23 @@ def plan_adder(kit, models, fo, points, *, paths=(1, 2, 3), whole=True, tmax=Non
 
     # ---------------- whole-graph copies ----------------
     if whole:
-        for gi, ad in enumerate(ads):
-            sub = ad.spice()
-            sname = f"{name}_g{gi}"
-            sub = re.sub(rf"\b{re.escape(name)}\b", sname, sub)
-            subckts.append(sub)
-            n = ad.width
-            ports = ([f"a_{x}" for x in range(n)] + [f"b_{x}" for x in range(n)] + ["cin"]
-                     + [f"s_{x}" for x in range(n)] + ["cout"])
-            lines = []
-            for p in ports[:2 * n + 1]:
-                lines += _chain_lines(kit, f"w{gi}_{p}", f"src_{p}", f"w{gi}_{p}")
-            lines.append(f"Xw{gi} " + " ".join(f"w{gi}_{p}" for p in ports) + f" vdd 0 {sname}")
-            for p in ports[2 * n + 1:]:
-                lines.append(f"CL_w{gi}_{p} w{gi}_{p} 0 {cload}")
-            copies.append(dict(comment=f"whole carry graph, {pname_of(gi)}", lines=lines))
-            targ = f"w{gi}_cout" if en == "cout" else f"xw{gi}.{snet(en).lower()}"
-            v0, v1 = net_values(ad, vectors, 0), net_values(ad, vectors, 1)
-            for v, vec in enumerate(vectors):
-                t0 = v * T
-                trig = f"w{gi}_{snet(vec.launch)}"
-                for e_in, td in (("rise", t0 + t_rise), ("fall", t0 + t_fall)):
-                    a, b = (v0, v1) if e_in == "rise" else (v1, v0)
-                    e_out = _edge(a[en][v], b[en][v])
-                    add_meas("whole", (gi, v), f"{pname_of(gi)} whole graph vector {v} "
-                             f"{vec.describe()} edge {e_out} at {en}", trig, targ, e_in, e_out, td)
-                    if en != "cout":
-                        e_c = _edge(a["cout"][v], b["cout"][v])
-                        add_meas("cout", (gi, v), f"{pname_of(gi)} whole graph vector {v} "
-                                 f"{vec.describe()} edge {e_c} at cout", trig, f"w{gi}_cout",
-                                 e_in, e_c, td)
-                    if gi == 0:   # input slew at the adder pin (level 0 is the same at all points)
-                        lo, hi = cv.slew_thresholds(e_in)
-                        mid = f"m{len(meas)}"
-                        vl, vh = (lo * vdd, hi * vdd) if e_in == "rise" else (hi * vdd, lo * vdd)
-                        meas.append(Meas(mid, f"{pname_of(gi)} input slew of {vec.launch} "
-                                         f"vector {v} edge {e_in}", trig, trig, vl, vh,
-                                         E[e_in], E[e_in], td, "slew", (gi, v), e_in))
+        copies_whole = _vector_copies(kit, ads, name, vectors, en, cload, pname_of, cone)
+        for c in copies_whole:
+            subckts.extend(c.pop("subckt_texts"))
+            for args in c.pop("meas"):
+                if args[0] == "slew":
+                    _, key, label, trig, e_in, _ = args
+                    td = t_rise if e_in == "rise" else t_fall
+                    lo, hi = cv.slew_thresholds(e_in)
+                    vl, vh = (lo * vdd, hi * vdd) if e_in == "rise" else (hi * vdd, lo * vdd)
+                    meas.append(Meas(f"m{len(meas)}", label, trig, trig, vl, vh, E[e_in],
+                                     E[e_in], td, "slew", key, e_in))
+                    saves.add(trig)
+                else:
+                    kind, key, label, trig, targ, e_in, e_out = args
+                    add_meas(kind, key, label, trig, targ, e_in, e_out,
+                             t_rise if e_in == "rise" else t_fall)
+            copies.append(c)
 
     # ---------------- three-path copies ----------------
     for (gi, w), routes in path_routes.items():
@@ -272,7 +258,8 @@ def plan_adder(kit, models, fo, points, *, paths=(1, 2, 3), whole=True, tmax=Non
                 for _, dst in g.out_edges(c):
                     if g.nodes[dst]["kind"] == "out":
                         lines.append(f"CL_{tag}_{dst} {netmap[g.nodes[c]['out_net']]} 0 {cload}")
-            copies.append(dict(comment=f"path {w} route {' > '.join(route)}, {vec.describe()}, "
+            copies.append(dict(nodes={f"{tag}_in"},
+                               comment=f"path {w} route {' > '.join(route)}, {vec.describe()}, "
                                f"{len(loads)} cells ({len(loads) - len(members)} side loads), "
                                f"{ties} DC ties, {pname_of(gi)}", lines=lines))
             targ = netmap[en]
@@ -283,17 +270,117 @@ def plan_adder(kit, models, fo, points, *, paths=(1, 2, 3), whole=True, tmax=Non
                          f"{' > '.join(route)} edge {e_out}", f"{tag}_in", targ, e_in, e_out, td)
 
     tmax = tmax if tmax is not None else min(ramp.values()) / 10
-    deck = render("decks_adder.sp.j2", title=f"{name}, {len(groups)} size vectors",
-                  chain=[kit.full_name(c) for c in CHAIN],
-                  model_lib=kit.path("model_lib"), model_section=kit.desc["model_section"],
-                  cell_spice=kit.path("cell_spice"), temperature=cv.nom_temperature, vdd=vdd,
-                  sources=lines_src, options=options, options_reason=options_reason, subckts=subckts, copies=copies, saves=sorted(saves),
-                  tstep=f"{tmax:.4g}", tstop=f"{tstop:.6g}", tmax=f"{tmax:.4g}",
-                  meas=[dict(id=m.id, trig=m.trig, targ=m.targ, vtrig=f"{m.vtrig:.6g}",
-                             vtarg=f"{m.vtarg:.6g}", etrig=m.etrig, etarg=m.etarg,
-                             td=f"{m.td:.6g}") for m in meas])
-    labels = {m.id: m.label for m in meas}
-    cost = tstop / tmax * (len(ads) * len(ads[0].cells()) if whole else 1)
-    sess = Session(name, deck, labels, Path("."), cost)
-    return Plan(name, tuple(fo), groups, sess, meas, window, vectors, path_routes, load_ff,
+    parts = _split(copies) if whole else [copies]
+    sessions = []
+    for k, part in enumerate(parts):
+        nodes = {x for c in part for x in c.get("nodes", ())}
+        mine = meas if len(parts) == 1 else [m for m in meas if m.trig in nodes]
+        sname = name if len(parts) == 1 else f"{name}_s{k}"
+        used = {x for c in part for x in c.get("uses", ())}
+        deck = render("decks_adder.sp.j2", title=f"{name}, {len(groups)} size vectors" + (
+                          f", part {k + 1} of {len(parts)}" if len(parts) > 1 else ""),
+                      chain=[kit.full_name(c) for c in CHAIN],
+                      model_lib=kit.path("model_lib"), model_section=kit.desc["model_section"],
+                      cell_spice=kit.path("cell_spice"), temperature=cv.nom_temperature,
+                      vdd=vdd, sources=lines_src, options=options,
+                      options_reason=options_reason,
+                      subckts=[t for t in subckts if not whole or _subckt_name(t) in used],
+                      copies=part, saves=sorted({x for m in mine for x in (m.trig, m.targ)}),
+                      tstep=f"{tmax:.4g}", tstop=f"{tstop:.6g}", tmax=f"{tmax:.4g}",
+                      meas=[dict(id=m.id, trig=m.trig, targ=m.targ, vtrig=f"{m.vtrig:.6g}",
+                                 vtarg=f"{m.vtarg:.6g}", etrig=m.etrig, etarg=m.etarg,
+                                 td=f"{m.td:.6g}") for m in mine])
+        labels = {m.id: m.label for m in mine}
+        ntr = sum(c.get("transistors", 0) for c in part)
+        cost = tstop / tmax * (ntr or len(part))
+        sessions.append(Session(sname, deck, labels, Path("."), cost))
+    return Plan(name, tuple(fo), groups, sessions, meas, window, vectors, path_routes, load_ff,
                 model_paths)
+
+
+def _subckt_name(text: str) -> str:
+    return re.search(r"^\.subckt\s+(\S+)", text, re.M).group(1)
+
+
+def _split(copies):
+    """Whole-graph copies, COPIES_PER_SESSION to a session; the three-path copies together."""
+    k = COPIES_PER_SESSION
+    whole = [c for c in copies if c.get("transistors")]
+    paths = [c for c in copies if not c.get("transistors")]
+    return [whole[i:i + k] for i in range(0, len(whole), k)] + ([paths] if paths else [])
+
+
+def _vector_copies(kit, ads, name, vectors, en, cload, pname_of, cone=True):
+    """One copy per (size vector, whole-graph vector). cone: the launch's cone with its side
+    drivers, side inputs from primary inputs through the same kit chain as the launch (held
+    at their DC value), other side nets tied inside the cone subckt; else the whole adder
+    with every primary input through its chain."""
+    from evade.knowles.cone import check_static, fanout_cone, whole_adder
+    from evade.decks.vectors import net_values
+    out = []
+    for gi, ad in enumerate(ads):
+        v0s, v1s = net_values(ad, vectors, 0), net_values(ad, vectors, 1)
+        n = ad.width
+        ports = ([f"a_{x}" for x in range(n)] + [f"b_{x}" for x in range(n)] + ["cin"]
+                 + [f"s_{x}" for x in range(n)] + ["cout"])
+        pis = [f"a[{x}]" for x in range(n)] + [f"b[{x}]" for x in range(n)] + ["cin"]
+        seen = {}
+        for v, vec in enumerate(vectors):
+            v0 = {k: bool(a[v]) for k, a in v0s.items()}
+            v1 = {k: bool(a[v]) for k, a in v1s.items()}
+            c = fanout_cone(ad, vec.launch, v0) if cone else whole_adder(ad, vec.launch)
+            check_static(ad, c, v0, v1)
+            key = (tuple(c.kept), tuple(sorted(c.ties.items())))
+            texts = []
+            if key not in seen:
+                seen[key] = f"{name}_g{gi}_cone{len(seen)}"
+                texts.append(ad.spice(keep=c.kept, ties=c.ties, name=seen[key], comment=(
+                    f"cone of {vec.launch}: {len(c.cells)} cells, {len(c.drivers)} side "
+                    f"drivers, {len(ad.cells()) - len(c.kept)} cells at DC left out")))
+            tag = f"w{gi}v{v}"
+            # primary inputs of every kept cell (cone and side drivers): as in the whole
+            # adder, each is held by its own chain (an ideal rail there made b[1] -> cout of
+            # (1,1,1) 1.15 % fast through the side driver a222oi)
+            cone_pis = {net for cell in c.kept for p, net in ad.graph.nodes[cell]["pins"].items()
+                        if net in pis}
+            lines, nodes = [], {}
+            for pi in pis:
+                node = f"{tag}_{snet(pi)}"
+                if pi == vec.launch:
+                    lines += _chain_lines(kit, node, "src_launch", node)
+                elif pi in cone_pis:     # a real driver holds the side input (Miller bumps)
+                    lines += _chain_lines(kit, node, "vdd" if v0[pi] else "0", node)
+                else:
+                    node = "vdd" if v0[pi] else "0"
+                nodes[pi] = node
+            outs = {o: f"{tag}_{snet(o)}" for o in c.outputs}
+            lines.append(f"X{tag} " + " ".join(
+                [nodes[pi] for pi in pis] + [outs.get(o, f"{tag}_{snet(o)}")
+                                             for o in [f"s[{x}]" for x in range(n)] + ["cout"]])
+                + f" vdd 0 {seen[key]}")
+            for o, node in outs.items():
+                lines.append(f"CL_{tag}_{snet(o)} {node} 0 {cload}")
+            targ = f"{tag}_cout" if en == "cout" else f"x{tag}.{snet(en).lower()}"
+            trig = nodes[vec.launch]
+            meas = []
+            for e_in in ("rise", "fall"):
+                a, b = (v0, v1) if e_in == "rise" else (v1, v0)
+                e_out = _edge(a[en], b[en])
+                meas.append(("whole", (gi, v), f"{pname_of(gi)} whole graph vector {v} "
+                             f"{vec.describe()} edge {e_out} at {en}", trig, targ, e_in, e_out))
+                if en != "cout":
+                    e_c = _edge(a["cout"], b["cout"])
+                    meas.append(("cout", (gi, v), f"{pname_of(gi)} whole graph vector {v} "
+                                 f"{vec.describe()} edge {e_c} at cout", trig, f"{tag}_cout",
+                                 e_in, e_c))
+                if gi == 0:
+                    meas.append(("slew", (gi, v), f"{pname_of(gi)} input slew of {vec.launch} "
+                                 f"vector {v} edge {e_in}", trig, e_in, None))
+            ntr = sum(kit.transistor_count(ad.graph.nodes[x]["cell"]) for x in c.kept) + \
+                sum(kit.transistor_count(kit.full_name(ch)) for ch in CHAIN) * \
+                (1 + len(cone_pis - {vec.launch}))
+            out.append(dict(comment=f"whole carry graph, {pname_of(gi)}, vector {v} "
+                            f"{vec.describe()}: cone {len(c.cells)} cells + {len(c.drivers)} "
+                            f"side drivers", lines=lines, subckt_texts=texts, meas=meas,
+                            nodes={trig}, uses={seen[key]}, transistors=ntr))
+    return out

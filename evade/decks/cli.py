@@ -12,24 +12,32 @@ WORK = Path("build") / "decks"
 
 def _execute(kit, fits, fos, jobs, workdir, reuse, progress=True):
     """Plans for `fos`; sessions whose deck and complete log already sit in workdir are read
-    back (with --reuse-logs), the others run in one process pool."""
+    back (with --reuse-logs), the others run adder by adder, each adder's sessions in one
+    pool (so each adder's wall time is its own: r['time']['pool_wall'])."""
     from evade.decks.run import assemble, plans, run
     from evade.spice.runner import reused_result
     pls = plans(kit, fits, fos, workdir=workdir)
     done, todo = {}, []
     for pl in pls:
-        r = reused_result(pl.session) if reuse else None   # the same rule as run_pool's
-        if r is not None:
-            done[pl.adder] = assemble(pl, r)
+        rs = [reused_result(s) for s in pl.sessions] if reuse else [None]
+        if all(r is not None for r in rs):    # the same rule as run_pool's
+            done[pl.adder] = assemble(pl, rs)
         else:
             todo.append(pl)
     import json
     pool_file = Path(workdir) / "pool_timing.json"
     timing = {"wall_s": 0.0, "limit_s": 0.0, "ratio": float("nan"), "jobs": 0}
     if todo:
-        res, timing = run(kit, todo, jobs=jobs, progress=progress)
-        done.update({r["adder"]: r for r in res})
-        timing["adders"] = [pl.adder for pl in todo]
+        parts = []
+        for pl in todo:
+            res, t = run(kit, [pl], jobs=jobs, progress=progress)
+            res[0]["time"].update(pool_wall=t["wall_s"], pool_limit=t["limit_s"],
+                                  pool_jobs=t["jobs"])
+            done[pl.adder] = res[0]
+            parts.append(t)
+        wall, limit = sum(t["wall_s"] for t in parts), sum(t["limit_s"] for t in parts)
+        timing = {"wall_s": wall, "limit_s": limit, "ratio": wall / limit,
+                  "jobs": max(t["jobs"] for t in parts), "adders": [pl.adder for pl in todo]}
         pool_file.write_text(json.dumps(timing))
     elif pool_file.exists():   # all read back: the last pool that ran, and what it ran
         timing = json.loads(pool_file.read_text())
@@ -72,8 +80,10 @@ def paths_cmd(width, fo, fits, jobs, workdir, sta):
         add_sta(kit, res, workdir / "sta")
     _table(rows(res))
     t = res[0]["time"]
-    click.echo(f"session: model load {t['load']:.1f} s + transient {t['tran']:.1f} s, "
-               f"wall {t['wall']:.1f} s (ratio {t['wall'] / (t['load'] + t['tran']):.2f}x)")
+    click.echo(f"{t['sessions']} sessions: model loads {t['load']:.1f} s + transients "
+               f"{t['tran']:.1f} s, {t['core_s']:.0f} core-s; pool wall {timing['wall_s']:.1f} s "
+               f"against its physical limit {timing['limit_s']:.1f} s "
+               f"({timing['ratio']:.2f}x, {timing['jobs']} jobs)")
 
 
 @click.command("paths-report")

@@ -144,9 +144,12 @@ def decks_figures(results) -> dict:
     for ds in by_adder.values():
         unordered += sum(b > a * (1 + ORDER_TOLERANCE) for a, b in zip(ds, ds[1:]))
     figs["points_unordered_spice"] = unordered
-    for r in results:
-        figs[f"wall_s.whole_w{2 ** len(r['fo'])}_{'_'.join(map(str, r['fo']))}"] = \
-            r["time"]["wall"]
+    for r in results:   # the adder's own pool: its sessions on all the pool's workers
+        if "pool_wall" in r["time"]:
+            figs[f"wall_s.whole_w{2 ** len(r['fo'])}_{'_'.join(map(str, r['fo']))}"] = \
+                r["time"]["pool_wall"]
+            figs[f"jobs.whole_w{2 ** len(r['fo'])}_{'_'.join(map(str, r['fo']))}"] = \
+                r["time"]["pool_jobs"]
     return figs
 
 

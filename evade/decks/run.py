@@ -43,30 +43,31 @@ def plans(kit, fits, fos, *, paths=(1, 2, 3), whole=True, only_points=None, tmax
         pl.points = pts
         pl.point_info = {p.name: p for p in pinfo}
         if workdir is not None:
-            pl.session.workdir = Path(workdir) / pl.adder
+            pl.set_workdir(Path(workdir))
         out.append(pl)
     return out
 
 
 def run(kit, plan_list, jobs=None, progress=True):
-    for pl in plan_list:
-        if pl.session.workdir == Path("."):
-            raise EvadeError(f"{pl.adder}: no work directory set")
+    sessions = [s for pl in plan_list for s in pl.sessions]
+    for s in sessions:
+        if s.workdir == Path("."):
+            raise EvadeError(f"{s.name}: no work directory set")
     t0 = time.perf_counter()
-    res = run_pool([pl.session for pl in plan_list], spiceinit_text(kit), jobs=jobs,
-                   progress=progress)
+    res = run_pool(sessions, spiceinit_text(kit), jobs=jobs, progress=progress)
     wall = time.perf_counter() - t0
-    out = [assemble(pl, res[pl.adder]) for pl in plan_list]
+    out = [assemble(pl, [res[s.name] for s in pl.sessions]) for pl in plan_list]
     busy = [r.load_time + r.tran_time for r in res.values()]
-    n_jobs = max(1, min(default_jobs(jobs), len(plan_list)))
+    n_jobs = max(1, min(default_jobs(jobs), len(sessions)))
     limit = max(max(busy), sum(busy) / n_jobs)
     timing = {"wall_s": wall, "limit_s": limit, "ratio": wall / limit, "jobs": n_jobs}
     return out, timing
 
 
-def assemble(pl, sres) -> dict:
-    """Per point: three-path (per path rise/fall/avg, max) and whole graph (per vector, max)."""
-    v = sres.values
+def assemble(pl, results) -> dict:
+    """Per point: three-path (per path rise/fall/avg, max) and whole graph (per vector, max).
+    results: the SessionResult of each of the plan's sessions."""
+    v = {k: x for r in results for k, x in r.values.items()}
     win = pl.window
     for m in pl.meas:
         d = v[m.id]
@@ -132,7 +133,10 @@ def assemble(pl, sres) -> dict:
             "W": {n: pl.sized.width_cdl(s) for n, s in pl.points},
             "D_model": {n: pl.point_info[n].D for n, _ in pl.points},
             "slews_s": slews, "load_ff": pl.load_ff, "window_ps": win * 1e12,
-            "time": {"wall": sres.wall, "load": sres.load_time, "tran": sres.tran_time},
+            "time": {"wall": max(r.wall for r in results),
+                     "load": sum(r.load_time for r in results),
+                     "tran": sum(r.tran_time for r in results),
+                     "sessions": len(results), "core_s": sum(r.wall for r in results)},
             "n_meas": len(pl.meas), "n_vectors": len(pl.vectors)}
 
 

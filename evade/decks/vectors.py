@@ -15,11 +15,9 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-import networkx as nx
 import numpy as np
 
 from evade import EvadeError
-from evade.knowles.graph import _EVAL
 
 
 @dataclass(frozen=True)
@@ -83,19 +81,10 @@ def family(width: int, bits=None, full: bool = True, pins=("a", "b")) -> list[Ve
 
 def net_values(adder, vectors: list[Vector], launch_value: int) -> dict[str, np.ndarray]:
     """Every net's value for each vector with the launch input at `launch_value`."""
-    g, n = adder.graph, adder.width
-    val = {}
-    cols = [vec.ints(n, launch_value) for vec in vectors]
-    val["cin"] = np.array([c[2] for c in cols], dtype=bool)
-    for x in range(n):
-        val[f"a[{x}]"] = np.array([(c[0] >> x) & 1 for c in cols], dtype=bool)
-        val[f"b[{x}]"] = np.array([(c[1] >> x) & 1 for c in cols], dtype=bool)
-    for node in nx.topological_sort(g):
-        d = g.nodes[node]
-        if d["kind"] == "cell":
-            ins = {p: val[net] for p, net in d["pins"].items() if p != d["out_pin"]}
-            val[d["out_net"]] = _EVAL[d["func"]](ins)
-    return val
+    from evade.knowles.graph import evaluate
+    cols = [vec.ints(adder.width, launch_value) for vec in vectors]
+    return evaluate(adder.graph, adder.width, [c[0] for c in cols], [c[1] for c in cols],
+                    [c[2] for c in cols])
 
 
 def verify(adder, vectors: list[Vector], end_net: str) -> None:

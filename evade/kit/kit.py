@@ -201,11 +201,15 @@ class Kit:
 
     def subckt_text(self, cell: str) -> str:
         full = self.full_name(cell)
+        cache = self.__dict__.setdefault("_subckt_cache", {})   # a regex over the whole
+        if full in cache:                                       # library file per call
+            return cache[full]
         m = re.search(rf"^\.SUBCKT\s+{re.escape(full)}\s.*?^\.ENDS", self._spice_text,
                       re.M | re.S | re.I)
         if not m:
             raise EvadeError(f"cell '{cell}' not in kit {self.desc['library']} (no subckt {full})")
-        return m.group(0)
+        cache[full] = m.group(0)
+        return cache[full]
 
     def transistor_count(self, cell: str) -> int:
         return len(re.findall(r"^[XM]", self.subckt_text(cell), re.M | re.I))

@@ -60,9 +60,10 @@ class Adder:
         from evade.knowles.netlist import to_verilog
         return to_verilog(self)
 
-    def spice(self) -> str:
+    def spice(self, **kw) -> str:
+        """The .subckt; keep/ties/name select a cone (evade.knowles.netlist.to_spice)."""
         from evade.knowles.netlist import to_spice
-        return to_spice(self)
+        return to_spice(self, **kw)
 
     def simulate(self, a, b, cin):
         return simulate(self.graph, self.width, a, b, cin)
@@ -211,8 +212,8 @@ _EVAL = {
 }
 
 
-def simulate(g: nx.DiGraph, width: int, a, b, cin):
-    """Evaluate the graph's cell functions on integer vectors; returns the sums (with cout)."""
+def evaluate(g: nx.DiGraph, width: int, a, b, cin) -> dict[str, np.ndarray]:
+    """Every net's value (a bool array over the vectors) under integer inputs a, b, cin."""
     # plain Python ints: numpy would turn 64-bit operands into floats
     a = [int(v) for v in a] if hasattr(a, "__len__") else [int(a)]
     b = [int(v) for v in b] if hasattr(b, "__len__") else [int(b)]
@@ -226,6 +227,13 @@ def simulate(g: nx.DiGraph, width: int, a, b, cin):
         if d["kind"] == "cell":
             ins = {p: val[net] for p, net in d["pins"].items() if p != d["out_pin"]}
             val[d["out_net"]] = _EVAL[d["func"]](ins)
+    return val
+
+
+def simulate(g: nx.DiGraph, width: int, a, b, cin):
+    """Evaluate the graph's cell functions on integer vectors; returns the sums (with cout)."""
+    a = [int(v) for v in a] if hasattr(a, "__len__") else [int(a)]
+    val = evaluate(g, width, a, b, cin)
     out = []
     for k in range(len(a)):
         v = sum(int(val[f"s[{x}]"][k]) << x for x in range(width))

@@ -70,14 +70,26 @@ def to_verilog(adder) -> str:
     return _env().get_template("adder_verilog.j2").render(**ctx)
 
 
-def to_spice(adder) -> str:
+def to_spice(adder, keep=None, ties=None, name=None, comment="") -> str:
+    """The adder as a .subckt. keep: only these cell instances (a cone, evade.knowles.cone);
+    ties: {internal net: bool} tied to VPWR/VGND inside (ports keep their names: the deck
+    drives them as it does for the whole adder)."""
     ctx = _context(adder)
     order = spice_pin_order()
     power = {"VPWR": "VPWR", "VGND": "VGND", "VPB": "VPWR", "VNB": "VGND"}
+    ports = {f"{p}[{x}]" for p in "abs" for x in range(adder.width)} | {"cin", "cout"}
+    tied = {n: ("VPWR" if v else "VGND") for n, v in (ties or {}).items() if n not in ports}
+    if keep is not None:
+        keep = set(keep)
+        ctx["cells"] = [c for c in ctx["cells"] if c["inst"] in keep]
     for c in ctx["cells"]:
         if c["cell"] not in order:
             raise EvadeError(f"cell {c['cell']} not found in the kit SPICE library")
-        c["nets"] = [power[p] if p in power else _snet(c["pins"][p]) for p in order[c["cell"]]]
+        c["nets"] = [power[p] if p in power else tied.get(c["pins"][p], _snet(c["pins"][p]))
+                     for p in order[c["cell"]]]
+    if name:
+        ctx["name"] = name
+    ctx["comment"] = comment
     w = adder.width
     ctx["ports"] = ([f"a_{x}" for x in range(w)] + [f"b_{x}" for x in range(w)] + ["cin"]
                     + [f"s_{x}" for x in range(w)] + ["cout"])

@@ -6,6 +6,7 @@ into an error that names what the measurement was (cell, arc, edge, point).
 """
 from __future__ import annotations
 
+import contextlib
 import os
 import re
 import shutil
@@ -165,10 +166,40 @@ def reused_result(session: Session) -> SessionResult | None:
     return result_from_log(session.name, log, session.labels, deck, wall)
 
 
+@contextlib.contextmanager
+def executor(jobs: int, scheduler: str | None = None):
+    """A concurrent.futures executor: the local process pool, or, when a Dask scheduler is
+    named (`evade --scheduler tcp://host:port ...`, EVADE_SCHEDULER), Dask distributed's
+    executor on it. Dask's workers need the same paths (a shared file system), ngspice and
+    $PDK_ROOT; each session still writes its own folder and log, and a session lost with its
+    worker is run again by Dask, never read back half-done (its log has no wall line)."""
+    scheduler = scheduler or os.environ.get("EVADE_SCHEDULER")
+    if not scheduler:
+        with ProcessPoolExecutor(max_workers=jobs) as pool:
+            yield pool
+        return
+    try:
+        from distributed import Client
+    except ImportError:
+        raise EvadeError("--scheduler needs Dask distributed (pip install distributed)") \
+            from None
+    try:
+        client = Client(scheduler)
+    except OSError as e:
+        raise EvadeError(f"Dask scheduler {scheduler}: {e}") from None
+    try:
+        # pure=False: two sessions are never one task, whatever their arguments hash to
+        yield client.get_executor(pure=False)
+    finally:
+        client.close()
+
+
 def run_pool(sessions: list[Session], spiceinit: str, jobs: int | None = None,
-             progress: bool = True, reuse: bool = False) -> dict[str, SessionResult]:
-    """Process pool over sessions, one ngspice process each. With reuse, a session whose
-    identical deck already ran to completion is read back from its log instead."""
+             progress: bool = True, reuse: bool = False,
+             scheduler: str | None = None) -> dict[str, SessionResult]:
+    """Pool over sessions, one ngspice process each (local processes, or Dask workers when a
+    scheduler is named). With reuse, a session whose identical deck already ran to
+    completion is read back from its log instead."""
     from tqdm import tqdm
     jobs = default_jobs(jobs)
     jobs = max(1, min(jobs, len(sessions)))
@@ -185,7 +216,7 @@ def run_pool(sessions: list[Session], spiceinit: str, jobs: int | None = None,
         jobs = max(1, min(jobs, len(sessions)))
     # longest decks first so the slowest session doesn't start last
     order = sorted(sessions, key=lambda s: -s.cost)
-    with ProcessPoolExecutor(max_workers=jobs) as pool:
+    with executor(jobs, scheduler) as pool:
         futs = {pool.submit(run_session, s, spiceinit): s for s in order}
         bar = tqdm(total=len(sessions), desc="ngspice sessions", unit="deck",
                    disable=not progress, leave=False)

@@ -142,28 +142,35 @@ def family_cmd(width, fos, points, fits, out, grid, pins, jobs, workdir, reuse_l
                    "other than default or bit-blasted pins)")
     else:
         _family_summary(kit, cells, folder, folder / f"{lib_name}.lib", sheets, width, state,
-                        reuse_logs)
+                        reuse_logs, jobs)
     click.echo(f"{len(cells)} macros, {len({(tuple(c['fo']), tuple(c['s'])) for c in cells.values()})}"
                f" distinct circuits, {sum(len(c['arcs']) for c in cells.values())} arcs; "
                f"wrote {len(paths)} files to {folder} in {time.perf_counter() - t0:.0f} s")
 
 
-def _family_summary(kit, cells, folder, lib, sheets, width, state, reuse):
+def _family_summary(kit, cells, folder, lib, sheets, width, state, reuse, jobs):
     """reports/views_w<WIDTH>.summary.json: macros whose written views are complete, read
     back from the files, and the family's cost."""
     from evade import ROOT
     from evade.check.evidence import write_summary
     from evade.views.check import written_figures
+    from evade.spice import default_jobs
     order = sorted(cells.values(), key=lambda c: c["cell"])
     ok = written_figures(lib, order, folder)
     c0 = order[0]
     circuits = {(tuple(c["fo"]), tuple(c["s"])): c for c in order}
+    sessions = sum(c["sessions"] for c in circuits.values())
+    jobs = max(1, min(default_jobs(jobs), sessions))
+    core = sum(c["core_seconds"] for c in circuits.values())
+    # physical limit: every session's wall spread over the workers, or the longest session
+    limit = max(max(c["session_wall_max"] for c in circuits.values()), core / jobs)
     figs = {"liberty_macros": ok["liberty"], "verilog_macros": ok["verilog"],
             "sdf_macros": ok["sdf"], "macros": len(order),
             "datasheets": sum(Path(p).exists() and Path(p).with_name(
                 Path(p).stem + "_wd.png").exists() for p in sheets),
-            "circuits": len(circuits), "wall_s": c0["pool_elapsed"],
-            "core_s": sum(c["core_seconds"] for c in circuits.values()),
+            "circuits": len(circuits), "wall_s": c0["pool_elapsed"], "core_s": core,
+            "sessions": sessions, "jobs": jobs, "limit_s": limit,
+            "limit_ratio": c0["pool_elapsed"] / limit,
             "grid": c0["grid"], "kit": kit.name}
     write_summary(ROOT / "reports" / "views.md", figs,
                   f"evade family --width {width}" + (" --reuse-logs" if reuse else ""), state,

@@ -30,18 +30,12 @@ GRIDS = {
 SLEWS, LOADS = GRIDS["default"]
 NOMINAL_SLEW = 0.1       # ns: the Verilog specify / SDF values and pin capacitances
 NOMINAL_LOAD = 0.01      # pF
-# Copies (sensitising vectors) per ngspice session, set by memory: ngspice holds ~0.65 MB
-# per sky130 transistor instance (measured: 8-bit p5 of (1,2,4), 6 x 574 transistors,
-# 2.25 GB; 16-bit (1,2,4,8), 6 x ~1300, 5.4 GB), and subckt expansion grows ~quadratically
-# with the instance count (4 copies 3.6 s, 34 copies 93 s). A budget of 3500 transistors
-# (~2.3 GB) gives 6 copies at 8 bits and 2 (one pin) at 16 bits, so 8 sessions fit in 24 GB.
-SESSION_TRANSISTORS = 3500
-
-
-def copies_per_session(transistors: int) -> int:
-    """Even number of copies (two sensitising variants per pin) within the session budget;
-    at least one pin."""
-    return max(2, 2 * (SESSION_TRANSISTORS // (2 * transistors)))
+# One copy (sensitising vector) per ngspice session. Copies in one session share its time
+# steps, so every copy takes every other copy's small steps: measured on the 8-bit (1,2,4) p1
+# macro, default grid, cone copies, one pool on 8 cores: 2, 4, 7, 13, 24 and 34 sessions for
+# the 34 copies took 1890, 1689, 1416, 1056, 948 and 920 core-s (transients 1615 -> 737 s;
+# model loads, ~4 s a session, 9 -> 138 s). Memory is then one copy (~0.65 MB a transistor).
+COPIES_PER_SESSION = 1
 T1 = 0.1e-9              # first input edge (s)
 # Window after each input edge: ramp + SETTLE + SETTLE_PER_F x load; a measurement that falls
 # outside it fails (and raises), it is not extended silently.
@@ -89,16 +83,69 @@ def _grid_index(grid, value, what):
     raise EvadeError(f"nominal {what} {value} is not a grid point of {grid}")
 
 
+def levels(adder, v, launch: int) -> dict[str, bool]:
+    """Every net's DC value under vector v with its input at `launch` (0 or 1)."""
+    from evade.knowles.graph import evaluate
+    a, b, cin = v.a, v.b, v.cin
+    if v.pin == "cin":
+        cin = launch
+    else:
+        bit = 1 << int(v.pin[2:-1])
+        if v.pin[0] == "a":
+            a = (a & ~bit) | (bit if launch else 0)
+        else:
+            b = (b & ~bit) | (bit if launch else 0)
+    return {n: bool(x[0]) for n, x in evaluate(adder.graph, adder.width, a, b, cin).items()}
+
+
+def copy_cone(adder, v, cone: bool = True):
+    """The circuit one sensitising vector's copy holds: its launch's cone, or the whole
+    adder (cone=False)."""
+    from evade.knowles.cone import CONE_DEPTH, check_static, fanout_cone, whole_adder
+    v0, v1 = levels(adder, v, 0), levels(adder, v, 1)
+    c = fanout_cone(adder, v.pin, v0, CONE_DEPTH) if cone else whole_adder(adder, v.pin)
+    check_static(adder, c, v0, v1)
+    return c
+
+
+def copy_transistors(kit, adder, v, cone: bool = True) -> int:
+    g = adder.graph
+    return sum(kit.transistor_count(g.nodes[x]["cell"]) for x in copy_cone(adder, v, cone).kept)
+
+
+def copy_subckts(adder, cell: str, vecs, cone: bool) -> tuple[list[str], list[str]]:
+    """(.subckt texts, subckt name per vector). cone=False: the whole adder for every copy;
+    cone=True: per vector its launch's cone with the side drivers (evade.knowles.cone),
+    identical cones shared."""
+    if not cone:
+        return [re.sub(rf"\b{re.escape(adder.name)}\b", cell, adder.spice())], \
+            [cell] * len(vecs)
+    texts, names, seen = [], [], {}
+    for v in vecs:
+        c = copy_cone(adder, v)
+        key = (tuple(c.kept), tuple(sorted(c.ties.items())))
+        if key not in seen:
+            seen[key] = f"{cell}_cone{len(seen)}"
+            texts.append(adder.spice(
+                keep=c.kept, ties=c.ties, name=seen[key],
+                comment=f"cone of {v.pin} (vector {v.variant}): {len(c.cells)} cells, "
+                        f"{len(c.drivers)} side drivers, the other "
+                        f"{len(adder.cells()) - len(c.kept)} cells at DC left out"))
+        names.append(seen[key])
+    return texts, names
+
+
 def build_plan(kit, adder, cell: str, point: str, workdir: Path, slews=SLEWS,
-               loads=LOADS, select=None, name=None, capacitance: bool = True) -> Plan:
+               loads=LOADS, select=None, name=None, capacitance: bool = True,
+               cone: bool = True) -> Plan:
     """capacitance=False: no pin-charge measurement (grids off the nominal point, e.g. the
-    unseen points of `evade prove`)."""
+    unseen points of `evade prove`). cone=False: every copy is the whole adder."""
     conv = kit.conventions
     tu, cu, vdd = conv.time_unit, conv.cap_unit, conv.nom_voltage
     nom = ((_grid_index(slews, NOMINAL_SLEW, "slew"), _grid_index(loads, NOMINAL_LOAD, "load"))
            if capacitance else None)
-    subckt = re.sub(rf"\b{re.escape(adder.name)}\b", cell, adder.spice())
     vecs = [v for v in vectors(adder) if select is None or select(v)]
+    subckts, sub_of = copy_subckts(adder, cell, vecs, cone)
     ports = ([f"a[{x}]" for x in range(adder.width)] + [f"b[{x}]" for x in range(adder.width)]
              + ["cin"] + [f"s[{x}]" for x in range(adder.width)] + ["cout"])
     copies, caps = [], []
@@ -118,7 +165,7 @@ def build_plan(kit, adder, cell: str, point: str, workdir: Path, slews=SLEWS,
         lds = [port_name(o) for o in v.outputs]
         caps += [f"cl{n}_{o}" for o in lds]
         copies.append(dict(n=n, pin=v.pin, variant=v.variant, a=v.a, b=v.b, cin=v.cin,
-                           nodes=nodes, loads=lds))
+                           nodes=nodes, loads=lds, subckt=sub_of[n]))
     labels, meas, points = {}, {}, []
     mid = 0
     where = f"adder {adder.name} point '{point}' (cell {cell})"
@@ -163,13 +210,13 @@ def build_plan(kit, adder, cell: str, point: str, workdir: Path, slews=SLEWS,
                                tmax=f"{tmax:.6g}", tstop=f"{tstop:.6g}", meas=ml))
     deck = render("views_deck.sp.j2", title=f"{cell}: {where}",
                   model_lib=kit.path("model_lib"), model_section=kit.desc["model_section"],
-                  cell_spice=kit.path("cell_spice"), subckt=subckt,
+                  cell_spice=kit.path("cell_spice"), subckts=subckts,
                   temperature=conv.nom_temperature, vdd=vdd, options=OPTIONS,
                   pwl0=points[0]["pwl"], copies=copies, caps=caps, cell=cell, points=points,
                   saves=["v(src)"] + [f"v(c{c['n']}_{o})" for c in copies for o in c["loads"]]
                   + [f"i(vsense{c['n']})" for c in copies])
-    ntr = transistors(kit, adder)
-    cost = ntr * len(copies) * sum(float(p["tstop"]) / float(p["tmax"]) for p in points)
+    ntr = sum(copy_transistors(kit, adder, v, cone) for v in vecs)
+    cost = ntr * sum(float(p["tstop"]) / float(p["tmax"]) for p in points)
     sess = Session(name or cell, deck, labels, Path(workdir) / (name or cell), cost)
     return Plan(cell, adder.name, point, adder.sizes, tuple(slews), tuple(loads), vecs, sess,
                 meas, nom)

@@ -110,15 +110,16 @@ def run_circuits(kit, items: list[Item], plan, jobs=None, progress=True, reuse=F
 
 
 def plan_circuit(kit, it, workdir, slews, loads, part: str = "part",
-                 capacitance: bool = True) -> list:
-    """The ngspice sessions of one distinct circuit: its input pins in chunks that fit the
-    session's memory budget (two sensitising variants per pin)."""
-    pins = sorted({v.pin for v in _vectors(it.adder)}, key=_pin_order)
-    per = D.copies_per_session(D.transistors(kit, it.adder)) // 2
+                 capacitance: bool = True, cone: bool = True) -> list:
+    """The ngspice sessions of one distinct circuit: its sensitising vectors in order,
+    D.COPIES_PER_SESSION copies (a cone each, or the whole adder) per session."""
+    vecs = sorted(_vectors(it.adder), key=lambda v: (_pin_order(v.pin), v.variant))
+    k = D.COPIES_PER_SESSION
+    chunks = [[(v.pin, v.variant) for v in vecs[i:i + k]] for i in range(0, len(vecs), k)]
     return [D.build_plan(kit, it.adder, it.cell, it.point.name, workdir, slews, loads,
-                         select=lambda v, c=set(chunk): v.pin in c,
-                         name=f"{it.cell}_{part}{n}", capacitance=capacitance)
-            for n, chunk in enumerate(pins[k:k + per] for k in range(0, len(pins), per))]
+                         select=lambda v, c=set(chunk): (v.pin, v.variant) in c,
+                         name=f"{it.cell}_{part}{n}", capacitance=capacitance, cone=cone)
+            for n, chunk in enumerate(chunks)]
 
 
 def _vectors(adder):
