@@ -315,28 +315,22 @@ def _vector_copies(kit, ads, name, vectors, en, cload, pname_of, cone=True):
     drivers, side inputs from primary inputs through the same kit chain as the launch (held
     at their DC value), other side nets tied inside the cone subckt; else the whole adder
     with every primary input through its chain."""
-    from evade.knowles.cone import check_static, fanout_cone, whole_adder
+    from evade.knowles.cone import Subckts, check_static, fanout_cone, whole_adder
     from evade.decks.vectors import net_values
     out = []
     for gi, ad in enumerate(ads):
         v0s, v1s = net_values(ad, vectors, 0), net_values(ad, vectors, 1)
         n = ad.width
-        ports = ([f"a_{x}" for x in range(n)] + [f"b_{x}" for x in range(n)] + ["cin"]
-                 + [f"s_{x}" for x in range(n)] + ["cout"])
         pis = [f"a[{x}]" for x in range(n)] + [f"b[{x}]" for x in range(n)] + ["cin"]
-        seen = {}
+        subs = Subckts(ad, f"{name}_g{gi}_c")
         for v, vec in enumerate(vectors):
             v0 = {k: bool(a[v]) for k, a in v0s.items()}
             v1 = {k: bool(a[v]) for k, a in v1s.items()}
             c = fanout_cone(ad, vec.launch, v0) if cone else whole_adder(ad, vec.launch)
             check_static(ad, c, v0, v1)
-            key = (tuple(c.kept), tuple(sorted(c.ties.items())))
-            texts = []
-            if key not in seen:
-                seen[key] = f"{name}_g{gi}_cone{len(seen)}"
-                texts.append(ad.spice(keep=c.kept, ties=c.ties, name=seen[key], comment=(
-                    f"cone of {vec.launch}: {len(c.cells)} cells, {len(c.drivers)} side "
-                    f"drivers, {len(ad.cells()) - len(c.kept)} cells at DC left out")))
+            before = len(subs.texts)
+            sname = subs.name(c)
+            texts = subs.texts[before:]
             tag = f"w{gi}v{v}"
             # primary inputs of every kept cell (cone and side drivers): as in the whole
             # adder, each is held by its own chain (an ideal rail there made b[1] -> cout of
@@ -357,7 +351,7 @@ def _vector_copies(kit, ads, name, vectors, en, cload, pname_of, cone=True):
             lines.append(f"X{tag} " + " ".join(
                 [nodes[pi] for pi in pis] + [outs.get(o, f"{tag}_{snet(o)}")
                                              for o in [f"s[{x}]" for x in range(n)] + ["cout"]])
-                + f" vdd 0 {seen[key]}")
+                + f" vdd 0 {sname}")
             for o, node in outs.items():
                 lines.append(f"CL_{tag}_{snet(o)} {node} 0 {cload}")
             targ = f"{tag}_cout" if en == "cout" else f"x{tag}.{snet(en).lower()}"
@@ -382,5 +376,5 @@ def _vector_copies(kit, ads, name, vectors, en, cload, pname_of, cone=True):
             out.append(dict(comment=f"whole carry graph, {pname_of(gi)}, vector {v} "
                             f"{vec.describe()}: cone {len(c.cells)} cells + {len(c.drivers)} "
                             f"side drivers", lines=lines, subckt_texts=texts, meas=meas,
-                            nodes={trig}, uses={seen[key]}, transistors=ntr))
+                            nodes={trig}, uses={sname}, transistors=ntr))
     return out

@@ -100,3 +100,25 @@ def check_static(adder, cone: Cone, v0: dict, v1: dict) -> None:
     if moved:
         raise EvadeError(f"{adder.name}: launch {cone.launch} moves nets outside its cone: "
                          f"{', '.join(moved[:4])}")
+
+
+class Subckts:
+    """The .subckt texts of a deck's copies: one per distinct (kept cells, ties), named
+    PREFIX0, PREFIX1, ... (copies with the same cone share it)."""
+
+    def __init__(self, adder, prefix: str):
+        self.adder, self.prefix = adder, prefix
+        self.texts: list[str] = []
+        self._names: dict = {}
+
+    def name(self, cone: Cone) -> str:
+        key = (tuple(cone.kept), tuple(sorted(cone.ties.items())))
+        if key not in self._names:
+            self._names[key] = f"{self.prefix}{len(self._names)}"
+            left = len(self.adder.cells()) - len(cone.kept)
+            note = (f"cone of {cone.launch}: {len(cone.cells)} cells, {len(cone.drivers)} "
+                    f"side drivers, the other {left} cells at DC left out") if left else \
+                "the whole adder"
+            self.texts.append(self.adder.spice(keep=cone.kept, ties=cone.ties,
+                                               name=self._names[key], comment=note))
+        return self._names[key]

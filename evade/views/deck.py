@@ -113,28 +113,6 @@ def copy_transistors(kit, adder, v, cone: bool = True) -> int:
     return sum(kit.transistor_count(g.nodes[x]["cell"]) for x in copy_cone(adder, v, cone).kept)
 
 
-def copy_subckts(adder, cell: str, vecs, cone: bool) -> tuple[list[str], list[str]]:
-    """(.subckt texts, subckt name per vector). cone=False: the whole adder for every copy;
-    cone=True: per vector its launch's cone with the side drivers (evade.knowles.cone),
-    identical cones shared."""
-    if not cone:
-        return [re.sub(rf"\b{re.escape(adder.name)}\b", cell, adder.spice())], \
-            [cell] * len(vecs)
-    texts, names, seen = [], [], {}
-    for v in vecs:
-        c = copy_cone(adder, v)
-        key = (tuple(c.kept), tuple(sorted(c.ties.items())))
-        if key not in seen:
-            seen[key] = f"{cell}_cone{len(seen)}"
-            texts.append(adder.spice(
-                keep=c.kept, ties=c.ties, name=seen[key],
-                comment=f"cone of {v.pin} (vector {v.variant}): {len(c.cells)} cells, "
-                        f"{len(c.drivers)} side drivers, the other "
-                        f"{len(adder.cells()) - len(c.kept)} cells at DC left out"))
-        names.append(seen[key])
-    return texts, names
-
-
 def build_plan(kit, adder, cell: str, point: str, workdir: Path, slews=SLEWS,
                loads=LOADS, select=None, name=None, capacitance: bool = True,
                cone: bool = True) -> Plan:
@@ -145,7 +123,9 @@ def build_plan(kit, adder, cell: str, point: str, workdir: Path, slews=SLEWS,
     nom = ((_grid_index(slews, NOMINAL_SLEW, "slew"), _grid_index(loads, NOMINAL_LOAD, "load"))
            if capacitance else None)
     vecs = [v for v in vectors(adder) if select is None or select(v)]
-    subckts, sub_of = copy_subckts(adder, cell, vecs, cone)
+    from evade.knowles.cone import Subckts
+    subs = Subckts(adder, f"{cell}_c")
+    sub_of = [subs.name(copy_cone(adder, v, cone)) for v in vecs]
     ports = ([f"a[{x}]" for x in range(adder.width)] + [f"b[{x}]" for x in range(adder.width)]
              + ["cin"] + [f"s[{x}]" for x in range(adder.width)] + ["cout"])
     copies, caps = [], []
@@ -210,7 +190,7 @@ def build_plan(kit, adder, cell: str, point: str, workdir: Path, slews=SLEWS,
                                tmax=f"{tmax:.6g}", tstop=f"{tstop:.6g}", meas=ml))
     deck = render("views_deck.sp.j2", title=f"{cell}: {where}",
                   model_lib=kit.path("model_lib"), model_section=kit.desc["model_section"],
-                  cell_spice=kit.path("cell_spice"), subckts=subckts,
+                  cell_spice=kit.path("cell_spice"), subckts=subs.texts,
                   temperature=conv.nom_temperature, vdd=vdd, options=OPTIONS,
                   pwl0=points[0]["pwl"], copies=copies, caps=caps, cell=cell, points=points,
                   saves=["v(src)"] + [f"v(c{c['n']}_{o})" for c in copies for o in c["loads"]]

@@ -73,6 +73,8 @@ evade family --width 8                # every adder and point of a width, datash
 evade prove --width 8 [--width 16]    # macros at unseen points, plants -> reports/proof.md
 evade prove --plant all               # planted faults must be caught
 evade unmet [--unmet-only] [--strict] # the brief's rows not yet met, with their figures
+evade cone-check --width 8            # cone-reduced decks against whole-adder decks
+evade --scheduler tcp://HOST:PORT family --width 8   # any pool on a Dask scheduler
 ```
 
 Every command prints a one-line `error: ...` and exits non-zero on bad input (unknown cell,
@@ -128,10 +130,48 @@ fan-out vector). Outputs are written to a temporary file and renamed into place.
   instance, the likely cause (inferred from the model text, not measured apart).
 - ngspice memory is mostly the circuit (sky130 device instances), not the waveforms: the
   decks `save` only the measured vectors and `destroy` each point's plot, yet a 6-copy 16-bit
-  macro deck part held 5.4 GB and the 16-bit (1,2,4,8) whole-graph deck holds 7.2 GB. Macro
-  sessions are therefore split by a budget of 3500 transistor instances (~2.3 GB): 6 copies
-  (3 pins) at 8 bits, 2 copies (one pin, 1.4-1.8 GB) at 16 bits, so 8 jobs fit in 24 GB.
-  The whole-graph deck is one session per adder (issue 6); give `paths-report` `--jobs 2`.
+  macro deck part held 5.4 GB, and a session of four 16-bit whole-graph cone copies 3.2 GB
+  (eight of them were killed for memory on 24 GB).
+
+## Cost of transistor-level truth (issue 15)
+
+- **Cones.** A launch moves only its transitive fan-out; every copy of a deck is cut to that
+  cone plus two levels of drivers behind its side inputs, whose last inputs are tied to the
+  vector's DC values (`evade/knowles/cone.py`, checked to hold across the launch). One level
+  left the whole-graph delay b[1] -> cout of (1,1,1) 1.15 % fast (side nets held too firmly
+  against the cone cells' Miller coupling); two levels -0.013 %. On the 8-bit (1,2,4) p1 macro,
+  default grid, all 97 arcs against whole-adder copies: one level -0.078 % delay / +0.139 %
+  transition at 1.68x fewer core-s, two levels -0.072 % / +0.139 % at 1.45x. Cones hold
+  0.65x (1,2,4) and 0.54x (1,2,4,8) of the whole-adder transistors. `evade cone-check`
+  compares cone and whole-adder decks on one adder-point (reports/cone_w8.md, cone_w16.md);
+  CI does it on the 8-bit (1,2,4) p1 macro on the 2x2 grid and its whole graph.
+- **Copies per session by measured cost.** Copies in one session share its time steps, so
+  every copy takes every other copy's small steps. The same 8-bit macro (34 copies) in 2, 4,
+  7, 13, 24, 34 sessions took 1890, 1689, 1416, 1056, 948, 920 core-s (transients 1615 ->
+  737 s, model loads 9 -> 138 s): macro decks run one copy per session. Whole-graph copies
+  run one launch each (~3 s of transient at 16 bits against ~4 s of model load): on the
+  16-bit (1,2,4,8) adder at its five size vectors, 1 copy a session took 1550 core-s and
+  222 s wall on 8 jobs, 2 copies 1440 core-s and 206 s, a 3500-transistor budget (3.5 copies)
+  1870 core-s and 291 s: two per session.
+- **Whole graph from the operating point.** Each whole-graph vector is its own copy started
+  from its DC operating point (it was one copy per size vector with the vectors applied slot
+  after slot, each launch seeing the previous slot's history in the stack nodes). Over the 48
+  adder-points of reports/decks.md the whole-graph D moved by -0.01 to +0.48 % (8-bit
+  (1,2,2) min delay 500.6 -> 503.0 ps; 16-bit by at most 0.1 ps).
+- **Other waste, measured and left.** The operating point solved again at every macro grid
+  point costs 36 Newton iterations after the first (265) against ~2,600 transient iterations
+  per point (1.4 %). The settle windows are used 74-112 % by the latest edge (50 % delay plus
+  a full derated transition, 8-bit p1, default grid): nothing to cut. Time-step policies on
+  a cone macro session (a[0], a[1], cin, a[4], 2 slews x 2 loads) against the 5 ps cap:
+  ngspice's `bypass=1` 15 % fewer transient seconds but delays moved 0.55 %; `method=gear`
+  no faster and 1.25 % in transition; no cap with `trtol=1` 10.8 % off against a 0.5 ps step.
+- **Dask distributed.** `evade --scheduler tcp://HOST:PORT COMMAND ...` runs every pool on an
+  existing Dask scheduler through its `concurrent.futures` executor (the pool code is one);
+  the workers need the same paths, ngspice and `$PDK_ROOT`. Each session still writes its own
+  folder and log, and a session lost with its worker has no "ran to the end" line, so it is
+  run again, never read back. CI runs the 8-bit (1,2,4) p1 macro on a `LocalCluster` of two
+  workers on loopback (no dashboard): the same tables as the local pool, to the bit.
+
 - Cell tables: a 7x7 NLDM table cannot hold 5 % between its indices on these cells
   (measured with `evade cells-index`: best 7-point positions 7.6 %, even geometric 9.9 %;
   the delay and transition bend along a diagonal ridge in (slew, load)). The library is

@@ -29,12 +29,13 @@ number here is from this project's ngspice runs.
   switch; sums invert, cout follows) and by plain integer addition in the tests.
 - Timing sense comes from the exhaustive function (2^17 vectors): 17 arcs into cout are
   positive_unate and 80 arcs into s are non_unate, 97 arcs per 8-bit macro.
-- Decks: every vector is its own copy of the whole adder, and all copies toggle from one PWL
-  source. One transient per (slew, load) point measures the rise and the fall of every
-  switching output. A circuit's sessions are split by a budget of 3500 transistor instances
-  (ngspice holds ~0.65 MB each): 3 inputs (6 copies, 2.2 GB) per session at 8 bits, one input
-  (2 copies, 1.4-1.8 GB) at 16 bits, where 6 copies held 5.4 GB. Identical circuits (the same
-  size vector in one adder) are simulated once.
+- Decks: every vector is its own copy, cut to the cone of its input (the cells it moves, plus
+  two levels of drivers behind the side inputs, their last inputs tied to the vector's DC
+  values: `evade/knowles/cone.py`), and all copies toggle from one PWL source. One transient
+  per (slew, load) point measures the rise and the fall of every switching output. One copy
+  per session: copies in a session share its time steps (the 8-bit (1,2,4) p1 macro took 920
+  core-s in 34 sessions, 1689 in 4). Identical circuits (the same size vector in one adder)
+  are simulated once. `evade cone-check` compares the cone decks with whole-adder decks.
 - Time step: input ramp / 10, at most 5 ps. Measured on a 16-bit deck (one copy, 16 points)
   against a 3.33 ps cap: ramp/10 alone (83 ps at 0.5 ns) was off by up to 11.8 % in delay and
   232 % in transition at 0.5 ns / 0.002 pF, 5.2 % / 60 % at 0.22 ns; 5 ps holds 0.04 % / 1.4 %
@@ -72,55 +73,62 @@ number here is from this project's ngspice runs.
   the Liberty's nominal cell_rise/cell_fall (parsed from the .lib, to 1 ps): 194 output changes.
 - The step rule: at 0.5 ns / 0.002 pF against a 0.5 ps step, delays within 1 % and
   transitions within 5 % (the ramp/10 rule gave 5.0 % / 326 % on that 8-bit deck).
-- Sessions partition the vectors and keep within the transistor budget (8 and 16 bits).
+- Sessions partition the vectors, one copy each, and the cones hold fewer transistors than
+  the whole adder (8 and 16 bits).
 - A failed or missing measurement raises an EvadeError that names the deck, adder, point,
   arc, vector, edge and grid point.
 
-## 8-bit family run (`evade family --width 8 --jobs 3`, grid `default` 4x4, 2026-12-16)
+## 8-bit family run (`evade family --width 8 --jobs 8`, grid `default` 4x4, 2026-12-17)
 
-30 macros (5 adders x 6 points), 11 distinct circuits, 66 ngspice sessions, 2910 arcs (97 per
-macro); 96 files in out/views/w8. 12 sessions ran in a first pool (2 jobs) that was stopped and
-read back; the other 54 took 8357 s wall with 3 jobs. The 11 circuits took 31969 core-seconds
-(8.9 CPU-hours) with 8 to 10 ngspice processes on 8 cores. OpenSTA read the family Liberty and
-all 30 SDF files printing nothing; Yosys instantiated all 30 macros. Worst arc per macro at
-0.1 ns / 0.01 pF (ps; core s is the circuit's ngspice seconds):
+30 macros (5 adders x 6 points), 11 distinct circuits, 374 ngspice sessions (one cone copy
+each), 2910 arcs (97 per macro); 96 files in out/views/w8, code 5d786f3. The pool took 1505 s
+wall on 8 jobs with nothing else running, against a physical limit of 1502 s (every session's
+wall spread over 8 workers; ratio 1.002x); 12013 core-s in all, 32 core-s a session on
+average, the largest session 381 MB. The family before the cones (whole-adder copies packed
+six to a session by memory, 2026-12-16) took 31969 core-s: 2.66x more. OpenSTA read the family
+Liberty and all 30 SDF files printing nothing; Yosys instantiated all 30 macros. The issue's
+target, 600 s wall on 8 cores, is not met (reports/views_sky130A_hd_tt_w8.summary.json, row
+`cost.family8` of the unmet list): the sessions run at their physical limit, and what is left
+is BSIM4 evaluation at the steps the tables need (ngspice `bypass=1` saved 15 % but moved
+delays 0.55 %; dropping the 5 ps cap moved them 10.8 %; see README, issue 15). Worst arc per
+macro at 0.1 ns / 0.01 pF (ps; core s is the circuit's ngspice seconds), each within 0.1 ps of
+the run before the cones:
 
 ```
 cell                         s       arcs     area  worst ps  worst arc           core s
-knowles_w8_fo1_1_1_p1        1,1       97    446.7     734.0  b[0]->s[4] rise       2373  (shared)
-knowles_w8_fo1_1_1_p2        1,1       97    446.7     734.0  b[0]->s[4] rise       2373  (shared)
-knowles_w8_fo1_1_1_p3        1,1       97    446.7     734.0  b[0]->s[4] rise       2373  (shared)
-knowles_w8_fo1_1_1_p4        1,1       97    446.7     734.0  b[0]->s[4] rise       2373  (shared)
-knowles_w8_fo1_1_1_p5        1,1       97    446.7     734.0  b[0]->s[4] rise       2373  (shared)
-knowles_w8_fo1_1_1_p6        1,1       97    446.7     734.0  b[0]->s[4] rise       2373  (shared)
-knowles_w8_fo1_1_2_p1        1,1       97    439.2     795.7  b[0]->s[7] rise       2292  (shared)
-knowles_w8_fo1_1_2_p2        1,1       97    439.2     795.7  b[0]->s[7] rise       2292  (shared)
-knowles_w8_fo1_1_2_p3        1,1       97    439.2     795.7  b[0]->s[7] rise       2292  (shared)
-knowles_w8_fo1_1_2_p4        1,1       97    439.2     795.7  b[0]->s[7] rise       2292  (shared)
-knowles_w8_fo1_1_2_p5        2,2       97    452.9     788.4  b[0]->s[7] rise       3261  (shared)
-knowles_w8_fo1_1_2_p6        2,2       97    452.9     788.4  b[0]->s[7] rise       3261  (shared)
-knowles_w8_fo1_1_4_p1        1,1       97    427.9     887.8  b[0]->s[7] rise       2836
-knowles_w8_fo1_1_4_p2        2,2       97    441.7     824.8  b[0]->s[7] rise       2445  (shared)
-knowles_w8_fo1_1_4_p3        2,2       97    441.7     824.8  b[0]->s[7] rise       2445  (shared)
-knowles_w8_fo1_1_4_p4        2,2       97    441.7     824.8  b[0]->s[7] rise       2445  (shared)
-knowles_w8_fo1_1_4_p5        4,4       97    469.2     861.2  b[0]->s[7] rise       2781  (shared)
-knowles_w8_fo1_1_4_p6        4,4       97    469.2     861.2  b[0]->s[7] rise       2781  (shared)
-knowles_w8_fo1_2_2_p1        1,1       97    435.4     818.0  b[0]->s[7] rise       3735  (shared)
-knowles_w8_fo1_2_2_p2        1,1       97    435.4     818.0  b[0]->s[7] rise       3735  (shared)
-knowles_w8_fo1_2_2_p3        1,1       97    435.4     818.0  b[0]->s[7] rise       3735  (shared)
-knowles_w8_fo1_2_2_p4        1,1       97    435.4     818.0  b[0]->s[7] rise       3735  (shared)
-knowles_w8_fo1_2_2_p5        2,2       97    455.4     801.1  b[0]->s[7] rise       2969  (shared)
-knowles_w8_fo1_2_2_p6        2,2       97    455.4     801.1  b[0]->s[7] rise       2969  (shared)
-knowles_w8_fo1_2_4_p1        1,1       97    417.9     894.7  b[0]->s[7] rise       2174
-knowles_w8_fo1_2_4_p2        2,2       97    437.9     829.2  b[0]->s[7] rise       2580  (shared)
-knowles_w8_fo1_2_4_p3        2,2       97    437.9     829.2  b[0]->s[7] rise       2580  (shared)
-knowles_w8_fo1_2_4_p4        2,2       97    437.9     829.2  b[0]->s[7] rise       2580  (shared)
-knowles_w8_fo1_2_4_p5        4,4       97    478.0     864.3  b[0]->s[7] rise       3523  (shared)
-knowles_w8_fo1_2_4_p6        4,4       97    478.0     864.3  b[0]->s[7] rise       3523  (shared)
+knowles_w8_fo1_1_1_p1        1,1       97    446.7     734.0  b[0]->s[4] rise       1082  (shared)
+knowles_w8_fo1_1_1_p2        1,1       97    446.7     734.0  b[0]->s[4] rise       1082  (shared)
+knowles_w8_fo1_1_1_p3        1,1       97    446.7     734.0  b[0]->s[4] rise       1082  (shared)
+knowles_w8_fo1_1_1_p4        1,1       97    446.7     734.0  b[0]->s[4] rise       1082  (shared)
+knowles_w8_fo1_1_1_p5        1,1       97    446.7     734.0  b[0]->s[4] rise       1082  (shared)
+knowles_w8_fo1_1_1_p6        1,1       97    446.7     734.0  b[0]->s[4] rise       1082  (shared)
+knowles_w8_fo1_1_2_p1        1,1       97    439.2     795.6  b[0]->s[7] rise       1079  (shared)
+knowles_w8_fo1_1_2_p2        1,1       97    439.2     795.6  b[0]->s[7] rise       1079  (shared)
+knowles_w8_fo1_1_2_p3        1,1       97    439.2     795.6  b[0]->s[7] rise       1079  (shared)
+knowles_w8_fo1_1_2_p4        1,1       97    439.2     795.6  b[0]->s[7] rise       1079  (shared)
+knowles_w8_fo1_1_2_p5        2,2       97    452.9     788.4  b[0]->s[7] rise       1135  (shared)
+knowles_w8_fo1_1_2_p6        2,2       97    452.9     788.4  b[0]->s[7] rise       1135  (shared)
+knowles_w8_fo1_1_4_p1        1,1       97    427.9     887.8  b[0]->s[7] rise       1057
+knowles_w8_fo1_1_4_p2        2,2       97    441.7     824.8  b[0]->s[7] rise       1025  (shared)
+knowles_w8_fo1_1_4_p3        2,2       97    441.7     824.8  b[0]->s[7] rise       1025  (shared)
+knowles_w8_fo1_1_4_p4        2,2       97    441.7     824.8  b[0]->s[7] rise       1025  (shared)
+knowles_w8_fo1_1_4_p5        4,4       97    469.2     861.2  b[0]->s[7] rise       1178  (shared)
+knowles_w8_fo1_1_4_p6        4,4       97    469.2     861.2  b[0]->s[7] rise       1178  (shared)
+knowles_w8_fo1_2_2_p1        1,1       97    435.4     817.9  b[0]->s[7] rise       1065  (shared)
+knowles_w8_fo1_2_2_p2        1,1       97    435.4     817.9  b[0]->s[7] rise       1065  (shared)
+knowles_w8_fo1_2_2_p3        1,1       97    435.4     817.9  b[0]->s[7] rise       1065  (shared)
+knowles_w8_fo1_2_2_p4        1,1       97    435.4     817.9  b[0]->s[7] rise       1065  (shared)
+knowles_w8_fo1_2_2_p5        2,2       97    455.4     801.0  b[0]->s[7] rise       1069  (shared)
+knowles_w8_fo1_2_2_p6        2,2       97    455.4     801.0  b[0]->s[7] rise       1069  (shared)
+knowles_w8_fo1_2_4_p1        1,1       97    417.9     894.7  b[0]->s[7] rise        953
+knowles_w8_fo1_2_4_p2        2,2       97    437.9     829.2  b[0]->s[7] rise       1078  (shared)
+knowles_w8_fo1_2_4_p3        2,2       97    437.9     829.2  b[0]->s[7] rise       1078  (shared)
+knowles_w8_fo1_2_4_p4        2,2       97    437.9     829.2  b[0]->s[7] rise       1078  (shared)
+knowles_w8_fo1_2_4_p5        4,4       97    478.0     864.2  b[0]->s[7] rise       1292  (shared)
+knowles_w8_fo1_2_4_p6        4,4       97    478.0     864.2  b[0]->s[7] rise       1292  (shared)
 ```
 
-Against the ramp/10 run the worst nominal arcs moved by at most 1.3 ps (the 0.1 ns row's step
-went from 16.7 to 5 ps). Sample datasheet: samples/datasheet/knowles_w8_fo1_2_4.md.
+Sample datasheet: samples/datasheet/knowles_w8_fo1_2_4.md.
 
 ## To regenerate
-    .venv/bin/evade family --width 8 --jobs 3
+    .venv/bin/evade family --width 8 --jobs 8
