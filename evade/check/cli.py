@@ -246,7 +246,9 @@ commands = [prove, prove_report, unmet_cmd]
               help="Markdown report [default: reports/cone_w<WIDTH>.md]; its JSON summary "
                    "beside it.")
 @click.option("--jobs", "-j", type=int, default=None)
-def cone_check_cmd(width, fo_text, point, grid, fits, build, report, jobs):
+@click.option("--reuse-logs", is_flag=True,
+              help="Read back sessions whose identical deck already ran to the end in BUILD.")
+def cone_check_cmd(width, fo_text, point, grid, fits, build, report, jobs, reuse_logs):
     """Cone-reduced decks against full-adder decks on one adder-point: the macro's tables at
     every grid point and the whole-graph delays at that point. Fails outside 0.5 % (delay)
     or 1 % (transition, capacitance)."""
@@ -269,9 +271,10 @@ def cone_check_cmd(width, fo_text, point, grid, fits, build, report, jobs):
     if not items:
         raise EvadeError(f"unknown point '{point}' (use p1..p6 or a point name)")
     it = items[0]
-    results = [CC.macro(kit, it.adder, it.cell, grid, build / it.cell, jobs, progress=True),
+    results = [CC.macro(kit, it.adder, it.cell, grid, build / it.cell, jobs, progress=True,
+                        reuse=reuse_logs),
                CC.whole_graph(kit, f, fo, it.point.name, build / f"{it.cell}_whole", jobs,
-                              progress=True)]
+                              progress=True, reuse=reuse_logs)]
     for r in results:
         r["ok"] = CC.within(r)
         click.echo(f"{r['kind']}: {r['what']}: " + ", ".join(
@@ -279,7 +282,8 @@ def cone_check_cmd(width, fo_text, point, grid, fits, build, report, jobs):
             + f"; core s full {r['cost']['full']['core_s']:.0f}, cone "
               f"{r['cost']['cone']['core_s']:.0f}")
     report = report or Path("reports") / f"cone_w{width}.md"
-    command = f"evade cone-check --width {width} --fo {fo_text} --point {point} --grid {grid}"
+    command = (f"evade cone-check --width {width} --fo {fo_text} --point {point} --grid {grid}"
+               + (" --reuse-logs" if reuse_logs else ""))
     write_text(report, render("cone_report.md.j2", command=command, results=results,
                               depth=CONE_DEPTH, delay_bound=CC.DELAY_BOUND,
                               trans_bound=CC.TRANSITION_BOUND))

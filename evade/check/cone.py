@@ -28,7 +28,8 @@ def _worst(pairs):
     return out
 
 
-def macro(kit, adder, cell: str, grid: str, workdir: Path, jobs=None, progress=False) -> dict:
+def macro(kit, adder, cell: str, grid: str, workdir: Path, jobs=None, progress=False,
+          reuse: bool = False) -> dict:
     """Every arc's four tables and the pin capacitances of one macro, cone vs whole adder."""
     from evade.spice import run_pool, spiceinit_text
     from evade.views import deck as D
@@ -39,7 +40,7 @@ def macro(kit, adder, cell: str, grid: str, workdir: Path, jobs=None, progress=F
                                 cone=(mode == "cone")) for mode in ("full", "cone")}
     t0 = time.perf_counter()
     res = run_pool([p.session for ps in plans.values() for p in ps], spiceinit_text(kit), jobs,
-                   progress)
+                   progress, reuse=reuse)
     wall = time.perf_counter() - t0
     data = {m: D.collect([(p, res[p.session.name].values) for p in ps], kit)
             for m, ps in plans.items()}
@@ -64,7 +65,8 @@ def macro(kit, adder, cell: str, grid: str, workdir: Path, jobs=None, progress=F
             "worst": _worst(pairs), "points": len(pairs), "cost": cost, "wall_s": wall}
 
 
-def whole_graph(kit, fits, fo, point: str, workdir: Path, jobs=None, progress=False) -> dict:
+def whole_graph(kit, fits, fo, point: str, workdir: Path, jobs=None, progress=False,
+                reuse: bool = False) -> dict:
     """Every whole-graph delay and input slew of one adder at one sizing point."""
     from evade.decks.build import plan_adder
     from evade.decks.run import OPTIONS, TMAX, points_of
@@ -86,7 +88,7 @@ def whole_graph(kit, fits, fo, point: str, workdir: Path, jobs=None, progress=Fa
         plans[mode] = pl
     t0 = time.perf_counter()
     res = run_pool([s for pl in plans.values() for s in pl.sessions], spiceinit_text(kit),
-                   jobs, progress)
+                   jobs, progress, reuse=reuse)
     wall = time.perf_counter() - t0
     vals = {m: {k: v for s in pl.sessions for k, v in res[s.name].values.items()}
             for m, pl in plans.items()}
