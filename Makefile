@@ -6,6 +6,9 @@ STAMP := $(VENV)/.installed
 # where the main job writes (tests run it into a temporary folder)
 OUT ?= out
 BUILD ?= build
+# states: every macro table the worst over its arcs' sensitising states (evade/views/states.py);
+# classic: the two classic vectors per input (CI's reader tests, by cost: see tests/conftest.py)
+VECTORS ?= states
 
 .PHONY: run test install clean unmet release
 
@@ -24,7 +27,7 @@ install: $(STAMP)
 run: $(STAMP)
 	$(BIN)/evade fit --no-paper --out $(OUT) --build $(BUILD)/fit
 	$(BIN)/evade show 8 1,2,4 --out $(OUT)
-	$(BIN)/evade characterise --width 8 --fo 1,2,4 --point p1 --grid ci --fits $(OUT)/effort_fits.json --out $(OUT)
+	$(BIN)/evade characterise --width 8 --fo 1,2,4 --point p1 --grid ci --vectors $(VECTORS) --fits $(OUT)/effort_fits.json --out $(OUT)
 
 test: $(STAMP)
 	$(BIN)/pytest -q

@@ -27,6 +27,10 @@ save {{ saves|join(' ') }}
 rusage all
 {% for p in points %}
 * {{ p.comment }}
+{% if not loop.first %}
+* a fresh operating point: started from the last transient's state it moved a 16-bit delay 1 %
+reset
+{% endif %}
 alter @vsrc[pwl] = [ {{ p.pwl }} ]
 let cl = {{ p.load }}
 {% for cap in caps %}

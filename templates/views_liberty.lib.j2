@@ -8,7 +8,7 @@
  * ({{ cap_name }}); every value is one ngspice measurement at exactly that point.
  * Sensitising vectors: {{ vector_rule }}
  * Pin capacitance: charge through a 0 V source in series with the pin over one input edge
- * / vdd at input slew {{ nominal_slew }} and load {{ nominal_load }}, larger of both vectors.
+ * / vdd at input slew {{ nominal_slew }} and load {{ nominal_load }}, largest over the vectors.
  * Area: sum of the kit's cell areas.
  */
 library ("{{ name }}") {

@@ -23,8 +23,14 @@ def main_job(tmp_path_factory):
     what it wrote afresh."""
     base = tmp_path_factory.mktemp("main_job")
     env = dict(os.environ, EVADE_REFERENCES=str(base / "no-references-here"))
+    # VECTORS=classic: the two classic vectors per input, not the worst over sensitising
+    # states. Measured on the same macro (8-bit (1,2,4) p1, ci grid): the states method ran
+    # STATES_CORE_S core-s against CLASSIC_CORE_S for the classic vectors, more than CI's 60 minutes on two
+    # cores allow beside the other tests. The states method is proved in CI on the committed
+    # sample, which it wrote (tests/test_prove.py: random legal vectors against its tables).
     r = subprocess.run(["make", "-C", str(ROOT), "run", f"OUT={base / 'out'}",
-                        f"BUILD={base / 'build'}"], capture_output=True, text=True, env=env)
+                        f"BUILD={base / 'build'}", "VECTORS=classic"], capture_output=True,
+                       text=True, env=env)
     (base / "make_run.log").write_text(r.stdout + r.stderr)
     assert r.returncode == 0, (r.stdout + r.stderr)[-3000:]
     return base / "out"

@@ -21,3 +21,37 @@ def test_sample_macro_at_unseen_point(kit, tmp_path):
     m = r["macros"]["knowles_w8_fo1_2_4_p1"]
     assert m["points"] == 97 * 4          # every arc, four tables, one unseen point
     assert abs(m["worst_delay"][0]) <= MACRO_TOLERANCE, m["worst_delay"]
+
+
+CLASSIC = Path(__file__).parent / "cases" / "sample_w8_fo1_2_4_p1_classic.json"
+RANDOM_ARCS = ("a[6]->s[7]", "a[3]->cout")   # one s arc, one cout arc
+RANDOM_N, RANDOM_SEED = 20, 16
+
+
+def test_random_vectors_against_the_sample(kit, tmp_path, evidence):
+    """Random legal sensitising vectors (uniform over every (a, b, cin) that toggles the
+    output, by integer addition; seed fixed) at the ci grid's unseen midpoint, whole-adder
+    copies: no delay above the committed sample's tables by more than 5 %. The same runs
+    against the sample's tables before issue 16 (the two classic vectors per input,
+    tests/cases/sample_w8_fo1_2_4_p1_classic.json) must exceed them by more than 5 %."""
+    from evade.check.prove import (RANDOM_TOLERANCE, random_errors, random_plans,
+                                   random_summary, random_vectors)
+    from evade.knowles import build_adder
+    from evade.sizing.model import SIZE_IN
+    from evade.spice import run_pool, spiceinit_text
+    data = json.loads(SAMPLE.read_text())
+    classic = json.loads(CLASSIC.read_text())
+    assert (classic["slews"], classic["loads"]) == (data["slews"], data["loads"])
+    adder = build_adder(tuple(data["fo"]), tuple(data["s"]), size_in=SIZE_IN)
+    draws = random_vectors(adder, RANDOM_ARCS, RANDOM_N, RANDOM_SEED, data["slews"],
+                           data["loads"])
+    assert len(draws) == RANDOM_N * len(RANDOM_ARCS)
+    plans = random_plans(kit, adder, data["cell"], data["point"], draws, tmp_path)
+    results = run_pool([p.session for p in plans], spiceinit_text(kit), None, False)
+    now = random_summary(random_errors(kit, plans, results, data, draws))
+    before = random_summary(random_errors(kit, plans, results, classic, draws))
+    evidence.record("random.sample_worst_excess_pct", 100 * now["worst_excess"])
+    evidence.record("random.classic_worst_excess_pct", 100 * before["worst_excess"])
+    assert now["drawn"] >= RANDOM_N * len(RANDOM_ARCS)
+    assert before["worst_excess"] > RANDOM_TOLERANCE, before
+    assert now["worst_excess"] <= RANDOM_TOLERANCE, now

@@ -317,3 +317,80 @@ def test_written_figures_read_the_files_back(tmp_path):
     (tmp_path / f"{CELL}.sdf").write_text(re.sub(r"\n[^\n]*\(IOPATH [^\n]*", "", sdf, count=1))
     assert written_figures(tmp_path / f"{CELL}.lib", [c], tmp_path) == \
         {"liberty": 0, "verilog": 0, "sdf": 0}
+
+
+def _instances(text: str, subckt_prefix: str = "") -> dict:
+    """{instance: (cell, [nets])} of the X lines of every .subckt in a SPICE text."""
+    out, inside = {}, False
+    for line in text.splitlines():
+        w = line.split()
+        if not w:
+            continue
+        if w[0].lower() == ".subckt":
+            inside = w[1].startswith(subckt_prefix)
+        elif w[0].lower() == ".ends":
+            inside = False
+        elif inside and w[0][0] in "Xx":
+            out.setdefault(w[0], []).append((w[-1], w[1:-1]))
+    return out
+
+
+def test_netlist_point_is_the_characterised_circuit(characterised, main_job, tmp_path,
+                                                     evidence):
+    """`evade netlist 8 1,2,4 --point p1` writes the circuit the macro was characterised on:
+    every instance of every deck the characteriser ran (cone copies) is in it with the same
+    cell and nets (a deck may tie a net outside its cone to a rail), and every instance of it
+    was simulated."""
+    import subprocess
+    folder, c = characterised
+    r = subprocess.run([str(ROOT / ".venv" / "bin" / "evade"), "netlist", "8", "1,2,4",
+                        "--point", POINT, "--fits", str(main_job / "effort_fits.json"),
+                        "--out", str(tmp_path)], capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+    net = {k: v[0] for k, v in _instances((tmp_path / f"{CELL}.sp").read_text()).items()}
+    decks = sorted((folder / "spice").glob(f"{CELL}_*/*.sp"))
+    assert decks
+    seen, bad = set(), []
+    for deck in decks:
+        for inst, copies in _instances(deck.read_text(), f"{CELL}_c").items():
+            seen.add(inst)
+            if inst not in net:
+                bad.append(f"{deck.name}: {inst} is not in the netlist")
+                continue
+            cell, nets = net[inst]
+            for got_cell, got_nets in copies:
+                if got_cell != cell or len(got_nets) != len(nets) or any(
+                        a != b and a not in ("VPWR", "VGND") for a, b in zip(got_nets, nets)):
+                    bad.append(f"{deck.name}: {inst} {got_cell} {got_nets}, netlist {cell} "
+                               f"{nets}")
+    bad += [f"{inst} never simulated" for inst in sorted(set(net) - seen)]
+    evidence.record("netlist.point_mismatches", len(bad))
+    assert not bad, bad[:5]
+    # level 0 at the method's size_in: the kit's _2 cells, not the _1 of build_adder's default
+    assert net["XP_3"][0].endswith("xor2_2") and net["XL0_G_4"][0].endswith("nand2_2")
+
+
+def test_grid_point_does_not_depend_on_the_points_before(tmp_path):
+    """Every grid point of a macro deck starts from its own operating point (`reset` before
+    it). Without it, ngspice started the operating point of a later point from the last
+    transient's state: on the 16-bit (1,2,4,8) p1 whole-adder copy of b[8] (ci grid) the
+    b[8] -> s[9] cell_fall at (0.5 ns, 0.01 pF) read 276.8 ps after the 0.1 ns points and
+    279.6 ps alone (-1.0 %; this test without the reset), which failed the 16-bit cone check
+    (0.5 %). The deck's cone copy read 279.6 ps either way."""
+    from evade.kit import Kit
+    from evade.knowles import build_adder
+    from evade.sizing.model import SIZE_IN
+    from evade.spice import run_pool, spiceinit_text
+    from evade.views import deck as D
+    kit = Kit()
+    ad = build_adder((1, 2, 4, 8), (1, 1, 1), size_in=SIZE_IN)
+    slews, loads = D.GRIDS["ci"]
+    pick = lambda v: v.pin == "b[8]" and v.variant == 0   # noqa: E731
+    plans = {tag: D.build_plan(kit, ad, "w16", "min size", tmp_path, slews, loads,
+                               select=pick, name=f"w16_{tag}", capacitance=False, only=only,
+                               cone=False)
+             for tag, only in (("all", None), ("alone", [(1, 0)]))}
+    res = run_pool([p.session for p in plans.values()], spiceinit_text(kit), None, False)
+    got = {k: D.measured([(p, res[p.session.name].values)], kit)[0][("b[8]", "s[9]")]
+           ["cell_fall"][0][1, 0] for k, p in plans.items()}
+    assert abs(got["all"] - got["alone"]) / got["alone"] < 5e-4, got

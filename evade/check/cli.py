@@ -37,8 +37,14 @@ FITS = Path("out") / "effort_fits.json"
 @click.option("--cells-summary", type=click.Path(path_type=Path),
               default=Path("build") / "cells" / "summary.json", show_default=True,
               help="`evade cells --validate` summary, summarised in the report if present.")
+@click.option("--random", "n_random", type=int, default=0, show_default=True,
+              help="Also draw N random legal sensitising vectors per arc of every macro "
+                   "(uniform over the inputs that toggle the output) and run them at unseen "
+                   "points: no delay may exceed its table by more than 5 %.")
+@click.option("--seed", type=int, default=1, show_default=True,
+              help="Seed of the --random draws.")
 def prove(plants, list_only, fits, build, widths, fos, points, out, jobs, report, no_plants,
-          reuse_logs, decks_results, cells_summary):
+          reuse_logs, decks_results, cells_summary, n_random, seed):
     """Prove the macros against direct transistor runs at unseen points and plant faults.
 
     With --plant NAME only that plant runs; it fails unless each plant pushes a checked
@@ -69,7 +75,9 @@ def prove(plants, list_only, fits, build, widths, fos, points, out, jobs, report
         click.echo(f"{len(names)} plant(s), all caught")
         return
     from evade.atomic import write_text
-    from evade.check.prove import MACRO_TOLERANCE, macro_unseen
+    import numpy as np
+    from evade.check.prove import (MACRO_TOLERANCE, RANDOM_TOLERANCE, macro_random,
+                                   macro_unseen)
     from evade.sizing.run import load_fits
     from evade.spice import render
     from evade.decks.run import SIXTEEN
@@ -87,7 +95,18 @@ def prove(plants, list_only, fits, build, widths, fos, points, out, jobs, report
                          fos=chosen, points=[p.strip() for p in points.split(",")]
                          if points else None, reuse=reuse_logs)
         macros = sorted(r["macros"].items())
-        sections.append(dict(
+        rnd = None
+        if n_random:
+            rr = macro_random(kit, load_fits(fits), width, views, build / f"w{width}_random",
+                              n_random, seed, jobs, fos=chosen,
+                              points=[p.strip() for p in points.split(",")] if points else None,
+                              reuse=reuse_logs)
+            rnd = dict(n=n_random, seed=seed, sessions=rr["sessions"], wall=rr["wall_s"],
+                       macros=sorted(rr["macros"].items()), tol=RANDOM_TOLERANCE,
+                       worst=max(m["worst_excess"] for m in rr["macros"].values()),
+                       n_ok=sum(m["worst_excess"] <= RANDOM_TOLERANCE
+                                for m in rr["macros"].values()))
+        sections.append(dict(random=rnd,
             width=width, sessions=r["sessions"], wall=r["wall_s"], macros=macros,
             worst=max(abs(m["worst_delay"][0]) for _, m in macros),
             n_ok=sum(abs(m["worst_delay"][0]) <= MACRO_TOLERANCE for _, m in macros),
@@ -124,8 +143,18 @@ def prove(plants, list_only, fits, build, widths, fos, points, out, jobs, report
             "adders": sec["adders"], "worst_delay_pct": 100 * sec["worst"],
             "worst_transition_pct": 100 * max(abs(m["worst_transition"][0])
                                               for _, m in sec["macros"]),
-            "sessions": sec["sessions"], "wall_s": sec["wall"]},
-            f"evade prove --width {sec['width']}" + (" --reuse-logs" if reuse_logs else ""),
+            "sessions": sec["sessions"], "wall_s": sec["wall"],
+            **({"random_worst_excess_pct": 100 * sec["random"]["worst"],
+                "random_n": sec["random"]["n"], "random_seed": sec["random"]["seed"],
+                "random_macros": len(sec["random"]["macros"]),
+                "random_within": sec["random"]["n_ok"],
+                "random_median_slack_pct": 100 * float(np.median(
+                    [m["median_slack"] for _, m in sec["random"]["macros"]])),
+                "random_worst_transition_excess_pct": 100 * max(
+                    m["worst_transition_excess"] for _, m in sec["random"]["macros"]),
+                "random_wall_s": sec["random"]["wall"]} if sec["random"] else {})},
+            f"evade prove --width {sec['width']}" + (" --reuse-logs" if reuse_logs else "")
+            + (f" --random {n_random} --seed {seed}" if n_random else ""),
             state, name=f"proof_{kit.name}_w{sec['width']}")
     click.echo(f"{'macro':<26} {'worst delay err %':>18}  arc")
     for sec in sections:
@@ -134,11 +163,23 @@ def prove(plants, list_only, fits, build, widths, fos, points, out, jobs, report
     n_ok = sum(sec["n_ok"] for sec in sections)
     n_all = sum(len(sec["macros"]) for sec in sections)
     click.echo(f"{n_ok}/{n_all} macros within {100 * MACRO_TOLERANCE:.0f} %; wrote {report}")
+    bad_random = 0
+    for sec in sections:
+        if not sec["random"]:
+            continue
+        click.echo(f"{'macro':<26} {'random worst excess %':>22} {'median slack %':>15}  arc")
+        for name, m in sec["random"]["macros"]:
+            click.echo(f"{name:<26} {100 * m['worst_excess']:>+22.1f} "
+                       f"{100 * m['median_slack']:>15.1f}  {m['worst'][0]} {m['worst'][1]}")
+        bad_random += len(sec["random"]["macros"]) - sec["random"]["n_ok"]
     if missed:
         raise EvadeError(f"planted fault(s) not caught: {', '.join(missed)}")
     if n_ok < n_all:
         raise EvadeError(f"{n_all - n_ok} macro(s) outside {100 * MACRO_TOLERANCE:.0f} % "
                          f"at unseen points (see {report})")
+    if bad_random:
+        raise EvadeError(f"{bad_random} macro(s) with a random legal vector more than "
+                         f"{100 * RANDOM_TOLERANCE:.0f} % above their tables (see {report})")
 
 
 @click.command("prove-report")

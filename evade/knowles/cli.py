@@ -62,18 +62,42 @@ def show_cmd(width, fo, out):
 @click.command("netlist")
 @click.argument("width", type=int)
 @click.argument("fo")
-@click.option("--sizes", default=None, help="Size vector s(1)..s(L-1), e.g. 1,2,3.")
+@click.option("--point", default=None,
+              help="Sizing point p1..p6 (or its name): the circuit that point's macro "
+                   "characterised (sizes from the six points of --fits).")
+@click.option("--sizes", default=None, help="Size vector s(1)..s(L-1), e.g. 1,2,3 "
+              "(instead of --point).")
+@click.option("--fits", default="out/effort_fits.json", show_default=True,
+              type=click.Path(dir_okay=False), help="effort_fits.json (with --point).")
 @click.option("--out", default="out", show_default=True, type=click.Path(file_okay=False),
               help="Folder for the .v and .sp files.")
-def netlist_cmd(width, fo, sizes, out):
-    """Write structural Verilog and SPICE of the WIDTH-bit adder with fan-out vector FO."""
+def netlist_cmd(width, fo, point, sizes, fits, out):
+    """Write structural Verilog and SPICE of the WIDTH-bit adder with fan-out vector FO: the
+    minimum-size circuit, the one --sizes gives, or exactly the circuit of --point's macro.
+    Level-0 cells take the method's size_in (evade/sizing/method.toml), as in the macros."""
     from evade.knowles.graph import build_adder
-    ad = build_adder(_fo(width, fo), _sizes(sizes))
+    from evade.sizing.model import SIZE_IN
+    fo = _fo(width, fo)
+    if point and sizes:
+        raise EvadeError("give --point or --sizes, not both")
+    if point:
+        from evade.kit import Kit
+        from evade.sizing.run import load_fits
+        from evade.views import run as R
+        items = R.items_of(R.family(Kit(), load_fits(Path(fits)), width, [fo]), [point])
+        if not items:
+            raise EvadeError(f"unknown point '{point}' (use p1..p6 or a point name)")
+        ad, name = items[0].adder, items[0].cell
+    else:
+        ad = build_adder(fo, _sizes(sizes), size_in=SIZE_IN)
+        name = ad.name
     d = Path(out)
     d.mkdir(parents=True, exist_ok=True)
-    (d / f"{ad.name}.v").write_text(ad.verilog())
-    (d / f"{ad.name}.sp").write_text(ad.spice())
-    click.echo(f"wrote {d / ad.name}.v and .sp ({len(ad.cells())} cells)")
+    from evade.atomic import write_text
+    write_text(d / f"{name}.v", ad.verilog())
+    write_text(d / f"{name}.sp", ad.spice())
+    click.echo(f"wrote {d / name}.v and .sp ({len(ad.cells())} cells, s = "
+               f"{','.join(f'{x:g}' for x in ad.sizes)}, level 0 x{SIZE_IN:g})")
 
 
 @click.command("verify")

@@ -25,6 +25,11 @@ def _common(f):
     f = click.option("--pins", type=click.Choice(["bus", "bits"]), default="bus",
                      show_default=True, help="Liberty a/b/s as bus groups or bit-blasted "
                      "pins.")(f)
+    f = click.option("--vectors", type=click.Choice(["states", "classic"]), default="states",
+                     show_default=True, help="states: every table point the worst over the "
+                     "arc's sensitising states (screened candidates, evade/views/states.py); "
+                     "classic: the two classic vectors per input only (cheaper; not the worst "
+                     "over states).")(f)
     f = click.option("--jobs", type=int, default=None,
                      help="Parallel ngspice sessions (default: EVADE_JOBS or all cores).")(f)
     f = click.option("--workdir", type=click.Path(file_okay=False, path_type=Path),
@@ -76,7 +81,7 @@ def _summary(kit, cells: dict):
               help="Sizing point: p1..p6 or its name (min size, intermediate 1, "
                    "min delay-width, intermediate 2, intermediate 3, min delay).")
 @_common
-def characterise_cmd(width, fo_text, point, fits, out, grid, pins, jobs, workdir):
+def characterise_cmd(width, fo_text, point, fits, out, grid, pins, jobs, workdir, vectors):
     """Characterise ONE adder-point in ngspice and write its Liberty, Verilog and SDF to
     OUT/views/w<WIDTH>/."""
     from evade.kit import Kit
@@ -92,7 +97,8 @@ def characterise_cmd(width, fo_text, point, fits, out, grid, pins, jobs, workdir
     if not items:
         raise EvadeError(f"unknown point '{point}' (use p1..p6 or a point name)")
     t0 = time.perf_counter()
-    cells = R.characterise(kit, items, workdir or folder / "spice", grid, jobs)
+    cells = R.characterise(kit, items, workdir or folder / "spice", grid, jobs,
+                           vectors=vectors)
     R.save(cells, folder)
     c = cells[items[0].cell]
     paths = write_views(kit, cells, folder, c["cell"], pins, "characterise")
@@ -109,7 +115,7 @@ def characterise_cmd(width, fo_text, point, fits, out, grid, pins, jobs, workdir
 @click.option("--reuse-logs", is_flag=True,
               help="Read back sessions whose identical deck already ran to the end in WORKDIR.")
 @_common
-def family_cmd(width, fos, points, fits, out, grid, pins, jobs, workdir, reuse_logs):
+def family_cmd(width, fos, points, fits, out, grid, pins, jobs, workdir, reuse_logs, vectors):
     """Characterise every adder of WIDTH at its six sizing points; write one Liberty for the
     family and corner, Verilog + SDF per macro, and a datasheet per adder."""
     from evade.kit import Kit
@@ -129,7 +135,7 @@ def family_cmd(width, fos, points, fits, out, grid, pins, jobs, workdir, reuse_l
     items = R.items_of(fam, chosen)
     t0 = time.perf_counter()
     cells = R.characterise(kit, items, workdir or folder / "spice", grid, jobs,
-                           reuse=reuse_logs)
+                           reuse=reuse_logs, vectors=vectors)
     R.save(cells, folder)
     lib_name = _lib_name(kit, width)
     paths = write_views(kit, cells, folder, lib_name, pins, "family")
@@ -137,9 +143,9 @@ def family_cmd(width, fos, points, fits, out, grid, pins, jobs, workdir, reuse_l
               for fo, _, _ in (fam if not chosen else [])]
     paths += sheets
     _summary(kit, cells)
-    if fo_list or chosen or grid != "default" or pins != "bus":
+    if fo_list or chosen or grid != "default" or pins != "bus" or vectors != "states":
         click.echo("no summary for the unmet list: a partial family (--fos, --points, a grid "
-                   "other than default or bit-blasted pins)")
+                   "other than default, bit-blasted pins or classic vectors)")
     else:
         _family_summary(kit, cells, folder, folder / f"{lib_name}.lib", sheets, width, state,
                         reuse_logs, jobs)

@@ -90,5 +90,6 @@ def write_datasheet(kit, cells: dict, fo, folder: Path, liberty_name: str,
                   wd_png=wd.name, prefix_png=Path(prefix).name, points=points,
                   arc_rows=rows, caps=caps, shared=shared, n_arcs=len(mine[0]["arcs"]),
                   senses=", ".join(f"{v} {k}" for k, v in sorted(senses.items())),
+                  states=mine[0].get("states"),
                   T=paper_rows(T), S=paper_rows(s_matrix(T, tuple(fo))))
     return write_text(folder / f"{adder}.md", text)

@@ -115,14 +115,19 @@ def copy_transistors(kit, adder, v, cone: bool = True) -> int:
 
 def build_plan(kit, adder, cell: str, point: str, workdir: Path, slews=SLEWS,
                loads=LOADS, select=None, name=None, capacitance: bool = True,
-               cone: bool = True) -> Plan:
-    """capacitance=False: no pin-charge measurement (grids off the nominal point, e.g. the
-    unseen points of `evade prove`). cone=False: every copy is the whole adder."""
+               cone: bool = True, vecs=None, only=None) -> Plan:
+    """vecs: the sensitising vectors, one copy each (default: the classic two per input,
+    evade.views.arcs.vectors), select filters them. only: the (slew, load) index pairs to
+    run (default the whole grid). capacitance=False: no pin-charge measurement (grids off the
+    nominal point, e.g. the unseen points of `evade prove`). cone=False: every copy is the
+    whole adder."""
     conv = kit.conventions
     tu, cu, vdd = conv.time_unit, conv.cap_unit, conv.nom_voltage
     nom = ((_grid_index(slews, NOMINAL_SLEW, "slew"), _grid_index(loads, NOMINAL_LOAD, "load"))
            if capacitance else None)
-    vecs = [v for v in vectors(adder) if select is None or select(v)]
+    vecs = [v for v in (vectors(adder) if vecs is None else vecs)
+            if select is None or select(v)]
+    only = None if only is None else {(i % len(slews), j % len(loads)) for i, j in only}
     from evade.knowles.cone import Subckts
     subs = Subckts(adder, f"{cell}_c")
     sub_of = [subs.name(copy_cone(adder, v, cone)) for v in vecs]
@@ -153,6 +158,8 @@ def build_plan(kit, adder, cell: str, point: str, workdir: Path, slews=SLEWS,
         ramp_r = conv.ramp_time(slew * tu, "rise")
         ramp_f = conv.ramp_time(slew * tu, "fall")
         for j, load in enumerate(loads):
+            if only is not None and (i, j) not in only:
+                continue
             win = max(ramp_r, ramp_f) + SETTLE + SETTLE_PER_F * load * cu
             t2 = T1 + win
             tstop = t2 + win
@@ -206,10 +213,9 @@ def transistors(kit, adder) -> int:
     return sum(kit.transistor_count(d["cell"]) for _, d in adder.cells())
 
 
-def collect(runs, kit) -> dict:
-    """RES values -> {'arcs': {(pin, out): {cell_rise, cell_fall, rise_transition,
-    fall_transition: 2-D lists in Liberty units, 'worst_variant': ...}}, 'caps': ...}.
-    Each table point holds the larger of the two sensitising variants."""
+def measured(runs, kit) -> tuple[dict, dict]:
+    """RES values in Liberty units: ({(pin, out): {table: {variant: array [slew, load]}}}
+    with NaN where a vector was not run, {(pin, input edge): {variant: capacitance}})."""
     conv = kit.conventions
     tu, cu, vdd = conv.time_unit, conv.cap_unit, conv.nom_voltage
     plan = runs[0][0]
@@ -231,19 +237,31 @@ def collect(runs, kit) -> dict:
         if not np.isfinite(v) or v <= 0:
             raise EvadeError(f"non-positive {qty} {v} in deck {plan.key}: "
                              f"{plan.session.labels[mid]}")
-        t = raw.setdefault((pin, out), {}).setdefault(name, np.full((2, ns, nl), np.nan))
-        t[var, i, j] = v
+        t = raw.setdefault((pin, out), {}).setdefault(name, {}).setdefault(
+            var, np.full((ns, nl), np.nan))
+        t[i, j] = v
+    return raw, charge
+
+
+def collect(runs, kit) -> dict:
+    """RES values -> {'arcs': {(pin, out): {cell_rise, cell_fall, rise_transition,
+    fall_transition: 2-D lists in Liberty units, 'worst_vector': {table: [variant at each
+    point]}}}, 'caps': ...}. Each table point holds the largest value over every vector that
+    makes that output edge (either input edge)."""
+    raw, charge = measured(runs, kit)
+    plan = runs[0][0]
     arcs = {}
     for key, tabs in raw.items():
         arcs[key] = {}
-        for name, t in tabs.items():
+        for name, per in tabs.items():
+            var = sorted(per)
+            t = np.stack([per[v] for v in var])
             if np.isnan(t).any():
                 raise EvadeError(f"deck {plan.key}: table {name} of arc {key[0]}->{key[1]} "
                                  f"incomplete")
             arcs[key][name] = t.max(axis=0).tolist()
-            if name.startswith("cell_"):
-                arcs[key].setdefault("variant_worst", {})[name] = int(
-                    (t[1] > t[0]).sum())
+            arcs[key].setdefault("worst_vector", {})[name] = np.array(var)[
+                t.argmax(axis=0)].tolist()
     caps = {}
     for (pin, edge), d in charge.items():
         caps.setdefault(pin, {})[edge] = max(d.values())

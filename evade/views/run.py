@@ -8,6 +8,8 @@ from __future__ import annotations
 
 import json
 import time
+
+import numpy as np
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -15,6 +17,7 @@ from evade import EvadeError
 from evade.atomic import write_text
 from evade.views import deck as D
 from evade.views.arcs import timing_senses
+from evade.views.states import state_vectors
 
 POINT_SLUG = {"min size": "p1", "intermediate 1": "p2", "min delay-width": "p3",
               "intermediate 2": "p4", "intermediate 3": "p5", "min delay": "p6"}
@@ -55,16 +58,59 @@ def items_of(fam, points=None) -> list[Item]:
     return items
 
 
+# Worst over sensitising states (issue 16). Every input's candidate vectors hold every state
+# class of its arcs (evade/views/states.py: 317 copies for the 8-bit (1,2,4) adder against the
+# 34 classic ones). All of them run at two screening points of the grid, the fastest input at
+# the smallest load and the slowest at the largest; the kept vectors are a greedy cover of the
+# screening slots (every table of every arc at both points), each slot held by a vector within
+# SCREEN_MARGIN of its largest value. The kept vectors run on the whole grid, and each table
+# point holds the largest over them.
+SCREEN_POINTS = ((0, 0), (-1, -1))
+SCREEN_MARGIN = 0.01
+# copies per screening session: two points only, so copies share few small steps; a cone copy
+# holds ~0.3 GB (8 sessions x 8 copies in ~20 GB)
+SCREEN_COPIES = 8
+
+
+VECTOR_SETS = ("states", "classic")
+
+
 def characterise(kit, items: list[Item], workdir: Path, grid: str = "default",
-                 jobs: int | None = None, progress: bool = True, reuse: bool = False) -> dict:
+                 jobs: int | None = None, progress: bool = True, reuse: bool = False,
+                 vectors: str = "states") -> dict:
     """{cell: data dict}; one group of ngspice sessions per distinct circuit. With reuse, a
-    session whose identical deck already ran to the end in workdir is read back."""
+    session whose identical deck already ran to the end in workdir is read back.
+    vectors='classic': only the two classic vectors per input (no screening; tables that
+    are not the worst over sensitising states, for runs that only need readable views)."""
     if grid not in D.GRIDS:
         raise EvadeError(f"unknown grid '{grid}' (have {', '.join(D.GRIDS)})")
+    if vectors not in VECTOR_SETS:
+        raise EvadeError(f"unknown vector set '{vectors}' (have {', '.join(VECTOR_SETS)})")
     slews, loads = D.GRIDS[grid]
-    circuits, plans, results, elapsed = run_circuits(
-        kit, items, lambda it: plan_circuit(kit, it, workdir, slews, loads), jobs, progress,
-        reuse)
+    cands = {}
+
+    def screen(it):
+        if it.fo not in cands:
+            cands[it.fo] = (state_vectors(it.adder) if vectors == "states" else
+                            (_vectors(it.adder), {}))
+        if vectors == "classic":
+            return []
+        vecs = cands[it.fo][0]
+        k = SCREEN_COPIES
+        return [D.build_plan(kit, it.adder, it.cell, it.point.name, workdir, slews, loads,
+                             vecs=vecs[i:i + k], name=f"{it.cell}_screen{i // k}",
+                             capacitance=False, only=SCREEN_POINTS)
+                for i in range(0, len(vecs), k)]
+
+    circuits, splans, sres, elapsed1 = run_circuits(kit, items, screen, jobs, progress, reuse)
+    kept = {key: (select_vectors([(pl, sres[pl.session.name].values) for pl in splans[key]],
+                                 kit, cands[key[0]][0]) if vectors == "states"
+                  else cands[key[0]][0])
+            for key in circuits}
+    circuits, plans, results, elapsed2 = run_circuits(
+        kit, items, lambda it: plan_circuit(kit, it, workdir, slews, loads,
+                                            vecs=kept[(it.fo, it.point.s)]),
+        jobs, progress, reuse)
     out = {}
     for key, its in circuits.items():
         data = D.collect([(pl, results[pl.session.name].values) for pl in plans[key]], kit)
@@ -78,20 +124,87 @@ def characterise(kit, items: list[Item], workdir: Path, grid: str = "default",
         missing = [k for k in senses if f"{k[0]}->{k[1]}" not in arcs]
         if missing:
             raise EvadeError(f"adder {its[0].adder.name}: arcs {missing[:3]} not measured")
-        walls = [results[pl.session.name].wall for pl in plans[key]]
+        walls = ([results[pl.session.name].wall for pl in plans[key]]
+                 + [sres[pl.session.name].wall for pl in splans[key]])
         area = sum(kit.cell(d["cell"]).area for _, d in its[0].adder.cells())
+        vecs, counts = cands[key[0]]
+        states = dict(vectors=vectors, classes=sum(c for c, _ in counts.values()),
+                      candidates=len(vecs),
+                      kept=len(kept[key]), screen_points=[list(p) for p in SCREEN_POINTS],
+                      screen_margin=SCREEN_MARGIN,
+                      screen_sessions=len(splans[key]),
+                      screen_core_seconds=sum(sres[pl.session.name].wall
+                                              for pl in splans[key]))
+        if vectors == "classic":
+            states = dict(vectors=vectors, kept=len(vecs))
         for it in its:
             out[it.cell] = dict(
                 cell=it.cell, adder=it.adder.name, fo=list(it.fo), point=it.point.name,
                 s=list(it.point.s), width=it.adder.width, W=it.width_cdl, D_model=it.point.D,
-                area=area, cells=len(it.adder.cells()), slews=list(slews), loads=list(loads),
+                area=area, cells=len(it.adder.cells()), slews=list(slews),
+                loads=list(loads),
                 nominal=list(plans[key][0].nominal), nominal_slew=D.NOMINAL_SLEW,
                 nominal_load=D.NOMINAL_LOAD, grid=grid, arcs=arcs, caps=data["caps"],
+                vectors=vector_rows(kept[key]), states=states,
                 shared_with=[x.cell for x in its if x is not it],
                 sessions=len(walls), core_seconds=sum(walls), session_wall_max=max(walls))
     for c in out.values():
-        c["pool_elapsed"] = elapsed
+        c["pool_elapsed"] = elapsed1 + elapsed2
     return out
+
+
+def select_vectors(runs, kit, vecs, margin: float = SCREEN_MARGIN) -> list:
+    """The screened vectors worth the whole grid: a greedy cover of the screening slots (arc,
+    table, screening point), each held by a kept vector within `margin` of the slot's largest
+    value. Measured on the 4-bit (1,2) p1 macro (73 candidates, ci grid): keeping every vector
+    within 2 % of a slot's largest kept all 73, the slots' argmax alone 66, this cover 43 at
+    1 % (40 at 2 %)."""
+    raw, _ = D.measured(runs, kit)
+    slots = []
+    for (pin, _o), tabs in raw.items():
+        for per in tabs.values():
+            first = next(iter(per.values()))
+            for i, j in zip(*np.nonzero(~np.isnan(first))):
+                vals = {v: t[i, j] for v, t in per.items()}
+                if any(np.isnan(x) for x in vals.values()):
+                    raise EvadeError(f"screening of {pin}: a vector misses point ({i},{j})")
+                top = max(vals.values())
+                slots.append({(pin, v) for v, x in vals.items() if x >= top * (1 - margin)})
+    keep = cover_slots(slots)
+    return [v for v in vecs if (v.pin, v.variant) in keep]
+
+
+def cover_slots(slots) -> set:
+    """Greedy set cover: members until every slot (a set of acceptable members) holds one,
+    each time the member in the most slots not yet held (ties to the smallest member)."""
+    keep: set = set()
+    left = [s for s in slots]
+    if any(not s for s in left):
+        raise EvadeError("a screening slot with no acceptable vector")
+    while left:
+        count: dict = {}
+        for slot in left:
+            for x in slot:
+                count[x] = count.get(x, 0) + 1
+        best = max(sorted(count), key=count.get)
+        keep.add(best)
+        left = [slot for slot in left if best not in slot]
+    return keep
+
+
+def vector_rows(vecs) -> dict:
+    """{pin: [[variant, a, b, cin], ...]}: the vectors a macro's tables were measured on."""
+    out: dict = {}
+    for v in vecs:
+        out.setdefault(v.pin, []).append([v.variant, v.a, v.b, v.cin])
+    return out
+
+
+def vectors_of(adder, rows: dict) -> list:
+    """vector_rows back to Vectors (outputs and senses by integer addition)."""
+    from evade.views.states import make_vector, pack
+    return [make_vector(adder, pin, var, pack(adder.width, pin, a, b, c))
+            for pin, rs in rows.items() for var, a, b, c in rs]
 
 
 def run_circuits(kit, items: list[Item], plan, jobs=None, progress=True, reuse=False):
@@ -110,15 +223,18 @@ def run_circuits(kit, items: list[Item], plan, jobs=None, progress=True, reuse=F
 
 
 def plan_circuit(kit, it, workdir, slews, loads, part: str = "part",
-                 capacitance: bool = True, cone: bool = True) -> list:
-    """The ngspice sessions of one distinct circuit: its sensitising vectors in order,
-    D.COPIES_PER_SESSION copies (a cone each, or the whole adder) per session."""
-    vecs = sorted(_vectors(it.adder), key=lambda v: (_pin_order(v.pin), v.variant))
-    k = D.COPIES_PER_SESSION
-    chunks = [[(v.pin, v.variant) for v in vecs[i:i + k]] for i in range(0, len(vecs), k)]
+                 capacitance: bool = True, cone: bool = True, vecs=None,
+                 copies: int | None = None) -> list:
+    """The ngspice sessions of one distinct circuit: its sensitising vectors (default the
+    classic two per input) in order, `copies` (default D.COPIES_PER_SESSION) copies (a cone
+    each, or the whole adder) per session."""
+    vecs = sorted(_vectors(it.adder) if vecs is None else vecs,
+                  key=lambda v: (_pin_order(v.pin), v.variant))
+    k = copies or D.COPIES_PER_SESSION
+    chunks = [vecs[i:i + k] for i in range(0, len(vecs), k)]
     return [D.build_plan(kit, it.adder, it.cell, it.point.name, workdir, slews, loads,
-                         select=lambda v, c=set(chunk): (v.pin, v.variant) in c,
-                         name=f"{it.cell}_{part}{n}", capacitance=capacitance, cone=cone)
+                         vecs=chunk, name=f"{it.cell}_{part}{n}", capacitance=capacitance,
+                         cone=cone)
             for n, chunk in enumerate(chunks)]
 
 

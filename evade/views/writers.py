@@ -5,7 +5,6 @@ import re
 
 from evade import EvadeError
 from evade.spice import render
-from evade.views.arcs import __doc__ as ARCS_DOC
 from evade.views.arcs import inputs, outputs
 
 TEMPLATE = "evade_macro_tmpl"
@@ -15,8 +14,14 @@ SDF_DESIGN = "evade_top"
 
 
 def vector_rule() -> str:
-    body = ARCS_DOC.split("Sensitising rule", 1)[1]
-    return " ".join(("Sensitising rule" + body).split())
+    from evade.views.run import SCREEN_MARGIN, SCREEN_POINTS
+    return " ".join(f"""Each table point is the largest value over the arc's sensitising
+    states (evade/views/states.py): every input's vectors hold every state class of its arcs
+    (classes by the static side inputs of the switching cells in the output's fan-in, the
+    switching nets and the output's sense; the two classic vectors of evade/views/arcs.py
+    first), all screened at grid points {list(SCREEN_POINTS)} (index_1, index_2), those within
+    {100 * SCREEN_MARGIN:g} % of the worst at either kept and run on the whole grid. cell_rise
+    and cell_fall of a non_unate arc cover both input edges.""".split())
 
 
 def _fmt(v: float) -> str:

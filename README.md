@@ -62,7 +62,7 @@ evade cells [CELLS...] [--validate]   # own NLDM cell library -> out/sky130_fd_s
 evade cells-index                     # where table indices belong (dense ngspice tables, ~1 h)
 evade enumerate 16 [--count]          # Knowles fan-out vectors
 evade show 8 1,2,4                    # T and S matrices + prefix-graph PNG
-evade netlist 8 1,1,2                 # structural Verilog + SPICE
+evade netlist 8 1,1,2 [--point p3]    # structural Verilog + SPICE (--point: the macro's circuit)
 evade verify                          # counts, structure, Icarus function of every adder (long)
 evade size 16 1,2,4,8                 # six characteristic points (s, W, D)
 evade size-report                     # reports/sizing.md (8, 16, 32 bits, Table 4 beside)
@@ -71,6 +71,7 @@ evade paths-report                    # reports/decks.md, reports/wd.md
 evade characterise --width 8 --fo 1,2,4 --point p1   # one macro: Liberty, Verilog, SDF
 evade family --width 8                # every adder and point of a width, datasheets
 evade prove --width 8 [--width 16]    # macros at unseen points, plants -> reports/proof.md
+evade prove --width 8 --random 20 --seed 1   # and random legal vectors per arc at unseen points
 evade prove --plant all               # planted faults must be caught
 evade unmet [--unmet-only] [--strict] # the brief's rows not yet met, with their figures
 evade cone-check --width 8            # cone-reduced decks against whole-adder decks
@@ -118,6 +119,12 @@ fan-out vector). Outputs are written to a temporary file and renamed into place.
 - Macro decks use `.options gminsteps=0`: on one 16-bit deck the operating point failed
   Newton, then gmin stepping twice (~70 s per grid point, 16 points), before source stepping
   converged; going straight to source stepping took 2.9 s.
+- Macro decks `reset` before every grid point but the first, so each point starts from its
+  own operating point. Without it ngspice started a later point's operating point from the
+  last transient's state: on the 16-bit (1,2,4,8) p1 whole-adder copy of b[8] (ci grid),
+  b[8] -> s[9] cell_fall at 0.5 ns / 0.01 pF read 276.8 ps after the 0.1 ns points and
+  279.6 ps alone (-1.0 %), which failed `evade cone-check --width 16` (the cone copy read
+  279.6 ps either way; tests/test_views.py runs both).
 - A failed `.meas` leaves ngspice's exit code 0: the harness reads every `RES` line and any
   `failed!` line and raises an error naming cell, arc, edge and point. A session that exits
   non-zero (e.g. killed by the OOM killer) is never read back by `--reuse-logs`.
@@ -186,6 +193,41 @@ fan-out vector). Outputs are written to a temporary file and renamed into place.
 - Our carry graph folds cin into bit 0 with an a222oi (the paper's graph has no cin), so the
   worst whole-graph launch (b[0]) is on no paper path: three-path vs whole graph is -25 % on
   all launches, +1.3 % on launches at bits >= 1 (reports/decks.md).
+
+## Worst over sensitising states (issue 16)
+
+- **Why.** An arc's delay depends on the side inputs its toggle passes: the other operand at
+  the launch bit (generate or propagate), how the carry from below is formed, the side inputs
+  of every AOI/OAI/XOR on the path, and the sum bit's sense. The first macros measured two
+  classic vectors per input (`evade/views/arcs.py`); an independent check found legal vectors
+  up to 29 % slower than their tables.
+- **State classes** (`evade/views/states.py`). For an arc x -> o, a class is the set of
+  vectors that agree on which nets switch in o's fan-in, the value of every static input of a
+  switching cell there, and o's sense. Enumerated over every vector at 8 bits (2^16 per
+  input; above 8 bits over 512 vectors drawn per arc, a count bound): the 8-bit (1,2,4) adder
+  has 18-58 classes per input, 536 in all. A greedy cover picks, per input, vectors until
+  every class of every arc of that input is in some copy, the two classic vectors first: 317
+  copies against 34 (1935 against 66 at 16 bits, (1,2,4,8)).
+- **Screening** (`evade/views/run.py`). All candidates run at two grid corners (fastest
+  input at the smallest load, slowest at the largest), eight cone copies a session. The kept
+  vectors are a greedy cover of the screening slots (every table of every arc at both
+  corners), each slot held by a vector within 1 % of its largest value; they run on the whole
+  grid and each table point holds the largest over them. Keeping every vector within 2 % of a
+  slot's largest kept all 73 candidates of the 4-bit (1,2) adder, the slots' argmax alone 66,
+  the cover 43 at 1 %: the states are diverse, each arc wants its own.
+- **Liberty.** An a/b/cin -> s arc stays one non_unate timing group; its cell_rise and
+  cell_fall cover both input edges and both senses (no `when` groups). OpenSTA and Yosys read
+  it printing nothing, as before; the datasheet says so.
+- **The independent check**, `evade prove --random N --seed S`: per arc of every macro, N
+  vectors drawn uniformly over every (a, b, cin) whose toggle of the input toggles the output
+  (a product set for the propagating middle bits, rejection by integer addition for the
+  rest), each at a seeded slew/load midpoint, whole-adder copies (four a session). Every
+  output a copy switches is checked against its table; no delay may exceed it by more than
+  5 %. It reports the worst excess and the slack the tables hold over the median vector.
+- **One circuit per adder-point.** `evade netlist W FO --point P` writes the circuit the
+  macro of P characterised; every netlist writes level 0 at the method's `size_in` (the _2
+  cells the macros simulate, where it wrote _1 before). A test compares it with the decks the
+  characteriser ran, instance by instance.
 
 ## Results so far
 

@@ -4,6 +4,11 @@ Status: the whole 8-bit family (5 adders x 6 points) on the `default` 4x4 grid w
 step cap (below); three 16-bit adders at min size for the proof (reports/proof.md). Every
 number here is from this project's ngspice runs.
 
+Since issue 16 every table point is the worst over the arc's sensitising states
+(`evade/views/states.py`, README "Worst over sensitising states"); the family below was
+characterised on the two classic vectors per input before that and is to be run again
+(`proof.random.w8` in the unmet list). The sample macro in `samples/` is the new method's.
+
 ## What is built
 - `evade characterise --width W --fo FO --point P [--grid default|full|ci] [--pins bus|bits]`
   and `evade family --width W [--fos ...] [--points ...]`, in `evade/views/cli.py`.
@@ -21,7 +26,11 @@ number here is from this project's ngspice runs.
   `ci` grid; `samples/datasheet/` one datasheet of the family run.
 
 ## Method
-- Sensitising rule: see `evade/views/arcs.py`. Each a_i/b_i is toggled with every higher bit
+- Sensitising states (since issue 16): every input's candidate vectors hold every state class
+  of its arcs, are screened at two grid corners and the kept ones run on the whole grid; each
+  table point is the largest over them (`evade/views/states.py`, `evade/views/run.py`).
+- Classic sensitising rule (the first two candidates of every input; the family below used
+  only these): see `evade/views/arcs.py`. Each a_i/b_i is toggled with every higher bit
   propagating (a_k=0, b_k=1). It is run in two variants: the carry is *generated* at bit i
   (other operand 1, c_i=0), or *propagated* through bit i (other operand 0, c_i=1, lower bits
   all 1). Each table point takes the larger of the two. cin is toggled with all p_k=1 and both
