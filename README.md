@@ -224,6 +224,15 @@ fan-out vector). Outputs are written to a temporary file and renamed into place.
   rest), each at a seeded slew/load midpoint, whole-adder copies (four a session). Every
   output a copy switches is checked against its table; no delay may exceed it by more than
   5 %. It reports the worst excess and the slack the tables hold over the median vector.
+- **Measured on the committed sample** (8-bit (1,2,4) p1, ci grid, rewritten by this
+  method): 536 classes, 317 candidates screened (40 sessions, 5,900 core-s), 131 kept on the
+  2x2 grid; 10,660 core-s in all, 2,675 s on 4 jobs on an 8-core 2.0 GHz host. In CI, 20
+  random vectors each on a[6] -> s[7] and a[3] -> cout (seed 16) at the unseen midpoint:
+  worst +2.7 % above the new tables, +39.8 % above the tables of the two classic vectors
+  (tests/cases/sample_w8_fo1_2_4_p1_classic.json), so the check fails on those.
+  CI's main job (`make run VECTORS=classic`) keeps the classic vectors by cost (89 min of the
+  states method on two cores; tests/conftest.py); `make run` itself uses the states method.
+  The 8-bit family has not been run again with it (row `proof.random.w8`).
 - **One circuit per adder-point.** `evade netlist W FO --point P` writes the circuit the
   macro of P characterised; every netlist writes level 0 at the method's `size_in` (the _2
   cells the macros simulate, where it wrote _1 before). A test compares it with the decks the

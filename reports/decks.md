@@ -153,3 +153,18 @@ Our library vs SPICE: mean +5.2 %, max |.| 6.7 %.
 Pool: 1 workers, wall 3787.1 s, physical limit 3668.1 s (model loads + transients, spread over the workers or the longest session, whichever is larger), ratio 1.03x. Sessions that pool ran: knowles_w16_fo1_2_4_8.
 
 Read back from the session logs of an earlier run (wall, model load and transient times as logged then): knowles_w16_fo1_1_1_1, knowles_w16_fo1_1_2_4, knowles_w16_fo1_2_4_8, knowles_w8_fo1_1_1, knowles_w8_fo1_1_2, knowles_w8_fo1_1_4, knowles_w8_fo1_2_2, knowles_w8_fo1_2_4.
+
+## After issue 15 (measured at 5d786f3 on the previous host; not regenerated here)
+
+The tables above are the run before issue 15: one copy per size vector, the vectors applied
+slot after slot. Since then every whole-graph vector is its own copy started from its DC
+operating point, cut to its launch's cone (two levels of side drivers), two copies a session
+(README, "Cost of transistor-level truth"). Measured on the 16-bit (1,2,4,8) adder at its five
+size vectors, 8 jobs: 1 copy a session 1550 core-s and 222 s wall, 2 copies 1440 core-s and
+206 s (against 3787 s above on one worker), a 3500-transistor budget 1870 core-s and 291 s;
+the whole-graph D of the 48 adder-points moved by -0.01 to +0.48 %. Memory: a session of four
+16-bit cone copies held 3.2 GB (eight such sessions were killed for memory on 24 GB). The `evade paths-report` run that
+measured this (wall 240.5 s for the same deck in the full report) was lost with that host's
+disk before its summary was committed, so the rows `cost.whole16` and `decks.*` of the unmet
+list wait for the next run of `evade paths-report`. On this session's host a cone session
+runs about 2.8 times slower (the 8-bit (1,2,4) p1 cone macro: 2563 core-s against 920).
