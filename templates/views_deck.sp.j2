@@ -29,6 +29,8 @@ rusage all
 * {{ p.comment }}
 {% if not loop.first %}
 * a fresh operating point: started from the last transient's state it moved a 16-bit delay 1 %
+* (reset also zeroes ngspice's transient time, so it is printed first and the log's are summed)
+rusage trantime
 reset
 {% endif %}
 alter @vsrc[pwl] = [ {{ p.pwl }} ]

@@ -113,13 +113,16 @@ def run_session(session: Session, spiceinit: str) -> SessionResult:
 
 def result_from_log(name: str, log: str, labels: dict[str, str], deck, wall: float
                     ) -> SessionResult:
-    """Measurements and ngspice's own load/transient times from one session log."""
+    """Measurements and ngspice's own load/transient times from one session log. The
+    transient time is the sum of every `rusage trantime` the deck printed: each is the time
+    since the start or the last `reset` (macro decks reset before every grid point), and the
+    `rusage all` at the start prints 0."""
     values = parse_results(log, labels, deck)
     load = re.search(r"Netlist loading time\s*=\s*([0-9.eE+-]+)", log)
     trans = re.findall(r"Transient analysis time\s*=\s*([0-9.eE+-]+)", log)
     return SessionResult(name, values, wall,
                          float(load.group(1)) if load else float("nan"),
-                         float(trans[-1]) if trans else float("nan"), log)
+                         sum(float(t) for t in trans) if trans else float("nan"), log)
 
 
 def logged_wall(log: str) -> float:

@@ -124,7 +124,8 @@ fan-out vector). Outputs are written to a temporary file and renamed into place.
   last transient's state: on the 16-bit (1,2,4,8) p1 whole-adder copy of b[8] (ci grid),
   b[8] -> s[9] cell_fall at 0.5 ns / 0.01 pF read 276.8 ps after the 0.1 ns points and
   279.6 ps alone (-1.0 %), which failed `evade cone-check --width 16` (the cone copy read
-  279.6 ps either way; tests/test_views.py runs both).
+  279.6 ps either way; tests/test_views.py runs both). The reset costs ~2.7 s a point here:
+  an 8-bit cone session on the 4x4 grid took 134.0 s against 116.0 s (+15.5 %).
 - A failed `.meas` leaves ngspice's exit code 0: the harness reads every `RES` line and any
   `failed!` line and raises an error naming cell, arc, edge and point. A session that exits
   non-zero (e.g. killed by the OOM killer) is never read back by `--reuse-logs`.
