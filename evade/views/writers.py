@@ -13,8 +13,13 @@ SDF_INSTANCE = "dut"
 SDF_DESIGN = "evade_top"
 
 
-def vector_rule() -> str:
+def vector_rule(kind: str = "states") -> str:
     from evade.views.run import SCREEN_MARGIN, SCREEN_POINTS
+    if kind == "classic":
+        return " ".join("""Each table point is the larger of the two classic sensitising
+        vectors of evade/views/arcs.py (the carry generated at the launch bit, or propagated
+        through it, every higher bit propagating): not the worst over the arc's sensitising
+        states (`--vectors classic`).""".split())
     return " ".join(f"""Each table point is the largest value over the arc's sensitising
     states (evade/views/states.py): every input's vectors hold every state class of its arcs
     (classes by the static side inputs of the switching cells in the output's fan-in, the
@@ -61,6 +66,14 @@ def _thresholds(conv) -> dict:
             v = conv.delay_threshold(edge, n.split("_")[0])
         out[n] = f"{100 * v:.6g}"
     return out
+
+
+def _vector_kind(cells: list[dict]) -> str:
+    """The vector set every cell's tables were measured on (one per library)."""
+    kinds = {c.get("states", {}).get("vectors", "classic") for c in cells}
+    if len(kinds) != 1:
+        raise EvadeError(f"one library mixes tables of vector sets {sorted(kinds)}")
+    return kinds.pop()
 
 
 def liberty_text(kit, name: str, cells: list[dict], bus: bool, command: str) -> str:
@@ -112,7 +125,7 @@ def liberty_text(kit, name: str, cells: list[dict], bus: bool, command: str) -> 
                   lut_template=TEMPLATE, index_1=", ".join(_fmt(v) for v in first["slews"]),
                   index_2=", ".join(_fmt(v) for v in first["loads"]),
                   time_unit=_units(kit)["time_unit"].strip('"'),
-                  cap_name=_units(kit)["cap_name"], vector_rule=vector_rule(),
+                  cap_name=_units(kit)["cap_name"], vector_rule=vector_rule(_vector_kind(cells)),
                   nominal_slew=first["nominal_slew"], nominal_load=first["nominal_load"],
                   bus=bus, bus_type=f"evade_bus{width}", width=width, cells=out_cells)
     return text
