@@ -86,7 +86,9 @@ def test_dask_run_gives_the_local_pool_tables(kit, main_job, tmp_path, local_clu
     items = VR.items_of(VR.family(kit, fits, 8, [tuple(c["fo"])]), ["p1"])
     assert [it.cell for it in items] == [CELL]
     monkeypatch.setenv("EVADE_SCHEDULER", local_cluster)
-    got = VR.characterise(kit, items, tmp_path, "ci", progress=False)[CELL]
+    # the main job's vector set (make run VECTORS=classic in CI): the same decks, on Dask
+    got = VR.characterise(kit, items, tmp_path, "ci", progress=False,
+                          vectors=c["states"]["vectors"])[CELL]
     assert [got["slews"], got["loads"]] == [c["slews"], c["loads"]] == \
         [list(x) for x in GRIDS["ci"]]
     diff = max(abs(got["arcs"][a][t][i][j] - c["arcs"][a][t][i][j]) /
