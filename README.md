@@ -31,7 +31,11 @@ Measured from a fresh clone (`../shared/tools/ci-fresh`: `shared/` beside it, em
 `taskset -c 0,1`, 2026-12-17, the other six cores running ngspice): 15 min 21 s in all, pytest
 125 passed in 894 s (the main job `make run` inside it: effort fits and one macro afresh). A
 bare clone with no `shared/` beside it ran `make run` to the end in 7 min 19 s on two cores,
-venv install included.
+venv install included. Those times are from the first host of 2026-12-17. On the second (8
+cores at 2.0 GHz; one 8-bit cone macro took 2563 core-s there, against 920), `make run` took about 22 min of a
+two-core ci-fresh run, which was stopped after 50 min with 28 tests passed (its Dask test
+ran the states method against classic tables; fixed since): the CI time on that host is not
+measured.
 
 ## The unmet list
 
