@@ -20,7 +20,8 @@ def cli(scheduler):
 
 # each pipeline folder with commands exposes `commands` in its cli module
 COMMAND_MODULES = ("evade.effort.cli", "evade.knowles.cli", "evade.cells.cli",
-                   "evade.sizing.cli", "evade.decks.cli", "evade.views.cli", "evade.check.cli")
+                   "evade.sizing.cli", "evade.decks.cli", "evade.views.cli", "evade.check.cli",
+                   "evade.layout.cli")
 
 
 def _register():

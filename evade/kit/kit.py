@@ -168,6 +168,26 @@ class Kit:
             raise EvadeError(f"kit file '{key}' missing: {p}")
         return p
 
+    def layout_path(self, key: str) -> Path:
+        """A [layout] file: under $PDK_ROOT, or under $FLOW_HOME where it starts 'flow:'."""
+        rel = self.layout[key]
+        if rel.startswith("flow:"):
+            root = os.environ.get("FLOW_HOME")
+            if not root:
+                raise EvadeError(f"FLOW_HOME is not set (kit layout file '{key}')")
+            p = Path(root) / rel[5:]
+        else:
+            p = self.pdk_root / rel
+        if not p.exists():
+            raise EvadeError(f"kit layout file '{key}' missing: {p}")
+        return p
+
+    @property
+    def layout(self) -> dict:
+        if "layout" not in self.desc:
+            raise EvadeError(f"kit {self.name} has no [layout] table")
+        return self.desc["layout"]
+
     @property
     def prefix(self) -> str:
         return self.desc["cell_prefix"]

@@ -115,12 +115,14 @@ def copy_transistors(kit, adder, v, cone: bool = True) -> int:
 
 def build_plan(kit, adder, cell: str, point: str, workdir: Path, slews=SLEWS,
                loads=LOADS, select=None, name=None, capacitance: bool = True,
-               cone: bool = True, vecs=None, only=None) -> Plan:
+               cone: bool = True, vecs=None, only=None, dut=None,
+               settle: float = SETTLE) -> Plan:
     """vecs: the sensitising vectors, one copy each (default: the classic two per input,
     evade.views.arcs.vectors), select filters them. only: the (slew, load) index pairs to
     run (default the whole grid). capacitance=False: no pin-charge measurement (grids off the
     nominal point, e.g. the unseen points of `evade prove`). cone=False: every copy is the
-    whole adder."""
+    whole adder. dut=(subckt name, text): every copy is that subcircuit instead (ports a, b,
+    cin, s, cout in bit order, then supply and ground), e.g. a layout-extracted adder."""
     conv = kit.conventions
     tu, cu, vdd = conv.time_unit, conv.cap_unit, conv.nom_voltage
     nom = ((_grid_index(slews, NOMINAL_SLEW, "slew"), _grid_index(loads, NOMINAL_LOAD, "load"))
@@ -130,7 +132,13 @@ def build_plan(kit, adder, cell: str, point: str, workdir: Path, slews=SLEWS,
     only = None if only is None else {(i % len(slews), j % len(loads)) for i, j in only}
     from evade.knowles.cone import Subckts
     subs = Subckts(adder, f"{cell}_c")
-    sub_of = [subs.name(copy_cone(adder, v, cone)) for v in vecs]
+    if dut is not None:
+        if cone:
+            raise EvadeError("a given DUT subcircuit is the whole adder: use cone=False")
+        sub_of, sub_texts = [dut[0]] * len(vecs), [dut[1]]
+    else:
+        sub_of = [subs.name(copy_cone(adder, v, cone)) for v in vecs]
+        sub_texts = subs.texts
     ports = ([f"a[{x}]" for x in range(adder.width)] + [f"b[{x}]" for x in range(adder.width)]
              + ["cin"] + [f"s[{x}]" for x in range(adder.width)] + ["cout"])
     copies, caps = [], []
@@ -160,7 +168,7 @@ def build_plan(kit, adder, cell: str, point: str, workdir: Path, slews=SLEWS,
         for j, load in enumerate(loads):
             if only is not None and (i, j) not in only:
                 continue
-            win = max(ramp_r, ramp_f) + SETTLE + SETTLE_PER_F * load * cu
+            win = max(ramp_r, ramp_f) + settle + SETTLE_PER_F * load * cu
             t2 = T1 + win
             tstop = t2 + win
             pwl = f"0 0 {T1:.6g} 0 {T1 + ramp_r:.6g} {vdd} {t2:.6g} {vdd} {t2 + ramp_f:.6g} 0"
@@ -197,7 +205,7 @@ def build_plan(kit, adder, cell: str, point: str, workdir: Path, slews=SLEWS,
                                tmax=f"{tmax:.6g}", tstop=f"{tstop:.6g}", meas=ml))
     deck = render("views_deck.sp.j2", title=f"{cell}: {where}",
                   model_lib=kit.path("model_lib"), model_section=kit.desc["model_section"],
-                  cell_spice=kit.path("cell_spice"), subckts=subs.texts,
+                  cell_spice=kit.path("cell_spice"), subckts=sub_texts,
                   temperature=conv.nom_temperature, vdd=vdd, options=OPTIONS,
                   pwl0=points[0]["pwl"], copies=copies, caps=caps, cell=cell, points=points,
                   saves=["v(src)"] + [f"v(c{c['n']}_{o})" for c in copies for o in c["loads"]]

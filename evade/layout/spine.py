@@ -1,0 +1,168 @@
+"""`evade layout`: one adder-point through placement and routing (OpenROAD), DRC, extraction
+and GDS (Magic), LVS (Netgen), SPEF (ours from Magic, OpenRCX's), STA with each SPEF against
+ngspice on the extracted netlists. Every step has a check; a failed check is an error naming
+it, after the report is written (so the miss is on record)."""
+from __future__ import annotations
+
+import time
+from pathlib import Path
+
+from evade import EvadeError
+
+
+def adder_point(kit, fits, width: int, fo: tuple, point: str):
+    from evade.views import run as R
+    items = R.items_of(R.family(kit, fits, width, [fo]), [point])
+    if not items:
+        raise EvadeError(f"unknown point '{point}' (use p1..p6)")
+    return items[0]
+
+
+def run_spine(kit, it, work: Path, jobs=None, own_liberty: Path | None = None,
+              progress: bool = True, spice_launches: str = "all") -> dict:
+    """Every step on one adder-point; returns the facts and the checks. spice_launches:
+    'all' runs the classic vectors of every input in SPICE; 'sta' only those of the inputs
+    where OpenSTA's worst paths start (CI: one session per netlist instead of nine)."""
+    if spice_launches not in ("all", "sta"):
+        raise EvadeError(f"spice_launches must be 'all' or 'sta', not {spice_launches!r}")
+    from evade.layout import lvs as LVS
+    from evade.layout import magic as MAG
+    from evade.layout import sta as STA
+    from evade.layout import spef as SPEF
+    from evade.layout.picture import png
+    from evade.layout.pnr import place_and_route
+    from evade.layout.timing import dut_wrapper, spice_arrivals, sta_arrivals
+    from evade.layout.wires import by_level, fit_per_pitch, spef_total_caps
+    work = Path(work)
+    top = it.cell
+    t_all = time.perf_counter()
+    say = print if progress else (lambda *a, **k: None)
+    steps, checks = {}, {}
+
+    say(f"[1/7] place and route {top} (OpenROAD)")
+    pr = place_and_route(kit, it.adder, top, work)
+    steps["place_route"] = pr["step"].seconds
+    checks["displacement_um"] = pr["displacement_um"]
+    checks["netlist_mismatches"] = len(pr["mismatches"])
+    checks["route_drc"] = pr["route_drc"]
+
+    say("[2/7] DRC (Magic, drc(full))")
+    drc = MAG.drc(kit, top, pr["def_path"], work / "drc")
+    steps["drc"] = drc["step"].seconds
+    checks["drc_errors"] = drc["errors"]
+    plant = MAG.drc(kit, top, pr["def_path"], work / "drc_plant", plant_sliver=True)
+    checks["drc_plant_errors"] = plant["errors"]
+    checks["drc_plant_kinds"] = plant["rules"]
+
+    say("[3/7] extraction and GDS (Magic); the kit's KLayout DRC deck on the GDS")
+    ex = MAG.extract(kit, top, pr["def_path"], work / "extract")
+    steps["extract"] = ex["step"].seconds
+
+    from evade.layout.kdrc import klayout_drc
+    kd = klayout_drc(kit, ex["gds"], top, work / "klayout")
+    steps["klayout_drc"] = kd["step"].seconds
+    checks["klayout_drc_errors"] = kd["errors"]
+
+    say("[4/7] LVS (Netgen)")
+    lv = LVS.lvs(kit, it.adder, top, ex["lvs_netlist"], work / "lvs")
+    steps["lvs"] = lv["step"].seconds
+    checks["lvs_match"] = int(lv["match"])
+    bad = LVS.lvs(kit, it.adder, top, ex["lvs_netlist"], work / "lvs_miswire", miswire=True)
+    checks["lvs_miswire_match"] = int(bad["match"])
+
+    say("[5/7] SPEF (ours from Magic; OpenRCX) and OpenSTA reading them")
+    t0 = time.perf_counter()
+    verilog = work / f"{top}.v"
+    spef_magic = work / f"{top}.magic.spef"
+    spef_facts = SPEF.write_spef_from_magic(kit, ex["c_netlist"], verilog, top, spef_magic)
+    steps["spef_write"] = time.perf_counter() - t0
+    reads = {}
+    for tag, path in (("magic", spef_magic), ("openrcx", pr["spef_openrcx"])):
+        r = STA.read_spef_check(kit, verilog, top, path, work / f"read_{tag}")
+        reads[tag] = r
+    checks["spef_read_lines"] = sum(r["lines_printed"] for r in reads.values())
+    checks["spef_unannotated"] = sum(r["unannotated"] for r in reads.values())
+    caps_m, caps_r = spef_total_caps(spef_magic), spef_total_caps(pr["spef_openrcx"])
+    cap_rows, cap_median = SPEF.compare_caps(spef_magic, pr["spef_openrcx"])
+    # planted miss: our SPEF without one lateral net must be caught, naming the net
+    spef_plant = plant_spef_miss(spef_magic, verilog, work / "spef_plant", kit)
+    checks["spef_plant_named"] = int(spef_plant["named"])
+
+    say("[6/7] STA with each SPEF against ngspice on the extracted netlists")
+    t0 = time.perf_counter()
+    libs = {"kit": kit.liberty}
+    if own_liberty is not None:
+        libs["ours"] = Path(own_liberty)
+    sta = {}
+    for lname, lib in libs.items():
+        for sname, sp in (("none", None), ("magic", spef_magic),
+                          ("openrcx", pr["spef_openrcx"])):
+            sta[(lname, sname)] = sta_arrivals(kit, verilog, top, lib, sp, work / "sta",
+                                               f"{lname}_{sname}")
+    steps["sta"] = time.perf_counter() - t0
+    t0 = time.perf_counter()
+    launches = None
+    if spice_launches == "sta":
+        launches = sorted({start for arr in sta.values() for _, start in arr.values()})
+    spice = {"schematic": spice_arrivals(kit, it.adder, top, work / "spice_schematic",
+                                         jobs=jobs, tag="schematic", launches=launches)}
+    for tag, key, sub in (("extracted_c", "c_netlist", top),
+                          ("extracted_rc", "rc_netlist", ex["rc_subckt"])):
+        dut = dut_wrapper(ex[key], sub, it.adder.width)
+        spice[tag] = spice_arrivals(kit, it.adder, top, work / f"spice_{tag}", dut=dut,
+                                    jobs=jobs, tag=tag, launches=launches)
+    steps["spice"] = time.perf_counter() - t0
+
+    say("[7/7] picture and wires")
+    picture = work / f"{top}.png"
+    steps["picture"] = png(ex["gds"], top, picture, kit=kit).seconds
+    wires_m = by_level(it.adder, caps_m)
+    wires_r = by_level(it.adder, caps_r)
+    fit_m = fit_per_pitch([(w["span"], w["cap_ff"]) for w in wires_m if w["level"] >= 1])
+    fit_r = fit_per_pitch([(w["span"], w["cap_ff"]) for w in wires_r if w["level"] >= 1])
+    steps["all"] = time.perf_counter() - t_all
+    return dict(top=top, adder=it.adder.name, spice_launches=launches or "all", point=it.point.name, placement=pr["placement"],
+                steps=steps, checks=checks, drc_kinds=drc["kinds"], reads=reads,
+                cap_rows=cap_rows, cap_median=cap_median, spef_facts=spef_facts,
+                spef_plant=spef_plant, sta=sta, spice=spice, picture=picture,
+                wires_magic=wires_m, wires_openrcx=wires_r, fit_magic=fit_m,
+                fit_openrcx=fit_r, facts=dict(pnr=pr["step"].facts))
+
+
+# the spine's checks and what each must be (a planted miss must be caught)
+CHECKS = {"displacement_um": ("max", 0.0), "netlist_mismatches": ("max", 0),
+          "route_drc": ("max", 0), "drc_errors": ("max", 0), "drc_plant_errors": ("min", 1),
+          "klayout_drc_errors": ("max", 0),
+          "lvs_match": ("min", 1), "lvs_miswire_match": ("max", 0),
+          "spef_read_lines": ("max", 0), "spef_unannotated": ("max", 0),
+          "spef_plant_named": ("min", 1)}
+
+
+# the net the planted SPEF miss removes: a level-2 lateral net of the 8-bit adders
+PLANT_NET = "G2_4"
+
+
+def plant_spef_miss(spef: Path, verilog: Path, work: Path, kit, net: str = PLANT_NET) -> dict:
+    """Our SPEF with net's *D_NET block removed: the missing-net check must name it."""
+    import re
+    from evade.atomic import write_text
+    from evade.layout.spef import spef_missing_nets
+    text = Path(spef).read_text()
+    cut = re.sub(rf"^\*D_NET {re.escape(net)} .*?^\*END\s*$\n?", "", text, flags=re.M | re.S)
+    if cut == text:
+        raise EvadeError(f"planted SPEF miss: net {net} not in {spef}")
+    bad = Path(work) / Path(spef).name
+    write_text(bad, cut)
+    lay = kit.layout
+    missing = spef_missing_nets(bad, verilog, {lay["power_net"], lay["ground_net"]})
+    return dict(net=net, missing=missing, named=missing == [net],
+                message=f"missing-net check named {missing}")
+
+
+def failed_checks(checks: dict) -> list[str]:
+    out = []
+    for k, (side, bound) in CHECKS.items():
+        v = checks.get(k)
+        if v is None or (side == "max" and v > bound) or (side == "min" and v < bound):
+            out.append(f"{k} = {v} ({side} {bound})")
+    return out

@@ -80,6 +80,7 @@ evade prove --plant all               # planted faults must be caught
 evade unmet [--unmet-only] [--strict] # the brief's rows not yet met, with their figures
 evade cone-check --width 8            # cone-reduced decks against whole-adder decks
 evade --scheduler tcp://HOST:PORT family --width 8   # any pool on a Dask scheduler
+evade layout --width 8 --fo 1,2,4 --point p1   # place, route, DRC, LVS, extract, SPEF, STA vs SPICE
 ```
 
 Every command prints a one-line `error: ...` and exits non-zero on bad input (unknown cell,
@@ -99,8 +100,9 @@ fan-out vector). Outputs are written to a temporary file and renamed into place.
 | `evade/decks/` | three-path and whole-carry-graph decks, Yosys mapping, OpenSTA cross-check, W-D |
 | `evade/views/` | macro Liberty, Verilog with specify, SDF, datasheets |
 | `evade/check/` | the papers' tables parsed by code (`references.py`), planted faults (`plants.py`) |
+| `evade/layout/` | bit-sliced placement, OpenROAD place and route, Magic DRC and extraction, Netgen LVS, SPEF writer, STA against extracted SPICE |
 | `templates/` | jinja2 deck, netlist, report templates |
-| `tcl/` | OpenSTA scripts |
+| `tcl/` | OpenSTA, OpenROAD, Magic and Netgen scripts |
 | `tests/cases/` | inputs this project writes; `tests/fixtures/` files taken from elsewhere |
 | `reports/` | short committed reports; bulk results go to ignored `build/` and `out/` |
 
@@ -242,6 +244,40 @@ fan-out vector). Outputs are written to a temporary file and renamed into place.
   macro of P characterised; every netlist writes level 0 at the method's `size_in` (the _2
   cells the macros simulate, where it wrote _1 before). A test compares it with the decks the
   characteriser ran, instance by instance.
+
+## Layout spine (issue 17)
+
+`evade layout --width 8 --fo 1,2,4 --point p1` takes the circuit the p1 macro characterised
+through every layout step, each with a check that fails the command (and CI) on a miss;
+`reports/layout.md` holds the figures and a picture.
+
+- **Placement** (`evade/layout/place.py`, `tcl/layout_pnr.tcl`): plain OpenROAD Tcl. Bit i
+  sits in column i and prefix level j in its own band of rows, so a lateral wire at level j
+  spans 2^j bit pitches. A column is a tap cell plus the widest cell (14 unithd sites,
+  6.44 um: xor2_2 takes 13). Cells of one level and column fill the band's rows first-fit.
+  Every location is computed in Python and checked after `detailed_placement`: no cell
+  moved, and the DEF has the generator's instances and connections. Supply: met1 rails and
+  met4 straps (met5 needs a core over 28.8 um tall: PDN-0185). The Verilog loses every
+  `` `ifdef USE_POWER_PINS `` block first (OpenROAD ignores `` `ifdef `` silently).
+- **DRC:** Magic `drc(full)` on the flattened top must give 0 (checked hierarchically, the
+  cells alone give 66 well and latch-up errors that the taps cure in context). A planted
+  0.1 um met1 square must give met1.1/met1.6 errors. The kit's KLayout deck runs too.
+- **LVS:** Netgen with the kit's setup, Magic's netlist against `Adder.spice()`. Names are
+  aligned by rule (`evade/layout/lvs.py`), and a schematic with two inputs of one instance
+  swapped must not match.
+- **Extraction and SPEF:** Magic `extract all; ext2spice cthresh 0` (hierarchical, C) and
+  a flat `extresist` netlist (RC). Magic writes no SPEF; `evade/layout/spef.py` writes IEEE
+  1481 SPEF from its C netlist (one node per net, its pins joined by 1 mOhm: OpenSTA
+  dropped the wire capacitance when they were left unjoined). OpenRCX writes the other
+  SPEF. OpenSTA must read both and print nothing, with 0 unannotated nets. A SPEF with one
+  net removed must be caught, naming the net.
+- **STA against SPICE:** OpenSTA (the kit's Liberty; ours where `--own-liberty` holds every
+  cell) with no SPEF and with each one. It is compared with ngspice on the schematic, the
+  C-extracted and the RC-extracted netlists: whole adder per copy, the classic vectors, the
+  nominal 0.1 ns / 0.01 pF.
+- **CI** (`tests/test_layout.py`) runs the whole spine on this adder. SPICE there runs only
+  the vectors of the inputs where OpenSTA's worst paths start (b[0]), which is 3 sessions
+  instead of 27. It took 89 s on two cores.
 
 ## Results so far
 
