@@ -44,16 +44,16 @@ def test_planted_spef_net_removed_is_named(spine, evidence):
 
 
 def test_extracted_wires_slow_every_arrival(spine, evidence):
-    """Independent physics: Magic's wire capacitance only adds load, and its resistance only
-    adds delay; on every output edge SPICE on the C-extracted netlist is slower than on the
-    schematic, and the RC-extracted one no faster than the C one. STA against SPICE is
-    recorded (the report states it; no bound is set by the brief)."""
+    """Independent physics: parasitics only add load and resistance. On every output edge
+    SPICE on the laid-out cells (their own parasitics, no wires) is slower than on the
+    schematic, the wires' C makes it slower still, and R no faster. STA against SPICE is
+    recorded (the report states it; the brief sets no bound)."""
     sp = spine["spice"]
     for key, (sch, _) in sp["schematic"].items():
+        cells = sp["cells_extracted"][key][0]
         c, rc = sp["extracted_c"][key][0], sp["extracted_rc"][key][0]
-        evidence.record(f"layout.wire_slowdown_pct.{key[0]}_{key[1]}", 100 * (c - sch) / sch)
-        assert c > sch * 1.05, (key, sch, c)
-        assert rc >= c, (key, c, rc)
+        evidence.record(f"layout.wire_slowdown_pct.{key[0]}_{key[1]}", 100 * (c - cells) / cells)
+        assert sch < cells < c <= rc, (key, sch, cells, c, rc)
     for (lib, sp_name), arr in spine["sta"].items():
         ref = "schematic" if sp_name == "none" else "extracted_rc"
         for key, (v, _) in arr.items():

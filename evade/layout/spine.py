@@ -106,9 +106,11 @@ def run_spine(kit, it, work: Path, jobs=None, own_liberty: Path | None = None,
         launches = sorted({start for arr in sta.values() for _, start in arr.values()})
     spice = {"schematic": spice_arrivals(kit, it.adder, top, work / "spice_schematic",
                                          jobs=jobs, tag="schematic", launches=launches)}
-    for tag, key, sub in (("extracted_c", "c_netlist", top),
-                          ("extracted_rc", "rc_netlist", ex["rc_subckt"])):
-        dut = dut_wrapper(ex[key], sub, it.adder.width)
+    # the cells as laid out without the wires' C, then with it, then with R as well
+    for tag, key, sub, wires in (("cells_extracted", "c_netlist", top, False),
+                                 ("extracted_c", "c_netlist", top, True),
+                                 ("extracted_rc", "rc_netlist", ex["rc_subckt"], True)):
+        dut = dut_wrapper(ex[key], sub, it.adder.width, wires=wires)
         spice[tag] = spice_arrivals(kit, it.adder, top, work / f"spice_{tag}", dut=dut,
                                     jobs=jobs, tag=tag, launches=launches)
     steps["spice"] = time.perf_counter() - t0

@@ -115,12 +115,31 @@ def _rename_subckts(text: str, prefix: str) -> str:
     return "\n".join(lines)
 
 
+def _drop_top_caps(text: str, top: str) -> str:
+    """The netlist without the capacitors of subckt `top` (its wires); the cells' own
+    subckts keep theirs."""
+    out, inside = [], False
+    for ln in re.sub(r"\n\+", " ", text).splitlines():
+        low = ln.lower()
+        if low.startswith(".subckt") and ln.split()[1] == top:
+            inside = True
+        elif low.startswith(".ends"):
+            inside = False
+        elif inside and ln[:1] in "Cc":
+            continue
+        out.append(ln)
+    return "\n".join(out)
+
+
 def dut_wrapper(netlist: Path, top: str, width: int, name: str = "evade_layout_dut",
-                prefix: str = "evx_") -> tuple:
+                prefix: str = "evx_", wires: bool = True) -> tuple:
     """(name, text): the extracted netlist's subcircuits (renamed with prefix) and a wrapper
     with the macro deck's port order (a, b, cin, s, cout in bit order, supply, ground), ports
-    matched by name."""
+    matched by name. wires=False drops the top's capacitors (the cells as laid out, no
+    wiring) from a hierarchical netlist."""
     text = Path(netlist).read_text()
+    if not wires:
+        text = _drop_top_caps(text, top)
     m = re.search(rf"^\.subckt\s+{re.escape(top)}\s+(.*?)$((?:\n\+.*$)*)", text,
                   re.M | re.I)
     if not m:
