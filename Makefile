@@ -10,7 +10,7 @@ BUILD ?= build
 # classic: the two classic vectors per input (CI's reader tests, by cost: see tests/conftest.py)
 VECTORS ?= states
 
-.PHONY: run test install clean unmet release
+.PHONY: run test install clean unmet release layout
 
 $(STAMP): pyproject.toml
 	@command -v $(PY) >/dev/null || { echo "error: $(PY) not found"; exit 1; }
@@ -28,6 +28,12 @@ run: $(STAMP)
 	$(BIN)/evade fit --no-paper --out $(OUT) --build $(BUILD)/fit
 	$(BIN)/evade show 8 1,2,4 --out $(OUT)
 	$(BIN)/evade characterise --width 8 --fo 1,2,4 --point p1 --grid ci --vectors $(VECTORS) --fits $(OUT)/effort_fits.json --out $(OUT)
+
+# The layout spine of the main job's adder (8-bit (1,2,4) p1): OpenROAD, Magic, Netgen,
+# OpenSTA, ngspice -> reports/layout.md. Needs the effort fits `make run` writes.
+layout: $(STAMP)
+	@test -f $(OUT)/effort_fits.json || $(BIN)/evade fit --no-paper --out $(OUT) --build $(BUILD)/fit
+	$(BIN)/evade layout --width 8 --fo 1,2,4 --point p1 --fits $(OUT)/effort_fits.json --build $(BUILD)/layout
 
 test: $(STAMP)
 	$(BIN)/pytest -q

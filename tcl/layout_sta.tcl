@@ -1,13 +1,13 @@
 # EVADE layout: OpenSTA reads a SPEF onto the routed netlist and reports its annotation.
 # Sourced after a parameter file that sets:
-#   lib netlist top spef (empty: no parasitics); outputs {port ...} (empty: no arrivals),
+#   libs (Liberty files) netlist top spef (empty: no parasitics); outputs {port ...} (empty: no arrivals),
 #   slew (Liberty time units),
 #   load (Liberty cap units)
 # Prints EVADE_SPEF_BEGIN / EVADE_SPEF_END around read_spef (anything between is its
 # complaint), "UNANNOTATED <kind> <net> <driver>" per driver report_parasitic_annotation
 # lists, "EVADE unannotated <n>", and per output and edge
 # "ARRIVAL <port> <edge> <arrival> <startpoint>".
-read_liberty $lib
+foreach lib $libs { read_liberty $lib }
 read_verilog $netlist
 link_design $top
 

@@ -15,9 +15,9 @@ from evade import EvadeError
 @click.option("--point", default="p1", show_default=True, help="Sizing point p1..p6.")
 @click.option("--fits", default="out/effort_fits.json", show_default=True,
               type=click.Path(dir_okay=False), help="effort_fits.json (sizing point only).")
-@click.option("--own-liberty", default=None, type=click.Path(dir_okay=False),
-              help="Our cell Liberty (`evade cells` with every cell of the adder) for a second "
-                   "STA column.")
+@click.option("--own-liberty", multiple=True, type=click.Path(dir_okay=False, exists=True),
+              help="Our cell Liberty (`evade cells`), repeatable; together they must hold "
+                   "every cell of the adder: a second STA column.")
 @click.option("--build", default="build/layout", show_default=True,
               type=click.Path(file_okay=False), help="Work folder (DEF, GDS, SPEF, logs).")
 @click.option("--report", default="reports/layout.md", show_default=True,
@@ -36,7 +36,7 @@ def layout_cmd(width, fo_text, point, fits, own_liberty, build, report, jobs):
     kit = Kit()
     it = adder_point(kit, load_fits(Path(fits)), width, _fo(width, fo_text), point)
     res = run_spine(kit, it, Path(build) / it.cell, jobs=jobs,
-                    own_liberty=Path(own_liberty) if own_liberty else None)
+                    own_liberty=[Path(x) for x in own_liberty])
     path = write_report(res, Path(report), command=_command(width, fo_text, point,
                                                              own_liberty))
     click.echo(f"wrote {path}")

@@ -14,7 +14,7 @@ def place_and_route(kit, adder, top: str, work: Path) -> dict:
     """Run tcl/layout_pnr.tcl on the adder; return the step, the placement and the checks:
     displacement of every logic cell from its planned site (um), netlist mismatches,
     detailed-route DRC count."""
-    work = Path(work)
+    work = Path(work).resolve()
     pl = plan(kit, adder)
     text = strip_power_pins(adder.verilog()).replace(f"module {adder.name} ", f"module {top} ")
     write_text(work / f"{top}.v", text)

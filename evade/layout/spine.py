@@ -18,7 +18,7 @@ def adder_point(kit, fits, width: int, fo: tuple, point: str):
     return items[0]
 
 
-def run_spine(kit, it, work: Path, jobs=None, own_liberty: Path | None = None,
+def run_spine(kit, it, work: Path, jobs=None, own_liberty=None,
               progress: bool = True, spice_launches: str = "all") -> dict:
     """Every step on one adder-point; returns the facts and the checks. spice_launches:
     'all' runs the classic vectors of every input in SPICE; 'sta' only those of the inputs
@@ -33,7 +33,7 @@ def run_spine(kit, it, work: Path, jobs=None, own_liberty: Path | None = None,
     from evade.layout.pnr import place_and_route
     from evade.layout.timing import dut_wrapper, spice_arrivals, sta_arrivals
     from evade.layout.wires import by_level, fit_per_pitch, spef_total_caps
-    work = Path(work)
+    work = Path(work).resolve()
     top = it.cell
     t_all = time.perf_counter()
     say = print if progress else (lambda *a, **k: None)
@@ -91,8 +91,8 @@ def run_spine(kit, it, work: Path, jobs=None, own_liberty: Path | None = None,
     say("[6/7] STA with each SPEF against ngspice on the extracted netlists")
     t0 = time.perf_counter()
     libs = {"kit": kit.liberty}
-    if own_liberty is not None:
-        libs["ours"] = Path(own_liberty)
+    if own_liberty:
+        libs["ours"] = [Path(x) for x in own_liberty]
     sta = {}
     for lname, lib in libs.items():
         for sname, sp in (("none", None), ("magic", spef_magic),

@@ -21,9 +21,11 @@ def read_spef_check(kit, verilog: Path, top: str, spef: Path, work: Path, tag: s
     unannotated or partially so, unannotated_nets, arrivals {(port, edge): (arrival in
     Liberty time units, startpoint)} for `outputs`, step). slew/load in Liberty units."""
     work = Path(work).resolve()
+    libs = [kit.liberty] if liberty is None else (
+        list(liberty) if isinstance(liberty, (list, tuple)) else [liberty])
     params = work / f"sta_{tag}.tcl"
     write_text(params, "\n".join([
-        f"set lib {_tcl_word(Path(liberty or kit.liberty).resolve())}",
+        "set libs [list " + " ".join(_tcl_word(Path(x).resolve()) for x in libs) + "]",
         f"set netlist {_tcl_word(Path(verilog).resolve())}",
         f"set top {top}",
         f"set spef {_tcl_word(Path(spef).resolve()) if spef else '{}'}",
