@@ -56,6 +56,7 @@ def write_report(res, report: Path, command: str) -> Path:
         d["r"].append(rcx[w["net"]])
     level_rows = [dict(level=lv, span=sp, n=len(d["m"]), magic=statistics.mean(d["m"]),
                        rcx=statistics.mean(d["r"])) for (lv, sp), d in sorted(levels.items())]
+    lateral = [dict(w, rcx=rcx[w["net"]]) for w in res["wires_magic"] if w["span"] > 0]
     check_rows = [(k, res["checks"][k], f"{side} {b}") for k, (side, b) in CHECKS.items()]
     text = render("layout_report.md.j2", command=command, commit=state["commit"],
                   dirty=state["code_dirty"], top=res["top"], adder=res["adder"],
@@ -65,7 +66,8 @@ def write_report(res, report: Path, command: str) -> Path:
                   cap_median=statistics.median(ratios), cap_min=min(ratios),
                   cap_max=max(ratios), fit_magic=res["fit_magic"],
                   fit_openrcx=res["fit_openrcx"], level_rows=level_rows, slew=SLEW_NS,
-                  load=LOAD_PF, arrival_table=table, launches=res["spice_launches"])
+                  load=LOAD_PF, arrival_table=table, launches=res["spice_launches"],
+                  lateral=lateral)
     write_text(report, text)
     figures = {k: v for k, v in res["checks"].items() if not isinstance(v, (list, dict))}
     figures.update(errs)
