@@ -90,6 +90,7 @@ library ("{{ name }}") {
 {% for p in g.pins %}
 {{ g.indent }}        pin ("{{ p.name }}") {
 {{ g.indent }}            direction : "output";
+{{ g.indent }}            function : "{{ p.function }}";
 {% for t in p.timing %}
 {{ g.indent }}            timing () {
 {{ g.indent }}                related_pin : "{{ t.pin }}";

@@ -12,7 +12,7 @@ import pytest
 from evade import EvadeError
 from evade.cells.check import check_liberty
 from evade.cells.grid import N_INDEX
-from evade.cells.run import SHIPPED_BOUND, UNSEEN_BOUND, run_cells, sta_messages
+from evade.cells.run import run_cells, shipped_fails, sta_messages, unseen_fails
 
 from conftest import CASES
 
@@ -33,14 +33,14 @@ def test_unseen_points_within_bound(run):
     """Table bilinear lookup vs fresh ngspice runs between the indices."""
     unseen = run["validation"]["unseen"]
     assert len(unseen) == 4 * 4  # inv A, nand2 A, B, buf A x four tables
-    bad = [(a["arc"], a["worst"], a["worst_point"]) for a in unseen if a["worst"] > UNSEEN_BOUND]
+    bad = [(a["arc"], a["worst"], a["worst_point"]) for a in unseen_fails(unseen)]
     assert not bad, bad
 
 
 @pytest.mark.spice
 def test_shipped_median_within_bound(run):
     shipped = run["validation"]["shipped"]
-    bad = [(a["arc"], a["median"]) for a in shipped if a["median"] > SHIPPED_BOUND]
+    bad = [(a["arc"], a["median"]) for a in shipped_fails(shipped)]
     assert not bad, bad
 
 

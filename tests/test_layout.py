@@ -64,11 +64,11 @@ def test_extracted_wires_slow_every_arrival(spine, evidence):
 def test_each_check_fails_just_past_its_limit():
     """Every spine check, set one step past its bound on its side, is reported failed; at the
     bound it passes."""
-    good = {k: b for k, (_, b) in CHECKS.items()}
+    good = {k: g.bound for k, g in CHECKS.items()}
     assert failed_checks(good) == []
-    for k, (side, b) in CHECKS.items():
-        step = 0.001 if isinstance(b, float) else 1
-        bad = dict(good, **{k: b + step if side == "max" else b - step})
+    for k, g in CHECKS.items():
+        step = 0.001 if isinstance(g.bound, float) else 1
+        bad = dict(good, **{k: g.bound + step if g.side == "max" else g.bound - step})
         assert [x.split(" = ")[0] for x in failed_checks(bad)] == [k]
 
 

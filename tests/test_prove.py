@@ -4,7 +4,7 @@ import json
 import shutil
 from pathlib import Path
 
-from evade.check.prove import MACRO_TOLERANCE, macro_unseen
+from evade.check.prove import macro_unseen, macro_within
 
 ROOT = Path(__file__).resolve().parents[1]
 SAMPLE = ROOT / "samples" / "knowles_w8_fo1_2_4_p1.json"
@@ -20,7 +20,7 @@ def test_sample_macro_at_unseen_point(kit, tmp_path):
                      progress=False)
     m = r["macros"]["knowles_w8_fo1_2_4_p1"]
     assert m["points"] == 97 * 4          # every arc, four tables, one unseen point
-    assert abs(m["worst_delay"][0]) <= MACRO_TOLERANCE, m["worst_delay"]
+    assert macro_within(m), m["worst_delay"]
 
 
 CLASSIC = Path(__file__).parent / "cases" / "sample_w8_fo1_2_4_p1_classic.json"
@@ -34,8 +34,8 @@ def test_random_vectors_against_the_sample(kit, tmp_path, evidence):
     copies: no delay above the committed sample's tables by more than 5 %. The same runs
     against the sample's tables before issue 16 (the two classic vectors per input,
     tests/cases/sample_w8_fo1_2_4_p1_classic.json) must exceed them by more than 5 %."""
-    from evade.check.prove import (RANDOM_TOLERANCE, random_errors, random_plans,
-                                   random_summary, random_vectors)
+    from evade.check.prove import (random_errors, random_plans, random_summary,
+                                   random_vectors, random_within)
     from evade.knowles import build_adder
     from evade.sizing.model import SIZE_IN
     from evade.spice import run_pool, spiceinit_text
@@ -53,5 +53,5 @@ def test_random_vectors_against_the_sample(kit, tmp_path, evidence):
     evidence.record("random.sample_worst_excess_pct", 100 * now["worst_excess"])
     evidence.record("random.classic_worst_excess_pct", 100 * before["worst_excess"])
     assert now["drawn"] >= RANDOM_N * len(RANDOM_ARCS)
-    assert before["worst_excess"] > RANDOM_TOLERANCE, before
-    assert now["worst_excess"] <= RANDOM_TOLERANCE, now
+    assert not random_within(before), before
+    assert random_within(now), now

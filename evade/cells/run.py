@@ -16,9 +16,8 @@ from evade.cells.char import DEFAULT_CELLS, characterise, plan_unseen
 from evade.cells.check import check_liberty
 from evade.cells.grid import N_INDEX, POSITIONS, STUDY_EVEN_WORST, STUDY_WORST
 from evade.cells.liberty import LIB_NAME, write_library
+from evade.check.gates import READERS_SILENT, SHIPPED_PLAIN, UNSEEN_CELL
 
-UNSEEN_BOUND = 0.05   # issue 3: worst unseen-point error per arc
-SHIPPED_BOUND = 0.25  # issue 3: median error per arc against the shipped tables
 STA_SCRIPT = ROOT / "tcl" / "cells_read.tcl"
 
 
@@ -34,6 +33,21 @@ def sta_messages(lib: Path) -> list[str]:
     if p.returncode != 0 and not lines:
         lines = [f"sta exited {p.returncode}"]
     return lines
+
+
+def sta_reads_silently(lib: Path) -> bool:
+    """The readers gate on OpenSTA reading the library."""
+    return READERS_SILENT.passes(len(sta_messages(lib)))
+
+
+def unseen_fails(arcs: list[dict]) -> list[dict]:
+    """Arcs whose worst unseen-point error leaves the unseen-cell gate."""
+    return [a for a in arcs if not UNSEEN_CELL.passes(a["worst"])]
+
+
+def shipped_fails(arcs: list[dict], gate=SHIPPED_PLAIN) -> list[dict]:
+    """Arcs whose median error against the shipped tables leaves the gate."""
+    return [a for a in arcs if not gate.passes(a["median"])]
 
 
 def run_cells(kit, cells=DEFAULT_CELLS, out=Path("out"), build=Path("build"), jobs=None,
@@ -83,7 +97,8 @@ def run_cells(kit, cells=DEFAULT_CELLS, out=Path("out"), build=Path("build"), jo
             write_summary(report, {
                 "cells": len(data), "tables": len(unseen),
                 "unseen_worst_pct": 100 * max(a.worst for a in unseen),
-                "unseen_tables_over_bound": sum(a.worst > UNSEEN_BOUND for a in unseen),
+                "unseen_tables_over_bound": sum(not UNSEEN_CELL.passes(a.worst)
+                                                for a in unseen),
                 "shipped_median_max_pct": 100 * max(a.median for a in shipped),
                 "shipped_arcs": len(shipped), "sta_lines": len(msgs),
                 "index_points": index_points, "wall_s": wall},
@@ -124,9 +139,9 @@ def write_report(kit, summary, path: Path, cells):
         by_type.setdefault(a["table"], []).append(a["median"])
     pts = sum(c["points"] for c in summary["cells"])
     text = render("cells_report.md.j2", s=summary, v=v, cells=cells,
-                  unseen_bound=UNSEEN_BOUND, shipped_bound=SHIPPED_BOUND,
-                  unseen_fail=[a for a in v["unseen"] if a["worst"] > UNSEEN_BOUND],
-                  shipped_fail=[a for a in v["shipped"] if a["median"] > SHIPPED_BOUND],
+                  unseen_bound=UNSEEN_CELL.bound, shipped_bound=SHIPPED_PLAIN.bound,
+                  unseen_fail=unseen_fails(v["unseen"]),
+                  shipped_fail=shipped_fails(v["shipped"]),
                   by_type={t: (float(np.median(x)), float(np.max(x))) for t, x in by_type.items()},
                   s_per_point=sum(c["session_s"] for c in summary["cells"]) / pts,
                   points=pts, peer=peer, kit=kit.name,
@@ -139,7 +154,7 @@ def write_report(kit, summary, path: Path, cells):
 
 def _notes(v, cells_summary) -> dict:
     """Where the unseen-point bound fails, from the numbers."""
-    fails = [a for a in v["unseen"] if a["worst"] > UNSEEN_BOUND]
+    fails = unseen_fails(v["unseen"])
     by_t = {}
     for a in fails:
         by_t.setdefault(a["table"], []).append(a)
@@ -149,7 +164,7 @@ def _notes(v, cells_summary) -> dict:
         parts.append(f"{t}: {len(xs)} (worst {max(a['worst'] for a in xs):.1%}; at input slew "
                      f"{', '.join(f'{x:g}' for x in slews)})")
     note = ("**Criterion 1 is not met**: " + f"{len(fails)} of {len(v['unseen'])} arc tables "
-            "exceed 5%: " + "; ".join(parts) + "."
+            f"exceed {UNSEEN_CELL.pct:g}%: " + "; ".join(parts) + "."
             ) if fails else ""
     heavy = sorted(cells_summary, key=lambda c: -c["session_s"])[:3]
     rt = ("The largest sessions were " + ", ".join(f"{c['cell']} ({c['session_s']:.0f} s)"

@@ -39,7 +39,35 @@ def load_brief(path: Path = BRIEF) -> list[dict]:
         ids.add(r["id"])
         if r["source"].split(":")[0] not in SOURCES:
             raise EvadeError(f"brief row {r['id']}: unknown source {r['source']}")
+        for chk in r["check"]:
+            if "gate" in chk:
+                _resolve_gate(r["id"], chk)
     return rows
+
+
+def _resolve_gate(row_id: str, chk: dict) -> None:
+    """A check naming a gate takes its bound from evade/check/gates.py (in percent for a
+    fraction); `past = true` asks for the figure beyond it (a miss the check must catch)."""
+    from evade.check.gates import gate
+    try:
+        g = gate(chk["gate"])
+    except EvadeError as e:
+        raise EvadeError(f"brief row {row_id}: {e}") from None
+    if any(k in chk for k in ("min", "max", "above", "below")):
+        raise EvadeError(f"brief row {row_id}: gate {g.name} and a bound of its own")
+    keys = chk["figure"] if isinstance(chk["figure"], list) else [chk["figure"]]
+    if g.unit == "fraction" and not all(k.endswith("_pct") for k in keys):
+        raise EvadeError(f"brief row {row_id}: gate {g.name} is a fraction; its figure "
+                         f"must be a percentage (*_pct), not {', '.join(keys)}")
+    b = g.in_brief()
+    if chk.get("past"):
+        if g.side == "abs":
+            raise EvadeError(f"brief row {row_id}: past a two-sided gate ({g.name})")
+        chk["above" if g.side == "max" else "below"] = b
+    elif g.side == "abs":
+        chk["min"], chk["max"] = -b, b
+    else:
+        chk[g.side] = b
 
 
 def _read(path: Path) -> dict | None:
@@ -138,11 +166,16 @@ def evaluate(row: dict, ev: Evidence) -> Status:
         st.figures.append(f"{name} = {_fmt(v)}")
         bad = isinstance(v, (int, float)) and not math.isfinite(v)
         lo, hi = chk.get("min"), chk.get("max")
+        over, under = chk.get("above"), chk.get("below")     # strict: past a gate
         if lo is not None and not (bad or v >= lo):
             st.met, st.why = False, st.why or f"{name} below {lo}"
         if hi is not None and not (bad or v <= hi):
             st.met, st.why = False, st.why or f"{name} above {hi}"
-        if bad and (lo is not None or hi is not None):
+        if over is not None and not (bad or v > over):
+            st.met, st.why = False, st.why or f"{name} not above {over}"
+        if under is not None and not (bad or v < under):
+            st.met, st.why = False, st.why or f"{name} not below {under}"
+        if bad and any(x is not None for x in (lo, hi, over, under)):
             st.met, st.why = False, st.why or f"{name} is {v}"
     for key in row.get("show", []):
         if figs.get(key) is not None:

@@ -76,8 +76,8 @@ def prove(plants, list_only, fits, build, widths, fos, points, out, jobs, report
         return
     from evade.atomic import write_text
     import numpy as np
-    from evade.check.prove import (MACRO_TOLERANCE, RANDOM_TOLERANCE, macro_random,
-                                   macro_unseen)
+    from evade.check.gates import RANDOM_EXCESS, TIMED_PATH
+    from evade.check.prove import macro_random, macro_unseen, macro_within, random_within
     from evade.sizing.run import load_fits
     from evade.spice import render
     from evade.decks.run import SIXTEEN
@@ -102,14 +102,13 @@ def prove(plants, list_only, fits, build, widths, fos, points, out, jobs, report
                               points=[p.strip() for p in points.split(",")] if points else None,
                               reuse=reuse_logs)
             rnd = dict(n=n_random, seed=seed, sessions=rr["sessions"], wall=rr["wall_s"],
-                       macros=sorted(rr["macros"].items()), tol=RANDOM_TOLERANCE,
+                       macros=sorted(rr["macros"].items()), tol=RANDOM_EXCESS.bound,
                        worst=max(m["worst_excess"] for m in rr["macros"].values()),
-                       n_ok=sum(m["worst_excess"] <= RANDOM_TOLERANCE
-                                for m in rr["macros"].values()))
+                       n_ok=sum(random_within(m) for m in rr["macros"].values()))
         sections.append(dict(random=rnd,
             width=width, sessions=r["sessions"], wall=r["wall_s"], macros=macros,
             worst=max(abs(m["worst_delay"][0]) for _, m in macros),
-            n_ok=sum(abs(m["worst_delay"][0]) <= MACRO_TOLERANCE for _, m in macros),
+            n_ok=sum(macro_within(m) for _, m in macros),
             adders=len({name.rsplit("_p", 1)[0] for name, _ in macros}),
             points=points or "all six"))
     grid = ", ".join(f"{k}" for k in ("slew midpoints", "load midpoints"))
@@ -129,8 +128,8 @@ def prove(plants, list_only, fits, build, widths, fos, points, out, jobs, report
         default=float))
     write_text(report, render("proof.md.j2", widths=[x["width"] for x in merged], grid=grid,
                               sections=json.loads(json.dumps(merged, default=float)),
-                              tol=MACRO_TOLERANCE,
-                              plants=[PlantResult(**r) for r in plant_rows],
+                              tol=TIMED_PATH.bound,
+                              plants=[PlantResult.from_row(r) for r in plant_rows],
                               **other_results(decks_results, cells_summary)))
     from evade.check.evidence import write_summary
     for sec in sections:
@@ -162,7 +161,7 @@ def prove(plants, list_only, fits, build, widths, fos, points, out, jobs, report
             click.echo(f"{name:<26} {100 * m['worst_delay'][0]:>+18.1f}  {m['worst_delay'][1]}")
     n_ok = sum(sec["n_ok"] for sec in sections)
     n_all = sum(len(sec["macros"]) for sec in sections)
-    click.echo(f"{n_ok}/{n_all} macros within {100 * MACRO_TOLERANCE:.0f} %; wrote {report}")
+    click.echo(f"{n_ok}/{n_all} macros within {TIMED_PATH.pct:.0f} %; wrote {report}")
     bad_random = 0
     for sec in sections:
         if not sec["random"]:
@@ -175,11 +174,11 @@ def prove(plants, list_only, fits, build, widths, fos, points, out, jobs, report
     if missed:
         raise EvadeError(f"planted fault(s) not caught: {', '.join(missed)}")
     if n_ok < n_all:
-        raise EvadeError(f"{n_all - n_ok} macro(s) outside {100 * MACRO_TOLERANCE:.0f} % "
+        raise EvadeError(f"{n_all - n_ok} macro(s) outside {TIMED_PATH.pct:.0f} % "
                          f"at unseen points (see {report})")
     if bad_random:
         raise EvadeError(f"{bad_random} macro(s) with a random legal vector more than "
-                         f"{100 * RANDOM_TOLERANCE:.0f} % above their tables (see {report})")
+                         f"{RANDOM_EXCESS.pct:.0f} % above their tables (see {report})")
 
 
 @click.command("prove-report")
@@ -198,15 +197,15 @@ def prove_report(build, report, decks_results, cells_summary):
     from evade import EvadeError
     from evade.atomic import write_text
     from evade.check.plants import PlantResult
-    from evade.check.prove import MACRO_TOLERANCE
+    from evade.check.gates import TIMED_PATH
     from evade.spice import render
     src = Path(build) / "proof.json"
     if not src.exists():
         raise EvadeError(f"{src} not found (run `evade prove` first)")
     d = json.loads(src.read_text())
     write_text(report, render("proof.md.j2", widths=d["widths"], grid="slew midpoints, load "
-                              "midpoints", sections=d["sections"], tol=MACRO_TOLERANCE,
-                              plants=[PlantResult(**r) for r in d["plants"]],
+                              "midpoints", sections=d["sections"], tol=TIMED_PATH.bound,
+                              plants=[PlantResult.from_row(r) for r in d["plants"]],
                               **other_results(decks_results, cells_summary)))
     click.echo(f"wrote {report}")
 
@@ -215,6 +214,7 @@ def other_results(decks_results: Path, cells_summary: Path) -> dict:
     """Numbers of the other proof runs (their own commands), if their outputs exist."""
     import json
     import numpy as np
+    from evade.cells.run import unseen_fails
     out = {"decks": None, "cells": None, "peer": None}
     peer = Path("build") / "peer" / "peer.json"
     if peer.exists():
@@ -240,7 +240,7 @@ def other_results(decks_results: Path, cells_summary: Path) -> dict:
             out["cells"] = {
                 "tables": len(v["unseen"]), "unseen_worst": worst_u["worst"],
                 "unseen_arc": worst_u["arc"],
-                "unseen_over": sum(a["worst"] > 0.05 for a in v["unseen"]),
+                "unseen_over": len(unseen_fails(v["unseen"])),
                 "shipped": {t: (float(np.median(x)), float(np.max(x)))
                             for t, x in sorted(by_t.items())},
                 "sta_messages": len(v["sta_messages"])}
@@ -297,6 +297,7 @@ def cone_check_cmd(width, fo_text, point, grid, fits, build, report, jobs, reuse
     from evade.atomic import write_text
     from evade.check import cone as CC
     from evade.check.evidence import git_state, write_summary
+    from evade.check.gates import CONE_DELAY, CONE_TRANSITION
     from evade.kit import Kit
     from evade.knowles.cone import CONE_DEPTH
     from evade.knowles.matrices import check_fanout, check_width, parse_fanout
@@ -326,8 +327,8 @@ def cone_check_cmd(width, fo_text, point, grid, fits, build, report, jobs, reuse
     command = (f"evade cone-check --width {width} --fo {fo_text} --point {point} --grid {grid}"
                + (" --reuse-logs" if reuse_logs else ""))
     write_text(report, render("cone_report.md.j2", command=command, results=results,
-                              depth=CONE_DEPTH, delay_bound=CC.DELAY_BOUND,
-                              trans_bound=CC.TRANSITION_BOUND))
+                              depth=CONE_DEPTH, delay_bound=CONE_DELAY.bound,
+                              trans_bound=CONE_TRANSITION.bound))
     worst = {k: max(abs(r["worst"][k][0]) for r in results if k in r["worst"])
              for k in ("delay", "transition")}
     write_summary(report, {

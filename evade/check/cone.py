@@ -8,11 +8,10 @@ from pathlib import Path
 from types import SimpleNamespace
 
 from evade import EvadeError
+from evade.check.gates import CONE_DELAY, CONE_TRANSITION
 
-# issue 15's bounds: the cone may move no measured delay by more than 0.5 %, no transition
-# (or pin capacitance) by more than 1 %
-DELAY_BOUND = 0.005
-TRANSITION_BOUND = 0.01
+# issue 15's bounds, per kind of measurement
+GATE_OF = {"delay": CONE_DELAY, "transition": CONE_TRANSITION, "capacitance": CONE_TRANSITION}
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
@@ -108,6 +107,4 @@ def whole_graph(kit, fits, fo, point: str, workdir: Path, jobs=None, progress=Fa
 
 
 def within(result: dict) -> bool:
-    b = {"delay": DELAY_BOUND, "transition": TRANSITION_BOUND,
-         "capacitance": TRANSITION_BOUND}
-    return all(abs(e) <= b[k] for k, (e, _) in result["worst"].items())
+    return all(GATE_OF[k].passes(e) for k, (e, _) in result["worst"].items())

@@ -5,21 +5,20 @@ matching proof check is run on the planted artifact against the clean reference,
 result says on which arc/edge the error left the tolerance. Detection is by value only: a
 simulator error or crash is a failure of the plant, never a catch.
 
-Registered like CharLib's procedures: `@plant(name, tolerance, doc)`; each yields a
-PlantResult.
+Registered like CharLib's procedures: `@plant(name, gate, doc)` (a gate of
+evade/check/gates.py); each yields a PlantResult.
 """
 from __future__ import annotations
 
-import numpy as np
-
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from evade import EvadeError
+import numpy as np
 
-PATH_TOLERANCE = 0.10   # whole timed paths (mission: 10 %)
-CELL_TOLERANCE = 0.05   # cell tables at unseen points (mission: 5 %)
+from evade import EvadeError
+from evade.check.gates import GATES, TIMED_PATH, UNSEEN_CELL
 
 PLANTS: dict = {}
 
@@ -30,7 +29,7 @@ class PlantResult:
     arc: str
     clean: float
     planted: float
-    tolerance: float
+    gate: str      # name of the gate (evade/check/gates.py) the error must leave
     # denominator of the error; default |clean|. The cell-table check divides a delay by
     # max(|delay|, transition) because a delay crosses zero at slow input edges.
     scale: float | None = None
@@ -40,8 +39,23 @@ class PlantResult:
         return (self.planted - self.clean) / (self.scale or abs(self.clean))
 
     @property
+    def tolerance(self) -> float:
+        return GATES[self.gate].bound
+
+    @property
     def caught(self) -> bool:
-        return abs(self.error) > self.tolerance
+        # a NaN is a failed run, never a catch
+        e = self.error
+        return not math.isnan(e) and not GATES[self.gate].passes(e)
+
+    @classmethod
+    def from_row(cls, row: dict) -> "PlantResult":
+        """From a kept JSON row; a row written before gates names its tolerance instead."""
+        row = dict(row)
+        tol = row.pop("tolerance", None)
+        if "gate" not in row:
+            row["gate"] = (UNSEEN_CELL if tol == UNSEEN_CELL.bound else TIMED_PATH).name
+        return cls(**row)
 
     def line(self) -> str:
         return (f"{self.name:<18} {self.arc:<58} reference {self.clean:9.1f} planted "
@@ -49,9 +63,9 @@ class PlantResult:
                 f"{100 * self.tolerance:.0f}% {'CAUGHT' if self.caught else 'MISSED'}")
 
 
-def plant(name: str, tolerance: float, doc: str):
+def plant(name: str, gate, doc: str):
     def deco(fn):
-        PLANTS[name] = {"run": fn, "tolerance": tolerance, "doc": doc}
+        PLANTS[name] = {"run": fn, "gate": gate, "tolerance": gate.bound, "doc": doc}
         return fn
     return deco
 
@@ -104,7 +118,7 @@ PLANT1_FO = (1, 2, 4)       # 8-bit Ladner-Fischer: Path 1 runs through C2_4_G, 
 PLANT1_CELL = "C2_4_G"
 
 
-@plant("a21oi-nmos-length", PATH_TOLERANCE,
+@plant("a21oi-nmos-length", TIMED_PATH,
        "doubled channel length on the cin-side NMOS (lateral input A2) of the a21oi_1 on "
        "Path 1 of the 8-bit (1,2,4) adder at minimum size")
 def plant_a21oi_length(kit, fits, workdir):
@@ -117,11 +131,11 @@ def plant_a21oi_length(kit, fits, workdir):
         return _use_planted(deck, kit, "a21oi_1", sub, planted_name, instance=PLANT1_CELL)
     planted = _path_delays(kit, fits, PLANT1_FO, pts, Path(workdir) / "planted", edit)
     return [PlantResult("a21oi-nmos-length", f"Path 1 a[1]->cout (via {PLANT1_CELL}) {e}",
-                        clean[(1, e)], planted[(1, e)], PATH_TOLERANCE)
+                        clean[(1, e)], planted[(1, e)], TIMED_PATH.name)
             for e in ("rise", "fall")]
 
 
-@plant("s-row-factor", PATH_TOLERANCE,
+@plant("s-row-factor", TIMED_PATH,
        "row 1 of the S matrix receives size factor 1 instead of s(1) = 4 for the 8-bit "
        "(1,2,4) adder at its minimum-delay point s = (4, 4)")
 def plant_s_row(kit, fits, workdir):
@@ -130,7 +144,7 @@ def plant_s_row(kit, fits, workdir):
     clean = _path_delays(kit, fits, PLANT1_FO, [claimed], Path(workdir) / "clean")
     planted = _path_delays(kit, fits, PLANT1_FO, [wrong], Path(workdir) / "planted")
     return [PlantResult("s-row-factor", f"Path 1 a[1]->cout, point min delay {e}",
-                        clean[(1, e)], planted[(1, e)], PATH_TOLERANCE)
+                        clean[(1, e)], planted[(1, e)], TIMED_PATH.name)
             for e in ("rise", "fall")]
 
 
@@ -221,7 +235,7 @@ def _macro_plant(name, edit, frm, to, workdir):
     ref = _spice_arc(data, frm, to)
     sta = _sta_arc(planted, data, frm, to, Path(workdir))
     return [PlantResult(name, f"{data['cell']} {frm}->{to} {e} (STA vs SPICE)", ref[e] * 1e3,
-                        sta[e] * 1e3, PATH_TOLERANCE) for e in ("rise", "fall")]
+                        sta[e] * 1e3, TIMED_PATH.name) for e in ("rise", "fall")]
 
 
 def _swap_tables(text, frm, to):
@@ -232,7 +246,7 @@ def _swap_tables(text, frm, to):
     return text[:s] + block + text[e:]
 
 
-@plant("swap-cin-cout", PATH_TOLERANCE,
+@plant("swap-cin-cout", TIMED_PATH,
        "cell_rise/cell_fall (and transitions) swapped on cin -> cout of the sample macro")
 def plant_swap_cin_cout(kit, fits, workdir):
     return _macro_plant("swap-cin-cout", lambda t: _swap_tables(t, "cin", "cout"), "cin",
@@ -253,7 +267,7 @@ def _most_asymmetric_arc(data) -> tuple[str, str]:
     return best[1], best[2]
 
 
-@plant("swap-rise-fall", PATH_TOLERANCE,
+@plant("swap-rise-fall", TIMED_PATH,
        "rise and fall swapped on the a/b -> cout arc of the sample macro where they differ most")
 def plant_swap_rise_fall(kit, fits, workdir):
     data = __import__("json").loads(SAMPLE.with_suffix(".json").read_text())
@@ -261,7 +275,7 @@ def plant_swap_rise_fall(kit, fits, workdir):
     return _macro_plant("swap-rise-fall", lambda t: _swap_tables(t, frm, to), frm, to, workdir)
 
 
-@plant("unit-1000", PATH_TOLERANCE,
+@plant("unit-1000", TIMED_PATH,
        "time_unit of the sample macro's Liberty off by 1000 (1ns -> 1ps)")
 def plant_unit(kit, fits, workdir):
     def edit(t):
@@ -272,7 +286,7 @@ def plant_unit(kit, fits, workdir):
     return _macro_plant("unit-1000", edit, "cin", "cout", workdir)
 
 
-@plant("wrong-sense", PATH_TOLERANCE,
+@plant("wrong-sense", TIMED_PATH,
        "timing_sense of cin -> cout written negative_unate instead of positive_unate")
 def plant_sense(kit, fits, workdir):
     def edit(t):
@@ -308,7 +322,7 @@ def _use_planted(deck: str, kit, cell: str, sub: str, new_name: str,
     return "\n".join(out) + "\n"
 
 
-@plant("transistor-length", CELL_TOLERANCE,
+@plant("transistor-length", UNSEEN_CELL,
        "one transistor's channel length doubled (the PMOS of inv_1) under the cell tables' "
        "unseen-point check")
 def plant_transistor_length(kit, fits, workdir):
@@ -329,6 +343,6 @@ def plant_transistor_length(kit, fits, workdir):
         # checked value: our clean table (ps); measured: ngspice on the planted netlist; the
         # error on the validation's own scale
         out.append(PlantResult("transistor-length", f"{a.name} at slew {slew:.3g}, load {load:.3g}",
-                               ours * 1e3, ref * 1e3, CELL_TOLERANCE,
+                               ours * 1e3, ref * 1e3, UNSEEN_CELL.name,
                                scale=abs((ours - ref) / signed) * 1e3 if signed else None))
     return out

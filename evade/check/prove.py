@@ -11,8 +11,8 @@ import numpy as np
 
 from evade import EvadeError
 from evade.cells.validate import bilinear   # the same lookup the cell proof uses
+from evade.check.gates import RANDOM_EXCESS, TIMED_PATH
 
-MACRO_TOLERANCE = 0.10   # whole timed paths (mission: 10 %)
 # whole-adder copies per session at the unseen points: the worst-over-states tables hold
 # several times the classic 34 vectors, and four copies share one model load (~0.4 GB each
 # at 8 bits)
@@ -78,11 +78,20 @@ def macro_unseen(kit, fits, width: int, views: Path, workdir: Path, jobs=None, f
     return {"macros": out, "wall_s": wall, "sessions": sessions}
 
 
+def macro_within(m: dict) -> bool:
+    """A macro's worst signed delay error at unseen points within the timed-path gate."""
+    return TIMED_PATH.passes(m["worst_delay"][0])
+
+
 # ---- random legal sensitising vectors (issue 16) ------------------------------------------
-RANDOM_TOLERANCE = 0.05   # a measured delay may exceed its table by at most this
 # whole-adder copies per session (~0.4 GB each at 8 bits); every copy of a session runs at the
 # session's one (slew, load) point
 RANDOM_COPIES = 4
+
+
+def random_within(m: dict) -> bool:
+    """A macro's worst random-vector excess over its tables within the random gate."""
+    return RANDOM_EXCESS.passes(m["worst_excess"])
 
 
 def random_vectors(adder, arcs, n: int, seed: int, slews, loads):
@@ -149,7 +158,7 @@ def random_summary(rows) -> dict:
             "worst_excess": worst[0], "worst": worst[1:7],
             "median_slack": float(np.median([-r[0] for r in delay if r[7]])),
             "worst_transition_excess": max(r[0] for r in trans),
-            "over": sum(r[0] > RANDOM_TOLERANCE for r in delay)}
+            "over": sum(not RANDOM_EXCESS.passes(r[0]) for r in delay)}
 
 
 def macro_random(kit, fits, width: int, views: Path, workdir: Path, n: int, seed: int,

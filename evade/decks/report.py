@@ -6,6 +6,7 @@ from pathlib import Path
 
 from evade import EvadeError
 from evade.atomic import savefig, write_text
+from evade.check.gates import POINT_ORDER
 from evade.decks.sta import map_netlist, time_netlist
 from evade.knowles import build_adder
 
@@ -124,7 +125,9 @@ def summary_stats(results) -> dict:
                 widths=sorted({2 ** len(r["fo"]) for r in results}))
 
 
-ORDER_TOLERANCE = 0.01   # issue 19: D at a point no more than 1 % above the point before it
+def unordered(ds) -> int:
+    """Consecutive points whose D rises past the point-order gate (issue 19)."""
+    return sum(not POINT_ORDER.passes(b / a - 1) for a, b in zip(ds, ds[1:]))
 
 
 def decks_figures(results) -> dict:
@@ -137,13 +140,13 @@ def decks_figures(results) -> dict:
                 three_path_vs_whole_nocin_mean_abs_pct=st["mean_abs_nc"],
                 sta_kit_vs_spice_mean_pct=st["sta_kit_mean"],
                 sta_own_vs_spice_mean_pct=st["sta_own_mean"], adder_points=st["rows"])
-    unordered = 0
+    n_unordered = 0
     by_adder = {}
     for row in rows(results):
         by_adder.setdefault(row["adder"], []).append(row["g"]["whole"]["D"])
     for ds in by_adder.values():
-        unordered += sum(b > a * (1 + ORDER_TOLERANCE) for a, b in zip(ds, ds[1:]))
-    figs["points_unordered_spice"] = unordered
+        n_unordered += unordered(ds)
+    figs["points_unordered_spice"] = n_unordered
     for r in results:   # the adder's own pool: its sessions on all the pool's workers
         if "pool_wall" in r["time"]:
             figs[f"wall_s.whole_w{2 ** len(r['fo'])}_{'_'.join(map(str, r['fo']))}"] = \

@@ -57,7 +57,7 @@ def write_report(res, report: Path, command: str) -> Path:
     level_rows = [dict(level=lv, span=sp, n=len(d["m"]), magic=statistics.mean(d["m"]),
                        rcx=statistics.mean(d["r"])) for (lv, sp), d in sorted(levels.items())]
     lateral = [dict(w, rcx=rcx[w["net"]]) for w in res["wires_magic"] if w["span"] > 0]
-    check_rows = [(k, res["checks"][k], f"{side} {b}") for k, (side, b) in CHECKS.items()]
+    check_rows = [(k, res["checks"][k], f"{g.side} {g.bound}") for k, g in CHECKS.items()]
     text = render("layout_report.md.j2", command=command, commit=state["commit"],
                   dirty=state["code_dirty"], top=res["top"], adder=res["adder"],
                   point=res["point"], pl=res["placement"], picture=pic.name,

@@ -8,6 +8,7 @@ import time
 from pathlib import Path
 
 from evade import EvadeError
+from evade.check.gates import SPINE_CHECKS
 
 
 def adder_point(kit, fits, width: int, fo: tuple, point: str):
@@ -131,13 +132,8 @@ def run_spine(kit, it, work: Path, jobs=None, own_liberty=None,
                 fit_openrcx=fit_r, facts=dict(pnr=pr["step"].facts))
 
 
-# the spine's checks and what each must be (a planted miss must be caught)
-CHECKS = {"displacement_um": ("max", 0.0), "netlist_mismatches": ("max", 0),
-          "route_drc": ("max", 0), "drc_errors": ("max", 0), "drc_plant_errors": ("min", 1),
-          "klayout_drc_errors": ("max", 0),
-          "lvs_match": ("min", 1), "lvs_miswire_match": ("max", 0),
-          "spef_read_lines": ("max", 0), "spef_unannotated": ("max", 0),
-          "spef_plant_named": ("min", 1)}
+# the spine's checks, figure -> gate (a planted miss must be caught)
+CHECKS = SPINE_CHECKS
 
 
 # the net the planted SPEF miss removes: a level-2 lateral net of the 8-bit adders
@@ -163,8 +159,8 @@ def plant_spef_miss(spef: Path, verilog: Path, work: Path, kit, net: str = PLANT
 
 def failed_checks(checks: dict) -> list[str]:
     out = []
-    for k, (side, bound) in CHECKS.items():
+    for k, g in CHECKS.items():
         v = checks.get(k)
-        if v is None or (side == "max" and v > bound) or (side == "min" and v < bound):
-            out.append(f"{k} = {v} ({side} {bound})")
+        if not g.passes(v):
+            out.append(f"{k} = {v} ({g.side} {g.bound})")
     return out

@@ -7,6 +7,7 @@ import subprocess
 from pathlib import Path
 
 from evade import ROOT, EvadeError
+from evade.check.gates import READERS_SILENT, YOSYS_MAPS
 from evade.spice import render
 from evade.views.writers import SDF_DESIGN, top_text
 
@@ -94,11 +95,12 @@ def readers_check(lib: Path, cells: list[dict], folder: Path) -> int:
     with tempfile.TemporaryDirectory(prefix="evade-read-") as tmp:
         for c in cells:
             out = sta_read(lib, c, folder / f"{c['cell']}.sdf", Path(tmp) / c["cell"] / "sta")
-            if out:
+            lines = [ln for ln in out.splitlines() if ln.strip()]
+            if not READERS_SILENT.passes(len(lines)):
                 raise EvadeError(f"OpenSTA on {lib.name} / {c['cell']}.sdf printed: "
-                                 f"{out.splitlines()[0]}")
+                                 f"{lines[0]}")
             rc, out = yosys_read(lib, c, Path(tmp) / c["cell"] / "yosys")
-            if rc:
+            if not YOSYS_MAPS.passes(int(rc != 0)):
                 err = [ln for ln in out.splitlines() if "ERROR" in ln] or out.splitlines()[-1:]
                 raise EvadeError(f"Yosys could not instantiate {c['cell']} from {lib.name}: "
                                  f"{err[0] if err else '(no output)'}")

@@ -76,6 +76,19 @@ def _vector_kind(cells: list[dict]) -> str:
     return kinds.pop()
 
 
+def sum_functions(width: int) -> dict[str, str]:
+    """{output pin: Liberty function} of a width-bit adder over a, b, cin: s[i] = a[i] ^ b[i]
+    ^ c(i), c(i+1) = a[i] b[i] | (a[i] | b[i]) c(i), c(0) = cin, cout = c(width); the carries
+    nested, so the longest string grows linearly with the width."""
+    carry, out = "cin", {}
+    for i in range(width):
+        a, b = f"a[{i}]", f"b[{i}]"
+        out[f"s[{i}]"] = f"({a} ^ {b} ^ {carry})" if i else f"({a} ^ {b} ^ cin)"
+        carry = f"(({a} & {b}) | (({a} | {b}) & {carry}))"
+    out["cout"] = carry
+    return out
+
+
 def liberty_text(kit, name: str, cells: list[dict], bus: bool, command: str) -> str:
     """cells: characterised data dicts (see evade.views.run.characterise)."""
     conv = kit.conventions
@@ -85,6 +98,7 @@ def liberty_text(kit, name: str, cells: list[dict], bus: bool, command: str) -> 
         if (c["slews"], c["loads"], c["width"]) != (first["slews"], first["loads"], width):
             raise EvadeError(f"library {name}: cell {c['cell']} has a different grid or width")
     out_cells = []
+    functions = sum_functions(width)
     for c in cells:
         in_groups, out_groups = [], []
         for base in ("a", "b", "cin"):
@@ -108,7 +122,7 @@ def liberty_text(kit, name: str, cells: list[dict], bus: bool, command: str) -> 
                     tables = [dict(name=t, rows=[", ".join(_fmt(v) for v in row)
                                                  for row in arc[t]]) for t in TABLES]
                     timing.append(dict(pin=p, sense=arc["sense"], tables=tables))
-                plist.append(dict(name=o, timing=timing))
+                plist.append(dict(name=o, timing=timing, function=functions[o]))
             out_groups.append(dict(name=base, pins=plist, bus=bus and base != "cout",
                                    indent="    " if bus and base != "cout" else ""))
         out_cells.append(dict(name=c["cell"], area=_fmt(c["area"]), in_groups=in_groups,

@@ -1,0 +1,153 @@
+"""Every check with a bound, its bound written once (issue 18).
+
+A gate is one bound on one side:
+  "abs"  a signed error passes when |value| <= bound (over and under alike)
+  "max"  value <= bound
+  "min"  value >= bound
+`passes(value)` is the one function each check calls; a missing or non-finite value never
+passes. A fraction gate's bound is a relative error (0.05 = 5 %); the brief (brief.toml)
+names a gate (`gate = "unseen_cell"`) and reads its figure in percent.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+
+from evade import EvadeError
+
+SIDES = ("abs", "max", "min")
+
+
+@dataclass(frozen=True)
+class Gate:
+    name: str
+    bound: float
+    side: str
+    unit: str                 # fraction, s, lines, count, um, cores, flag
+    kinds: tuple[str, ...]    # what it is applied to (delay, transition, ...)
+    what: str
+    where: str                # the code that checks it
+
+    def passes(self, value) -> bool:
+        if value is None:
+            return False
+        v = float(value)
+        if not math.isfinite(v):
+            return False
+        if self.side == "abs":
+            return abs(v) <= self.bound
+        if self.side == "max":
+            return v <= self.bound
+        return v >= self.bound
+
+    def why(self, value) -> str:
+        """'' when value passes, else one phrase saying where it stands."""
+        if self.passes(value):
+            return ""
+        rel = {"abs": "outside +-", "max": "above", "min": "below"}[self.side]
+        return f"{self.name}: {value} {rel} {self.bound} {self.unit}"
+
+    def check(self, value, where: str = ""):
+        """value, or EvadeError naming the gate and where."""
+        if not self.passes(value):
+            raise EvadeError((f"{where}: " if where else "") + self.why(value))
+        return value
+
+    @property
+    def pct(self) -> float:
+        if self.unit != "fraction":
+            raise EvadeError(f"gate {self.name} is in {self.unit}, not a fraction")
+        return round(100 * self.bound, 12)
+
+    def in_brief(self) -> float:
+        """The bound in the brief's units: percent for a fraction, else as is."""
+        return self.pct if self.unit == "fraction" else self.bound
+
+
+GATES: dict[str, Gate] = {}
+
+
+def _gate(name, bound, side, unit, kinds, what, where) -> Gate:
+    if name in GATES:
+        raise EvadeError(f"gate {name} defined twice")
+    if side not in SIDES:
+        raise EvadeError(f"gate {name}: side {side} not one of {SIDES}")
+    GATES[name] = g = Gate(name, bound, side, unit, tuple(kinds), what, where)
+    return g
+
+
+# ---- the mission's accuracy bounds ---------------------------------------------------------
+UNSEEN_CELL = _gate("unseen_cell", 0.05, "abs", "fraction", ("delay", "transition"),
+                    "cell tables against ngspice at unseen points, worst per arc; a planted "
+                    "cell fault must leave it", "evade/cells/run.py, evade/check/plants.py")
+TIMED_PATH = _gate("timed_path", 0.10, "abs", "fraction", ("delay",),
+                   "whole timed paths: macro arcs against direct runs at unseen points; a "
+                   "planted path fault must leave it",
+                   "evade/check/prove.py, evade/check/plants.py")
+SHIPPED_PLAIN = _gate("shipped_plain", 0.25, "max", "fraction", ("delay", "transition"),
+                      "median |error| per arc against the shipped tables, schematic cells",
+                      "evade/cells/run.py")
+SHIPPED_EXTRACTED = _gate("shipped_extracted", 0.10, "max", "fraction",
+                          ("delay", "transition"),
+                          "median |error| per arc against the shipped tables, extracted cells",
+                          "brief.toml proof.shipped.extracted")
+CI_TIME = _gate("ci_time", 3600, "max", "s", ("wall",), "CI's wall time (60 min)",
+                "brief.toml ci.time")
+CI_CORES = _gate("ci_cores", 2, "max", "cores", ("cores",), "cores CI may use",
+                 "brief.toml ci.time")
+
+# ---- the project's own bounds --------------------------------------------------------------
+RANDOM_EXCESS = _gate("random_excess", 0.05, "max", "fraction", ("delay",),
+                      "a random legal vector's delay above its table (issue 16)",
+                      "evade/check/prove.py")
+CONE_DELAY = _gate("cone_delay", 0.005, "abs", "fraction", ("delay",),
+                   "cone-reduced deck against the full adder (issue 15)", "evade/check/cone.py")
+CONE_TRANSITION = _gate("cone_transition", 0.01, "abs", "fraction",
+                        ("transition", "capacitance"),
+                        "cone-reduced deck against the full adder (issue 15)",
+                        "evade/check/cone.py")
+THREE_PATH_MEAN = _gate("three_path_mean", 0.04, "max", "fraction", ("mean",),
+                        "three-path against whole-graph delay, mean |error| (the paper's 4 %)",
+                        "brief.toml proof.three_path")
+THREE_PATH_WORST = _gate("three_path_worst", 0.10, "max", "fraction", ("worst",),
+                         "three-path against whole-graph delay, worst |error|",
+                         "brief.toml proof.three_path")
+POINT_ORDER = _gate("point_order", 0.01, "max", "fraction", ("delay",),
+                    "D at a point over D at the point before it (issue 19)",
+                    "evade/decks/report.py")
+
+# ---- readers: a clean file makes them print nothing ----------------------------------------
+READERS_SILENT = _gate("readers_silent", 0, "max", "lines", ("liberty", "sdf", "spef"),
+                       "lines OpenSTA prints reading what we wrote",
+                       "evade/views/check.py, evade/cells/run.py, evade/layout/spine.py")
+YOSYS_MAPS = _gate("yosys_maps", 0, "max", "count", ("liberty",),
+                   "libraries Yosys fails to instantiate a design from",
+                   "evade/views/check.py")
+
+# ---- the layout spine (issue 17): each planted miss must be caught -------------------------
+_SPINE = "evade/layout/spine.py"
+for _n, _b, _s, _u, _w in (
+        ("displacement_um", 0.0, "max", "um", "largest cell move from the bit-sliced plan"),
+        ("netlist_mismatches", 0, "max", "count", "instances routed unlike the netlist"),
+        ("route_drc", 0, "max", "count", "OpenROAD's routing DRC violations"),
+        ("drc_errors", 0, "max", "count", "Magic DRC errors"),
+        ("drc_plant_errors", 1, "min", "count", "Magic DRC errors on the planted sliver"),
+        ("klayout_drc_errors", 0, "max", "count", "the kit's KLayout DRC errors"),
+        ("lvs_match", 1, "min", "flag", "Netgen LVS match"),
+        ("lvs_miswire_match", 0, "max", "flag", "Netgen LVS match on the miswired schematic"),
+        ("spef_unannotated", 0, "max", "count", "nets OpenSTA leaves unannotated by a SPEF"),
+        ("spef_plant_named", 1, "min", "flag", "the missing-net check names the cut net")):
+    _gate(_n, _b, _s, _u, ("layout",), _w, _SPINE)
+
+# the spine's checks, figure -> gate (a SPEF read is a reader's read)
+SPINE_CHECKS = {k: GATES[k] for k in ("displacement_um", "netlist_mismatches", "route_drc",
+                                      "drc_errors", "drc_plant_errors", "klayout_drc_errors",
+                                      "lvs_match", "lvs_miswire_match")}
+SPINE_CHECKS["spef_read_lines"] = READERS_SILENT
+SPINE_CHECKS.update({k: GATES[k] for k in ("spef_unannotated", "spef_plant_named")})
+
+
+def gate(name: str) -> Gate:
+    if name not in GATES:
+        raise EvadeError(f"unknown gate '{name}' (have: {', '.join(GATES)})")
+    return GATES[name]

@@ -1,0 +1,599 @@
+"""Issue 18 part 3: every Liberty entry type of the committed sample macro
+(samples/knowles_w8_fo1_2_4_p1.lib: 8-bit Knowles (1,2,4), point p1) against a simulation
+that shares no deck builder, measurement or parsing code with evade/. The deck template is
+tests/cases/indep_macro.sp.j2 and the .meas lines, Liberty reader and vectors are this
+file's. The circuit is the structural Verilog `evade netlist 8 1,2,4 --point p1` writes,
+rebuilt here instance by instance from the kit's cell subcircuits: it is the circuit under
+test, not the measurement (the sample's .v is behavioural, with no instances). Thresholds,
+derate and supply come from the kit's Liberty header, read here."""
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import jinja2
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+SAMPLE = ROOT / "samples" / "knowles_w8_fo1_2_4_p1"
+FITS = CASES / "effort_fits_sky130A_hd_tt.json"
+W = 8
+INPUTS = [f"a[{i}]" for i in range(W)] + [f"b[{i}]" for i in range(W)] + ["cin"]
+OUTPUTS = [f"s[{i}]" for i in range(W)] + ["cout"]
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+# Tolerances. Timing 0.5 %: this deck's 5 ps step against 1 ps moved delays by <= 0.03 % and
+# transitions by <= 0.27 % (2 copies x 4 grid points, measured); the tables print 6 digits.
+TOL_TIME = 0.005
+# Pin charge: the 5 ps step moved it by <= 0.07 % against 1 ps (same runs).
+TOL_CAP = 0.002
+
+
+# ---- Liberty text ------------------------------------------------------------------------
+def liberty_tree(text: str) -> dict:
+    """Liberty -> {'attrs': {name: value}, 'groups': [(kind, name, subtree)]}; complex
+    attributes (values, index_1, ...) as their argument string."""
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S).replace("\\\n", " ")
+    tokens = re.findall(r'"[^"]*"|[{};:()]|[^\s{};:()"]+', text)
+    pos = 0
+
+    def group():
+        nonlocal pos
+        node = {"attrs": {}, "groups": []}
+        while pos < len(tokens):
+            name = tokens[pos]
+            pos += 1
+            if name == "}":
+                return node
+            if tokens[pos] == ":":
+                val = []
+                pos += 1
+                while tokens[pos] != ";":
+                    val.append(tokens[pos])
+                    pos += 1
+                pos += 1
+                node["attrs"][name] = " ".join(val).strip('"')
+            elif tokens[pos] == "(":
+                args = []
+                pos += 1
+                while tokens[pos] != ")":
+                    args.append(tokens[pos])
+                    pos += 1
+                pos += 1
+                arg = " ".join(args)
+                if pos < len(tokens) and tokens[pos] == "{":
+                    pos += 1
+                    node["groups"].append((name, arg.strip('"'), group()))
+                else:
+                    pos += pos < len(tokens) and tokens[pos] == ";"
+                    node["attrs"][name] = arg
+            else:
+                raise ValueError(f"Liberty: unexpected {tokens[pos]!r} after {name!r}")
+        return node
+    return group()
+
+
+def numbers(arg: str) -> list[float]:
+    return [float(x) for x in re.findall(r"[-+0-9.eE]+", arg.replace('"', " "))]
+
+
+def macro_cell(lib_path: Path) -> dict:
+    """The macro's one cell: area, input pin attributes, output pins with their timing
+    groups keyed by related_pin (tables as arrays [slew index, load index])."""
+    (_, _, lib), = liberty_tree(Path(lib_path).read_text())["groups"]
+    tmpl = {n: g for k, n, g in lib["groups"] if k == "lu_table_template"}
+    (cell_name, cell), = [(n, g) for k, n, g in lib["groups"] if k == "cell"]
+    pins = []
+    for k, n, g in cell["groups"]:
+        if k == "pin":
+            pins.append((n, g))
+        elif k == "bus":
+            pins += [(pn, pg) for pk, pn, pg in g["groups"] if pk == "pin"]
+    out = {"name": cell_name, "attrs": cell["attrs"], "inputs": {}, "outputs": {},
+           "index": set()}
+    for n, g in pins:
+        if g["attrs"]["direction"] == "input":
+            out["inputs"][n] = g["attrs"]
+            continue
+        arcs = {}
+        for k, _, t in g["groups"]:
+            if k != "timing":
+                continue
+            arc = {"attrs": t["attrs"]}
+            for tk, tn, tg in t["groups"]:
+                i1, i2 = (tuple(numbers(tmpl[tn]["attrs"][x])) for x in ("index_1", "index_2"))
+                assert tmpl[tn]["attrs"]["variable_1"] == "input_net_transition"
+                assert tmpl[tn]["attrs"]["variable_2"] == "total_output_net_capacitance"
+                arc[tk] = np.array(numbers(tg["attrs"]["values"])).reshape(len(i1), len(i2))
+                out["index"].add((i1, i2))
+            rel = t["attrs"]["related_pin"]
+            assert rel not in arcs, f"{n}: two timing groups related to {rel}"
+            arcs[rel] = arc
+        out["outputs"][n] = {"attrs": g["attrs"], "timing": arcs}
+    return out
+
+
+def kit_header(lib_path: Path) -> dict:
+    """Thresholds (fractions), derate, supply and temperature from the kit Liberty header."""
+    head = []
+    with open(lib_path) as f:
+        for line in f:
+            if re.match(r"\s*cell\s*\(", line):
+                break
+            head.append(line)
+    text = "".join(head)
+
+    def num(name):
+        m = re.findall(rf"^\s*{name}\s*:\s*([-+0-9.eE]+)\s*;", text, re.M)
+        assert len(m) == 1, name
+        return float(m[0])
+    assert re.search(r'time_unit\s*:\s*"1ns"', text), "the deck below is in ns"
+    assert re.search(r'capacitive_load_unit\s*\(\s*1(\.0*)?\s*,\s*"?pf"?\s*\)', text), "pF"
+    assert re.search(r'voltage_unit\s*:\s*"1V"', text)
+    pct = ["input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
+           "output_threshold_pct_fall"] + [f"slew_{s}_threshold_pct_{e}" for s in
+                                           ("lower", "upper") for e in ("rise", "fall")]
+    return {k: num(k) / 100 for k in pct} | {
+        "derate": num("slew_derate_from_library"), "vdd": num("nom_voltage"),
+        "temp": num("nom_temperature")}
+
+
+# ---- Liberty boolean functions (precedence: ! ' then ^ then & * space then | +) ----------
+def function_eval(expr: str, env: dict):
+    toks = re.findall(r"[A-Za-z_][\w\[\]]*|[01]|[!'^&*|+()]", expr)
+    assert "".join(toks) == re.sub(r"\s+", "", expr), f"unparsed text in {expr!r}"
+    pos = 0
+
+    def peek():
+        return toks[pos] if pos < len(toks) else None
+
+    def take():
+        nonlocal pos
+        pos += 1
+        return toks[pos - 1]
+
+    def unary():
+        if peek() == "!":
+            take()
+            return ~unary() & 1
+        t = take()
+        if t == "(":
+            v = disj()
+            assert take() == ")", expr
+        elif t in ("0", "1"):
+            v = int(t)
+        else:
+            v = env[t]
+        while peek() == "'":
+            take()
+            v = ~v & 1
+        return v
+
+    def xor():
+        v = unary()
+        while peek() == "^":
+            take()
+            v = v ^ unary()
+        return v
+
+    def conj():
+        v = xor()
+        while peek() in ("&", "*") or (peek() is not None and peek() not in "|+)^'"):
+            if peek() in ("&", "*"):
+                take()
+            v = v & xor()           # juxtaposition is AND too
+        return v
+
+    def disj():
+        v = conj()
+        while peek() in ("|", "+"):
+            take()
+            v = v | conj()
+        return v
+    v = disj()
+    assert pos == len(toks), f"trailing text in {expr!r}"
+    return v
+
+
+# ---- the circuit: structural Verilog -> SPICE instances (kit cells) ----------------------
+def structural_verilog(tmp: Path) -> Path:
+    r = subprocess.run([str(ROOT / ".venv" / "bin" / "evade"), "netlist", "8", "1,2,4",
+                        "--point", "p1", "--fits", str(FITS), "--out", str(tmp)],
+                       capture_output=True, text=True, cwd=ROOT)
+    assert r.returncode == 0, r.stdout + r.stderr
+    (v,) = tmp.glob("*.v")
+    return v
+
+
+def verilog_instances(v: Path) -> list[tuple[str, str, dict]]:
+    text = re.sub(r"`ifdef USE_POWER_PINS.*?`endif", " ", v.read_text(), flags=re.S)
+    text = re.sub(r"//[^\n]*", " ", text)
+    return [(cell, name, dict(re.findall(r"\.(\w+)\s*\(\s*([^)\s]+)\s*\)", body)))
+            for cell, name, body in re.findall(
+                r"\b(sky130_fd_sc_hd__\w+)\s+(\w+)\s*\((.*?)\)\s*;", text, re.S)]
+
+
+def spice_net(net: str) -> str:
+    return {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}.get(
+        net, re.sub(r"\[(\d+)\]", r"_\1", net))
+
+
+def spice_instances(kit, insts) -> list[str]:
+    text = kit.path("cell_spice").read_text()
+    lines = []
+    for cell, name, pins in insts:
+        (ports,) = re.findall(rf"^\.subckt\s+{cell}\s+([^\n]+)$", text, re.M | re.I)
+        lines.append(f"x{name} {' '.join(spice_net(pins.get(p, p)) for p in ports.split())}"
+                     f" {cell}")
+    return lines
+
+
+def lef_sizes(lef: Path) -> dict[str, float]:
+    """MACRO -> SIZE w x h (um^2), from the kit LEF."""
+    return {m: float(w) * float(h) for m, w, h in re.findall(
+        r"^MACRO\s+(\S+)\s.*?^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", lef.read_text(),
+        re.M | re.S)}
+
+
+# ---- logic: integer addition -------------------------------------------------------------
+def add(a: int, b: int, cin: int) -> dict[str, int]:
+    t = a + b + cin
+    return {f"s[{i}]": (t >> i) & 1 for i in range(W)} | {"cout": (t >> W) & 1}
+
+
+def bit_of(p, a, b, cin):
+    return cin if p == "cin" else ((a if p[0] == "a" else b) >> int(p[2:-1])) & 1
+
+
+def with_pin(pin: str, a: int, b: int, cin: int, v: int) -> tuple[int, int, int]:
+    if pin == "cin":
+        return a, b, v
+    m = 1 << int(pin[2:-1])
+    x = (a, b)[pin[0] == "b"]
+    x = (x | m) if v else (x & ~m)
+    return (x, b, cin) if pin[0] == "a" else (a, x, cin)
+
+
+def toggled(pin, a, b, cin) -> dict[str, str]:
+    """Outputs that switch when `pin` rises, with their edge."""
+    lo, hi = add(*with_pin(pin, a, b, cin, 0)), add(*with_pin(pin, a, b, cin, 1))
+    return {o: ("rise" if hi[o] else "fall") for o in OUTPUTS if lo[o] != hi[o]}
+
+
+# ---- sensitising vectors: (toggled pin, a, b, cin), the pin's own bit 0 ------------------
+# Classes chosen by reasoning on the prefix graph; integer addition (test_vectors) proves
+# each toggles the outputs named. Each copy measures every output it toggles.
+VECTORS = {
+    # a[0]: how c1 depends on a[0] (b[0] or cin the other 1), then what bits 1-7 do
+    ("a[0]", 0, 255, 0): "b0=1 cin=0, bits 1-7 propagate via b: all of s and cout",
+    ("a[0]", 0, 254, 1): "b0=0 cin=1, bits 1-7 propagate via b: the other a222oi path",
+    ("a[0]", 0, 0, 0): "c1 stays 0: s[0] only, follows a[0]",
+    ("a[0]", 0, 1, 1): "c1 stays 1: s[0] only, follows a[0]",
+    ("a[0]", 0, 127, 0): "bits 1-6 propagate, bit 7 kills: s[7] follows a[0]",
+    ("a[0]", 0, 1, 0): "bit 1 kills: s[1] follows a[0]",
+    # cin: the four (a[0], b[0]) classes of s[0]; carry chains from each
+    ("cin", 0, 0, 0): "bit 0 kills: s[0] only",
+    ("cin", 1, 1, 0): "bit 0 generates: s[0] only",
+    ("cin", 1, 254, 0): "all propagate, a[0]=1: every output",
+    ("cin", 0, 255, 0): "all propagate, b[0]=1: every output",
+    ("cin", 1, 0, 0): "bit 1 kills, a[0]=1: s[0], s[1]",
+    # b[3] -> cout: generate path (c3=0, a[3]=1) against kill path (c3=1, a[3]=0), c3 made
+    # two ways for the kill path; bits 4-7 propagate via a
+    ("b[3]", 247, 7, 0): "c3 generated at bits 0-2, kill path",
+    ("b[3]", 247, 0, 1): "c3 from cin through bits 0-2, kill path",
+    ("b[3]", 248, 0, 0): "c3=0, a[3]=1: generate path",
+}
+# Arcs whose every table at every grid point must be within tolerance of the worst vector
+# here (the vectors above hold that worst); every other arc a copy toggles is checked only
+# for table >= measured.
+TARGETS = [("a[0]", "cout"), ("a[0]", "s[0]"), ("a[0]", "s[1]"), ("a[0]", "s[7]"),
+           ("cin", "cout"), ("cin", "s[0]"), ("cin", "s[1]"), ("b[3]", "cout")]
+CAP_PINS = ("a[0]", "cin", "b[3]")
+
+
+# ---- deck, run, parse --------------------------------------------------------------------
+T1 = 0.1e-9        # the rising input edge starts (s)
+STEP = 5e-12       # tran max step (s): see TOL_TIME
+
+
+def hold(load_pf):
+    """How long the input stays high after its rising ramp before it falls (s): the
+    sample's spacing. Liberty leaves an input's history open and it matters: falling from
+    a DC-held high, a[0]->cout cell_fall at 0.1 ns / 0.01 pF read 722.5 ps against 705.8
+    after 1.25 ns (5 ns: 710.3; 20 ns: 713.7). indep.macro.held_input_excess_pct records it."""
+    return 1.0e-9 + 25e3 * load_pf * 1e-12
+
+
+def settle(load_pf):
+    """Window after a ramp for the output's last crossing (s): above the slowest table
+    delay plus its 80 % point; `final` checks every output settled inside it."""
+    return 1.0e-9 + 30e3 * load_pf * 1e-12
+
+
+def deck_text(kit, hdr, instances, copies, points, charge_point, held=()):
+    """One transient per (slew ns, load pF) point: the input rises from its DC operating
+    point and falls after hold(). `held` points: one more transient each, the input falling
+    from a DC-held high. meas[name] = (quantity, (copy, output or pin, input edge, slew,
+    load, history), output edge)."""
+    vdd = hdr["vdd"]
+    ports = [spice_net(p) for p in INPUTS + OUTPUTS]
+    cps = []
+    for n, (pin, a, b, cin) in enumerate(copies):
+        nodes = [f"p{n}" if p == pin else f"o{n}_{spice_net(p)}" if p in OUTPUTS
+                 else ("vdd" if bit_of(p, a, b, cin) else "0") for p in INPUTS + OUTPUTS]
+        cps.append(dict(n=n, nodes=nodes, outs=[spice_net(o) for o in OUTPUTS],
+                        note=f"{pin} toggles, a={a} b={b} cin={cin}"))
+    meas, runs = {}, []
+
+    def ramp(slew, edge):   # a linear 0-100 % ramp whose threshold-to-threshold time is slew
+        lo, hi = (hdr[f"slew_{s}_threshold_pct_{edge}"] for s in ("lower", "upper"))
+        return slew * 1e-9 * hdr["derate"] / (hi - lo)
+
+    for (slew, load), history in [(p, "pulse") for p in points] + [(p, "held") for p in held]:
+        rr, rf = ramp(slew, "rise"), ramp(slew, "fall")
+        if history == "pulse":
+            t2 = T1 + rr + hold(load)
+            stop = t2 + rf + settle(load)
+            pwl = f"0 0 {T1:g} 0 {T1 + rr:g} {vdd} {t2:g} {vdd} {t2 + rf:g} 0"
+            edges = (("rise", T1, t2), ("fall", t2, stop))
+        else:
+            stop = T1 + rf + settle(load)
+            pwl = f"0 {vdd} {T1:g} {vdd} {T1 + rf:g} 0"
+            edges = (("fall", T1, stop),)
+        ms = []
+        for n, (pin, a, b, cin) in enumerate(copies):
+            for edge, start, end in edges:
+                for o, up in toggled(pin, a, b, cin).items():
+                    oedge = up if edge == "rise" else {"rise": "fall", "fall": "rise"}[up]
+                    node = f"v(o{n}_{spice_net(o)})"
+                    vi = hdr[f"input_threshold_pct_{edge}"] * vdd
+                    vo = hdr[f"output_threshold_pct_{oedge}"] * vdd
+                    lo, hi = (hdr[f"slew_{s}_threshold_pct_{oedge}"] * vdd
+                              for s in ("lower", "upper"))
+                    first, last = (lo, hi) if oedge == "rise" else (hi, lo)
+                    # the LAST crossing inside this edge's window: no glitch read as the edge
+                    win = f"td={start:g} to={end:g}"
+                    key = (n, o, edge, slew, load, history)
+                    for q, spec in (
+                            ("delay", f"trig v(drv) val={vi:g} {win} {edge}=1 "
+                                      f"targ {node} val={vo:g} {win} {oedge}=LAST"),
+                            ("trans", f"trig {node} val={first:g} {win} {oedge}=LAST "
+                                      f"targ {node} val={last:g} {win} {oedge}=LAST"),
+                            ("final", f"find {node} at={end - 0.02e-9:g}")):
+                        meas[f"m{len(meas)}"] = (q, key, oedge)
+                        ms.append(dict(name=f"m{len(meas) - 1}", spec=spec))
+                if (slew, load) == charge_point and history == "pulse":
+                    # charge through the 0 V source over the edge and its settling
+                    meas[f"m{len(meas)}"] = ("charge", (n, pin, edge, slew, load, history), None)
+                    ms.append(dict(name=f"m{len(meas) - 1}",
+                                   spec=f"integ i(vq{n}) from={start:g} to={end - 0.02e-9:g}"))
+        runs.append(dict(note=f"slew {slew} ns load {load} pF {history}", pwl=pwl,
+                         load=f"{load}p", step=f"{STEP:g}", stop=f"{stop:g}", meas=ms))
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(CASES), trim_blocks=True,
+                             lstrip_blocks=True, undefined=jinja2.StrictUndefined)
+    deck = env.get_template("indep_macro.sp.j2").render(
+        model_lib=kit.path("model_lib"), section="tt", cell_spice=kit.path("cell_spice"),
+        ports=ports, instances=instances, temp=hdr["temp"], vdd=vdd, copies=cps, runs=runs)
+    return deck, meas
+
+
+NUM = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
+
+
+def run_deck(kit, folder: Path, deck: str, meas: dict) -> dict:
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(kit.path("spinit").read_text() + "\nset num_threads=1\n")
+    (folder / "deck.sp").write_text(deck)
+    r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "deck.log").write_text(r.stdout + r.stderr)
+    got = {x.group(1): float(x.group(2))
+           for x in re.finditer(rf"^IM (m\d+) ({NUM})\s*$", r.stdout, re.M)}
+    missing = [m for m in meas if m not in got]
+    assert r.returncode == 0 and not missing, (
+        f"ngspice in {folder}: rc {r.returncode}, {len(missing)} measurements missing "
+        f"(first: {meas[missing[0]] if missing else ''}): {r.stderr[-800:]}")
+    return got
+
+
+# ---- fixtures ----------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def lib():
+    return macro_cell(SAMPLE.with_suffix(".lib"))
+
+
+@pytest.fixture(scope="module")
+def netlist(tmp_path_factory):
+    return structural_verilog(tmp_path_factory.mktemp("indep_macro_netlist"))
+
+
+@pytest.fixture(scope="module")
+def measured(kit, lib, netlist, tmp_path_factory):
+    """Every vector at every grid point of the sample's tables, in sessions of whole-adder
+    copies (one model load each). Returns {'time': {(pin, out, table, i, j): [(value,
+    vector, input edge)]}, 'cap': {(pin, edge): [(farads, vector)]}, 'held': {...}}."""
+    hdr = kit_header(kit.path("liberty"))
+    (index,) = lib["index"]
+    slews, loads = index
+    points = [(s, c) for s in slews for c in loads]
+    nominal = (slews[0], loads[0])      # pin charge at the smallest slew and load
+    lines = spice_instances(kit, verilog_instances(netlist))
+    vecs = list(VECTORS)
+    n = max(1, min(len(os.sched_getaffinity(0)), len(vecs)))
+    jobs = [(vecs[k::n], points, ()) for k in range(n)]
+    jobs.append(([("a[0]", 0, 255, 0)], [], [nominal]))   # input held high, then falling
+    base = tmp_path_factory.mktemp("indep_macro_spice")
+
+    def run(k):
+        copies, pts, held = jobs[k]
+        deck, meas = deck_text(kit, hdr, lines, copies, pts, nominal, held)
+        return copies, meas, run_deck(kit, base / f"s{k}", deck, meas)
+    with ThreadPoolExecutor(n) as ex:
+        results = list(ex.map(run, range(len(jobs))))
+    vdd = hdr["vdd"]
+    out = {"time": {}, "cap": {}, "held": {}, "hdr": hdr, "index": index}
+    for copies, meas, res in results:
+        for m, (q, key, oedge) in meas.items():
+            v = res[m]
+            if q == "charge":
+                c, pin, edge = key[:3]
+                out["cap"].setdefault((pin, edge), []).append((abs(v) / vdd, copies[c]))
+                continue
+            c, o, edge, slew, load, history = key
+            if q == "final":     # settled at the window's end, on the right rail
+                assert abs(v - (vdd if oedge == "rise" else 0)) < 0.1 * vdd, (copies[c], key, v)
+                continue
+            table = f"cell_{oedge}" if q == "delay" else f"{oedge}_transition"
+            val = v * 1e9 / (1 if q == "delay" else hdr["derate"])     # ns
+            k = (copies[c][0], o, table, slews.index(slew), loads.index(load))
+            out["time" if history == "pulse" else "held"].setdefault(k, []).append(
+                (val, copies[c], edge))
+    return out
+
+
+# ---- tests -------------------------------------------------------------------------------
+def test_vectors_sensitise_their_arcs():
+    """The vectors (all entry types below rest on them): each toggles its pin's targets."""
+    for (pin, a, b, cin), why in VECTORS.items():
+        assert bit_of(pin, a, b, cin) == 0, (pin, a, b, cin)
+        assert toggled(pin, a, b, cin), (pin, a, b, cin, why)
+    for pin, o in TARGETS:
+        assert any(p == pin and o in toggled(p, a, b, cin) for p, a, b, cin in VECTORS), (pin, o)
+
+
+def test_area(kit, lib, netlist, evidence):
+    """Entry type `area`: the macro claims the sum of its kit cells' areas (its header:
+    "Area: sum of the kit's cell areas"), so the hand sum of LEF SIZE w x h over every
+    instance of the structural netlist (59 cells), not a placed die."""
+    insts = verilog_instances(netlist)
+    sizes = lef_sizes(kit.path("lef"))
+    total = sum(sizes[c] for c, _, _ in insts)
+    area = float(lib["attrs"]["area"])
+    err = 100 * (area / total - 1)
+    evidence.record("indep.macro.area_err_pct", err)
+    assert len(insts) == 59
+    assert abs(area - total) <= 0.0005, (area, total)     # the .lib prints 3 decimals
+
+
+def truth_tables():
+    """Every (a, b, cin): the 17 input bits and 9 output bits by integer addition."""
+    x = np.arange(1 << (2 * W + 1), dtype=np.int64)
+    a, b, cin = x & 0xFF, (x >> W) & 0xFF, x >> (2 * W)
+    t = a + b + cin
+    env = ({f"a[{i}]": (a >> i) & 1 for i in range(W)} | {f"b[{i}]": (b >> i) & 1
+           for i in range(W)} | {"cin": cin})
+    outs = {f"s[{i}]": (t >> i) & 1 for i in range(W)} | {"cout": (t >> W) & 1}
+    return env, outs
+
+
+def test_related_pin_and_timing_sense(lib, evidence):
+    """Entry types `related_pin`, `timing_sense` (and `timing_type`): the arcs are exactly the
+    (input, output) pairs where flipping the input can flip the output over all 2^17 input
+    vectors; positive_unate where it only ever moves the output the same way, negative_unate
+    the other way, non_unate both (a[i]/b[i]/cin -> cout positive, -> s non_unate)."""
+    env, outs = truth_tables()
+    want = {}
+    for p in INPUTS:
+        lo = env[p] == 0        # pair each vector holding p=0 with its p=1 twin
+        shift = 2 * W if p == "cin" else int(p[2:-1]) + (W if p[0] == "b" else 0)
+        for o in OUTPUTS:
+            f0, f1 = outs[o][lo], outs[o][np.flatnonzero(lo) | (1 << shift)]
+            up, down = bool(np.any(f1 > f0)), bool(np.any(f1 < f0))
+            if up or down:
+                want[(p, o)] = {(True, False): "positive_unate", (False, True): "negative_unate",
+                                (True, True): "non_unate"}[(up, down)]
+    have = {(p, o): t["attrs"].get("timing_sense") for o, g in lib["outputs"].items()
+            for p, t in g["timing"].items()}
+    pin_err = set(want) ^ set(have)
+    sense_err = [k for k in want if k in have and have[k] != want[k]]
+    evidence.record("indep.macro.related_pin_err_pct", 100 * len(pin_err) / len(want))
+    evidence.record("indep.macro.timing_sense_err_pct", 100 * len(sense_err) / len(want))
+    assert len(want) == 97 and not pin_err, sorted(pin_err)
+    assert not sense_err, [(k, have[k], want[k]) for k in sense_err]
+    assert {want[(p, "cout")] for p in INPUTS} == {"positive_unate"}
+    assert {want[(p, o)] for p, o in want if o != "cout"} == {"non_unate"}
+    assert {t["attrs"].get("timing_type") for g in lib["outputs"].values()
+            for t in g["timing"].values()} == {"combinational"}
+    assert set(lib["inputs"]) == set(INPUTS) and set(lib["outputs"]) == set(OUTPUTS)
+
+
+def test_function(lib, evidence):
+    """Entry type `function`: each output pin's Liberty function of a, b, cin, evaluated for
+    all 2^17 inputs against integer addition."""
+    env, outs = truth_tables()
+    missing = [o for o in OUTPUTS if "function" not in lib["outputs"][o]["attrs"]]
+    wrong = 0
+    for o in OUTPUTS:
+        if o in missing:
+            wrong += outs[o].size
+            continue
+        got = function_eval(lib["outputs"][o]["attrs"]["function"], env)
+        wrong += int(np.count_nonzero(np.broadcast_to(got, outs[o].shape) != outs[o]))
+    evidence.record("indep.macro.function_err_pct", 100 * wrong / (len(OUTPUTS) << 17))
+    assert not missing, f"no `function` on output pins {missing}"
+    assert wrong == 0
+
+
+@pytest.mark.parametrize("edge_attr", ["capacitance", "rise_capacitance", "fall_capacitance"])
+def test_capacitance(lib, measured, edge_attr, evidence):
+    """Entry types `capacitance`, `rise_capacitance`, `fall_capacitance` of a[0], cin, b[3]:
+    charge through a 0 V source in series with the pin over one input edge and its settling,
+    / vdd, at the smallest slew and load; the table is the largest over vectors (capacitance:
+    over both edges). The vectors' spread (Miller charge of the cells the pin drives) must
+    exceed the tolerance, so a best-vector value fails; rise and fall must differ by more
+    than it on a[0] and cin, so a swapped pair fails (b[3]'s differ by 0.2 %: not claimed)."""
+    rows = []
+    for pin in CAP_PINS:
+        edges = ("rise", "fall") if edge_attr == "capacitance" else (edge_attr.split("_")[0],)
+        vals = [c * 1e12 for e in edges for c, _ in measured["cap"][(pin, e)]]   # pF
+        rise, fall = (max(c for c, _ in measured["cap"][(pin, e)]) for e in ("rise", "fall"))
+        rows.append((pin, float(lib["inputs"][pin][edge_attr]), max(vals), min(vals),
+                     rise / fall - 1))
+    evidence.record(f"indep.macro.{edge_attr}_err_pct",
+                    max((100 * (t / w - 1) for _, t, w, _, _ in rows), key=abs))
+    for pin, table, worst, best, rf in rows:
+        assert abs(table / worst - 1) <= TOL_CAP, (pin, edge_attr, table, worst)
+        assert worst / best - 1 > TOL_CAP, (pin, edge_attr, worst, best)
+        if pin != "b[3]":
+            assert abs(rf) > TOL_CAP, (pin, rf)
+
+
+@pytest.mark.parametrize("table", TABLES)
+def test_timing_tables(lib, measured, table, evidence):
+    """Entry types `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` at every
+    index point of the sample's 2x2 grid (no interpolation): every measured vector of every
+    arc is <= the table (+ tolerance); on the target arcs the table is within tolerance of
+    the worst vector, the best vector sits more than the tolerance below it (a table of
+    best states fails), and the rise and fall tables differ by more than the tolerance (a
+    swapped pair fails). A table off by 2x fails all of these."""
+    twin = {"cell_rise": "cell_fall", "cell_fall": "cell_rise",
+            "rise_transition": "fall_transition", "fall_transition": "rise_transition"}[table]
+    rows = []
+    for (pin, o, t, i, j), vals in sorted(measured["time"].items()):
+        if t == table:
+            arc = lib["outputs"][o]["timing"][pin]
+            rows.append(((pin, o, i, j), arc[table][i, j], max(vals), min(vals),
+                         arc[twin][i, j]))
+    target = [r for r in rows if r[0][:2] in TARGETS]
+    evidence.record(f"indep.macro.{table}_err_pct",
+                    max((100 * (tv / w[0] - 1) for _, tv, w, _, _ in target), key=abs))
+    evidence.record(f"indep.macro.{table}_excess_pct",
+                    max(100 * (w[0] / tv - 1) for _, tv, w, _, _ in rows))
+    if table == "cell_fall":
+        # the same vector falling from a DC-held high (no rise before it): Liberty leaves the
+        # input's history open; recorded, not bounded (see hold())
+        evidence.record("indep.macro.held_input_excess_pct", max(
+            100 * (max(vals)[0] / lib["outputs"][o]["timing"][p]["cell_fall"][i, j] - 1)
+            for (p, o, t, i, j), vals in measured["held"].items() if t == "cell_fall"))
+    assert {r[0][:2] for r in target} == set(TARGETS) and len(target) == 4 * len(TARGETS)
+    for key, tv, worst, best, other in rows:
+        assert worst[0] <= tv * (1 + TOL_TIME), (table, key, tv, worst)
+    for key, tv, worst, best, other in target:
+        assert abs(tv / worst[0] - 1) <= TOL_TIME, (table, key, tv, worst)
+        # cout's transitions are its last cell's alone: no vector moves them past the
+        # tolerance (spread measured 0.01-0.11 %), so best-for-worst is not claimed there
+        if not (key[1] == "cout" and "transition" in table):
+            assert worst[0] / best[0] - 1 > TOL_TIME, (table, key, worst, best)
+        assert abs(other / tv - 1) > TOL_TIME, (table, key, tv, other)

@@ -277,7 +277,49 @@ through every layout step, each with a check that fails the command (and CI) on 
   nominal 0.1 ns / 0.01 pF.
 - **CI** (`tests/test_layout.py`) runs the whole spine on this adder. SPICE there runs only
   the vectors of the inputs where OpenSTA's worst paths start (b[0]), which is 3 sessions
-  instead of 27. It took 89 s on two cores.
+  instead of 36. It took 106 s of a two-core ci-fresh run (26 min 13 s in all, 167 tests).
+
+## Gates, spec values and independent checks (issue 18)
+
+- **Gates** (`evade/check/gates.py`): every check with a bound is one `Gate` (bound, side:
+  `abs` for a signed error, `max` or `min`), with its bound written once. The mission's are
+  unseen cell points 5 %, whole timed paths 10 %, shipped medians 25 % plain and 10 %
+  extracted, and CI 60 min. Then there are the random-vector excess, cone, three-path,
+  point-order, reader-silence and layout gates. `brief.toml` rows name a gate instead of
+  repeating its bound. `tests/test_gates.py` feeds every gate values just past its limit and
+  just inside it, on each side and through each code site and kind. It also feeds a Liberty
+  that makes OpenSTA print exactly one warning, which must fail.
+- **Spec values** (`tests/test_spec.py`, `tests/cases/spec_values.toml`, each value with its
+  source): thresholds, derate, units and the tt / 25 C / 1.8 V corner, against the kit
+  header parsed by the test's own regexes. It also pins what is handed to the tools, by
+  intercepting the tool call and reading the file written for it:
+  - OpenSTA: slews, the 1.5 x AOI load, no derates;
+  - OpenROAD and OpenRCX: the rules and corner;
+  - Magic: its tech;
+  - Yosys: the Liberty, the tie cell and the script's commands;
+  - ngspice: `.spiceinit` and every deck's `.lib`, `.temp`, VDD and `.meas` thresholds.
+- **Independent simulations** (own deck templates in `tests/cases/indep_*`, own `.meas`
+  lines and parsing, nothing shared with `evade/`), at table index points chosen so that a
+  factor of 2, a swapped edge or sense, or min-for-max fails. Each test asserts that the
+  edges and states it must tell apart really differ there.
+  - Cell library (`tests/test_indep_cells.py`, one session, 35 copies): all 12 entry types,
+    `when` included. Errors are at most 0.06 % (time, bound 0.5 %) and 0.09 % (capacitance,
+    bound 0.2 %). Planted copies (x2, swaps, best state) fail in the test itself.
+  - Macro (`tests/test_indep_macro.py`, 14 whole-adder copies, 173 s on two cores): all 11
+    entry types, `function` included. The macro Liberty now writes each output's function;
+    all 2^17 inputs are checked against integer addition. Table against the worst vector is
+    within 0.04 %.
+  - Report figures (`tests/test_indep_figures.py`):
+    - effort g, p and tau of inv_1 and nand2_1: tau 2.2 %, g 6.5 %, p 13 %, each within a
+      bound set from the arc's own fit residual;
+    - W against a CDL hand sum: 0;
+    - whole-graph D: 0.002 %; three-path D: 0.31 %;
+    - the decks' and the layout's STA against SPICE: reproduced within 0.21 % and 0.08 %.
+- **Found by the macro check:** a table assumes a settled input. The decks space the two
+  edges 1 ns + 25 ns/pF x load apart. After a long-held high input, a[0] -> cout
+  `cell_fall` at 0.1 ns / 0.01 pF read 722.5 ps against the table's 705.8 ps (+2.4 %);
+  after a 5 ns hold it read 710.3 ps. The unmet list holds this (`views.held_input`, bound
+  0.5 %).
 
 ## Results so far
 
