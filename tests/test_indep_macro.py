@@ -536,6 +536,26 @@ def test_function(lib, evidence):
     assert wrong == 0
 
 
+def cap_rows(lib, measured, edge_attr):
+    """(pin, table, worst, best, rise/fall - 1) per pin of CAP_PINS."""
+    rows = []
+    for pin in CAP_PINS:
+        edges = ("rise", "fall") if edge_attr == "capacitance" else (edge_attr.split("_")[0],)
+        vals = [c * 1e12 for e in edges for c, _ in measured["cap"][(pin, e)]]   # pF
+        rise, fall = (max(c for c, _ in measured["cap"][(pin, e)]) for e in ("rise", "fall"))
+        rows.append((pin, float(lib["inputs"][pin][edge_attr]), max(vals), min(vals),
+                     rise / fall - 1))
+    return rows
+
+
+def cap_failures(lib, measured, edge_attr) -> list:
+    out = []
+    for pin, table, worst, best, rf in cap_rows(lib, measured, edge_attr):
+        if abs(table / worst - 1) > TOL_CAP:
+            out.append((pin, edge_attr, table, worst))
+    return out
+
+
 @pytest.mark.parametrize("edge_attr", ["capacitance", "rise_capacitance", "fall_capacitance"])
 def test_capacitance(lib, measured, edge_attr, evidence):
     """Entry types `capacitance`, `rise_capacitance`, `fall_capacitance` of a[0], cin, b[3]:
@@ -544,20 +564,41 @@ def test_capacitance(lib, measured, edge_attr, evidence):
     over both edges). The vectors' spread (Miller charge of the cells the pin drives) must
     exceed the tolerance, so a best-vector value fails; rise and fall must differ by more
     than it on a[0] and cin, so a swapped pair fails (b[3]'s differ by 0.2 %: not claimed)."""
-    rows = []
-    for pin in CAP_PINS:
-        edges = ("rise", "fall") if edge_attr == "capacitance" else (edge_attr.split("_")[0],)
-        vals = [c * 1e12 for e in edges for c, _ in measured["cap"][(pin, e)]]   # pF
-        rise, fall = (max(c for c, _ in measured["cap"][(pin, e)]) for e in ("rise", "fall"))
-        rows.append((pin, float(lib["inputs"][pin][edge_attr]), max(vals), min(vals),
-                     rise / fall - 1))
+    rows = cap_rows(lib, measured, edge_attr)
     evidence.record(f"indep.macro.{edge_attr}_err_pct",
                     max((100 * (t / w - 1) for _, t, w, _, _ in rows), key=abs))
     for pin, table, worst, best, rf in rows:
-        assert abs(table / worst - 1) <= TOL_CAP, (pin, edge_attr, table, worst)
         assert worst / best - 1 > TOL_CAP, (pin, edge_attr, worst, best)
         if pin != "b[3]":
             assert abs(rf) > TOL_CAP, (pin, rf)
+    assert cap_failures(lib, measured, edge_attr) == []
+
+
+TWIN = {"cell_rise": "cell_fall", "cell_fall": "cell_rise",
+        "rise_transition": "fall_transition", "fall_transition": "rise_transition"}
+
+
+def table_rows(lib, measured, table):
+    """((pin, out, i, j), table value, worst vector, best vector, the other edge's value)."""
+    rows = []
+    for (pin, o, t, i, j), vals in sorted(measured["time"].items()):
+        if t == table:
+            arc = lib["outputs"][o]["timing"][pin]
+            rows.append(((pin, o, i, j), arc[table][i, j], max(vals), min(vals),
+                         arc[TWIN[table]][i, j]))
+    return rows
+
+
+def table_failures(lib, measured, table) -> list:
+    """Every measured vector <= the table (+ tolerance); on the target arcs the table within
+    tolerance of the worst vector."""
+    out = []
+    for key, tv, worst, best, other in table_rows(lib, measured, table):
+        if worst[0] > tv * (1 + TOL_TIME):
+            out.append((table, key, "below a vector", tv, worst))
+        if key[:2] in TARGETS and abs(tv / worst[0] - 1) > TOL_TIME:
+            out.append((table, key, "not the worst", tv, worst))
+    return out
 
 
 @pytest.mark.parametrize("table", TABLES)
@@ -568,14 +609,7 @@ def test_timing_tables(lib, measured, table, evidence):
     the worst vector, the best vector sits more than the tolerance below it (a table of
     best states fails), and the rise and fall tables differ by more than the tolerance (a
     swapped pair fails). A table off by 2x fails all of these."""
-    twin = {"cell_rise": "cell_fall", "cell_fall": "cell_rise",
-            "rise_transition": "fall_transition", "fall_transition": "rise_transition"}[table]
-    rows = []
-    for (pin, o, t, i, j), vals in sorted(measured["time"].items()):
-        if t == table:
-            arc = lib["outputs"][o]["timing"][pin]
-            rows.append(((pin, o, i, j), arc[table][i, j], max(vals), min(vals),
-                         arc[twin][i, j]))
+    rows = table_rows(lib, measured, table)
     target = [r for r in rows if r[0][:2] in TARGETS]
     evidence.record(f"indep.macro.{table}_err_pct",
                     max((100 * (tv / w[0] - 1) for _, tv, w, _, _ in target), key=abs))
@@ -588,12 +622,54 @@ def test_timing_tables(lib, measured, table, evidence):
             100 * (max(vals)[0] / lib["outputs"][o]["timing"][p]["cell_fall"][i, j] - 1)
             for (p, o, t, i, j), vals in measured["held"].items() if t == "cell_fall"))
     assert {r[0][:2] for r in target} == set(TARGETS) and len(target) == 4 * len(TARGETS)
-    for key, tv, worst, best, other in rows:
-        assert worst[0] <= tv * (1 + TOL_TIME), (table, key, tv, worst)
     for key, tv, worst, best, other in target:
-        assert abs(tv / worst[0] - 1) <= TOL_TIME, (table, key, tv, worst)
         # cout's transitions are its last cell's alone: no vector moves them past the
         # tolerance (spread measured 0.01-0.11 %), so best-for-worst is not claimed there
         if not (key[1] == "cout" and "transition" in table):
             assert worst[0] / best[0] - 1 > TOL_TIME, (table, key, worst, best)
         assert abs(other / tv - 1) > TOL_TIME, (table, key, tv, other)
+    assert table_failures(lib, measured, table) == []
+
+
+def _planted(lib, how, measured):
+    """A copy of the sample's tables with one plant on every arc (or pin)."""
+    import copy
+    out = copy.deepcopy(lib)
+    for o, g in out["outputs"].items():
+        for pin, arc in g["timing"].items():
+            if how.startswith("x2:") and how[3:] in TABLES:
+                arc[how[3:]] = 2 * arc[how[3:]]
+            elif how == "swap_edges":
+                for t in ("cell_rise", "rise_transition"):
+                    arc[t], arc[TWIN[t]] = arc[TWIN[t]], arc[t]
+            elif how.startswith("best:") and how[5:] in TABLES:
+                t = how[5:]
+                for (p, oo, tt, i, j), vals in measured["time"].items():
+                    if (p, oo, tt) == (pin, o, t):
+                        arc[t][i, j] = min(vals)[0]
+    for pin, attrs in out["inputs"].items():
+        if how == "x2:capacitance":
+            attrs["capacitance"] = 2 * float(attrs["capacitance"])
+        if how == "best:capacitance" and pin in CAP_PINS:
+            attrs["capacitance"] = min(c for e in ("rise", "fall")
+                                       for c, _ in measured["cap"][(pin, e)]) * 1e12
+    return out
+
+
+def test_plants_fail_the_checks(lib, measured, evidence):
+    """The table and capacitance checks above, on planted copies of the sample against the
+    same simulation: a factor of 2 on every table and on capacitance, rise and fall swapped,
+    and min for max (the best vector's value in place of the table) must each fail."""
+    plants = {f"x2:{t}": ("time", t) for t in TABLES}
+    plants.update({f"best:{t}": ("time", t) for t in TABLES})
+    plants.update({"swap_edges": ("time", "cell_rise"), "x2:capacitance": ("cap", "capacitance"),
+                   "best:capacitance": ("cap", "capacitance")})
+    missed = []
+    for how, (kind, what) in plants.items():
+        bad = _planted(lib, how, measured)
+        fails = (table_failures(bad, measured, what) if kind == "time"
+                 else cap_failures(bad, measured, what))
+        if not fails:
+            missed.append(how)
+    evidence.record("indep.macro.plants_missed", len(missed))
+    assert missed == []

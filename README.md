@@ -308,7 +308,7 @@ through every layout step, each with a check that fails the command (and CI) on 
   - Macro (`tests/test_indep_macro.py`, 14 whole-adder copies, 173 s on two cores): all 11
     entry types, `function` included. The macro Liberty now writes each output's function;
     all 2^17 inputs are checked against integer addition. Table against the worst vector is
-    within 0.04 %.
+    within 0.04 %. Planted copies fail in the test itself here too.
   - Report figures (`tests/test_indep_figures.py`):
     - effort g, p and tau of inv_1 and nand2_1: tau 2.2 %, g 6.5 %, p 13 %, each within a
       bound set from the arc's own fit residual;
