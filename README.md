@@ -28,14 +28,15 @@ one-line error), runs `make test`, then prints the unmet list. Nothing in `tests
 session, the sessions per run; no run or test fails because a machine is slow.
 
 Measured from a fresh clone (`../shared/tools/ci-fresh`: `shared/` beside it, empty `HOME`,
-`taskset -c 0,1`, 2026-12-17, the other six cores running ngspice): 15 min 21 s in all, pytest
-125 passed in 894 s (the main job `make run` inside it: effort fits and one macro afresh). A
-bare clone with no `shared/` beside it ran `make run` to the end in 7 min 19 s on two cores,
-venv install included. Those times are from the first host of 2026-12-17. On the second (8
-cores at 2.0 GHz; one 8-bit cone macro took 2563 core-s there, against 920), `make run` took about 22 min of a
-two-core ci-fresh run, which was stopped after 50 min with 28 tests passed (its Dask test
-ran the states method against classic tables; fixed since): the CI time on that host is not
-measured.
+`taskset -c 0,1`), 2026-12-17, on an 8-core AMD EPYC host. The other six cores were running
+ngspice and the tools.
+- At b246c33: 27 min 35 s in all, pytest 283 passed in 1629 s. This includes the main job
+  `make run` (effort fits and one macro afresh), the layout spine (85 s) and the independent
+  simulations of issue 18 (about 4 min).
+- At c9eca23, before issue 18's tests: 26 min 13 s, 167 passed.
+
+On the first host of 2026-12-17, a bare clone with no `shared/` beside it ran `make run` to
+the end in 7 min 19 s on two cores, venv install included.
 
 ## The unmet list
 
