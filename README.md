@@ -272,8 +272,11 @@ through every layout step, each with a check that fails the command (and CI) on 
   dropped the wire capacitance when they were left unjoined). OpenRCX writes the other
   SPEF. OpenSTA must read both and print nothing, with 0 unannotated nets. A SPEF with one
   net removed must be caught, naming the net.
-- **STA against SPICE:** OpenSTA (the kit's Liberty; ours where `--own-liberty` holds every
-  cell) with no SPEF and with each one. It is compared with ngspice on the schematic, the
+- **STA against SPICE:** OpenSTA with no SPEF and with each one, using the kit's Liberty and,
+  with `--own-liberty`, ours. The report's own library came from `evade cells` on the
+  adder's 10 cells with `--index-points 7`: 945 s on 6 jobs, most of it a222oi_1's six pin
+  sessions. Without a SPEF, ours reads cout within -1.0 % / +5.7 % of schematic SPICE, where
+  the kit's reads +6.9 % / +30.7 %. It is compared with ngspice on the schematic, the
   C-extracted and the RC-extracted netlists: whole adder per copy, the classic vectors, the
   nominal 0.1 ns / 0.01 pF.
 - **CI** (`tests/test_layout.py`) runs the whole spine on this adder. SPICE there runs only
