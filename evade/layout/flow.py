@@ -52,6 +52,3 @@ def run_step(name: str, cmd: list[str], cwd: Path, stdin: str | None = None) -> 
         raise EvadeError(f"layout step {name} failed (exit {p.returncode}, log {log}): {tail}")
     return Step(name, secs, log, facts)
 
-
-def tcl_list(items) -> str:
-    return "{" + " ".join(str(x) for x in items) + "}"

@@ -33,7 +33,7 @@ def run_spine(kit, it, work: Path, jobs=None, own_liberty=None,
     from evade.layout.picture import png
     from evade.layout.pnr import place_and_route
     from evade.layout.timing import dut_wrapper, spice_arrivals, sta_arrivals
-    from evade.layout.wires import by_level, fit_per_pitch, spef_total_caps
+    from evade.layout.wires import by_level, fit_per_pitch
     work = Path(work).resolve()
     top = it.cell
     t_all = time.perf_counter()
@@ -83,7 +83,7 @@ def run_spine(kit, it, work: Path, jobs=None, own_liberty=None,
         reads[tag] = r
     checks["spef_read_lines"] = sum(r["lines_printed"] for r in reads.values())
     checks["spef_unannotated"] = sum(r["unannotated"] for r in reads.values())
-    caps_m, caps_r = spef_total_caps(spef_magic), spef_total_caps(pr["spef_openrcx"])
+    caps_m, caps_r = SPEF.read_spef_caps(spef_magic), SPEF.read_spef_caps(pr["spef_openrcx"])
     cap_rows, cap_median = SPEF.compare_caps(spef_magic, pr["spef_openrcx"])
     # planted miss: our SPEF without one lateral net must be caught, naming the net
     spef_plant = plant_spef_miss(spef_magic, verilog, work / "spef_plant", kit)
@@ -111,7 +111,7 @@ def run_spine(kit, it, work: Path, jobs=None, own_liberty=None,
     for tag, key, sub, wires in (("cells_extracted", "c_netlist", top, False),
                                  ("extracted_c", "c_netlist", top, True),
                                  ("extracted_rc", "rc_netlist", ex["rc_subckt"], True)):
-        dut = dut_wrapper(ex[key], sub, it.adder.width, wires=wires)
+        dut = dut_wrapper(ex[key], sub, it.adder.width, kit.power_pins, wires=wires)
         spice[tag] = spice_arrivals(kit, it.adder, top, work / f"spice_{tag}", dut=dut,
                                     jobs=jobs, tag=tag, launches=launches)
     steps["spice"] = time.perf_counter() - t0
@@ -124,7 +124,8 @@ def run_spine(kit, it, work: Path, jobs=None, own_liberty=None,
     fit_m = fit_per_pitch([(w["span"], w["cap_ff"]) for w in wires_m if w["level"] >= 1])
     fit_r = fit_per_pitch([(w["span"], w["cap_ff"]) for w in wires_r if w["level"] >= 1])
     steps["all"] = time.perf_counter() - t_all
-    return dict(top=top, adder=it.adder.name, spice_launches=launches or "all", point=it.point.name, placement=pr["placement"],
+    return dict(top=top, adder=it.adder.name, spice_launches=launches or "all",
+                point=it.point.name, placement=pr["placement"],
                 steps=steps, checks=checks, drc_kinds=drc["kinds"], reads=reads,
                 cap_rows=cap_rows, cap_median=cap_median, spef_facts=spef_facts,
                 spef_plant=spef_plant, sta=sta, spice=spice, picture=picture,

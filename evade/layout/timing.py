@@ -13,10 +13,11 @@ from pathlib import Path
 import numpy as np
 
 from evade import EvadeError
+from evade.layout.spef import verilog_net_name
+from evade.views.deck import NOMINAL_LOAD, NOMINAL_SLEW
 
-# the macros' nominal point (evade/views/deck.py NOMINAL_SLEW, NOMINAL_LOAD)
-SLEW_NS = 0.1
-LOAD_PF = 0.01
+# the macros' nominal point
+SLEW_NS, LOAD_PF = NOMINAL_SLEW, NOMINAL_LOAD
 OUTPUTS = ("cout", "s[7]")
 # whole-adder copies per SPICE session (extracted copies carry their parasitics)
 COPIES = 4
@@ -81,21 +82,6 @@ def spice_arrivals(kit, adder, cell: str, work: Path, dut=None, outputs=OUTPUTS,
     return out
 
 
-def port_key(name: str) -> str:
-    """A port name as the tools write it -> the netlist's: a[3], a\\[3\\], a_3_, a_3 -> a[3];
-    VPWR/VDD -> vdd, VGND/VSS -> gnd."""
-    n = name.replace("\\", "")
-    up = n.upper()
-    if up in ("VPWR", "VDD", "VPB"):
-        return "vdd"
-    if up in ("VGND", "VSS", "VNB", "GND", "0"):
-        return "gnd"
-    m = re.fullmatch(r"([A-Za-z]\w*?)(?:\[(\d+)\]|_(\d+)_?)", n)
-    if m and m.group(1) in ("a", "b", "s"):
-        return f"{m.group(1)}[{m.group(2) or m.group(3)}]"
-    return n
-
-
 def _rename_subckts(text: str, prefix: str) -> str:
     """Prefix every subcircuit the netlist defines, and its instances: Magic's cell subckts
     keep the kit's names but gain ports, and the deck also includes the kit's own."""
@@ -131,11 +117,13 @@ def _drop_top_caps(text: str, top: str) -> str:
     return "\n".join(out)
 
 
-def dut_wrapper(netlist: Path, top: str, width: int, name: str = "evade_layout_dut",
-                prefix: str = "evx_", wires: bool = True) -> tuple:
+def dut_wrapper(netlist: Path, top: str, width: int, supplies: dict[str, str],
+                name: str = "evade_layout_dut", prefix: str = "evx_",
+                wires: bool = True) -> tuple:
     """(name, text): the extracted netlist's subcircuits (renamed with prefix) and a wrapper
     with the macro deck's port order (a, b, cin, s, cout in bit order, supply, ground), ports
-    matched by name. wires=False drops the top's capacitors (the cells as laid out, no
+    matched by name (bus bits as spef.verilog_net_name maps them; supply pins by `supplies`,
+    the kit's power_pins: pin -> 'vdd' or 'gnd'). wires=False drops the top's capacitors (the cells as laid out, no
     wiring) from a hierarchical netlist."""
     text = Path(netlist).read_text()
     if not wires:
@@ -145,9 +133,9 @@ def dut_wrapper(netlist: Path, top: str, width: int, name: str = "evade_layout_d
     if not m:
         raise EvadeError(f"{netlist}: no .subckt {top}")
     ports = (m.group(1) + " " + m.group(2).replace("\n+", " ")).split()
-    keys = [port_key(p) for p in ports]
     order = ([f"a[{i}]" for i in range(width)] + [f"b[{i}]" for i in range(width)] + ["cin"]
              + [f"s[{i}]" for i in range(width)] + ["cout", "vdd", "gnd"])
+    keys = [supplies.get(p) or verilog_net_name(p, frozenset(order)) for p in ports]
     missing = [k for k in order if k not in keys]
     if missing:
         raise EvadeError(f"{netlist}: subckt {top} lacks ports {missing[:4]}")

@@ -4,31 +4,15 @@ from them (the wire paper's lumped model: C = C0 + c_pitch x span)."""
 from __future__ import annotations
 
 import re
-from pathlib import Path
 
 import numpy as np
 
 from evade import EvadeError
 
 
-def spef_total_caps(path: Path) -> dict[str, float]:
-    """{net: total capacitance in fF} from the *D_NET lines of a SPEF (name map applied)."""
-    text = Path(path).read_text()
-    unit = re.search(r"^\*C_UNIT\s+([\d.eE+-]+)\s+(\w+)", text, re.M)
-    if not unit:
-        raise EvadeError(f"{path}: no *C_UNIT")
-    scale = float(unit.group(1)) * {"FF": 1.0, "PF": 1e3, "NF": 1e6}[unit.group(2).upper()]
-    names = dict(re.findall(r"^(\*\d+)\s+(\S+)\s*$", text, re.M))
-    out = {}
-    for name, cap in re.findall(r"^\*D_NET\s+(\S+)\s+([\d.eE+-]+)", text, re.M):
-        out[names.get(name, name).replace("\\", "")] = float(cap) * scale
-    return out
-
-
 def net_spans(adder) -> dict[str, dict]:
     """{net: {'level', 'span', 'driver'}}: span = the largest column distance from the driver
     to a sink, in bit pitches; level = the driver's prefix level (primary inputs: -1)."""
-    g = adder.graph
     cells = dict(adder.cells())
     col_of = {n: d["col"] for n, d in cells.items()}
     out = {}
@@ -38,7 +22,6 @@ def net_spans(adder) -> dict[str, dict]:
                  [v for p, v in e["pins"].items() if p != e["out_pin"]]]
         span = max((abs(col_of[c] - d["col"]) for c in sinks), default=0)
         out[net] = {"level": d["row"], "span": span, "driver": n, "sinks": len(sinks)}
-    del g
     return out
 
 
