@@ -6,6 +6,7 @@ import re
 import numpy as np
 import pytest
 
+from evade import EvadeError
 from evade.check.references import choi_table1
 from evade.knowles.graph import build_adder, quantise_drive
 from evade.knowles.matrices import fanout_vectors, s_matrix, t_matrix
@@ -105,7 +106,9 @@ def test_drive_quantisation(evidence):
     sizes = (0.3, 1.0, 1.4, 2 ** 0.5, 2.0, 2.8, 2.9, 9)
     cases = [(f"inv {s:.3g}", quantise_drive(s, "inv"), d)
              for s, d in zip(sizes, (1, 1, 1, 2, 2, 2, 4, 4))]
-    cases.append(("a222oi 4", quantise_drive(4, "a222oi"), 1))
+    # a function the kit file names no cell for is an error naming it
+    with pytest.raises(EvadeError, match="function a222oi: the kit file names no cell"):
+        quantise_drive(4, "a222oi")
     g = build_adder((1, 2, 4, 8), sizes=(1.5, 3.0, 6.0)).graph
     cases += [("C3_8_G size_req", g.nodes["C3_8_G"]["size_req"], 6.0),
               ("C3_8_G cell", g.nodes["C3_8_G"]["cell"].rsplit("__", 1)[1], "o21ai_4"),

@@ -70,9 +70,9 @@ def test_paper_width_function_reproduces_table4_kogge_stone(models):
 
 
 class OneStage(SizedAdder):
-    """Path 3 cut to level 0 only: (0, n/2) then the excluded last node."""
+    """Path 3 cut to level 0 only: (0, n/2) then the excluded last level and cout tail."""
     def path_nodes(self, which):
-        return [(0, self.n // 2), (self.L, self.n)]
+        return [(0, self.n // 2), (self.L, self.n)] + self.tail_nodes
 
 
 def test_one_stage_delay_equals_effort_model(kit, models):

@@ -6,8 +6,9 @@ Set-up (stated once, used by both decks and by the OpenSTA cross-check):
   from the adder's input net (after the chain) to the carry-graph output;
 - every primary output (s[i], cout) carries the paper's load, 1.5 x C_in of the AOI/OAI
   (a21oi A1 input capacitance from our effort fits);
-- the path end is the node (log2 n, n): the net driving cout (cout itself when the top row
-  has true polarity, else the input of the cout inverter). Edges are named by that net;
+- the path end is the cout cell after the node (log2 n, n) (evade/knowles/graph.py: cin is
+  prefix position 0, cout = g_{n-1} + kbar_{n-1} c_{n-1}): cout itself when that cell's row
+  has true polarity, else the input of the cout inverter. Edges are named by that net;
 - three-path deck: the cells at the path's (row, col) nodes (G and K) plus every gate that
   loads one of their outputs or the launch input, with their real drives; inputs not driven
   inside the copy are tied to the DC values the sensitising vector gives them (derived by

@@ -49,7 +49,8 @@ def rows(results: list[dict]) -> list[dict]:
         for name, gi in r["points"]:
             g = r["groups"][gi]
             out.append(dict(adder=r["adder"], width=2 ** len(r["fo"]), fo=r["fo"], point=name,
-                            s=g["s"], W=r["W"][name], D_model=r["D_model"][name], g=g))
+                            s=g["s"], W=r["W"][name], D_model=r["D_model"][name],
+                            D_model_full=r["D_model_full"][name], g=g))
     return out
 
 
@@ -109,14 +110,15 @@ def summary_stats(results) -> dict:
     import numpy as np
     rs = rows(results)
     errs = [r["g"]["error_pct"] for r in rs]
-    errs_nc = [r["g"]["error_nocin_pct"] for r in rs]
+    low = [100.0 * (r["g"]["whole_low"]["D"] / r["g"]["whole"]["D"] - 1) for r in rs]
     sta_k = [r["g"]["sta"]["kit"]["vs_spice_pct"] for r in rs if "sta" in r["g"]]
     sta_o = [r["g"]["sta"]["own"]["vs_spice_pct"] for r in rs
              if "sta" in r["g"] and "own" in r["g"]["sta"]]
     return dict(mean_abs=float(np.mean(np.abs(errs))), mean=float(np.mean(errs)),
                 max_abs=float(np.max(np.abs(errs))),
-                mean_abs_nc=float(np.mean(np.abs(errs_nc))), mean_nc=float(np.mean(errs_nc)),
-                max_abs_nc=float(np.max(np.abs(errs_nc))),
+                low_margin_min=float(np.min(np.abs([x for x in low if x] or [0.0]))),
+                low_margin_max=float(np.max(np.abs(low))),
+                low_worst=sum(abs(x) < 1e-9 for x in low),
                 sta_kit_mean=float(np.mean(sta_k)) if sta_k else None,
                 sta_kit_max=float(np.max(np.abs(sta_k))) if sta_k else None,
                 sta_own_mean=float(np.mean(sta_o)) if sta_o else None,
@@ -137,7 +139,7 @@ def decks_figures(results) -> dict:
                                 for r in results) for w in (8, 16, 32)}
     figs.update(three_path_vs_whole_mean_abs_pct=st["mean_abs"],
                 three_path_vs_whole_worst_abs_pct=st["max_abs"],
-                three_path_vs_whole_nocin_mean_abs_pct=st["mean_abs_nc"],
+                carry_in_launch_worst_points=st["low_worst"],
                 sta_kit_vs_spice_mean_pct=st["sta_kit_mean"],
                 sta_own_vs_spice_mean_pct=st["sta_own_mean"], adder_points=st["rows"])
     n_unordered = 0

@@ -105,17 +105,15 @@ def assemble(pl, results) -> dict:
                           "rise": max(d["rise"] for d in vecs.values()),
                           "fall": max(d["fall"] for d in vecs.values()),
                           "per_vector": {pl.vectors[k].describe(): d for k, d in vecs.items()}}
-            # the paper's carry graph has no cin: launches at bits >= 1 only
-            sub = [k for k in vecs if pl.vectors[k].launch not in ("cin", "a[0]", "b[0]")]
+            # the carry-in's own launches (cin, a[0], b[0]): column 1 and Path 1's start
+            sub = [k for k in vecs if pl.vectors[k].launch in ("cin", "a[0]", "b[0]")]
             w2 = max(sub, key=lambda k: vecs[k]["avg"])
-            g["whole_nocin"] = {"D": vecs[w2]["avg"], "vector": pl.vectors[w2].describe()}
+            g["whole_low"] = {"D": vecs[w2]["avg"], "vector": pl.vectors[w2].describe()}
             g["cout"] = {"rise": max(d["rise"] for d in cout.values()),
                          "fall": max(d["fall"] for d in cout.values())}
             g["cout"]["avg"] = 0.5 * (g["cout"]["rise"] + g["cout"]["fall"])
         if paths and vecs:
             g["error_pct"] = 100.0 * (g["three"]["D"] - g["whole"]["D"]) / g["whole"]["D"]
-            g["error_nocin_pct"] = 100.0 * (g["three"]["D"] - g["whole_nocin"]["D"]) \
-                / g["whole_nocin"]["D"]
         per_group[gi] = g
     slews = {}
     for m in pl.meas:
@@ -132,6 +130,7 @@ def assemble(pl, results) -> dict:
             "size_in": pl.sized.size_in,
             "W": {n: pl.sized.width_cdl(s) for n, s in pl.points},
             "D_model": {n: pl.point_info[n].D for n, _ in pl.points},
+            "D_model_full": {n: pl.sized.delay(s, include_last=True)[0] for n, s in pl.points},
             "slews_s": slews, "load_ff": pl.load_ff, "window_ps": win * 1e12,
             "time": {"wall": max(r.wall for r in results),
                      "load": sum(r.load_time for r in results),

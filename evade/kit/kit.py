@@ -5,7 +5,7 @@ import os
 import re
 import tomllib
 from dataclasses import dataclass, field
-from functools import cached_property
+from functools import cached_property, lru_cache
 from pathlib import Path
 
 from evade import EvadeError
@@ -142,6 +142,34 @@ class CellInfo:
     def output(self) -> Pin:
         outs = [p for p in self.pins if p.direction == "output"]
         return outs[0]
+
+
+def adder_cells(name: str = DEFAULT_KIT) -> dict[str, dict]:
+    """The kit file's [adder.cells]: logic function -> {'name': the cell after the prefix,
+    'stem': the full cell name without the drive, 'drives': tuple, 'out': output pin, 'fit': drive of the fitted representative}.
+    Read from the kit file alone (no $PDK_ROOT), so the generator runs anywhere."""
+    return _adder_cells(name)
+
+
+@lru_cache(maxsize=None)
+def _adder_cells(name):
+    desc = KITS_DIR / f"{name}.toml"
+    if not desc.exists():
+        raise EvadeError(f"unknown kit description '{name}' (have: "
+                         f"{', '.join(p.stem for p in KITS_DIR.glob('*.toml'))})")
+    d = tomllib.loads(desc.read_text())
+    cells = d.get("adder", {}).get("cells")
+    if not cells:
+        raise EvadeError(f"kit {name}: no [adder.cells] table naming the adder's cells")
+    out = {}
+    for func, c in cells.items():
+        try:
+            out[func] = {"name": c["cell"], "stem": d["cell_prefix"] + c["cell"],
+                         "drives": tuple(c["drives"]),
+                         "out": c["out"], "fit": int(c["fit"])}
+        except KeyError as e:
+            raise EvadeError(f"kit {name}: [adder.cells] {func} lacks {e.args[0]}") from None
+    return out
 
 
 class Kit:

@@ -3,8 +3,16 @@
 Signal convention (Sec. 2.1): g = a&b, kbar = a|b ("not kill"), p = a^b.
 Row i of the carry graph outputs (G, K) = (g, kbar) of its covered range, true polarity on odd
 rows and inverted on even rows (level 0 NAND/NOR give inverted outputs, every stage inverts).
-cin (the paper's c0, Eq. 8) is folded into bit 0 at level 0: column 1's generate is
-NOT maj(a0, b0, cin) by one a222oi, so column 1 is complete from level 0 on and needs no K.
+
+Carry-in (issue 19): cin is the generate of prefix position 0, as in the paper's Eq. (8)
+((1, c0) o (kbar_0, g_0) o ...). The paper's n-column graph (T, S, Fig. 6/7) runs over the
+positions cin, bit 0, ..., bit n-2: column 1 is cin (level 0 an inverter, complete, no K) and
+column j >= 2 is bit j-2 (level 0 NAND/NOR), so column j at row log2 n is the carry c_{j-1}
+and every launch, cin and bit 0 included, enters at level 0 through the paper's cells and
+rows. Bit n-1 needs no prefix column: cout = g_{n-1} + kbar_{n-1} c_{n-1}, one AOI/OAI at row
+log2 n + 1 of column n+1 (its G/K brought to row log2 n's polarity by inverters where the
+parity needs them), then an inverter where that row's polarity is inverted.
+The cells are the kit file's ([adder.cells]: evade/kit/kit.py adder_cells).
 """
 from __future__ import annotations
 
@@ -18,16 +26,23 @@ from evade import EvadeError
 from evade.knowles.matrices import (check_fanout, lateral_source, removed_inverters,
                                     s_matrix, t_matrix)
 
-LIB = "sky130_fd_sc_hd"
 DRIVES = (1, 2, 4)
-# drives the kit offers per function (restricted to the _1/_2/_4 set used here)
-AVAILABLE = {"inv": (1, 2, 4), "nand2": (1, 2, 4), "nor2": (1, 2, 4), "a21oi": (1, 2, 4),
-             "o21ai": (1, 2, 4), "xor2": (1, 2, 4), "xnor2": (1, 2, 4), "a222oi": (1,)}
-OUT_PIN = {"xor2": "X"}  # every other cell used drives Y
+
+
+def _cells():
+    from evade.kit.kit import adder_cells
+    return adder_cells()
+
+
+# drives the kit offers per function (the kit file's [adder.cells])
+AVAILABLE = {f: c["drives"] for f, c in _cells().items()}
+OUT_PIN = {f: c["out"] for f, c in _cells().items()}
 
 
 def quantise_drive(size: float, func: str) -> int:
     """Nearest available drive to `size` in log2 distance; ties go to the larger drive."""
+    if func not in AVAILABLE:
+        raise EvadeError(f"function {func}: the kit file names no cell for it ([adder.cells])")
     opts = AVAILABLE[func]
     if size <= 0 or not math.isfinite(size):
         raise EvadeError(f"size {size}: must be a positive finite number")
@@ -95,19 +110,20 @@ def build_adder(fo, sizes=None, size_in: float = 1.0, bracket: str = "ceil",
     def cell(name, func, pins, out, size=1.0, **attrs):
         drive = quantise_drive(size, func)
         pins = dict(pins)
-        op = OUT_PIN.get(func, "Y")
+        op = OUT_PIN[func]
         pins[op] = out
-        g.add_node(name, kind="cell", func=func, cell=f"{LIB}__{func}_{drive}", drive=drive,
+        g.add_node(name, kind="cell", func=func, cell=f"{_cells()[func]['stem']}_{drive}",
+                   drive=drive,
                    size_req=size, pins=pins, out_pin=op, out_net=out, **attrs)
 
     G, K = {}, {}
-    # level 0 (row 0): NAND/NOR per bit, majority-fold of cin into bit 0, XOR for p
-    cell("L0_G_1", "a222oi", {"A1": "a[0]", "A2": "b[0]", "B1": "a[0]", "B2": "cin",
-                              "C1": "b[0]", "C2": "cin"}, "G0_1", size_in,
-         row=0, col=1, ctype=None, sig="g", polarity=False)
+    # level 0 (row 0): column 1 is cin (an inverter: inverted polarity, complete, no K);
+    # column j >= 2 is bit j-2 (NAND/NOR); bit n-1 has column n+1 (cout only); XOR for p
+    cell("L0_G_1", "inv", {"A": "cin"}, "G0_1", size_in, row=0, col=1, ctype=None, sig="g",
+         polarity=False)
     G[(0, 1)] = "G0_1"
-    for j in range(2, n + 1):
-        x = j - 1
+    for j in range(2, n + 2):
+        x = j - 2
         cell(f"L0_G_{j}", "nand2", {"A": f"a[{x}]", "B": f"b[{x}]"}, f"G0_{j}", size_in,
              row=0, col=j, ctype=None, sig="g", polarity=False)
         cell(f"L0_K_{j}", "nor2", {"A": f"a[{x}]", "B": f"b[{x}]"}, f"K0_{j}", size_in,
@@ -115,7 +131,7 @@ def build_adder(fo, sizes=None, size_in: float = 1.0, bracket: str = "ceil",
         G[(0, j)], K[(0, j)] = f"G0_{j}", f"K0_{j}"
     for x in range(n):
         cell(f"P_{x}", "xor2", {"A": f"a[{x}]", "B": f"b[{x}]"}, f"P{x}", size_in,
-             row=0, col=x + 1, ctype=None, sig="p", polarity=True)
+             row=0, col=x + 2, ctype=None, sig="p", polarity=True)
 
     # carry rows 1..L
     for i in range(1, L + 1):
@@ -143,39 +159,39 @@ def build_adder(fo, sizes=None, size_in: float = 1.0, bracket: str = "ceil",
                 src = lateral_source(i, j, fo)
                 kv, gl = K[(i - 1, j)], G[(i - 1, src)]
                 cell(f"C{i}_{j}_G", fg, {"A1": kv, "A2": gl, "B1": gv}, f"G{i}_{j}", size,
-                     sig="g", src=src, **common)
+                     sig="g", src=src, lateral_pins=("A2",), **common)
                 if t == 4:
                     cell(f"C{i}_{j}_K", fk, {"A": kv, "B": K[(i - 1, src)]}, f"K{i}_{j}", size,
-                         sig="k", src=src, **common)
+                         sig="k", src=src, lateral_pins=("B",), **common)
             G[(i, j)] = f"G{i}_{j}"
             if t in (2, 4):
                 K[(i, j)] = f"K{i}_{j}"
 
-    # sum: s_x = p_x ^ c_x, c_0 = cin, c_x = column x output; XNOR absorbs an inverted carry
+    # cout = g_{n-1} + kbar_{n-1} c_{n-1}: column n+1 at row L+1 takes column n laterally;
+    # bit n-1's level-0 G/K pass up to row L's polarity (inverters only where it differs)
     top = row_true(L)
-    cell("SUM_0", "xor2", {"A": "P0", "B": "cin"}, "s[0]", row=L + 1, col=1, ctype=None,
-         sig="sum", polarity=True)
-    for x in range(1, n):
-        cell(f"SUM_{x}", "xor2" if top else "xnor2", {"A": f"P{x}", "B": G[(L, x)]}, f"s[{x}]",
-             row=L + 1, col=x + 1, ctype=None, sig="sum", polarity=True)
+    m = n + 1
+    gm, km = G[(0, m)], K[(0, m)]
     if top:
-        _rename_net(g, G[(L, n)], "cout")
-    else:
-        cell("COUT_INV", "inv", {"A": G[(L, n)]}, "cout", row=L + 1, col=n, ctype=None,
+        common = dict(row=L, col=m, ctype=2, polarity=True)
+        cell(f"C{L}_{m}_G", "inv", {"A": gm}, f"G{L}_{m}", sig="g", **common)
+        cell(f"C{L}_{m}_K", "inv", {"A": km}, f"K{L}_{m}", sig="k", **common)
+        gm, km = f"G{L}_{m}", f"K{L}_{m}"
+    fg = "a21oi" if top else "o21ai"
+    cout_net = f"G{L + 1}_{m}" if top else "cout"
+    cell(f"C{L + 1}_{m}_G", fg, {"A1": km, "A2": G[(L, n)], "B1": gm}, cout_net, sig="g",
+         src=n, lateral_pins=("A2",), row=L + 1, col=m, ctype=3, polarity=not top)
+    if top:
+        cell("COUT_INV", "inv", {"A": cout_net}, "cout", row=L + 2, col=m, ctype=None,
              sig="cout", polarity=True)
+
+    # sum: s_x = p_x ^ c_x, c_x = column x+1 at row L; XNOR absorbs an inverted carry
+    for x in range(n):
+        cell(f"SUM_{x}", "xor2" if top else "xnor2", {"A": f"P{x}", "B": G[(L, x + 1)]},
+             f"s[{x}]", row=L + 1, col=x + 2, ctype=None, sig="sum", polarity=True)
 
     _wire(g)
     return Adder(width=n, fo=fo, T=T, S=S, sizes=sizes, graph=g)
-
-
-def _rename_net(g, old, new):
-    for _, d in g.nodes(data=True):
-        if d["kind"] == "cell":
-            for p, net in d["pins"].items():
-                if net == old:
-                    d["pins"][p] = new
-            if d["out_net"] == old:
-                d["out_net"] = new
 
 
 def _wire(g):
@@ -193,8 +209,7 @@ def _wire(g):
             if p == d["out_pin"]:
                 continue
             src = driver[net]
-            lat = "src" in d and net in (f"G{d['row'] - 1}_{d['src']}", f"K{d['row'] - 1}_{d['src']}")
-            g.add_edge(src, n, net=net, pin=p, lateral=bool(lat))
+            g.add_edge(src, n, net=net, pin=p, lateral=p in d.get("lateral_pins", ()))
     for n, d in g.nodes(data=True):
         if d["kind"] == "out":
             g.add_edge(driver[n], n, net=n, pin=None, lateral=False)
@@ -208,7 +223,6 @@ _EVAL = {
     "xnor2": lambda p: ~(p["A"] ^ p["B"]),
     "a21oi": lambda p: ~((p["A1"] & p["A2"]) | p["B1"]),
     "o21ai": lambda p: ~((p["A1"] | p["A2"]) & p["B1"]),
-    "a222oi": lambda p: ~((p["A1"] & p["A2"]) | (p["B1"] & p["B2"]) | (p["C1"] & p["C2"])),
 }
 
 

@@ -2,7 +2,6 @@
 from __future__ import annotations
 
 import functools
-import os
 import re
 from pathlib import Path
 
@@ -10,29 +9,22 @@ import jinja2
 
 from evade import TEMPLATES, EvadeError
 
-KIT, LIB = "sky130A", "sky130_fd_sc_hd"
-
-
-def kit_dir() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise EvadeError("PDK_ROOT is not set (it must point at the folder holding sky130A)")
-    d = Path(root) / KIT / "libs.ref" / LIB
-    if not d.is_dir():
-        raise EvadeError(f"PDK_ROOT={root}: no {KIT}/libs.ref/{LIB} below it")
-    return d
+@functools.lru_cache(maxsize=None)
+def _kit():
+    from evade.kit import Kit
+    return Kit()
 
 
 def verilog_models() -> list[Path]:
     """Kit cell models for Icarus: UDPs first, then the cells (use -DFUNCTIONAL)."""
-    v = kit_dir() / "verilog"
-    return [v / "primitives.v", v / f"{LIB}.v"]
+    v = _kit().path("verilog")
+    return [v / "primitives.v", v / f"{_kit().desc['library']}.v"]
 
 
 @functools.lru_cache(maxsize=None)
 def spice_pin_order() -> dict[str, list[str]]:
     """Pin order of every .subckt in the kit's cell SPICE file."""
-    text = (kit_dir() / "spice" / f"{LIB}.spice").read_text()
+    text = _kit().path("cell_spice").read_text()
     order = {}
     for m in re.finditer(r"^\.subckt\s+(\S+)\s+([^\n]*)", text, re.M | re.I):
         order[m.group(1)] = m.group(2).split()
@@ -60,7 +52,7 @@ def _context(adder):
     ports = {f"{p}[{x}]" for p in "abs" for x in range(adder.width)} | {"cin", "cout"}
     wires = sorted({c["pins"][c["out_pin"]] for c in cells} - ports)
     return dict(name=adder.name, fo=adder.fo, sizes=adder.sizes, width=adder.width,
-                lib=LIB, cells=cells, wires=wires)
+                lib=_kit().desc['library'], cells=cells, wires=wires)
 
 
 def to_verilog(adder) -> str:

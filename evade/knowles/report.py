@@ -168,10 +168,14 @@ def write_report(path: Path, widths=(4, 8, 16, 32, 64), n_random=10000, jobs=Non
         "and delivered values are node attributes `size_req` and `drive`, and appear in the "
         "Verilog comment of every instance.\n")
     add("## cin\n")
-    add("The paper's c0 enters as (1, c0) in Eq. 8. Here bit 0's generate absorbs it at level 0: "
-        "column 1 is `a222oi(a0,b0, a0,cin, b0,cin)` = NOT maj(a0, b0, cin), so column 1 is "
-        "complete from level 0 (all type 1, as Fig. 6 line 3 has it) and needs no kill signal; "
-        "this is also the paper's count of 2n-1 level-0 gates (Fig. 10 line 3). s0 = p0 ^ cin.\n")
+    add("The paper's c0 enters as (1, c0) in Eq. 8, and so it does here: cin is prefix position "
+        "0. The paper's n-column graph (T, S) runs over cin, bit 0, ..., bit n-2: column 1 is "
+        "cin (a level-0 inverter, complete, all type 1 above it as Fig. 6 line 3 has it, no kill "
+        "signal), column j >= 2 is bit j-2 (NAND/NOR). Column j at row log2 n is the carry "
+        "c_{j-1}, so s_x = p_x ^ c_x reads column x+1. Bit n-1 needs only "
+        "cout = g_{n-1} + kbar_{n-1} c_{n-1}: one AOI/OAI in column n+1 after row log2 n "
+        "(issue 19: every launch, cin and bit 0 included, enters at level 0 through the "
+        "paper's rows, so Paths 1-3 and the sizing see it; both kits have the cells).\n")
     from evade.atomic import write_text
     write_text(path, "\n".join(L))
     figs["widths_simulated"] = list(widths)

@@ -41,7 +41,7 @@ def derive(fo) -> dict:
             else:
                 below[x] = min(below[x], d)
         demand = below
-    # forward pass: covered intervals [lo, x]; bit 0 already holds cin (folded at level 0)
+    # forward pass: covered intervals [lo, x]; position 0 is cin (column 1, complete)
     lo = np.zeros((L + 1, n), dtype=int)
     lo[0] = np.arange(n)
     ok = True

@@ -17,11 +17,17 @@ import numpy as np
 from evade import EvadeError
 from evade.effort import fit as F
 from evade.effort.arcs import cell_arcs
+from evade.kit.kit import DEFAULT_KIT, adder_cells
 from evade.knowles import build_adder
 
-# function -> fitted cell whose model and per-unit input capacitance stand for it
-REPRESENTATIVE = {"inv": "inv_1", "nand2": "nand2_1", "nor2": "nor2_2", "a21oi": "a21oi_1",
-                  "o21ai": "o21ai_2", "xor2": "xor2_1", "xnor2": "xnor2_1"}
+
+def representatives(kit_name: str = DEFAULT_KIT) -> dict[str, str]:
+    """function -> the fitted cell (name after the kit's prefix) whose model and per-unit input
+    capacitance stand for it: the kit file's [adder.cells] `fit` drive."""
+    return {f: f"{c['name']}_{c['fit']}" for f, c in adder_cells(kit_name).items()}
+
+
+REPRESENTATIVE = representatives()
 # the method's parameters, each with its source: evade/sizing/method.toml
 METHOD = {k: v["value"] for k, v in tomllib.loads(
     (Path(__file__).with_name("method.toml")).read_text()).items()}
@@ -49,7 +55,7 @@ class CellModels:
     @classmethod
     def from_fits(cls, fits, kit):
         cm = cls(fits, kit)
-        for func, rep in REPRESENTATIVE.items():
+        for func, rep in representatives(kit.name).items():
             full = kit.full_name(rep)
             if full not in fits["cells"]:
                 continue
@@ -131,7 +137,7 @@ class SizedAdder:
             row = d["row"]
             if row == 0:
                 var = "in"
-            elif row <= self.L - 1 and S[row - 1, d["col"] - 1] == row:
+            elif row <= self.L - 1 and d["col"] <= self.n and S[row - 1, d["col"] - 1] == row:
                 var = row          # variable size cell of row `row`: size s(row)
             else:
                 var = None         # minimum size
@@ -161,7 +167,10 @@ class SizedAdder:
         return c
 
     def path_nodes(self, which: int) -> list[tuple[int, int]]:
-        """(row, col) sequence of Path-1/2/3 (Sec. 4.1), from level 0 to (log2 n, n)."""
+        """(row, col) sequence of Path-1/2/3 (Sec. 4.1), from level 0 to (log2 n, n), then the
+        tail the carry-in structure adds (evade/knowles/graph.py): the cout cell at
+        (log2 n + 1, n + 1), which takes (log2 n, n) laterally. Column 1 is cin, so Path 1
+        starts at bit 0 and cin enters it at (1, 2)."""
         n, L = self.n, self.L
         if which == 1:
             seq = [(0, 2), (1, 2)] + [(i, 2 ** i) for i in range(2, L)]
@@ -171,15 +180,22 @@ class SizedAdder:
             seq = [(i, n // 2) for i in range(0, L)]
         else:
             raise ValueError(which)
-        return seq + [(L, n)]
+        return seq + [(L, n)] + self.tail_nodes
+
+    @property
+    def tail_nodes(self) -> list[tuple[int, int]]:
+        return [(self.L + 1, self.n + 1)]
 
     def _path_plan(self, which, include_last):
-        """Static part of a path: its cells in topological order with input sources."""
+        """Static part of a path: its cells in topological order with input sources.
+        include_last=False drops the last level (log2 n, n) and the tail after it, as Fig. 9
+        does: min-size cells into a fixed load, the same at every size vector."""
         key = (which, include_last)
         cache = self.__dict__.setdefault("_plans", {})
         if key not in cache:
             import networkx as nx
-            allowed = set(self.path_nodes(which)[: None if include_last else -1])
+            nodes = self.path_nodes(which)
+            allowed = set(nodes if include_last else nodes[: -(1 + len(self.tail_nodes))])
             members = {nm for nm, c in self.cells.items() if (c["row"], c["col"]) in allowed
                        and c["sig"] in ("g", "k")}
             plan = []
