@@ -304,7 +304,7 @@ def test_width_against_cdl_hand_sum(kit, points, evidence):
 # ---- 3, 4. whole-graph and three-path D; STA against SPICE -------------------------------
 POINT = "min size"
 # the vector the decks report names worst for this adder and point (reports/decks.md)
-WORST = "launch b[0] (generate toggles, below kill)"
+WORST = "launch a[0] (not-kill toggles, cin=1 propagated)"
 PATH = 1                      # the critical one of Paths 1-3 there
 LAYOUT_POINT = "p1"           # the layout spine's adder-point (make layout, tests/test_layout.py)
 # Our decks run at a 5 ps step. The decks' 20 ps step moved a delay by up to 4.2 ps
@@ -322,8 +322,8 @@ STA_RES_PS = 0.1
 
 @pytest.fixture(scope="module")
 def project_decks(kit, fits, tmp_path_factory):
-    """evade.decks at the point: only the sessions holding WORST, Path PATH's own vector (so
-    the bits >= 1 figure exists) and the three-path copies; then its OpenSTA cross-check."""
+    """evade.decks at the point: only the sessions holding WORST, Path PATH's own vector and
+    the three-path copies; then its OpenSTA cross-check."""
     from evade.decks.report import add_sta
     from evade.decks.run import plans, run
     work = tmp_path_factory.mktemp("indep_project_decks")
@@ -425,7 +425,7 @@ class OwnAdderDeck:
         pis = [f"a[{x}]" for x in range(n)] + [f"b[{x}]" for x in range(n)] + ["cin"]
         pos = [f"s[{x}]" for x in range(n)] + ["cout"]
         inv = [d for inst, d in adder.cells() if inst == "COUT_INV"]
-        end = inv[0]["pins"]["A"] if inv else "cout"   # the (log2 n, n) node's net
+        end = inv[0]["pins"]["A"] if inv else "cout"   # the cout cell's output net
         src = f"ramp{len(self.sources)}"
         src = self.sources.setdefault(slew_tu, src)
         v0, v1 = self.values(adder, vec, 0), self.values(adder, vec, 1)
@@ -472,12 +472,13 @@ class OwnAdderDeck:
 
 
 def _path_nodes(L, which):
-    """(row, col) of Paths 1-3 (Choi & Swartzlander Sec. 4.1), then the end node (L, n)."""
+    """(row, col) of Paths 1-3 (Choi & Swartzlander Sec. 4.1), the node (L, n), then the cout
+    cell the carry-in structure adds at (L + 1, n + 1) (issue 19)."""
     n = 2 ** L
     seq = {1: [(0, 2), (1, 2)] + [(i, 2 ** i) for i in range(2, L)],
            2: [(0, 4), (1, 4), (2, 4)] + [(i, 2 ** i) for i in range(3, L)],
            3: [(i, n // 2) for i in range(L)]}[which]
-    return seq + [(L, n)]
+    return seq + [(L, n), (L + 1, n + 1)]
 
 
 @pytest.fixture(scope="module")

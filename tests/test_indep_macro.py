@@ -269,7 +269,7 @@ def toggled(pin, a, b, cin) -> dict[str, str]:
 VECTORS = {
     # a[0]: how c1 depends on a[0] (b[0] or cin the other 1), then what bits 1-7 do
     ("a[0]", 0, 255, 0): "b0=1 cin=0, bits 1-7 propagate via b: all of s and cout",
-    ("a[0]", 0, 254, 1): "b0=0 cin=1, bits 1-7 propagate via b: the other a222oi path",
+    ("a[0]", 0, 254, 1): "b0=0 cin=1, bits 1-7 propagate via b: c1 through cin's route",
     ("a[0]", 0, 0, 0): "c1 stays 0: s[0] only, follows a[0]",
     ("a[0]", 0, 1, 1): "c1 stays 1: s[0] only, follows a[0]",
     ("a[0]", 0, 127, 0): "bits 1-6 propagate, bit 7 kills: s[7] follows a[0]",

@@ -95,11 +95,11 @@ def test_placement_is_bit_sliced(kit):
         assert first <= r < first + n, name
         assert x + kit.cell(cell).area / pl.row_h <= pl.core[0] + (c + 1) * pl.pitch + 1e-6
         column[name] = c
-    levels = max(d["row"] for d in cells.values())
+    levels = len(ad.fo)
     lateral = 0
     for name, d in cells.items():
-        if d["row"] >= levels - 1:
-            continue  # the sum row's carry-in wires are one pitch, not a prefix level
+        if d["row"] >= levels:
+            continue  # the sum row's carry-in wires and the cout cell's are one pitch
         sinks = [n for n, e in cells.items() if n != name and d["out_net"] in
                  [v for p, v in e["pins"].items() if p != e["out_pin"]]]
         span = max(abs(column[s] - column[name]) for s in sinks)
@@ -116,7 +116,7 @@ def test_power_pins_stripped_and_netlist_compared(kit):
     ad = _adder()
     v = strip_power_pins(ad.verilog())
     assert ".VPWR(" not in v and "inout" not in v and "`ifdef" not in v
-    assert v.count("sky130_fd_sc_hd__") == ad.verilog().count("sky130_fd_sc_hd__") == 59
+    assert v.count("sky130_fd_sc_hd__") == ad.verilog().count("sky130_fd_sc_hd__") == 65
     conn = connections(ad)
     comps = {n: (c, 0, 0, "N", "PLACED") for n, (c, _) in conn.items()}
     comps["TAP_0_0"] = ("sky130_fd_sc_hd__tapvpwrvgnd_1", 0, 0, "N", "FIRM")

@@ -15,9 +15,10 @@ from evade.effort.arcs import cell_arcs
 from evade.spice import run_pool, spiceinit_text
 
 DEFAULT_CELLS = tuple(f"{c}_{d}" for c in ("inv", "nand2", "nor2", "a21oi", "o21ai")
-                      for d in (1, 2, 4)) + ("xor2_1", "xnor2_1", "buf_1", "xor2_2", "a222oi_1")
-# xor2_2 (sum bits at the larger sizing points) and a222oi_1 (cin folded into bit 0): the
-# generator maps to them, so a cell-level STA of the adders needs them
+                      for d in (1, 2, 4)) + ("xor2_1", "xnor2_1", "buf_1", "xor2_2")
+# xor2_2 (the p bits at level 0's size): the generator maps to it, so a cell-level STA of the
+# adders needs it. (a222oi_1 left with issue 19's carry-in; the characteriser still takes it
+# by name: tests/test_cells.py runs its deep stack.)
 # buf_1: ABC's mapper (Yosys `abc -liberty`) needs a buffer gate in the library; without one
 # it stops ("genlib library reader cannot detect the buffer gate", ABC status B)
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")

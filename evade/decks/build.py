@@ -335,7 +335,8 @@ def _vector_copies(kit, ads, name, vectors, en, cload, pname_of, cone=True):
             tag = f"w{gi}v{v}"
             # primary inputs of every kept cell (cone and side drivers): as in the whole
             # adder, each is held by its own chain (an ideal rail there made b[1] -> cout of
-            # (1,1,1) 1.15 % fast through the side driver a222oi)
+            # (1,1,1) 1.15 % fast through the side driver a222oi, the carry-in cell before
+            # issue 19)
             cone_pis = {net for cell in c.kept for p, net in ad.graph.nodes[cell]["pins"].items()
                         if net in pis}
             lines, nodes = [], {}

@@ -1,5 +1,6 @@
-"""Bit-sliced floorplan of a Knowles adder, as both papers assume: bit i sits in column i and
-prefix level j in its own band of rows, so a lateral wire at level j spans 2^j bit pitches.
+"""Bit-sliced floorplan of a Knowles adder, as both papers assume: each graph column is one
+slice (cin in column 1, bit i in column i + 2, cout's cell in the last) and prefix level j has
+its own band of rows, so a lateral wire at level j spans 2^j bit pitches.
 
 Every column is one bit pitch wide: a tap cell, then the widest cell of the adder. The cells of
 one (level, column) fill the rows of the level's band first-fit in netlist order; a band is as
@@ -123,14 +124,17 @@ def plan(kit, adder) -> Placement:
     # edge, tracks sit half a site in)
     def px(col, k):
         return _snap(core[0] + ((col - col0) * pitch_sites + k) * site_w + site_w / 2)
+    def col_of(port):    # the column of the cells the port enters or leaves
+        return min(d["col"] for _, d in cells if port in d["pins"].values())
+
     w = adder.width
     for i in range(w):
-        col = col0 + i
-        pl.pins.append((f"a[{i}]", "bottom", px(col, 2), die[1]))
-        pl.pins.append((f"b[{i}]", "bottom", px(col, 2 + pitch_sites // 2), die[1]))
-        pl.pins.append((f"s[{i}]", "top", px(col, pitch_sites // 2), die[3]))
-    pl.pins.append(("cin", "bottom", px(col0, pitch_sites - 2), die[1]))
-    pl.pins.append(("cout", "top", px(col0 + w - 1, pitch_sites - 2), die[3]))
+        pl.pins.append((f"a[{i}]", "bottom", px(col_of(f"a[{i}]"), 2), die[1]))
+        pl.pins.append((f"b[{i}]", "bottom", px(col_of(f"b[{i}]"), 2 + pitch_sites // 2),
+                        die[1]))
+        pl.pins.append((f"s[{i}]", "top", px(col_of(f"s[{i}]"), pitch_sites // 2), die[3]))
+    pl.pins.append(("cin", "bottom", px(col_of("cin"), pitch_sites - 2), die[1]))
+    pl.pins.append(("cout", "top", px(col_of("cout"), pitch_sites - 2), die[3]))
     return pl
 
 

@@ -198,9 +198,9 @@ fan-out vector). Outputs are written to a temporary file and renamed into place.
   input slew. A dense probe of one adder (7 slews x 5 loads, cin, a[0], a[7]) gave -14.8 % worst
   on 3x3 and -9.5 % on the 4x4 grid that is now `default` (0.22 ns and 0.0224 pF added).
   Output transitions interpolate worse there (up to 42 % at 0.33 ns, 0.002 pF), reported only.
-- Our carry graph folds cin into bit 0 with an a222oi (the paper's graph has no cin), so the
-  worst whole-graph launch (b[0]) is on no paper path: three-path vs whole graph is -25 % on
-  all launches, +1.3 % on launches at bits >= 1 (reports/decks.md).
+- Until issue 19 the carry graph folded cin into bit 0 with an a222oi_1, so the worst
+  whole-graph launch (b[0]) lay on no paper path (three-path vs whole graph -23.8 % mean);
+  see "Carry-in (issue 19)".
 
 ## Worst over sensitising states (issue 16)
 
