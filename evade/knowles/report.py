@@ -148,16 +148,22 @@ def write_report(path: Path, widths=(4, 8, 16, 32, 64), n_random=10000, jobs=Non
     add("")
     add("With the floor reading of Fig. 6 the adders are wrong; exhaustive 8-bit runs "
         "(FIRST line: a b cin got want, hex):\n")
+    example = None
     for w in (4, 8):
         _, res, _ = simulate_width(w, 0, jobs, bracket="floor")
         for k, r in sorted(res.items()):
             if r["errors"]:
                 add(f"- {k}: {r['errors']} of {r['vectors']} wrong, first `{r['first']}`")
+                example = example or (w, r["first"].split()[2:])
+    eg = ""
+    if example:
+        w, (a, b, c, got, want) = example
+        eg = (f" (e.g. {w}-bit, a=0x{a}, b=0x{b}, cin={c}: got 0x{got}, want 0x{want})")
     add("\nWhy: with floor the buffer (type 2) lands one column off. The column that should "
         "have been the buffer takes an extra lateral, which is harmless (the o operator is "
         "idempotent, so 4-bit (1, 2) still adds correctly); the column that loses its lateral "
-        "misses a block of bits, so its carry is wrong (e.g. 8-bit, a=0x00, b=0x0b, cin=1: "
-        "got 0x1c, want 0x0c). The ceil reading is used; no extra correction step is needed.\n")
+        f"misses a block of bits, so its carry is wrong{eg}. The ceil reading is used; no "
+        "extra correction step is needed.\n")
 
     # 5. sizing
     add("## Drive quantisation\n")

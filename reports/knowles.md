@@ -63,24 +63,24 @@ Reference is the simulator's own `a + b + cin` on the same inputs. Widths <= 8: 
 
 | width | adders | vectors per adder | failing adders | errors | seconds |
 |---|---|---|---|---|---|
-| 4 | 2 | 512 | 0 | 0 | 0.1 |
-| 8 | 5 | 131072 | 0 | 0 | 1.0 |
-| 16 | 14 | 10074 | 0 | 0 | 1.3 |
-| 32 | 42 | 10138 | 0 | 0 | 8.2 |
-| 64 | 132 | 10266 | 0 | 0 | 155.2 |
+| 4 | 2 | 512 | 0 | 0 | 0.5 |
+| 8 | 5 | 131072 | 0 | 0 | 4.3 |
+| 16 | 14 | 10074 | 0 | 0 | 8.6 |
+| 32 | 42 | 10138 | 0 | 0 | 168.5 |
+| 64 | 132 | 10266 | 0 | 0 | 1847.3 |
 
 With the floor reading of Fig. 6 the adders are wrong; exhaustive 8-bit runs (FIRST line: a b cin got want, hex):
 
-- knowles_w8_fo1_1_4: 16384 of 131072 wrong, first `FIRST knowles_w8_fo1_1_4 00 0b 1 01c 00c`
-- knowles_w8_fo1_2_2: 30720 of 131072 wrong, first `FIRST knowles_w8_fo1_2_2 00 0b 1 01c 00c`
-- knowles_w8_fo1_2_4: 30720 of 131072 wrong, first `FIRST knowles_w8_fo1_2_4 00 0b 1 01c 00c`
+- knowles_w8_fo1_1_4: 16384 of 131072 wrong, first `FIRST knowles_w8_fo1_1_4 00 05 1 00e 006`
+- knowles_w8_fo1_2_2: 30720 of 131072 wrong, first `FIRST knowles_w8_fo1_2_2 00 05 1 00e 006`
+- knowles_w8_fo1_2_4: 30720 of 131072 wrong, first `FIRST knowles_w8_fo1_2_4 00 05 1 00e 006`
 
 Why: with floor the buffer (type 2) lands one column off. The column that should have been the buffer takes an extra lateral, which is harmless (the o operator is idempotent, so 4-bit (1, 2) still adds correctly); the column that loses its lateral misses a block of bits, so its carry is wrong (e.g. 8-bit, a=0x00, b=0x0b, cin=1: got 0x1c, want 0x0c). The ceil reading is used; no extra correction step is needed.
 
 ## Drive quantisation
 
-Cell (i, j) with S(i, j) = i gets multiplier s(i), all others 1 (level 0 uses `size_in`). The requested factor maps to the kit drive nearest in log2 distance among those used (_1, _2, _4; ties go to the larger), limited to what the kit has for the function (inv: (1, 2, 4), nand2: (1, 2, 4), nor2: (1, 2, 4), a21oi: (1, 2, 4), o21ai: (1, 2, 4), xor2: (1, 2, 4), xnor2: (1, 2, 4), a222oi: (1,)). Requested and delivered values are node attributes `size_req` and `drive`, and appear in the Verilog comment of every instance.
+Cell (i, j) with S(i, j) = i gets multiplier s(i), all others 1 (level 0 uses `size_in`). The requested factor maps to the kit drive nearest in log2 distance among those used (_1, _2, _4; ties go to the larger), limited to what the kit has for the function (inv: (1, 2, 4), nand2: (1, 2, 4), nor2: (1, 2, 4), a21oi: (1, 2, 4), o21ai: (1, 2, 4), xor2: (1, 2, 4), xnor2: (1, 2, 4)). Requested and delivered values are node attributes `size_req` and `drive`, and appear in the Verilog comment of every instance.
 
 ## cin
 
-The paper's c0 enters as (1, c0) in Eq. 8. Here bit 0's generate absorbs it at level 0: column 1 is `a222oi(a0,b0, a0,cin, b0,cin)` = NOT maj(a0, b0, cin), so column 1 is complete from level 0 (all type 1, as Fig. 6 line 3 has it) and needs no kill signal; this is also the paper's count of 2n-1 level-0 gates (Fig. 10 line 3). s0 = p0 ^ cin.
+The paper's c0 enters as (1, c0) in Eq. 8, and so it does here: cin is prefix position 0. The paper's n-column graph (T, S) runs over cin, bit 0, ..., bit n-2: column 1 is cin (a level-0 inverter, complete, all type 1 above it as Fig. 6 line 3 has it, no kill signal), column j >= 2 is bit j-2 (NAND/NOR). Column j at row log2 n is the carry c_{j-1}, so s_x = p_x ^ c_x reads column x+1. Bit n-1 needs only cout = g_{n-1} + kbar_{n-1} c_{n-1}: one AOI/OAI in column n+1 after row log2 n (issue 19: every launch, cin and bit 0 included, enters at level 0 through the paper's rows, so Paths 1-3 and the sizing see it; both kits have the cells).
