@@ -452,9 +452,14 @@ class OwnAdderDeck:
         vm, lo, hi = (hdr[k] * hdr["vdd"] for k in ("vin", "lo", "hi"))
         trig = node[vec.launch]
         for e_in, td in (("rise", 0.0), ("fall", self.t2 - 0.01e-9)):
-            e_out = "rise" if (v1 if e_in == "rise" else v0)[end] else "fall"
-            self.meas.append(dict(id=f"d_{tag}_{e_out}", trig=trig, targ=_node(tag, end),
-                                  v1=vm, v2=vm, e1=e_in, e2=e_out, td=td))
+            # d_: at the path end (the cout cell's output); c_: at cout, a copy that drives it
+            for kind, net in (("d", end), ("c", "cout")):
+                if net not in driven:
+                    continue
+                e_out = "rise" if (v1 if e_in == "rise" else v0)[net] else "fall"
+                self.meas.append(dict(id=f"{kind}_{tag}_{e_out}", trig=trig,
+                                      targ=_node(tag, net), v1=vm, v2=vm, e1=e_in, e2=e_out,
+                                      td=td))
             a, b = (lo, hi) if e_in == "rise" else (hi, lo)
             self.meas.append(dict(id=f"s_{tag}_{e_in}", trig=trig, targ=trig, v1=a * 1.0,
                                   v2=b * 1.0, e1=e_in, e2=e_in, td=td))
@@ -589,8 +594,9 @@ def _pct_bound(sta_ps, spice_ps, tol_pct):
     return 100 * (sta_ps + STA_RES_PS) / spice_ps / (1 - tol_pct / 100) - 100 * sta_ps / spice_ps
 
 
-def _edges(v, tag):
-    d = {e: v[f"d_{tag}_{e}"] for e in ("rise", "fall")}
+def _edges(v, tag, at="d"):
+    """Rise, fall and their average at the path end (at="d") or at cout (at="c")."""
+    d = {e: v[f"{at}_{tag}_{e}"] for e in ("rise", "fall")}
     return dict(d, avg=(d["rise"] + d["fall"]) / 2)
 
 
@@ -641,7 +647,7 @@ def test_opensta_vs_spice_decks(kit, project_decks, own_decks, tmp_path, evidenc
     for that path (our whole adder at a vector we check sensitises it) against the decks'
     SPICE; then the excess."""
     r, g = project_decks["result"], project_decks["group"]
-    proj_sta, mine = g["sta"]["kit"], _edges(own_decks["vals"], "w")
+    proj_sta, mine = g["sta"]["kit"], _edges(own_decks["vals"], "w", at="c")
     sta = _own_sta(kit, own_decks["adder"], tmp_path, r["slews_s"], r["load_ff"] * 1e-15)
     worst = next(x for x in project_decks["plan"].vectors if x.describe() == WORST)
     own_sta = {e: sta[(e, "max")][0] for e in ("rise", "fall")}
@@ -677,7 +683,7 @@ def test_opensta_vs_spice_layout_timing(kit, project_layout, own_decks, tmp_path
     for e in ("rise", "fall"):
         p_sta, _ = project_layout["sta"][("cout", e)]
         p_spice, label = project_layout["spice"][("cout", e)]
-        ps, mine[e] = sta[(e, "max")][0], v[f"d_{tags[label]}_{e}"]
+        ps, mine[e] = sta[(e, "max")][0], v[f"c_{tags[label]}_{e}"]
         err[e] = (p_spice - mine[e]) / mine[e] * 100
         diff[e] = abs(100 * (ps - mine[e]) / mine[e] - 100 * (p_sta - p_spice) / p_spice)
         bound[e] = _pct_bound(ps, mine[e], TOL_LAYOUT_PCT)

@@ -466,14 +466,14 @@ def test_vectors_sensitise_their_arcs():
 def test_area(kit, lib, netlist, evidence):
     """Entry type `area`: the macro claims the sum of its kit cells' areas (its header:
     "Area: sum of the kit's cell areas"), so the hand sum of LEF SIZE w x h over every
-    instance of the structural netlist (59 cells), not a placed die."""
+    instance of the structural netlist (65 cells), not a placed die."""
     insts = verilog_instances(netlist)
     sizes = lef_sizes(kit.path("lef"))
     total = sum(sizes[c] for c, _, _ in insts)
     area = float(lib["attrs"]["area"])
     err = 100 * (area / total - 1)
     evidence.record("indep.macro.area_err_pct", err)
-    assert len(insts) == 59
+    assert len(insts) == 65
     assert abs(area - total) <= 0.0005, (area, total)     # the .lib prints 3 decimals
 
 

@@ -118,19 +118,24 @@ PLANT1_FO = (1, 2, 4)       # 8-bit Ladner-Fischer: Path 1 runs through C2_4_G, 
 PLANT1_CELL = "C2_4_G"
 
 
+# x3: on issue 19's carry graph (Path 1 one cell longer, to the cout cell) a doubled length
+# moved Path 1 by +2.0 % rise / +8.9 % fall, inside the 10 % gate: not a fault to catch
+PLANT1_LENGTH = 3.0
+
+
 @plant("a21oi-nmos-length", TIMED_PATH,
-       "doubled channel length on the cin-side NMOS (lateral input A2) of the a21oi_1 on "
+       "tripled channel length on the cin-side NMOS (lateral input A2) of the a21oi_1 on "
        "Path 1 of the 8-bit (1,2,4) adder at minimum size")
 def plant_a21oi_length(kit, fits, workdir):
     pts = [("min size", (1, 1))]
     clean = _path_delays(kit, fits, PLANT1_FO, pts, Path(workdir) / "clean")
     planted_name = kit.full_name("a21oi_1") + "_planted"
-    sub = planted_subckt(kit, "a21oi_1", planted_name, "A2", "nfet")
+    sub = planted_subckt(kit, "a21oi_1", planted_name, "A2", "nfet", factor=PLANT1_LENGTH)
 
     def edit(deck):
         return _use_planted(deck, kit, "a21oi_1", sub, planted_name, instance=PLANT1_CELL)
     planted = _path_delays(kit, fits, PLANT1_FO, pts, Path(workdir) / "planted", edit)
-    return [PlantResult("a21oi-nmos-length", f"Path 1 a[1]->cout (via {PLANT1_CELL}) {e}",
+    return [PlantResult("a21oi-nmos-length", f"Path 1 a[0]->cout (via {PLANT1_CELL}) {e}",
                         clean[(1, e)], planted[(1, e)], TIMED_PATH.name)
             for e in ("rise", "fall")]
 
@@ -143,7 +148,7 @@ def plant_s_row(kit, fits, workdir):
     wrong = ("min delay", (1, 4))
     clean = _path_delays(kit, fits, PLANT1_FO, [claimed], Path(workdir) / "clean")
     planted = _path_delays(kit, fits, PLANT1_FO, [wrong], Path(workdir) / "planted")
-    return [PlantResult("s-row-factor", f"Path 1 a[1]->cout, point min delay {e}",
+    return [PlantResult("s-row-factor", f"Path 1 a[0]->cout, point min delay {e}",
                         clean[(1, e)], planted[(1, e)], TIMED_PATH.name)
             for e in ("rise", "fall")]
 

@@ -255,10 +255,13 @@ def plan_adder(kit, models, fo, points, *, paths=(1, 2, 3), whole=True, tmax=Non
             lines += _chain_lines(kit, tag, "src_launch", f"{tag}_in")
             for c in sorted(loads):
                 lines.append(_flat_cell(f"{tag}_{c}", g.nodes[c], netmap))
-            for c in members:
+            # every primary output a copy's cell drives carries the load, as in the whole
+            # adder (the cout inverter after the path's cout cell, the sum gates)
+            for c in sorted(loads):
                 for _, dst in g.out_edges(c):
                     if g.nodes[dst]["kind"] == "out":
-                        lines.append(f"CL_{tag}_{dst} {netmap[g.nodes[c]['out_net']]} 0 {cload}")
+                        lines.append(f"CL_{tag}_{snet(dst)} {netmap[g.nodes[c]['out_net']]} 0 "
+                                     f"{cload}")
             copies.append(dict(nodes={f"{tag}_in"},
                                comment=f"path {w} route {' > '.join(route)}, {vec.describe()}, "
                                f"{len(loads)} cells ({len(loads) - len(members)} side loads), "

@@ -325,6 +325,36 @@ through every layout step, each with a check that fails the command (and CI) on 
   after a 5 ns hold it read 710.3 ps. The unmet list holds this (`views.held_input`, bound
   0.5 %).
 
+## Carry-in (issue 19)
+
+- **Structure** (`evade/knowles/graph.py`): cin is the generate of prefix position 0, as the
+  paper's Eq. (8) has it. The paper's n-column graph (T, S, Fig. 6/7 unchanged) runs over cin,
+  bit 0, ..., bit n-2. Column 1 is cin (a level-0 inverter, complete, no K); column j >= 2 is
+  bit j-2 (NAND/NOR). Column j at row log2 n is the carry c_{j-1}, so s_x reads column x+1.
+  Bit n-1 has no prefix column: cout = g_{n-1} + kbar_{n-1} c_{n-1} is one AOI/OAI after the
+  node (log2 n, n), with an inverter after it where that row is inverted (odd log2 n).
+  Only inv, nand2, nor2, a21oi, o21ai, xor2 and xnor2 are used: sg13g2_stdcell has them all.
+  The kit file names the cells (`[adder.cells]`: cell, drives, output pin, fitted drive).
+- **Delay function** (`evade/sizing/model.py`): Paths 1-3 are the paper's; the structure adds
+  one segment, the cout cell at (log2 n + 1, n + 1), which every path ends in. Path 1 starts
+  at bit 0 (column 2) and cin enters it at (1, 2). Sizing keeps Fig. 9's rule (last level and
+  the cout cell out: min size into a fixed load); `reports/decks.md` gives both.
+- **Why this one** (measured, `reports/decks.md` at 77afa3c against 4af71e3):
+  - the a222oi fold (before): three-path against whole graph -23.8 % mean, 35.6 % worst; W-D
+    unordered on (1,1,4) and (1,2,4); the macro's worst arc b[0] -> s[7] 894.7 ps (8-bit
+    (1,2,4) p1 sample, 0.1 ns / 0.01 pF). sg13g2 has no a222oi and no maj3.
+  - a larger bit-0 cell: sky130_fd_sc_hd has a222oi only as _1 (maj3 as _1/_2/_4), sg13g2
+    neither, so no drive to choose in both kits.
+  - cin folded by a final AOI/OAI row: at least 22 more cells at 8 bits (K beside every
+    complete node: 14, and the row: 8; 46 at 16 bits), cin loading n cells, and one AOI
+    stage on every sum path (a21oi into an xnor2 input, our fits: 130 ps rise, 59 ps fall).
+  - cin as position 0 (chosen): three-path against whole graph +0.56 % mean, 1.28 % worst
+    over every launch (each a, b bit and cin), 48 adder-points; all six points ordered; the
+    sample's worst arc a[0] -> s[7] 730.0 ps (-18.4 %). Its cost: W +2 to +7 % (one more
+    NAND/NOR pair, the cin inverter, the cout cell); cout at 8 bits, where the tail is AOI +
+    inverter, +0.2 to +8.3 % at min size and -3 % at min delay; at 16 bits cout is faster at
+    every point (-1.4 to -13.4 %).
+
 ## Results so far
 
 - `reports/effort_fits.md`: effort fits of inv_1, inv_4, nand2_1, nor2_2, a21oi_1, a21oi_4,
