@@ -28,16 +28,20 @@ def _execute(kit, fits, fos, jobs, workdir, reuse, progress=True):
     pool_file = Path(workdir) / "pool_timing.json"
     timing = {"wall_s": 0.0, "limit_s": 0.0, "ratio": float("nan"), "jobs": 0}
     if todo:
-        parts = []
+        parts, partly = [], []
         for pl in todo:
-            res, t = run(kit, [pl], jobs=jobs, progress=progress)
-            res[0]["time"].update(pool_wall=t["wall_s"], pool_limit=t["limit_s"],
-                                  pool_jobs=t["jobs"])
+            res, t = run(kit, [pl], jobs=jobs, progress=progress, reuse=reuse)
+            if t["reused"]:       # part read back: this pool's wall times only the rest
+                partly.append(f"{pl.adder} ({t['reused']} of {t['sessions']} sessions)")
+            else:
+                res[0]["time"].update(pool_wall=t["wall_s"], pool_limit=t["limit_s"],
+                                      pool_jobs=t["jobs"])
             done[pl.adder] = res[0]
             parts.append(t)
         wall, limit = sum(t["wall_s"] for t in parts), sum(t["limit_s"] for t in parts)
         timing = {"wall_s": wall, "limit_s": limit, "ratio": wall / limit,
-                  "jobs": max(t["jobs"] for t in parts), "adders": [pl.adder for pl in todo]}
+                  "jobs": max(t["jobs"] for t in parts), "adders": [pl.adder for pl in todo],
+                  "partly_reused": partly}
         pool_file.write_text(json.dumps(timing))
     elif pool_file.exists():   # all read back: the last pool that ran, and what it ran
         timing = json.loads(pool_file.read_text())
@@ -126,6 +130,10 @@ def paths_report(fits, jobs, workdir, results, reports, reuse_logs, widths, skip
         timing["note"] = (timing.get("note", "") + " Read back from the session logs of an "
                           "earlier run (wall, model load and transient times as logged then): "
                           + ", ".join(timing["reused"]) + ".").strip()
+    if timing.get("partly_reused"):
+        timing["note"] = (timing.get("note", "") + " Partly read back (the sessions whose deck "
+                          "had not changed; no pool wall figure for these adders): "
+                          + ", ".join(timing["partly_reused"]) + ".").strip()
     extra = add_sta(kit, res, workdir / "sta")
     save_json(results, res, timing, extra)
     write_reports(res, timing, extra, reports)

@@ -48,19 +48,24 @@ def plans(kit, fits, fos, *, paths=(1, 2, 3), whole=True, only_points=None, tmax
     return out
 
 
-def run(kit, plan_list, jobs=None, progress=True):
+def run(kit, plan_list, jobs=None, progress=True, reuse=False):
+    """reuse: sessions whose identical deck already ran are read back (counted in
+    timing['reused'], and the pool's wall is then no figure of the whole run)."""
+    from evade.spice.runner import reused_result
     sessions = [s for pl in plan_list for s in pl.sessions]
     for s in sessions:
         if s.workdir == Path("."):
             raise EvadeError(f"{s.name}: no work directory set")
+    reused = sum(reused_result(s) is not None for s in sessions) if reuse else 0
     t0 = time.perf_counter()
-    res = run_pool(sessions, spiceinit_text(kit), jobs=jobs, progress=progress)
+    res = run_pool(sessions, spiceinit_text(kit), jobs=jobs, progress=progress, reuse=reuse)
     wall = time.perf_counter() - t0
     out = [assemble(pl, [res[s.name] for s in pl.sessions]) for pl in plan_list]
     busy = [r.load_time + r.tran_time for r in res.values()]
     n_jobs = max(1, min(default_jobs(jobs), len(sessions)))
     limit = max(max(busy), sum(busy) / n_jobs)
-    timing = {"wall_s": wall, "limit_s": limit, "ratio": wall / limit, "jobs": n_jobs}
+    timing = {"wall_s": wall, "limit_s": limit, "ratio": wall / limit, "jobs": n_jobs,
+              "reused": reused, "sessions": len(sessions)}
     return out, timing
 
 
