@@ -63,11 +63,11 @@ Reference is the simulator's own `a + b + cin` on the same inputs. Widths <= 8: 
 
 | width | adders | vectors per adder | failing adders | errors | seconds |
 |---|---|---|---|---|---|
-| 4 | 2 | 512 | 0 | 0 | 0.5 |
-| 8 | 5 | 131072 | 0 | 0 | 4.3 |
-| 16 | 14 | 10074 | 0 | 0 | 8.6 |
-| 32 | 42 | 10138 | 0 | 0 | 168.5 |
-| 64 | 132 | 10266 | 0 | 0 | 1847.3 |
+| 4 | 2 | 512 | 0 | 0 | 0.4 |
+| 8 | 5 | 131072 | 0 | 0 | 4.1 |
+| 16 | 14 | 10074 | 0 | 0 | 7.1 |
+| 32 | 42 | 10138 | 0 | 0 | 127.4 |
+| 64 | 132 | 10266 | 0 | 0 | 1390.0 |
 
 With the floor reading of Fig. 6 the adders are wrong; exhaustive 8-bit runs (FIRST line: a b cin got want, hex):
 
@@ -75,7 +75,7 @@ With the floor reading of Fig. 6 the adders are wrong; exhaustive 8-bit runs (FI
 - knowles_w8_fo1_2_2: 30720 of 131072 wrong, first `FIRST knowles_w8_fo1_2_2 00 05 1 00e 006`
 - knowles_w8_fo1_2_4: 30720 of 131072 wrong, first `FIRST knowles_w8_fo1_2_4 00 05 1 00e 006`
 
-Why: with floor the buffer (type 2) lands one column off. The column that should have been the buffer takes an extra lateral, which is harmless (the o operator is idempotent, so 4-bit (1, 2) still adds correctly); the column that loses its lateral misses a block of bits, so its carry is wrong (e.g. 8-bit, a=0x00, b=0x0b, cin=1: got 0x1c, want 0x0c). The ceil reading is used; no extra correction step is needed.
+Why: with floor the buffer (type 2) lands one column off. The column that should have been the buffer takes an extra lateral, which is harmless (the o operator is idempotent, so 4-bit (1, 2) still adds correctly); the column that loses its lateral misses a block of bits, so its carry is wrong (e.g. 8-bit, a=0x00, b=0x05, cin=1: got 0x00e, want 0x006). The ceil reading is used; no extra correction step is needed.
 
 ## Drive quantisation
 
