@@ -56,15 +56,18 @@ def run(kit, plan_list, jobs=None, progress=True, reuse=False):
     for s in sessions:
         if s.workdir == Path("."):
             raise EvadeError(f"{s.name}: no work directory set")
-    reused = sum(reused_result(s) is not None for s in sessions) if reuse else 0
+    back = {s.name for s in sessions if reuse and reused_result(s) is not None}
+    reused = len(back)
     t0 = time.perf_counter()
     res = run_pool(sessions, spiceinit_text(kit), jobs=jobs, progress=progress, reuse=reuse)
     wall = time.perf_counter() - t0
     out = [assemble(pl, [res[s.name] for s in pl.sessions]) for pl in plan_list]
-    busy = [r.load_time + r.tran_time for r in res.values()]
-    n_jobs = max(1, min(default_jobs(jobs), len(sessions)))
+    # the pool's physical limit: the sessions it ran (read-back ones cost it nothing)
+    busy = [r.load_time + r.tran_time for k, r in res.items() if k not in back] or [0.0]
+    n_jobs = max(1, min(default_jobs(jobs), len(sessions) - reused or 1))
     limit = max(max(busy), sum(busy) / n_jobs)
-    timing = {"wall_s": wall, "limit_s": limit, "ratio": wall / limit, "jobs": n_jobs,
+    timing = {"wall_s": wall, "limit_s": limit,
+              "ratio": wall / limit if limit else float("nan"), "jobs": n_jobs,
               "reused": reused, "sessions": len(sessions)}
     return out, timing
 
