@@ -562,13 +562,18 @@ def test_capacitance(lib, measured, edge_attr, evidence):
     charge through a 0 V source in series with the pin over one input edge and its settling,
     / vdd, at the smallest slew and load; the table is the largest over vectors (capacitance:
     over both edges). The vectors' spread (Miller charge of the cells the pin drives) must
-    exceed the tolerance, so a best-vector value fails; rise and fall must differ by more
-    than it on a[0] and cin, so a swapped pair fails (b[3]'s differ by 0.2 %: not claimed)."""
+    exceed the tolerance on a[0] and b[3], so a best-vector value fails; rise and fall must
+    differ by more than it on a[0] and cin, so a swapped pair fails (b[3]'s differ by 0.2 %:
+    not claimed)."""
     rows = cap_rows(lib, measured, edge_attr)
     evidence.record(f"indep.macro.{edge_attr}_err_pct",
                     max((100 * (t / w - 1) for _, t, w, _, _ in rows), key=abs))
     for pin, table, worst, best, rf in rows:
-        assert worst / best - 1 > TOL_CAP, (pin, edge_attr, worst, best)
+        # cin drives one cell, the level-0 cin inverter (issue 19): no Miller charge varies
+        # with the vector (spread measured 0.13 %, 4.1139 against 4.1087 fF), so best-for-
+        # worst is not claimed on cin
+        if pin != "cin":
+            assert worst / best - 1 > TOL_CAP, (pin, edge_attr, worst, best)
         if pin != "b[3]":
             assert abs(rf) > TOL_CAP, (pin, rf)
     assert cap_failures(lib, measured, edge_attr) == []
@@ -624,8 +629,10 @@ def test_timing_tables(lib, measured, table, evidence):
     assert {r[0][:2] for r in target} == set(TARGETS) and len(target) == 4 * len(TARGETS)
     for key, tv, worst, best, other in target:
         # cout's transitions are its last cell's alone: no vector moves them past the
-        # tolerance (spread measured 0.01-0.11 %), so best-for-worst is not claimed there
-        if not (key[1] == "cout" and "transition" in table):
+        # tolerance (spread measured 0.01-0.11 %), so best-for-worst is not claimed there;
+        # nor on cin -> cout: every vector toggling it has each bit propagate, and a/b only
+        # pick which static NAND/NOR input is high (636.066 against 636.059 ps, issue 19)
+        if not (key[1] == "cout" and ("transition" in table or key[0] == "cin")):
             assert worst[0] / best[0] - 1 > TOL_TIME, (table, key, worst, best)
         assert abs(other / tv - 1) > TOL_TIME, (table, key, tv, other)
     assert table_failures(lib, measured, table) == []
