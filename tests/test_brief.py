@@ -128,6 +128,17 @@ def test_unmet_rows_and_their_figures(tmp_path):
     assert "no " in st["absent"].why and st["unbuilt"].why.startswith("not built")
     assert "t.b.* = 5" in st["test_sum"].figures and "above 4" in st["test_sum"].why
     assert "no figure t.c" in st["test_missing"].why
+    # `since`: a report measured before the design change the row depends on is no evidence
+    parent = subprocess.run(["git", "rev-parse", "HEAD~1"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip()
+    summary("old", {"worst_pct": 1.0, "n": 30}, commit=parent)
+    since = [_row("since_old", "report:old", chk, since=head, since_why="the change"),
+             _row("since_new", "report:good", chk, since=parent),
+             _row("since_same", "report:good", chk, since=head)]
+    st2 = {s.id: s for s in B.statuses(_write_brief(tmp_path / "since.toml", since), ev)}
+    assert not st2["since_old"].met and "before" in st2["since_old"].why \
+        and "the change" in st2["since_old"].why
+    assert st2["since_new"].met and st2["since_same"].met
     # test figures from another commit are not this run's
     tests_json.write_text(json.dumps({"commit": "1" * 40, "figures": {"t.a": {"value": 0}}}))
     st = {s.id: s for s in B.statuses(brief, B.Evidence(tests_json, None, reports))}

@@ -12,6 +12,8 @@ from evade.check import evidence as E
 
 BRIEF = ROOT / "brief.toml"
 SOURCES = ("test", "ci", "report")
+# a report's commit rides with its figures, for rows that say `since` (evaluate)
+COMMIT_KEY = "__commit__"
 
 
 @dataclass
@@ -117,7 +119,7 @@ class Evidence:
             return None, f"{path.name} measured on uncommitted code (base {c[:10]})"
         if not E.is_ancestor(c):
             return None, f"{path.name} names commit {c[:10]}, not in this history"
-        return doc.get("figures", {}), ""
+        return dict(doc.get("figures", {}), **{COMMIT_KEY: c}), ""
 
 
 def _value(figs: dict, key, combine: str):
@@ -151,6 +153,11 @@ def _name(key, combine: str = "max") -> str:
 def evaluate(row: dict, ev: Evidence) -> Status:
     st = Status(row["id"], row["group"], row["text"], True)
     figs, why = ev.figures(row["source"])
+    if figs is not None and row.get("since") and COMMIT_KEY in figs \
+            and not E.is_ancestor(row["since"], figs[COMMIT_KEY]):
+        # evidence of the design before a change the row's figures depend on
+        figs, why = None, (f"measured at {figs[COMMIT_KEY][:10]}, before "
+                           f"{row['since'][:10]} ({row.get('since_why', 'a later design')})")
     if figs is None:
         st.met = False
         st.why = ("not built" + (f" ({why})" if why else "")) if row.get("built") is False else why

@@ -39,11 +39,12 @@ def git_state() -> dict:
             else True}
 
 
-def is_ancestor(commit: str) -> bool:
+def is_ancestor(commit: str, of: str = "HEAD") -> bool:
+    """`commit` is `of` or one of its ancestors."""
     if not commit or commit == "unknown":
         return False
     try:
-        r = subprocess.run(["git", "merge-base", "--is-ancestor", commit, "HEAD"], cwd=ROOT,
+        r = subprocess.run(["git", "merge-base", "--is-ancestor", commit, of], cwd=ROOT,
                            capture_output=True, text=True)
     except FileNotFoundError:
         return False

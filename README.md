@@ -348,12 +348,19 @@ through every layout step, each with a check that fails the command (and CI) on 
   - cin folded by a final AOI/OAI row: at least 22 more cells at 8 bits (K beside every
     complete node: 14, and the row: 8; 46 at 16 bits), cin loading n cells, and one AOI
     stage on every sum path (a21oi into an xnor2 input, our fits: 130 ps rise, 59 ps fall).
-  - cin as position 0 (chosen): three-path against whole graph +0.56 % mean, 1.28 % worst
-    over every launch (each a, b bit and cin), 48 adder-points; all six points ordered; the
-    sample's worst arc a[0] -> s[7] 730.0 ps (-18.4 %). Its cost: W +2 to +7 % (one more
-    NAND/NOR pair, the cin inverter, the cout cell); cout at 8 bits, where the tail is AOI +
-    inverter, +0.2 to +8.3 % at min size and -3 % at min delay; at 16 bits cout is faster at
-    every point (-1.4 to -13.4 %).
+  - cin as position 0 (chosen): three-path against whole graph +0.33 % mean (|.| 0.46 %),
+    0.91 % worst over every launch (each a, b bit and cin), 48 adder-points (five 8-bit and
+    three 16-bit adders, six points each); the worst launch is a[0] at all 48, on Path 1;
+    all six points ordered in SPICE; the sample's worst arc a[0] -> s[7] 730.0 ps (-18.4 %).
+    Its cost: W +2 to +7 % (one more NAND/NOR pair, the cin inverter, the cout cell); cout at
+    8 bits, where the tail is AOI + inverter, +0.2 to +8.3 % at min size and -3 % at min
+    delay; at 16 bits cout is faster at every point (-1.4 to -13.4 %).
+- **OpenSTA against SPICE at cout** (the same 48 adder-points): the kit's Liberty +25.1 %
+  mean (35.1 % worst; before +28.9 %), our cell library (`evade cells`, 19 cells, 7x7) +1.8 %
+  mean (4.3 % worst; before +5.2 %).
+- **In CI** (`tests/test_decks.py`): the 8-bit (1,2,4) adder at its six points (three size
+  vectors): three-path against whole graph over every launch, the points ordered in SPICE,
+  the kit's STA within the mission's 25 % against SPICE (brief row `decks.ci`).
 
 ## Results so far
 
@@ -361,7 +368,7 @@ through every layout step, each with a check that fails the command (and CI) on 
   o21ai_2, xnor2_1, xor2_1 (tau = 11.5 ps), residuals per arc/edge, the paper's way beside the
   paper's Table 2, and the run time against its physical limit.
 - `reports/knowles.md`: generator counts, structure and function checks.
-- `reports/cells.md`: own cell library (20 cells with a222oi_1, 10x10) against unseen SPICE
+- `reports/cells.md`: own cell library (20 cells with a222oi_1, 10x10, before issue 19) against unseen SPICE
   points (every table within 5 %, worst 4.7 %), the kit's tables (every per-arc median within
   25 %), a peer.
 - `reports/sizing.md`: six points of every 8-, 16- and 32-bit adder, Table 4 beside.
