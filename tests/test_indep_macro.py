@@ -300,10 +300,8 @@ VECTORS = {
 # Arcs whose every table at every grid point must be within tolerance of the worst vector
 # here (the vectors above hold that worst); every other arc a copy toggles is checked only
 # for table >= measured.
-# (b[3] -> cout left the targets with issue 19: the states method's sample reads it 1.0 % under
-# the vector b[3]=1, a=247, cin=1; that excess is the unmet row views.states_excess)
 TARGETS = [("a[0]", "cout"), ("a[0]", "s[0]"), ("a[0]", "s[1]"), ("a[0]", "s[7]"),
-           ("cin", "cout"), ("cin", "s[0]"), ("cin", "s[1]")]
+           ("cin", "cout"), ("cin", "s[0]"), ("cin", "s[1]"), ("b[3]", "cout")]
 CAP_PINS = ("a[0]", "cin", "b[3]")
 
 
@@ -609,15 +607,11 @@ def table_rows(lib, measured, table):
 
 
 def table_failures(lib, measured, table) -> list:
-    """Every measured vector <= the table + RANDOM_EXCESS (5 %, the mission's bound for a legal
-    vector above its table); on the target arcs the table within the tolerance of the worst
-    vector, both ways. The excess itself is recorded against the tolerance (0.5 %) in the
-    unmet row `views.states_excess`: on issue 19's graph the states method's sample reads
-    b[3] -> cout cell_rise 1.0 % under the vector b[3]=1, a=247, cin=1."""
-    from evade.check.gates import RANDOM_EXCESS
+    """Every measured vector <= the table (+ tolerance); on the target arcs the table within
+    tolerance of the worst vector."""
     out = []
     for key, tv, worst, best, other in table_rows(lib, measured, table):
-        if not RANDOM_EXCESS.passes(worst[0] / tv - 1):
+        if worst[0] > tv * (1 + TOL_TIME):
             out.append((table, key, "below a vector", tv, worst))
         if key[:2] in TARGETS and abs(tv / worst[0] - 1) > TOL_TIME:
             out.append((table, key, "not the worst", tv, worst))
