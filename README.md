@@ -30,6 +30,10 @@ session, the sessions per run; no run or test fails because a machine is slow.
 Measured from a fresh clone (`../shared/tools/ci-fresh`: `shared/` beside it, empty `HOME`,
 `taskset -c 0,1`), 2026-12-17, on an 8-core AMD EPYC host. The other six cores were running
 ngspice and the tools.
+- At 7fbe2ec (issue 19, on the fourth host of the day, about 3x slower per core: `evade fit`
+  184 s against 54 s): 81 min 41 s, 279 passed, 6 failed. One failure was an ngspice session
+  killed from outside; the others were the independent macro test on the new sample (see
+  "Carry-in (issue 19)"). Over the 60-minute bound on this host.
 - At b246c33: 27 min 35 s in all, pytest 283 passed in 1629 s. This includes the main job
   `make run` (effort fits and one macro afresh), the layout spine (85 s) and the independent
   simulations of issue 18 (about 4 min).
@@ -361,6 +365,18 @@ through every layout step, each with a check that fails the command (and CI) on 
 - **In CI** (`tests/test_decks.py`): the 8-bit (1,2,4) adder at its six points (three size
   vectors): three-path against whole graph over every launch, the points ordered in SPICE,
   the kit's STA within the mission's 25 % against SPICE (brief row `decks.ci`).
+- **Open** (issue 19 not resolved):
+  - the 8-bit family and its proof are not regenerated on the new graph. On this host
+    (about 3x slower per core than the one that measured `reports/views.md`: `evade fit`
+    184 s against 54 s) 107 of the family's 442 sessions took 14,783 core-s;
+  - the independent macro test (`tests/test_indep_macro.py`, strict 0.5 %) fails on the
+    regenerated sample: b[3] -> cout cell_rise reads 1.0 % under the vector b[3]=1, a=247,
+    cin=1, and cin -> s[0] cell_fall 1.8 % under cin=1, a=1, b=1 (row
+    `views.states_excess`). Each of these vectors shares a states class with one the sample
+    kept ((a=7, b=247, cin=1) and (a=0, b=0, cin=0)): the same nets switch and every switching
+    cell sees the same static inputs. They differ only in the inputs of static cells that
+    load the path (a NAND/NOR stack with a=1, b=0 against a=0, b=1, or both high against both
+    low), which the class key leaves out (`evade/views/states.py`).
 
 ## Results so far
 
