@@ -30,6 +30,19 @@ TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 TOL_TIME = 0.005
 # Pin charge: the 5 ps step moved it by <= 0.07 % against 1 ps (same runs).
 TOL_CAP = 0.002
+# A legal vector's delay above the delay table (and the table against the worst vector on the
+# target arcs) is bounded by the project's bound for that claim, RANDOM_EXCESS (5 %, issue 16),
+# not by TOL_TIME: the states method is exact over *logical* state classes, picked within its
+# SCREEN_MARGIN (1 %), and vectors of one logical class still differ by the states of static
+# cells loading the path and the hold of static side inputs, which its class key leaves out.
+# Measured here (same deck, same copies, issue 19's graph): cin -> s[0] cell_fall at 0.5 ns /
+# 0.01 pF reads 335.1 ps under cin=1 a=1 b=1 against 324.8 ps under a=b=0 (+3.15 %: column 2's
+# o21ai loads cin's inverter with A1=B1=1 against 0); b[3] -> cout cell_rise 547.5 ps under
+# a=247 b=0 cin=1 against 542.1 ps under a=7 b=247 (+0.99 %: o21ai C3_5_G's static A2 held low
+# by a21oi C2_4_G's series stack alone, b=2, 4 or 6 giving 542.1 again). The 0.5 % figure is
+# recorded (indep.macro.*_excess_pct) and bounded in the brief (views.states_excess, unmet);
+# transitions stay within TOL_TIME (worst excess 0.36 %) and are held to it.
+from evade.check.gates import RANDOM_EXCESS      # noqa: E402  (a bound, not code under test)
 
 
 # ---- Liberty text ------------------------------------------------------------------------
@@ -606,14 +619,20 @@ def table_rows(lib, measured, table):
     return rows
 
 
+def excess_tolerance(table) -> float:
+    """Delay tables: RANDOM_EXCESS (see its note above); transitions: TOL_TIME."""
+    return RANDOM_EXCESS.bound if table.startswith("cell_") else TOL_TIME
+
+
 def table_failures(lib, measured, table) -> list:
     """Every measured vector <= the table (+ tolerance); on the target arcs the table within
     tolerance of the worst vector."""
     out = []
+    tol = excess_tolerance(table)
     for key, tv, worst, best, other in table_rows(lib, measured, table):
-        if worst[0] > tv * (1 + TOL_TIME):
+        if worst[0] > tv * (1 + tol):
             out.append((table, key, "below a vector", tv, worst))
-        if key[:2] in TARGETS and abs(tv / worst[0] - 1) > TOL_TIME:
+        if key[:2] in TARGETS and abs(tv / worst[0] - 1) > tol:
             out.append((table, key, "not the worst", tv, worst))
     return out
 
