@@ -81,3 +81,32 @@ def test_cover_slots_holds_every_slot():
     keep = cover_slots(slots)
     assert keep == {("a[0]", 2), ("a[0]", 1)}
     assert all(s & keep for s in slots)
+
+
+def test_electrical_key_splits_the_measured_pairs():
+    """Vectors of one logical class that the independent macro test measured apart (issue 19's
+    graph, 8-bit (1,2,4) p1): the logical key holds each pair in one class, the electrical key
+    splits it. cin -> s[0] cell_fall at 0.5 ns / 0.01 pF: 335.1 ps under cin=1 a=1 b=1 against
+    324.8 ps under a=b=0 (column 2's o21ai loads cin's inverter in two states); b[3] -> cout
+    cell_rise at 0.1 ns / 0.01 pF: 547.5 ps under a=247 b=0 cin=1 against 542.1 ps under a=7
+    b=247 (an o21ai's static A2 held by one series stack against two paths; a=247 with b=2, 4
+    or 6 read 542.1 ps again, and is kept with a=7 b=247)."""
+    ad = build_adder((1, 2, 4))
+    cases = [("cin", "s[0]", (1, 1, 0), (0, 0, 0), ()),
+             ("b[3]", "cout", (247, 0, 1), (7, 247, 1), ((247, 6, 1), (247, 2, 1)))]
+    for pin, out, slow, fast, like_fast in cases:
+        for key, apart in (("logic", False), ("electrical", True)):
+            lo, lab, arcs, _ = class_labels(ad, pin, key=key)
+            col = lab[:, arcs.index(out)]
+            at = {v: col[np.searchsorted(lo, pack(8, pin, *v))] for v in (slow, fast) + like_fast}
+            assert (at[slow] != at[fast]) == apart, (pin, key, at)
+            assert all(at[v] == at[fast] for v in like_fast), (pin, key, at)
+
+
+def test_prime_implicants_of_the_cells():
+    from evade.views.states import prime_implicants
+    a21oi = prime_implicants("a21oi", ("A1", "A2", "B1"))
+    assert sorted(a21oi[False]) == [(("A1", 1), ("A2", 1)), (("B1", 1),)]
+    assert sorted(a21oi[True]) == [(("A1", 0), ("B1", 0)), (("A2", 0), ("B1", 0))]
+    assert len(prime_implicants("xor2", ("A", "B"))[True]) == 2
+    assert prime_implicants("nand2", ("A", "B"))[False] == [(("A", 1), ("B", 1))]

@@ -25,9 +25,12 @@ def _common(f):
     f = click.option("--pins", type=click.Choice(["bus", "bits"]), default="bus",
                      show_default=True, help="Liberty a/b/s as bus groups or bit-blasted "
                      "pins.")(f)
-    f = click.option("--vectors", type=click.Choice(["states", "classic"]), default="states",
+    f = click.option("--vectors", type=click.Choice(["states", "electrical", "classic"]),
+                     default="states",
                      show_default=True, help="states: every table point the worst over the "
                      "arc's sensitising states (screened candidates, evade/views/states.py); "
+                     "electrical: states whose classes also split by the loading cells' "
+                     "states and the static inputs' holds (about 6x the candidates); "
                      "classic: the two classic vectors per input only (cheaper; not the worst "
                      "over states).")(f)
     f = click.option("--jobs", type=int, default=None,
@@ -143,7 +146,7 @@ def family_cmd(width, fos, points, fits, out, grid, pins, jobs, workdir, reuse_l
               for fo, _, _ in (fam if not chosen else [])]
     paths += sheets
     _summary(kit, cells)
-    if fo_list or chosen or grid != "default" or pins != "bus" or vectors != "states":
+    if fo_list or chosen or grid != "default" or pins != "bus" or vectors == "classic":
         click.echo("no summary for the unmet list: a partial family (--fos, --points, a grid "
                    "other than default, bit-blasted pins or classic vectors)")
     else:

@@ -72,7 +72,10 @@ SCREEN_MARGIN = 0.01
 SCREEN_COPIES = 8
 
 
-VECTOR_SETS = ("states", "classic")
+# states: logical state classes; electrical: those split by loading cells' states and static
+# inputs' holds (evade/views/states.py KEYS, ~6x the candidates at 8 bits); classic: two
+VECTOR_SETS = ("states", "electrical", "classic")
+STATE_KEY = {"states": "logic", "electrical": "electrical"}
 
 
 def characterise(kit, items: list[Item], workdir: Path, grid: str = "default",
@@ -91,7 +94,8 @@ def characterise(kit, items: list[Item], workdir: Path, grid: str = "default",
 
     def screen(it):
         if it.fo not in cands:
-            cands[it.fo] = (state_vectors(it.adder) if vectors == "states" else
+            cands[it.fo] = (state_vectors(it.adder, key=STATE_KEY[vectors])
+                            if vectors != "classic" else
                             (_vectors(it.adder), {}))
         if vectors == "classic":
             return []
@@ -104,7 +108,7 @@ def characterise(kit, items: list[Item], workdir: Path, grid: str = "default",
 
     circuits, splans, sres, elapsed1 = run_circuits(kit, items, screen, jobs, progress, reuse)
     kept = {key: (select_vectors([(pl, sres[pl.session.name].values) for pl in splans[key]],
-                                 kit, cands[key[0]][0]) if vectors == "states"
+                                 kit, cands[key[0]][0]) if vectors != "classic"
                   else cands[key[0]][0])
             for key in circuits}
     circuits, plans, results, elapsed2 = run_circuits(

@@ -12,11 +12,25 @@ cells form it, the side inputs of every AOI/OAI/XOR on the path, and the sum bit
 Classes are enumerated over every vector at widths <= EXHAUSTIVE_BITS (2^(2n) per input at
 8 bits) and, above it, over SAMPLES_PER_ARC vectors drawn uniformly per arc (a count bound).
 
+That key is *logical* (KEYS[0], the default). Vectors of one logical class still differ in
+two electrical side states (measured on issue 19's 8-bit (1,2,4) p1 macro, same deck):
+  - a static cell loading a switching net: its other inputs set the net's load (cin -> s[0]
+    cell_fall +3.15 % with column 2's o21ai at A1=B1=1 against 0);
+  - the hold of a static input of a switching cell: how many of its driver's conducting
+    paths are on (b[3] -> cout cell_rise +0.99 % with an o21ai input held low by an a21oi's
+    series stack alone).
+key="electrical" adds both: every cell with an input on a switching net of o's fan-in (its
+static inputs), and per static input of a switching cell the count of its driver's active
+prime implicants. On that adder it takes the candidates from 374 to 2294.
+
 One copy of the adder toggles x under one vector and measures every output that switches, so
 a greedy set cover picks, per input, vectors until every class of every arc of that input is
 in some copy (the characteriser's two classic vectors, evade.views.arcs.vectors, first).
 """
 from __future__ import annotations
+
+import itertools
+from functools import lru_cache
 
 import numpy as np
 import networkx as nx
@@ -26,6 +40,7 @@ from evade.views.arcs import Vector, inputs, outputs, vectors as classic_vectors
 
 EXHAUSTIVE_BITS = 8
 SAMPLES_PER_ARC = 512
+KEYS = ("logic", "electrical")
 
 
 def _bitpos(pin: str, n: int) -> int:
@@ -106,9 +121,46 @@ def _evaluate(adder, packed):
     return evaluate(adder.graph, adder.width, a.tolist(), b.tolist(), c.tolist())
 
 
-def class_labels(adder, pin: str, seed: int = 1):
+@lru_cache(maxsize=None)
+def prime_implicants(func: str, pins: tuple[str, ...]) -> dict:
+    """{output value: [cube, ...]}: the prime implicants of a cell function and of its
+    complement, each cube a tuple of (pin, value); from the graph's own cell functions."""
+    from evade.knowles.graph import _EVAL
+    rows = list(itertools.product((0, 1), repeat=len(pins)))
+    val = {r: bool(_EVAL[func]({p: np.array([bool(x)]) for p, x in zip(pins, r)})[0])
+           for r in rows}
+    out = {}
+    for want in (True, False):
+        cubes = [tuple(zip((pins[i] for i in sub), vals))
+                 for k in range(1, len(pins) + 1)
+                 for sub in itertools.combinations(range(len(pins)), k)
+                 for vals in itertools.product((0, 1), repeat=k)
+                 if all(val[r] == want for r in rows
+                        if all(r[i] == v for i, v in zip(sub, vals)))]
+        out[want] = [c for c in cubes
+                     if not any(d != c and set(d) <= set(c) for d in cubes)]
+    return out
+
+
+def _holds(d, v0, mask) -> list:
+    """Columns: the number of the driver's conducting paths (active prime implicants of its
+    output value), as thresholds, where mask holds."""
+    ins = tuple(sorted(p for p in d["pins"] if p != d["out_pin"]))
+    y = v0[d["out_net"]]
+    cols = []
+    for want, cubes in prime_implicants(d["func"], ins).items():
+        on = sum(np.logical_and.reduce([v0[d["pins"][p]] == bool(v) for p, v in cube])
+                 for cube in cubes)
+        cols += [mask & (y == want) & (on >= k) for k in range(1, len(cubes) + 1)]
+    return cols
+
+
+def class_labels(adder, pin: str, seed: int = 1, key: str = "logic"):
     """(lo vectors, labels [vector, arc] with -1 where the arc does not switch, arcs,
-    class count). Labels of different arcs never collide."""
+    class count). Labels of different arcs never collide. key: see KEYS and the module
+    note."""
+    if key not in KEYS:
+        raise EvadeError(f"unknown state key '{key}' (have {', '.join(KEYS)})")
     g, n = adder.graph, adder.width
     rng = np.random.default_rng(seed)
     classic = [_packed(v, n) for v in classic_vectors(adder) if v.pin == pin]
@@ -119,6 +171,7 @@ def class_labels(adder, pin: str, seed: int = 1):
     sw = {net: v0[net] != v1[net] for net in v0}
     cells = adder.cells()
     driver = {d["out_net"]: c for c, d in cells}
+    cells_by = dict(cells)
     arcs, labels, ncls = [], [], 0
     for o in outputs(n):
         if not np.array_equal(sw[o], want[o]):
@@ -127,17 +180,23 @@ def class_labels(adder, pin: str, seed: int = 1):
         if not sw[o].any():
             continue
         fanin = nx.ancestors(g, driver[o]) | {driver[o]}
+        nets = {cells_by[c]["out_net"] for c in fanin if c in cells_by} | {pin}
         cols = []
         for c, d in cells:
-            if c not in fanin:
+            ins = {p: net for p, net in d["pins"].items() if p != d["out_pin"]}
+            s_out = sw[d["out_net"]] if c in fanin else np.zeros(len(lo), dtype=bool)
+            m = s_out
+            if key == "electrical":          # a cell loading a switching net of the cone
+                m = m | np.logical_or.reduce([sw[net] for net in ins.values() if net in nets]
+                                             + [np.zeros(len(lo), dtype=bool)])
+            elif c not in fanin:
                 continue
-            s_out = sw[d["out_net"]]
             cols.append(s_out)
-            for p, net in sorted(d["pins"].items()):
-                if p == d["out_pin"]:
-                    continue
-                cols.append(s_out & ~sw[net] & v0[net])
-                cols.append(s_out & sw[net])
+            for p, net in sorted(ins.items()):
+                cols.append(m & ~sw[net] & v0[net])
+                cols.append(m & sw[net])
+                if key == "electrical" and net in driver:
+                    cols += _holds(cells_by[driver[net]], v0, s_out & ~sw[net])
         cols.append(v1[o])                           # the output's edge under a rising input
         rows = np.nonzero(sw[o])[0]
         M = np.ascontiguousarray(np.packbits(np.stack(cols, axis=1)[rows], axis=1))
@@ -182,12 +241,12 @@ def _packed(v: Vector, n: int) -> int:
     return pack(n, v.pin, v.a, v.b, v.cin)
 
 
-def cover(adder, pin: str, seed: int = 1) -> tuple[list[Vector], int]:
+def cover(adder, pin: str, seed: int = 1, key: str = "logic") -> tuple[list[Vector], int]:
     """Vectors of `pin` whose copies hold every state class of every arc of pin: the classic
     two first, then greedily the vector holding the most classes not yet held.
     Returns (vectors, class count)."""
     n = adder.width
-    lo, lab, _, ncls = class_labels(adder, pin, seed)
+    lo, lab, _, ncls = class_labels(adder, pin, seed, key)
     pos = {int(x): k for k, x in enumerate(lo)}
     held = np.zeros(ncls, dtype=bool)
     chosen = []
@@ -206,11 +265,11 @@ def cover(adder, pin: str, seed: int = 1) -> tuple[list[Vector], int]:
     return [make_vector(adder, pin, var, int(lo[k])) for var, k in enumerate(chosen)], ncls
 
 
-def state_vectors(adder, seed: int = 1) -> tuple[list[Vector], dict]:
+def state_vectors(adder, seed: int = 1, key: str = "logic") -> tuple[list[Vector], dict]:
     """Every input's covering vectors; and {pin: (classes, vectors)}."""
     out, counts = [], {}
     for pin in inputs(adder.width):
-        vs, ncls = cover(adder, pin, seed)
+        vs, ncls = cover(adder, pin, seed, key)
         out += vs
         counts[pin] = (ncls, len(vs))
     return out, counts

@@ -20,10 +20,12 @@ def vector_rule(kind: str = "states") -> str:
         vectors of evade/views/arcs.py (the carry generated at the launch bit, or propagated
         through it, every higher bit propagating): not the worst over the arc's sensitising
         states (`--vectors classic`).""".split())
+    extra = (", the static inputs of every cell loading a switching net and the hold of each "
+             "static input (its driver's conducting paths)" if kind == "electrical" else "")
     return " ".join(f"""Each table point is the largest value over the arc's sensitising
     states (evade/views/states.py): every input's vectors hold every state class of its arcs
-    (classes by the static side inputs of the switching cells in the output's fan-in, the
-    switching nets and the output's sense; the two classic vectors of evade/views/arcs.py
+    (classes by the static side inputs of the switching cells in the output's fan-in{extra},
+    the switching nets and the output's sense; the two classic vectors of evade/views/arcs.py
     first), all screened at grid points {list(SCREEN_POINTS)} (index_1, index_2), those within
     {100 * SCREEN_MARGIN:g} % of the worst at either kept and run on the whole grid. cell_rise
     and cell_fall of a non_unate arc cover both input edges.""".split())

@@ -245,6 +245,23 @@ fan-out vector). Outputs are written to a temporary file and renamed into place.
   CI's main job (`make run VECTORS=classic`) keeps the classic vectors by cost (89 min of the
   states method on two cores; tests/conftest.py); `make run` itself uses the states method.
   The 8-bit family has not been run again with it (row `proof.random.w8`).
+- **What the logical key leaves out** (issue 19's graph, measured by the independent macro
+  test's deck): vectors of one class still differ in the states of static cells that load a
+  switching net and in how firmly a static input of a switching cell is held. cin -> s[0]
+  `cell_fall` at 0.5 ns / 0.01 pF reads 335.1 ps under cin=1, a=1, b=1 against 324.8 ps under
+  a=b=0 (+3.15 %: column 2's o21ai loads cin's inverter with A1=B1=1 or 0); b[3] -> cout
+  `cell_rise` 547.5 ps under a=247, b=0, cin=1 against 542.1 ps under a=7, b=247 (+0.99 %:
+  an o21ai's static A2 held low by an a21oi's series stack alone; b=2, 4 or 6 give 542.1 ps
+  again; bits 4-7 propagating via a or via b change nothing to 6 digits). `--vectors
+  electrical` (states.py `key="electrical"`) splits classes by both: the static inputs of
+  every cell loading a switching net of the cone and, per static input of a switching cell,
+  the number of its driver's conducting paths (active prime implicants, from the graph's own
+  cell functions). On the 8-bit (1,2,4) adder that is 3,769 classes and 2,294 candidates
+  against 649 and 374 (about 6x the screening); the screening margin (1 %) would also have
+  to fall to 0.5 %. Not run yet (compute, issue 16); `tests/test_states.py` checks that it
+  splits both measured pairs and the logical key does not. Until then the independent macro
+  test bounds a legal vector's delay above its table by the project's 5 % (RANDOM_EXCESS),
+  and the 0.5 % figure is the unmet row `views.states_excess` (worst +3.15 %).
 - **One circuit per adder-point.** `evade netlist W FO --point P` writes the circuit the
   macro of P characterised; every netlist writes level 0 at the method's `size_in` (the _2
   cells the macros simulate, where it wrote _1 before). A test compares it with the decks the
