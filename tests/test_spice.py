@@ -27,11 +27,11 @@ def test_killed_session_is_not_reused(tmp_path, monkeypatch):
     # the rerun must run again, not read back the killed log's value
     monkeypatch.setenv("NGSPICE", _fake_ngspice(tmp_path / "clean", "2e-10", 0))
     r = run_pool([s], "", 1, progress=False, reuse=True)
-    assert r["deck"].values["m0"] == pytest.approx(2e-10)
+    assert r["deck"].values["m0"] == pytest.approx(2e-10) and not r["deck"].reused
     # a clean log is read back: a failing binary is never started
     monkeypatch.setenv("NGSPICE", _fake_ngspice(tmp_path / "broken", "3e-10", 1))
     r = run_pool([s], "", 1, progress=False, reuse=True)
-    assert r["deck"].values["m0"] == pytest.approx(2e-10)
+    assert r["deck"].values["m0"] == pytest.approx(2e-10) and r["deck"].reused
 
 
 def test_log_of_an_earlier_deck_is_not_reused(tmp_path, monkeypatch):

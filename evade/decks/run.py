@@ -51,16 +51,15 @@ def plans(kit, fits, fos, *, paths=(1, 2, 3), whole=True, only_points=None, tmax
 def run(kit, plan_list, jobs=None, progress=True, reuse=False):
     """reuse: sessions whose identical deck already ran are read back (counted in
     timing['reused'], and the pool's wall is then no figure of the whole run)."""
-    from evade.spice.runner import reused_result
     sessions = [s for pl in plan_list for s in pl.sessions]
     for s in sessions:
         if s.workdir == Path("."):
             raise EvadeError(f"{s.name}: no work directory set")
-    back = {s.name for s in sessions if reuse and reused_result(s) is not None}
-    reused = len(back)
     t0 = time.perf_counter()
     res = run_pool(sessions, spiceinit_text(kit), jobs=jobs, progress=progress, reuse=reuse)
     wall = time.perf_counter() - t0
+    back = {k for k, r in res.items() if r.reused}
+    reused = len(back)
     out = [assemble(pl, [res[s.name] for s in pl.sessions]) for pl in plan_list]
     # the pool's physical limit: the sessions it ran (read-back ones cost it nothing)
     busy = [r.load_time + r.tran_time for k, r in res.items() if k not in back] or [0.0]

@@ -66,6 +66,7 @@ class SessionResult:
     load_time: float
     tran_time: float
     log: str = field(repr=False, default="")
+    reused: bool = False      # read back from an earlier run's log (reused_result)
 
 
 _RES = re.compile(r"^RES\s+(\S+)\s*(\S*)\s*$", re.M)
@@ -166,7 +167,9 @@ def reused_result(session: Session) -> SessionResult | None:
     wall = logged_wall(log)
     if wall != wall:   # no wall line: the run did not finish
         return None
-    return result_from_log(session.name, log, session.labels, deck, wall)
+    r = result_from_log(session.name, log, session.labels, deck, wall)
+    r.reused = True
+    return r
 
 
 @contextlib.contextmanager
