@@ -127,6 +127,12 @@ def summary_stats(results) -> dict:
                 widths=sorted({2 ** len(r["fo"]) for r in results}))
 
 
+def worst_edge(whole) -> float:
+    """The whole graph's slower edge (ps): the largest rise or fall over every launch (D is
+    the paper's average of the two, per launch)."""
+    return max(whole["rise"], whole["fall"])
+
+
 def unordered(ds) -> int:
     """Consecutive points whose D rises past the point-order gate (issue 19)."""
     return sum(not POINT_ORDER.passes(b / a - 1) for a, b in zip(ds, ds[1:]))
@@ -142,13 +148,13 @@ def decks_figures(results) -> dict:
                 carry_in_launch_worst_points=st["low_worst"],
                 sta_kit_vs_spice_mean_pct=st["sta_kit_mean"],
                 sta_own_vs_spice_mean_pct=st["sta_own_mean"], adder_points=st["rows"])
-    n_unordered = 0
-    by_adder = {}
+    by_adder, by_edge = {}, {}
     for row in rows(results):
         by_adder.setdefault(row["adder"], []).append(row["g"]["whole"]["D"])
-    for ds in by_adder.values():
-        n_unordered += unordered(ds)
-    figs["points_unordered_spice"] = n_unordered
+        by_edge.setdefault(row["adder"], []).append(worst_edge(row["g"]["whole"]))
+    figs["points_unordered_spice"] = sum(unordered(ds) for ds in by_adder.values())
+    # what Liberty, STA and the datasheets show: the slower edge, not the paper's average
+    figs["points_unordered_worst_edge"] = sum(unordered(ds) for ds in by_edge.values())
     for r in results:   # the adder's own pool: its sessions on all the pool's workers
         if "pool_wall" in r["time"]:
             figs[f"wall_s.whole_w{2 ** len(r['fo'])}_{'_'.join(map(str, r['fo']))}"] = \
@@ -170,5 +176,13 @@ def write_reports(results, timing, extra, outdir: Path):
     text = render("decks_report.md.j2", rows=rs, results=results, timing=timing, extra=extra,
                   stats=stats, setup=setup, tmax_ps=TMAX * 1e12)
     write_text(outdir / "decks.md", text)
-    write_text(outdir / "wd.md", render("decks_wd.md.j2", rows=rs, figs=figs))
+    edge = {}
+    for r in rs:
+        edge.setdefault(r["adder"], []).append((r["point"], worst_edge(r["g"]["whole"])))
+    edge_over = [(a, p0, p1, 100 * (d1 / d0 - 1)) for a, seq in edge.items()
+                 for (p0, d0), (p1, d1) in zip(seq, seq[1:])
+                 if not POINT_ORDER.passes(d1 / d0 - 1)]
+    write_text(outdir / "wd.md", render("decks_wd.md.j2", rows=rs, figs=figs,
+                                        worst_edge=worst_edge, edge_over=edge_over,
+                                        gate_pct=100 * POINT_ORDER.bound))
     return stats
