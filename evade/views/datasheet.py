@@ -66,6 +66,11 @@ def write_datasheet(kit, cells: dict, fo, folder: Path, liberty_name: str,
         points.append(dict(point=c["point"], slug=POINT_SLUG[c["point"]], cell=c["cell"],
                            s=c["s"], W=c["W"], area=c["area"], D=d, arc=arc, table=table,
                            D_model=c["D_model"]))
+    from evade.check.gates import POINT_ORDER
+    # the sizing orders the points by the paper's average of the two edges; D here is the
+    # slower edge of the worst arc, which need not follow (reports/wd.md, worst edge)
+    over = [(a["slug"], b["slug"], 100 * (b["D"] / a["D"] - 1))
+            for a, b in zip(points, points[1:]) if not POINT_ORDER.passes(b["D"] / a["D"] - 1)]
     rows = []
     for o in outputs(mine[0]["width"]):
         vals, pin0 = [], None
@@ -90,6 +95,7 @@ def write_datasheet(kit, cells: dict, fo, folder: Path, liberty_name: str,
                   wd_png=wd.name, prefix_png=Path(prefix).name, points=points,
                   arc_rows=rows, caps=caps, shared=shared, n_arcs=len(mine[0]["arcs"]),
                   senses=", ".join(f"{v} {k}" for k, v in sorted(senses.items())),
-                  states=mine[0].get("states"),
+                  states=mine[0].get("states"), over=over,
+                  gate_pct=100 * POINT_ORDER.bound,
                   T=paper_rows(T), S=paper_rows(s_matrix(T, tuple(fo))))
     return write_text(folder / f"{adder}.md", text)
