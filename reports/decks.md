@@ -168,4 +168,4 @@ also expands the cell subcircuits and solves its operating point.
 
 Pools (one per adder, run one after the other): 6 workers, wall 289.2 s, physical limit 1626.4 s (model loads + transients, spread over the workers or the longest session, whichever is larger), ratio 0.18x. Sessions that pool ran: knowles_w8_fo1_1_1, knowles_w8_fo1_1_2, knowles_w8_fo1_1_4, knowles_w8_fo1_2_2, knowles_w8_fo1_2_4, knowles_w16_fo1_1_1_1, knowles_w16_fo1_1_2_4, knowles_w16_fo1_2_4_8.
 
-Partly read back (the sessions whose deck had not changed; no pool wall figure for these adders): knowles_w8_fo1_1_1 (17 of 18 sessions), knowles_w8_fo1_1_2 (51 of 52 sessions), knowles_w8_fo1_1_4 (51 of 52 sessions), knowles_w8_fo1_2_2 (51 of 52 sessions), knowles_w8_fo1_2_4 (51 of 52 sessions), knowles_w16_fo1_1_1_1 (18 of 19 sessions), knowles_w16_fo1_1_2_4 (36 of 37 sessions), knowles_w16_fo1_2_4_8 (90 of 91 sessions).
+Read back from the session logs of an earlier run (wall, model load and transient times as logged then): knowles_w16_fo1_1_1_1, knowles_w16_fo1_1_2_4, knowles_w16_fo1_2_4_8, knowles_w8_fo1_1_1, knowles_w8_fo1_1_2, knowles_w8_fo1_1_4, knowles_w8_fo1_2_2, knowles_w8_fo1_2_4. Partly read back (the sessions whose deck had not changed; no pool wall figure for these adders): knowles_w8_fo1_1_1 (17 of 18 sessions), knowles_w8_fo1_1_2 (51 of 52 sessions), knowles_w8_fo1_1_4 (51 of 52 sessions), knowles_w8_fo1_2_2 (51 of 52 sessions), knowles_w8_fo1_2_4 (51 of 52 sessions), knowles_w16_fo1_1_1_1 (18 of 19 sessions), knowles_w16_fo1_1_2_4 (36 of 37 sessions), knowles_w16_fo1_2_4_8 (90 of 91 sessions).

@@ -8,53 +8,60 @@ six sizing points (min size ... min delay; equal size vectors give equal points)
 ![8-bit W-D](wd_8.png)
 ![16-bit W-D](wd_16.png)
 
-| adder | point | s | W um | D whole ps | D three-path ps |
-|---|---|---|---:|---:|---:|
-| knowles_w8_fo1_1_1 | min size | (1,1) | 242.6 | 456.6 | 458.6 |
-| knowles_w8_fo1_1_1 | intermediate 1 | (1,1) | 242.6 | 456.6 | 458.6 |
-| knowles_w8_fo1_1_1 | min delay-width | (1,1) | 242.6 | 456.6 | 458.6 |
-| knowles_w8_fo1_1_1 | intermediate 2 | (1,1) | 242.6 | 456.6 | 458.6 |
-| knowles_w8_fo1_1_1 | intermediate 3 | (1,1) | 242.6 | 456.6 | 458.6 |
-| knowles_w8_fo1_1_1 | min delay | (1,1) | 242.6 | 456.6 | 458.6 |
-| knowles_w8_fo1_1_2 | min size | (1,1) | 239.3 | 485.3 | 489.1 |
-| knowles_w8_fo1_1_2 | intermediate 1 | (2,1) | 253.1 | 468.9 | 472.1 |
-| knowles_w8_fo1_1_2 | min delay-width | (2,1) | 253.1 | 468.9 | 472.1 |
-| knowles_w8_fo1_1_2 | intermediate 2 | (2,1) | 253.1 | 468.9 | 472.1 |
-| knowles_w8_fo1_1_2 | intermediate 3 | (2,2) | 259.7 | 455.8 | 457.1 |
-| knowles_w8_fo1_1_2 | min delay | (2,2) | 259.7 | 455.8 | 457.1 |
-| knowles_w8_fo1_1_4 | min size | (1,1) | 221.4 | 560.9 | 564.9 |
-| knowles_w8_fo1_1_4 | intermediate 1 | (2,2) | 240.2 | 479.9 | 479.9 |
-| knowles_w8_fo1_1_4 | min delay-width | (2,2) | 240.2 | 479.9 | 479.9 |
-| knowles_w8_fo1_1_4 | intermediate 2 | (2,2) | 240.2 | 479.9 | 479.9 |
-| knowles_w8_fo1_1_4 | intermediate 3 | (4,4) | 276.4 | 458.1 | 455.4 |
-| knowles_w8_fo1_1_4 | min delay | (4,4) | 276.4 | 458.1 | 455.4 |
-| knowles_w8_fo1_2_2 | min size | (1,1) | 225.3 | 502.0 | 505.5 |
-| knowles_w8_fo1_2_2 | intermediate 1 | (2,1) | 247.7 | 471.4 | 473.7 |
-| knowles_w8_fo1_2_2 | min delay-width | (2,1) | 247.7 | 471.4 | 473.7 |
-| knowles_w8_fo1_2_2 | intermediate 2 | (2,1) | 247.7 | 471.4 | 473.7 |
-| knowles_w8_fo1_2_2 | intermediate 3 | (2,2) | 254.3 | 457.0 | 457.3 |
-| knowles_w8_fo1_2_2 | min delay | (2,2) | 254.3 | 457.0 | 457.3 |
-| knowles_w8_fo1_2_4 | min size | (1,1) | 208.8 | 560.8 | 565.9 |
-| knowles_w8_fo1_2_4 | intermediate 1 | (2,2) | 236.1 | 472.4 | 472.9 |
-| knowles_w8_fo1_2_4 | min delay-width | (2,2) | 236.1 | 472.4 | 472.9 |
-| knowles_w8_fo1_2_4 | intermediate 2 | (2,2) | 236.1 | 472.4 | 472.9 |
-| knowles_w8_fo1_2_4 | intermediate 3 | (4,4) | 288.9 | 447.8 | 445.1 |
-| knowles_w8_fo1_2_4 | min delay | (4,4) | 288.9 | 447.8 | 445.1 |
-| knowles_w16_fo1_1_1_1 | min size | (1,1,1) | 590.5 | 570.2 | 573.4 |
-| knowles_w16_fo1_1_1_1 | intermediate 1 | (1,1,1) | 590.5 | 570.2 | 573.4 |
-| knowles_w16_fo1_1_1_1 | min delay-width | (1,1,1) | 590.5 | 570.2 | 573.4 |
-| knowles_w16_fo1_1_1_1 | intermediate 2 | (1,1,1) | 590.5 | 570.2 | 573.4 |
-| knowles_w16_fo1_1_1_1 | intermediate 3 | (1,1,1) | 590.5 | 570.2 | 573.4 |
-| knowles_w16_fo1_1_1_1 | min delay | (1,1,1) | 590.5 | 570.2 | 573.4 |
-| knowles_w16_fo1_1_2_4 | min size | (1,1,1) | 583.9 | 688.8 | 695.1 |
-| knowles_w16_fo1_1_2_4 | intermediate 1 | (1,1,1) | 583.9 | 688.8 | 695.1 |
-| knowles_w16_fo1_1_2_4 | min delay-width | (1,1,1) | 583.9 | 688.8 | 695.1 |
-| knowles_w16_fo1_1_2_4 | intermediate 2 | (1,1,1) | 583.9 | 688.8 | 695.1 |
-| knowles_w16_fo1_1_2_4 | intermediate 3 | (2,2,2) | 678.4 | 616.5 | 619.1 |
-| knowles_w16_fo1_1_2_4 | min delay | (2,2,2) | 678.4 | 616.5 | 619.1 |
-| knowles_w16_fo1_2_4_8 | min size | (1,1,1) | 476.7 | 883.2 | 891.0 |
-| knowles_w16_fo1_2_4_8 | intermediate 1 | (1,2,2) | 503.4 | 722.9 | 724.7 |
-| knowles_w16_fo1_2_4_8 | min delay-width | (1,2,4) | 513.3 | 683.9 | 683.9 |
-| knowles_w16_fo1_2_4_8 | intermediate 2 | (2,2,4) | 569.8 | 637.9 | 637.5 |
-| knowles_w16_fo1_2_4_8 | intermediate 3 | (4,4,4) | 721.6 | 592.1 | 589.9 |
-| knowles_w16_fo1_2_4_8 | min delay | (4,4,4) | 721.6 | 592.1 | 589.9 |
+The sizing minimises D, the paper's average of the two edges. Liberty, STA and the
+datasheets show the slower edge instead: *worst edge* below, the largest rise or fall over
+every launch. By that measure a point may be slower than the one before it, where a launch the
+sizing's average favours has a slower edge:
+- knowles_w8_fo1_1_2: intermediate 1 +1.88 % against min size (gate 1 %);
+- knowles_w8_fo1_2_4: intermediate 3 +2.86 % against intermediate 2 (gate 1 %);
+
+| adder | point | s | W um | D whole ps | D three-path ps | worst edge ps |
+|---|---|---|---:|---:|---:|---:|
+| knowles_w8_fo1_1_1 | min size | (1,1) | 242.6 | 456.6 | 458.6 | 466.0 |
+| knowles_w8_fo1_1_1 | intermediate 1 | (1,1) | 242.6 | 456.6 | 458.6 | 466.0 |
+| knowles_w8_fo1_1_1 | min delay-width | (1,1) | 242.6 | 456.6 | 458.6 | 466.0 |
+| knowles_w8_fo1_1_1 | intermediate 2 | (1,1) | 242.6 | 456.6 | 458.6 | 466.0 |
+| knowles_w8_fo1_1_1 | intermediate 3 | (1,1) | 242.6 | 456.6 | 458.6 | 466.0 |
+| knowles_w8_fo1_1_1 | min delay | (1,1) | 242.6 | 456.6 | 458.6 | 466.0 |
+| knowles_w8_fo1_1_2 | min size | (1,1) | 239.3 | 485.3 | 489.1 | 507.0 |
+| knowles_w8_fo1_1_2 | intermediate 1 | (2,1) | 253.1 | 468.9 | 472.1 | 516.6 |
+| knowles_w8_fo1_1_2 | min delay-width | (2,1) | 253.1 | 468.9 | 472.1 | 516.6 |
+| knowles_w8_fo1_1_2 | intermediate 2 | (2,1) | 253.1 | 468.9 | 472.1 | 516.6 |
+| knowles_w8_fo1_1_2 | intermediate 3 | (2,2) | 259.7 | 455.8 | 457.1 | 467.1 |
+| knowles_w8_fo1_1_2 | min delay | (2,2) | 259.7 | 455.8 | 457.1 | 467.1 |
+| knowles_w8_fo1_1_4 | min size | (1,1) | 221.4 | 560.9 | 564.9 | 600.4 |
+| knowles_w8_fo1_1_4 | intermediate 1 | (2,2) | 240.2 | 479.9 | 479.9 | 506.9 |
+| knowles_w8_fo1_1_4 | min delay-width | (2,2) | 240.2 | 479.9 | 479.9 | 506.9 |
+| knowles_w8_fo1_1_4 | intermediate 2 | (2,2) | 240.2 | 479.9 | 479.9 | 506.9 |
+| knowles_w8_fo1_1_4 | intermediate 3 | (4,4) | 276.4 | 458.1 | 455.4 | 494.7 |
+| knowles_w8_fo1_1_4 | min delay | (4,4) | 276.4 | 458.1 | 455.4 | 494.7 |
+| knowles_w8_fo1_2_2 | min size | (1,1) | 225.3 | 502.0 | 505.5 | 502.1 |
+| knowles_w8_fo1_2_2 | intermediate 1 | (2,1) | 247.7 | 471.4 | 473.7 | 499.9 |
+| knowles_w8_fo1_2_2 | min delay-width | (2,1) | 247.7 | 471.4 | 473.7 | 499.9 |
+| knowles_w8_fo1_2_2 | intermediate 2 | (2,1) | 247.7 | 471.4 | 473.7 | 499.9 |
+| knowles_w8_fo1_2_2 | intermediate 3 | (2,2) | 254.3 | 457.0 | 457.3 | 460.1 |
+| knowles_w8_fo1_2_2 | min delay | (2,2) | 254.3 | 457.0 | 457.3 | 460.1 |
+| knowles_w8_fo1_2_4 | min size | (1,1) | 208.8 | 560.8 | 565.9 | 582.3 |
+| knowles_w8_fo1_2_4 | intermediate 1 | (2,2) | 236.1 | 472.4 | 472.9 | 487.0 |
+| knowles_w8_fo1_2_4 | min delay-width | (2,2) | 236.1 | 472.4 | 472.9 | 487.0 |
+| knowles_w8_fo1_2_4 | intermediate 2 | (2,2) | 236.1 | 472.4 | 472.9 | 487.0 |
+| knowles_w8_fo1_2_4 | intermediate 3 | (4,4) | 288.9 | 447.8 | 445.1 | 500.9 |
+| knowles_w8_fo1_2_4 | min delay | (4,4) | 288.9 | 447.8 | 445.1 | 500.9 |
+| knowles_w16_fo1_1_1_1 | min size | (1,1,1) | 590.5 | 570.2 | 573.4 | 586.3 |
+| knowles_w16_fo1_1_1_1 | intermediate 1 | (1,1,1) | 590.5 | 570.2 | 573.4 | 586.3 |
+| knowles_w16_fo1_1_1_1 | min delay-width | (1,1,1) | 590.5 | 570.2 | 573.4 | 586.3 |
+| knowles_w16_fo1_1_1_1 | intermediate 2 | (1,1,1) | 590.5 | 570.2 | 573.4 | 586.3 |
+| knowles_w16_fo1_1_1_1 | intermediate 3 | (1,1,1) | 590.5 | 570.2 | 573.4 | 586.3 |
+| knowles_w16_fo1_1_1_1 | min delay | (1,1,1) | 590.5 | 570.2 | 573.4 | 586.3 |
+| knowles_w16_fo1_1_2_4 | min size | (1,1,1) | 583.9 | 688.8 | 695.1 | 723.0 |
+| knowles_w16_fo1_1_2_4 | intermediate 1 | (1,1,1) | 583.9 | 688.8 | 695.1 | 723.0 |
+| knowles_w16_fo1_1_2_4 | min delay-width | (1,1,1) | 583.9 | 688.8 | 695.1 | 723.0 |
+| knowles_w16_fo1_1_2_4 | intermediate 2 | (1,1,1) | 583.9 | 688.8 | 695.1 | 723.0 |
+| knowles_w16_fo1_1_2_4 | intermediate 3 | (2,2,2) | 678.4 | 616.5 | 619.1 | 629.1 |
+| knowles_w16_fo1_1_2_4 | min delay | (2,2,2) | 678.4 | 616.5 | 619.1 | 629.1 |
+| knowles_w16_fo1_2_4_8 | min size | (1,1,1) | 476.7 | 883.2 | 891.0 | 949.5 |
+| knowles_w16_fo1_2_4_8 | intermediate 1 | (1,2,2) | 503.4 | 722.9 | 724.7 | 775.1 |
+| knowles_w16_fo1_2_4_8 | min delay-width | (1,2,4) | 513.3 | 683.9 | 683.9 | 698.3 |
+| knowles_w16_fo1_2_4_8 | intermediate 2 | (2,2,4) | 569.8 | 637.9 | 637.5 | 658.2 |
+| knowles_w16_fo1_2_4_8 | intermediate 3 | (4,4,4) | 721.6 | 592.1 | 589.9 | 636.2 |
+| knowles_w16_fo1_2_4_8 | min delay | (4,4,4) | 721.6 | 592.1 | 589.9 | 636.2 |
