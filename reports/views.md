@@ -1,13 +1,15 @@
 # Macro views (issue 7): what is built and what it measured
 
 Status: the whole 8-bit family (5 adders x 6 points) on the `default` 4x4 grid with the 5 ps
-step cap (below); three 16-bit adders at min size for the proof (reports/proof.md). Every
-number here is from this project's ngspice runs.
+step cap (below), regenerated on issue 19's carry graph (cin as prefix position 0) at 102e515;
+three 16-bit adders at min size for the proof (reports/proof.md). Every number here is from
+this project's ngspice runs.
 
-Since issue 16 every table point is the worst over the arc's sensitising states
-(`evade/views/states.py`, README "Worst over sensitising states"); the family below was
-characterised on the two classic vectors per input before that and is to be run again
-(`proof.random.w8` in the unmet list). The sample macro in `samples/` is the new method's.
+Since issue 16 every table point can be the worst over the arc's sensitising states
+(`evade/views/states.py`, README "Worst over sensitising states"); the family below is
+characterised on the two classic vectors per input (`--vectors classic`, by cost: the states
+method is issue 16's, blocked on compute), so the unmet list keeps `views.w8.*` and
+`proof.random.w8`. The sample macro in `samples/` is the states method's.
 
 ## What is built
 - `evade characterise --width W --fo FO --point P [--grid default|full|ci] [--pins bus|bits]`
@@ -62,12 +64,15 @@ characterised on the two classic vectors per input before that and is to be run 
   - `full`: 5x5. `ci`: 2x2, slews (0.1, 0.5) x loads (0.01, 0.05).
   - Nominal point for specify, SDF and caps: 0.1 ns, 0.01 pF.
 
-## Sample: knowles_w8_fo1_2_4 at min size (s=1,1), grid `ci`
-- ngspice: 6 sessions, 769 core-seconds (longest session 180 s), one job beside other runs.
-- Worst arc: b[0] -> s[7] cell_rise, 894.7 ps at 0.1 ns / 0.01 pF.
-- Worst delay per output (ps): s[0] 352, s[1] 527, s[2] 643, s[3] 715, s[4] 867, s[5] 894,
-  s[6] 894, s[7] 895, cout 738.
-- Pin capacitance: a[0] 11.7 fF, b[0] 10.7 fF, cin 7.2 fF. Area: 417.9 um2 from the kit cell areas.
+## Sample: knowles_w8_fo1_2_4 at min size (s=1,1), grid `ci`, states method (4af71e3)
+- ngspice: 649 state classes, 374 candidates screened (47 sessions, 6,507 core-s), 133 kept on
+  the 2x2 grid; 180 sessions, 11,817 core-seconds (longest session 200 s), 1,989 s on 6 jobs.
+- Worst arc: a[0] -> s[7] cell_rise, 730.0 ps at 0.1 ns / 0.01 pF (before issue 19: b[0] ->
+  s[7], 894.7 ps).
+- Worst delay per output (ps): s[0] 352, s[1] 505, s[2] 544, s[3] 660, s[4] 688, s[5] 688,
+  s[6] 690, s[7] 730, cout 673.
+- Pin capacitance: a[0] 15.3 fF, b[0] 14.4 fF, cin 4.1 fF (cin drives one inverter now). Area:
+  440.4 um2 from the kit cell areas.
 
 ## Checks (tests/test_views.py)
 - OpenSTA: reads the Liberty, links the one-instance wrapper and reads the SDF, printing
@@ -87,57 +92,68 @@ characterised on the two classic vectors per input before that and is to be run 
 - A failed or missing measurement raises an EvadeError that names the deck, adder, point,
   arc, vector, edge and grid point.
 
-## 8-bit family run (`evade family --width 8 --jobs 8`, grid `default` 4x4, 2026-12-17)
+## 8-bit family run (`evade family --width 8 --jobs 6 --vectors classic`, grid `default` 4x4, 2026-12-17/18)
 
-30 macros (5 adders x 6 points), 11 distinct circuits, 374 ngspice sessions (one cone copy
-each), 2910 arcs (97 per macro); 96 files in out/views/w8, code 5d786f3. The pool took 1505 s
-wall on 8 jobs with nothing else running, against a physical limit of 1502 s (every session's
-wall spread over 8 workers; ratio 1.002x); 12013 core-s in all, 32 core-s a session on
-average, the largest session 381 MB. The family before the cones (whole-adder copies packed
-six to a session by memory, 2026-12-16) took 31969 core-s: 2.66x more. OpenSTA read the family
-Liberty and all 30 SDF files printing nothing; Yosys instantiated all 30 macros. The issue's
-target, 600 s wall on 8 cores, is not met (reports/views_sky130A_hd_tt_w8.summary.json, row
-`cost.family8` of the unmet list): the sessions run at their physical limit, and what is left
-is BSIM4 evaluation at the steps the tables need (ngspice `bypass=1` saved 15 % but moved
-delays 0.55 %; dropping the 5 ps cap moved them 10.8 %; see README, issue 15). Worst arc per
-macro at 0.1 ns / 0.01 pF (ps; core s is the circuit's ngspice seconds), each within 0.1 ps of
-the run before the cones:
+On issue 19's graph, code 102e515 (views re-rendered from the same logs at 95070ee, every
+session read back). 30 macros (5 adders x 6 points), 13 distinct circuits, 442 ngspice
+sessions (34 cone copies per circuit, one a session), 2910 arcs (97 per macro); 96 files in
+out/views/w8. 43,993 core-s in all (100 core-s a session on average), in two parts on two
+hosts: 107 sessions in 14,783 core-s on an 8-core AMD EPYC host, then the other 335 with
+`--reuse-logs` in 1 h 23 min on 6 jobs of an 8-core 2.0 GHz Intel host (4,959 s for that part).
+Both hosts are slower per core than the one of the run before (`evade fit`: 184 s on the
+first against 54 s there). The run before (a222oi
+graph, 11 circuits, 374 sessions) took 12,013 core-s on the faster host. OpenSTA read the
+family Liberty and all 30 SDF files printing nothing; Yosys instantiated all 30 macros.
+`cost.family8` (600 s on 8 cores) stays unmet.
+
+Worst arc per macro at 0.1 ns / 0.01 pF (ps; core s is the circuit's ngspice seconds). The
+worst arc starts at a[0], a[2] or a[4] now; before issue 19 it was b[0] -> s[4]/s[7] in every
+macro, 734.0-894.7 ps:
 
 ```
 cell                         s       arcs     area  worst ps  worst arc           core s
-knowles_w8_fo1_1_1_p1        1,1       97    446.7     734.0  b[0]->s[4] rise       1082  (shared)
-knowles_w8_fo1_1_1_p2        1,1       97    446.7     734.0  b[0]->s[4] rise       1082  (shared)
-knowles_w8_fo1_1_1_p3        1,1       97    446.7     734.0  b[0]->s[4] rise       1082  (shared)
-knowles_w8_fo1_1_1_p4        1,1       97    446.7     734.0  b[0]->s[4] rise       1082  (shared)
-knowles_w8_fo1_1_1_p5        1,1       97    446.7     734.0  b[0]->s[4] rise       1082  (shared)
-knowles_w8_fo1_1_1_p6        1,1       97    446.7     734.0  b[0]->s[4] rise       1082  (shared)
-knowles_w8_fo1_1_2_p1        1,1       97    439.2     795.6  b[0]->s[7] rise       1079  (shared)
-knowles_w8_fo1_1_2_p2        1,1       97    439.2     795.6  b[0]->s[7] rise       1079  (shared)
-knowles_w8_fo1_1_2_p3        1,1       97    439.2     795.6  b[0]->s[7] rise       1079  (shared)
-knowles_w8_fo1_1_2_p4        1,1       97    439.2     795.6  b[0]->s[7] rise       1079  (shared)
-knowles_w8_fo1_1_2_p5        2,2       97    452.9     788.4  b[0]->s[7] rise       1135  (shared)
-knowles_w8_fo1_1_2_p6        2,2       97    452.9     788.4  b[0]->s[7] rise       1135  (shared)
-knowles_w8_fo1_1_4_p1        1,1       97    427.9     887.8  b[0]->s[7] rise       1057
-knowles_w8_fo1_1_4_p2        2,2       97    441.7     824.8  b[0]->s[7] rise       1025  (shared)
-knowles_w8_fo1_1_4_p3        2,2       97    441.7     824.8  b[0]->s[7] rise       1025  (shared)
-knowles_w8_fo1_1_4_p4        2,2       97    441.7     824.8  b[0]->s[7] rise       1025  (shared)
-knowles_w8_fo1_1_4_p5        4,4       97    469.2     861.2  b[0]->s[7] rise       1178  (shared)
-knowles_w8_fo1_1_4_p6        4,4       97    469.2     861.2  b[0]->s[7] rise       1178  (shared)
-knowles_w8_fo1_2_2_p1        1,1       97    435.4     817.9  b[0]->s[7] rise       1065  (shared)
-knowles_w8_fo1_2_2_p2        1,1       97    435.4     817.9  b[0]->s[7] rise       1065  (shared)
-knowles_w8_fo1_2_2_p3        1,1       97    435.4     817.9  b[0]->s[7] rise       1065  (shared)
-knowles_w8_fo1_2_2_p4        1,1       97    435.4     817.9  b[0]->s[7] rise       1065  (shared)
-knowles_w8_fo1_2_2_p5        2,2       97    455.4     801.0  b[0]->s[7] rise       1069  (shared)
-knowles_w8_fo1_2_2_p6        2,2       97    455.4     801.0  b[0]->s[7] rise       1069  (shared)
-knowles_w8_fo1_2_4_p1        1,1       97    417.9     894.7  b[0]->s[7] rise        953
-knowles_w8_fo1_2_4_p2        2,2       97    437.9     829.2  b[0]->s[7] rise       1078  (shared)
-knowles_w8_fo1_2_4_p3        2,2       97    437.9     829.2  b[0]->s[7] rise       1078  (shared)
-knowles_w8_fo1_2_4_p4        2,2       97    437.9     829.2  b[0]->s[7] rise       1078  (shared)
-knowles_w8_fo1_2_4_p5        4,4       97    478.0     864.2  b[0]->s[7] rise       1292  (shared)
-knowles_w8_fo1_2_4_p6        4,4       97    478.0     864.2  b[0]->s[7] rise       1292  (shared)
+knowles_w8_fo1_1_1_p1        1,1       97    469.2     596.5  a[0]->s[7] rise       3112  (shared)
+knowles_w8_fo1_1_1_p2        1,1       97    469.2     596.5  a[0]->s[7] rise       3112  (shared)
+knowles_w8_fo1_1_1_p3        1,1       97    469.2     596.5  a[0]->s[7] rise       3112  (shared)
+knowles_w8_fo1_1_1_p4        1,1       97    469.2     596.5  a[0]->s[7] rise       3112  (shared)
+knowles_w8_fo1_1_1_p5        1,1       97    469.2     596.5  a[0]->s[7] rise       3112  (shared)
+knowles_w8_fo1_1_1_p6        1,1       97    469.2     596.5  a[0]->s[7] rise       3112  (shared)
+knowles_w8_fo1_1_2_p1        1,1       97    461.7     637.3  a[0]->s[7] rise       3302
+knowles_w8_fo1_1_2_p2        2,1       97    471.7     657.3  a[2]->s[7] rise       3368  (shared)
+knowles_w8_fo1_1_2_p3        2,1       97    471.7     657.3  a[2]->s[7] rise       3368  (shared)
+knowles_w8_fo1_1_2_p4        2,1       97    471.7     657.3  a[2]->s[7] rise       3368  (shared)
+knowles_w8_fo1_1_2_p5        2,2       97    475.5     600.0  a[2]->s[7] rise       3795  (shared)
+knowles_w8_fo1_1_2_p6        2,2       97    475.5     600.0  a[2]->s[7] rise       3795  (shared)
+knowles_w8_fo1_1_4_p1        1,1       97    450.4     729.4  a[0]->s[7] rise       2860
+knowles_w8_fo1_1_4_p2        2,2       97    464.2     636.5  a[0]->s[7] rise       3091  (shared)
+knowles_w8_fo1_1_4_p3        2,2       97    464.2     636.5  a[0]->s[7] rise       3091  (shared)
+knowles_w8_fo1_1_4_p4        2,2       97    464.2     636.5  a[0]->s[7] rise       3091  (shared)
+knowles_w8_fo1_1_4_p5        4,4       97    491.7     636.8  a[2]->s[7] rise       3908  (shared)
+knowles_w8_fo1_1_4_p6        4,4       97    491.7     636.8  a[2]->s[7] rise       3908  (shared)
+knowles_w8_fo1_2_2_p1        1,1       97    457.9     631.8  a[0]->s[7] rise       3067
+knowles_w8_fo1_2_2_p2        2,1       97    474.2     643.0  a[2]->s[7] rise       3359  (shared)
+knowles_w8_fo1_2_2_p3        2,1       97    474.2     643.0  a[2]->s[7] rise       3359  (shared)
+knowles_w8_fo1_2_2_p4        2,1       97    474.2     643.0  a[2]->s[7] rise       3359  (shared)
+knowles_w8_fo1_2_2_p5        2,2       97    478.0     587.6  a[2]->s[7] rise       3541  (shared)
+knowles_w8_fo1_2_2_p6        2,2       97    478.0     587.6  a[2]->s[7] rise       3541  (shared)
+knowles_w8_fo1_2_4_p1        1,1       97    440.4     711.8  a[0]->s[7] rise       2993
+knowles_w8_fo1_2_4_p2        2,2       97    460.4     617.1  a[0]->s[7] rise       3372  (shared)
+knowles_w8_fo1_2_4_p3        2,2       97    460.4     617.1  a[0]->s[7] rise       3372  (shared)
+knowles_w8_fo1_2_4_p4        2,2       97    460.4     617.1  a[0]->s[7] rise       3372  (shared)
+knowles_w8_fo1_2_4_p5        4,4       97    500.5     651.0  a[4]->s[7] rise       4225  (shared)
+knowles_w8_fo1_2_4_p6        4,4       97    500.5     651.0  a[4]->s[7] rise       4225  (shared)
 ```
+
+**Not in order at the nominal point** (each datasheet names it): (1,1,2) p2 +3.1 % against
+p1, (1,2,2) p2 +1.8 % against p1, (1,2,4) p5 +5.5 % against p4. The sizing minimises the
+paper's delay, the average of the two edges; the tables hold the slower edge, and the slower
+edge of a launch the average favours can rise: in (1,2,4) at (4,4) a[4] -> cout reads 611.7
+ps against 546.3 at (2,2) while a[0] -> cout falls from 577.8 to 558.6. The decks show the
+same under their own set-up: by the average every point is in order, by the slower edge 2 of
+40 pairs are not ((1,1,2) +1.88 %, (1,2,4) +2.86 %, launch a[4] rising 500.9 ps against
+487.0; reports/wd.md, row `decks.ordered_worst_edge`).
 
 Sample datasheet: samples/datasheet/knowles_w8_fo1_2_4.md.
 
 ## To regenerate
-    .venv/bin/evade family --width 8 --jobs 8
+    .venv/bin/evade family --width 8 --jobs 6 --vectors classic

@@ -13,7 +13,7 @@ datasheets show the slower edge instead: *worst edge* below, the largest rise or
 every launch. By that measure a point may be slower than the one before it, where a launch the
 sizing's average favours has a slower edge:
 - knowles_w8_fo1_1_2: intermediate 1 +1.88 % against min size (gate 1 %);
-- knowles_w8_fo1_2_4: intermediate 3 +2.86 % against intermediate 2 (gate 1 %);
+- knowles_w8_fo1_2_4: intermediate 3 +2.86 % against intermediate 2 (gate 1 %).
 
 | adder | point | s | W um | D whole ps | D three-path ps | worst edge ps |
 |---|---|---|---:|---:|---:|---:|

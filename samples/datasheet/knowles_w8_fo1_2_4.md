@@ -14,31 +14,37 @@ level excluded), for comparison only.
 
 | point | cell | s | W um | area um2 | D ps | worst arc | D model ps |
 |---|---|---|---:|---:|---:|---|---:|
-| min size | `knowles_w8_fo1_2_4_p1` | (1,1) | 193.9 | 417.9 | 894.7 | b[0]->s[7] (cell_rise) | 349.1 |
-| intermediate 1 | `knowles_w8_fo1_2_4_p2` | (2,2) | 221.2 | 437.9 | 829.2 | b[0]->s[7] (cell_rise) | 280.9 |
-| min delay-width | `knowles_w8_fo1_2_4_p3` | (2,2) | 221.2 | 437.9 | 829.2 | b[0]->s[7] (cell_rise) | 280.9 |
-| intermediate 2 | `knowles_w8_fo1_2_4_p4` | (2,2) | 221.2 | 437.9 | 829.2 | b[0]->s[7] (cell_rise) | 280.9 |
-| intermediate 3 | `knowles_w8_fo1_2_4_p5` | (4,4) | 274.0 | 478.0 | 864.3 | b[0]->s[7] (cell_rise) | 273.6 |
-| min delay | `knowles_w8_fo1_2_4_p6` | (4,4) | 274.0 | 478.0 | 864.3 | b[0]->s[7] (cell_rise) | 273.6 |
+| min size | `knowles_w8_fo1_2_4_p1` | (1,1) | 208.8 | 440.4 | 711.8 | a[0]->s[7] (cell_rise) | 349.1 |
+| intermediate 1 | `knowles_w8_fo1_2_4_p2` | (2,2) | 236.1 | 460.4 | 617.1 | a[0]->s[7] (cell_rise) | 280.9 |
+| min delay-width | `knowles_w8_fo1_2_4_p3` | (2,2) | 236.1 | 460.4 | 617.1 | a[0]->s[7] (cell_rise) | 280.9 |
+| intermediate 2 | `knowles_w8_fo1_2_4_p4` | (2,2) | 236.1 | 460.4 | 617.1 | a[0]->s[7] (cell_rise) | 280.9 |
+| intermediate 3 | `knowles_w8_fo1_2_4_p5` | (4,4) | 288.9 | 500.5 | 651.0 | a[4]->s[7] (cell_rise) | 273.6 |
+| min delay | `knowles_w8_fo1_2_4_p6` | (4,4) | 288.9 | 500.5 | 651.0 | a[4]->s[7] (cell_rise) | 273.6 |
 
 Identical circuits (same size vector) are simulated once: knowles_w8_fo1_2_4_p2 = knowles_w8_fo1_2_4_p3, knowles_w8_fo1_2_4_p4; knowles_w8_fo1_2_4_p5 = knowles_w8_fo1_2_4_p6.
+Not in order here: p5 is +5.5 % against p4.
+The sizing minimises the paper's delay, the average of the two edges along the carry graph;
+D here is the slower edge of the worst arc (sum bits included), which a point can raise while
+it lowers the average (more than 1 % listed; reports/wd.md, worst edge).
 
 ## Arc summary (worst delay per output, ps, at the nominal point)
 
 | output | p1 | p2 | p3 | p4 | p5 | p6 | worst input (p1) |
 |---|---:|---:|---:|---:|---:|---:|---|
-| s[0] | 351.9 | 351.9 | 351.9 | 351.9 | 351.9 | 351.9 | a[0] |
-| s[1] | 527.0 | 575.5 | 575.5 | 575.5 | 669.9 | 669.9 | b[0] |
-| s[2] | 643.0 | 674.2 | 674.2 | 674.2 | 759.5 | 759.5 | b[0] |
-| s[3] | 715.0 | 746.0 | 746.0 | 746.0 | 831.1 | 831.1 | b[0] |
-| s[4] | 867.0 | 805.3 | 805.3 | 805.3 | 841.3 | 841.3 | b[0] |
-| s[5] | 894.4 | 828.5 | 828.5 | 828.5 | 863.1 | 863.1 | b[0] |
-| s[6] | 894.5 | 828.8 | 828.8 | 828.8 | 863.6 | 863.6 | b[0] |
-| s[7] | 894.7 | 829.2 | 829.2 | 829.2 | 864.3 | 864.3 | b[0] |
-| cout | 738.3 | 664.8 | 664.8 | 664.8 | 696.3 | 696.3 | b[0] |
+| s[0] | 351.7 | 351.7 | 351.7 | 351.7 | 351.7 | 351.7 | a[0] |
+| s[1] | 436.1 | 442.2 | 442.2 | 442.2 | 475.1 | 475.1 | a[0] |
+| s[2] | 508.2 | 514.4 | 514.4 | 514.4 | 547.4 | 547.4 | a[0] |
+| s[3] | 660.3 | 573.8 | 573.8 | 573.8 | 596.4 | 596.4 | a[0] |
+| s[4] | 687.8 | 597.0 | 597.0 | 597.0 | 618.2 | 618.2 | a[0] |
+| s[5] | 687.9 | 597.3 | 597.3 | 597.3 | 618.7 | 618.7 | a[0] |
+| s[6] | 688.2 | 597.7 | 597.7 | 597.7 | 632.8 | 632.8 | a[0] |
+| s[7] | 711.8 | 617.1 | 617.1 | 617.1 | 651.0 | 651.0 | a[0] |
+| cout | 672.9 | 577.8 | 577.8 | 577.8 | 611.7 | 611.7 | a[0] |
 
-Pin capacitance (p1): a[0] 0.0117, b[0] 0.0107, cin 0.0072 (pF, max of rise/fall).
+Pin capacitance (p1): a[0] 0.0153, b[0] 0.0144, cin 0.0041 (pF, max of rise/fall).
 Timing arcs per macro: 97 (80 non_unate, 17 positive_unate).
+Every table point is the larger of the two classic sensitising vectors per input
+(evade/views/arcs.py), not the worst over the arc's sensitising states.
 
 ## T and S matrices (top row = highest level)
 
