@@ -386,6 +386,13 @@ through every layout step, each with a check that fails the command (and CI) on 
   --vectors classic`): 30 macros, 13 circuits, 442 sessions, 43,993 core-s; the worst arc now
   starts at a[0], a[2] or a[4] (596.5-729.4 ps at 0.1 ns / 0.01 pF, before: b[0] -> s[7]
   734.0-894.7 ps). OpenSTA and Yosys read all 30 macros printing nothing.
+- **Its proof** (`reports/proof.md`, `evade prove --width 8`): every arc of the 30 macros at
+  the unseen midpoints against whole-adder transistor runs under the same vectors: worst delay
+  error 2.2 %, worst transition 2.4 % (before: 6.6 % and 8.1 %), 30 of 30 within 10 %; every
+  planted fault caught. 117 sessions, 7,645 s on 6 jobs.
+- **Layout** (`reports/layout.md`, at f7d66a3): the (1,2,4) p1 adder in 9 columns and 7 rows,
+  DRC 0, Netgen match, both SPEF read silently; our cell library's STA against the schematic's
+  SPICE cout -0.7 / +0.4 %, s[7] +3.9 / +0.3 % (rise / fall).
 - **The slower edge is not always in order** (found on the family): the sizing minimises the
   paper's delay, the average of the two edges, and by it every point is in order. The tables,
   STA and the datasheets show the slower edge; by that the decks put 2 of 40 point pairs out
@@ -409,7 +416,7 @@ through every layout step, each with a check that fails the command (and CI) on 
 - `reports/decks.md`, `reports/wd.md`: Table-5-style three-path vs whole graph, OpenSTA, for
   all five 8-bit adders and three 16-bit ones ((1,1,1,1), (1,1,2,4), (1,2,4,8)).
 - `reports/views.md`: the 8-bit family on issue 19's graph (30 macros, 2910 arcs, classic vectors); sample macro (states method) and datasheet in `samples/`.
-- `reports/proof.md`: macros at unseen points, planted faults.
+- `reports/proof.md`: the 8-bit family's macros at unseen points (30 of 30 within 10 %, worst 2.2 %), planted faults.
 
 ## Peer characteriser (issue 3)
 

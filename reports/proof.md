@@ -7,44 +7,45 @@ mission's: whole timed paths 10 %, cell tables at unseen points 5 %.
 
 Every macro of `out/views/w8` (`evade family`), every arc and all four tables, at the
 geometric midpoints of its slew x load grid (slew midpoints, load midpoints), against direct transistor runs of the
-whole adder under the same sensitising vectors (66 ngspice sessions, 417 s wall).
+whole adder under the same sensitising vectors (117 ngspice sessions, 7645 s wall;
+sizing points: all six).
 Error = (bilinear interpolation of the table - ngspice) / ngspice. Macros sharing a circuit
 share the runs.
 
 | macro | points | median delay err % | worst delay err % | worst delay arc (table) | worst transition err % | within 10 % |
 |---|---:|---:|---:|---|---:|---|
-| knowles_w8_fo1_1_1_p1 | 388 | 1.2 | +5.3 | a[7]->cout (cell_rise) | +8.1 | yes |
-| knowles_w8_fo1_1_1_p2 | 388 | 1.2 | +5.3 | a[7]->cout (cell_rise) | +8.1 | yes |
-| knowles_w8_fo1_1_1_p3 | 388 | 1.2 | +5.3 | a[7]->cout (cell_rise) | +8.1 | yes |
-| knowles_w8_fo1_1_1_p4 | 388 | 1.2 | +5.3 | a[7]->cout (cell_rise) | +8.1 | yes |
-| knowles_w8_fo1_1_1_p5 | 388 | 1.2 | +5.3 | a[7]->cout (cell_rise) | +8.1 | yes |
-| knowles_w8_fo1_1_1_p6 | 388 | 1.2 | +5.3 | a[7]->cout (cell_rise) | +8.1 | yes |
-| knowles_w8_fo1_1_2_p1 | 388 | 1.2 | +5.3 | a[7]->cout (cell_rise) | +8.1 | yes |
-| knowles_w8_fo1_1_2_p2 | 388 | 1.2 | +5.3 | a[7]->cout (cell_rise) | +8.1 | yes |
-| knowles_w8_fo1_1_2_p3 | 388 | 1.2 | +5.3 | a[7]->cout (cell_rise) | +8.1 | yes |
-| knowles_w8_fo1_1_2_p4 | 388 | 1.2 | +5.3 | a[7]->cout (cell_rise) | +8.1 | yes |
-| knowles_w8_fo1_1_2_p5 | 388 | 1.1 | +5.3 | a[7]->cout (cell_rise) | +8.1 | yes |
-| knowles_w8_fo1_1_2_p6 | 388 | 1.1 | +5.3 | a[7]->cout (cell_rise) | +8.1 | yes |
-| knowles_w8_fo1_1_4_p1 | 388 | 1.1 | +5.3 | a[7]->cout (cell_rise) | +8.1 | yes |
-| knowles_w8_fo1_1_4_p2 | 388 | 1.1 | +5.3 | a[7]->cout (cell_rise) | +8.1 | yes |
-| knowles_w8_fo1_1_4_p3 | 388 | 1.1 | +5.3 | a[7]->cout (cell_rise) | +8.1 | yes |
-| knowles_w8_fo1_1_4_p4 | 388 | 1.1 | +5.3 | a[7]->cout (cell_rise) | +8.1 | yes |
-| knowles_w8_fo1_1_4_p5 | 388 | 1.1 | +5.3 | a[7]->cout (cell_rise) | +8.1 | yes |
-| knowles_w8_fo1_1_4_p6 | 388 | 1.1 | +5.3 | a[7]->cout (cell_rise) | +8.1 | yes |
-| knowles_w8_fo1_2_2_p1 | 388 | 1.2 | +6.6 | a[5]->cout (cell_rise) | +8.0 | yes |
-| knowles_w8_fo1_2_2_p2 | 388 | 1.2 | +6.6 | a[5]->cout (cell_rise) | +8.0 | yes |
-| knowles_w8_fo1_2_2_p3 | 388 | 1.2 | +6.6 | a[5]->cout (cell_rise) | +8.0 | yes |
-| knowles_w8_fo1_2_2_p4 | 388 | 1.2 | +6.6 | a[5]->cout (cell_rise) | +8.0 | yes |
-| knowles_w8_fo1_2_2_p5 | 388 | 1.2 | +6.1 | a[5]->cout (cell_rise) | +8.0 | yes |
-| knowles_w8_fo1_2_2_p6 | 388 | 1.2 | +6.1 | a[5]->cout (cell_rise) | +8.0 | yes |
-| knowles_w8_fo1_2_4_p1 | 388 | 1.2 | +6.4 | a[5]->cout (cell_rise) | +8.0 | yes |
-| knowles_w8_fo1_2_4_p2 | 388 | 1.1 | +5.7 | a[5]->cout (cell_rise) | +8.1 | yes |
-| knowles_w8_fo1_2_4_p3 | 388 | 1.1 | +5.7 | a[5]->cout (cell_rise) | +8.1 | yes |
-| knowles_w8_fo1_2_4_p4 | 388 | 1.1 | +5.7 | a[5]->cout (cell_rise) | +8.1 | yes |
-| knowles_w8_fo1_2_4_p5 | 388 | 1.2 | +5.3 | a[7]->cout (cell_rise) | +8.0 | yes |
-| knowles_w8_fo1_2_4_p6 | 388 | 1.2 | +5.3 | a[7]->cout (cell_rise) | +8.0 | yes |
+| knowles_w8_fo1_1_1_p1 | 3492 | 0.4 | -2.2 | b[3]->s[3] (cell_fall) | -2.4 | yes |
+| knowles_w8_fo1_1_1_p2 | 3492 | 0.4 | -2.2 | b[3]->s[3] (cell_fall) | -2.4 | yes |
+| knowles_w8_fo1_1_1_p3 | 3492 | 0.4 | -2.2 | b[3]->s[3] (cell_fall) | -2.4 | yes |
+| knowles_w8_fo1_1_1_p4 | 3492 | 0.4 | -2.2 | b[3]->s[3] (cell_fall) | -2.4 | yes |
+| knowles_w8_fo1_1_1_p5 | 3492 | 0.4 | -2.2 | b[3]->s[3] (cell_fall) | -2.4 | yes |
+| knowles_w8_fo1_1_1_p6 | 3492 | 0.4 | -2.2 | b[3]->s[3] (cell_fall) | -2.4 | yes |
+| knowles_w8_fo1_1_2_p1 | 3492 | 0.4 | -2.2 | b[3]->s[3] (cell_fall) | -2.4 | yes |
+| knowles_w8_fo1_1_2_p2 | 3492 | 0.4 | -2.2 | b[3]->s[3] (cell_fall) | -2.4 | yes |
+| knowles_w8_fo1_1_2_p3 | 3492 | 0.4 | -2.2 | b[3]->s[3] (cell_fall) | -2.4 | yes |
+| knowles_w8_fo1_1_2_p4 | 3492 | 0.4 | -2.2 | b[3]->s[3] (cell_fall) | -2.4 | yes |
+| knowles_w8_fo1_1_2_p5 | 3492 | 0.4 | -2.2 | b[2]->s[2] (cell_fall) | -2.4 | yes |
+| knowles_w8_fo1_1_2_p6 | 3492 | 0.4 | -2.2 | b[2]->s[2] (cell_fall) | -2.4 | yes |
+| knowles_w8_fo1_1_4_p1 | 3492 | 0.4 | -2.2 | b[0]->s[0] (cell_fall) | -2.4 | yes |
+| knowles_w8_fo1_1_4_p2 | 3492 | 0.4 | -2.2 | b[3]->s[3] (cell_fall) | -2.4 | yes |
+| knowles_w8_fo1_1_4_p3 | 3492 | 0.4 | -2.2 | b[3]->s[3] (cell_fall) | -2.4 | yes |
+| knowles_w8_fo1_1_4_p4 | 3492 | 0.4 | -2.2 | b[3]->s[3] (cell_fall) | -2.4 | yes |
+| knowles_w8_fo1_1_4_p5 | 3492 | 0.4 | -2.2 | b[1]->s[1] (cell_fall) | -2.4 | yes |
+| knowles_w8_fo1_1_4_p6 | 3492 | 0.4 | -2.2 | b[1]->s[1] (cell_fall) | -2.4 | yes |
+| knowles_w8_fo1_2_2_p1 | 3492 | 0.4 | -2.2 | b[2]->s[2] (cell_fall) | -2.4 | yes |
+| knowles_w8_fo1_2_2_p2 | 3492 | 0.4 | -2.2 | b[2]->s[2] (cell_fall) | -2.4 | yes |
+| knowles_w8_fo1_2_2_p3 | 3492 | 0.4 | -2.2 | b[2]->s[2] (cell_fall) | -2.4 | yes |
+| knowles_w8_fo1_2_2_p4 | 3492 | 0.4 | -2.2 | b[2]->s[2] (cell_fall) | -2.4 | yes |
+| knowles_w8_fo1_2_2_p5 | 3492 | 0.4 | -2.2 | b[0]->s[0] (cell_fall) | -2.4 | yes |
+| knowles_w8_fo1_2_2_p6 | 3492 | 0.4 | -2.2 | b[0]->s[0] (cell_fall) | -2.4 | yes |
+| knowles_w8_fo1_2_4_p1 | 3492 | 0.4 | -2.2 | b[0]->s[0] (cell_fall) | -2.4 | yes |
+| knowles_w8_fo1_2_4_p2 | 3492 | 0.4 | -2.2 | b[0]->s[0] (cell_fall) | -2.4 | yes |
+| knowles_w8_fo1_2_4_p3 | 3492 | 0.4 | -2.2 | b[0]->s[0] (cell_fall) | -2.4 | yes |
+| knowles_w8_fo1_2_4_p4 | 3492 | 0.4 | -2.2 | b[0]->s[0] (cell_fall) | -2.4 | yes |
+| knowles_w8_fo1_2_4_p5 | 3492 | 0.4 | -2.2 | b[1]->s[1] (cell_fall) | -2.4 | yes |
+| knowles_w8_fo1_2_4_p6 | 3492 | 0.4 | -2.2 | b[1]->s[1] (cell_fall) | -2.4 | yes |
 
-Worst delay error over the 8-bit macros: **6.6 %** (30 of 30 macros within 10 %).
+Worst delay error over the 8-bit macros: **2.2 %** (30 of 30 macros within 10 %).
 
 ## Planted faults
 
@@ -52,18 +53,18 @@ Each plant must push a checked delay outside its tolerance on its arc (`evade pr
 
 | plant | arc | checked | measured | error % | tol % | caught |
 |---|---|---:|---:|---:|---:|---|
-| a21oi-nmos-length | Path 1 a[1]->cout (via C2_4_G) rise | 441.8 | 488.3 | +10.5 | 10 | yes |
-| a21oi-nmos-length | Path 1 a[1]->cout (via C2_4_G) fall | 453.5 | 465.0 | +2.6 | 10 | no |
-| s-row-factor | Path 1 a[1]->cout, point min delay rise | 326.3 | 488.8 | +49.8 | 10 | yes |
-| s-row-factor | Path 1 a[1]->cout, point min delay fall | 343.8 | 351.2 | +2.2 | 10 | no |
-| swap-cin-cout | knowles_w8_fo1_2_4_p1 cin->cout rise (STA vs SPICE) | 614.1 | 714.6 | +16.4 | 10 | yes |
-| swap-cin-cout | knowles_w8_fo1_2_4_p1 cin->cout fall (STA vs SPICE) | 881.1 | 696.9 | -20.9 | 10 | yes |
-| swap-rise-fall | knowles_w8_fo1_2_4_p1 b[7]->cout rise (STA vs SPICE) | 265.9 | 310.3 | +16.7 | 10 | yes |
-| swap-rise-fall | knowles_w8_fo1_2_4_p1 b[7]->cout fall (STA vs SPICE) | 463.8 | 297.7 | -35.8 | 10 | yes |
-| unit-1000 | knowles_w8_fo1_2_4_p1 cin->cout rise (STA vs SPICE) | 614.1 | 21.3 | -96.5 | 10 | yes |
-| unit-1000 | knowles_w8_fo1_2_4_p1 cin->cout fall (STA vs SPICE) | 881.1 | 208.8 | -76.3 | 10 | yes |
-| wrong-sense | knowles_w8_fo1_2_4_p1 cin->cout rise (STA vs SPICE) | 614.1 | 696.9 | +13.5 | 10 | yes |
-| wrong-sense | knowles_w8_fo1_2_4_p1 cin->cout fall (STA vs SPICE) | 881.1 | 714.6 | -18.9 | 10 | yes |
+| a21oi-nmos-length | Path 1 a[0]->cout (via C2_4_G) rise | 586.0 | 609.3 | +4.0 | 10 | no |
+| a21oi-nmos-length | Path 1 a[0]->cout (via C2_4_G) fall | 540.7 | 644.7 | +19.2 | 10 | yes |
+| s-row-factor | Path 1 a[0]->cout, point min delay rise | 462.9 | 470.6 | +1.7 | 10 | no |
+| s-row-factor | Path 1 a[0]->cout, point min delay fall | 422.8 | 585.7 | +38.5 | 10 | yes |
+| swap-cin-cout | knowles_w8_fo1_2_4_p1 cin->cout rise (STA vs SPICE) | 636.1 | 639.8 | +0.6 | 10 | no |
+| swap-cin-cout | knowles_w8_fo1_2_4_p1 cin->cout fall (STA vs SPICE) | 753.9 | 658.7 | -12.6 | 10 | yes |
+| swap-rise-fall | knowles_w8_fo1_2_4_p1 b[7]->cout rise (STA vs SPICE) | 201.6 | 245.4 | +21.8 | 10 | yes |
+| swap-rise-fall | knowles_w8_fo1_2_4_p1 b[7]->cout fall (STA vs SPICE) | 354.3 | 228.3 | -35.6 | 10 | yes |
+| unit-1000 | knowles_w8_fo1_2_4_p1 cin->cout rise (STA vs SPICE) | 636.1 | 6.3 | -99.0 | 10 | yes |
+| unit-1000 | knowles_w8_fo1_2_4_p1 cin->cout fall (STA vs SPICE) | 753.9 | 143.2 | -81.0 | 10 | yes |
+| wrong-sense | knowles_w8_fo1_2_4_p1 cin->cout rise (STA vs SPICE) | 636.1 | 658.7 | +3.6 | 10 | no |
+| wrong-sense | knowles_w8_fo1_2_4_p1 cin->cout fall (STA vs SPICE) | 753.9 | 639.8 | -15.1 | 10 | yes |
 | transistor-length | inv_1 A negative cell_rise at slew 0.0128, load 0.00319 | 40.0 | 78.9 | +49.3 | 5 | yes |
 | transistor-length | inv_1 A negative cell_fall at slew 1.17, load 0.000849 | -22.7 | -39.9 | -15.7 | 5 | yes |
 | transistor-length | inv_1 A negative rise_transition at slew 0.0128, load 0.000849 | 15.0 | 28.6 | +47.7 | 5 | yes |
@@ -71,19 +72,12 @@ Each plant must push a checked delay outside its tolerance on its arc (`evade pr
 
 ## Other proof results (their own commands and reports)
 
-- **Cell tables** (`evade cells --validate`, `reports/cells.md`, histograms
-  `reports/cells_unseen.png`, `reports/cells_shipped.png`): at unseen points the worst error
-  over 184 tables is 4.7 % (inv_1 A negative cell_fall),
-  0 tables over 5 %. Against the kit's shipped tt tables, median of the
-  per-arc medians / largest per-arc median:
-cell_fall 7.7 / 22.6 %; cell_rise 9.7 / 21.3 %; fall_transition 8.7 / 21.3 %; rise_transition 10.2 / 22.6 %.
-  OpenSTA printed 0 lines reading the library.
+- Cell tables: `evade cells --validate` has not been run here (no summary found).
 - **Three-path vs whole graph** (`evade paths-report`, `reports/decks.md`, 8 adders,
-  8 and 16 bits, 48 adder-points): mean -23.81 %,
-  max |.| 35.64 %; against launches at bits >= 1 (the paper's graph has no
-  cin): mean +1.05 %, max |.| 1.83 %.
+  8 and 16 bits, 48 adder-points): mean +0.33 %,
+  max |.| 0.91 %, over every launch (each a and b bit and cin).
   OpenSTA on the Yosys-mapped netlist vs whole-graph SPICE at cout: kit Liberty mean
-  +28.9 % (max |.| 37.9 %).
+  +25.1 % (max |.| 35.1 %); our cell library mean +1.8 % (max |.| 4.3 %).
 - Effort-model delays and the paper's 32-bit pairs (comparisons, not pass marks):
   `reports/sizing.md`, `reports/effort_fits.md`.
 - Icarus with -gspecify and the SDF annotated: function on all 2^17 inputs and every
