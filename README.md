@@ -30,6 +30,9 @@ session, the sessions per run; no run or test fails because a machine is slow.
 Measured from a fresh clone (`../shared/tools/ci-fresh`: `shared/` beside it, empty `HOME`,
 `taskset -c 0,1`), 2026-12-17, on an 8-core AMD EPYC host. The other six cores were running
 ngspice and the tools.
+- At 90cd8c1 (issue 19 closed out, on an 8-core 2.0 GHz Intel host, the other six cores
+  running the family's proof and the cone check): 119 min 15 s, 287 passed (pytest 7,099 s).
+  Over the 60-minute bound on this host; the project's own CI ran the stop before in 52 min.
 - At 7fbe2ec (issue 19, on the fourth host of the day, about 3x slower per core: `evade fit`
   184 s against 54 s): 81 min 41 s, 279 passed, 6 failed. One failure was an ngspice session
   killed from outside; the others were the independent macro test on the new sample (see
