@@ -133,9 +133,16 @@ def worst_edge(whole) -> float:
     return max(whole["rise"], whole["fall"])
 
 
+def out_of_order(named) -> list:
+    """[(name before, name, rise %)]: consecutive (name, delay) points whose delay rises past
+    the point-order gate (issue 19)."""
+    return [(p0, p1, 100 * (d1 / d0 - 1)) for (p0, d0), (p1, d1) in zip(named, named[1:])
+            if not POINT_ORDER.passes(d1 / d0 - 1)]
+
+
 def unordered(ds) -> int:
-    """Consecutive points whose D rises past the point-order gate (issue 19)."""
-    return sum(not POINT_ORDER.passes(b / a - 1) for a, b in zip(ds, ds[1:]))
+    """How many consecutive points' D rises past the point-order gate."""
+    return len(out_of_order(list(enumerate(ds))))
 
 
 def decks_figures(results) -> dict:
@@ -179,9 +186,7 @@ def write_reports(results, timing, extra, outdir: Path):
     edge = {}
     for r in rs:
         edge.setdefault(r["adder"], []).append((r["point"], worst_edge(r["g"]["whole"])))
-    edge_over = [(a, p0, p1, 100 * (d1 / d0 - 1)) for a, seq in edge.items()
-                 for (p0, d0), (p1, d1) in zip(seq, seq[1:])
-                 if not POINT_ORDER.passes(d1 / d0 - 1)]
+    edge_over = [(a, *pair) for a, seq in edge.items() for pair in out_of_order(seq)]
     write_text(outdir / "wd.md", render("decks_wd.md.j2", rows=rs, figs=figs,
                                         worst_edge=worst_edge, edge_over=edge_over,
                                         gate_pct=100 * POINT_ORDER.bound))

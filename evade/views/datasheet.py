@@ -67,10 +67,10 @@ def write_datasheet(kit, cells: dict, fo, folder: Path, liberty_name: str,
                            s=c["s"], W=c["W"], area=c["area"], D=d, arc=arc, table=table,
                            D_model=c["D_model"]))
     from evade.check.gates import POINT_ORDER
+    from evade.decks.report import out_of_order
     # the sizing orders the points by the paper's average of the two edges; D here is the
     # slower edge of the worst arc, which need not follow (reports/wd.md, worst edge)
-    over = [(a["slug"], b["slug"], 100 * (b["D"] / a["D"] - 1))
-            for a, b in zip(points, points[1:]) if not POINT_ORDER.passes(b["D"] / a["D"] - 1)]
+    over = out_of_order([(p["slug"], p["D"]) for p in points])
     rows = []
     for o in outputs(mine[0]["width"]):
         vals, pin0 = [], None
