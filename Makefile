@@ -38,7 +38,7 @@ layout: $(STAMP)
 test: $(STAMP)
 	$(BIN)/pytest -q
 
-# every row of brief.toml not yet met (CI prints it after the tests)
+# every row of spec.toml not yet met (CI prints it after the tests)
 unmet: $(STAMP)
 	$(BIN)/evade unmet
 

@@ -18,19 +18,14 @@ def cli(scheduler):
         os.environ["EVADE_SCHEDULER"] = scheduler
 
 
-# each pipeline folder with commands exposes `commands` in its cli module
-COMMAND_MODULES = ("evade.effort.cli", "evade.knowles.cli", "evade.cells.cli",
-                   "evade.sizing.cli", "evade.decks.cli", "evade.views.cli", "evade.check.cli",
-                   "evade.layout.cli")
+# one module of evade/commands per pipeline step, each exposing `commands`
+COMMAND_MODULES = ("effort", "knowles", "cells", "sizing", "decks", "views", "check", "layout")
 
 
 def _register():
     import importlib
-    import importlib.util
     for name in COMMAND_MODULES:
-        if importlib.util.find_spec(name) is None:
-            continue  # that pipeline step is not built yet
-        for c in importlib.import_module(name).commands:
+        for c in importlib.import_module(f"evade.commands.{name}").commands:
             cli.add_command(c)
 
 

@@ -50,14 +50,14 @@ def modified_header(kit, case: str, dest: Path) -> Path:
     return dest
 
 
-# ---- figures for the unmet list (brief.toml rows with source = "test") ------------------
+# ---- figures for the unmet list (spec.toml rows with source = "test") ------------------
 _FIGURES = None
 
 
 def _figure_log():
     global _FIGURES
     if _FIGURES is None:
-        from evade.check.evidence import FigureLog
+        from evade.spec.evidence import FigureLog
         _FIGURES = FigureLog()
     return _FIGURES
 

@@ -38,7 +38,7 @@ def _point_groups(measured):
 def test_three_path_vs_whole_graph(measured, evidence):
     """Issue 19: cin is prefix position 0, so the paper's three paths (with the cout cell)
     cover every launch: the whole-graph D is the worst over each a and b bit and cin."""
-    from evade.check.gates import THREE_PATH_MEAN, THREE_PATH_WORST
+    from evade.spec.gates import THREE_PATH_MEAN, THREE_PATH_WORST
     errs = []
     for gi, g in measured["groups"].items():
         launches = {v.split(" (")[0] for v in g["whole"]["per_vector"]}
@@ -52,7 +52,7 @@ def test_three_path_vs_whole_graph(measured, evidence):
             assert p["rise"] > 0 and p["fall"] > 0
     evidence.record("decks.ci.three_path_worst_abs_pct", max(errs))
     # The paper (Table 5): ~4 % average between its three paths and PathMill, up to 14.7 %;
-    # the mission's bounds: THREE_PATH_MEAN (4 %) and THREE_PATH_WORST (10 %), every launch
+    # the specification's limits: THREE_PATH_MEAN (4 %) and THREE_PATH_WORST (10 %), every launch
     THREE_PATH_WORST.check(max(errs) / 100, f"three-path vs whole graph, {FO}")
     THREE_PATH_MEAN.check(sum(errs) / len(errs) / 100, f"three-path vs whole graph, {FO}")
 
@@ -77,13 +77,13 @@ def test_opensta_vs_spice_whole_graph(kit, measured, tmp_path):
     g = dict(_point_groups(measured))[POINT]
     sta, spice = g["sta"]["kit"], g["cout"]
     # Liberty timing must not be faster than the sensitised SPICE maximum (both at 50 %, the
-    # same input slews and output load), and stays within the mission's bound against the
+    # same input slews and output load), and stays within the specification's limit against the
     # kit's tables (SHIPPED_PLAIN, 25 %). Measured +20.4 % on the average at this point (rise
     # +14.3 %, fall +26.3 %; reports/decks.md at 4af71e3: +25.1 % mean over 48 adder-points).
     # The kit's tables hold the cells' own layout parasitics that the schematic cell netlists
     # of our decks lack: the laid-out cells alone add +25 % / +30 % at cout
     # (reports/layout.md); our own library reads +5 % (reports/decks.md before issue 19).
-    from evade.check.gates import SHIPPED_PLAIN
+    from evade.spec.gates import SHIPPED_PLAIN
     assert sta["vs_spice_pct"] >= 0.0, (sta, spice)
     SHIPPED_PLAIN.check(sta["vs_spice_pct"] / 100, f"OpenSTA kit Liberty vs SPICE, {FO} {POINT}")
     assert sta["rise"]["ps"] >= spice["rise"] and sta["fall"]["ps"] >= spice["fall"]

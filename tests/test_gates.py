@@ -1,5 +1,5 @@
 """Gates at their edges (issue 18): every check with a bound is one gate of
-evade/check/gates.py. Each is tried just past its limit and just inside, on each side (a
+evade/spec/gates.py. Each is tried just past its limit and just inside, on each side (a
 signed error over and under where it is two-sided) and through each code site that applies
 it to each kind it covers: past must fail, inside must pass. No ngspice."""
 from __future__ import annotations
@@ -14,8 +14,8 @@ import numpy as np
 import pytest
 
 from evade import EvadeError
-from evade.check import brief as B
-from evade.check.gates import GATES, SPINE_CHECKS, gate
+from evade.spec import unmet as B
+from evade.spec.gates import GATES, SPINE_CHECKS, gate
 
 ROOT = Path(__file__).resolve().parent.parent
 SAMPLES = ROOT / "samples"
@@ -26,18 +26,18 @@ BOGUS = 'default_wire_load_mode : "bogus_mode";'
 INTEGER_UNITS = {"count", "lines", "flag", "cores", "s"}
 
 
-# ---- the mission's bounds ----------------------------------------------------------------
+# ---- the specification's limits ----------------------------------------------------------------
 
-def test_mission_bounds_are_the_specs():
+def test_specification_limits():
     """Unseen cell points 5 %, whole timed paths 10 %, shipped medians 25 % plain and 10 %
-    extracted, CI 60 min: read from gates.py, and the brief's rows take them from there."""
+    extracted, CI 60 min: read from gates.py, and the specification's rows take them from there."""
     assert GATES["unseen_cell"].pct == 5
     assert GATES["timed_path"].pct == 10
     assert GATES["shipped_plain"].pct == 25
     assert GATES["shipped_extracted"].pct == 10
     assert GATES["ci_time"].bound == 60 * 60 and GATES["ci_time"].unit == "s"
     named = {r["id"]: {c["figure"] if isinstance(c["figure"], str) else c["figure"][0]:
-                       c.get("gate") for c in r["check"]} for r in B.load_brief()}
+                       c.get("gate") for c in r["check"]} for r in B.load_spec()}
     assert named["proof.cells.unseen"]["unseen_worst_pct"] == "unseen_cell"
     assert named["proof.macros.w8"]["worst_delay_pct"] == "timed_path"
     assert named["proof.shipped.plain"]["shipped_median_max_pct"] == "shipped_plain"
@@ -119,9 +119,9 @@ def _cone(kind):
     return lambda v: within({"worst": {kind: (v, "where")}})
 
 
-def _brief_row(row_id, figure):
-    """The brief's row applied to one figure (percent for a fraction): the check passes."""
-    row = next(r for r in B.load_brief() if r["id"] == row_id)
+def _spec_row(row_id, figure):
+    """The specification's row applied to one figure (percent for a fraction): the check passes."""
+    row = next(r for r in B.load_spec() if r["id"] == row_id)
     chk = next(c for c in row["check"] if figure in (c["figure"] if isinstance(c["figure"],
                                                                                   list)
                                                       else [c["figure"]]))
@@ -168,56 +168,56 @@ def _macro(v):
 SITES = {
     ("unseen_cell", "delay"): [("cells unseen", _unseen("delay")),
                                ("cell plant", _plant("unseen_cell")),
-                               ("brief", _brief_row("proof.cells.unseen", "unseen_worst_pct"))],
+                               ("spec", _spec_row("proof.cells.unseen", "unseen_worst_pct"))],
     ("unseen_cell", "transition"): [("cells unseen", _unseen("transition")),
                                     ("cell plant", _plant("unseen_cell"))],
     ("timed_path", "delay"): [("macro proof", _macro), ("path plant", _plant("timed_path")),
-                              ("brief", _brief_row("proof.macros.w8", "worst_delay_pct"))],
+                              ("spec", _spec_row("proof.macros.w8", "worst_delay_pct"))],
     ("shipped_plain", "delay"): [("cells shipped", _shipped("delay", "shipped_plain")),
-                                 ("brief", _brief_row("proof.shipped.plain",
+                                 ("spec", _spec_row("proof.shipped.plain",
                                                       "shipped_median_max_pct"))],
     ("shipped_plain", "transition"): [("cells shipped",
                                        _shipped("transition", "shipped_plain"))],
     ("shipped_extracted", "delay"): [("cells shipped",
                                       _shipped("delay", "shipped_extracted")),
-                                     ("brief", _brief_row("proof.shipped.extracted",
+                                     ("spec", _spec_row("proof.shipped.extracted",
                                                           "shipped_median_max_pct"))],
     ("shipped_extracted", "transition"): [("cells shipped",
                                            _shipped("transition", "shipped_extracted"))],
-    ("ci_time", "wall"): [("brief", _brief_row("ci.time", "elapsed_s"))],
-    ("ci_cores", "cores"): [("brief", _brief_row("ci.time", "cores"))],
+    ("ci_time", "wall"): [("spec", _spec_row("ci.time", "elapsed_s"))],
+    ("ci_cores", "cores"): [("spec", _spec_row("ci.time", "cores"))],
     ("random_excess", "delay"): [("random proof", _random),
-                                 ("brief", _brief_row("proof.random.w8",
+                                 ("spec", _spec_row("proof.random.w8",
                                                       "random_worst_excess_pct"))],
     ("cone_delay", "delay"): [("cone", _cone("delay")),
-                              ("brief", _brief_row("cost.cone.ci",
+                              ("spec", _spec_row("cost.cone.ci",
                                                    "cone.macro_delay_worst_pct"))],
     ("cone_transition", "transition"): [("cone", _cone("transition")),
-                                        ("brief", _brief_row("cost.cone.w8",
+                                        ("spec", _spec_row("cost.cone.w8",
                                                              "transition_worst_pct"))],
     ("cone_transition", "capacitance"): [("cone", _cone("capacitance"))],
-    ("three_path_mean", "mean"): [("brief", _brief_row("proof.three_path",
+    ("three_path_mean", "mean"): [("spec", _spec_row("proof.three_path",
                                                        "three_path_vs_whole_mean_abs_pct"))],
-    ("three_path_worst", "worst"): [("brief", _brief_row("proof.three_path",
+    ("three_path_worst", "worst"): [("spec", _spec_row("proof.three_path",
                                                          "three_path_vs_whole_worst_abs_pct"))],
     ("point_order", "delay"): [("decks order", _order)],
-    ("readers_silent", "liberty"): [("brief", _brief_row("ci.sta_reads",
+    ("readers_silent", "liberty"): [("spec", _spec_row("ci.sta_reads",
                                                          "ci.sta_lines.cells"))],
-    ("readers_silent", "sdf"): [("brief", _brief_row("ci.sta_reads", "ci.sta_lines.macro"))],
+    ("readers_silent", "sdf"): [("spec", _spec_row("ci.sta_reads", "ci.sta_lines.macro"))],
     ("readers_silent", "spef"): [("spine", _spine("spef_read_lines")),
-                                 ("brief", _brief_row("ci.sta_reads_spef",
+                                 ("spec", _spec_row("ci.sta_reads_spef",
                                                       "ci.sta_lines.spef"))],
-    ("yosys_maps", "liberty"): [("brief", _brief_row("ci.yosys_maps",
+    ("yosys_maps", "liberty"): [("spec", _spec_row("ci.yosys_maps",
                                                      "ci.yosys_failed.cells"))],
 }
 SITES.update({(k, "layout"): [("spine", _spine(k))] for k in SPINE_CHECKS
               if k != "spef_read_lines"})
-SITES[("drc_errors", "layout")].append(("brief", _brief_row("layout.ci", "layout.drc_errors")))
-SITES[("lvs_match", "layout")].append(("brief", _brief_row("layout.ci", "layout.lvs_match")))
+SITES[("drc_errors", "layout")].append(("spec", _spec_row("layout.ci", "layout.drc_errors")))
+SITES[("lvs_match", "layout")].append(("spec", _spec_row("layout.ci", "layout.lvs_match")))
 SITES[("drc_plant_errors", "layout")].append(
-    ("brief", _brief_row("layout.ci", "layout.plant.drc_errors")))
+    ("spec", _spec_row("layout.ci", "layout.plant.drc_errors")))
 SITES[("lvs_miswire_match", "layout")].append(
-    ("brief", _brief_row("layout.ci", "layout.plant.lvs_match")))
+    ("spec", _spec_row("layout.ci", "layout.plant.lvs_match")))
 
 
 def test_every_kind_of_every_gate_has_a_site():
@@ -273,21 +273,21 @@ def test_cell_against_path():
 
 
 def test_every_gate_is_used():
-    """A gate no code and no brief row applies is a bound written for nothing."""
-    import evade.check.gates as G
-    text = (ROOT / "brief.toml").read_text()
-    in_brief = set(re.findall(r'gate = "(\w+)"', text))
+    """A gate no code and no specification row applies is a bound written for nothing."""
+    import evade.spec.gates as G
+    text = (ROOT / "spec.toml").read_text()
+    in_spec = set(re.findall(r'gate = "(\w+)"', text))
     consts = {id(v): k for k, v in vars(G).items() if isinstance(v, G.Gate)}
     code = "".join(p.read_text() for p in (ROOT / "evade").rglob("*.py")
                    if p.name != "gates.py")
-    used = {n for n, g in GATES.items() if n in in_brief or
+    used = {n for n, g in GATES.items() if n in in_spec or
             g in SPINE_CHECKS.values() or
             (id(g) in consts and re.search(rf"\b{consts[id(g)]}\b", code))}
     assert used == set(GATES), sorted(set(GATES) - used)
-    assert in_brief <= set(GATES)
+    assert in_spec <= set(GATES)
 
 
-# ---- the brief names gates -----------------------------------------------------------------
+# ---- the specification names gates -----------------------------------------------------------------
 
 def _check(figure, **kw):
     chk = dict(figure=figure, **kw)
@@ -295,7 +295,7 @@ def _check(figure, **kw):
     return chk
 
 
-def test_brief_gate_resolution():
+def test_spec_gate_resolution():
     assert _check("x_pct", gate="unseen_cell") == dict(figure="x_pct", gate="unseen_cell",
                                                       min=-5.0, max=5.0)
     assert _check("n", gate="lvs_match")["min"] == 1
@@ -310,15 +310,15 @@ def test_brief_gate_resolution():
         _check("x_pct", gate="timed_path", past=True)
 
 
-def test_brief_past_a_gate():
+def test_spec_past_a_gate():
     """The classic vectors must exceed their tables by more than 5 %: 5 % is not past."""
-    run = _brief_row("proof.random.ci", "random.classic_worst_excess_pct")
+    run = _spec_row("proof.random.ci", "random.classic_worst_excess_pct")
     assert not run(0.05) and run(0.05 * (1 + 1e-6))
 
 
 def test_ci_time_gate(tmp_path):
     """CI within 60 min on 2 cores: 3600 s met, 3601 s not, read from CI's own figure."""
-    row = next(r for r in B.load_brief() if r["id"] == "ci.time")
+    row = next(r for r in B.load_spec() if r["id"] == "ci.time")
     ci = tmp_path / "ci.json"
     for elapsed, cores, why in ((3600, 2, ""), (3601, 2, "elapsed_s above 3600"),
                                 (3600, 3, "cores above 2")):
@@ -386,7 +386,7 @@ def test_macro_views_with_one_warning_fail(tmp_path):
             readers_check(folder / f"{MACRO}.lib", [c], folder)
 
 
-# ---- coverage: every gate and every Liberty entry type has its test (brief row gates.edges)
+# ---- coverage: every gate and every Liberty entry type has its test (specification row gates.edges)
 CELL_ENTRIES = ("capacitance", "rise_capacitance", "fall_capacitance", "cell_rise",
                 "cell_fall", "rise_transition", "fall_transition", "timing_sense",
                 "related_pin", "function", "when", "area")

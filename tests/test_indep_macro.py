@@ -40,9 +40,9 @@ TOL_CAP = 0.002
 # o21ai loads cin's inverter with A1=B1=1 against 0); b[3] -> cout cell_rise 547.5 ps under
 # a=247 b=0 cin=1 against 542.1 ps under a=7 b=247 (+0.99 %: o21ai C3_5_G's static A2 held low
 # by a21oi C2_4_G's series stack alone, b=2, 4 or 6 giving 542.1 again). The 0.5 % figure is
-# recorded (indep.macro.*_excess_pct) and bounded in the brief (views.states_excess, unmet);
+# recorded (indep.macro.*_excess_pct) and bounded in the specification (views.states_excess, unmet);
 # transitions stay within TOL_TIME (worst excess 0.36 %) and are held to it.
-from evade.check.gates import RANDOM_EXCESS      # noqa: E402  (a bound, not code under test)
+from evade.spec.gates import RANDOM_EXCESS      # noqa: E402  (a bound, not code under test)
 
 
 # ---- Liberty text ------------------------------------------------------------------------

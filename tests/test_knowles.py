@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from evade import EvadeError
-from evade.check.references import choi_table1
+from evade.spec.references import choi_table1
 from evade.knowles.graph import build_adder, quantise_drive
 from evade.knowles.matrices import fanout_vectors, s_matrix, t_matrix
 from evade.knowles.netlist import spice_pin_order

@@ -47,7 +47,7 @@ def test_extracted_wires_slow_every_arrival(spine, evidence):
     """Independent physics: parasitics only add load and resistance. On every output edge
     SPICE on the laid-out cells (their own parasitics, no wires) is slower than on the
     schematic, the wires' C makes it slower still, and R no faster. STA against SPICE is
-    recorded (the report states it; the brief sets no bound)."""
+    recorded (the report states it; the specification sets no limit)."""
     sp = spine["spice"]
     for key, (sch, _) in sp["schematic"].items():
         cells = sp["cells_extracted"][key][0]

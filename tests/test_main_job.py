@@ -6,7 +6,7 @@ import json
 import pytest
 
 from evade import EvadeError
-from evade.check.references import choi_table3
+from evade.spec.references import choi_table3
 from evade.effort.report import fit_figures
 from evade.effort.run import DEFAULT_CELLS
 

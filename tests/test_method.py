@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from evade.check.references import paper_value
+from evade.spec.references import paper_value
 from evade.sizing import model
 
 METHOD = Path(model.__file__).with_name("method.toml")

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from evade.check.references import choi_table3, choi_table4
+from evade.spec.references import choi_table3, choi_table4
 from evade.effort import fit as F
 from evade.knowles import build_adder
 from evade.sizing.model import INPUT_SLEW, REPRESENTATIVE, SIZE_IN, CellModels, SizedAdder

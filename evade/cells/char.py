@@ -11,7 +11,7 @@ import numpy as np
 from evade import EvadeError
 from evade.cells.deck import SETTLED, CellPlan, plan_cell
 from evade.cells.grid import N_INDEX, cell_index, midpoints
-from evade.effort.arcs import cell_arcs
+from evade.kit.arcs import cell_arcs
 from evade.spice import run_pool, spiceinit_text
 
 DEFAULT_CELLS = tuple(f"{c}_{d}" for c in ("inv", "nand2", "nor2", "a21oi", "o21ai")

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from evade import EvadeError
-from evade.effort.arcs import Arc, cell_arcs
+from evade.kit.arcs import Arc, cell_arcs
 from evade.effort.sweep import STEPS_PER_SLEW, _ports
 from evade.spice import Session, render
 from evade.spice.meas import charge_lines, delay_line, transition_line

@@ -323,7 +323,7 @@ def run_ours(kit, cells, slews_loads: dict, build: Path, jobs: int = PEER_JOBS):
 def run_peer(kit, cells=PEER_CELLS, n_points: int = 3, build: Path = PEER_BUILD,
              report: Path = ROOT / "reports" / "cells_peer.md",
              jobs: int = PEER_JOBS, venv: Path = PEER_VENV, echo=print) -> dict:
-    from evade.check.evidence import git_state, write_summary
+    from evade.spec.evidence import git_state, write_summary
     state = git_state()
     cells = list(dict.fromkeys(cells))
     conv = kit.conventions

@@ -16,7 +16,7 @@ from evade.cells.char import DEFAULT_CELLS, characterise, plan_unseen
 from evade.cells.check import check_liberty
 from evade.cells.grid import N_INDEX, POSITIONS, STUDY_EVEN_WORST, STUDY_WORST
 from evade.cells.liberty import LIB_NAME, write_library
-from evade.check.gates import READERS_SILENT, SHIPPED_PLAIN, UNSEEN_CELL
+from evade.spec.gates import READERS_SILENT, SHIPPED_PLAIN, UNSEEN_CELL
 
 STA_SCRIPT = ROOT / "tcl" / "cells_read.tcl"
 
@@ -53,7 +53,7 @@ def shipped_fails(arcs: list[dict], gate=SHIPPED_PLAIN) -> list[dict]:
 def run_cells(kit, cells=DEFAULT_CELLS, out=Path("out"), build=Path("build"), jobs=None,
               validate=False, report=None, progress=True, unseen_subset=(None, None),
               index_points=N_INDEX, reuse=False):
-    from evade.check.evidence import git_state
+    from evade.spec.evidence import git_state
     state = git_state()
     cells = list(dict.fromkeys(cells))
     extra = plan_unseen(kit, cells, build, *unseen_subset, index_points=index_points) \
@@ -93,7 +93,7 @@ def run_cells(kit, cells=DEFAULT_CELLS, out=Path("out"), build=Path("build"), jo
             V.histogram_png(shipped, report.with_name("cells_shipped.png"),
                             "ours vs the kit's shipped tt tables at our grid points")
             write_report(kit, summary, report, cells)
-            from evade.check.evidence import write_summary
+            from evade.spec.evidence import write_summary
             write_summary(report, {
                 "cells": len(data), "tables": len(unseen),
                 "unseen_worst_pct": 100 * max(a.worst for a in unseen),

@@ -18,17 +18,7 @@ import numpy as np
 
 from evade import EvadeError
 from evade.cells.char import TABLES, collect, group_arcs
-
-
-def bilinear(i1, i2, table, x, y) -> float:
-    """OpenSTA-style lookup: bilinear inside, linear extrapolation from the edge cells."""
-    i1, i2, table = np.asarray(i1, float), np.asarray(i2, float), np.asarray(table, float)
-    a = int(np.clip(np.searchsorted(i1, x) - 1, 0, len(i1) - 2))
-    b = int(np.clip(np.searchsorted(i2, y) - 1, 0, len(i2) - 2))
-    u = (x - i1[a]) / (i1[a + 1] - i1[a])
-    v = (y - i2[b]) / (i2[b + 1] - i2[b])
-    return float((1 - u) * (1 - v) * table[a, b] + u * (1 - v) * table[a + 1, b]
-                 + (1 - u) * v * table[a, b + 1] + u * v * table[a + 1, b + 1])
+from evade.nldm import bilinear
 
 
 @dataclass

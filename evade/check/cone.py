@@ -8,7 +8,7 @@ from pathlib import Path
 from types import SimpleNamespace
 
 from evade import EvadeError
-from evade.check.gates import CONE_DELAY, CONE_TRANSITION
+from evade.spec.gates import CONE_DELAY, CONE_TRANSITION
 
 # issue 15's bounds, per kind of measurement
 GATE_OF = {"delay": CONE_DELAY, "transition": CONE_TRANSITION, "capacitance": CONE_TRANSITION}

@@ -6,7 +6,7 @@ result says on which arc/edge the error left the tolerance. Detection is by valu
 simulator error or crash is a failure of the plant, never a catch.
 
 Registered like CharLib's procedures: `@plant(name, gate, doc)` (a gate of
-evade/check/gates.py); each yields a PlantResult.
+evade/spec/gates.py); each yields a PlantResult.
 """
 from __future__ import annotations
 
@@ -18,7 +18,7 @@ from pathlib import Path
 import numpy as np
 
 from evade import EvadeError
-from evade.check.gates import GATES, TIMED_PATH, UNSEEN_CELL
+from evade.spec.gates import GATES, TIMED_PATH, UNSEEN_CELL
 
 PLANTS: dict = {}
 
@@ -29,7 +29,7 @@ class PlantResult:
     arc: str
     clean: float
     planted: float
-    gate: str      # name of the gate (evade/check/gates.py) the error must leave
+    gate: str      # name of the gate (evade/spec/gates.py) the error must leave
     # denominator of the error; default |clean|. The cell-table check divides a delay by
     # max(|delay|, transition) because a delay crosses zero at slow input edges.
     scale: float | None = None

@@ -10,8 +10,8 @@ from pathlib import Path
 import numpy as np
 
 from evade import EvadeError
-from evade.cells.validate import bilinear   # the same lookup the cell proof uses
-from evade.check.gates import RANDOM_EXCESS, TIMED_PATH
+from evade.nldm import bilinear   # the same lookup the cell proof uses
+from evade.spec.gates import RANDOM_EXCESS, TIMED_PATH
 
 # whole-adder copies per session at the unseen points: the worst-over-states tables hold
 # several times the classic 34 vectors, and four copies share one model load (~0.4 GB each

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from evade import EvadeError
 from evade.atomic import savefig, write_text
-from evade.check.gates import POINT_ORDER
+from evade.spec.gates import POINT_ORDER
 from evade.decks.sta import map_netlist, time_netlist
 from evade.knowles import build_adder
 

@@ -34,7 +34,7 @@ def rows_of(fits: dict) -> list[dict]:
 def paper_rows(fits: dict) -> list[dict]:
     if "paper" not in fits:
         return []
-    from evade.check.references import choi_table2
+    from evade.spec.references import choi_table2
     table = choi_table2()
     pf = fits["paper"]
     tau = pf["tau_ps"]

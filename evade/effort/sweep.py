@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from evade import EvadeError
-from evade.effort.arcs import Arc, cell_arcs
+from evade.kit.arcs import Arc, cell_arcs
 from evade.spice import Session, render
 from evade.spice.meas import charge_lines, delay_line, transition_line
 

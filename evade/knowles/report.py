@@ -9,7 +9,7 @@ import numpy as np
 
 from evade.knowles.graph import AVAILABLE, build_adder
 from evade.knowles.matrices import fanout_vectors, s_matrix, t_matrix
-from evade.check.references import choi_table1 as table1
+from evade.spec.references import choi_table1 as table1
 from evade.knowles.structure import check_graph, compare, derive
 from evade.knowles.verify import corner_vectors, random_vectors, run_icarus
 from evade.spice import default_jobs
@@ -34,7 +34,7 @@ def simulate_width(width, n_random, jobs=None, bracket="ceil"):
 
 def write_report(path: Path, widths=(4, 8, 16, 32, 64), n_random=10000, jobs=None, echo=print):
     """The markdown report and its JSON summary (reports/knowles.json, for `evade unmet`)."""
-    from evade.check.evidence import git_state, write_summary
+    from evade.spec.evidence import git_state, write_summary
     state = git_state()
     figs = {"t_cells_differing": 0, "netlist_cells_differing": 0, "adders_simulated": 0,
             "adders_failed": 0, "vectors_per_adder_min": None}

@@ -6,7 +6,7 @@ import statistics
 from pathlib import Path
 
 from evade.atomic import write_text
-from evade.check.evidence import git_state, write_summary
+from evade.spec.evidence import git_state, write_summary
 from evade.layout.spine import CHECKS
 from evade.layout.timing import LOAD_PF, SLEW_NS
 from evade.spice import render

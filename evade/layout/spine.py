@@ -8,7 +8,7 @@ import time
 from pathlib import Path
 
 from evade import EvadeError
-from evade.check.gates import SPINE_CHECKS
+from evade.spec.gates import SPINE_CHECKS
 
 
 def adder_point(kit, fits, width: int, fo: tuple, point: str):

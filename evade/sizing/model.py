@@ -16,7 +16,7 @@ import numpy as np
 
 from evade import EvadeError
 from evade.effort import fit as F
-from evade.effort.arcs import cell_arcs
+from evade.kit.arcs import cell_arcs
 from evade.kit.kit import DEFAULT_KIT, adder_cells
 from evade.knowles import build_adder
 

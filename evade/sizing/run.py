@@ -7,7 +7,7 @@ from pathlib import Path
 from scipy.stats import spearmanr
 
 from evade import EvadeError
-from evade.check.references import choi_table3, choi_table4
+from evade.spec.references import choi_table3, choi_table4
 from evade.knowles import fanout_vectors
 from evade.sizing.model import CellModels, SizedAdder, width_fig10
 from evade.sizing.points import six_points

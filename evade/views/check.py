@@ -7,7 +7,7 @@ import subprocess
 from pathlib import Path
 
 from evade import ROOT, EvadeError
-from evade.check.gates import READERS_SILENT, YOSYS_MAPS
+from evade.spec.gates import READERS_SILENT, YOSYS_MAPS
 from evade.spice import render
 from evade.views.writers import SDF_DESIGN, top_text
 

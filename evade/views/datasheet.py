@@ -66,7 +66,7 @@ def write_datasheet(kit, cells: dict, fo, folder: Path, liberty_name: str,
         points.append(dict(point=c["point"], slug=POINT_SLUG[c["point"]], cell=c["cell"],
                            s=c["s"], W=c["W"], area=c["area"], D=d, arc=arc, table=table,
                            D_model=c["D_model"]))
-    from evade.check.gates import POINT_ORDER
+    from evade.spec.gates import POINT_ORDER
     from evade.decks.report import out_of_order
     # the sizing orders the points by the paper's average of the two edges; D here is the
     # slower edge of the worst arc, which need not follow (reports/wd.md, worst edge)

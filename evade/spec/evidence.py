@@ -1,4 +1,4 @@
-"""Evidence for the unmet list (brief.toml): figures that tests measured in this run, and the
+"""Evidence for the unmet list (spec.toml): figures that tests measured in this run, and the
 JSON summaries that long-run commands write beside their reports.
 
 A summary names the commit whose code measured it and whether that code (evade/, templates/,

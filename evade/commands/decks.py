@@ -108,7 +108,7 @@ def paths_cmd(width, fo, fits, jobs, workdir, sta):
 def paths_report(fits, jobs, workdir, results, reports, reuse_logs, widths, skip):
     """Run the decks of every 8-bit adder and three 16-bit adders at the six sizing points,
     time them with OpenSTA, and write reports/decks.md, reports/wd.md and W-D plots."""
-    from evade.check.evidence import git_state, write_summary
+    from evade.spec.evidence import git_state, write_summary
     from evade.decks.report import add_sta, decks_figures, rows, save_json, write_reports
     from evade.decks.run import SIXTEEN
     from evade.kit import Kit

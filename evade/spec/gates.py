@@ -5,7 +5,7 @@ A gate is one bound on one side:
   "max"  value <= bound
   "min"  value >= bound
 `passes(value)` is the one function each check calls; a missing or non-finite value never
-passes. A fraction gate's bound is a relative error (0.05 = 5 %); the brief (brief.toml)
+passes. A fraction gate's bound is a relative error (0.05 = 5 %); the specification (spec.toml)
 names a gate (`gate = "unseen_cell"`) and reads its figure in percent.
 """
 from __future__ import annotations
@@ -59,8 +59,8 @@ class Gate:
             raise EvadeError(f"gate {self.name} is in {self.unit}, not a fraction")
         return round(100 * self.bound, 12)
 
-    def in_brief(self) -> float:
-        """The bound in the brief's units: percent for a fraction, else as is."""
+    def in_spec(self) -> float:
+        """The bound in the specification's units: percent for a fraction, else as is."""
         return self.pct if self.unit == "fraction" else self.bound
 
 
@@ -76,25 +76,25 @@ def _gate(name, bound, side, unit, kinds, what, where) -> Gate:
     return g
 
 
-# ---- the mission's accuracy bounds ---------------------------------------------------------
+# ---- the specification's accuracy limits ---------------------------------------------------------
 UNSEEN_CELL = _gate("unseen_cell", 0.05, "abs", "fraction", ("delay", "transition"),
                     "cell tables against ngspice at unseen points, worst per arc; a planted "
-                    "cell fault must leave it", "evade/cells/run.py, evade/check/plants.py")
+                    "cell fault must leave it", "evade/cells/run.py, tests/plants.py")
 TIMED_PATH = _gate("timed_path", 0.10, "abs", "fraction", ("delay",),
                    "whole timed paths: macro arcs against direct runs at unseen points; a "
                    "planted path fault must leave it",
-                   "evade/check/prove.py, evade/check/plants.py")
+                   "evade/check/prove.py, tests/plants.py")
 SHIPPED_PLAIN = _gate("shipped_plain", 0.25, "max", "fraction", ("delay", "transition"),
                       "median |error| per arc against the shipped tables, schematic cells",
                       "evade/cells/run.py")
 SHIPPED_EXTRACTED = _gate("shipped_extracted", 0.10, "max", "fraction",
                           ("delay", "transition"),
                           "median |error| per arc against the shipped tables, extracted cells",
-                          "brief.toml proof.shipped.extracted")
+                          "spec.toml proof.shipped.extracted")
 CI_TIME = _gate("ci_time", 3600, "max", "s", ("wall",), "CI's wall time (60 min)",
-                "brief.toml ci.time")
+                "spec.toml ci.time")
 CI_CORES = _gate("ci_cores", 2, "max", "cores", ("cores",), "cores CI may use",
-                 "brief.toml ci.time")
+                 "spec.toml ci.time")
 
 # ---- the project's own bounds --------------------------------------------------------------
 RANDOM_EXCESS = _gate("random_excess", 0.05, "max", "fraction", ("delay",),
@@ -108,10 +108,10 @@ CONE_TRANSITION = _gate("cone_transition", 0.01, "abs", "fraction",
                         "evade/check/cone.py")
 THREE_PATH_MEAN = _gate("three_path_mean", 0.04, "max", "fraction", ("mean",),
                         "three-path against whole-graph delay, mean |error| (the paper's 4 %)",
-                        "brief.toml proof.three_path")
+                        "spec.toml proof.three_path")
 THREE_PATH_WORST = _gate("three_path_worst", 0.10, "max", "fraction", ("worst",),
                          "three-path against whole-graph delay, worst |error|",
-                         "brief.toml proof.three_path")
+                         "spec.toml proof.three_path")
 POINT_ORDER = _gate("point_order", 0.01, "max", "fraction", ("delay",),
                     "D at a point over D at the point before it (issue 19)",
                     "evade/decks/report.py")

@@ -1,4 +1,4 @@
-"""The unmet list (brief.toml, `evade unmet`), the release guard, and the project's rules that
+"""The unmet list (spec.toml, `evade unmet`), the release guard, and the project's rules that
 a test can hold: nothing skipped, CI's installs and its last word."""
 from __future__ import annotations
 
@@ -11,8 +11,8 @@ import tomllib
 from pathlib import Path
 
 
-from evade.check import brief as B
-from evade.check.evidence import git_state
+from evade.spec import unmet as B
+from evade.spec.evidence import git_state
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -38,10 +38,10 @@ def test_no_test_can_skip():
     assert not hits, hits
 
 
-# ---- the brief ---------------------------------------------------------------------------
+# ---- the specification ---------------------------------------------------------------------------
 
-def test_brief_covers_the_whole_brief():
-    rows = B.load_brief()
+def test_spec_covers_the_whole_specification():
+    rows = B.load_spec()
     groups = {r["group"] for r in rows}
     assert {"Effort fits", "Generator", "Sizing", "Decks", "Views", "Proof", "Planted faults",
             "CI", "Next release", "Beyond"} <= groups
@@ -53,7 +53,7 @@ def test_brief_covers_the_whole_brief():
                 f"views.w{w}.sdf", f"views.w{w}.datasheet", f"decks.w{w}"} <= ids
     assert {"next.w32", "next.magic", "next.wire_share", "next.sg13g2", "beyond.sky130.ss",
             "beyond.sky130.ff", "beyond.sg13g2.slow", "beyond.sg13g2.fast"} <= ids
-    # the mission's bounds, where the brief gives one
+    # the specification's limits, where the specification gives one
     bound = {r["id"]: {c["figure"] if isinstance(c["figure"], str) else c["figure"][0]:
                        c.get("max", c.get("min")) for c in r["check"]} for r in rows}
     assert bound["proof.cells.unseen"]["unseen_worst_pct"] == 5.0
@@ -63,7 +63,7 @@ def test_brief_covers_the_whole_brief():
     assert bound["ci.time"]["elapsed_s"] == 3600 and bound["ci.time"]["cores"] == 2
 
 
-def _write_brief(path: Path, rows: list[dict]) -> Path:
+def _write_spec(path: Path, rows: list[dict]) -> Path:
     def val(v):
         if isinstance(v, str):
             return json.dumps(v)
@@ -117,9 +117,9 @@ def test_unmet_rows_and_their_figures(tmp_path):
                                        "max": 4}]),
             _row("test_missing", "test", [{"figure": "t.c", "max": 0}]),
             _row("comparison", "report:good", [{"figure": "worst_pct"}])]
-    brief = _write_brief(tmp_path / "brief.toml", rows)
+    spec = _write_spec(tmp_path / "spec.toml", rows)
     ev = B.Evidence(tests_json, tmp_path / "ci.json", reports)
-    st = {s.id: s for s in B.statuses(brief, ev)}
+    st = {s.id: s for s in B.statuses(spec, ev)}
     assert {k for k, s in st.items() if s.met} == {"met", "test_met", "comparison"}
     assert "worst_pct above 10.0" in st["over"].why and "worst_pct = 10.01" in st["over"].figures
     assert "n below 30" in st["under"].why
@@ -135,28 +135,28 @@ def test_unmet_rows_and_their_figures(tmp_path):
     since = [_row("since_old", "report:old", chk, since=head, since_why="the change"),
              _row("since_new", "report:good", chk, since=parent),
              _row("since_same", "report:good", chk, since=head)]
-    st2 = {s.id: s for s in B.statuses(_write_brief(tmp_path / "since.toml", since), ev)}
+    st2 = {s.id: s for s in B.statuses(_write_spec(tmp_path / "since.toml", since), ev)}
     assert not st2["since_old"].met and "before" in st2["since_old"].why \
         and "the change" in st2["since_old"].why
     assert st2["since_new"].met and st2["since_same"].met
     # test figures from another commit are not this run's
     tests_json.write_text(json.dumps({"commit": "1" * 40, "figures": {"t.a": {"value": 0}}}))
-    st = {s.id: s for s in B.statuses(brief, B.Evidence(tests_json, None, reports))}
+    st = {s.id: s for s in B.statuses(spec, B.Evidence(tests_json, None, reports))}
     assert not st["test_met"].met and "not HEAD" in st["test_met"].why
     # the command: exit 0, every row printed, the count last; --strict refuses
     tests_json.write_text(json.dumps({"commit": head, "figures": {"t.a": {"value": 0}}}))
-    met_only = _write_brief(tmp_path / "met.toml", [rows[0]])
+    met_only = _write_spec(tmp_path / "met.toml", [rows[0]])
     r = subprocess.run([sys.executable, "-c", (
-        "import sys; from evade.check import evidence as E; "
+        "import sys; from evade.spec import evidence as E; "
         f"E.REPORTS = __import__('pathlib').Path({str(reports)!r}); "
-        "from evade.cli import main; main(sys.argv[1:])"), "unmet", "--brief", str(brief),
+        "from evade.cli import main; main(sys.argv[1:])"), "unmet", "--spec", str(spec),
         "--tests", str(tests_json)], capture_output=True, text=True, cwd=ROOT)
     assert r.returncode == 0, r.stderr
     lines = r.stdout.strip().splitlines()
     assert lines[-1] == f"unmet: 8 of {len(rows)} rows"
     assert any(ln.split()[:2] == ["met", "met"] for ln in lines)
     assert sum(ln.lstrip().startswith("UNMET") for ln in lines) == 8
-    r = _unmet("--brief", brief, "--tests", tests_json, "--strict")
+    r = _unmet("--spec", spec, "--tests", tests_json, "--strict")
     assert r.returncode == 1 and "no release" in r.stderr
     del met_only
 
@@ -191,11 +191,11 @@ def _version(repo: Path) -> str:
 
 
 def test_release_refused_while_a_row_is_unmet(tmp_path):
-    brief = _write_brief(tmp_path / "brief.toml", [
+    spec = _write_spec(tmp_path / "spec.toml", [
         _row("open", "report:absent", [{"figure": "x", "max": 0}])])
     repo = _release_repo(tmp_path)
     before = _version(repo)
-    r = _make_release(repo, f"--brief {brief} --tests {tmp_path / 'none.json'}")
+    r = _make_release(repo, f"--spec {spec} --tests {tmp_path / 'none.json'}")
     assert r.returncode != 0, r.stdout + r.stderr
     assert "no release" in r.stdout + r.stderr
     assert _version(repo) == before
@@ -205,9 +205,9 @@ def test_release_refused_while_a_row_is_unmet(tmp_path):
     tests_json = tmp_path / "tests.json"
     tests_json.write_text(json.dumps({"commit": git_state()["commit"],
                                       "figures": {"x": {"value": 0}}}))
-    brief = _write_brief(tmp_path / "met.toml", [_row("done", "test", [{"figure": "x",
+    spec = _write_spec(tmp_path / "met.toml", [_row("done", "test", [{"figure": "x",
                                                                         "max": 0}])])
-    r = _make_release(repo, f"--brief {brief} --tests {tests_json}")
+    r = _make_release(repo, f"--spec {spec} --tests {tests_json}")
     assert r.returncode == 0, r.stdout + r.stderr
     assert _version(repo) == "9.9.9"
     assert subprocess.run(["git", "-C", str(repo), "tag"], capture_output=True,
@@ -217,7 +217,7 @@ def test_release_refused_while_a_row_is_unmet(tmp_path):
 def test_no_version_bump_while_the_list_holds_rows():
     """While rows are unbuilt (the list cannot be empty), the version is the one of the last
     release tag, or of the first commit when there is none."""
-    assert any(r.get("built") is False for r in B.load_brief())
+    assert any(r.get("built") is False for r in B.load_spec())
     tags = subprocess.run(["git", "-C", str(ROOT), "tag", "-l", "v*", "--sort=-v:refname"],
                           capture_output=True, text=True).stdout.split()
     ref = tags[0] if tags else subprocess.run(

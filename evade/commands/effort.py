@@ -25,7 +25,7 @@ from evade.effort.run import DEFAULT_CELLS
 def fit(cells, out, build, report, jobs, no_paper, kit, liberty):
     """Fit logical-effort models d = tau (g h + p) of CELLS (default: the 9 adder cells)
     from ngspice sweeps of h and input slew; writes OUT/effort_fits.json."""
-    from evade.check.evidence import git_state, write_summary
+    from evade.spec.evidence import git_state, write_summary
     from evade.effort.report import fit_figures, write_report
     from evade.effort.run import run_fits, save_json
     from evade.kit import Kit

@@ -50,7 +50,7 @@ def prove(plants, list_only, fits, build, widths, fos, points, out, jobs, report
     With --plant NAME only that plant runs; it fails unless each plant pushes a checked
     delay outside its tolerance on its arc."""
     from evade import EvadeError
-    from evade.check.evidence import git_state
+    from evade.spec.evidence import git_state
     from evade.check.plants import PLANTS, run_plant
     from evade.kit import Kit
     state = git_state()
@@ -76,7 +76,7 @@ def prove(plants, list_only, fits, build, widths, fos, points, out, jobs, report
         return
     from evade.atomic import write_text
     import numpy as np
-    from evade.check.gates import RANDOM_EXCESS, TIMED_PATH
+    from evade.spec.gates import RANDOM_EXCESS, TIMED_PATH
     from evade.check.prove import macro_random, macro_unseen, macro_within, random_within
     from evade.sizing.run import load_fits
     from evade.spice import render
@@ -131,7 +131,7 @@ def prove(plants, list_only, fits, build, widths, fos, points, out, jobs, report
                               tol=TIMED_PATH.bound,
                               plants=[PlantResult.from_row(r) for r in plant_rows],
                               **other_results(decks_results, cells_summary)))
-    from evade.check.evidence import write_summary
+    from evade.spec.evidence import write_summary
     for sec in sections:
         if fos or points:
             click.echo(f"no summary for the unmet list at {sec['width']} bits: a partial proof "
@@ -197,7 +197,7 @@ def prove_report(build, report, decks_results, cells_summary):
     from evade import EvadeError
     from evade.atomic import write_text
     from evade.check.plants import PlantResult
-    from evade.check.gates import TIMED_PATH
+    from evade.spec.gates import TIMED_PATH
     from evade.spice import render
     src = Path(build) / "proof.json"
     if not src.exists():
@@ -248,8 +248,8 @@ def other_results(decks_results: Path, cells_summary: Path) -> dict:
 
 
 @click.command("unmet")
-@click.option("--brief", type=click.Path(path_type=Path, dir_okay=False), default=None,
-              help="The brief [default: brief.toml at the repository root].")
+@click.option("--spec", type=click.Path(path_type=Path, dir_okay=False), default=None,
+              help="The specification [default: spec.toml at the repository root].")
 @click.option("--tests", "tests_json", type=click.Path(path_type=Path, dir_okay=False),
               default=None, help="Figures the test suite recorded in this run "
               "[default: build/evidence/tests.json].")
@@ -258,16 +258,16 @@ def other_results(decks_results: Path, cells_summary: Path) -> dict:
 @click.option("--unmet-only", is_flag=True, help="Print only the unmet rows and the count.")
 @click.option("--strict", is_flag=True,
               help="Exit 1 while any row is unmet (the release guard); default exit 0.")
-def unmet_cmd(brief, tests_json, ci_json, unmet_only, strict):
-    """Print every row of the brief whose evidence is missing or outside its bound (with the
+def unmet_cmd(spec, tests_json, ci_json, unmet_only, strict):
+    """Print every row of the specification whose evidence is missing or outside its bound (with the
     figure it has), the met rows with theirs, then the count. Exits 0 unless --strict."""
     from evade import EvadeError
-    from evade.check.brief import BRIEF, Evidence, listing, statuses
-    done = statuses(brief or BRIEF, Evidence(tests_json, ci_json))
+    from evade.spec.unmet import SPEC, Evidence, listing, statuses
+    done = statuses(spec or SPEC, Evidence(tests_json, ci_json))
     click.echo(listing(done, show_met=not unmet_only))
     n = sum(not s.met for s in done)
     if strict and n:
-        raise EvadeError(f"{n} row(s) of the brief unmet: no release")
+        raise EvadeError(f"{n} row(s) of the specification unmet: no release")
 
 
 commands = [prove, prove_report, unmet_cmd]
@@ -296,8 +296,8 @@ def cone_check_cmd(width, fo_text, point, grid, fits, build, report, jobs, reuse
     from evade import EvadeError
     from evade.atomic import write_text
     from evade.check import cone as CC
-    from evade.check.evidence import git_state, write_summary
-    from evade.check.gates import CONE_DELAY, CONE_TRANSITION
+    from evade.spec.evidence import git_state, write_summary
+    from evade.spec.gates import CONE_DELAY, CONE_TRANSITION
     from evade.kit import Kit
     from evade.knowles.cone import CONE_DEPTH
     from evade.knowles.matrices import check_fanout, check_width, parse_fanout

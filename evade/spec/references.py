@@ -1,4 +1,6 @@
-"""Numbers parsed by code from the reference papers in ../shared/references (never retyped)."""
+"""Numbers parsed by code from the reference papers in ../shared/references (never retyped).
+
+Each paper is found by its title; errors and docs cite it by title and section."""
 from __future__ import annotations
 
 import os
@@ -7,8 +9,11 @@ from pathlib import Path
 
 from evade import ROOT, EvadeError
 
-CHOI = "000_594efb4ca065e2d2.txt"
-HUANG = "002_815641604ab9d962.txt"
+# each paper by its title line: the folder's file names are not part of the reference
+CHOI = "Parallel Prefix Adder Design with Matrix Representation"
+HUANG = "Effect of Wire Delay on the Design of Prefix Adders in Deep-Submicron Technology"
+# a title stands within the first lines of its paper, before the authors and the abstract
+TITLE_LINES = 10
 
 
 def references_dir() -> Path:
@@ -18,11 +23,30 @@ def references_dir() -> Path:
     return d
 
 
-def _text(name: str) -> str:
-    p = references_dir() / name
-    if not p.exists():
-        raise EvadeError(f"reference file missing: {p}")
-    return p.read_text()
+def _title_of(text: str) -> str:
+    """The first non-empty line, without Markdown's heading marks."""
+    for line in text.splitlines()[:TITLE_LINES]:
+        line = line.strip().lstrip("#").strip()
+        if line:
+            return line
+    return ""
+
+
+def find_paper(title: str, folder: Path | None = None) -> Path:
+    """The file in the references folder whose title line is TITLE (case and spacing aside);
+    none or several is a one-line error naming the title."""
+    want = " ".join(title.split()).casefold()
+    d = folder or references_dir()
+    hits = [p for p in sorted(d.iterdir()) if p.is_file() and p.suffix in (".txt", ".md")
+            and " ".join(_title_of(p.read_text(errors="replace")).split()).casefold() == want]
+    if len(hits) != 1:
+        raise EvadeError(f"paper \"{title}\" {'not found' if not hits else 'found twice'} "
+                         f"in {d}")
+    return hits[0]
+
+
+def _text(title: str) -> str:
+    return find_paper(title).read_text()
 
 
 def choi_table1() -> dict[int, int]:
@@ -32,7 +56,7 @@ def choi_table1() -> dict[int, int]:
                   text, re.S)
     rows = re.findall(r"^\s*(\d+)\s+(\d+)\s*$", m.group(1), re.M) if m else []
     if not rows:
-        raise EvadeError(f"could not parse Table 1 of {CHOI}")
+        raise EvadeError(f"could not parse Table 1 of '{CHOI}'")
     return {int(w): int(c) for w, c in rows}
 
 
@@ -58,7 +82,7 @@ def choi_table2() -> dict[str, dict[str, float]]:
         if len(out) >= 7 and all(len(v) == 2 for v in out.values()):
             break
     if len(out) != 7:
-        raise EvadeError(f"could not parse Table 2 of {CHOI} (got {sorted(out)})")
+        raise EvadeError(f"could not parse Table 2 of '{CHOI}' (got {sorted(out)})")
     return out
 
 
@@ -71,7 +95,7 @@ def choi_table3() -> dict[str, float]:
     values = [float(c) for c in lines[1].split("\t") if c.strip()]
     out = dict(zip(names, values))
     if set(out) != {"w_inv", "w_ndnr", "w_aoai", "size_in"}:
-        raise EvadeError(f"could not parse Table 3 of {CHOI} (got {out})")
+        raise EvadeError(f"could not parse Table 3 of '{CHOI}' (got {out})")
     return out
 
 
@@ -95,7 +119,7 @@ def choi_table4() -> dict[tuple, list[dict]]:
             pts.append({"s": s, "W": w, "D": d})
         out[fo] = pts
     if len(out) != 42 or any(len(v) != 6 for v in out.values()):
-        raise EvadeError(f"could not parse Table 4 of {CHOI} ({len(out)} rows)")
+        raise EvadeError(f"could not parse Table 4 of '{CHOI}' ({len(out)} rows)")
     return out
 
 
@@ -104,7 +128,7 @@ def choi_out_load_aoai() -> float:
     m = re.search(r"last level.*?assumed to be of \$([0-9.]+)\s*\\times\s*C_\{in_\{aoai\}\}\$",
                   _text(CHOI), re.S)
     if not m:
-        raise EvadeError(f"could not find the last level's output load in {CHOI}")
+        raise EvadeError(f"could not find the last level's output load in '{CHOI}'")
     return float(m.group(1))
 
 

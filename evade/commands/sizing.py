@@ -28,7 +28,7 @@ def size_cmd(width, fo, fits, paper):
     f = load_fits(fits)
     consts = None
     if paper:
-        from evade.check.references import choi_table3
+        from evade.spec.references import choi_table3
         consts = choi_table3()
     r = six_points(SizedAdder(fo, CellModels.from_fits(f, kit)), consts)
     wp = f" {'W_paper':>8}" if paper else ""
@@ -57,7 +57,7 @@ def size_report(fits, report, widths):
     from evade.sizing.points import __doc__ as search_doc
     from evade.sizing.run import compare_table4, load_fits, size_family
     from evade.spice import render
-    from evade.check.evidence import git_state, write_summary
+    from evade.spec.evidence import git_state, write_summary
     state = git_state()
     kit = Kit()
     f = load_fits(fits)

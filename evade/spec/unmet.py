@@ -1,4 +1,4 @@
-"""The unmet list: every row of brief.toml whose evidence is missing or outside its bound."""
+"""The unmet list: every row of spec.toml whose evidence is missing or outside its bound."""
 from __future__ import annotations
 
 import json
@@ -8,9 +8,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from evade import ROOT, EvadeError
-from evade.check import evidence as E
+from evade.spec import evidence as E
 
-BRIEF = ROOT / "brief.toml"
+SPEC = ROOT / "spec.toml"
 SOURCES = ("test", "ci", "report")
 # a report's commit rides with its figures, for rows that say `since` (evaluate)
 COMMIT_KEY = "__commit__"
@@ -26,21 +26,21 @@ class Status:
     why: str = ""                                      # why unmet, one phrase
 
 
-def load_brief(path: Path = BRIEF) -> list[dict]:
+def load_spec(path: Path = SPEC) -> list[dict]:
     try:
         rows = tomllib.loads(Path(path).read_text())["row"]
     except (OSError, tomllib.TOMLDecodeError, KeyError) as e:
-        raise EvadeError(f"brief {path} unreadable: {e}") from None
+        raise EvadeError(f"specification {path} unreadable: {e}") from None
     ids = set()
     for r in rows:
         for k in ("id", "group", "text", "source", "check"):
             if k not in r:
-                raise EvadeError(f"brief row {r.get('id', '?')}: no '{k}'")
+                raise EvadeError(f"specification row {r.get('id', '?')}: no '{k}'")
         if r["id"] in ids:
-            raise EvadeError(f"brief row {r['id']} appears twice")
+            raise EvadeError(f"specification row {r['id']} appears twice")
         ids.add(r["id"])
         if r["source"].split(":")[0] not in SOURCES:
-            raise EvadeError(f"brief row {r['id']}: unknown source {r['source']}")
+            raise EvadeError(f"specification row {r['id']}: unknown source {r['source']}")
         for chk in r["check"]:
             if "gate" in chk:
                 _resolve_gate(r["id"], chk)
@@ -48,23 +48,23 @@ def load_brief(path: Path = BRIEF) -> list[dict]:
 
 
 def _resolve_gate(row_id: str, chk: dict) -> None:
-    """A check naming a gate takes its bound from evade/check/gates.py (in percent for a
+    """A check naming a gate takes its bound from evade/spec/gates.py (in percent for a
     fraction); `past = true` asks for the figure beyond it (a miss the check must catch)."""
-    from evade.check.gates import gate
+    from evade.spec.gates import gate
     try:
         g = gate(chk["gate"])
     except EvadeError as e:
-        raise EvadeError(f"brief row {row_id}: {e}") from None
+        raise EvadeError(f"specification row {row_id}: {e}") from None
     if any(k in chk for k in ("min", "max", "above", "below")):
-        raise EvadeError(f"brief row {row_id}: gate {g.name} and a bound of its own")
+        raise EvadeError(f"specification row {row_id}: gate {g.name} and a bound of its own")
     keys = chk["figure"] if isinstance(chk["figure"], list) else [chk["figure"]]
     if g.unit == "fraction" and not all(k.endswith("_pct") for k in keys):
-        raise EvadeError(f"brief row {row_id}: gate {g.name} is a fraction; its figure "
+        raise EvadeError(f"specification row {row_id}: gate {g.name} is a fraction; its figure "
                          f"must be a percentage (*_pct), not {', '.join(keys)}")
-    b = g.in_brief()
+    b = g.in_spec()
     if chk.get("past"):
         if g.side == "abs":
-            raise EvadeError(f"brief row {row_id}: past a two-sided gate ({g.name})")
+            raise EvadeError(f"specification row {row_id}: past a two-sided gate ({g.name})")
         chk["above" if g.side == "max" else "below"] = b
     elif g.side == "abs":
         chk["min"], chk["max"] = -b, b
@@ -190,9 +190,9 @@ def evaluate(row: dict, ev: Evidence) -> Status:
     return st
 
 
-def statuses(brief: Path = BRIEF, ev: Evidence | None = None) -> list[Status]:
+def statuses(spec: Path = SPEC, ev: Evidence | None = None) -> list[Status]:
     ev = ev or Evidence()
-    return [evaluate(r, ev) for r in load_brief(brief)]
+    return [evaluate(r, ev) for r in load_spec(spec)]
 
 
 def listing(done: list[Status], show_met: bool = True) -> str:

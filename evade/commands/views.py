@@ -126,7 +126,7 @@ def family_cmd(width, fos, points, fits, out, grid, pins, jobs, workdir, reuse_l
     from evade.sizing.run import load_fits
     from evade.views import run as R
     from evade.views.datasheet import write_datasheet
-    from evade.check.evidence import git_state
+    from evade.spec.evidence import git_state
     state = git_state()
     check_width(width)
     fo_list = ([check_fanout(width, parse_fanout(t)) for t in fos.split(";")] if fos
@@ -161,7 +161,7 @@ def _family_summary(kit, cells, folder, lib, sheets, width, state, reuse, jobs):
     """reports/views_w<WIDTH>.summary.json: macros whose written views are complete, read
     back from the files, and the family's cost."""
     from evade import ROOT
-    from evade.check.evidence import write_summary
+    from evade.spec.evidence import write_summary
     from evade.views.check import written_figures
     from evade.spice import default_jobs
     order = sorted(cells.values(), key=lambda c: c["cell"])

@@ -29,7 +29,7 @@ def layout_cmd(width, fo_text, point, fits, own_liberty, build, report, jobs):
     each SPEF against ngspice on the extracted netlists. Exits non-zero on any failed check
     (the report is written first)."""
     from evade.kit import Kit
-    from evade.knowles.cli import _fo
+    from evade.commands.knowles import _fo
     from evade.layout.report import write_report
     from evade.layout.spine import adder_point, failed_checks, run_spine
     from evade.sizing.run import load_fits

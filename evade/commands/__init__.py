@@ -1,0 +1,1 @@
+"""The `evade` commands, one module per pipeline step: the top floor, importing any step."""

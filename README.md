@@ -309,7 +309,7 @@ through every layout step, each with a check that fails the command (and CI) on 
 
 ## Gates, spec values and independent checks (issue 18)
 
-- **Gates** (`evade/check/gates.py`): every check with a bound is one `Gate` (bound, side:
+- **Gates** (`evade/spec/gates.py`): every check with a bound is one `Gate` (bound, side:
   `abs` for a signed error, `max` or `min`), with its bound written once. The mission's are
   unseen cell points 5 %, whole timed paths 10 %, shipped medians 25 % plain and 10 %
   extracted, and CI 60 min. Then there are the random-vector excess, cone, three-path,

@@ -13,7 +13,7 @@ method is issue 16's, blocked on compute), so the unmet list keeps `views.w8.*` 
 
 ## What is built
 - `evade characterise --width W --fo FO --point P [--grid default|full|ci] [--pins bus|bits]`
-  and `evade family --width W [--fos ...] [--points ...]`, in `evade/views/cli.py`.
+  and `evade family --width W [--fos ...] [--points ...]`, in `evade/commands/views.py`.
 - Outputs go to `out/views/w<W>/`:
   - Liberty: one library per family and corner, `evade_knowles_w<W>_<kit>.lib`.
   - Verilog: `<cell>.v`, the function plus a `specify` block.
