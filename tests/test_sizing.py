@@ -121,3 +121,49 @@ def test_size_cli_bad_fanout():
     r = subprocess.run([sys.executable, "-m", "evade.cli", "size", "8", "1,4,2", "--fits",
                         str(FITS)], capture_output=True, text=True)
     assert r.returncode != 0 and "rule" in r.stderr and len(r.stderr.strip().splitlines()) == 1
+
+
+# ---- a bad fits file is one line naming the file and the key --------------------------------
+def _garble(path: Path, how: str) -> Path:
+    """A copy of the committed fits with one fixed fault."""
+    doc = json.loads(FITS.read_text())
+    inv = doc["cells"]["sky130_fd_sc_hd__inv_1"]["A"]
+    if how == "cells_not_object":
+        doc = {"cells": 3}
+    elif how == "top_list":
+        doc = [doc]
+    elif how == "g_string":
+        inv["edges"]["rise"]["g"] = "0.67"
+    elif how == "no_cin":
+        del inv["cin_ff"]
+    elif how == "slew_term_short":
+        del inv["edges"]["fall"]["slew_term"]["k5"]
+    elif how == "tau_nan":
+        doc["tau_ps"] = float("nan")
+    elif how == "truncated":
+        path.write_text(FITS.read_text()[:5000])
+        return path
+    path.write_text(json.dumps(doc))
+    return path
+
+
+@pytest.mark.parametrize("how, key", [
+    ("cells_not_object", "tau_ps"), ("top_list", "(top level)"),
+    ("g_string", "cells.sky130_fd_sc_hd__inv_1.A.edges.rise.g"),
+    ("no_cin", "cells.sky130_fd_sc_hd__inv_1.A.cin_ff"),
+    ("slew_term_short", "cells.sky130_fd_sc_hd__inv_1.A.edges.fall.slew_term"),
+    ("tau_nan", "tau_ps"), ("truncated", "malformed")])
+def test_bad_fits_is_one_line(tmp_path, capsys, how, key):
+    from evade.cli import main
+    bad = _garble(tmp_path / "fits.json", how)
+    with pytest.raises(SystemExit) as e:
+        main(["size", "8", "1,2,4", "--fits", str(bad)])
+    err = capsys.readouterr().err.strip().splitlines()
+    assert e.value.code == 1
+    assert len(err) == 1 and err[0].startswith("error: ") and str(bad) in err[0], err
+    assert key in err[0], err
+
+
+def test_committed_fits_pass_the_shape_check():
+    from evade.sizing.run import load_fits
+    assert len(load_fits(FITS)["cells"]) == 9

@@ -184,3 +184,55 @@ def predict_transition(fits: dict, cell: str, arc: str, edge: str, h, slew):
     rs = np.sqrt(s)
     return (c[0] + c[1] * h + c[2] * s + c[3] * s * h + c[4] * rs + c[5] * rs * np.sqrt(h)
             + c[6] * s * np.sqrt(h))
+
+
+# ---- the shape of an effort_fits.json, checked where it is read ---------------------------
+def _number(v) -> bool:
+    return isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
+
+
+def check_fits(doc, where: str) -> dict:
+    """DOC as fit_cells wrote it, else an EvadeError naming WHERE and the first key that is
+    missing or of the wrong type (what the sizing model and the reports read)."""
+    def bad(key, want):
+        raise EvadeError(f"effort fits {where}: {key} {want}")
+    if not isinstance(doc, dict):
+        bad("(top level)", f"is {type(doc).__name__}, not an object")
+    for k in ("tau_ps", "ref_slew"):
+        if not _number(doc.get(k)):
+            bad(k, "missing or not a finite number")
+    cells = doc.get("cells")
+    if not isinstance(cells, dict) or not cells:
+        bad("cells", "missing or not an object of cells")
+    for cell, arcs in cells.items():
+        if not isinstance(arcs, dict) or not arcs:
+            bad(f"cells.{cell}", "not an object of arcs")
+        for arc, a in arcs.items():
+            at = f"cells.{cell}.{arc}"
+            if not isinstance(a, dict):
+                bad(at, "not an object")
+            cin = a.get("cin_ff")
+            if not isinstance(cin, dict) or not cin or not all(map(_number, cin.values())):
+                bad(f"{at}.cin_ff", "missing or not an object of numbers")
+            edges = a.get("edges")
+            if not isinstance(edges, dict) or set(edges) != {"rise", "fall"}:
+                bad(f"{at}.edges", "missing or not {rise, fall}")
+            for edge, e in edges.items():
+                et = f"{at}.edges.{edge}"
+                if not isinstance(e, dict):
+                    bad(et, "not an object")
+                if e.get("model") not in ("effort", "effort+slew"):
+                    bad(f"{et}.model", "missing or not 'effort' / 'effort+slew'")
+                for k in ("g", "p"):
+                    if not _number(e.get(k)):
+                        bad(f"{et}.{k}", "missing or not a finite number")
+                st = e.get("slew_term")
+                if e["model"] == "effort+slew" and not (
+                        isinstance(st, dict) and all(_number(st.get(k)) for k in SLEW_TERMS)):
+                    bad(f"{et}.slew_term", f"missing or without numbers {', '.join(SLEW_TERMS)}")
+                tr = e.get("transition")
+                coef = tr.get("coef_ps") if isinstance(tr, dict) else None
+                if not (isinstance(coef, list) and len(coef) in (2, 7)
+                        and all(map(_number, coef))):
+                    bad(f"{et}.transition.coef_ps", "missing or not 2 or 7 numbers")
+    return doc

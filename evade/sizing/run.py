@@ -8,6 +8,7 @@ from scipy.stats import spearmanr
 
 from evade import EvadeError
 from evade.spec.references import choi_table3, choi_table4
+from evade.effort.fit import check_fits
 from evade.knowles import fanout_vectors
 from evade.sizing.model import CellModels, SizedAdder, width_fig10
 from evade.sizing.points import six_points
@@ -18,9 +19,10 @@ def load_fits(path: Path) -> dict:
     if not path.exists():
         raise EvadeError(f"effort fits not found: {path} (run `evade fit` first)")
     try:
-        return json.loads(path.read_text())
-    except json.JSONDecodeError as e:
+        doc = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as e:
         raise EvadeError(f"malformed effort fits {path}: {e}") from None
+    return check_fits(doc, str(path))
 
 
 def size_family(kit, fits, width: int, progress=True) -> dict:
