@@ -8,3 +8,5 @@ link_design $::env(EVADE_TOP)
 if {$::env(EVADE_SDF) ne ""} {
     read_sdf $::env(EVADE_SDF)
 }
+# the last act: a read that stops before this line is not a clean read (evade/readers.py)
+puts "evade: read done"

@@ -71,7 +71,7 @@ def collect(plan: CellPlan, result, conv) -> list[ArcData]:
     v = result.values
     for mid, (label, rail) in plan.settle.items():
         vdd = conv.nom_voltage * conv.voltage_unit
-        if abs(v[mid] - rail) > SETTLED * vdd:
+        if not abs(v[mid] - rail) <= SETTLED * vdd:     # a NaN never settles
             raise EvadeError(f"deck {plan.session.workdir / plan.session.name}.sp: {label}: "
                              f"output at {v[mid]:.4g} V, not within {SETTLED:.0%} of its rail "
                              f"(settle window too short)")
@@ -87,6 +87,8 @@ def collect(plan: CellPlan, result, conv) -> list[ArcData]:
         for t, tab in a.tables.items():
             if np.isnan(tab).any():  # every point was labelled, so this is a planning bug
                 raise EvadeError(f"cell {plan.short}, arc {a.key}: {t} has unmeasured points")
+            if not np.isfinite(tab).all():
+                raise EvadeError(f"cell {plan.short}, arc {a.key}: {t} has non-finite values")
     return arcs
 
 
@@ -98,7 +100,7 @@ def pin_caps(plan: CellPlan, result, conv) -> dict[str, dict[str, float]]:
             continue
         pin = plan.arcs[i].pin
         c = result.values[mid] / conv.cap_unit
-        if not c > 0:
+        if not (np.isfinite(c) and c > 0):
             raise EvadeError(f"cell {plan.short}: {plan.session.labels[mid]} measured {c:g}")
         d = caps.setdefault(pin, {})
         d[edge] = max(d.get(edge, 0.0), c)

@@ -1,6 +1,7 @@
 """Write the characterised cells as one Liberty library (templates/cells_library.lib.j2)."""
 from __future__ import annotations
 
+import math
 from pathlib import Path
 
 from evade import EvadeError
@@ -30,6 +31,8 @@ def units(conv) -> dict:
 
 
 def fmt(x: float) -> str:
+    if not math.isfinite(x):
+        raise EvadeError(f"Liberty value {x} is not a number")
     return f"{x:.7g}" if abs(x) >= 1e-4 or x == 0 else f"{x:.6e}"
 
 

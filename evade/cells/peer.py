@@ -37,7 +37,7 @@ from evade.atomic import write_text
 from evade.cells.char import TABLES, collect
 from evade.cells.deck import TMAX_CAP, plan_cell
 from evade.cells.grid import N_INDEX, cell_index
-from evade.cells.validate import ArcError
+from evade.cells.validate import ArcError, worst_item, worst_of
 from evade.spice import render, run_pool, spiceinit_text
 
 PEER_CELLS = ("inv_1", "nand2_1", "xor2_1")
@@ -365,14 +365,21 @@ def run_peer(kit, cells=PEER_CELLS, n_points: int = 3, build: Path = PEER_BUILD,
                          "worst_point": list(a.worst_point), "errors": a.errors.tolist()}
                         for a in errors]}
     write_report(kit, summary, report, build)
-    per_cell = {}
-    for a in errors:
-        per_cell[a.cell] = max(per_cell.get(a.cell, 0.0), 100 * a.worst)
-    write_summary(report, {"worst_pct": max(per_cell.values()), "worst_pct_by_cell": per_cell,
+    per_cell = per_cell_worst((a.cell, 100 * a.worst) for a in errors)
+    write_summary(report, {"worst_pct": worst_of(per_cell.values()), "worst_pct_by_cell": per_cell,
                            "cells": len(cells), "points_per_cell": n_points ** 2,
                            "charlib": versions.get("charlib")},
                   f"evade cells-peer {' '.join(cells)} --points {n_points}", state)
     return summary
+
+
+def per_cell_worst(pairs) -> dict:
+    """{cell: its largest error} over (cell, error) pairs; a NaN error stays NaN (max(0.0,
+    nan) would read it as 0)."""
+    out: dict = {}
+    for cell, e in pairs:
+        out[cell] = worst_of([out[cell], e]) if cell in out else float(e)
+    return out
 
 
 def histogram(summary, path: Path) -> Path:
@@ -400,13 +407,11 @@ def write_report(kit, summary, report: Path, build: Path = PEER_BUILD) -> Path:
     decks (section 3 of the cells report reads its `text`)."""
     conv = kit.conventions
     png = histogram(summary, Path(report).with_suffix(".png"))
-    per_cell = {}
-    for a in summary["arcs"]:
-        per_cell[a["cell"]] = max(per_cell.get(a["cell"], 0.0), a["worst"])
+    per_cell = per_cell_worst((a["cell"], a["worst"]) for a in summary["arcs"])
     text = render("peer_report.md.j2", s=summary, model_lib=kit.desc["model_lib"],
                   section=kit.desc["model_section"], conv=conv, derate=conv.slew_derate,
                   lo=conv.slew_lower_rise, hi=conv.slew_upper_rise, png=png.name,
-                  worst=max(summary["arcs"], key=lambda a: a["worst"]), per_cell=per_cell,
+                  worst=worst_item(summary["arcs"], lambda a: a["worst"]), per_cell=per_cell,
                   cell_names=", ".join(c["cell"] for c in summary["cells"]))
     write_text(report, text)
     write_text(Path(build) / "peer.json",

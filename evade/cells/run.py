@@ -16,6 +16,8 @@ from evade.cells.char import DEFAULT_CELLS, characterise, plan_unseen
 from evade.cells.check import check_liberty
 from evade.cells.grid import N_INDEX, POSITIONS, STUDY_EVEN_WORST, STUDY_WORST
 from evade.cells.liberty import LIB_NAME, write_library
+from evade.readers import sta_lines
+from evade.cells.validate import worst_item, worst_of
 from evade.spec.gates import READERS_SILENT, SHIPPED_PLAIN, UNSEEN_CELL
 
 STA_SCRIPT = ROOT / "tcl" / "cells_read.tcl"
@@ -29,10 +31,7 @@ def sta_messages(lib: Path) -> list[str]:
     p = subprocess.run([exe, "-no_init", "-no_splash", "-exit", str(STA_SCRIPT)],
                        capture_output=True, text=True,
                        env={**os.environ, "EVADE_LIB": str(Path(lib).resolve())})
-    lines = [ln for ln in (p.stdout + p.stderr).splitlines() if ln.strip()]
-    if p.returncode != 0 and not lines:
-        lines = [f"sta exited {p.returncode}"]
-    return lines
+    return sta_lines(p.returncode, p.stdout + p.stderr)
 
 
 def sta_reads_silently(lib: Path) -> bool:
@@ -94,19 +93,24 @@ def run_cells(kit, cells=DEFAULT_CELLS, out=Path("out"), build=Path("build"), jo
                             "ours vs the kit's shipped tt tables at our grid points")
             write_report(kit, summary, report, cells)
             from evade.spec.evidence import write_summary
-            write_summary(report, {
-                "cells": len(data), "tables": len(unseen),
-                "unseen_worst_pct": 100 * max(a.worst for a in unseen),
-                "unseen_tables_over_bound": sum(not UNSEEN_CELL.passes(a.worst)
-                                                for a in unseen),
-                "shipped_median_max_pct": 100 * max(a.median for a in shipped),
-                "shipped_arcs": len(shipped), "sta_lines": len(msgs),
-                "index_points": index_points, "wall_s": wall},
+            write_summary(report, validation_figures(len(data), unseen, shipped, msgs,
+                                                     index_points, wall),
                 f"evade cells --validate --index-points {index_points} ({len(data)} cells)",
                 state)
     write_text(Path(build) / "cells" / "summary.json", json.dumps(summary, indent=1,
                                                                   default=float))
     return summary
+
+
+def validation_figures(cells: int, unseen, shipped, msgs, index_points: int,
+                       wall: float) -> dict:
+    """reports/cells.summary.json's figures from the validation's ArcErrors."""
+    return {"cells": cells, "tables": len(unseen),
+            "unseen_worst_pct": 100 * worst_of(a.worst for a in unseen),
+            "unseen_tables_over_bound": sum(not UNSEEN_CELL.passes(a.worst) for a in unseen),
+            "shipped_median_max_pct": 100 * worst_of(a.median for a in shipped),
+            "shipped_arcs": len(shipped), "sta_lines": len(msgs),
+            "index_points": index_points, "wall_s": wall}
 
 
 def _arc_json(a):
@@ -161,7 +165,8 @@ def _notes(v, cells_summary) -> dict:
     parts = []
     for t, xs in sorted(by_t.items()):
         slews = sorted({round(a["worst_point"][0], 4) for a in xs})
-        parts.append(f"{t}: {len(xs)} (worst {max(a['worst'] for a in xs):.1%}; at input slew "
+        worst = worst_of(a["worst"] for a in xs)
+        parts.append(f"{t}: {len(xs)} (worst {worst:.1%}; at input slew "
                      f"{', '.join(f'{x:g}' for x in slews)})")
     note = ("**Criterion 1 is not met**: " + f"{len(fails)} of {len(v['unseen'])} arc tables "
             f"exceed {UNSEEN_CELL.pct:g}%: " + "; ".join(parts) + "."
@@ -183,8 +188,8 @@ def summary_table(summary) -> str:
                 f"{summary['check']['arcs']} timing groups, wall {summary['wall_s']:.0f} s")
     v = summary.get("validation")
     if v:
-        wu = max(v["unseen"], key=lambda a: a["worst"])
-        ws = max(v["shipped"], key=lambda a: a["median"])
+        wu = worst_item(v["unseen"], lambda a: a["worst"])
+        ws = worst_item(v["shipped"], lambda a: a["median"])
         rows.append(f"OpenSTA messages: {len(v['sta_messages'])}; worst unseen error "
                     f"{wu['worst']:.1%} ({wu['arc']}); largest median vs shipped "
                     f"{ws['median']:.1%} ({ws['arc']})")

@@ -48,6 +48,23 @@ class ArcError:
         return float(np.median(np.abs(self.errors)))
 
 
+def worst_of(values) -> float:
+    """The largest of VALUES, NaN when any is NaN (Python's max keeps a NaN only when it
+    comes first); an empty list is an error."""
+    vals = np.asarray(list(values), dtype=float)
+    if vals.size == 0:
+        raise EvadeError("no values to take the worst of")
+    return float(np.max(vals))
+
+
+def worst_item(items, key):
+    """The item with the largest key; an item whose key is NaN comes first."""
+    items = list(items)
+    if not items:
+        raise EvadeError("no items to take the worst of")
+    return max(items, key=lambda a: (bool(np.isnan(key(a))), key(a)))
+
+
 def unseen_errors(kit, cells, unseen) -> list[ArcError]:
     """cells: CellData list; unseen: {session name: (plan, result)} of the midpoint runs."""
     conv = kit.conventions

@@ -3,6 +3,7 @@ vectors, grid points and measurements, once with each copy cut to its launch's c
 (evade.knowles.cone) and once with the whole adder in every copy."""
 from __future__ import annotations
 
+import math
 import time
 from pathlib import Path
 from types import SimpleNamespace
@@ -22,7 +23,10 @@ def _worst(pairs):
         if ref == 0:
             raise EvadeError(f"cone check: zero reference at {where}")
         e = (got - ref) / abs(ref)
-        if kind not in out or abs(e) > abs(out[kind][0]):
+        # a NaN (a failed measurement) is the worst of all: it must reach the gate, which
+        # fails it, whatever its place in the list
+        old = out.get(kind)
+        if old is None or (math.isnan(e) and not math.isnan(old[0])) or abs(e) > abs(old[0]):
             out[kind] = (e, where)
     return out
 
@@ -107,4 +111,6 @@ def whole_graph(kit, fits, fo, point: str, workdir: Path, jobs=None, progress=Fa
 
 
 def within(result: dict) -> bool:
-    return all(GATE_OF[k].passes(e) for k, (e, _) in result["worst"].items())
+    """Every kind compared passes its gate; a check that compared nothing does not pass."""
+    worst = result["worst"]
+    return bool(worst) and all(GATE_OF[k].passes(e) for k, (e, _) in worst.items())

@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import json
+import math
 from pathlib import Path
 
 from evade import EvadeError
@@ -130,7 +131,10 @@ def summary_stats(results) -> dict:
 def worst_edge(whole) -> float:
     """The whole graph's slower edge (ps): the largest rise or fall over every launch (D is
     the paper's average of the two, per launch)."""
-    return max(whole["rise"], whole["fall"])
+    rise, fall = whole["rise"], whole["fall"]
+    if not (math.isfinite(rise) and math.isfinite(fall)):   # max(x, nan) is x
+        raise EvadeError(f"whole-graph delay rise {rise} / fall {fall} ps is no number")
+    return max(rise, fall)
 
 
 def out_of_order(named) -> list:

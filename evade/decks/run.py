@@ -127,6 +127,8 @@ def assemble(pl, results) -> dict:
         if m.kind == "slew":
             port = pl.vectors[m.key[1]].launch
             val = v[m.id]            # threshold-to-threshold time (s), not yet derated
+            if not val > 0:          # max(0.0, nan) is 0.0: a lost slew would time as 0
+                raise EvadeError(f"input slew {val} s: {m.label}")
             e = slews.setdefault(port, {})
             e[m.edge] = max(e.get(m.edge, 0.0), val)
     points = []

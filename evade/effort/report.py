@@ -121,5 +121,6 @@ def fit_figures(fits: dict, cells=None) -> dict:
     res = [e["residual"] for a in fits["cells"].values() for arc in a.values()
            for e in arc["edges"].values()]
     return {"cells_fitted": len(done), "cells": done, "tau_ps": fits["tau_ps"],
-            "worst_residual_pct": max(r["max_pct"] for r in res),
-            "worst_residual_ps": max(r["max_ps"] for r in res)}
+            # np.max keeps a NaN residual wherever it stands (max() only when it is first)
+            "worst_residual_pct": float(np.max([r["max_pct"] for r in res])),
+            "worst_residual_ps": float(np.max([r["max_ps"] for r in res]))}

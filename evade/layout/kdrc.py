@@ -17,6 +17,9 @@ def read_lyrdb(path: Path) -> dict[str, int]:
         root = ET.parse(path).getroot()
     except (OSError, ET.ParseError) as e:
         raise EvadeError(f"unreadable KLayout report {path}: {e}") from None
+    if root.find("items") is None:
+        # a database cut off before its items says nothing about errors: not zero of them
+        raise EvadeError(f"KLayout report {path} has no <items> section")
     out: dict[str, int] = {}
     for item in root.iter("item"):
         cat = (item.findtext("category") or "?").strip().strip("'")

@@ -33,6 +33,8 @@ def place_and_route(kit, adder, top: str, work: Path) -> dict:
     step = run_step("pnr", [tool("openroad"), "-no_init", "-exit", "pnr_config.tcl"], work)
     if step.facts.get("done") != "1":
         raise EvadeError(f"layout step pnr stopped before its end (log {step.log})")
+    if "route_drc" not in step.facts:
+        raise EvadeError(f"layout step pnr printed no routing DRC count (log {step.log})")
     comps, nets, dbu = read_def(work / f"{top}.def")
     moved = 0.0
     for name, _cell, x, y in pl.insts:
@@ -42,6 +44,6 @@ def place_and_route(kit, adder, top: str, work: Path) -> dict:
         moved = max(moved, abs(c[1] / dbu - x) + abs(c[2] / dbu - y))
     mism = netlist_mismatches(adder, comps, nets)
     return dict(step=step, placement=pl, displacement_um=moved, mismatches=mism,
-                route_drc=int(step.facts.get("route_drc", -1)),
+                route_drc=int(step.facts["route_drc"]),
                 def_path=work / f"{top}.def",
                 spef_openrcx=work / f"{top}.openrcx.spef", dbu=dbu, comps=comps, nets=nets)

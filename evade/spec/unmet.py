@@ -74,11 +74,24 @@ def _resolve_gate(row_id: str, chk: dict) -> None:
 
 def _read(path: Path) -> dict | None:
     try:
-        return json.loads(Path(path).read_text())
+        doc = json.loads(Path(path).read_text())
     except FileNotFoundError:
         return None
     except json.JSONDecodeError as e:
         raise EvadeError(f"evidence {path} is not JSON: {e}") from None
+    if not isinstance(doc, dict):
+        raise EvadeError(f"evidence {path} is not a JSON object")
+    return doc
+
+
+def _figures(doc: dict, path: Path, values: bool = False) -> dict:
+    """The document's figures: an object, of {"value": ...} entries in the tests' file."""
+    figs = doc.get("figures")
+    if not isinstance(figs, dict) or (values and not all(
+            isinstance(v, dict) and "value" in v for v in figs.values())):
+        raise EvadeError(f"evidence {path} has no figures object"
+                         + (" of values" if values else ""))
+    return {k: v["value"] for k, v in figs.items()} if values else figs
 
 
 class Evidence:
@@ -106,7 +119,7 @@ class Evidence:
             head = E.git_state()["commit"]
             if doc.get("commit") != head:
                 return None, f"test figures are from commit {str(doc.get('commit'))[:10]}, not HEAD"
-            return {k: v["value"] for k, v in doc["figures"].items()}, ""
+            return _figures(doc, self.tests_path, values=True), ""
         if kind == "ci":
             doc = _read(self.ci_path)
             return (doc, "") if doc is not None else (None, "no CI timing from this run")
@@ -119,10 +132,16 @@ class Evidence:
             return None, f"{path.name} measured on uncommitted code (base {c[:10]})"
         if not E.is_ancestor(c):
             return None, f"{path.name} names commit {c[:10]}, not in this history"
-        return dict(doc.get("figures", {}), **{COMMIT_KEY: c}), ""
+        return dict(_figures(doc, path), **{COMMIT_KEY: c}), ""
+
+
+def _nonfinite(v) -> bool:
+    return isinstance(v, (int, float)) and not math.isfinite(v)
 
 
 def _value(figs: dict, key, combine: str):
+    """(figure, missing keys): one figure, or several summed or their largest. A non-finite
+    part is the figure (Python's max keeps a NaN only when it comes first)."""
     keys = key if isinstance(key, list) else [key]
     vals = [figs.get(k) for k in keys]
     missing = [k for k, v in zip(keys, vals) if v is None]
@@ -130,7 +149,26 @@ def _value(figs: dict, key, combine: str):
         return None, missing
     if len(vals) == 1:
         return vals[0], []
+    bad = [v for v in vals if _nonfinite(v)]
+    if bad:
+        return bad[0], []
     return (sum(vals) if combine == "sum" else max(vals)), []
+
+
+def _parts(figs: dict, key, combine: str, name: str) -> list:
+    """[(name, value)] each checked against the bounds: the figure itself, or for the largest
+    of several every part (a lower bound holds for each, not only for the largest)."""
+    if isinstance(key, list) and len(key) > 1 and combine != "sum":
+        return [(k, figs[k]) for k in key]
+    return [(name, _value(figs, key, combine)[0])]
+
+
+def _culprits(figs: dict, key, combine: str) -> str:
+    """' (a = 1)': for a sum of several figures, the parts that are not zero."""
+    if not (isinstance(key, list) and len(key) > 1 and combine == "sum"):
+        return ""
+    parts = [(k, figs[k]) for k in key if figs[k] != 0] or [(k, figs[k]) for k in key]
+    return " (" + ", ".join(f"{k} = {_fmt(v)}" for k, v in parts) + ")"
 
 
 def _fmt(v) -> str:
@@ -171,19 +209,21 @@ def evaluate(row: dict, ev: Evidence) -> Status:
                                 f"no figure {', '.join(missing)}")
             continue
         st.figures.append(f"{name} = {_fmt(v)}")
-        bad = isinstance(v, (int, float)) and not math.isfinite(v)
         lo, hi = chk.get("min"), chk.get("max")
         over, under = chk.get("above"), chk.get("below")     # strict: past a gate
-        if lo is not None and not (bad or v >= lo):
-            st.met, st.why = False, st.why or f"{name} below {lo}"
-        if hi is not None and not (bad or v <= hi):
-            st.met, st.why = False, st.why or f"{name} above {hi}"
-        if over is not None and not (bad or v > over):
-            st.met, st.why = False, st.why or f"{name} not above {over}"
-        if under is not None and not (bad or v < under):
-            st.met, st.why = False, st.why or f"{name} not below {under}"
-        if bad and any(x is not None for x in (lo, hi, over, under)):
+        if _nonfinite(v):        # a figure that is no number is never met, bound or not
             st.met, st.why = False, st.why or f"{name} is {v}"
+            continue
+        more = _culprits(figs, chk["figure"], chk.get("combine", "max"))
+        for who, x in _parts(figs, chk["figure"], chk.get("combine", "max"), name):
+            if lo is not None and not x >= lo:
+                st.met, st.why = False, st.why or f"{who} below {lo}{more}"
+            if hi is not None and not x <= hi:
+                st.met, st.why = False, st.why or f"{who} above {hi}{more}"
+            if over is not None and not x > over:
+                st.met, st.why = False, st.why or f"{who} not above {over}{more}"
+            if under is not None and not x < under:
+                st.met, st.why = False, st.why or f"{who} not below {under}{more}"
     for key in row.get("show", []):
         if figs.get(key) is not None:
             st.figures.append(f"{key} = {_fmt(figs[key])}")

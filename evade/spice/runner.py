@@ -7,6 +7,7 @@ into an error that names what the measurement was (cell, arc, edge, point).
 from __future__ import annotations
 
 import contextlib
+import math
 import os
 import re
 import shutil
@@ -144,10 +145,16 @@ def parse_results(log: str, labels: dict[str, str], deck) -> dict[str, float]:
     values: dict[str, float] = {}
     for mid, val in _RES.findall(log):
         try:
-            values[mid] = float(val)
+            x = float(val)
         except ValueError:
             raise EvadeError(f"measurement gave no value in deck {deck}: "
                              f"{labels.get(mid, mid)}") from None
+        if not math.isfinite(x):      # float() reads 'nan' and 'inf' as numbers
+            raise EvadeError(f"measurement gave {val} in deck {deck}: {labels.get(mid, mid)}")
+        if mid in values:             # every measurement is printed once; two are not one
+            raise EvadeError(f"measurement printed twice in deck {deck}: "
+                             f"{labels.get(mid, mid)}")
+        values[mid] = x
     missing = [m for m in labels if m not in values]
     if missing:
         err = re.search(r"^Error:.*$", log, re.M)

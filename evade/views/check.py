@@ -7,6 +7,7 @@ import subprocess
 from pathlib import Path
 
 from evade import ROOT, EvadeError
+from evade.readers import sta_lines
 from evade.spec.gates import READERS_SILENT, YOSYS_MAPS
 from evade.spice import render
 from evade.views.writers import SDF_DESIGN, top_text
@@ -27,9 +28,7 @@ def sta_read(lib: Path, cell: dict, sdf: Path | None, work: Path) -> str:
     env = dict(os.environ, EVADE_LIB=str(lib), EVADE_NET=str(net), EVADE_TOP=SDF_DESIGN,
                EVADE_SDF=str(sdf) if sdf else "")
     rc, out = _run(["sta", "-no_init", "-no_splash", "-exit", str(TCL)], env=env)
-    if rc:
-        out += f"\n(exit {rc})"
-    return out.strip()
+    return "\n".join(sta_lines(rc, out))
 
 
 def yosys_read(lib: Path, cell: dict, work: Path) -> tuple[int, str]:
@@ -83,6 +82,13 @@ def parse_changes(out: str) -> dict:
     return res
 
 
+def yosys_instantiated(rc: int, out: str, cell: str) -> bool:
+    """Yosys read the library and instantiated the macro: exit 0, no warning and `stat`
+    counting one instance of the cell (a run that printed nothing did not)."""
+    return (rc == 0 and "warning" not in out.lower()
+            and re.search(rf"^\s*1\s+{re.escape(cell)}\s*$", out, re.M) is not None)
+
+
 def readers_check(lib: Path, cells: list[dict], folder: Path) -> int:
     """OpenSTA reads LIB, links each macro and reads its SDF printing nothing, and Yosys
     instantiates each macro from LIB. Raises naming the macro and the first line printed.
@@ -92,16 +98,19 @@ def readers_check(lib: Path, cells: list[dict], folder: Path) -> int:
     for tool in ("sta", "yosys"):
         if not shutil.which(tool):
             raise EvadeError(f"{tool} not found on PATH: the written views cannot be checked")
+    if not cells:
+        raise EvadeError(f"no macros to read from {Path(lib).name}: nothing was checked")
     with tempfile.TemporaryDirectory(prefix="evade-read-") as tmp:
         for c in cells:
             out = sta_read(lib, c, folder / f"{c['cell']}.sdf", Path(tmp) / c["cell"] / "sta")
             lines = [ln for ln in out.splitlines() if ln.strip()]
             if not READERS_SILENT.passes(len(lines)):
                 raise EvadeError(f"OpenSTA on {lib.name} / {c['cell']}.sdf printed: "
-                                 f"{lines[0]}")
+                                 + " | ".join(lines[:3]))
             rc, out = yosys_read(lib, c, Path(tmp) / c["cell"] / "yosys")
-            if not YOSYS_MAPS.passes(int(rc != 0)):
-                err = [ln for ln in out.splitlines() if "ERROR" in ln] or out.splitlines()[-1:]
+            if not YOSYS_MAPS.passes(int(not yosys_instantiated(rc, out, c["cell"]))):
+                err = ([ln for ln in out.splitlines() if re.search(r"ERROR|warning", ln, re.I)]
+                       or out.splitlines()[-1:])
                 raise EvadeError(f"Yosys could not instantiate {c['cell']} from {lib.name}: "
                                  f"{err[0] if err else '(no output)'}")
     return len(cells)

@@ -234,7 +234,11 @@ def measured(runs, kit) -> tuple[dict, dict]:
     for plan, values, mid, (pin, var, out, qty, edge, i, j) in items:
         val = values[mid]
         if qty == "charge":
-            charge.setdefault((pin, edge), {})[var] = abs(val) / vdd / cu
+            cap = abs(val) / vdd / cu
+            if not (np.isfinite(cap) and cap > 0):   # no charge is no pin, not a 0 pF pin
+                raise EvadeError(f"pin capacitance {cap} in deck {plan.key}: "
+                                 f"{plan.session.labels[mid]}")
+            charge.setdefault((pin, edge), {})[var] = cap
             continue
         if qty == "delay":
             name = f"cell_{edge}"

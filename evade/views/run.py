@@ -258,6 +258,8 @@ def worst_delay(c: dict) -> tuple[float, str, str]:
     for key, arc in c["arcs"].items():
         for t in ("cell_rise", "cell_fall"):
             v = arc[t][i][j]
+            if not np.isfinite(v):      # `v > best` never holds for a NaN: it would be skipped
+                raise EvadeError(f"macro {c['cell']}: {key} {t} at the nominal point is {v}")
             if best is None or v > best[0]:
                 best = (v, key, t)
     return best

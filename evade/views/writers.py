@@ -1,6 +1,7 @@
 """Liberty, Verilog and SDF text of characterised macros, from templates/views_*.j2."""
 from __future__ import annotations
 
+import math
 import re
 
 from evade import EvadeError
@@ -32,6 +33,8 @@ def vector_rule(kind: str = "states") -> str:
 
 
 def _fmt(v: float) -> str:
+    if not math.isfinite(v):
+        raise EvadeError(f"Liberty/SDF value {v} is not a number")
     return f"{v:.6g}"
 
 
@@ -153,8 +156,9 @@ def nominal_paths(c: dict) -> list[dict]:
     out = []
     for key, arc in c["arcs"].items():
         src, dst = key.split("->")
-        out.append(dict(src=src, dst=dst, rise=f"{arc['cell_rise'][i][j]:.4f}",
-                        fall=f"{arc['cell_fall'][i][j]:.4f}"))
+        rise, fall = arc["cell_rise"][i][j], arc["cell_fall"][i][j]
+        _fmt(rise), _fmt(fall)        # a NaN is never written into a specify block or an SDF
+        out.append(dict(src=src, dst=dst, rise=f"{rise:.4f}", fall=f"{fall:.4f}"))
     order = {p: k for k, p in enumerate(inputs(c["width"]) + outputs(c["width"]))}
     out.sort(key=lambda p: (order[p["src"]], order[p["dst"]]))
     return out
