@@ -35,6 +35,11 @@ def main_job(tmp_path_factory):
                        text=True, env=env)
     (base / "make_run.log").write_text(r.stdout + r.stderr)
     assert r.returncode == 0, (r.stdout + r.stderr)[-3000:]
+    # the host-speed yardstick CI prints beside its wall time: `evade fit`'s own pool wall
+    import json
+    run = json.loads((base / "out" / "effort_fits.json").read_text())["run"]
+    _figure_log().record("ci.yardstick.fit_wall_s", run["wall_s"], "main_job")
+    _figure_log().record("ci.yardstick.fit_jobs", run["jobs"], "main_job")
     return base / "out"
 
 
