@@ -28,22 +28,11 @@ proc evade_load {} {
     evade_fact load_ms [expr {[evade_ms] - $t0}]
 }
 
-# A 0.1 x 0.1 um met1 square in the die margin: below met1 width (met1.1) and area (met1.6).
-proc evade_plant_sliver {} {
-    global evade_top
-    load $evade_top
-    box 0.5um 0.5um 0.6um 0.6um
-    paint metal1
-    select top cell
-    evade_fact planted {met1 0.1um square at 0.5um 0.5um}
-}
-
 # DRC of the flattened top: the cells' own context errors (nwell.4, LU.2/3 of a lone cell,
 # cured by the tap cells around it) are not errors of the design.
 proc evade_drc {} {
-    global evade_top evade_out_dir evade_plant
+    global evade_top evade_out_dir
     drc off
-    if {$evade_plant} { evade_plant_sliver }
     flatten ${evade_top}_drcflat
     load ${evade_top}_drcflat
     select top cell

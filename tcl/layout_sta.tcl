@@ -4,15 +4,18 @@
 #   slew (Liberty time units),
 #   load (Liberty cap units)
 # Prints EVADE_SPEF_BEGIN / EVADE_SPEF_END around read_spef (anything between is its
-# complaint), "UNANNOTATED <kind> <net> <driver>" per driver report_parasitic_annotation
-# lists, "EVADE unannotated <n>", and per output and edge
+# complaint, its error included), "UNANNOTATED <kind> <net> <driver>" per driver
+# report_parasitic_annotation lists, "EVADE unannotated <n>", and per output and edge
 # "ARRIVAL <port> <edge> <arrival> <startpoint>".
 foreach lib $libs { read_liberty $lib }
 read_verilog $netlist
 link_design $top
 
 puts "EVADE_SPEF_BEGIN"
-if {$spef ne ""} { read_spef $spef }
+# a read that fails (a syntax error) is a line printed here, never a stop: the check counts it
+if {$spef ne "" && [catch {read_spef $spef} err]} {
+    puts "EVADE read_spef_failed [string map {"\n" " "} $err]"
+}
 puts "EVADE_SPEF_END"
 
 if {$spef eq ""} {

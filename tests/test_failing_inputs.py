@@ -293,10 +293,10 @@ def test_macro_and_random_proof_without_a_number_fail(v):
 
 def test_random_summary_of_nothing_is_an_error():
     from evade.check.prove import random_summary
-    with pytest.raises(ValueError):
+    with pytest.raises(EvadeError, match="no items"):
         random_summary([])
     rows = [(0.01, "a->s", "rise_transition", 0.1, 0.01, 1.0, 1.0, True)]
-    with pytest.raises(ValueError):       # transitions only: no delay to judge
+    with pytest.raises(EvadeError, match="no items"):   # transitions only: no delay to judge
         random_summary(rows)
 
 

@@ -109,9 +109,11 @@ def _shipped(kind, name):
     return lambda v: not shipped_fails([_arc(TABLE[kind], [v, v, v])], GATES[name])
 
 
-def _plant(name):
-    from evade.check.plants import PlantResult
-    return lambda v: not PlantResult("p", "arc", 0.0, v, name, scale=1.0).caught
+def _arc_check(name):
+    """An artifact check of evade/check/prove.py (the ones tests/test_plants.py plants
+    faults under), its error v."""
+    from evade.check.prove import ArcCheck
+    return lambda v: ArcCheck("c", "arc", 0.0, v, name, scale=1.0).passes
 
 
 def _cone(kind):
@@ -167,11 +169,11 @@ def _macro(v):
 # (gate, kind) -> [(site, passes(value))]; every kind a gate names has its sites here
 SITES = {
     ("unseen_cell", "delay"): [("cells unseen", _unseen("delay")),
-                               ("cell plant", _plant("unseen_cell")),
+                               ("cell check", _arc_check("unseen_cell")),
                                ("spec", _spec_row("proof.cells.unseen", "unseen_worst_pct"))],
     ("unseen_cell", "transition"): [("cells unseen", _unseen("transition")),
-                                    ("cell plant", _plant("unseen_cell"))],
-    ("timed_path", "delay"): [("macro proof", _macro), ("path plant", _plant("timed_path")),
+                                    ("cell check", _arc_check("unseen_cell"))],
+    ("timed_path", "delay"): [("macro proof", _macro), ("path check", _arc_check("timed_path")),
                               ("spec", _spec_row("proof.macros.w8", "worst_delay_pct"))],
     ("shipped_plain", "delay"): [("cells shipped", _shipped("delay", "shipped_plain")),
                                  ("spec", _spec_row("proof.shipped.plain",
@@ -206,7 +208,7 @@ SITES = {
     ("readers_silent", "sdf"): [("spec", _spec_row("ci.sta_reads", "ci.sta_lines.macro"))],
     ("readers_silent", "spef"): [("spine", _spine("spef_read_lines")),
                                  ("spec", _spec_row("ci.sta_reads_spef",
-                                                      "ci.sta_lines.spef"))],
+                                                      "ci.sta_lines.spef.magic"))],
     ("yosys_maps", "liberty"): [("spec", _spec_row("ci.yosys_maps",
                                                      "ci.yosys_failed.cells"))],
 }
@@ -214,10 +216,14 @@ SITES.update({(k, "layout"): [("spine", _spine(k))] for k in SPINE_CHECKS
               if k != "spef_read_lines"})
 SITES[("drc_errors", "layout")].append(("spec", _spec_row("layout.ci", "layout.drc_errors")))
 SITES[("lvs_match", "layout")].append(("spec", _spec_row("layout.ci", "layout.lvs_match")))
-SITES[("drc_plant_errors", "layout")].append(
-    ("spec", _spec_row("layout.ci", "layout.plant.drc_errors")))
-SITES[("lvs_miswire_match", "layout")].append(
-    ("spec", _spec_row("layout.ci", "layout.plant.lvs_match")))
+# the plants are tests (tests/test_layout.py), not spine checks: their gates' sites are the rows
+SITES[("drc_plant_errors", "layout")] = [
+    ("spec", _spec_row("layout.ci", "layout.plant.drc_errors"))]
+SITES[("lvs_miswire_match", "layout")] = [
+    ("spec", _spec_row("layout.ci", "layout.plant.lvs_match"))]
+SITES[("spef_plant_named", "layout")] = [
+    ("spec", _spec_row("layout.ci", "layout.plant.spef_named")),
+    ("spec", _spec_row("ci.sta_reads_spef", "ci.sta_cut_named.magic"))]
 
 
 def test_every_kind_of_every_gate_has_a_site():
@@ -260,16 +266,14 @@ def test_worst_against_median():
 
 
 def test_cell_against_path():
-    """The same 7 % error is a caught cell plant and a missed path plant."""
-    from evade.check.plants import PlantResult
+    """The same 7 % error leaves a cell check's gate and stays inside a path check's."""
+    from evade.check.prove import ArcCheck
     for v in (0.07, -0.07):
-        assert PlantResult("p", "arc", 0.0, v, "unseen_cell", scale=1.0).caught
-        assert not PlantResult("p", "arc", 0.0, v, "timed_path", scale=1.0).caught
-    # a failed run is never a catch; a row kept before gates still reads
-    assert not PlantResult("p", "arc", 1.0, math.nan, "unseen_cell").caught
-    old = PlantResult.from_row({"name": "p", "arc": "a", "clean": 1.0, "planted": 1.2,
-                                "tolerance": 0.05, "scale": None})
-    assert old.gate == "unseen_cell" and old.caught
+        assert ArcCheck("c", "arc", 0.0, v, "unseen_cell", scale=1.0).outside
+        assert not ArcCheck("c", "arc", 0.0, v, "timed_path", scale=1.0).outside
+    # a failed run is neither within its gate nor outside it by value (never a catch)
+    nan = ArcCheck("c", "arc", 1.0, math.nan, "unseen_cell")
+    assert not nan.passes and not nan.outside
 
 
 def test_every_gate_is_used():
@@ -328,13 +332,17 @@ def test_ci_time_gate(tmp_path):
 
 
 def test_drc_and_lvs_gates():
-    """DRC 0 passes and 1 fails; an LVS match passes and a mismatch fails; the plants the
-    other way round."""
+    """DRC 0 passes and 1 fails; an LVS match passes and a mismatch fails; the plants (tests
+    on copies, not spine checks) the other way round."""
     from evade.layout.spine import failed_checks
     good = {k: g.bound for k, g in SPINE_CHECKS.items()}
     for key, bad in (("drc_errors", 1), ("klayout_drc_errors", 1), ("route_drc", 1),
-                     ("lvs_match", 0), ("drc_plant_errors", 0), ("lvs_miswire_match", 1)):
+                     ("lvs_match", 0)):
         assert [x.split(" = ")[0] for x in failed_checks(dict(good, **{key: bad}))] == [key]
+    assert not {"drc_plant_errors", "lvs_miswire_match", "spef_plant_named"} & set(SPINE_CHECKS)
+    for key, caught, missed in (("drc_plant_errors", 1, 0), ("lvs_miswire_match", 0, 1),
+                                ("spef_plant_named", 1, 0)):
+        assert GATES[key].passes(caught) and not GATES[key].passes(missed), key
     assert failed_checks(good) == []
     assert [x.split(" = ")[0] for x in failed_checks({k: v for k, v in good.items()
                                                       if k != "lvs_match"})] == ["lvs_match"]

@@ -1,18 +1,160 @@
 """The layout spine in CI (issue 17): the 8-bit (1,2,4) p1 adder placed and routed
 bit-sliced, DRC, extraction, LVS, both SPEF read by OpenSTA, STA against ngspice on the
-extracted netlists; every check with its planted miss."""
+extracted netlists. Every check has its planted miss here, not in the product: a deliberate
+test bug applied to a copy of the artifact the spine produced (the routed DEF, the schematic,
+each SPEF), then the product's own check run on that copy."""
+import re
+from pathlib import Path
+
 import pytest
 
+from evade import EvadeError
 from evade.layout.spine import CHECKS, adder_point, failed_checks, run_spine
+from evade.spec.gates import GATES
+
+PLANTS = Path(__file__).parent / "cases" / "plants"
+# the net the SPEF plants remove or break: a level-2 lateral net of the 8-bit adders
+CUT_NET = "G2_4"
+SPEFS = ("magic", "openrcx")
 
 
 @pytest.fixture(scope="module")
-def spine(kit, main_job, tmp_path_factory):
+def item(kit, main_job):
     from evade.sizing.run import load_fits
-    it = adder_point(kit, load_fits(main_job / "effort_fits.json"), 8, (1, 2, 4), "p1")
-    return run_spine(kit, it, tmp_path_factory.mktemp("layout") / it.cell,
+    return adder_point(kit, load_fits(main_job / "effort_fits.json"), 8, (1, 2, 4), "p1")
+
+
+@pytest.fixture(scope="module")
+def spine(kit, item, tmp_path_factory):
+    return run_spine(kit, item, tmp_path_factory.mktemp("layout") / item.cell,
                      progress=False, spice_launches="sta")
 
+
+# ---- the plants: deliberate test bugs, each applied to a copy of a spine artifact ----------
+
+def with_plant_def(def_text: str, plant: Path) -> str:
+    """Deliberate test bug: the DEF with the plant file's special nets (its lines that are
+    not comments) added to SPECIALNETS, the count raised. Magic DRC must catch them."""
+    if not re.search(r"^UNITS DISTANCE MICRONS 1000 ;$", def_text, re.M):
+        raise EvadeError("the plant's coordinates are DEF units at 1000 per micron")
+    nets = [ln for ln in plant.read_text().splitlines() if ln.strip() and not ln.startswith("#")]
+    m = re.search(r"^SPECIALNETS (\d+) ;$", def_text, re.M)
+    end = def_text.find("\nEND SPECIALNETS")
+    if not m or end < 0:
+        raise EvadeError("no SPECIALNETS section in the DEF")
+    out = def_text[:end] + "\n" + "\n".join(nets) + def_text[end:]
+    return out.replace(m.group(0), f"SPECIALNETS {int(m.group(1)) + len(nets)} ;", 1)
+
+
+def pick_two_inputs(adder) -> tuple[str, str, str]:
+    """(instance, pin, pin): two inputs of one instance on different nets. A1/B1 first (a
+    series and a parallel input: no symmetry of the cell hides the swap)."""
+    fallback = None
+    for inst, d in sorted(adder.cells()):
+        pins = {p: n for p, n in d["pins"].items() if p != d["out_pin"]}
+        if pins.get("A1") and pins.get("B1") and pins["A1"] != pins["B1"]:
+            return inst, "A1", "B1"
+        ins = sorted(pins)
+        for i, p in enumerate(ins):
+            for q in ins[i + 1:]:
+                if fallback is None and pins[p] != pins[q]:
+                    fallback = (inst, p, q)
+    if fallback is None:
+        raise EvadeError("no instance with two inputs on different nets")
+    return fallback
+
+
+def swap_pins(text: str, inst: str, cell_ports, p1: str, p2: str) -> str:
+    """Deliberate test bug: the SPICE text with the nets on pins p1 and p2 of instance X<inst>
+    swapped (pins in `cell_ports` order). Netgen LVS must not match it."""
+    i, j = cell_ports.index(p1) + 1, cell_ports.index(p2) + 1
+    out, done = [], False
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        tok = line.split()
+        if tok and tok[0] == f"X{inst}":
+            tok[i], tok[j] = tok[j], tok[i]
+            line, done = " ".join(tok), True
+        out.append(line)
+    if not done:
+        raise EvadeError(f"instance X{inst} not in the schematic")
+    return "\n".join(out) + "\n"
+
+
+def _spef_key(text: str, net: str) -> str:
+    """net's name on its *D_NET line: its *NAME_MAP index if the SPEF has one."""
+    for idx, name in re.findall(r"^(\*\d+)\s+(\S+)\s*$", text, re.M):
+        if name.replace("\\", "") == net:
+            return idx
+    return net
+
+
+def cut_net(text: str, net: str) -> str:
+    """Deliberate test bug: the SPEF text without net's *D_NET block. OpenSTA must leave net,
+    and only it, unannotated; the missing-net check must name it, and only it."""
+    key = _spef_key(text, net)
+    out, n = re.subn(rf"^\*D_NET {re.escape(key)} .*?^\*END[ \t]*\n?", "", text,
+                     flags=re.M | re.S)
+    if n != 1:
+        raise EvadeError(f"net {net} ({key}) has {n} *D_NET blocks")
+    return out
+
+
+def break_line(text: str, net: str) -> str:
+    """Deliberate test bug: the SPEF text with net's *D_NET line cut short (its total
+    capacitance gone). OpenSTA's read must print (a syntax error)."""
+    key = _spef_key(text, net)
+    out, n = re.subn(rf"^(\*D_NET {re.escape(key)}) \S+[ \t]*$", r"\1", text, flags=re.M)
+    if n != 1:
+        raise EvadeError(f"net {net} ({key}) has {n} *D_NET lines")
+    return out
+
+
+def test_plant_edits_on_small_texts():
+    """The edit functions change what they say and nothing else."""
+    def_text = ("VERSION 5.8 ;\nUNITS DISTANCE MICRONS 1000 ;\nSPECIALNETS 2 ;\n"
+                "- VGND ( * VGND ) + USE GROUND ;\n- VPWR ( * VPWR ) + USE POWER ;\n"
+                "END SPECIALNETS\nNETS 0 ;\nEND NETS\nEND DESIGN\n")
+    plant = PLANTS / "layout_drc_met1_sliver.def"
+    assert plant.read_text().startswith("# deliberate test bug")
+    out = with_plant_def(def_text, plant)
+    assert "SPECIALNETS 3 ;\n" in out and "SPECIALNETS 2" not in out
+    assert ("+ USE POWER ;\n- evade_test_sliver + ROUTED met1 100 ( 500 550 ) ( 600 550 ) ;\n"
+            "END SPECIALNETS\n") in out
+    assert out.replace("SPECIALNETS 3", "SPECIALNETS 2").replace(
+        "- evade_test_sliver + ROUTED met1 100 ( 500 550 ) ( 600 550 ) ;\n", "") == def_text
+    with pytest.raises(EvadeError, match="1000 per micron"):
+        with_plant_def(def_text.replace("1000", "2000"), plant)
+
+    schem = ("* adder\n.subckt top a_0 a_1 b_0 cin s_0 cout VPWR VGND\n"
+             "XI1 a_0 b_0 VGND VGND VPWR VPWR G0_1 cell_nand2\n"
+             "XI2 G0_1 a_1\n+ cin VGND VGND VPWR VPWR s_0 cell_a21oi\n.ends top\n")
+    ports = ["A1", "A2", "B1", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    assert "XI2 cin a_1 G0_1 VGND VGND VPWR VPWR s_0 cell_a21oi" in swap_pins(
+        schem, "I2", ports, "A1", "B1")
+    with pytest.raises(EvadeError):
+        swap_pins(schem, "nope", ports, "A1", "B1")
+    from types import SimpleNamespace
+    cells = [("X1", {"pins": {"A": "n1", "B": "n1", "Y": "o"}, "out_pin": "Y"}),
+             ("X2", {"pins": {"A": "n1", "B": "n2", "Y": "o2"}, "out_pin": "Y"}),
+             ("X3", {"pins": {"A1": "p", "A2": "q", "B1": "r", "Y": "o3"}, "out_pin": "Y"})]
+    assert pick_two_inputs(SimpleNamespace(cells=lambda: cells)) == ("X3", "A1", "B1")
+    assert pick_two_inputs(SimpleNamespace(cells=lambda: cells[:2])) == ("X2", "A", "B")
+    with pytest.raises(EvadeError):
+        pick_two_inputs(SimpleNamespace(cells=lambda: cells[:1]))
+
+    ours = ("*C_UNIT 1 FF\n\n*D_NET G2_4 1.5\n*CONN\n*I u1:Y O\n*CAP\n1 u1:Y 1.5\n*END\n\n"
+            "*D_NET G2_40 0.5\n*CONN\n*I u2:Y O\n*END\n")
+    assert cut_net(ours, "G2_4") == "*C_UNIT 1 FF\n\n\n*D_NET G2_40 0.5\n*CONN\n*I u2:Y O\n*END\n"
+    assert break_line(ours, "G2_4") == ours.replace("*D_NET G2_4 1.5\n", "*D_NET G2_4\n")
+    rcx = ("*C_UNIT 1 PF\n*NAME_MAP\n*1 G2_40\n*2 G2_4\n\n*D_NET *1 0.0005\n*END\n\n"
+           "*D_NET *2 0.0015\n*CONN\n*END\n")
+    assert cut_net(rcx, "G2_4") == rcx.replace("*D_NET *2 0.0015\n*CONN\n*END\n", "")
+    assert break_line(rcx, "G2_4") == rcx.replace("*D_NET *2 0.0015", "*D_NET *2")
+    with pytest.raises(EvadeError):
+        cut_net(rcx, "G9_9")
+
+
+# ---- the spine's checks, and each plant caught by the same check on a copy -------------------
 
 def test_spine_checks_hold(spine, evidence):
     """DRC 0, LVS match, no cell moved off its bit column, the netlist kept, both SPEF read
@@ -25,22 +167,87 @@ def test_spine_checks_hold(spine, evidence):
     assert failed_checks(spine["checks"]) == []
 
 
-def test_planted_drc_sliver_is_caught(spine, evidence):
-    """A 0.1 um met1 square (below met1's width and area rules) gives DRC errors there."""
-    evidence.record("layout.plant.drc_errors", spine["checks"]["drc_plant_errors"])
-    assert spine["checks"]["drc_plant_errors"] >= 1
-    assert {"met1.1", "met1.6"} & set(spine["checks"]["drc_plant_kinds"])
+def test_planted_drc_sliver_is_caught(kit, spine, tmp_path, evidence):
+    """A copy of the routed DEF with a 0.1 um met1 square (below met1's width and area rules),
+    through the spine's Magic DRC: errors, met1's rules named and no other layer's (the
+    original gave 0)."""
+    from evade.layout import magic as MAG
+    src = Path(spine["artifacts"]["def_path"])
+    planted = tmp_path / src.name
+    planted.write_text(with_plant_def(src.read_text(), PLANTS / "layout_drc_met1_sliver.def"))
+    r = MAG.drc(kit, spine["top"], planted, tmp_path)
+    other = [x for x in r["rules"] if not x.startswith("met1.")]
+    evidence.record("layout.plant.drc_errors", r["errors"])
+    evidence.record("layout.plant.drc_other_rules", len(other))
+    assert spine["checks"]["drc_errors"] == 0
+    assert GATES["drc_plant_errors"].passes(r["errors"]), r
+    assert {"met1.1", "met1.6"} & set(r["rules"]) and other == [], r["rules"]
 
 
-def test_planted_lvs_miswire_is_caught(spine, evidence):
-    evidence.record("layout.plant.lvs_match", spine["checks"]["lvs_miswire_match"])
-    assert spine["checks"]["lvs_match"] == 1 and spine["checks"]["lvs_miswire_match"] == 0
+def test_planted_lvs_swap_is_caught(kit, item, spine, tmp_path, evidence):
+    """A copy of the schematic the spine's LVS matched, two input nets of one instance swapped,
+    through the same Netgen LVS against the same layout netlist: no match."""
+    from evade.layout import lvs as LVS
+    art = spine["artifacts"]
+    src = Path(art["schematic"])
+    inst, p, q = pick_two_inputs(item.adder)
+    cell = dict(item.adder.cells())[inst]["cell"]
+    planted = tmp_path / src.name
+    planted.write_text(swap_pins(src.read_text(), inst, list(kit.subckt_ports(cell)), p, q))
+    r = LVS.netgen(kit, spine["top"], art["lvs_netlist"], planted, tmp_path)
+    evidence.record("layout.plant.lvs_match", int(r["match"]))
+    assert spine["checks"]["lvs_match"] == 1
+    assert GATES["lvs_miswire_match"].passes(int(r["match"])), (inst, p, q, r["result"])
 
 
-def test_planted_spef_net_removed_is_named(spine, evidence):
-    plant = spine["spef_plant"]
-    evidence.record("layout.plant.spef_named", int(plant["named"]))
-    assert plant["missing"] == [plant["net"]]
+def test_every_spef_written_is_read_silently(spine, evidence):
+    """Every SPEF file the spine wrote is one OpenSTA read, and each read printed nothing."""
+    art = spine["artifacts"]
+    written = {p.resolve() for p in Path(art["work"]).rglob("*.spef")}
+    read = {Path(p).resolve() for p in art["spefs"].values()}
+    evidence.record("ci.spef_unread", len(written - read))
+    for tag, r in spine["reads"].items():
+        evidence.record(f"ci.sta_lines.spef.{tag}", r["lines_printed"])
+    assert set(spine["reads"]) == set(SPEFS) and written == read
+    for tag, r in spine["reads"].items():
+        assert GATES["readers_silent"].passes(r["lines_printed"]), (tag, r["printed"])
+        assert r["unannotated"] == 0, (tag, r["unannotated_nets"])
+
+
+@pytest.mark.parametrize("tag", SPEFS)
+def test_planted_spef_net_removed_is_named(kit, spine, tmp_path, evidence, tag):
+    """A copy of the SPEF without one lateral net: OpenSTA's read leaves that net, and only it,
+    unannotated, and the missing-net check names it, and only it (none on the original)."""
+    from evade.layout.spef import spef_missing_nets
+    from evade.layout.sta import read_spef_check
+    art = spine["artifacts"]
+    src, verilog = Path(art["spefs"][tag]), Path(art["verilog"])
+    planted = tmp_path / src.name
+    planted.write_text(cut_net(src.read_text(), CUT_NET))
+    supplies = {kit.layout["power_net"], kit.layout["ground_net"]}
+    missing = spef_missing_nets(planted, verilog, supplies)
+    r = read_spef_check(kit, verilog, spine["top"], planted, tmp_path, tag=f"cut_{tag}")
+    evidence.record(f"ci.sta_cut_named.{tag}", int(r["unannotated_nets"] == [CUT_NET]))
+    if tag == "magic":
+        evidence.record("layout.plant.spef_named", int(missing == [CUT_NET]))
+    assert spef_missing_nets(src, verilog, supplies) == []
+    assert missing == [CUT_NET]
+    assert r["unannotated_nets"] == [CUT_NET], (r["unannotated_nets"], r["printed"])
+
+
+@pytest.mark.parametrize("tag", SPEFS)
+def test_planted_spef_line_broken_makes_opensta_print(kit, spine, tmp_path, evidence, tag):
+    """A copy of the SPEF with one *D_NET line cut short: OpenSTA's read prints (the check of
+    lines printed fails), never a silent pass."""
+    from evade.layout.sta import read_spef_check
+    art = spine["artifacts"]
+    src = Path(art["spefs"][tag])
+    planted = tmp_path / src.name
+    planted.write_text(break_line(src.read_text(), CUT_NET))
+    r = read_spef_check(kit, Path(art["verilog"]), spine["top"], planted, tmp_path,
+                        tag=f"broken_{tag}")
+    evidence.record(f"ci.sta_lines.spef_broken.{tag}", r["lines_printed"])
+    assert not GATES["readers_silent"].passes(r["lines_printed"]), r["printed"]
 
 
 def test_extracted_wires_slow_every_arrival(spine, evidence):

@@ -1,5 +1,5 @@
-"""Pure-Python parts of the Magic / Netgen / KLayout layout steps: name mapping, miswiring,
-report parsing (no tool runs here)."""
+"""Pure-Python parts of the Magic / Netgen / KLayout layout steps: name mapping, report
+parsing (no tool runs here; the plants' edit functions are in tests/test_layout.py)."""
 from types import SimpleNamespace
 
 import pytest
@@ -49,23 +49,6 @@ def test_rename_nets_only_in_the_top():
     assert "XI2 G0_1 a[1] cin VGND VGND VPWR VPWR s[0] cell_a21oi" in out   # joined
     assert "XJ a_0 x cell_inv" in out                                        # other subckt
     assert magic.spice_ports(out, "top")[:2] == ["a[0]", "a[1]"]
-
-
-def test_swap_pins_and_pick():
-    ports = ["A1", "A2", "B1", "VGND", "VNB", "VPB", "VPWR", "Y"]
-    out = lvs.swap_pins(SCHEM, "I2", ports, "A1", "B1")
-    assert "XI2 cin a_1 G0_1 VGND VGND VPWR VPWR s_0 cell_a21oi" in out
-    with pytest.raises(EvadeError):
-        lvs.swap_pins(SCHEM, "nope", ports, "A1", "B1")
-    cells = [("X1", {"pins": {"A": "n1", "B": "n1", "Y": "o"}, "out_pin": "Y"}),
-             ("X2", {"pins": {"A": "n1", "B": "n2", "Y": "o2"}, "out_pin": "Y"}),
-             ("X3", {"pins": {"A1": "p", "A2": "q", "B1": "r", "Y": "o3"}, "out_pin": "Y"})]
-    adder = SimpleNamespace(cells=lambda: cells)
-    assert lvs.pick_miswire(adder) == ("X3", "A1", "B1")
-    adder = SimpleNamespace(cells=lambda: cells[:2])
-    assert lvs.pick_miswire(adder) == ("X2", "A", "B")
-    with pytest.raises(EvadeError):
-        lvs.pick_miswire(SimpleNamespace(cells=lambda: cells[:1]))
 
 
 REPORT_OK = """Subcircuit summary:

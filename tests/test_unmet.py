@@ -46,8 +46,8 @@ def test_spec_covers_the_whole_specification():
     assert {"Effort fits", "Generator", "Sizing", "Decks", "Views", "Proof", "Planted faults",
             "CI", "Next release", "Beyond"} <= groups
     ids = {r["id"] for r in rows}
-    from evade.check.plants import PLANTS
-    assert {f"plant.{p}" for p in PLANTS} <= ids          # a new plant needs its row
+    from plants import NAMES       # tests/plants.py, the deliberate test bugs
+    assert {f"plant.{p}" for p in NAMES} <= ids           # a new plant needs its row
     for w in (8, 16, 32):
         assert {f"sizing.w{w}", f"views.w{w}.liberty", f"views.w{w}.verilog",
                 f"views.w{w}.sdf", f"views.w{w}.datasheet", f"decks.w{w}"} <= ids

@@ -1,4 +1,6 @@
-"""`evade prove`: planted faults (the full proof run is being built, see reports/proof.md)."""
+"""`evade prove`: the macros at unseen points and under random legal vectors; `evade unmet`;
+`evade cone-check`. Planted faults are no part of the product: tests/test_plants.py plants
+them into copies of artifacts and runs the checks of evade/check/prove.py on them."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -9,10 +11,6 @@ FITS = Path("out") / "effort_fits.json"
 
 
 @click.command("prove")
-@click.option("--plant", "plants", multiple=True,
-              help="Plant one fault by name and require its check to catch it (repeatable); "
-                   "'all' plants every registered fault.")
-@click.option("--list", "list_only", is_flag=True, help="List the registered plants.")
 @click.option("--fits", type=click.Path(path_type=Path), default=FITS, show_default=True)
 @click.option("--build", type=click.Path(path_type=Path), default=Path("build") / "prove",
               show_default=True)
@@ -28,7 +26,6 @@ FITS = Path("out") / "effort_fits.json"
 @click.option("--jobs", "-j", type=int, default=None)
 @click.option("--report", type=click.Path(path_type=Path), default=Path("reports/proof.md"),
               show_default=True)
-@click.option("--no-plants", is_flag=True, help="Skip the planted faults in the proof run.")
 @click.option("--reuse-logs", is_flag=True,
               help="Read back sessions whose identical deck already ran to the end in BUILD.")
 @click.option("--decks-results", type=click.Path(path_type=Path),
@@ -43,40 +40,19 @@ FITS = Path("out") / "effort_fits.json"
                    "points: no delay may exceed its table by more than 5 %.")
 @click.option("--seed", type=int, default=1, show_default=True,
               help="Seed of the --random draws.")
-def prove(plants, list_only, fits, build, widths, fos, points, out, jobs, report, no_plants,
-          reuse_logs, decks_results, cells_summary, n_random, seed):
-    """Prove the macros against direct transistor runs at unseen points and plant faults.
-
-    With --plant NAME only that plant runs; it fails unless each plant pushes a checked
-    delay outside its tolerance on its arc."""
+def prove(fits, build, widths, fos, points, out, jobs, report, reuse_logs, decks_results,
+          cells_summary, n_random, seed):
+    """Prove the macros against direct transistor runs at points their tables never saw
+    (and, with --random, under random legal sensitising vectors)."""
     from evade import EvadeError
     from evade.spec.evidence import git_state
-    from evade.check.plants import PLANTS, run_plant
     from evade.kit import Kit
     state = git_state()
-    if list_only:
-        for name, p in PLANTS.items():
-            click.echo(f"{name:<18} tol {100 * p['tolerance']:.0f}%  {p['doc']}")
-        return
     kit = Kit()
-    results_all, missed = [], []
-    names = (list(PLANTS) if "all" in plants else list(plants)) if plants else \
-        ([] if no_plants else list(PLANTS))
-    for name in names:
-        results = run_plant(name, kit, fits, build / "plants" / name)
-        for r in results:
-            click.echo(r.line())
-        results_all += results
-        if not any(r.caught for r in results):
-            missed.append(name)
-    if plants:
-        if missed:
-            raise EvadeError(f"planted fault(s) not caught: {', '.join(missed)}")
-        click.echo(f"{len(names)} plant(s), all caught")
-        return
     from evade.atomic import write_text
     import numpy as np
     from evade.spec.gates import RANDOM_EXCESS, TIMED_PATH
+    from evade.cells.validate import worst_of
     from evade.check.prove import macro_random, macro_unseen, macro_within, random_within
     from evade.sizing.run import load_fits
     from evade.spice import render
@@ -103,33 +79,28 @@ def prove(plants, list_only, fits, build, widths, fos, points, out, jobs, report
                               reuse=reuse_logs)
             rnd = dict(n=n_random, seed=seed, sessions=rr["sessions"], wall=rr["wall_s"],
                        macros=sorted(rr["macros"].items()), tol=RANDOM_EXCESS.bound,
-                       worst=max(m["worst_excess"] for m in rr["macros"].values()),
+                       worst=worst_of(m["worst_excess"] for m in rr["macros"].values()),
                        n_ok=sum(random_within(m) for m in rr["macros"].values()))
         sections.append(dict(random=rnd,
             width=width, sessions=r["sessions"], wall=r["wall_s"], macros=macros,
-            worst=max(abs(m["worst_delay"][0]) for _, m in macros),
+            worst=worst_of(abs(m["worst_delay"][0]) for _, m in macros),
             n_ok=sum(macro_within(m) for _, m in macros),
             adders=len({name.rsplit("_p", 1)[0] for name, _ in macros}),
             points=points or "all six"))
     grid = ", ".join(f"{k}" for k in ("slew midpoints", "load midpoints"))
     # the measured part, kept so `evade prove-report` can re-render once the other runs land
-    import dataclasses
     import json
-    # one section per width: a run of some widths keeps the kept sections of the others, and
-    # the kept plants when it plants nothing (each section says its own run)
+    # one section per width: a run of some widths keeps the kept sections of the others
+    # (each section says its own run)
     kept = json.loads((build / "proof.json").read_text()) if (build / "proof.json").exists() \
-        else {"sections": [], "plants": []}
+        else {"sections": []}
     merged = sorted([x for x in kept["sections"] if x["width"] not in widths] + sections,
                     key=lambda x: x["width"])
-    plant_rows = [dataclasses.asdict(r) for r in results_all] if names else kept["plants"]
-    from evade.check.plants import PlantResult
     write_text(build / "proof.json", json.dumps(
-        {"widths": [x["width"] for x in merged], "sections": merged, "plants": plant_rows},
-        default=float))
+        {"widths": [x["width"] for x in merged], "sections": merged}, default=float))
     write_text(report, render("proof.md.j2", widths=[x["width"] for x in merged], grid=grid,
                               sections=json.loads(json.dumps(merged, default=float)),
                               tol=TIMED_PATH.bound,
-                              plants=[PlantResult.from_row(r) for r in plant_rows],
                               **other_results(decks_results, cells_summary)))
     from evade.spec.evidence import write_summary
     for sec in sections:
@@ -140,7 +111,7 @@ def prove(plants, list_only, fits, build, widths, fos, points, out, jobs, report
         write_summary(report, {
             "macros_proved": len(sec["macros"]), "macros_within": sec["n_ok"],
             "adders": sec["adders"], "worst_delay_pct": 100 * sec["worst"],
-            "worst_transition_pct": 100 * max(abs(m["worst_transition"][0])
+            "worst_transition_pct": 100 * worst_of(abs(m["worst_transition"][0])
                                               for _, m in sec["macros"]),
             "sessions": sec["sessions"], "wall_s": sec["wall"],
             **({"random_worst_excess_pct": 100 * sec["random"]["worst"],
@@ -171,8 +142,6 @@ def prove(plants, list_only, fits, build, widths, fos, points, out, jobs, report
             click.echo(f"{name:<26} {100 * m['worst_excess']:>+22.1f} "
                        f"{100 * m['median_slack']:>15.1f}  {m['worst'][0]} {m['worst'][1]}")
         bad_random += len(sec["random"]["macros"]) - sec["random"]["n_ok"]
-    if missed:
-        raise EvadeError(f"planted fault(s) not caught: {', '.join(missed)}")
     if n_ok < n_all:
         raise EvadeError(f"{n_all - n_ok} macro(s) outside {TIMED_PATH.pct:.0f} % "
                          f"at unseen points (see {report})")
@@ -196,7 +165,6 @@ def prove_report(build, report, decks_results, cells_summary):
     import json
     from evade import EvadeError
     from evade.atomic import write_text
-    from evade.check.plants import PlantResult
     from evade.spec.gates import TIMED_PATH
     from evade.spice import render
     src = Path(build) / "proof.json"
@@ -205,7 +173,6 @@ def prove_report(build, report, decks_results, cells_summary):
     d = json.loads(src.read_text())
     write_text(report, render("proof.md.j2", widths=d["widths"], grid="slew midpoints, load "
                               "midpoints", sections=d["sections"], tol=TIMED_PATH.bound,
-                              plants=[PlantResult.from_row(r) for r in d["plants"]],
                               **other_results(decks_results, cells_summary)))
     click.echo(f"wrote {report}")
 
@@ -295,6 +262,7 @@ def cone_check_cmd(width, fo_text, point, grid, fits, build, report, jobs, reuse
     or 1 % (transition, capacitance)."""
     from evade import EvadeError
     from evade.atomic import write_text
+    from evade.cells.validate import worst_of
     from evade.check import cone as CC
     from evade.spec.evidence import git_state, write_summary
     from evade.spec.gates import CONE_DELAY, CONE_TRANSITION
@@ -329,7 +297,7 @@ def cone_check_cmd(width, fo_text, point, grid, fits, build, report, jobs, reuse
     write_text(report, render("cone_report.md.j2", command=command, results=results,
                               depth=CONE_DEPTH, delay_bound=CONE_DELAY.bound,
                               trans_bound=CONE_TRANSITION.bound))
-    worst = {k: max(abs(r["worst"][k][0]) for r in results if k in r["worst"])
+    worst = {k: worst_of(abs(r["worst"][k][0]) for r in results if k in r["worst"])
              for k in ("delay", "transition")}
     write_summary(report, {
         "delay_worst_pct": 100 * worst["delay"], "transition_worst_pct": 100 * worst["transition"],

@@ -66,39 +66,6 @@ def rename_nets(text: str, subckt: str, rename) -> str:
     return "\n".join(out) + "\n"
 
 
-def pick_miswire(adder) -> tuple[str, str, str]:
-    """(instance, pin, pin): two inputs of one instance on different nets. A1/B1 first (a
-    series and a parallel input: no symmetry of the cell hides the swap)."""
-    fallback = None
-    for inst, d in sorted(adder.cells()):
-        pins = {p: n for p, n in d["pins"].items() if p != d["out_pin"]}
-        if pins.get("A1") and pins.get("B1") and pins["A1"] != pins["B1"]:
-            return inst, "A1", "B1"
-        ins = sorted(pins)
-        for i, p in enumerate(ins):
-            for q in ins[i + 1:]:
-                if fallback is None and pins[p] != pins[q]:
-                    fallback = (inst, p, q)
-    if fallback is None:
-        raise EvadeError("no instance with two inputs on different nets to miswire")
-    return fallback
-
-
-def swap_pins(text: str, inst: str, cell_ports, p1: str, p2: str) -> str:
-    """Swap the nets on pins p1 and p2 of instance X<inst> (pins in `cell_ports` order)."""
-    i, j = cell_ports.index(p1) + 1, cell_ports.index(p2) + 1
-    out, done = [], False
-    for line in _join(text).splitlines():
-        tok = line.split()
-        if tok and tok[0] == f"X{inst}":
-            tok[i], tok[j] = tok[j], tok[i]
-            line, done = " ".join(tok), True
-        out.append(line)
-    if not done:
-        raise EvadeError(f"instance X{inst} not in the schematic")
-    return "\n".join(out) + "\n"
-
-
 def parse_netgen(text: str) -> dict:
     """Netgen's verdict from its report or log: match only for 'Circuits match uniquely.'
     with no property errors; result is the text after the last 'Final result:'; devices and
@@ -113,8 +80,10 @@ def parse_netgen(text: str) -> dict:
             break
         if s:
             lines.append(s)
-    result = " ".join(lines)
-    match = result.startswith("Circuits match uniquely.") and "rror" not in result
+    # a report cut off after 'Final result:' gives no verdict, not an empty one
+    result = " ".join(lines) or None
+    match = bool(result) and result.startswith("Circuits match uniquely.") \
+        and "rror" not in result
     # the log says 'Circuit 1 contains N devices, ...', the report 'Number of devices: N |...'
     dev = re.findall(r"(?:Circuit 1 contains (\d+) devices, Circuit 2 contains (\d+) devices"
                      r"|Number of devices: (\d+)\s*\|Number of devices: (\d+))", text)
@@ -126,9 +95,9 @@ def parse_netgen(text: str) -> dict:
                 devices=dev[-1] if dev else None, nets=nets[-1] if nets else None)
 
 
-def schematic(kit, adder, top: str, layout_ports, miswire: bool = False) -> tuple[str, tuple]:
+def schematic(kit, adder, top: str, layout_ports) -> str:
     """The adder's SPICE as `top`, with the kit's cell subckts included and nets in the
-    layout's names; miswire swaps two input nets of one instance (a planted LVS error)."""
+    layout's names."""
     text = adder.spice(name=top)
     ports = spice_ports(text, top)
     buses, supplies = bus_names(layout_ports), supply_map(kit, ports)
@@ -137,26 +106,23 @@ def schematic(kit, adder, top: str, layout_ports, miswire: bool = False) -> tupl
     if got != want:
         raise EvadeError(f"schematic ports {sorted(got - want)} not in the layout, layout "
                          f"ports {sorted(want - got)} not in the schematic")
-    what = None
-    if miswire:
-        what = pick_miswire(adder)
-        cell = dict(adder.cells())[what[0]]["cell"]
-        text = swap_pins(text, what[0], list(kit.subckt_ports(cell)), what[1], what[2])
-    return f".include {kit.path('cell_spice')}\n" + text, what
+    return f".include {kit.path('cell_spice')}\n" + text
 
 
-def lvs(kit, adder, top: str, layout_netlist: Path, work: Path, miswire: bool = False) -> dict:
-    """Netgen LVS of Magic's LVS netlist (subckt `top`) against the adder: match, the step,
-    the report, the schematic written, and the miswired (instance, pin, pin) if any."""
-    name = "lvs_miswired" if miswire else "lvs"
-    work = Path(work).resolve() / name
-    layout_netlist = Path(layout_netlist).resolve()
-    ports = spice_ports(layout_netlist.read_text(), top)
-    text, what = schematic(kit, adder, top, ports, miswire)
-    sch = write_text(work / f"{top}.schematic.spice", text)
+def netgen(kit, top: str, layout_netlist: Path, schematic_path: Path, work: Path,
+           name: str = "lvs") -> dict:
+    """Netgen LVS of the layout netlist against the schematic netlist at schematic_path (both
+    with subckt `top`): match, result, devices and nets (layout, schematic), the step and
+    the report."""
+    work = Path(work).resolve()
+    layout_netlist, schematic_path = Path(layout_netlist).resolve(), Path(schematic_path).resolve()
+    for p in (layout_netlist, schematic_path):
+        if not p.is_file():
+            raise EvadeError(f"layout step {name}: no netlist {p}")
     report = work / f"{name}.report"
-    sets = {"evade_layout": layout_netlist, "evade_schematic": sch, "evade_top": top,
-            "evade_setup": kit.layout_path("netgen_setup"), "evade_report": report}
+    sets = {"evade_layout": layout_netlist, "evade_schematic": schematic_path,
+            "evade_top": top, "evade_setup": kit.layout_path("netgen_setup"),
+            "evade_report": report}
     cfg = [f"set {k} {{{v}}}" for k, v in sets.items()]
     cfg.append(f"source {{{TCL_DIR / 'layout_lvs.tcl'}}}")
     write_text(work / f"{name}_config.tcl", "\n".join(cfg) + "\n")
@@ -171,4 +137,14 @@ def lvs(kit, adder, top: str, layout_netlist: Path, work: Path, miswire: bool = 
         raise EvadeError(f"layout step {name}: no final result in {report} (log {step.log})")
     step.facts["lvs_match"] = int(verdict["match"])
     return dict(match=verdict["match"], result=verdict["result"], devices=verdict["devices"],
-                nets=verdict["nets"], step=step, report=report, schematic=sch, miswired=what)
+                nets=verdict["nets"], step=step, report=report)
+
+
+def lvs(kit, adder, top: str, layout_netlist: Path, work: Path) -> dict:
+    """Netgen LVS of Magic's LVS netlist (subckt `top`) against the adder's schematic,
+    written to work/lvs/<top>.schematic.spice: netgen's dict and the schematic's path."""
+    work = Path(work).resolve() / "lvs"
+    layout_netlist = Path(layout_netlist).resolve()
+    ports = spice_ports(layout_netlist.read_text(), top)
+    sch = write_text(work / f"{top}.schematic.spice", schematic(kit, adder, top, ports))
+    return dict(netgen(kit, top, layout_netlist, sch, work), schematic=sch)

@@ -20,7 +20,7 @@ def _run(kit, name: str, action: str, top: str, def_path: Path, work: Path,
         raise EvadeError(f"layout step {name}: no DEF {def_path}")
     sets = {"evade_tech_lef": kit.layout_path("tech_lef"), "evade_gds": kit.layout_path("gds"),
             "evade_def": Path(def_path).resolve(), "evade_top": top,
-            "evade_out_dir": work, "evade_action": action, "evade_plant": 0,
+            "evade_out_dir": work, "evade_action": action,
             "evade_power": kit.layout["power_net"], "evade_ground": kit.layout["ground_net"],
             **(extra or {})}
     cfg = [f"set {k} {{{v}}}" for k, v in sets.items()]
@@ -59,18 +59,15 @@ def rule_names(kinds: dict[str, int]) -> list[str]:
     return out
 
 
-def drc(kit, top: str, def_path: Path, work: Path, plant_sliver: bool = False) -> dict:
-    """Magic DRC, style drc(full), of the flattened routed design: errors (Magic's count),
-    kinds {rule text: error boxes}, rules (ids such as met1.1). plant_sliver paints a
-    0.1 x 0.1 um met1 square in the top first (a planted miss: met1.1 and met1.6)."""
+def drc(kit, top: str, def_path: Path, work: Path) -> dict:
+    """Magic DRC, style drc(full), of the flattened design the DEF at def_path describes:
+    errors (Magic's count), kinds {rule text: error boxes}, rules (ids such as met1.1)."""
     work = Path(work)
-    name = "drc_planted" if plant_sliver else "drc"
-    step = _run(kit, name, "drc", top, def_path, work / name,
-                {"evade_plant": int(plant_sliver)})
-    kinds = read_kinds(work / name / "drc_kinds.txt")
+    step = _run(kit, "drc", "drc", top, def_path, work / "drc")
+    kinds = read_kinds(work / "drc" / "drc_kinds.txt")
     errors = int(step.facts["drc_errors"])
     if (errors == 0) != (not kinds):
-        raise EvadeError(f"layout step {name}: Magic counts {errors} errors but lists "
+        raise EvadeError(f"layout step drc: Magic counts {errors} errors but lists "
                          f"{sum(kinds.values())} error boxes (log {step.log})")
     return dict(errors=errors, kinds=kinds, rules=rule_names(kinds), step=step)
 

@@ -62,7 +62,7 @@ def write_report(res, report: Path, command: str) -> Path:
                   dirty=state["code_dirty"], top=res["top"], adder=res["adder"],
                   point=res["point"], pl=res["placement"], picture=pic.name,
                   steps=res["steps"], checks=res["checks"], check_rows=check_rows,
-                  spef_plant=res.get("spef_plant"), cap_n=len(ratios),
+                  spefs=list(res["reads"]), cap_n=len(ratios),
                   cap_median=statistics.median(ratios), cap_min=min(ratios),
                   cap_max=max(ratios), fit_magic=res["fit_magic"],
                   fit_openrcx=res["fit_openrcx"], level_rows=level_rows, slew=SLEW_NS,

@@ -51,9 +51,6 @@ def run_spine(kit, it, work: Path, jobs=None, own_liberty=None,
     drc = MAG.drc(kit, top, pr["def_path"], work / "drc")
     steps["drc"] = drc["step"].seconds
     checks["drc_errors"] = drc["errors"]
-    plant = MAG.drc(kit, top, pr["def_path"], work / "drc_plant", plant_sliver=True)
-    checks["drc_plant_errors"] = plant["errors"]
-    checks["drc_plant_kinds"] = plant["rules"]
 
     say("[3/7] extraction and GDS (Magic); the kit's KLayout DRC deck on the GDS")
     ex = MAG.extract(kit, top, pr["def_path"], work / "extract")
@@ -68,8 +65,6 @@ def run_spine(kit, it, work: Path, jobs=None, own_liberty=None,
     lv = LVS.lvs(kit, it.adder, top, ex["lvs_netlist"], work / "lvs")
     steps["lvs"] = lv["step"].seconds
     checks["lvs_match"] = int(lv["match"])
-    bad = LVS.lvs(kit, it.adder, top, ex["lvs_netlist"], work / "lvs_miswire", miswire=True)
-    checks["lvs_miswire_match"] = int(bad["match"])
 
     say("[5/7] SPEF (ours from Magic; OpenRCX) and OpenSTA reading them")
     t0 = time.perf_counter()
@@ -77,17 +72,14 @@ def run_spine(kit, it, work: Path, jobs=None, own_liberty=None,
     spef_magic = work / f"{top}.magic.spef"
     spef_facts = SPEF.write_spef_from_magic(kit, ex["c_netlist"], verilog, top, spef_magic)
     steps["spef_write"] = time.perf_counter() - t0
-    reads = {}
-    for tag, path in (("magic", spef_magic), ("openrcx", pr["spef_openrcx"])):
-        r = STA.read_spef_check(kit, verilog, top, path, work / f"read_{tag}")
-        reads[tag] = r
+    # every SPEF written (ours, OpenRCX's), each read by OpenSTA
+    spefs = {"magic": spef_magic, "openrcx": pr["spef_openrcx"]}
+    reads = {tag: STA.read_spef_check(kit, verilog, top, path, work / f"read_{tag}")
+             for tag, path in spefs.items()}
     checks["spef_read_lines"] = sum(r["lines_printed"] for r in reads.values())
     checks["spef_unannotated"] = sum(r["unannotated"] for r in reads.values())
     caps_m, caps_r = SPEF.read_spef_caps(spef_magic), SPEF.read_spef_caps(pr["spef_openrcx"])
     cap_rows, cap_median = SPEF.compare_caps(spef_magic, pr["spef_openrcx"])
-    # planted miss: our SPEF without one lateral net must be caught, naming the net
-    spef_plant = plant_spef_miss(spef_magic, verilog, work / "spef_plant", kit)
-    checks["spef_plant_named"] = int(spef_plant["named"])
 
     say("[6/7] STA with each SPEF against ngspice on the extracted netlists")
     t0 = time.perf_counter()
@@ -96,8 +88,7 @@ def run_spine(kit, it, work: Path, jobs=None, own_liberty=None,
         libs["ours"] = [Path(x) for x in own_liberty]
     sta = {}
     for lname, lib in libs.items():
-        for sname, sp in (("none", None), ("magic", spef_magic),
-                          ("openrcx", pr["spef_openrcx"])):
+        for sname, sp in (("none", None), *spefs.items()):
             sta[(lname, sname)] = sta_arrivals(kit, verilog, top, lib, sp, work / "sta",
                                                f"{lname}_{sname}")
     steps["sta"] = time.perf_counter() - t0
@@ -128,34 +119,17 @@ def run_spine(kit, it, work: Path, jobs=None, own_liberty=None,
                 point=it.point.name, placement=pr["placement"],
                 steps=steps, checks=checks, drc_kinds=drc["kinds"], reads=reads,
                 cap_rows=cap_rows, cap_median=cap_median, spef_facts=spef_facts,
-                spef_plant=spef_plant, sta=sta, spice=spice, picture=picture,
+                sta=sta, spice=spice, picture=picture,
                 wires_magic=wires_m, wires_openrcx=wires_r, fit_magic=fit_m,
-                fit_openrcx=fit_r, facts=dict(pnr=pr["step"].facts))
+                fit_openrcx=fit_r, facts=dict(pnr=pr["step"].facts),
+                # the artifacts each check read (tests check copies of them)
+                artifacts=dict(def_path=pr["def_path"], lvs_netlist=ex["lvs_netlist"],
+                               schematic=lv["schematic"], verilog=verilog, spefs=spefs,
+                               work=work))
 
 
-# the spine's checks, figure -> gate (a planted miss must be caught)
+# the spine's checks, figure -> gate
 CHECKS = SPINE_CHECKS
-
-
-# the net the planted SPEF miss removes: a level-2 lateral net of the 8-bit adders
-PLANT_NET = "G2_4"
-
-
-def plant_spef_miss(spef: Path, verilog: Path, work: Path, kit, net: str = PLANT_NET) -> dict:
-    """Our SPEF with net's *D_NET block removed: the missing-net check must name it."""
-    import re
-    from evade.atomic import write_text
-    from evade.layout.spef import spef_missing_nets
-    text = Path(spef).read_text()
-    cut = re.sub(rf"^\*D_NET {re.escape(net)} .*?^\*END\s*$\n?", "", text, flags=re.M | re.S)
-    if cut == text:
-        raise EvadeError(f"planted SPEF miss: net {net} not in {spef}")
-    bad = Path(work) / Path(spef).name
-    write_text(bad, cut)
-    lay = kit.layout
-    missing = spef_missing_nets(bad, verilog, {lay["power_net"], lay["ground_net"]})
-    return dict(net=net, missing=missing, named=missing == [net],
-                message=f"missing-net check named {missing}")
 
 
 def failed_checks(checks: dict) -> list[str]:

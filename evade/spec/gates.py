@@ -29,7 +29,8 @@ class Gate:
     where: str                # the code that checks it
 
     def passes(self, value) -> bool:
-        if value is None:
+        # a figure is a number: text (a parsed field that was never converted) never passes
+        if value is None or isinstance(value, (str, bytes)):
             return False
         v = float(value)
         if not math.isfinite(v):
@@ -124,8 +125,10 @@ YOSYS_MAPS = _gate("yosys_maps", 0, "max", "count", ("liberty",),
                    "libraries Yosys fails to instantiate a design from",
                    "evade/views/check.py")
 
-# ---- the layout spine (issue 17): each planted miss must be caught -------------------------
-_SPINE = "evade/layout/spine.py"
+# ---- the layout spine (issue 17); each planted miss (tests/test_layout.py, on a copy of the
+# spine's artifact) must be caught --------------------------------------------------------------
+_SPINE, _PLANTS = "evade/layout/spine.py", "tests/test_layout.py"
+_PLANTED = {"drc_plant_errors", "lvs_miswire_match", "spef_plant_named"}
 for _n, _b, _s, _u, _w in (
         ("displacement_um", 0.0, "max", "um", "largest cell move from the bit-sliced plan"),
         ("netlist_mismatches", 0, "max", "count", "instances routed unlike the netlist"),
@@ -137,14 +140,14 @@ for _n, _b, _s, _u, _w in (
         ("lvs_miswire_match", 0, "max", "flag", "Netgen LVS match on the miswired schematic"),
         ("spef_unannotated", 0, "max", "count", "nets OpenSTA leaves unannotated by a SPEF"),
         ("spef_plant_named", 1, "min", "flag", "the missing-net check names the cut net")):
-    _gate(_n, _b, _s, _u, ("layout",), _w, _SPINE)
+    _gate(_n, _b, _s, _u, ("layout",), _w, _PLANTS if _n in _PLANTED else _SPINE)
 
-# the spine's checks, figure -> gate (a SPEF read is a reader's read)
+# the spine's checks, figure -> gate (a SPEF read is a reader's read); the plants' gates are
+# the tests'
 SPINE_CHECKS = {k: GATES[k] for k in ("displacement_um", "netlist_mismatches", "route_drc",
-                                      "drc_errors", "drc_plant_errors", "klayout_drc_errors",
-                                      "lvs_match", "lvs_miswire_match")}
+                                      "drc_errors", "klayout_drc_errors", "lvs_match")}
 SPINE_CHECKS["spef_read_lines"] = READERS_SILENT
-SPINE_CHECKS.update({k: GATES[k] for k in ("spef_unannotated", "spef_plant_named")})
+SPINE_CHECKS["spef_unannotated"] = GATES["spef_unannotated"]
 
 
 def gate(name: str) -> Gate:

@@ -1,8 +1,7 @@
-"""Garbled inputs that pass today in code this task may not edit (issue 26, item 1a): the
-proof's and the cone check's worst (evade/check/prove.py, cone.py), the layout readers
-(evade/layout/pnr.py, kdrc.py, lvs.py). Each
-case calls the product only; each must fail (an error, or a verdict that does not pass).
-The fixes belong to those files' owners (see the issue's report)."""
+"""Garbled inputs of the proof's and the cone check's worst (evade/check/prove.py, cone.py)
+and of the layout readers (evade/layout/pnr.py, kdrc.py, lvs.py), issue 26 item 1a. Each case
+calls the product only; each must fail (an error, or a verdict that does not pass). Each
+passed before its fix (at c9a9ed0)."""
 from __future__ import annotations
 
 import math
@@ -24,8 +23,8 @@ def _rows(excess_nan_at):
 
 @pytest.mark.parametrize("at", [0, 1, 2])
 def test_random_proof_with_a_nan_check_fails(at):
-    """random_summary takes max(rows, key=excess): a NaN row is the worst only when first,
-    and random_within then passes on the finite worst (while `over` counts the NaN)."""
+    """random_summary: a NaN excess is the worst wherever it stands (a plain max keeps it
+    only when first, and random_within would pass on the finite worst)."""
     from evade.check.prove import random_summary, random_within
     s = random_summary(_rows(at))
     assert s["over"] == 1
@@ -34,8 +33,8 @@ def test_random_proof_with_a_nan_check_fails(at):
 
 @pytest.mark.parametrize("at", [0, 1, 2])
 def test_cone_check_with_a_nan_point_fails(at):
-    """cone._worst keeps a pair when abs(e) > abs(worst): never true for a NaN, so a NaN
-    point after the first is dropped and the cone check passes."""
+    """cone._worst: a NaN point anywhere in the list reaches the gate (abs(e) > abs(worst)
+    alone is never true for a NaN, which would be dropped after the first point)."""
     from evade.check.cone import _worst, within
     pairs = [("delay", 100.1, 100.0, "a"), ("delay", 100.2, 100.0, "b")]
     pairs.insert(at, ("delay", NAN, 100.0, "nan point"))
@@ -43,14 +42,15 @@ def test_cone_check_with_a_nan_point_fails(at):
 
 
 def test_cone_check_of_nothing_fails():
-    """A cone check that compared no point (both decks without results) passes: all([])."""
+    """A cone check that compared no point (both decks without results) does not pass
+    (all([]) would)."""
     from evade.check.cone import _worst, within
     assert not within({"worst": _worst([])})
 
 
 def test_route_drc_missing_from_openroad_is_no_pass(tmp_path, monkeypatch):
-    """pnr.place_and_route reads the routing DRC count as -1 when OpenROAD's log lacks it:
-    -1 passes route_drc (max 0). A missing count must be an error or fail the check."""
+    """pnr.place_and_route with OpenROAD's log lacking the routing DRC count: an error or a
+    failed check, never the -1 that would pass route_drc (max 0)."""
     from evade.knowles import build_adder
     from evade.kit import Kit
     from evade.layout import pnr
@@ -83,7 +83,7 @@ ITEM = " <item><category>'m1.1'</category><cell>top</cell><values/></item>\n"
 
 def test_klayout_report_without_its_items_fails(tmp_path):
     """read_lyrdb: two items count 2, an empty <items/> 0 (clean); a report without its
-    <items> section also counts 0 errors (passes klayout_drc_errors) where it must fail."""
+    <items> section is an error, never 0 errors (which would pass klayout_drc_errors)."""
     from evade.layout.kdrc import read_lyrdb
     p = tmp_path / "r.lyrdb"
     p.write_text(LYRDB.format(items=" <items>\n" + ITEM * 2 + " </items>\n"))
@@ -96,8 +96,8 @@ def test_klayout_report_without_its_items_fails(tmp_path):
 
 
 def test_netgen_report_cut_after_final_result_gives_no_verdict():
-    """parse_netgen: a report cut right after 'Final result:' gives result '' (not None), so
-    netgen() takes it as a verdict (a mismatch) instead of 'no final result'."""
+    """parse_netgen: a report cut right after 'Final result:' gives no verdict (None), which
+    netgen() reports as 'no final result', never an empty verdict."""
     from evade.layout.lvs import parse_netgen
     good = parse_netgen("Circuit 1 contains 10 devices, Circuit 2 contains 10 devices.\n"
                         "Final result: \nCircuits match uniquely.\n.\n")

@@ -1,0 +1,149 @@
+"""Deliberate test bugs: edit functions that plant one fault into a COPY of an artifact.
+
+Nothing here is product code. Each function takes an artifact (a deck's text, a size vector,
+a Liberty's text) and returns a faulty copy; tests/test_plants.py runs the product's own
+check (evade/check/prove.py) on the clean artifact and on the copy, and asserts by value that
+the check leaves its gate on the named arc. NAMES lists every plant; each has a row
+plant.NAME in spec.toml (tests/test_unmet.py checks that).
+"""
+from __future__ import annotations
+
+import re
+
+NAMES = ("a21oi-nmos-length", "s-row-factor", "swap-cin-cout", "swap-rise-fall", "unit-1000",
+         "wrong-sense", "transistor-length")
+
+
+# ---- transistor netlists ------------------------------------------------------------------
+def lengthened_subckt(kit, cell: str, new_name: str, gate_pin: str, kind: str,
+                      factor: float) -> str:
+    """Deliberate test bug (helper): the kit's subckt of `cell` renamed `new_name`, with the
+    channel length of the first `kind` (nfet/pfet) device gated by `gate_pin` multiplied by
+    `factor`. Caught by whichever check its caller names."""
+    text = kit.subckt_text(cell)
+    full = kit.full_name(cell)
+    text, n1 = re.subn(rf"(\.subckt\s+){re.escape(full)}\b", rf"\g<1>{new_name}", text,
+                       flags=re.I)
+    text, n2 = re.subn(rf"(\.ends)\s+{re.escape(full)}\b", rf"\g<1> {new_name}", text,
+                       flags=re.I)
+    assert n1 == 1, f"no .subckt {full} in the kit netlist"
+    lines = text.splitlines()
+    for k, ln in enumerate(lines):
+        tok = ln.split()
+        if len(tok) > 5 and tok[0][:1] in "XxMm" and tok[2] == gate_pin and kind in ln:
+            m = re.search(r"\bl=([0-9.eE+-]+)", ln)
+            assert m, f"{full}: device {tok[0]} has no l="
+            lines[k] = ln[:m.start(1)] + f"{float(m.group(1)) * factor:g}" + ln[m.end(1):]
+            return "\n".join(lines) + "\n"
+    raise AssertionError(f"no {kind} gated by {gate_pin} in {full}")
+
+
+def use_subckt(deck: str, kit, cell: str, sub: str, new_name: str,
+               instance: str | None = None) -> str:
+    """Deliberate test bug (helper): the deck with the instances of `cell` (only those whose
+    name ends in _INSTANCE, if given) pointed at `sub`, added after the deck's includes."""
+    full = kit.full_name(cell)
+    out, n = [], 0
+    for ln in deck.splitlines():
+        if ln.startswith(("X", "x")) and ln.split()[-1] == full and \
+                (instance is None or ln.split()[0].endswith("_" + instance)):
+            ln = ln[: ln.rfind(full)] + new_name
+            n += 1
+        out.append(ln)
+        if ln.startswith(".include"):
+            out.append(sub)
+    assert n, f"no instance of {full}{' ' + instance if instance else ''} in the deck"
+    return "\n".join(out) + "\n"
+
+
+# The specification's a21oi fault: DOUBLED, never more (a stronger fault to get a catch is not
+# allowed; what x2 does is measured and reported, caught or not).
+A21OI_LENGTH_FACTOR = 2.0
+A21OI_INSTANCE = "C2_4_G"        # the a21oi_1 on Path 1 of the 8-bit (1,2,4) adder
+A21OI_PIN = "A2"                 # its lateral (cin-side) input on that path
+
+
+def a21oi_nmos_length_x2(kit, deck: str) -> str:
+    """Deliberate test bug: the three-path deck of the 8-bit (1,2,4) adder at minimum size
+    with the a21oi_1 at C2_4_G replaced by a copy whose NMOS gated by A2 (the cin-side,
+    lateral input of Path 1) has twice the channel length. Checks that must catch it: the
+    three-path Path 1 delay against the clean deck's (timed-path gate, 10 %) or that
+    a21oi's stage delay against our cell library's a21oi_1 table (unseen-cell gate, 5 %),
+    evade/check/prove.py path_checks and stage_checks. Neither does: a listed miss, with
+    the measured numbers in tests/test_plants.py test_a21oi_nmos_length_x2."""
+    name = kit.full_name("a21oi_1") + "_planted"
+    sub = lengthened_subckt(kit, "a21oi_1", name, A21OI_PIN, "nfet", A21OI_LENGTH_FACTOR)
+    return use_subckt(deck, kit, "a21oi_1", sub, name, instance=A21OI_INSTANCE)
+
+
+def inv_pmos_length_x2(kit, deck: str) -> str:
+    """Deliberate test bug: an inv_1 cell deck with every inv_1 pointed at a copy whose PMOS
+    has twice the channel length. Check that must catch it: our inv_1 tables against
+    ngspice at unseen points (unseen-cell gate, 5 %), evade/check/prove.py
+    cell_unseen_checks."""
+    name = kit.full_name("inv_1") + "_planted"
+    sub = lengthened_subckt(kit, "inv_1", name, "A", "pfet", 2.0)
+    return use_subckt(deck, kit, "inv_1", sub, name)
+
+
+# ---- size vectors -------------------------------------------------------------------------
+def s_row_factor_one(s: tuple) -> tuple:
+    """Deliberate test bug: row 1 of the S matrix gets size factor 1 instead of s(1) (the
+    size vector (4, 4) of the 8-bit (1,2,4) adder's minimum-delay point becomes (1, 4)).
+    Check that must catch it: the Path 1 three-path delay against the claimed point's
+    (timed-path gate, 10 %), evade/check/prove.py path_checks."""
+    assert s[0] != 1, f"s(1) is already 1 in {s}: no fault to plant"
+    return (1,) + tuple(s[1:])
+
+
+# ---- macro Liberty ------------------------------------------------------------------------
+def _timing_group_span(text: str, frm: str, to: str) -> tuple[int, int]:
+    """Character span of the timing group of arc frm -> to (output bus/pin `to`)."""
+    base = to.split("[")[0]   # a bus member's timing sits in its bus group
+    m = re.search(rf'(bus|pin)\s*\(\s*"?{re.escape(base)}"?\s*\)\s*\{{', text)
+    assert m, f"output {to} not in the Liberty"
+    for t in re.finditer(r"timing\s*\(\s*\)\s*\{", text[m.end():]):
+        start = m.end() + t.start()
+        depth, i = 0, m.end() + t.end() - 1
+        while True:
+            depth += {"{": 1, "}": -1}.get(text[i], 0)
+            if depth == 0:
+                break
+            i += 1
+        if re.search(rf'related_pin\s*:\s*"{re.escape(frm)}"', text[start:i + 1]):
+            return start, i + 1
+    raise AssertionError(f"no timing group {frm}->{to}")
+
+
+def swap_rise_fall(lib_text: str, frm: str, to: str) -> str:
+    """Deliberate test bug: cell_rise <-> cell_fall and rise_transition <-> fall_transition
+    swapped in the timing group frm -> to of a macro Liberty. Check that must catch it:
+    OpenSTA on the Liberty against the macro's SPICE table values (timed-path gate, 10 %),
+    evade/check/prove.py liberty_sta_checks, where rise and fall differ by more than 10 %."""
+    s, e = _timing_group_span(lib_text, frm, to)
+    block = lib_text[s:e]
+    for a, b in (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition")):
+        block = block.replace(a, "@@").replace(b, a).replace("@@", b)
+    assert block != lib_text[s:e], f"nothing swapped in {frm}->{to}"
+    return lib_text[:s] + block + lib_text[e:]
+
+
+def time_unit_1ps(lib_text: str) -> str:
+    """Deliberate test bug: time_unit "1ns" written "1ps" (every delay off by 1000). Check
+    that must catch it: OpenSTA on the Liberty against the macro's SPICE table values
+    (timed-path gate, 10 %), evade/check/prove.py liberty_sta_checks."""
+    new, n = re.subn(r'time_unit\s*:\s*"1ns"', 'time_unit : "1ps"', lib_text)
+    assert n == 1, 'time_unit "1ns" not found once'
+    return new
+
+
+def sense_negative(lib_text: str, frm: str, to: str) -> str:
+    """Deliberate test bug: timing_sense of frm -> to written negative_unate where it is
+    positive_unate. Check that must catch it: OpenSTA on the Liberty against the macro's
+    SPICE table values with different rise and fall input slews (timed-path gate, 10 %),
+    evade/check/prove.py liberty_sta_checks."""
+    s, e = _timing_group_span(lib_text, frm, to)
+    block, n = re.subn(r"timing_sense\s*:\s*\"?positive_unate\"?",
+                       "timing_sense : negative_unate", lib_text[s:e])
+    assert n == 1, f"{frm}->{to} is not positive_unate in this Liberty"
+    return lib_text[:s] + block + lib_text[e:]

@@ -47,15 +47,15 @@ the end in 7 min 19 s on two cores, venv install included.
 
 ## The unmet list
 
-`brief.toml` holds the brief as data: one row per item (effort fits, generator, sizing, decks,
+`spec.toml` holds the specification as data: one row per item (effort fits, generator, sizing, decks,
 views at 8/16/32 bits, proof, planted faults, CI, next release, beyond, and the figures of the
-open issues), each with its bound where the brief gives one and where its evidence comes from:
+open issues), each with its limit where the specification gives one and where its evidence comes from:
 a figure a test recorded in this run (`build/evidence/tests.json`), or the JSON summary a
 long-run command wrote beside its report (`reports/*.summary.json`), naming the commit whose
 committed code measured it. `evade unmet` prints every row, met ones with their figures, unmet
 ones with the figure they have (or "not built") and why, then the count; `make unmet` is the
 same. CI ends with it. No release while it holds a row: `make release VERSION=x.y.z` runs
-`evade unmet --strict` first and stops there (tested in `tests/test_brief.py`).
+`evade unmet --strict` first and stops there (tested in `tests/test_unmet.py`).
 
 At the CI run above the list held 45 of 66 rows; with the report summaries of `evade fit`,
 `evade verify`, `evade size-report` and `evade cells-peer` committed since, the rows still
@@ -82,10 +82,9 @@ evade paths 8 1,2,4                   # three-path and whole-graph SPICE, OpenST
 evade paths-report                    # reports/decks.md, reports/wd.md
 evade characterise --width 8 --fo 1,2,4 --point p1   # one macro: Liberty, Verilog, SDF
 evade family --width 8                # every adder and point of a width, datasheets
-evade prove --width 8 [--width 16]    # macros at unseen points, plants -> reports/proof.md
+evade prove --width 8 [--width 16]    # macros at unseen points -> reports/proof.md
 evade prove --width 8 --random 20 --seed 1   # and random legal vectors per arc at unseen points
-evade prove --plant all               # planted faults must be caught
-evade unmet [--unmet-only] [--strict] # the brief's rows not yet met, with their figures
+evade unmet [--unmet-only] [--strict] # the specification's rows not yet met, with their figures
 evade cone-check --width 8            # cone-reduced decks against whole-adder decks
 evade --scheduler tcp://HOST:PORT family --width 8   # any pool on a Dask scheduler
 evade layout --width 8 --fo 1,2,4 --point p1   # place, route, DRC, LVS, extract, SPEF, STA vs SPICE
@@ -99,7 +98,8 @@ fan-out vector). Outputs are written to a temporary file and renamed into place.
 
 | folder | concern |
 |---|---|
-| `evade/kit/` | kit descriptions (`kits/*.toml`, all paths relative to `$PDK_ROOT`), Liberty header conventions (thresholds, derate, units), cell facts |
+| `evade/*.py` | the ground floor: the error type, atomic writes (`atomic.py`), the NLDM lookup as OpenSTA reads a table (`nldm.py`), how a reader's printout is judged (`readers.py`) |
+| `evade/kit/` | kit descriptions (`kits/*.toml`, all paths relative to `$PDK_ROOT`), Liberty header conventions (thresholds, derate, units), cell facts and arcs (`arcs.py`) |
 | `evade/spice/` | thin ngspice batch harness: render deck, one session per cell/deck family, process pool, `RES` lines, failed-measurement errors |
 | `evade/effort/` | effort sweeps (h x input slew per arc/edge), lmfit fits, report |
 | `evade/knowles/` | fan-out vectors, T/S matrices, gate graph, netlists, Icarus check |
@@ -107,7 +107,9 @@ fan-out vector). Outputs are written to a temporary file and renamed into place.
 | `evade/sizing/` | Delay (Fig. 9) and Width (Fig. 10, and CDL sums) functions, six points |
 | `evade/decks/` | three-path and whole-carry-graph decks, Yosys mapping, OpenSTA cross-check, W-D |
 | `evade/views/` | macro Liberty, Verilog with specify, SDF, datasheets |
-| `evade/check/` | the papers' tables parsed by code (`references.py`), planted faults (`plants.py`) |
+| `evade/spec/` | the specification's limits (`gates.py`), the papers' tables parsed by code (`references.py`, each paper found by its title), evidence and the unmet list; imports nothing of the pipeline |
+| `evade/check/` | the proof: macros and cells against direct transistor runs, STA against SPICE, three-path and stage checks (`prove.py`), cone against full decks (`cone.py`) |
+| `evade/commands/` | the `evade` commands, one module per step, on top of everything |
 | `evade/layout/` | bit-sliced placement, OpenROAD place and route, Magic DRC and extraction, Netgen LVS, SPEF writer, STA against extracted SPICE |
 | `templates/` | jinja2 deck, netlist, report templates |
 | `tcl/` | OpenSTA, OpenROAD, Magic and Netgen scripts |
@@ -310,10 +312,10 @@ through every layout step, each with a check that fails the command (and CI) on 
 ## Gates, spec values and independent checks (issue 18)
 
 - **Gates** (`evade/spec/gates.py`): every check with a bound is one `Gate` (bound, side:
-  `abs` for a signed error, `max` or `min`), with its bound written once. The mission's are
+  `abs` for a signed error, `max` or `min`), with its bound written once. The specification's are
   unseen cell points 5 %, whole timed paths 10 %, shipped medians 25 % plain and 10 %
   extracted, and CI 60 min. Then there are the random-vector excess, cone, three-path,
-  point-order, reader-silence and layout gates. `brief.toml` rows name a gate instead of
+  point-order, reader-silence and layout gates. `spec.toml` rows name a gate instead of
   repeating its bound. `tests/test_gates.py` feeds every gate values just past its limit and
   just inside it, on each side and through each code site and kind. It also feeds a Liberty
   that makes OpenSTA print exactly one warning, which must fail.
@@ -384,7 +386,7 @@ through every layout step, each with a check that fails the command (and CI) on 
   mean (4.3 % worst; before +5.2 %).
 - **In CI** (`tests/test_decks.py`): the 8-bit (1,2,4) adder at its six points (three size
   vectors): three-path against whole graph over every launch, the points ordered in SPICE,
-  the kit's STA within the mission's 25 % against SPICE (brief row `decks.ci`).
+  the kit's STA within the specification's 25 % against SPICE (row `decks.ci`).
 - **The 8-bit family on the new graph** (`reports/views.md`, `evade family --width 8
   --vectors classic`): 30 macros, 13 circuits, 442 sessions, 43,993 core-s; the worst arc now
   starts at a[0], a[2] or a[4] (596.5-729.4 ps at 0.1 ns / 0.01 pF, before: b[0] -> s[7]
@@ -437,22 +439,26 @@ CharLib on inv_1 and nand2_1, 1.82 % on xor2_1; CharLib 18-68 s per point agains
 `lctime`, the other characteriser named, is not served by the index here
 (`pip install lctime` -> "from versions: none") and was not asked for again.
 
-## Proof and planted faults (issue 8, in progress)
+## Proof and planted faults
 
 `evade prove --width 8 [--width 16]` checks every macro of `out/views/w8` (from `evade family`) at slew/load
-points its tables never saw against direct transistor runs of the whole adder, runs the
-planted faults and writes `reports/proof.md`. The committed report measured the first 8-bit
+points its tables never saw against direct transistor runs of the whole adder and writes
+`reports/proof.md`. The committed report measured the first 8-bit
 family, on the 3x3 grid before the 5 ps step cap (30 of 30 within 10 %, worst 6.6 %); the
 family on today's 4x4 grid has not been proved yet, so `proof.macros.w8` is a row of the unmet
 list until `evade prove --width 8` runs on it and writes its summary.
 
-`evade prove --list` shows seven registered plants; `evade prove --plant all` runs them and
-fails unless each pushes a checked delay outside its tolerance on its arc (tests/test_plants.py):
-a21oi NMOS length on Path 1 (+10.5 % on Path 1 rise, 10 % tolerance), S-row size factor
-(+49.8 %), cin->cout rise/fall swapped (+16.4 / -20.9 %), the most asymmetric a/b->cout arc
-swapped (+16.7 / -35.8 %), time unit x1000 (-96.5 %), wrong timing sense (+13.5 / -18.9 %; OpenSTA
-with different rise and fall input slews), inv_1 PMOS length doubled (cell tables at unseen
-points, up to -48.9 %, 5 % tolerance).
+Planted faults are tests, not an option of `evade prove` (issue 25): `tests/plants.py` holds
+seven deliberate test bugs, each applied to a copy of an artifact, and `tests/test_plants.py`
+runs the check of `evade/check/prove.py` that must catch it on the clean artifact (within its
+gate) and on the copy (outside it, by value): S-row size factor at the min-delay point (Path 1
+fall +38.5 %, 10 % gate), on a copy of the sample macro's Liberty in OpenSTA against its SPICE
+tables cin->cout rise/fall swapped (-12.6 % fall), the most asymmetric a/b->cout arc (b[7])
+swapped (+21.8 / -35.6 %), time unit x1000 (-99.0 / -81.0 %), wrong timing sense (-15.1 %
+fall), inv_1 PMOS length doubled (our tables at unseen points, up to -49.3 %, 5 % gate). The
+a21oi fault as specified (A2 NMOS length doubled at C2_4_G, 8-bit (1,2,4), minimum size) is a
+listed miss: Path 1 +8.9 % fall / +2.0 % rise (10 % gate); C2_4_G's stage delay against our
+a21oi_1 table is +6.95 % on the clean circuit already (5 % gate), -11.3 % planted.
 
 ## Packages
 
