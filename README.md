@@ -287,17 +287,19 @@ through every layout step, each with a check that fails the command (and CI) on 
   met4 straps (met5 needs a core over 28.8 um tall: PDN-0185). The Verilog loses every
   `` `ifdef USE_POWER_PINS `` block first (OpenROAD ignores `` `ifdef `` silently).
 - **DRC:** Magic `drc(full)` on the flattened top must give 0 (checked hierarchically, the
-  cells alone give 66 well and latch-up errors that the taps cure in context). A planted
-  0.1 um met1 square must give met1.1/met1.6 errors. The kit's KLayout deck runs too.
+  cells alone give 66 well and latch-up errors that the taps cure in context). The kit's
+  KLayout deck runs too. In CI (`tests/test_layout.py`) a copy of the routed DEF with a
+  0.1 um met1 square added (`tests/cases/plants/`) must give met1.1/met1.6 errors and no other.
 - **LVS:** Netgen with the kit's setup, Magic's netlist against `Adder.spice()`. Names are
-  aligned by rule (`evade/layout/lvs.py`), and a schematic with two inputs of one instance
-  swapped must not match.
+  aligned by rule (`evade/layout/lvs.py`), and in CI a copy of the schematic with two inputs of
+  one instance swapped must not match.
 - **Extraction and SPEF:** Magic `extract all; ext2spice cthresh 0` (hierarchical, C) and
   a flat `extresist` netlist (RC). Magic writes no SPEF; `evade/layout/spef.py` writes IEEE
   1481 SPEF from its C netlist (one node per net, its pins joined by 1 mOhm: OpenSTA
   dropped the wire capacitance when they were left unjoined). OpenRCX writes the other
-  SPEF. OpenSTA must read both and print nothing, with 0 unannotated nets. A SPEF with one
-  net removed must be caught, naming the net.
+  SPEF. OpenSTA must read both and print nothing, with 0 unannotated nets. In CI a copy of
+  each SPEF with one net removed must be caught, naming the net, and one with a line broken
+  must make OpenSTA print.
 - **STA against SPICE:** OpenSTA with no SPEF and with each one, using the kit's Liberty and,
   with `--own-liberty`, ours. The report's own library came from `evade cells` on the
   adder's 10 cells with `--index-points 7`: 945 s on 6 jobs, most of it a222oi_1's six pin
@@ -394,7 +396,7 @@ through every layout step, each with a check that fails the command (and CI) on 
 - **Its proof** (`reports/proof.md`, `evade prove --width 8`): every arc of the 30 macros at
   the unseen midpoints against whole-adder transistor runs under the same vectors: worst delay
   error 2.2 %, worst transition 2.4 % (before: 6.6 % and 8.1 %), 30 of 30 within 10 %; every
-  planted fault caught. 117 sessions, 7,645 s on 6 jobs.
+  planted fault of that time caught (since issue 25 they are tests). 117 sessions, 7,645 s on 6 jobs.
 - **Layout** (`reports/layout.md`, at f7d66a3): the (1,2,4) p1 adder in 9 columns and 7 rows,
   DRC 0, Netgen match, both SPEF read silently; our cell library's STA against the schematic's
   SPICE cout -0.7 / +0.4 %, s[7] +3.9 / +0.3 % (rise / fall).
@@ -421,7 +423,7 @@ through every layout step, each with a check that fails the command (and CI) on 
 - `reports/decks.md`, `reports/wd.md`: Table-5-style three-path vs whole graph, OpenSTA, for
   all five 8-bit adders and three 16-bit ones ((1,1,1,1), (1,1,2,4), (1,2,4,8)).
 - `reports/views.md`: the 8-bit family on issue 19's graph (30 macros, 2910 arcs, classic vectors); sample macro (states method) and datasheet in `samples/`.
-- `reports/proof.md`: the 8-bit family's macros at unseen points (30 of 30 within 10 %, worst 2.2 %), planted faults.
+- `reports/proof.md`: the 8-bit family's macros at unseen points (30 of 30 within 10 %, worst 2.2 %); its plant table predates issue 25, which made the plants tests (`tests/test_plants.py`).
 
 ## Peer characteriser (issue 3)
 
