@@ -1,5 +1,9 @@
 """The committed sample macro's tables at a slew/load point they never saw, against a fresh
-transistor-level run of the whole adder (runs ngspice)."""
+transistor-level run of the whole adder (runs ngspice).
+
+CI proves the arcs of a fixed list of launches, every kept vector of each (the whole sample,
+97 arcs over 131 whole-adder copies, took 1,204 s of CI's two cores at 17f1814, a third of
+its hour); `evade prove` proves every arc of a family (reports/proof.md)."""
 import json
 import shutil
 from pathlib import Path
@@ -11,15 +15,24 @@ SAMPLE = ROOT / "samples" / "knowles_w8_fo1_2_4_p1.json"
 FITS = Path(__file__).parent / "cases" / "effort_fits_sky130A_hd_tt.json"
 
 
-def test_sample_macro_at_unseen_point(kit, tmp_path):
+# a[0] (the longest paths), cin (prefix position 0), b[4] (mid-word), a[7] (the top bit)
+LAUNCHES = ("a[0]", "cin", "b[4]", "a[7]")
+
+
+def test_sample_macro_at_unseen_point(kit, tmp_path, evidence):
     views = tmp_path / "views"
     (views / "data").mkdir(parents=True)
     shutil.copy(SAMPLE, views / "data" / SAMPLE.name)
     fits = json.loads(FITS.read_text())
+    data = json.loads(SAMPLE.read_text())
+    arcs = [k for k in data["arcs"] if k.split("->")[0] in LAUNCHES]
     r = macro_unseen(kit, fits, 8, views, tmp_path / "spice", fos=[(1, 2, 4)], points=["p1"],
-                     progress=False)
+                     progress=False, pins=LAUNCHES)
     m = r["macros"]["knowles_w8_fo1_2_4_p1"]
-    assert m["points"] == 97 * 4          # every arc, four tables, one unseen point
+    evidence.record("proof.sample.unseen_worst_delay_pct", 100 * abs(m["worst_delay"][0]))
+    evidence.record("proof.sample.unseen_arcs", len(arcs))
+    assert len(arcs) == 25                 # a[0], cin: nine outputs; b[4]: five; a[7]: two
+    assert m["points"] == len(arcs) * 4    # every arc of them, four tables, one unseen point
     assert macro_within(m), m["worst_delay"]
 
 

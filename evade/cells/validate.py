@@ -112,19 +112,7 @@ def _scale(tables, t, si, lj) -> float:
 
 def shipped_tables(kit, cell: str, pin: str, sense: str, table: str):
     """[(index_1, index_2, values)] of the shipped timing groups matching pin and sense."""
-    grp = kit.liberty_cell(cell, kit.path("liberty"))
-    out = []
-    for p in grp.get_groups("pin"):
-        for t in p.get_groups("timing"):
-            if str(t.get("related_pin")).strip('"') != pin:
-                continue
-            if str(t.get("timing_sense")).strip('"') != sense:
-                continue
-            for g in t.groups:
-                if g.group_name == table:
-                    out.append((np.asarray(g.get_array("index_1"), float).ravel(),
-                                np.asarray(g.get_array("index_2"), float).ravel(),
-                                np.asarray(g.get_array("values"), float)))
+    out = kit.liberty_tables(cell, pin, table, kit.path("liberty"), sense=sense)
     if not out:
         raise EvadeError(f"shipped Liberty has no {table} for {cell} {pin} {sense}")
     return out

@@ -29,9 +29,10 @@ def midpoints(index) -> list[float]:
 
 
 def macro_unseen(kit, fits, width: int, views: Path, workdir: Path, jobs=None, fos=None,
-                 progress=True, points=None, reuse=False) -> dict:
+                 progress=True, points=None, reuse=False, pins=None) -> dict:
     """Per macro of the family written by `evade family` (data under VIEWS/data): the worst
-    error of its interpolated tables against ngspice at the grid's midpoints."""
+    error of its interpolated tables against ngspice at the grid's midpoints. PINS: only the
+    arcs launched from these inputs (every vector of each), default all."""
     from evade.views import deck as D
     from evade.views import run as VR
     items = VR.items_of(VR.family(kit, fits, width, fos), points)
@@ -46,7 +47,12 @@ def macro_unseen(kit, fits, width: int, views: Path, workdir: Path, jobs=None, f
         # the whole adder in every copy (cone=False): the proof shares no reduction with the
         # tables it checks (the cone itself is checked by `evade cone-check`)
         c = data[it.cell]
-        vecs = VR.vectors_of(it.adder, c["vectors"]) if "vectors" in c else None
+        vecs = VR.vectors_of(it.adder, c["vectors"]) if "vectors" in c else \
+            VR.classic_vectors(it.adder)
+        if pins is not None:
+            vecs = [v for v in vecs if v.pin in pins]
+            if {v.pin for v in vecs} != set(pins):
+                raise EvadeError(f"{it.cell}: no vectors from {sorted(set(pins) - {v.pin for v in vecs})}")
         return VR.plan_circuit(kit, it, Path(workdir), midpoints(c["slews"]),
                                midpoints(c["loads"]), "unseen", capacitance=False, cone=False,
                                vecs=vecs, copies=UNSEEN_COPIES)
@@ -465,19 +471,7 @@ def liberty_pin_cap(kit, lib: Path, cell: str, pin: str, edge: str) -> float:
 def liberty_table(kit, lib: Path, cell: str, out_pin: str, pin: str, table: str):
     """(index_1, index_2, values) of one table of the timing group pin -> out_pin; a pin
     with several groups for it (both senses) is an error here."""
-    grp = kit.liberty_cell(cell, Path(lib))
-    found = []
-    for p in grp.get_groups("pin"):
-        if str(p.args[0]).strip('"') != out_pin:
-            continue
-        for t in p.get_groups("timing"):
-            if str(t.get("related_pin")).strip('"') != pin:
-                continue
-            for tb in t.groups:
-                if tb.group_name == table:
-                    found.append((np.asarray(tb.get_array("index_1"), float).ravel(),
-                                  np.asarray(tb.get_array("index_2"), float).ravel(),
-                                  np.asarray(tb.get_array("values"), float)))
+    found = kit.liberty_tables(cell, pin, table, Path(lib), out_pin=out_pin)
     if len(found) != 1:
         raise EvadeError(f"{lib}: {len(found)} {table} tables for {cell} {pin}->{out_pin}")
     return found[0]

@@ -338,6 +338,26 @@ class Kit:
         lib = parse_liberty("library (x) {\n" + self.liberty_cell_text(cell, liberty) + "\n}\n")
         return lib.get_groups("cell")[0]
 
+    def liberty_tables(self, cell: str, pin: str, table: str, liberty: Path | None = None,
+                       out_pin: str | None = None, sense: str | None = None) -> list:
+        """[(index_1, index_2, values)] of every TABLE of the cell's timing groups related to
+        PIN (only output OUT_PIN and timing_sense SENSE, where given), as numpy arrays."""
+        import numpy as np
+        out = []
+        for p in self.liberty_cell(cell, liberty).get_groups("pin"):
+            if out_pin is not None and str(p.args[0]).strip('"') != out_pin:
+                continue
+            for t in p.get_groups("timing"):
+                if str(t.get("related_pin")).strip('"') != pin:
+                    continue
+                if sense is not None and str(t.get("timing_sense")).strip('"') != sense:
+                    continue
+                out += [(np.asarray(g.get_array("index_1"), float).ravel(),
+                         np.asarray(g.get_array("index_2"), float).ravel(),
+                         np.asarray(g.get_array("values"), float))
+                        for g in t.groups if g.group_name == table]
+        return out
+
     def cell(self, cell: str) -> CellInfo:
         full = self.full_name(cell)
         ports = self.subckt_ports(cell)

@@ -96,7 +96,7 @@ def characterise(kit, items: list[Item], workdir: Path, grid: str = "default",
         if it.fo not in cands:
             cands[it.fo] = (state_vectors(it.adder, key=STATE_KEY[vectors])
                             if vectors != "classic" else
-                            (_vectors(it.adder), {}))
+                            (classic_vectors(it.adder), {}))
         if vectors == "classic":
             return []
         vecs = cands[it.fo][0]
@@ -232,7 +232,7 @@ def plan_circuit(kit, it, workdir, slews, loads, part: str = "part",
     """The ngspice sessions of one distinct circuit: its sensitising vectors (default the
     classic two per input) in order, `copies` (default D.COPIES_PER_SESSION) copies (a cone
     each, or the whole adder) per session."""
-    vecs = sorted(_vectors(it.adder) if vecs is None else vecs,
+    vecs = sorted(classic_vectors(it.adder) if vecs is None else vecs,
                   key=lambda v: (_pin_order(v.pin), v.variant))
     k = copies or D.COPIES_PER_SESSION
     chunks = [vecs[i:i + k] for i in range(0, len(vecs), k)]
@@ -242,9 +242,11 @@ def plan_circuit(kit, it, workdir, slews, loads, part: str = "part",
             for n, chunk in enumerate(chunks)]
 
 
-def _vectors(adder):
+def classic_vectors(adder):
+    """The two classic sensitising vectors of every input."""
     from evade.views.arcs import vectors
     return vectors(adder)
+
 
 
 def _pin_order(p: str):
