@@ -446,7 +446,11 @@ def measured(kit, lib, netlist, tmp_path_factory):
     lines = spice_instances(kit, verilog_instances(netlist))
     vecs = list(VECTORS)
     n = max(1, min(len(os.sched_getaffinity(0)), len(vecs)))
-    jobs = [(vecs[k::n], points, ()) for k in range(n)]
+    # one copy a deck: copies in one deck share its time steps. Measured side by side on two
+    # cores each of one host: this module took 1,904 core-s (1,036 s wall) with 12 copies a
+    # deck and 1,139 core-s (605 s wall) with one (evade/views/deck.py COPIES_PER_SESSION
+    # measured the same on the macro decks)
+    jobs = [([v], points, ()) for v in vecs]
     jobs.append(([("a[0]", 0, 255, 0)], [], [nominal]))   # input held high, then falling
     base = tmp_path_factory.mktemp("indep_macro_spice")
 
