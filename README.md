@@ -27,9 +27,22 @@ one-line error), runs `make test`, then prints the unmet list. Nothing in `tests
 (`evade/spice/runner.py` ITERATION_LIMITS, in every session's `.spiceinit`), the points per
 session, the sessions per run; no run or test fails because a machine is slow.
 
+CI prints a host-speed yardstick beside its time: `evade fit`'s pool wall in the main job
+(the figure `yardstick_fit_s` of row `ci.time`). Hosts here differ about 3x per core, so a time
+means little without it.
+
 Measured from a fresh clone (`../shared/tools/ci-fresh`: `shared/` beside it, empty `HOME`,
-`taskset -c 0,1`), 2026-12-17, on an 8-core AMD EPYC host. The other six cores were running
-ngspice and the tools.
+`taskset -c 0,1`):
+- At 53e83a1 (issues 25 and 26), 2026-12-18, on an 8-core 2.0 GHz Intel Xeon host with the
+  other six cores idle: 56 min 48 s in all, 578 passed (pytest 3,331 s); yardstick `evade fit`
+  269 s on 2 jobs. The main job (`make run`) alone took about 15 min of it. Over the
+  specification's 20 min for a fast idle host (the unmet list keeps the figure; issue 26).
+  Cut since 464ce96, each measured on two cores of this host: the cone and Dask tests on a
+  fixed list of four launches (17 min -> 3 min and 10 min -> 2 min, other cores busy), the
+  sample's unseen proof on those launches (1,204 s -> 241 s), the independent macro test one
+  copy a deck (1,036 s -> 605 s).
+
+Earlier, 2026-12-17 and before, with other cores running ngspice and the tools:
 - At 90cd8c1 (issue 19 closed out, on an 8-core 2.0 GHz Intel host, the other six cores
   running the family's proof and the cone check): 119 min 15 s, 287 passed (pytest 7,099 s).
   Over the 60-minute bound on this host; the project's own CI ran the stop before in 52 min.
