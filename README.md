@@ -35,8 +35,9 @@ Measured from a fresh clone (`../shared/tools/ci-fresh`: `shared/` beside it, em
 `taskset -c 0,1`):
 - At 53e83a1 (issues 25 and 26), 2026-12-18, on an 8-core 2.0 GHz Intel Xeon host with the
   other six cores idle: 56 min 48 s in all, 578 passed (pytest 3,331 s); yardstick `evade fit`
-  269 s on 2 jobs. The main job (`make run`) alone took about 15 min of it. Over the
-  specification's 20 min for a fast idle host (the unmet list keeps the figure; issue 26).
+  269 s on 2 jobs. The main job (`make run`) alone took about 15 min of it. Row `ci.time`
+  (60 min) is met on this host; 20 min on a fast idle host is not shown (no fast host was
+  measured, and at 2x this host's speed it would still be about 28 min; issue 26 open).
   Cut since 464ce96, each measured on two cores of this host: the cone and Dask tests on a
   fixed list of four launches (17 min -> 3 min and 10 min -> 2 min, other cores busy), the
   sample's unseen proof on those launches (1,204 s -> 241 s), the independent macro test one
