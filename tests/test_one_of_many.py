@@ -28,6 +28,15 @@ BOGUS = 'default_wire_load_mode : "bogus_mode";'
 
 # ---- three macros of one library: OpenSTA (readers_silent) and Yosys (yosys_maps) ------------
 
+
+class _Figures:
+    """Evidence for evaluate(): the given figures, whatever the row's source."""
+    def __init__(self, figs):
+        self.figs = figs
+
+    def figures(self, source):
+        return self.figs, ""
+
 def _family(folder: Path, sdf=None, lib=None) -> tuple[Path, list[dict]]:
     """The sample macro three times under three names in one library, an SDF each;
     sdf = {name: edit(text)}, lib = {name: edit(cell text)} garble one of them."""
@@ -135,14 +144,8 @@ def test_one_library_of_three_prints_and_the_row_names_it(tmp_path, evidence):
     shutil.copy(CELL_SAMPLE, libs["sample"])
     row = next(r for r in B.load_spec() if r["id"] == "ci.sta_reads")
 
-    class Ev:
-        def __init__(self, figs):
-            self.figs = figs
-
-        def figures(self, source):
-            return self.figs, ""
     figs = {f"ci.sta_lines.{k}": len(sta_messages(p)) for k, p in libs.items()}
-    assert figs == dict.fromkeys(figs, 0) and B.evaluate(row, Ev(figs)).met
+    assert figs == dict.fromkeys(figs, 0) and B.evaluate(row, _Figures(figs)).met
     whys = {}
     for bad in libs:
         text = (CELL_SAMPLE if bad != "macro" else SAMPLES / f"{MACRO}.lib").read_text()
@@ -150,7 +153,7 @@ def test_one_library_of_three_prints_and_the_row_names_it(tmp_path, evidence):
                                     rf"\g<0>\n\g<1>{BOGUS}", text, count=1, flags=re.M))
         figs = {f"ci.sta_lines.{k}": len(sta_messages(p)) for k, p in libs.items()}
         assert figs == {f"ci.sta_lines.{k}": int(k == bad) for k in libs}
-        st = B.evaluate(row, Ev(figs))
+        st = B.evaluate(row, _Figures(figs))
         whys[bad] = "" if st.met else st.why
         shutil.copy(CELL_SAMPLE if bad != "macro" else SAMPLES / f"{MACRO}.lib", libs[bad])
     want = {b: f"ci.sta_lines.* above 0 (ci.sta_lines.{b} = 1)" for b in libs}
@@ -161,16 +164,10 @@ def test_one_library_of_three_prints_and_the_row_names_it(tmp_path, evidence):
 def test_one_library_of_three_yosys_fails():
     row = next(r for r in B.load_spec() if r["id"] == "ci.yosys_maps")
 
-    class Ev:
-        def __init__(self, figs):
-            self.figs = figs
-
-        def figures(self, source):
-            return self.figs, ""
     keys = ["ci.yosys_failed.cells", "ci.yosys_failed.macro", "ci.yosys_failed.sample"]
-    assert B.evaluate(row, Ev(dict.fromkeys(keys, 0))).met
+    assert B.evaluate(row, _Figures(dict.fromkeys(keys, 0))).met
     for bad in keys:
-        st = B.evaluate(row, Ev({k: int(k == bad) for k in keys}))
+        st = B.evaluate(row, _Figures({k: int(k == bad) for k in keys}))
         assert not st.met and f"({bad} = 1)" in st.why, st.why
 
 
