@@ -26,9 +26,6 @@ CELL_SAMPLE = SAMPLES / "sky130_fd_sc_hd_tt_evade_sample.lib"
 BOGUS = 'default_wire_load_mode : "bogus_mode";'
 
 
-# ---- three macros of one library: OpenSTA (readers_silent) and Yosys (yosys_maps) ------------
-
-
 class _Figures:
     """Evidence for evaluate(): the given figures, whatever the row's source."""
     def __init__(self, figs):
@@ -36,6 +33,9 @@ class _Figures:
 
     def figures(self, source):
         return self.figs, ""
+
+
+# ---- three macros of one library: OpenSTA (readers_silent) and Yosys (yosys_maps) ------------
 
 def _family(folder: Path, sdf=None, lib=None) -> tuple[Path, list[dict]]:
     """The sample macro three times under three names in one library, an SDF each;
