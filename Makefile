@@ -9,6 +9,10 @@ BUILD ?= build
 # states: every macro table the worst over its arcs' sensitising states (evade/views/states.py);
 # classic: the two classic vectors per input (CI's reader tests, by cost: see tests/conftest.py)
 VECTORS ?= states
+# spice: every table from ngspice runs of the adder (the reference); composed: OpenSTA over our
+# per-state cell library, refereed by SPICE before it is written (evade/views/compose.py;
+# README "Composed macros")
+ENGINE ?= spice
 
 .PHONY: run test install clean unmet release layout
 
@@ -27,7 +31,7 @@ install: $(STAMP)
 run: $(STAMP)
 	$(BIN)/evade fit --no-paper --out $(OUT) --build $(BUILD)/fit
 	$(BIN)/evade show 8 1,2,4 --out $(OUT)
-	$(BIN)/evade characterise --width 8 --fo 1,2,4 --point p1 --grid ci --vectors $(VECTORS) --fits $(OUT)/effort_fits.json --out $(OUT)
+	$(BIN)/evade characterise --width 8 --fo 1,2,4 --point p1 --grid ci --engine $(ENGINE) --vectors $(VECTORS) --referee fixed --fits $(OUT)/effort_fits.json --out $(OUT) --build $(BUILD)
 
 # The layout spine of the main job's adder (8-bit (1,2,4) p1): OpenROAD, Magic, Netgen,
 # OpenSTA, ngspice -> reports/layout.md. Needs the effort fits `make run` writes.

@@ -7,9 +7,16 @@
  * Pin capacitance: charge through a 0 V source in series with the pin over one input edge
  * / vdd, output unloaded, at input slew {{ cin_slew }}; the largest over the pin's
  * sensitising side-input states.
+{% if per_state %}
+ * One timing group per sensitising side-input state, with its `when` where the pin has
+ * several (OpenSTA selects it under case analysis, and takes the largest where the side
+ * inputs are not constant). Every side state's pin capacitance, the states that hold the
+ * output among them, is in caps.json beside this file (evade/cells/library.py).
+{% else %}
  * A timing group whose pin has several sensitising side-input states holds, point by point,
  * the worst (largest) value over those states; the comment above it says which state was
  * worst at how many of the {{ n_points }} points.
+{% endif %}
  */
 library ("{{ name }}") {
     technology ("cmos");

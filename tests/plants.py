@@ -11,7 +11,7 @@ from __future__ import annotations
 import re
 
 NAMES = ("a21oi-nmos-length", "s-row-factor", "swap-cin-cout", "swap-rise-fall", "unit-1000",
-         "wrong-sense", "transistor-length")
+         "wrong-sense", "transistor-length", "compose-switching-loads", "compose-best-vector")
 
 
 # ---- transistor netlists ------------------------------------------------------------------
@@ -147,3 +147,32 @@ def sense_negative(lib_text: str, frm: str, to: str) -> str:
                        "timing_sense : negative_unate", lib_text[s:e])
     assert n == 1, f"{frm}->{to} is not positive_unate in this Liberty"
     return lib_text[:s] + block + lib_text[e:]
+
+
+# ---- the composed engine's code (evade/views/compose.py), patched in a copy ------------------
+def _patched_module(source: str, old: str, new: str, name: str):
+    """Deliberate test bug (helper): a module made from SOURCE with OLD replaced by NEW once;
+    the product's module is not touched."""
+    import types
+    assert source.count(old) == 1, f"{name}: the line to patch is not in the source once"
+    mod = types.ModuleType(name)
+    exec(compile(source.replace(old, new), f"<{name}>", "exec"), mod.__dict__)
+    return mod
+
+
+def compose_switching_loads(source: str):
+    """Deliberate test bug: a copy of evade/views/compose.py that loads every switching net
+    with each loading pin's largest capacitance over its side states (the switching,
+    Miller-charged value of the Liberty pin), whatever state the vector holds the loading
+    cell in. Caught by the composed sample against the committed SPICE sample."""
+    return _patched_module(source, "total += pin_state_cap(caps, cell, p, side, edge)",
+                           "total += max(e[edge] for e in caps[cell][p].values())",
+                           "compose_switching_loads")
+
+
+def compose_best_vector(source: str):
+    """Deliberate test bug: a copy of evade/views/compose.py whose table points take the
+    smallest over the arc's vectors (the best state for the worst). Caught by the composed
+    sample against the committed SPICE sample."""
+    return _patched_module(source, "arcs[key][t] = stack.max(axis=0).tolist()",
+                           "arcs[key][t] = stack.min(axis=0).tolist()", "compose_best_vector")

@@ -166,6 +166,19 @@ def _macro(v):
     return macro_within({"worst_delay": (v, "a[0]->s[0]", "cell_rise")})
 
 
+def _referee(name, table):
+    """evade/views/referee.misses on two composed points against SPICE: one at error v, one
+    exact; passes when none is outside the gate."""
+    from evade.views.referee import RefereeRow, misses
+    g = GATES[name]
+
+    def run(v):
+        rows = [RefereeRow("a[0]->cout", table, (0, 0), 0.1, 0.01, 0, 1.0 + v, 1.0),
+                RefereeRow("a[7]->cout", table, (0, 0), 0.1, 0.01, 1, 1.0, 1.0)]
+        return misses(rows, g) == []
+    return run
+
+
 # (gate, kind) -> [(site, passes(value))]; every kind a gate names has its sites here
 SITES = {
     ("unseen_cell", "delay"): [("cells unseen", _unseen("delay")),
@@ -211,6 +224,17 @@ SITES = {
                                                       "ci.sta_lines.spef.magic"))],
     ("yosys_maps", "liberty"): [("spec", _spec_row("ci.yosys_maps",
                                                      "ci.yosys_failed.cells"))],
+    ("composed_referee", "delay"): [("referee", _referee("composed_referee", "cell_fall")),
+                                    ("spec", _spec_row("compose.referee.ci",
+                                                         "compose.referee_worst_pct")),
+                                    ("spec", _spec_row("compose.sample.ci",
+                                                         "compose.sample_worst_pct"))],
+    ("composed_referee", "transition"): [("referee", _referee("composed_referee",
+                                                              "fall_transition"))],
+    ("composed_referee_tight", "delay"): [("referee", _referee("composed_referee_tight",
+                                                               "cell_rise"))],
+    ("composed_referee_tight", "transition"): [("referee", _referee("composed_referee_tight",
+                                                                    "rise_transition"))],
 }
 SITES.update({(k, "layout"): [("spine", _spine(k))] for k in SPINE_CHECKS
               if k != "spef_read_lines"})

@@ -65,6 +65,27 @@ def test_random_vectors_against_the_sample(kit, tmp_path, evidence):
     before = random_summary(random_errors(kit, plans, results, classic, draws))
     evidence.record("random.sample_worst_excess_pct", 100 * now["worst_excess"])
     evidence.record("random.classic_worst_excess_pct", 100 * before["worst_excess"])
+    # the same runs against the sample composed over the per-state cell library (issue 27)
+    composed = random_summary(random_errors(kit, plans, results,
+                                            _composed_sample(kit, adder, data, tmp_path),
+                                            draws))
+    evidence.record("random.composed_worst_excess_pct", 100 * composed["worst_excess"])
     assert now["drawn"] >= RANDOM_N * len(RANDOM_ARCS)
     assert not random_within(before), before
     assert random_within(now), now
+    assert random_within(composed), composed
+
+
+def _composed_sample(kit, adder, data, tmp_path):
+    """The sample macro composed on its own grid over the per-state library."""
+    from types import SimpleNamespace
+    from evade.cells.library import state_library
+    from evade.views.compose import compose
+    cells = sorted({d["cell"].removeprefix(kit.prefix) for _, d in adder.cells()})
+    lib = state_library(kit, cells, tmp_path / "state_lib", progress=False)
+    it = SimpleNamespace(fo=tuple(data["fo"]), adder=adder, cell=data["cell"],
+                         width_cdl=data["W"],
+                         point=SimpleNamespace(name=data["point"], s=tuple(data["s"]),
+                                               D=data["D_model"]))
+    return compose(kit, [it], lib, tmp_path / "compose", data["grid"], progress=False)[
+        data["cell"]]

@@ -43,6 +43,16 @@ class TimingGroup:
     tables: dict[str, np.ndarray]
     worst_of: dict[str, dict[str, int]]  # table -> {state key: points where it was worst}
     when: str | None = None
+    per_state: bool = False   # one sensitising state (group_arcs per_state)
+
+    @property
+    def label(self) -> str:
+        """The pin, or for a per-state group its state ('B1@A1=0,A2=1')."""
+        return self.states[0].key if self.per_state else self.pin
+
+    @property
+    def match(self) -> tuple:
+        return (self.pin, self.positive, tuple(s.key for s in self.states))
 
     @property
     def timing_sense(self):
@@ -64,6 +74,9 @@ class CellData:
     groups: list[TimingGroup] = field(default_factory=list)
     wall: float = 0.0
     points: int = 0
+    # pin -> side-input state ('A2=0,B1=1') -> {rise, fall}: every state measured, the
+    # sensitising ones and (with held copies) those that hold the output
+    state_caps: dict[str, dict[str, dict[str, float]]] = field(default_factory=dict)
 
 
 def collect(plan: CellPlan, result, conv) -> list[ArcData]:
@@ -79,7 +92,7 @@ def collect(plan: CellPlan, result, conv) -> list[ArcData]:
     arcs = [ArcData(a.key, a.pin, a.side, a.positive,
                     {t: np.full(shape, np.nan) for t in TABLES}) for a in plan.arcs]
     for mid, (i, q, edge, si, lj) in plan.meas.items():
-        if q == "capacitance":
+        if q in ("capacitance", "held_capacitance"):
             continue
         name = f"cell_{edge}" if q == "cell" else f"{edge}_transition"
         arcs[i].tables[name][si, lj] = v[mid] / conv.time_unit
@@ -109,11 +122,47 @@ def pin_caps(plan: CellPlan, result, conv) -> dict[str, dict[str, float]]:
     return caps
 
 
+def state_key(side) -> str:
+    """A side-input state as 'A2=0,B1=1' (the cell's input order)."""
+    return ",".join(f"{n}={v}" for n, v in side)
+
+
+def state_caps(plan: CellPlan, result, conv) -> dict[str, dict[str, dict[str, float]]]:
+    """Per pin and side-input state: rise/fall capacitance of that one state (sensitising
+    states from the arc copies, holding states from the held copies)."""
+    out: dict = {}
+    for mid, (i, q, edge, si, lj) in plan.meas.items():
+        if q not in ("capacitance", "held_capacitance"):
+            continue
+        arc = plan.arcs[i] if q == "capacitance" else plan.held[i]
+        c = result.values[mid] / conv.cap_unit
+        if not (np.isfinite(c) and c > 0):
+            raise EvadeError(f"cell {plan.short}: {plan.session.labels[mid]} measured {c:g}")
+        out.setdefault(arc.pin, {}).setdefault(state_key(arc.side), {})[edge] = c
+    for pin, d in out.items():
+        for k, e in d.items():
+            if set(e) != {"rise", "fall"}:
+                raise EvadeError(f"cell {plan.short}: pin {pin} state {k} lacks an edge "
+                                 f"({sorted(e)})")
+    return out
+
+
 def _when(side) -> str:
     return "&".join(n if v else f"!{n}" for n, v in side)
 
 
-def group_arcs(arcs: list[ArcData]) -> list[TimingGroup]:
+def group_arcs(arcs: list[ArcData], per_state: bool = False) -> list[TimingGroup]:
+    """One timing group per pin and sense, point by point the worst over its states; with
+    per_state, one group per sensitising state, each with its `when` where the pin has
+    several (the library the composed macros read: OpenSTA selects the group under case
+    analysis, and takes the largest of them where the side inputs are not constant)."""
+    if per_state:
+        n = {}
+        for a in arcs:
+            n[a.pin] = n.get(a.pin, 0) + 1
+        return [TimingGroup(a.pin, a.positive, [a], dict(a.tables),
+                            {t: {a.key: int(a.tables[t].size)} for t in TABLES},
+                            _when(a.side) if n[a.pin] > 1 else None, True) for a in arcs]
     groups: dict[tuple, list[ArcData]] = {}
     for a in arcs:
         groups.setdefault((a.pin, a.positive), []).append(a)
@@ -149,11 +198,12 @@ def _sessions(kit, cell, build: Path, slews, loads, tag, **kw) -> list[CellPlan]
             for p in pins]
 
 
-def plan_tables(kit, cells, build: Path, index_points: int = N_INDEX) -> list[CellPlan]:
+def plan_tables(kit, cells, build: Path, index_points: int = N_INDEX,
+                held: bool = False) -> list[CellPlan]:
     plans = []
     for c in cells:
         slews, loads = cell_index(kit, c, index_points)
-        plans += _sessions(kit, c, build, slews, loads, "table")
+        plans += _sessions(kit, c, build, slews, loads, "table", held=held)
     return plans
 
 
@@ -174,13 +224,14 @@ def plan_unseen(kit, cells, build: Path, n_slew=None, n_load=None,
 
 def characterise(kit, cells=DEFAULT_CELLS, build: Path = Path("build"), jobs=None,
                  progress=True, extra_plans=(), index_points: int = N_INDEX,
-                 reuse: bool = False) -> tuple[list[CellData], dict]:
-    """Run table sessions (plus any extra plans in the same pool).
+                 reuse: bool = False, per_state: bool = False) -> tuple[list[CellData], dict]:
+    """Run table sessions (plus any extra plans in the same pool). per_state: one timing
+    group per sensitising state (group_arcs) and the held-output pin capacitances.
 
     Returns (cell data, {session name: (plan, result)} for the extra plans)."""
     cells = list(dict.fromkeys(cells))
     conv = kit.conventions
-    plans = plan_tables(kit, cells, build, index_points)
+    plans = plan_tables(kit, cells, build, index_points, held=per_state)
     t0 = time.perf_counter()
     results = run_pool([p.session for p in plans + list(extra_plans)], spiceinit_text(kit),
                        jobs, progress, reuse=reuse)
@@ -191,15 +242,17 @@ def characterise(kit, cells=DEFAULT_CELLS, build: Path = Path("build"), jobs=Non
     data = []
     for cell, ps in by_cell.items():
         info = kit.cell(cell)
-        arcs, caps = [], {}
+        arcs, caps, scaps = [], {}, {}
         for p in ps:
             arcs += collect(p, results[p.session.name], conv)
             caps.update(pin_caps(p, results[p.session.name], conv))
+            scaps.update(state_caps(p, results[p.session.name], conv))
         p = ps[0]
         data.append(CellData(p.cell, p.short, info.area, info.output.function, info.output.name,
-                             info.inputs, p.slews, p.loads, arcs, caps, group_arcs(arcs),
+                             info.inputs, p.slews, p.loads, arcs, caps,
+                             group_arcs(arcs, per_state),
                              sum(results[q.session.name].wall for q in ps),
-                             sum(q.points for q in ps)))
+                             sum(q.points for q in ps), scaps))
     extra = {p.session.name: (p, results[p.session.name]) for p in extra_plans}
     extra["_wall"] = wall
     return data, extra

@@ -59,11 +59,36 @@ class CellPlan:
     meas: dict[str, tuple] = field(default_factory=dict)
     settle: dict[str, tuple] = field(default_factory=dict)  # id -> (copy label, rail volts)
     points: int = 0   # (arc state x slew x load) points measured
+    # side-input states that hold the output while the pin toggles (plan_cell held=True):
+    # capacitance copies only, measured as "held_capacitance" with their index here
+    held: list[Arc] = field(default_factory=list)
+
+
+def held_states(info, pins=None) -> list[Arc]:
+    """Per input pin, every side-input state under which the pin does NOT reach the output
+    (an AOI/OAI input with its output held by the other inputs): as Arcs with n_states=0."""
+    from evade.kit.arcs import liberty_function
+    import itertools
+    f = liberty_function(info.output.function)
+    out = []
+    for pin in info.inputs:
+        if pins is not None and pin not in pins:
+            continue
+        others = [p for p in info.inputs if p != pin]
+        for vals in itertools.product((0, 1), repeat=len(others)):
+            side = dict(zip(others, vals))
+            if f({**side, pin: 0}) == f({**side, pin: 1}):
+                out.append(Arc(pin, tuple(side.items()), True, 0))
+    return out
 
 
 def plan_cell(kit, cell: str, workdir: Path, slews, loads, tag: str = "table",
-              capacitance: bool = True, pin: str | None = None) -> CellPlan:
-    """pin: only that input's arc states (a session of their own, see char.SPLIT_STATES)."""
+              capacitance: bool = True, pin: str | None = None,
+              held: bool = False) -> CellPlan:
+    """pin: only that input's arc states (a session of their own, see char.SPLIT_STATES).
+    held: also an unloaded copy per side-input state that holds the output (held_states),
+    for the pin capacitance a loading cell presents in that state (no Miller charge of a
+    switching output); the composed macros read them (evade/cells/library.py)."""
     conv = kit.conventions
     info = kit.cell(cell)
     arcs = [a for a in cell_arcs(info) if pin is None or a.pin == pin]
@@ -86,7 +111,8 @@ def plan_cell(kit, cell: str, workdir: Path, slews, loads, tag: str = "table",
                            "load": f"{c * cu:.6g}",
                            "ports": _ports(kit, info, arc, f"dut_in{copy_n(i, j)}",
                                            f"out{copy_n(i, j)}")})
-    cin_copy = {}
+    cin_copy, held_copy = {}, {}
+    holds = held_states(info, {a.pin for a in arcs}) if (held and capacitance) else []
     if capacitance:
         base = len(arcs) * len(loads)
         for i, arc in enumerate(arcs):
@@ -95,6 +121,13 @@ def plan_cell(kit, cell: str, workdir: Path, slews, loads, tag: str = "table",
             copies.append({"n": n, "comment": f"arc {arc.key}, unloaded (pin capacitance)",
                            "load": "1e-18",
                            "ports": _ports(kit, info, arc, f"dut_in{n}", f"out{n}")})
+        for k, h in enumerate(holds):
+            n = base + len(arcs) + k
+            held_copy[k] = n
+            copies.append({"n": n, "comment": f"pin {h.pin} with the output held by "
+                           + ",".join(f"{a}={v}" for a, v in h.side)
+                           + ", unloaded (pin capacitance)", "load": "1e-18",
+                           "ports": _ports(kit, info, h, f"dut_in{n}", f"out{n}")})
 
     points = []
     for si, s in enumerate(slews):
@@ -141,6 +174,15 @@ def plan_cell(kit, cell: str, workdir: Path, slews, loads, tag: str = "table",
                     add(mid, line,
                         f"arc {arc.key}, pin {arc.pin} {edge}_capacitance at slew {s:g}",
                         (i, "capacitance", edge, si, None), post=post)
+        if si == cin_si:
+            for k, h in enumerate(holds):
+                n = held_copy[k]
+                state = ",".join(f"{a}={v}" for a, v in h.side)
+                for edge, lo_t, hi_t in (("rise", T1, t2), ("fall", t2, tstop)):
+                    mid = f"h{k}{edge[0]}"
+                    line, post, _ = charge_lines(conv, mid, f"vsense{n}", lo_t, hi_t, edge)
+                    add(mid, line, f"pin {h.pin} held by {state}, {edge}_capacitance at "
+                        f"slew {s:g}", (k, "held_capacitance", edge, si, None), post=post)
     ramp0 = conv.ramp_time(slews[0] * tu)
     deck = render("cells_deck.sp.j2", title=f"{info.name} ({tag})",
                   model_lib=kit.path("model_lib"), model_section=kit.desc["model_section"],
@@ -153,4 +195,4 @@ def plan_cell(kit, cell: str, workdir: Path, slews, loads, tag: str = "table",
     cost = len(copies) * kit.transistor_count(info.name) * steps
     return CellPlan(info.name, short, arcs, slews, loads,
                     Session(name, deck, labels, Path(workdir) / name, cost), meas, settle,
-                    len(arcs) * len(slews) * len(loads))
+                    len(arcs) * len(slews) * len(loads), holds)

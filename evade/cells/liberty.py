@@ -90,7 +90,8 @@ def render_library(kit, cells, name: str = LIB_NAME) -> str:
                   f"{fmt(LOAD_MAX_PER_DRIVE / cu)} (drive = the _N suffix), at "
                   f"{POSITIONS[n]['load']} twentieths of the log range",
         cin_slew=fmt(slews0[cin_slew_index(slews0 * tu)]) if slews0 is not None else "-",
-        n_points=n_points or 0, cells=cells_ctx)
+        n_points=n_points or 0, cells=cells_ctx,
+        per_state=any(g.per_state for cd in cells for g in cd.groups))
 
 
 def write_library(kit, cells, path: Path, name: str = LIB_NAME) -> Path:

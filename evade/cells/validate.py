@@ -75,11 +75,12 @@ def unseen_errors(kit, cells, unseen) -> list[ArcError]:
             continue
         plan, res = pr
         cd = by_cell[plan.short]
-        groups = {(g.pin, g.positive): g for g in group_arcs(collect(plan, res, conv))}
+        arcs = collect(plan, res, conv)
+        groups = {g.match: g for per in (False, True) for g in group_arcs(arcs, per)}
         for g in cd.groups:
-            if (g.pin, g.positive) not in groups:  # another session of this cell has it
+            if g.match not in groups:  # another session of this cell has it
                 continue
-            ref = groups[(g.pin, g.positive)]
+            ref = groups[g.match]
             for t in TABLES:
                 errs, plain, worst = [], [], None
                 for si, s in enumerate(plan.slews):
@@ -91,14 +92,14 @@ def unseen_errors(kit, cells, unseen) -> list[ArcError]:
                         plain.append((tab - spice) / abs(spice))
                         if worst is None or abs(e) > abs(worst[0]):
                             worst = (e, (s, c, tab, spice))
-                out.append(ArcError(cd.short, g.pin, g.timing_sense, t, np.array(errs),
+                out.append(ArcError(cd.short, g.label, g.timing_sense, t, np.array(errs),
                                     worst[1], np.array(plain)))
     seen = {(a.cell, a.pin, a.sense) for a in out}
     for cd in cells:
         for g in cd.groups:
-            if (cd.short, g.pin, g.timing_sense) not in seen:
-                raise EvadeError(f"cell {cd.short} pin {g.pin} {g.timing_sense}: no unseen-point "
-                                 f"session measured it")
+            if (cd.short, g.label, g.timing_sense) not in seen:
+                raise EvadeError(f"cell {cd.short} pin {g.label} {g.timing_sense}: no "
+                                 f"unseen-point session measured it")
     return out
 
 
@@ -142,7 +143,7 @@ def shipped_errors(kit, cells) -> list[ArcError]:
                         plain.append((ours - ref) / abs(ref))
                         if worst is None or abs(e) > abs(worst[0]):
                             worst = (e, (s, c, ours, ref))
-                out.append(ArcError(cd.short, g.pin, g.timing_sense, t, np.array(errs),
+                out.append(ArcError(cd.short, g.label, g.timing_sense, t, np.array(errs),
                                     worst[1], np.array(plain)))
     return out
 

@@ -23,12 +23,29 @@ import click
                    "library's size (see evade/cells/grid.py)")
 @click.option("--reuse-logs", is_flag=True,
               help="read back sessions whose identical deck already ran to the end in BUILD")
-def cells_cmd(cells, out, build, jobs, validate, report, sample, index_points, reuse_logs):
+@click.option("--states", is_flag=True,
+              help="the per-state library the composed macros read (a timing group per "
+                   "sensitising side state with its `when`, every state's pin capacitance, "
+                   "checked against the cell gates; evade/cells/library.py), copied with its "
+                   "capacitances and summary to OUT")
+def cells_cmd(cells, out, build, jobs, validate, report, sample, index_points, reuse_logs,
+              states):
     """Characterise CELLS (default: inv/nand2/nor2/a21oi/o21ai _1/_2/_4, xor2_1, xnor2_1)
     at the kit's tt corner into OUT/sky130_fd_sc_hd_tt_evade.lib."""
     from evade.cells.char import DEFAULT_CELLS
     from evade.cells.run import run_cells, summary_table
     from evade.kit import Kit
+    if states:
+        from evade.atomic import write_text
+        from evade.cells.library import state_library
+        lib = state_library(Kit(), cells or DEFAULT_CELLS, build, jobs, fresh=True)
+        for f in (lib.liberty, lib.folder / "caps.json", lib.folder / "summary.json"):
+            write_text(Path(out) / f.name, f.read_text())
+        s = lib.summary
+        click.echo(f"{len(s['cells'])} cells, {s['groups']} timing groups, {s['core_s']:.0f} "
+                   f"core-s; worst unseen {max(e for _, e in s['unseen']):.1%}, largest "
+                   f"shipped median {max(e for _, e in s['shipped']):.1%}; wrote {out}")
+        return
     if report and not validate:
         raise click.UsageError("--report needs --validate")
     s = run_cells(Kit(), cells or DEFAULT_CELLS, out, build, jobs, validate, report,

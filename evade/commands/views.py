@@ -33,12 +33,50 @@ def _common(f):
                      "states and the static inputs' holds (about 6x the candidates); "
                      "classic: the two classic vectors per input only (cheaper; not the worst "
                      "over states).")(f)
+    f = click.option("--engine", type=click.Choice(["composed", "spice"]), default="spice",
+                     show_default=True, help="composed: OpenSTA over our per-state cell "
+                     "library, every table point the worst over the arc's state vectors, each "
+                     "macro refereed by SPICE before it is written (evade/views/compose.py); "
+                     "spice: every table point from ngspice runs of the adder (the "
+                     "reference).")(f)
+    f = click.option("--referee", type=click.Choice(["all", "fixed"]), default="all",
+                     show_default=True, help="composed: the arcs SPICE referees, every arc or "
+                     "the fixed list of evade/views/referee.py FIXED_ARCS.")(f)
+    f = click.option("--build", type=click.Path(file_okay=False, path_type=Path),
+                     default=Path("build"), show_default=True,
+                     help="composed: where the per-state cell library is built and read back "
+                     "by the hash of its decks.")(f)
     f = click.option("--jobs", type=int, default=None,
                      help="Parallel ngspice sessions (default: EVADE_JOBS or all cores).")(f)
     f = click.option("--workdir", type=click.Path(file_okay=False, path_type=Path),
                      default=None, help="Keep ngspice decks and logs here (default: OUT/"
                      "views/w<WIDTH>/spice).")(f)
     return f
+
+
+def run_engine(kit, items, engine, grid, jobs, workdir, vectors, build, referee,
+               reuse=False):
+    """{cell: data} of the items that may be written, and {cell: miss} of those that may not
+    (composed macros outside their SPICE referee's bound)."""
+    from evade.views import run as R
+    if engine == "spice":
+        return R.characterise(kit, items, workdir, grid, jobs, reuse=reuse,
+                              vectors=vectors), {}
+    if vectors == "classic":
+        raise EvadeError("--vectors classic is a SPICE-engine option (the composed engine times "
+                         "every state vector)")
+    from evade.cells.library import state_library
+    from evade.views.compose import compose
+    from evade.views.referee import FIXED_ARCS, referee_all
+    cells = sorted({kit.cell(d["cell"]).name.removeprefix(kit.prefix)
+                    for it in items for _, d in it.adder.cells()})
+    click.echo(f"per-state cell library of {len(cells)} cells ({', '.join(cells)})")
+    lib = state_library(kit, cells, build, jobs)
+    click.echo(f"  {'read back' if lib.reused else 'built'} {lib.liberty} "
+               f"({lib.summary['groups']} timing groups, {lib.summary['core_s']:.0f} core-s)")
+    data = compose(kit, items, lib, workdir / "compose", grid)
+    arcs = None if referee == "all" else FIXED_ARCS
+    return referee_all(kit, items, data, workdir / "referee", arcs, jobs, echo=click.echo)
 
 
 def _lib_name(kit, width):
@@ -84,9 +122,10 @@ def _summary(kit, cells: dict):
               help="Sizing point: p1..p6 or its name (min size, intermediate 1, "
                    "min delay-width, intermediate 2, intermediate 3, min delay).")
 @_common
-def characterise_cmd(width, fo_text, point, fits, out, grid, pins, jobs, workdir, vectors):
-    """Characterise ONE adder-point in ngspice and write its Liberty, Verilog and SDF to
-    OUT/views/w<WIDTH>/."""
+def characterise_cmd(width, fo_text, point, fits, out, grid, pins, jobs, workdir, vectors,
+                     engine, referee, build):
+    """Characterise ONE adder-point (composed over our cells and refereed by SPICE, or in
+    SPICE) and write its Liberty, Verilog and SDF to OUT/views/w<WIDTH>/."""
     from evade.kit import Kit
     from evade.knowles.matrices import check_fanout, check_width, parse_fanout
     from evade.sizing.run import load_fits
@@ -100,13 +139,21 @@ def characterise_cmd(width, fo_text, point, fits, out, grid, pins, jobs, workdir
     if not items:
         raise EvadeError(f"unknown point '{point}' (use p1..p6 or a point name)")
     t0 = time.perf_counter()
-    cells = R.characterise(kit, items, workdir or folder / "spice", grid, jobs,
-                           vectors=vectors)
+    cells, missed = run_engine(kit, items, engine, grid, jobs, workdir or folder / "spice",
+                               vectors, build, referee)
+    if missed:
+        _report_misses(missed)
+        raise EvadeError(f"macro {items[0].cell} not written: {next(iter(missed.values()))}")
     R.save(cells, folder)
     c = cells[items[0].cell]
     paths = write_views(kit, cells, folder, c["cell"], pins, "characterise")
     _summary(kit, cells)
     click.echo(f"wrote {', '.join(str(p) for p in paths)} in {time.perf_counter() - t0:.0f} s")
+
+
+def _report_misses(missed: dict) -> None:
+    for cell, why in sorted(missed.items()):
+        click.echo(f"NOT WRITTEN {cell}: {why}")
 
 
 @click.command("family")
@@ -118,7 +165,8 @@ def characterise_cmd(width, fo_text, point, fits, out, grid, pins, jobs, workdir
 @click.option("--reuse-logs", is_flag=True,
               help="Read back sessions whose identical deck already ran to the end in WORKDIR.")
 @_common
-def family_cmd(width, fos, points, fits, out, grid, pins, jobs, workdir, reuse_logs, vectors):
+def family_cmd(width, fos, points, fits, out, grid, pins, jobs, workdir, reuse_logs, vectors,
+               engine, referee, build):
     """Characterise every adder of WIDTH at its six sizing points; write one Liberty for the
     family and corner, Verilog + SDF per macro, and a datasheet per adder."""
     from evade.kit import Kit
@@ -137,13 +185,18 @@ def family_cmd(width, fos, points, fits, out, grid, pins, jobs, workdir, reuse_l
     chosen = [p.strip() for p in points.split(",")] if points else None
     items = R.items_of(fam, chosen)
     t0 = time.perf_counter()
-    cells = R.characterise(kit, items, workdir or folder / "spice", grid, jobs,
-                           reuse=reuse_logs, vectors=vectors)
+    cells, missed = run_engine(kit, items, engine, grid, jobs, workdir or folder / "spice",
+                               vectors, build, referee, reuse=reuse_logs)
+    _report_misses(missed)
+    if not cells:
+        raise EvadeError(f"no macro of the family is within its referee's bound "
+                         f"({len(missed)} missed)")
     R.save(cells, folder)
     lib_name = _lib_name(kit, width)
     paths = write_views(kit, cells, folder, lib_name, pins, "family")
     sheets = [write_datasheet(kit, cells, fo, folder, f"{lib_name}.lib", "family")
-              for fo, _, _ in (fam if not chosen else [])]
+              for fo, _, _ in (fam if not chosen else [])
+              if sum(tuple(c["fo"]) == tuple(fo) for c in cells.values()) == 6]
     paths += sheets
     _summary(kit, cells)
     if fo_list or chosen or grid != "default" or pins != "bus" or vectors == "classic":
@@ -186,4 +239,26 @@ def _family_summary(kit, cells, folder, lib, sheets, width, state, reuse, jobs):
                   name=f"views_{kit.name}_w{width}")
 
 
-commands = [characterise_cmd, family_cmd]
+@click.command("compose-report")
+@click.option("--fits", type=click.Path(path_type=Path), default=FITS, show_default=True,
+              help="effort_fits.json (sizing points only).")
+@click.option("--build", type=click.Path(file_okay=False, path_type=Path),
+              default=Path("build"), show_default=True,
+              help="where the per-state cell library is built or read back")
+@click.option("--workdir", type=click.Path(file_okay=False, path_type=Path),
+              default=Path("build") / "compose-report", show_default=True,
+              help="OpenSTA and ngspice decks and logs")
+@click.option("--jobs", type=int, default=None, help="parallel ngspice sessions")
+def compose_report_cmd(fits, build, workdir, jobs):
+    """Measure the composed engine: the committed sample composed against the committed SPICE
+    sample and its SPICE referee, the 8-bit (1,1,1) min-delay macro against its referee, and
+    the costs -> the "Composed macros" section of reports/views.md."""
+    from evade import ROOT
+    from evade.kit import Kit
+    from evade.sizing.run import load_fits
+    from evade.views.composed_report import run_report
+    run_report(Kit(), load_fits(fits), build, workdir, ROOT / "reports" / "views.md", jobs,
+               echo=click.echo)
+
+
+commands = [characterise_cmd, family_cmd, compose_report_cmd]

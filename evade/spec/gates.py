@@ -113,6 +113,14 @@ THREE_PATH_MEAN = _gate("three_path_mean", 0.04, "max", "fraction", ("mean",),
 THREE_PATH_WORST = _gate("three_path_worst", 0.10, "max", "fraction", ("worst",),
                          "three-path against whole-graph delay, worst |error|",
                          "spec.toml proof.three_path")
+COMPOSED_REFEREE = _gate("composed_referee", 0.10, "abs", "fraction", ("delay", "transition"),
+                         "a composed macro's table point against SPICE of the vector the "
+                         "composition found worst (issue 27: the specification's bound for "
+                         "whole timed paths)", "evade/views/referee.py")
+COMPOSED_REFEREE_TIGHT = _gate("composed_referee_tight", 0.05, "abs", "fraction",
+                               ("delay", "transition"),
+                               "the same comparison against 5 %, reported beside it (issue 27)",
+                               "evade/views/referee.py")
 POINT_ORDER = _gate("point_order", 0.01, "max", "fraction", ("delay",),
                     "D at a point over D at the point before it (issue 19)",
                     "evade/decks/report.py")

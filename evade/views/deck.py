@@ -116,13 +116,16 @@ def copy_transistors(kit, adder, v, cone: bool = True) -> int:
 def build_plan(kit, adder, cell: str, point: str, workdir: Path, slews=SLEWS,
                loads=LOADS, select=None, name=None, capacitance: bool = True,
                cone: bool = True, vecs=None, only=None, dut=None,
-               settle: float = SETTLE) -> Plan:
+               settle: float = SETTLE, settled: bool = False) -> Plan:
     """vecs: the sensitising vectors, one copy each (default: the classic two per input,
     evade.views.arcs.vectors), select filters them. only: the (slew, load) index pairs to
     run (default the whole grid). capacitance=False: no pin-charge measurement (grids off the
     nominal point, e.g. the unseen points of `evade prove`). cone=False: every copy is the
     whole adder. dut=(subckt name, text): every copy is that subcircuit instead (ports a, b,
-    cin, s, cout in bit order, then supply and ground), e.g. a layout-extracted adder."""
+    cin, s, cout in bit order, then supply and ground), e.g. a layout-extracted adder.
+    settled: each input edge in a transient of its own that starts from the DC operating
+    point of the vector with the input at its start level (the condition a table promises),
+    not the falling edge after a rising one and a hold (no pin charge then)."""
     conv = kit.conventions
     tu, cu, vdd = conv.time_unit, conv.cap_unit, conv.nom_voltage
     nom = ((_grid_index(slews, NOMINAL_SLEW, "slew"), _grid_index(loads, NOMINAL_LOAD, "load"))
@@ -173,11 +176,16 @@ def build_plan(kit, adder, cell: str, point: str, workdir: Path, slews=SLEWS,
             tstop = t2 + win
             pwl = f"0 0 {T1:.6g} 0 {T1 + ramp_r:.6g} {vdd} {t2:.6g} {vdd} {t2 + ramp_f:.6g} 0"
             grid = f"grid point ({i},{j}) slew {slew} ns load {load} pF"
-            ml = []
-            for c, v in zip(copies, vecs):
+            # (pwl, tstop, input edges measured with their start time) per transient
+            trans = ([(f"0 0 {T1:.6g} 0 {T1 + ramp_r:.6g} {vdd}", t2, (("rise", 0.0),)),
+                      (f"0 {vdd} {T1:.6g} {vdd} {T1 + ramp_f:.6g} 0", t2, (("fall", 0.0),))]
+                     if settled else [(pwl, tstop, (("rise", 0.0), ("fall", t2)))])
+            for pwl, tstop, edges in trans:
+              ml = []
+              for c, v in zip(copies, vecs):
                 for o in v.outputs:
                     node = f"v(c{c['n']}_{port_name(o)})"
-                    for in_edge, td in (("rise", 0.0), ("fall", t2)):
+                    for in_edge, td in edges:
                         out_edge = ("fall" if in_edge == "rise" else "rise") if v.inverting[o] \
                             else in_edge
                         d_id, t_id = f"m{mid}", f"m{mid + 1}"
@@ -191,7 +199,7 @@ def build_plan(kit, adder, cell: str, point: str, workdir: Path, slews=SLEWS,
                         labels[t_id] = f"deck {cell}, {where}, {arc}, transition, {grid}"
                         meas[d_id] = (v.pin, v.variant, o, "delay", out_edge, i, j)
                         meas[t_id] = (v.pin, v.variant, o, "trans", out_edge, i, j)
-                if (i, j) == nom:
+                if (i, j) == nom and not settled:
                     for in_edge, lo_t, hi_t in (("rise", T1, t2), ("fall", t2, tstop)):
                         q_id = f"m{mid}"
                         mid += 1
@@ -200,9 +208,11 @@ def build_plan(kit, adder, cell: str, point: str, workdir: Path, slews=SLEWS,
                         labels[q_id] = (f"deck {cell}, {where}, pin {v.pin} vector {v.variant} "
                                         f"input {in_edge}, charge, {grid}")
                         meas[q_id] = (v.pin, v.variant, None, "charge", in_edge, i, j)
-            tmax = min(min(ramp_r, ramp_f) / STEPS_PER_RAMP, TMAX_CAP)
-            points.append(dict(comment=grid, pwl=pwl, load=f"{load * cu:.6g}",
-                               tmax=f"{tmax:.6g}", tstop=f"{tstop:.6g}", meas=ml))
+              tmax = min(min(ramp_r, ramp_f) / STEPS_PER_RAMP, TMAX_CAP)
+              points.append(dict(comment=grid + (f", input {edges[0][0]} from its DC operating "
+                                                 "point" if settled else ""),
+                                 pwl=pwl, load=f"{load * cu:.6g}",
+                                 tmax=f"{tmax:.6g}", tstop=f"{tstop:.6g}", meas=ml))
     deck = render("views_deck.sp.j2", title=f"{cell}: {where}",
                   model_lib=kit.path("model_lib"), model_section=kit.desc["model_section"],
                   cell_spice=kit.path("cell_spice"), subckts=sub_texts,
