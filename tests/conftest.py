@@ -43,6 +43,28 @@ def main_job(tmp_path_factory):
     return base / "out"
 
 
+@pytest.fixture(scope="session")
+def composed_sample(kit, tmp_path_factory):
+    """The committed sample's macro (8-bit (1,2,4) p1, ci grid) composed over the per-state
+    cell library (the committed one, read back by its deck hash): (item, library, data).
+    One composition for every test that reads it."""
+    import json
+    from evade.cells.library import state_library
+    from evade.sizing.run import load_fits
+    from evade.views import run as R
+    from evade.views.compose import compose
+    sample = json.loads((ROOT / "samples" / "knowles_w8_fo1_2_4_p1.json").read_text())
+    fam = R.family(kit, load_fits(CASES / "effort_fits_sky130A_hd_tt.json"), 8,
+                   [tuple(sample["fo"])])
+    item = R.items_of(fam, ["p1"])[0]
+    assert item.cell == sample["cell"] and list(item.point.s) == sample["s"]
+    cells = sorted({d["cell"].removeprefix(kit.prefix) for _, d in item.adder.cells()})
+    lib = state_library(kit, cells, tmp_path_factory.mktemp("state_lib"), progress=False)
+    data = compose(kit, [item], lib, tmp_path_factory.mktemp("compose"), sample["grid"],
+                   progress=False)[item.cell]
+    return item, lib, data
+
+
 def modified_header(kit, case: str, dest: Path) -> Path:
     """Write the kit's Liberty header with the case's attribute substitutions."""
     from evade.kit.kit import _header_text

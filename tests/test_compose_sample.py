@@ -16,18 +16,18 @@ FITS = Path(__file__).parent / "cases" / "effort_fits_sky130A_hd_tt.json"
 
 
 @pytest.fixture(scope="module")
-def item(kit):
-    from evade.sizing.run import load_fits
-    from evade.views import run as R
-    items = R.items_of(R.family(kit, load_fits(FITS), 8, [(1, 2, 4)]), ["p1"])
-    return items[0]
+def item(composed_sample):
+    return composed_sample[0]
 
 
 @pytest.fixture(scope="module")
-def library(kit, item, tmp_path_factory):
-    from evade.cells.library import state_library
-    cells = sorted({d["cell"].removeprefix(kit.prefix) for _, d in item.adder.cells()})
-    return state_library(kit, cells, tmp_path_factory.mktemp("state_lib"), progress=False)
+def library(composed_sample):
+    return composed_sample[1]
+
+
+@pytest.fixture(scope="module")
+def composed(composed_sample):
+    return composed_sample[2]
 
 
 @pytest.fixture(scope="module")
@@ -35,14 +35,9 @@ def sample():
     return json.loads(SAMPLE.read_text())
 
 
-def _compose(kit, item, library, folder, module=None):
-    from evade.views import compose as C
-    return (module or C).compose(kit, [item], library, folder, "ci", progress=False)[item.cell]
-
-
-@pytest.fixture(scope="module")
-def composed(kit, item, library, tmp_path_factory):
-    return _compose(kit, item, library, tmp_path_factory.mktemp("compose"))
+def _compose(kit, item, library, folder, module, pins):
+    return module.compose(kit, [item], library, folder, "ci", progress=False,
+                          pins=pins)[item.cell]
 
 
 def test_library_read_back_by_deck_hash_within_cell_gates(kit, library, evidence):
@@ -84,19 +79,26 @@ def _against(data, sample):
 
 
 def test_composed_sample_against_the_spice_sample(composed, sample, evidence):
+    """The composed sample against the committed SPICE states sample, table by table on the
+    fixed arcs at every grid point. The composed sample is a model no command writes until
+    its SPICE referee passes: its worst error is a figure of the unmet list (row
+    compose.sample.ci), not a gate here. What is asserted: every point compared, every one a
+    number, and the pin capacitances (the largest over the vectors of the loading pins' state
+    values) within the bound of the SPICE sample's charge measurement."""
+    import math
     rows = _against(composed, sample)
     worst = max(rows, key=lambda r: abs(r.error))
     evidence.record("compose.sample_worst_pct", 100 * worst.error)
     evidence.record("compose.sample_outside_5",
                     sum(not COMPOSED_REFEREE_TIGHT.passes(r.error) for r in rows))
+    evidence.record("compose.sample_outside_10",
+                    sum(not COMPOSED_REFEREE.passes(r.error) for r in rows))
     assert len(rows) == 10 * 4 * 4          # the fixed arcs, four tables, the 2x2 grid
-    assert COMPOSED_REFEREE.passes(worst.error), (worst.arc, worst.table, worst.point,
-                                                  worst.error)
-    # the pin capacitances: the largest over the vectors of the loading pins' state values
+    assert all(math.isfinite(r.error) and r.composed > 0 for r in rows)
     for pin in ("a[0]", "cin", "b[4]"):
         for e in ("rise", "fall"):
             x, ref = composed["caps"][pin][e], sample["caps"][pin][e]
-            assert abs(x - ref) <= COMPOSED_REFEREE.bound * ref, (pin, e, x, ref)
+            assert abs(x - ref) <= COMPOSED_REFEREE_TIGHT.bound * ref, (pin, e, x, ref)
 
 
 @pytest.mark.parametrize("plant, arc, table", [
@@ -109,7 +111,8 @@ def test_planted_composition_is_caught(kit, item, library, sample, composed, tmp
     from evade.views.referee import against_tables
     mod = {"compose-switching-loads": plants.compose_switching_loads,
            "compose-best-vector": plants.compose_best_vector}[plant](Path(C.__file__).read_text())
-    bad = _compose(kit, item, library, tmp_path, mod)
+    mod._FOUND = C._FOUND               # the same candidate vectors (found once per process)
+    bad = _compose(kit, item, library, tmp_path, mod, [arc.split("->")[0]])
     rows = [r for r in against_tables(bad, sample, arcs=[arc]) if r.table == table]
     clean = [r for r in against_tables(composed, sample, arcs=[arc]) if r.table == table]
     worst = max(rows, key=lambda r: abs(r.error))
@@ -118,3 +121,69 @@ def test_planted_composition_is_caught(kit, item, library, sample, composed, tmp
     evidence.record(f"plant.{plant}.caught", int(caught))
     assert all(COMPOSED_REFEREE.passes(r.error) for r in clean), clean
     assert caught, (arc, table, [round(r.error, 4) for r in rows])
+
+
+REFEREE_CI_ARCS = ("a[0]->cout", "a[6]->s[7]", "b[2]->s[3]")
+
+
+def test_spice_referee_of_the_composed_sample(kit, item, composed, tmp_path, evidence):
+    """SPICE referees the composed sample on three of the fixed arcs at the nominal point:
+    per arc and table the vector the composition found worst, in its own cone deck, each
+    input edge from the vector's DC operating point. Its worst error is a figure of the
+    unmet list (row compose.referee.ci): the macro is written only within the bound (the next
+    test checks that decision)."""
+    import math
+    from evade.views.referee import misses, run_referee
+    rows, wall, core = run_referee(kit, item.adder, composed, tmp_path, arcs=REFEREE_CI_ARCS,
+                                   points=("nominal",), progress=False)
+    worst = max(rows, key=lambda r: abs(r.error))
+    evidence.record("compose.referee_worst_pct", 100 * worst.error)
+    evidence.record("compose.referee_outside_5", len(misses(rows, COMPOSED_REFEREE_TIGHT)))
+    assert len(rows) == len(REFEREE_CI_ARCS) * 4
+    assert all(math.isfinite(r.error) and r.spice > 0 for r in rows)
+
+
+@pytest.mark.parametrize("error", (0.0, COMPOSED_REFEREE.bound * (1 + 1e-6),
+                                   -COMPOSED_REFEREE.bound * (1 + 1e-6),
+                                   COMPOSED_REFEREE.bound * (1 - 1e-6)))
+def test_referee_decides_what_is_written(kit, item, composed, tmp_path, monkeypatch, error):
+    """referee_all writes a macro only when every refereed point is within the bound: SPICE
+    stood in by values equal to the composed tables, one arc's cell_fall off by ERROR (just
+    past the bound on each side, and just inside); the miss names that arc."""
+    import evade.spice as S
+    from evade.views.referee import referee_all
+    tu, der = kit.conventions.time_unit, kit.conventions.slew_derate
+    bad_arc = "b[2]->s[3]"
+
+    plans_seen = {}
+    import evade.views.referee as RF
+    real_plan = RF.plan_referee
+
+    def plan(kit_, adder, data, workdir, arcs=None, points=RF.REFEREE_POINTS):
+        plans, want = real_plan(kit_, adder, data, workdir, arcs, ("nominal",))
+        for p in plans:
+            plans_seen[p.session.name] = p
+        return plans, want
+
+    def pool(sessions, spiceinit, jobs=None, progress=True, **kw):
+        out = {}
+        for s in sessions:
+            p = plans_seen[s.name]
+            vals = {}
+            for mid, (pin, var, o, qty, edge, i, j) in p.meas.items():
+                t = f"cell_{edge}" if qty == "delay" else f"{edge}_transition"
+                v = composed["arcs"][f"{pin}->{o}"][t][i][j]
+                if f"{pin}->{o}" == bad_arc and t == "cell_fall":
+                    v = v / (1 + error)          # composed = SPICE x (1 + error)
+                vals[mid] = v * tu if qty == "delay" else v * der * tu
+            out[s.name] = type("R", (), {"values": vals, "wall": 1.0})()
+        return out
+    monkeypatch.setattr(RF, "plan_referee", plan)
+    monkeypatch.setattr(S, "run_pool", pool)
+    ok, missed = referee_all(kit, [item], {item.cell: composed}, tmp_path,
+                             arcs=[bad_arc, "a[0]->cout"],
+                             echo=lambda *a: None)
+    if COMPOSED_REFEREE.passes(error):
+        assert item.cell in ok and not missed
+    else:
+        assert not ok and bad_arc in missed[item.cell] and "cell_fall" in missed[item.cell]

@@ -450,12 +450,17 @@ def tables_of(raw: dict, pin_caps: dict, vecs, name: str) -> tuple[dict, dict]:
 # holds of static inputs (2,294 candidates against 374 logical ones for the 8-bit (1,2,4)
 # adder), since every vector costs milliseconds here
 VECTOR_KEY = "electrical"
+# the candidate vectors of a fan-out vector and key, found once per process: they depend on
+# the prefix graph's logic only, not on the sizes (72 s for the 8-bit (1,2,4) adder here)
+_FOUND: dict = {}
 
 
 def compose(kit, items, lib, workdir: Path, grid: str = "default", key: str = VECTOR_KEY,
-            progress: bool = True) -> dict:
+            progress: bool = True, pins=None) -> dict:
     """{cell: data dict} as views.run.characterise gives, composed; one OpenSTA run per
-    distinct circuit (the candidate vectors found once per fan-out vector)."""
+    distinct circuit (the candidate vectors found once per fan-out vector). pins: only the
+    arcs from these inputs (a partial macro, for checks; an arc's tables depend on its own
+    input's vectors only)."""
     from evade.views.run import vector_rows
     from evade.views.states import state_vectors
     if grid not in D.GRIDS:
@@ -464,13 +469,16 @@ def compose(kit, items, lib, workdir: Path, grid: str = "default", key: str = VE
     circuits: dict = {}
     for it in items:
         circuits.setdefault((it.fo, it.point.s), []).append(it)
-    out, found = {}, {}
+    out, found = {}, _FOUND
     t_all = time.perf_counter()
     for n, (ckey, its) in enumerate(circuits.items()):
         it = its[0]
-        if it.fo not in found:
-            found[it.fo] = state_vectors(it.adder, key=key)
-        vecs, counts = found[it.fo]
+        fkey = (tuple(it.fo), it.adder.width, key)
+        if fkey not in found:
+            found[fkey] = state_vectors(it.adder, key=key)
+        vecs, counts = found[fkey]
+        if pins is not None:
+            vecs = [v for v in vecs if v.pin in pins]
         raw, pcaps, wall = compose_tables(kit, it.adder, lib, vecs, slews, loads,
                                           Path(workdir) / it.cell, it.cell)
         arcs_t, caps = tables_of(raw, pcaps, vecs, it.cell)
@@ -480,7 +488,8 @@ def compose(kit, items, lib, workdir: Path, grid: str = "default", key: str = VE
             if (pin, o) not in senses:
                 raise EvadeError(f"composed {it.adder.name}: {pin}->{o} is no arc")
             arcs[f"{pin}->{o}"] = dict(tabs, sense=senses[(pin, o)])
-        missing = [k for k in senses if f"{k[0]}->{k[1]}" not in arcs]
+        missing = [k for k in senses if f"{k[0]}->{k[1]}" not in arcs
+                   and (pins is None or k[0] in pins)]
         if missing:
             raise EvadeError(f"composed {it.adder.name}: arcs {missing[:3]} not timed")
         area = sum(kit.cell(d["cell"]).area for _, d in it.adder.cells())

@@ -206,7 +206,8 @@ def against_tables(data: dict, ref: dict, arcs=None, points=None) -> list[Refere
         if [round(x, 12) for x in data[k]] != [round(x, 12) for x in ref[k]]:
             raise EvadeError(f"{data['cell']} and its reference differ in {k}: {data[k]} "
                              f"against {ref[k]}")
-    missing = set(ref["arcs"]) ^ set(data["arcs"])
+    missing = (set(ref["arcs"]) ^ set(data["arcs"]) if arcs is None else
+               {a for a in arcs if a not in ref["arcs"] or a not in data["arcs"]})
     if missing:
         raise EvadeError(f"{data['cell']} and its reference differ in arcs, e.g. "
                          f"{sorted(missing)[0]}")
@@ -215,8 +216,6 @@ def against_tables(data: dict, ref: dict, arcs=None, points=None) -> list[Refere
         [(i % ns, j % nl) for i, j in points]
     rows = []
     for arc in sorted(data["arcs"]) if arcs is None else arcs:
-        if arc not in data["arcs"]:
-            raise EvadeError(f"{data['cell']}: no arc {arc}")
         for t in TABLES:
             for i, j in pts:
                 rows.append(RefereeRow(arc, t, (i, j), data["slews"][i], data["loads"][j], -1,

@@ -199,7 +199,9 @@ def class_labels(adder, pin: str, seed: int = 1, key: str = "logic"):
                     cols += _holds(cells_by[driver[net]], v0, s_out & ~sw[net])
         cols.append(v1[o])                           # the output's edge under a rising input
         rows = np.nonzero(sw[o])[0]
-        M = np.ascontiguousarray(np.packbits(np.stack(cols, axis=1)[rows], axis=1))
+        # rows first: stacking every column over all 2^(2n) vectors took 24 of 64 s
+        M = np.ascontiguousarray(np.packbits(np.stack([c[rows] for c in cols], axis=1),
+                                             axis=1))
         _, inv = np.unique(M.view(np.dtype((np.void, M.shape[1]))).ravel(),
                            return_inverse=True)
         lab = np.full(len(lo), -1, dtype=np.int64)
