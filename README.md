@@ -13,7 +13,10 @@ make test   # creates .venv, installs evade, runs the test suite (ngspice, Icaru
 
 `make run` needs nothing beside the repository but `$PDK_ROOT` (holding `sky130A`): it fits the
 nine adder cells afresh in ngspice, draws the 8-bit (1,2,4) prefix graph and characterises that
-adder's minimum-size macro (Liberty, Verilog, SDF) on the 2x2 grid into `out/`. The method's own
+adder's minimum-size macro (Liberty, Verilog, SDF) on the 2x2 grid into `out/`.
+`make run ENGINE=composed` composes that macro instead over the committed per-state cell
+library and has SPICE referee it on a fixed list of arcs; a macro outside the referee's bound
+is not written (today the sample is outside it: "Composed macros (issue 27)"). The method's own
 parameters (`size_in`, the output load, the input slew) live in `evade/sizing/method.toml`,
 each with its source; only comparisons with the papers read `../shared/references`. A test runs
 `make run` with the references folder pointed at nothing (`tests/test_main_job.py`).
@@ -285,6 +288,61 @@ fan-out vector). Outputs are written to a temporary file and renamed into place.
   macro of P characterised; every netlist writes level 0 at the method's `size_in` (the _2
   cells the macros simulate, where it wrote _1 before). A test compares it with the decks the
   characteriser ran, instance by instance.
+
+## Composed macros (issue 27)
+
+`evade characterise|family --engine composed` (the default stays `spice`):
+
+- **Cell library** (`evade/cells/library.py`, `evade cells --states`): the adder's cells with
+  one timing group per sensitising side-input state (`when` where a pin has several) and every
+  side state's pin capacitance, the states that hold the output among them (an unloaded copy
+  per holding state in the cell deck: `evade/cells/deck.py held_states`). Built once per
+  kit-corner and read back while the hash of its decks is today's; the committed one is
+  `libraries/sky130A_hd_tt/` (its README: 10 cells, 9,534 core-s here). Gates before any
+  macro reads it: every group at unseen points (worst 3.2 %, limit 5 %), every pin's worst
+  state against the shipped tables (largest median 22.6 %, limit 25 %).
+- **Composition** (`evade/views/compose.py`, `tcl/views_compose.tcl`): OpenSTA times the
+  adder's netlist once per candidate vector (the electrical state classes of
+  `evade/views/states.py`: 2,294 at 8 bits for (1,2,4); above 8 bits 512 draws per arc, a
+  count bound) and launch edge: the other inputs by `set_case_analysis`; each switching net's
+  load set (`set_load -subtract_pin_load`) to the sum of its loading pins' capacitances in the
+  state the vector holds their cells in; each multi-group cell swapped (`replace_cell`) for a
+  variant holding only the groups its state enables, because OpenSTA selects a `when` group
+  for the arrival but merges the output slew over every group (measured: an xor2_1 sum
+  output fell with the other sense's 0.0888 ns where its own group gives 0.0569 ns, SPICE
+  0.0573 ns); and where two inputs of a cell switch, the input and state that switch its
+  output first, in rounds until no cell changes (a parallel pull: the first to finish; a
+  series pull: the last to arrive, the others final). Each table point is the largest over
+  the vectors; pin capacitance the largest over the vectors of the loading pins' state sums.
+- **Referee** (`evade/views/referee.py`): per arc and table, SPICE runs the vector the
+  composition found worst in its own cone deck at fixed grid points, each input edge in its
+  own transient from the vector's DC operating point (`build_plan(settled=True)`). A macro
+  with a point outside 10 % (reported against 5 % too) is not written; the miss names arc,
+  table, point and both values.
+- **Measured** at c196961 (`evade compose-report`, the "Composed macros" section of
+  reports/views.md; 8-core 2.0 GHz Intel Xeon host). Against their SPICE referee on every arc
+  at grid points (0.1 ns, 0.01 pF) and (0.5 ns, 0.05 pF), the sample and the (1,1,1)
+  min-delay macro: every cell_rise and cell_fall within 3.6 %, every rise_transition within
+  2.0 %; fall_transition median -2.5 %, and 17 points per macro outside 10 %, all of them cout
+  at 0.01 pF (-12.8 %: the output inverter's fall driven by the a21oi's slow rising edge,
+  0.0499 ns composed against 0.0572 ns, on every arc into cout; the cell tables are measured
+  with linear input ramps). So neither macro is written. Against the committed SPICE states
+  sample (every arc, every point of the 2x2 grid): cell_rise within 3.6 %, cell_fall median
+  +0.2 % with 7 points above 10 % (worst a[0]->s[4] +17.0 % at 0.5 ns / 0.01 pF, a point the
+  referee did not run: the composed worst vector there is not among the sample's kept
+  vectors, or the composition is pessimistic there; not yet told apart), fall_transition the
+  same cout points. Cost: the library 9,534 core-s once per kit-corner; composition 100 s (the
+  sample, 2,294 vectors x 2 edges x 4 points) and 126 s ((1,1,1) p6, 2,856 vectors); the full
+  referee 5,774 and 6,962 core-s; the SPICE states method took 11,817 core-s for the sample.
+  `make run` keeps the SPICE engine; the composed macros stand on the unmet list (rows
+  `compose.*`).
+- **CI** (`tests/test_compose.py`, `tests/test_compose_sample.py`): the library read back by
+  its hash within its gates; the composed sample against the committed SPICE sample on the
+  fixed arcs at every grid point and against its referee on three arcs at the nominal point
+  (figures for the unmet list); the write decision just past the bound on each side; two
+  planted compositions on a copy of the code (every load at its largest state capacitance;
+  the best vector for the worst), each caught on a named arc; the OpenSTA log parser on
+  garbled input.
 
 ## Layout spine (issue 17)
 
