@@ -324,9 +324,13 @@ fan-out vector). Outputs are written to a temporary file and renamed into place.
   at grid points (0.1 ns, 0.01 pF) and (0.5 ns, 0.05 pF), the sample and the (1,1,1)
   min-delay macro: every cell_rise and cell_fall within 3.6 %, every rise_transition within
   2.0 %; fall_transition median -2.5 %, and 17 points per macro outside 10 %, all of them cout
-  at 0.01 pF (-12.8 %: the output inverter's fall driven by the a21oi's slow rising edge,
-  0.0499 ns composed against 0.0572 ns, on every arc into cout; the cell tables are measured
-  with linear input ramps). So neither macro is written. Against the committed SPICE states
+  at 0.01 pF (-12.8 %: 0.0499 ns composed against 0.0572 ns, on every arc into cout). Cause,
+  measured on the a[0] -> cout deck (fall from the DC operating point, 0.1 ns, 0.01 pF): the
+  a21oi_1 driving cout's inv_1 rises with a 78.5 ps 20-80 edge in the adder; our inv_1 table
+  at that very slew gives 49.8 ps fall transition and 67.1 ps delay, the inverter in the
+  adder 57.2 ps and 70.3 ps. So the slew is right and the edge's shape is not: the cell
+  tables are measured with linear input ramps, and a slow AOI output is not one. So neither
+  macro is written. Against the committed SPICE states
   sample (every arc, every point of the 2x2 grid): cell_rise within 3.6 %, cell_fall median
   +0.2 % with 7 points above 10 % (worst a[0]->s[4] +17.0 % at 0.5 ns / 0.01 pF, a point the
   referee did not run: the composed worst vector there is not among the sample's kept
