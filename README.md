@@ -298,7 +298,7 @@ fan-out vector). Outputs are written to a temporary file and renamed into place.
   side state's pin capacitance, the states that hold the output among them (an unloaded copy
   per holding state in the cell deck: `evade/cells/deck.py held_states`). Built once per
   kit-corner and read back while the hash of its decks is today's; the committed one is
-  `libraries/sky130A_hd_tt/` (its README: 10 cells, 9,534 core-s here). Gates before any
+  `libraries/sky130A_hd_tt/` (its README: the 15 cells of the (1,2,4) family, 31,244 core-s here). Gates before any
   macro reads it: every group at unseen points (worst 3.2 %, limit 5 %), every pin's worst
   state against the shipped tables (largest median 22.6 %, limit 25 %).
 - **Composition** (`evade/views/compose.py`, `tcl/views_compose.tcl`): OpenSTA times the
@@ -335,7 +335,7 @@ fan-out vector). Outputs are written to a temporary file and renamed into place.
   +0.2 % with 7 points above 10 % (worst a[0]->s[4] +17.0 % at 0.5 ns / 0.01 pF, a point the
   referee did not run: the composed worst vector there is not among the sample's kept
   vectors, or the composition is pessimistic there; not yet told apart), fall_transition the
-  same cout points. Cost: the library 9,534 core-s once per kit-corner; composition 100 s (the
+  same cout points. Cost: the library of the sample's ten cells 9,534 core-s, once per kit-corner; composition 100 s (the
   sample, 2,294 vectors x 2 edges x 4 points) and 126 s ((1,1,1) p6, 2,856 vectors); the full
   referee 5,774 and 6,962 core-s; the SPICE states method took 11,817 core-s for the sample.
   `make run` keeps the SPICE engine; the composed macros stand on the unmet list (rows
