@@ -334,9 +334,10 @@ fan-out vector). Outputs are written to a temporary file and renamed into place.
   sample (every arc, every point of the 2x2 grid): cell_rise within 3.6 %, cell_fall median
   +0.2 % with 7 points above 10 % (worst a[0]->s[4] +17.0 % at 0.5 ns / 0.01 pF), fall_transition
   the same cout points. Those cell_fall points are the SPICE sample's own misses: refereed
-  at that point afterwards (`run_referee` on a[0]->s[4], a[4]->s[6], b[4]->s[7] at (0.5 ns,
-  0.01 pF), same code), the composed values are within 1.7 % of SPICE of their vectors, and
-  a[0]->s[4] under vector 29 (a=126, b=16, cin=1, an electrical-key class) falls in
+  at that point afterwards (`evade.views.referee.run_referee` on a[0]->s[4], a[4]->s[6],
+  b[4]->s[7] at (0.5 ns, 0.01 pF), code of f779d1d, the same composed values), the composed
+  values are within 1.7 % of SPICE of their vectors, and a[0]->s[4] under vector 29 (a=126,
+  b=16, cin=1, one of the electrical candidates) falls in
   0.7287 ns, 19 % above the committed sample's 0.6119 ns: the sample's screening (logical
   classes, two corners) lost that vector, the min-for-max issue 27 names. Cost: the library of the sample's ten cells 9,534 core-s, once per kit-corner; composition 100 s (the
   sample, 2,294 vectors x 2 edges x 4 points) and 126 s ((1,1,1) p6, 2,856 vectors); the full
