@@ -410,7 +410,12 @@ NUM = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 def run_deck(kit, folder: Path, deck: str, meas: dict) -> dict:
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(kit.path("spinit").read_text() + "\nset num_threads=1\n")
-    (folder / "deck.sp").write_text(deck)
+    # the kit's model library trimmed to what the deck reaches (evade/spice/models.py: the
+    # same values to the last digit for every adder cell, tests/test_spice.py), 24 loads of
+    # 0.14 s instead of 4.5 s; the other independent tests load the kit's library as
+    # installed
+    from evade.spice.models import trimmed_deck
+    (folder / "deck.sp").write_text(trimmed_deck(deck))
     r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "deck.log").write_text(r.stdout + r.stderr)
     got = {x.group(1): float(x.group(2))

@@ -217,6 +217,10 @@ def test_transistor_length_is_caught(kit, tmp_path, evidence):
 
 
 def test_every_plant_has_a_test():
-    """NAMES (tests/plants.py) lists every plant this file tests, and no other."""
+    """NAMES (tests/plants.py) lists every plant this file or the composed sample's tests
+    (tests/test_compose_sample.py, read for its plant names) test, and no other."""
     tested = set(LIBERTY_PLANTS) | {"s-row-factor", "a21oi-nmos-length", "transistor-length"}
-    assert tested == set(PL.NAMES)
+    compose_text = (Path(__file__).parent / "test_compose_sample.py").read_text()
+    composed = {n for n in PL.NAMES if n.startswith("compose-")}
+    assert composed and all(f'("{n}", ' in compose_text for n in composed), composed
+    assert tested | composed == set(PL.NAMES)

@@ -94,3 +94,125 @@ def test_no_clock_limits_in_the_code():
                     "re.search" not in code:
                 hits.append(f"{path.relative_to(root)}:{n}")
     assert not hits, hits
+
+
+# ---- the trimmed model library (evade/spice/models.py) -----------------------------------
+
+def _every_adder_cell_deck(kit) -> str:
+    """One transient: every cell the adder generator may use (each drive of the kit's
+    [adder.cells]), all inputs on one pulse, each output on 5 fF; measured: each output at
+    four instants and the supply's average current."""
+    from evade.kit.kit import adder_cells
+    vdd = kit.conventions.nom_voltage * kit.conventions.voltage_unit
+    lines = ["* every adder cell, full against trimmed model library",
+             f".lib {kit.path('model_lib')} {kit.desc['model_section']}",
+             f".include {kit.path('cell_spice')}", f"VDD vdd 0 {vdd}",
+             f"VIN in 0 pulse(0 {vdd} 0.1n 50p 50p 1n 2.2n)"]
+    meas, n = [], 0
+    for c in adder_cells(kit.name).values():
+        for d in c["drives"]:
+            cell = f"{c['stem']}_{d}"
+            info = kit.cell(cell)
+            nets = []
+            for port in kit.subckt_ports(cell):
+                if port == info.output.name:
+                    nets.append(f"o{n}")
+                elif port in kit.power_pins:
+                    nets.append("vdd" if kit.power_pins[port] == "vdd" else "0")
+                else:
+                    nets.append("in")
+            lines += [f"X{n} {' '.join(nets)} {cell}", f"C{n} o{n} 0 5f"]
+            meas += [f"meas tran m{n}t{k} find v(o{n}) at={t}n" for k, t in
+                     enumerate((0.12, 0.16, 1.14, 1.2))]
+            n += 1
+    meas.append("meas tran iavg avg i(VDD) from=0 to=2.4n")
+    ids = [m.split()[2] for m in meas]
+    lines += [".control", "tran 1p 2.4n"] + meas + [f'echo "RES {i} $&{i}"' for i in ids] \
+        + [".endc", ".end"]
+    return "\n".join(lines) + "\n", ids, n
+
+
+def test_trimmed_model_library_gives_the_kits_values(kit, tmp_path):
+    """Every adder cell under the trimmed library (what run_session gives ngspice) against
+    the kit's library as installed (a direct ngspice run of the untrimmed deck): every
+    measured value identical to the last printed digit."""
+    import re
+    import shutil
+    import subprocess
+    from evade.spice.runner import spiceinit_text
+    deck, ids, n = _every_adder_cell_deck(kit)
+    assert n >= 9
+    r = run_pool([Session("trimmed", deck, {i: i for i in ids}, tmp_path / "t")],
+                 spiceinit_text(kit), 1, progress=False)["trimmed"]
+    on_disk = (tmp_path / "t" / "trimmed.sp").read_text()
+    assert f"* models trimmed by evade/spice/models.py from: .lib {kit.path('model_lib')}" \
+        in on_disk
+    lib_line = [ln for ln in on_disk.splitlines() if ln.startswith(".lib ")]
+    assert len(lib_line) == 1 and str(kit.path("model_lib")) not in lib_line[0]
+    full = tmp_path / "f"
+    full.mkdir()
+    (full / ".spiceinit").write_text(spiceinit_text(kit))
+    (full / "deck.sp").write_text(deck)
+    p = subprocess.run([shutil.which("ngspice"), "-b", "deck.sp"], cwd=full,
+                       capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout[-2000:]
+    printed = dict(re.findall(r"^RES (\S+) (\S+)$", p.stdout, re.M))
+    got = dict(re.findall(r"^RES (\S+) (\S+)$", r.log, re.M))
+    assert set(printed) == set(got) == set(ids)
+    assert got == printed
+    # the outputs moved: the comparison is of waveforms, not of rails
+    assert len({round(float(v), 3) for k, v in got.items() if k != "iavg"}) > 2
+
+
+_LIB_TEXT = """* a small library
+.lib tt
+.param p1=1
+.include "sub.spice"
+.subckt top a b
+xl a b leaf
+.ends top
+.subckt other a b
+r1 a b 1
+.ends other
+.endl tt
+"""
+
+
+def _small_library(tmp_path, text=_LIB_TEXT, sub=".subckt leaf a b\nr1 a b {p1}\n.ends leaf\n"):
+    (tmp_path / "sub.spice").write_text(sub)
+    lib = tmp_path / "small.lib"
+    lib.write_text(text)
+    return lib
+
+
+def test_trimming_keeps_what_a_deck_reaches(tmp_path, monkeypatch):
+    """A deck instancing `top` keeps top and, through its body, leaf (from an included
+    file), and every line outside a subcircuit; `other` goes."""
+    from evade.spice.models import trimmed_deck
+    monkeypatch.setenv("EVADE_MODEL_CACHE", str(tmp_path / "cache"))
+    lib = _small_library(tmp_path)
+    out = trimmed_deck(f"* d\n.lib {lib} tt\nx1 n1 0 top\n.end\n")
+    path = out.splitlines()[2].split()[1]
+    text = Path(path).read_text()
+    assert ".subckt top" in text and ".subckt leaf" in text and ".param p1=1" in text
+    assert ".subckt other" not in text and Path(path).parent == tmp_path / "cache"
+    # a deck instancing only `other` keeps it and neither of the others
+    text2 = Path(trimmed_deck(f".lib {lib} tt\nx1 n1 0 other\n").splitlines()[1]
+                 .split()[1]).read_text()
+    assert ".subckt other" in text2 and ".subckt top" not in text2
+
+
+@pytest.mark.parametrize("case, text, sub, match", [
+    ("no such section", _LIB_TEXT.replace(".lib tt", ".lib ss").replace(".endl tt", ".endl ss"),
+     None, "no section 'tt'"),
+    ("missing include", _LIB_TEXT.replace("sub.spice", "gone.spice"), None, "not found"),
+    ("subckt without ends", _LIB_TEXT.replace(".ends other\n", ""), None, "has no .ends"),
+])
+def test_garbled_model_library_is_an_error(tmp_path, monkeypatch, case, text, sub, match):
+    from evade.spice.models import trimmed_deck
+    monkeypatch.setenv("EVADE_MODEL_CACHE", str(tmp_path / "cache"))
+    lib = _small_library(tmp_path, text, *([sub] if sub else []))
+    with pytest.raises(EvadeError, match=match):
+        trimmed_deck(f".lib {lib} tt\nx1 n1 0 top\n")
+    with pytest.raises(EvadeError, match="not found"):
+        trimmed_deck(f".lib {tmp_path / 'nolib'} tt\nx1 n1 0 top\n")

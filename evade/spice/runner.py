@@ -88,6 +88,13 @@ def default_jobs(jobs: int | None = None) -> int:
     return jobs or int(os.environ.get("EVADE_JOBS", 0)) or len(os.sched_getaffinity(0)) or 1
 
 
+def disk_deck(session: Session) -> str:
+    """The deck ngspice reads: the session's deck with its model library trimmed to the
+    subcircuits it reaches (evade/spice/models.py; the same values, a 30x faster load)."""
+    from evade.spice.models import trimmed_deck
+    return trimmed_deck(session.deck)
+
+
 def run_session(session: Session, spiceinit: str) -> SessionResult:
     session.workdir.mkdir(parents=True, exist_ok=True)
     (session.workdir / ".spiceinit").write_text(spiceinit)
@@ -95,7 +102,7 @@ def run_session(session: Session, spiceinit: str) -> SessionResult:
     # an earlier run's log beside this deck would be read back as this deck's result if this
     # run were killed before writing its own
     (session.workdir / f"{session.name}.log").unlink(missing_ok=True)
-    deck.write_text(session.deck)
+    deck.write_text(disk_deck(session))
     t0 = time.perf_counter()
     proc = subprocess.run([ngspice_binary(), "-b", deck.name], cwd=session.workdir,
                           capture_output=True, text=True)
@@ -168,7 +175,7 @@ def reused_result(session: Session) -> SessionResult | None:
     deck text differs or the log is missing or incomplete)."""
     deck = session.workdir / f"{session.name}.sp"
     log_path = session.workdir / f"{session.name}.log"
-    if not (deck.exists() and log_path.exists() and deck.read_text() == session.deck):
+    if not (deck.exists() and log_path.exists() and deck.read_text() == disk_deck(session)):
         return None
     log = log_path.read_text()
     wall = logged_wall(log)
