@@ -30,12 +30,25 @@ one-line error), runs `make test`, then prints the unmet list. Nothing in `tests
 (`evade/spice/runner.py` ITERATION_LIMITS, in every session's `.spiceinit`), the points per
 session, the sessions per run; no run or test fails because a machine is slow.
 
+Every ngspice session loads the kit's model library trimmed to the subcircuits its deck
+reaches (`evade/spice/models.py`; the deck on disk names the trimmed copy under the system's
+temporary folder, the line it replaced above it). Every value is the same to the last
+printed digit (`tests/test_spice.py`, every drive of every adder cell); the load takes 0.14 s
+instead of 4.5 s, about a third of CI's ngspice core-seconds before.
+
 CI prints a host-speed yardstick beside its time: `evade fit`'s pool wall in the main job
 (the figure `yardstick_fit_s` of row `ci.time`). Hosts here differ about 3x per core, so a time
 means little without it.
 
 Measured from a fresh clone (`../shared/tools/ci-fresh`: `shared/` beside it, empty `HOME`,
 `taskset -c 0,1`):
+- At 9752e01 (issue 26, the trimmed model library), 2026-12-18, on an 8-core AMD EPYC host
+  with the other six cores idle: 20 min 55 s in all, 628 passed (pytest 1,222 s); yardstick
+  `evade fit` 89 s on 2 jobs. At f73fc7e on the same host it took 31 min 21 s (pytest
+  1,850 s, yardstick 104 s). The specification's 20 minutes on a fast idle host is not met
+  by 55 s (issue 26 open). Tried and not kept: two pytest-xdist workers (the same tests in
+  20 min 25 s of pytest beside another run, against 21 min 35 s serial there: the CPU is
+  already busy, 2,046 core-s user in 1,295 s).
 - At 53e83a1 (issues 25 and 26), 2026-12-18, on an 8-core 2.0 GHz Intel Xeon host with the
   other six cores idle: 56 min 48 s in all, 578 passed (pytest 3,331 s); yardstick `evade fit`
   269 s on 2 jobs. The main job (`make run`) alone took about 15 min of it. Row `ci.time`
@@ -330,7 +343,11 @@ fan-out vector). Outputs are written to a temporary file and renamed into place.
   at that very slew gives 49.8 ps fall transition and 67.1 ps delay, the inverter in the
   adder 57.2 ps and 70.3 ps. So the slew is right and the edge's shape is not: the cell
   tables are measured with linear input ramps, and a slow AOI output is not one. So neither
-  macro is written. Against the committed SPICE states
+  macro is written. The driver waveform study (its "Measured": 356 in-circuit
+  edges into inv_1 and nand2_1, scripts committed at 9752e01) reads that edge at -15 to -16 %
+  in transition with a linear ramp and within 5.5 % (rms 1.2 %) with the mean rise and fall
+  shapes of the recorded edges; cell tables measured with those shapes for inner edges (ramps
+  kept at the macro's ports) are the next step, not built. Against the committed SPICE states
   sample (every arc, every point of the 2x2 grid): cell_rise within 3.6 %, cell_fall median
   +0.2 % with 7 points above 10 % (worst a[0]->s[4] +17.0 % at 0.5 ns / 0.01 pF), fall_transition
   the same cout points. Those cell_fall points are the SPICE sample's own misses: refereed
