@@ -1,14 +1,14 @@
 """Shared helpers: kit paths, .spiceinit, running ngspice on cores 4-7, raw reading, edge metrics."""
-import os, subprocess, numpy as np
+import os, subprocess, tempfile, numpy as np
 from pathlib import Path
 from concurrent.futures import ThreadPoolExecutor
 
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
+PDK = os.environ["PDK_ROOT"]
 LIB = f"{PDK}/sky130A/libs.tech/ngspice/sky130.lib.spice"
 CELLS = f"{PDK}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SPINIT = f"{PDK}/sky130A/libs.tech/ngspice/spinit"
 VDD = 1.8
-RUNS = Path("/tmp/wave/runs")
+RUNS = Path(os.environ.get("WAVE_RUNS", Path(tempfile.gettempdir()) / "wave" / "runs"))
 T1 = 0.3e-9          # first (rising) edge of the driver input
 WIN = 2.5e-9         # falling edge of the driver input at T1+WIN
 TSTOP = 2 * WIN + 0.3e-9

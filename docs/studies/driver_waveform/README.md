@@ -6,7 +6,9 @@ and transition when it is driven by another cell, where a linear ramp does not?
 
 **Run** on 2026-12-18 (AMD EPYC host, ngspice 45 `-b`, one thread per run, cores 4-7,
 sky130A `tt`, sky130_fd_sc_hd, 25 C, 1.8 V, the kit's spinit and the project's iteration
-limits). The scripts are kept here as they ran (paths under `/tmp/wave`); they are a study,
+limits). The scripts are kept here as they ran, except that the kit comes from `$PDK_ROOT` and the
+runs go to `$WAVE_RUNS` (default: `wave/runs` under the temporary folder), where the run
+used fixed paths; they are a study,
 not part of the package, and no test reads them.
 
 1. `ref.py main '{"a21oi_1":[0,1,2,4,6,9,12,15],"o21ai_1":[0,1,2,4,6,9,12,15],"nand2_1":[0,2,4,6,9,12,15],"inv_1":[2,4,6,9,12,15]}'`:
