@@ -6,8 +6,14 @@
 .include {{ cell_spice }}
 .temp {{ temperature }}
 VDD vdd 0 {{ vdd }}
+{% if pwl0 %}
+* input rises at t1 and falls a window later, each edge the normalised driver waveform
+* {{ waveform }} stretched to the slew; the waveform is altered per slew
+VSRC src 0 pwl({{ pwl0 }})
+{% else %}
 * input rises at t1, falls a window later; the ramp is altered per slew
 VSRC src 0 pulse(0 {{ vdd }} {{ t1 }} {{ ramp0 }} {{ ramp0 }} {{ window0 }} 1)
+{% endif %}
 {% for c in copies %}
 * {{ c.comment }}
 RSRC{{ c.n }} src in{{ c.n }} 1
@@ -22,7 +28,11 @@ save src{% for c in copies %} dut_in{{ c.n }} out{{ c.n }} vsense{{ c.n }}#branc
 rusage all
 {% for p in points %}
 * {{ p.comment }}
+{% if p.pwl %}
+alter @vsrc[pwl] = [ {{ p.pwl }} ]
+{% else %}
 alter @vsrc[pulse] = [ 0 {{ vdd }} {{ t1 }} {{ p.ramp }} {{ p.ramp }} {{ p.window }} 1 ]
+{% endif %}
 tran {{ p.tstep }} {{ p.tstop }} 0 {{ p.tstep }}
 {% for m in p.meas %}
 {{ m.line }}

@@ -17,6 +17,11 @@
  * the worst (largest) value over those states; the comment above it says which state was
  * worst at how many of the {{ n_points }} points.
 {% endif %}
+{% if driver %}
+ * Every input edge of every table is the normalised driver waveform below
+ * ({{ driver }}_rise, {{ driver }}_fall: a measured cell edge stretched to the slew index),
+ * not a linear ramp: the tables of cells driven by other cells (evade/cells/waveform.py).
+{% endif %}
  */
 library ("{{ name }}") {
     technology ("cmos");
@@ -53,10 +58,16 @@ library ("{{ name }}") {
         index_1 ("{{ template_index }}");
         index_2 ("{{ template_index }}");
     }
+{% if driver %}
+{{ driver_groups }}{% endif %}
 {% for c in cells %}
 
     cell ("{{ c.name }}") {
         area : {{ c.area }};
+{% if driver %}
+        driver_waveform_rise : "{{ driver }}_rise";
+        driver_waveform_fall : "{{ driver }}_fall";
+{% endif %}
 {% for p in c.inputs %}
         pin ("{{ p.name }}") {
             direction : "input";

@@ -16,13 +16,14 @@ def kit():
     return Kit()
 
 
-@pytest.fixture(scope="session")
-def main_job(tmp_path_factory):
-    """`make run` as a user runs it, with no references beside the repository (a bare
-    clone): returns its OUT folder. Tests of the effort fits and of the macro views read
-    what it wrote afresh."""
-    base = tmp_path_factory.mktemp("main_job")
-    env = dict(os.environ, EVADE_REFERENCES=str(base / "no-references-here"))
+# `make run` starts in the background as soon as the tests are collected, when one of them
+# needs it: the main job runs beside the tests before its first reader instead of in front of
+# it (CI's two cores are otherwise idle between and inside most tests). It runs exactly as a
+# user runs it; only its start moves.
+_MAIN_JOB: dict = {}
+
+
+def _main_job_command(base: Path) -> list[str]:
     # VECTORS=classic: the two classic vectors per input, not the worst over sensitising
     # states. The states method wrote the committed sample (this macro, 8-bit (1,2,4) p1, ci
     # grid) in 10,660 core-s on an 8-core 2.0 GHz host (317 candidates screened at two
@@ -30,14 +31,52 @@ def main_job(tmp_path_factory):
     # 60 minutes allow. The 34 classic copies took 2,563 core-s there on the larger 4x4 grid.
     # The states method is proved in CI on that sample (tests/test_prove.py: random legal
     # vectors against its tables).
-    r = subprocess.run(["make", "-C", str(ROOT), "run", f"OUT={base / 'out'}",
-                        f"BUILD={base / 'build'}", "VECTORS=classic"], capture_output=True,
-                       text=True, env=env)
-    (base / "make_run.log").write_text(r.stdout + r.stderr)
-    assert r.returncode == 0, (r.stdout + r.stderr)[-3000:]
-    # the host-speed yardstick CI prints beside its wall time: `evade fit`'s own pool wall
+    return ["make", "-C", str(ROOT), "run", f"OUT={base / 'out'}", f"BUILD={base / 'build'}",
+            "VECTORS=classic"]
+
+
+def _start_main_job(factory) -> None:
+    if _MAIN_JOB:
+        return
+    base = factory.mktemp("main_job")
+    env = dict(os.environ, EVADE_REFERENCES=str(base / "no-references-here"))
+    log = open(base / "make_run.log", "w")
+    _MAIN_JOB.update(base=base, log=log, proc=subprocess.Popen(
+        _main_job_command(base), stdout=log, stderr=subprocess.STDOUT, text=True, env=env))
+
+
+def pytest_collection_finish(session):
+    if any("main_job" in getattr(it, "fixturenames", ()) for it in session.items):
+        _start_main_job(session.config._tmp_path_factory)
+
+
+def pytest_sessionfinish(session, exitstatus):
+    proc = _MAIN_JOB.get("proc")
+    if proc is not None and proc.poll() is None:    # no test waited for it (a failure, -x)
+        proc.kill()
+        proc.wait()
+    if _FIGURES is not None:
+        _FIGURES.write()
+
+
+@pytest.fixture(scope="session")
+def main_job(tmp_path_factory):
+    """`make run` as a user runs it, with no references beside the repository (a bare
+    clone): returns its OUT folder. Tests of the effort fits and of the macro views read
+    what it wrote afresh."""
+    _start_main_job(tmp_path_factory)
+    base, proc = _MAIN_JOB["base"], _MAIN_JOB["proc"]
+    rc = proc.wait()
+    _MAIN_JOB["log"].close()
+    text = (base / "make_run.log").read_text()
+    assert rc == 0, text[-3000:]
+    # the host-speed yardstick CI prints beside its wall time: `evade fit`'s physical limit,
+    # its sessions' ngspice CPU seconds (model load and transients, as ngspice counts them)
+    # spread over its jobs, which tests running beside it do not stretch as they stretch
+    # its wall; the wall is kept beside it
     import json
     run = json.loads((base / "out" / "effort_fits.json").read_text())["run"]
+    _figure_log().record("ci.yardstick.fit_cpu_s", run["limit_s"], "main_job")
     _figure_log().record("ci.yardstick.fit_wall_s", run["wall_s"], "main_job")
     _figure_log().record("ci.yardstick.fit_jobs", run["jobs"], "main_job")
     return base / "out"
@@ -101,6 +140,3 @@ def evidence(request):
     return _Recorder()
 
 
-def pytest_sessionfinish(session, exitstatus):
-    if _FIGURES is not None:
-        _FIGURES.write()

@@ -199,16 +199,16 @@ def _sessions(kit, cell, build: Path, slews, loads, tag, **kw) -> list[CellPlan]
 
 
 def plan_tables(kit, cells, build: Path, index_points: int = N_INDEX,
-                held: bool = False) -> list[CellPlan]:
+                held: bool = False, waveform=None) -> list[CellPlan]:
     plans = []
     for c in cells:
         slews, loads = cell_index(kit, c, index_points)
-        plans += _sessions(kit, c, build, slews, loads, "table", held=held)
+        plans += _sessions(kit, c, build, slews, loads, "table", held=held, waveform=waveform)
     return plans
 
 
 def plan_unseen(kit, cells, build: Path, n_slew=None, n_load=None,
-                index_points: int = N_INDEX) -> list[CellPlan]:
+                index_points: int = N_INDEX, waveform=None) -> list[CellPlan]:
     """Sessions at the geometric midpoints between table indices (optionally a subset)."""
     plans = []
     for c in cells:
@@ -218,20 +218,23 @@ def plan_unseen(kit, cells, build: Path, n_slew=None, n_load=None,
             ms = ms[np.linspace(0, len(ms) - 1, n_slew).round().astype(int)]
         if n_load:
             ml = ml[np.linspace(0, len(ml) - 1, n_load).round().astype(int)]
-        plans += _sessions(kit, c, build, ms, ml, "unseen", capacitance=False)
+        plans += _sessions(kit, c, build, ms, ml, "unseen", capacitance=False,
+                           waveform=waveform)
     return plans
 
 
 def characterise(kit, cells=DEFAULT_CELLS, build: Path = Path("build"), jobs=None,
                  progress=True, extra_plans=(), index_points: int = N_INDEX,
-                 reuse: bool = False, per_state: bool = False) -> tuple[list[CellData], dict]:
+                 reuse: bool = False, per_state: bool = False,
+                 waveform=None) -> tuple[list[CellData], dict]:
     """Run table sessions (plus any extra plans in the same pool). per_state: one timing
     group per sensitising state (group_arcs) and the held-output pin capacitances.
+    waveform: input edges of that normalised driver waveform (evade/cells/deck.plan_cell).
 
     Returns (cell data, {session name: (plan, result)} for the extra plans)."""
     cells = list(dict.fromkeys(cells))
     conv = kit.conventions
-    plans = plan_tables(kit, cells, build, index_points, held=per_state)
+    plans = plan_tables(kit, cells, build, index_points, held=per_state, waveform=waveform)
     t0 = time.perf_counter()
     results = run_pool([p.session for p in plans + list(extra_plans)], spiceinit_text(kit),
                        jobs, progress, reuse=reuse)

@@ -47,6 +47,18 @@ def settle_time(kit, cell: str) -> float:
     return SETTLE * max(1.0, kit.stack_depth(cell) / SETTLE_STACK)
 
 
+def _waveform_pwl(conv, waveform, thr_time: float, vdd: float,
+                  settle_s: float) -> tuple[str, float, float]:
+    """(pwl text, fall start, tstop) of one transient: the rising edge from T1, the falling
+    edge a settle window after the rising edge ends, the stop a settle window after that."""
+    rise = waveform.pwl("rise", T1, thr_time, vdd, *conv.slew_thresholds("rise"))
+    t2 = rise[-1][0] + settle_s
+    fall = waveform.pwl("fall", t2, thr_time, vdd, *conv.slew_thresholds("fall"))
+    tstop = fall[-1][0] + settle_s
+    pts = [(0.0, 0.0)] + rise + fall
+    return " ".join(f"{t:.6g} {v:.6g}" for t, v in pts), t2, tstop
+
+
 @dataclass
 class CellPlan:
     cell: str
@@ -84,11 +96,14 @@ def held_states(info, pins=None) -> list[Arc]:
 
 def plan_cell(kit, cell: str, workdir: Path, slews, loads, tag: str = "table",
               capacitance: bool = True, pin: str | None = None,
-              held: bool = False) -> CellPlan:
+              held: bool = False, waveform=None) -> CellPlan:
     """pin: only that input's arc states (a session of their own, see char.SPLIT_STATES).
     held: also an unloaded copy per side-input state that holds the output (held_states),
     for the pin capacitance a loading cell presents in that state (no Miller charge of a
-    switching output); the composed macros read them (evade/cells/library.py)."""
+    switching output); the composed macros read them (evade/cells/library.py).
+    waveform: each input edge the normalised driver waveform (evade/cells/waveform.py)
+    stretched to the slew, instead of a linear ramp; the edge starts at T1 (rise) and one
+    settle window after the rising edge's end (fall)."""
     conv = kit.conventions
     info = kit.cell(cell)
     arcs = [a for a in cell_arcs(info) if pin is None or a.pin == pin]
@@ -135,9 +150,14 @@ def plan_cell(kit, cell: str, workdir: Path, slews, loads, tag: str = "table",
         window = ramp + settle_s
         t2 = T1 + ramp + window
         tstop = t2 + ramp + window
+        pwl = ""
+        if waveform is not None:
+            pwl, t2, tstop = _waveform_pwl(conv, waveform, s * tu * conv.slew_derate, vdd,
+                                           settle_s)
         tstep = min(s * tu * conv.slew_derate / STEPS_PER_SLEW, TMAX_CAP)
         pt = {"ramp": f"{ramp:.6g}", "window": f"{window:.6g}", "tstep": f"{tstep:.4g}",
-              "tstop": f"{tstop:.6g}", "comment": f"input slew {s:g}", "meas": []}
+              "tstop": f"{tstop:.6g}", "comment": f"input slew {s:g}", "meas": [],
+              "pwl": pwl}
         points.append(pt)
 
         def add(mid, line, label, key, post=()):
@@ -189,7 +209,8 @@ def plan_cell(kit, cell: str, workdir: Path, slews, loads, tag: str = "table",
                   cell_spice=kit.path("cell_spice"), temperature=conv.nom_temperature,
                   vdd=f"{vdd:.6g}", t1=f"{T1:.6g}", ramp0=f"{ramp0:.6g}",
                   window0=f"{ramp0 + settle_s:.6g}", copies=copies, dut_cell=info.name,
-                  points=points)
+                  points=points, pwl0=points[0]["pwl"],
+                  waveform=waveform.name if waveform is not None else "")
     name = f"{short}_{tag}" + (f"_{pin}" if pin else "")
     steps = sum(float(p["tstop"]) / float(p["tstep"]) for p in points)
     cost = len(copies) * kit.transistor_count(info.name) * steps

@@ -7,6 +7,7 @@ from pathlib import Path
 from evade import EvadeError
 from evade.atomic import write_text
 from evade.cells.deck import cin_slew_index
+from evade.cells.waveform import liberty_groups
 from evade.cells.grid import LOAD_MAX_PER_DRIVE, LOAD_MIN, POSITIONS, SLEW_MIN, max_transition
 from evade.spice import render
 
@@ -40,7 +41,9 @@ def _row(values) -> str:
     return ", ".join(fmt(v) for v in values)
 
 
-def render_library(kit, cells, name: str = LIB_NAME) -> str:
+def render_library(kit, cells, name: str = LIB_NAME, waveform=None) -> str:
+    """waveform: the normalised driver waveform the tables were measured with (its
+    `normalized_driver_waveform` groups and each cell's driver_waveform_rise/fall)."""
     conv = kit.conventions
     th = {f"{side}_threshold_pct_{e}": f"{getattr(conv, f'{side}_threshold_{e}') * 100:g}"
           for side in ("input", "output") for e in ("rise", "fall")}
@@ -91,11 +94,13 @@ def render_library(kit, cells, name: str = LIB_NAME) -> str:
                   f"{POSITIONS[n]['load']} twentieths of the log range",
         cin_slew=fmt(slews0[cin_slew_index(slews0 * tu)]) if slews0 is not None else "-",
         n_points=n_points or 0, cells=cells_ctx,
-        per_state=any(g.per_state for cd in cells for g in cd.groups))
+        per_state=any(g.per_state for cd in cells for g in cd.groups),
+        driver=waveform.name if waveform is not None else "",
+        driver_groups=liberty_groups(kit, waveform, slews0) if waveform is not None else "")
 
 
-def write_library(kit, cells, path: Path, name: str = LIB_NAME) -> Path:
-    return write_text(path, render_library(kit, cells, name))
+def write_library(kit, cells, path: Path, name: str = LIB_NAME, waveform=None) -> Path:
+    return write_text(path, render_library(kit, cells, name, waveform))
 
 
 SAMPLE_CELLS = ("inv_1", "nand2_1", "xor2_1")

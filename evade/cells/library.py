@@ -43,15 +43,22 @@ class StateLibrary:
     summary: dict
     folder: Path
     reused: bool
+    waveform: str = ""  # the normalised driver waveform of its input edges ("": ramps)
 
 
-def deck_hash(kit, cells, index_points: int = N_INDEX, unseen=UNSEEN_SUBSET) -> str:
+# the committed library of a driver waveform sits in this subfolder of the kit's
+DRIVER_FOLDER = "driver"
+
+
+def deck_hash(kit, cells, index_points: int = N_INDEX, unseen=UNSEEN_SUBSET,
+              waveform=None) -> str:
     """Hash of every deck the library runs (tables with held copies, and its unseen points):
     the same decks give the same library."""
     h = hashlib.sha256()
     probe = Path("/nonexistent")        # decks do not name their folder
-    plans = plan_tables(kit, cells, probe, index_points, held=True)
-    plans += plan_unseen(kit, cells, probe, *unseen, index_points=index_points)
+    plans = plan_tables(kit, cells, probe, index_points, held=True, waveform=waveform)
+    plans += plan_unseen(kit, cells, probe, *unseen, index_points=index_points,
+                         waveform=waveform)
     for p in sorted(plans, key=lambda p: p.session.name):
         h.update(p.session.name.encode() + b"\0" + p.session.deck.encode() + b"\0")
     h.update(json.dumps([UNSEEN_CELL.bound, SHIPPED_PLAIN.bound]).encode())
@@ -60,31 +67,37 @@ def deck_hash(kit, cells, index_points: int = N_INDEX, unseen=UNSEEN_SUBSET) -> 
 
 def state_library(kit, cells, build: Path, jobs=None, progress: bool = True,
                   index_points: int = N_INDEX, unseen=UNSEEN_SUBSET,
-                  fresh: bool = False) -> StateLibrary:
+                  fresh: bool = False, waveform=None) -> StateLibrary:
     """The per-state library of CELLS: the kit's committed one when it holds them and was
     built from today's decks (unless fresh), else built (or read back) under
     BUILD/cells/state/<hash>/. Raises, naming the group and its error, when the library
-    misses a cell gate."""
+    misses a cell gate. waveform: every input edge that normalised driver waveform
+    (evade/cells/waveform.py) instead of a linear ramp."""
     cells = sorted(dict.fromkeys(cells))
-    committed = None if fresh else committed_library(kit, cells, index_points, unseen)
+    committed = None if fresh else committed_library(kit, cells, index_points, unseen,
+                                                     waveform)
     if committed is not None:
         return committed
-    key = deck_hash(kit, cells, index_points, unseen)
+    key = deck_hash(kit, cells, index_points, unseen, waveform)
+    wname = waveform.name if waveform is not None else ""
     folder = Path(build) / "cells" / "state" / key
     lib = folder / f"{STATE_LIB_NAME}.lib"
     caps_file, summary_file = folder / "caps.json", folder / "summary.json"
     if lib.exists() and caps_file.exists() and summary_file.exists():
         summary = json.loads(summary_file.read_text())
         _judge(summary)
-        return StateLibrary(lib, json.loads(caps_file.read_text()), summary, folder, True)
+        return StateLibrary(lib, json.loads(caps_file.read_text()), summary, folder, True,
+                            wname)
     from evade.cells import validate as V
-    # every cell's sessions in one folder, read back when their deck is unchanged: a library
-    # of other cells reuses the cells it shares
-    sessions = Path(build) / "cells" / "state" / "sessions"
-    extra = plan_unseen(kit, cells, sessions, *unseen, index_points=index_points)
+    # every cell's sessions in one folder (one per waveform: the session names are the
+    # same), read back when their deck is unchanged: a library of other cells reuses the
+    # cells it shares
+    sessions = Path(build) / "cells" / "state" / ("sessions" + (f"_{wname}" if wname else ""))
+    extra = plan_unseen(kit, cells, sessions, *unseen, index_points=index_points,
+                        waveform=waveform)
     t0 = time.perf_counter()
     data, extra_res = characterise(kit, cells, sessions, jobs, progress, extra, index_points,
-                                   reuse=True, per_state=True)
+                                   reuse=True, per_state=True, waveform=waveform)
     wall = time.perf_counter() - t0
     unseen_err = V.unseen_errors(kit, data, {k: v for k, v in extra_res.items()
                                              if not k.startswith("_")})
@@ -102,6 +115,7 @@ def state_library(kit, cells, build: Path, jobs=None, progress: bool = True,
     caps = {cd.cell: cd.state_caps for cd in data}
     summary = {
         "cells": cells, "hash": key, "index_points": index_points, "unseen_subset": unseen,
+        "waveform": wname,
         "groups": sum(len(cd.groups) for cd in data),
         "wall_s": wall, "core_s": sum(cd.wall for cd in data)
         + sum(v[1].wall for k, v in extra_res.items() if not k.startswith("_")),
@@ -109,19 +123,23 @@ def state_library(kit, cells, build: Path, jobs=None, progress: bool = True,
         "unseen": [[a.name, a.worst] for a in unseen_err],
         "shipped": [[a.name, a.median] for a in shipped_err],
         "shipped_states": [[a.name, a.median] for a in shipped_states]}
-    write_library(kit, data, lib, STATE_LIB_NAME)
+    write_library(kit, data, lib, STATE_LIB_NAME, waveform)
     write_text(caps_file, json.dumps(caps, indent=1))
     write_text(summary_file, json.dumps(summary, indent=1))
     _judge(summary)
-    return StateLibrary(lib, caps, summary, folder, False)
+    return StateLibrary(lib, caps, summary, folder, False, wname)
 
 
-def committed_library(kit, cells, index_points: int = N_INDEX, unseen=UNSEEN_SUBSET):
-    """The kit's committed per-state library (libraries/<kit>/), when it holds every cell
-    asked for and was built from exactly today's decks (its recorded hash equals the hash of
-    the decks its cells would run now); else None."""
+def committed_library(kit, cells, index_points: int = N_INDEX, unseen=UNSEEN_SUBSET,
+                      waveform=None):
+    """The kit's committed per-state library (libraries/<kit>/, or its DRIVER_FOLDER for a
+    driver waveform), when it holds every cell asked for and was built from exactly today's
+    decks (its recorded hash equals the hash of the decks its cells would run now); else
+    None."""
     from evade import ROOT
     folder = ROOT / "libraries" / kit.name
+    if waveform is not None:
+        folder = folder / DRIVER_FOLDER
     summary_file = folder / "summary.json"
     if not summary_file.exists():
         return None
@@ -131,13 +149,14 @@ def committed_library(kit, cells, index_points: int = N_INDEX, unseen=UNSEEN_SUB
     if summary["index_points"] != index_points or list(summary["unseen_subset"]) != \
             list(unseen):
         return None
-    if deck_hash(kit, summary["cells"], index_points, unseen) != summary["hash"]:
+    if deck_hash(kit, summary["cells"], index_points, unseen, waveform) != summary["hash"]:
         raise EvadeError(f"the committed library {folder} was built from other decks than "
                          f"today's (hash {summary['hash']}): rebuild it with `evade cells "
                          f"--states` and commit it")
     _judge(summary)
     return StateLibrary(folder / f"{STATE_LIB_NAME}.lib",
-                        json.loads((folder / "caps.json").read_text()), summary, folder, True)
+                        json.loads((folder / "caps.json").read_text()), summary, folder, True,
+                        waveform.name if waveform is not None else "")
 
 
 def gate_misses(summary: dict) -> list[str]:

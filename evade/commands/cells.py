@@ -28,17 +28,26 @@ import click
                    "sensitising side state with its `when`, every state's pin capacitance, "
                    "checked against the cell gates; evade/cells/library.py), copied with its "
                    "capacitances and summary to OUT")
+@click.option("--driver-waveform", is_flag=True,
+              help="with --states: every input edge the kit's normalised driver waveform "
+                   "(libraries/<kit>/driver_waveform.json), the library of cells driven by "
+                   "other cells, instead of linear ramps")
 def cells_cmd(cells, out, build, jobs, validate, report, sample, index_points, reuse_logs,
-              states):
+              states, driver_waveform):
     """Characterise CELLS (default: inv/nand2/nor2/a21oi/o21ai _1/_2/_4, xor2_1, xnor2_1)
     at the kit's tt corner into OUT/sky130_fd_sc_hd_tt_evade.lib."""
     from evade.cells.char import DEFAULT_CELLS
     from evade.cells.run import run_cells, summary_table
     from evade.kit import Kit
+    if driver_waveform and not states:
+        raise click.UsageError("--driver-waveform needs --states")
     if states:
         from evade.atomic import write_text
         from evade.cells.library import state_library
-        lib = state_library(Kit(), cells or DEFAULT_CELLS, build, jobs, fresh=True)
+        from evade.cells.waveform import kit_waveform
+        kit = Kit()
+        lib = state_library(kit, cells or DEFAULT_CELLS, build, jobs, fresh=True,
+                            waveform=kit_waveform(kit) if driver_waveform else None)
         for f in (lib.liberty, lib.folder / "caps.json", lib.folder / "summary.json"):
             write_text(Path(out) / f.name, f.read_text())
         s = lib.summary

@@ -66,7 +66,8 @@ def run_engine(kit, items, engine, grid, jobs, workdir, vectors, build, referee,
         raise EvadeError("--vectors classic is a SPICE-engine option (the composed engine times "
                          "every state vector)")
     from evade.cells.library import state_library
-    from evade.views.compose import compose
+    from evade.cells.waveform import kit_waveform
+    from evade.views.compose import compose, driven_cells
     from evade.views.referee import FIXED_ARCS, referee_all
     cells = sorted({kit.cell(d["cell"]).name.removeprefix(kit.prefix)
                     for it in items for _, d in it.adder.cells()})
@@ -74,7 +75,15 @@ def run_engine(kit, items, engine, grid, jobs, workdir, vectors, build, referee,
     lib = state_library(kit, cells, build, jobs)
     click.echo(f"  {'read back' if lib.reused else 'built'} {lib.liberty} "
                f"({lib.summary['groups']} timing groups, {lib.summary['core_s']:.0f} core-s)")
-    data = compose(kit, items, lib, workdir / "compose", grid)
+    # the cells driven by cells are timed by tables measured with a cell's edge, the
+    # kit's normalised driver waveform (evade/cells/waveform.py), not a linear ramp
+    inner = driven_cells(kit, items)
+    click.echo(f"driver-waveform library of {len(inner)} cells ({', '.join(inner)})")
+    driven = state_library(kit, inner, build, jobs, waveform=kit_waveform(kit))
+    click.echo(f"  {'read back' if driven.reused else 'built'} {driven.liberty} "
+               f"({driven.summary['groups']} timing groups, {driven.summary['core_s']:.0f} "
+               f"core-s)")
+    data = compose(kit, items, lib, workdir / "compose", grid, driven=driven)
     arcs = None if referee == "all" else FIXED_ARCS
     return referee_all(kit, items, data, workdir / "referee", arcs, jobs, echo=click.echo)
 

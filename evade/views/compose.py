@@ -39,6 +39,70 @@ TCL = ROOT / "tcl" / "views_compose.tcl"
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
+# the name suffix of a driver-waveform cell in the merged library a composition reads
+DRIVEN_SUFFIX = "__dw"
+
+
+def driven_instances(adder) -> set[str]:
+    """Instances whose inputs are all driven by cells (none by a macro port). With a
+    driver-waveform library they are timed by its tables: their input edges are cell edges,
+    where the instances on macro ports see the decks' linear ramps. An instance with inputs
+    of both kinds is an error (one library per instance; a Knowles adder has none)."""
+    ports = set(inputs(adder.width))
+    out = set()
+    for inst, d in adder.cells():
+        nets = [n for p, n in d["pins"].items() if p != d["out_pin"]]
+        on_ports = sum(n in ports for n in nets)
+        if on_ports == 0:
+            out.add(inst)
+        elif on_ports < len(nets):
+            raise EvadeError(f"{adder.name}: instance {inst} has inputs on macro ports and on "
+                             f"cell outputs; a driver-waveform library takes whole instances")
+    return out
+
+
+def driven_cells(kit, items) -> list[str]:
+    """The cells (names after the kit's prefix) of every driven instance of ITEMS' adders:
+    the cells the driver-waveform library must hold."""
+    return sorted({kit.cell(d["cell"]).name.removeprefix(kit.prefix)
+                   for it in items for inst, d in it.adder.cells()
+                   if inst in driven_instances(it.adder)})
+
+
+def _header(lib_text: str) -> str:
+    """The library text from `library (` to its first template: units and thresholds."""
+    a = lib_text.index("library (")
+    return lib_text[a:lib_text.index("lu_table_template", a)]
+
+
+def merged_library(lib_text: str, driven_text: str, cells) -> str:
+    """LIB_TEXT with the driver-waveform library's CELLS appended as <cell>DRIVEN_SUFFIX,
+    and that library's waveform groups (its templates after the table template). The two
+    must share their header (units, thresholds, derate)."""
+    if _header(lib_text) != _header(driven_text):
+        raise EvadeError("the driver-waveform library's header differs from the cell "
+                         "library's (units, thresholds or derate): one kit-corner per macro")
+    blocks = cell_blocks(driven_text)
+    first = min(a for a, _ in blocks.values()) if blocks else len(driven_text)
+    m = re.search(r'^    lu_table_template \("[^"]+"\) \{\n\s*variable_1 : "input_net_transition";'
+                  r'\n\s*variable_2 : "normalized_voltage";', driven_text, re.M)
+    if m is None or "normalized_driver_waveform" not in driven_text[m.start():first]:
+        raise EvadeError("the driver-waveform library has no normalized_driver_waveform "
+                         "groups (a library of linear ramps?)")
+    groups = driven_text[m.start():first].rstrip() + "\n"
+    extra = []
+    for c in cells:
+        if c not in blocks:
+            raise EvadeError(f"the driver-waveform library has no cell {c}")
+        a, b = blocks[c]
+        extra.append(driven_text[a:b].replace(f'cell ("{c}")',
+                                              f'cell ("{c}{DRIVEN_SUFFIX}")', 1))
+    first_ours = min(a for a, _ in cell_blocks(lib_text).values())
+    end = lib_text.rstrip().rfind("}")
+    return lib_text[:first_ours] + groups + "\n" + lib_text[first_ours:end] + \
+        "\n".join(extra) + "}\n"
+
+
 def _other(edge: str) -> str:
     return "fall" if edge == "rise" else "rise"
 
@@ -251,19 +315,21 @@ def resolved_variants(cell: str, state: dict, groups) -> list[tuple[str, list]]:
     return out
 
 
-def instance_states(adder, multi: dict, v0: dict, v1: dict) -> dict:
+def instance_states(adder, multi: dict, v0: dict, v1: dict, cell_of=None) -> dict:
     """{instance: (cell, state)} of every multi-group instance with a switching input whose
     state enables a timing group under the vector (state: {input pin: '0', '1' or 'x'});
     an instance whose constant inputs hold its output keeps its own cell (OpenSTA's constant
-    propagation disables its arcs)."""
+    propagation disables its arcs). cell_of: {instance: library cell} where it differs from
+    the netlist's (a driver-waveform cell)."""
     out = {}
     for inst, d in adder.cells():
-        if d["cell"] not in multi:
+        cell = (cell_of or {}).get(inst, d["cell"])
+        if cell not in multi:
             continue
         state = {p: ("x" if v0[n] != v1[n] else str(int(v0[n])))
                  for p, n in d["pins"].items() if p != d["out_pin"]}
-        if any(state[p] == "x" and _when_agrees(w, state) for p, w in multi[d["cell"]]):
-            out[inst] = (d["cell"], state)
+        if any(state[p] == "x" and _when_agrees(w, state) for p, w in multi[cell]):
+            out[inst] = (cell, state)
     return out
 
 
@@ -284,18 +350,33 @@ def _tcl_list(items) -> str:
     return "{" + " ".join(str(x) for x in items) + "}"
 
 
-def compose_tables(kit, adder, lib, vecs, slews, loads, workdir: Path, name: str) -> dict:
+def compose_tables(kit, adder, lib, vecs, slews, loads, workdir: Path, name: str,
+                   driven=None) -> dict:
     """Run OpenSTA once over every vector and grid point. Returns {(pin, out): {table:
-    {variant: array [slew, load]}}}, {(pin, edge): {variant: cap}} (Liberty units), wall s."""
+    {variant: array [slew, load]}}}, {(pin, edge): {variant: cap}} (Liberty units), wall s.
+    driven: the driver-waveform library (a StateLibrary) that times the instances driven by
+    cells (driven_instances); LIB times those on macro ports."""
     exe = shutil.which("sta")
     if not exe:
         raise EvadeError("OpenSTA 'sta' not found on PATH")
     workdir = Path(workdir).resolve()
     # without the power pins (our library has no pg_pins; OpenSTA's reader does not take
     # `ifdef` and warned of every VPWR/VGND connection)
-    netlist = write_text(workdir / f"{adder.name}.v",
-                         re.sub(r"`ifdef USE_POWER_PINS.*?`endif\n", "", adder.verilog(),
-                                flags=re.S))
+    verilog = re.sub(r"`ifdef USE_POWER_PINS.*?`endif\n", "", adder.verilog(), flags=re.S)
+    lib_text = Path(lib.liberty).read_text()
+    cell_of = {inst: d["cell"] for inst, d in adder.cells()}
+    if driven is not None:
+        inner = driven_instances(adder)
+        lib_text = merged_library(lib_text, Path(driven.liberty).read_text(),
+                                  sorted({cell_of[i] for i in inner}))
+        for inst in sorted(inner):
+            new = cell_of[inst] + DRIVEN_SUFFIX
+            verilog, n = re.subn(rf"^(\s+){re.escape(cell_of[inst])} {re.escape(inst)} \(",
+                                 rf"\g<1>{new} {inst} (", verilog, flags=re.M)
+            if n != 1:
+                raise EvadeError(f"{adder.name}: instance {inst} not found once in its netlist")
+            cell_of[inst] = new
+    netlist = write_text(workdir / f"{adder.name}.v", verilog)
     lp = loading_pins(adder)
     drivers = {d["out_net"]: f"{inst}/{d['out_pin']}" for inst, d in adder.cells()}
     ins, outs_all = inputs(adder.width), outputs(adder.width)
@@ -304,14 +385,13 @@ def compose_tables(kit, adder, lib, vecs, slews, loads, workdir: Path, name: str
     lv0, lv1 = all_levels(adder, vecs)
     cells = dict(adder.cells())
     ref = refpoint(slews, loads)
-    lib_text = Path(lib.liberty).read_text()
     multi = multi_group_cells(lib_text)
     needed: set = set()
     for k, v in enumerate(vecs):
         l0 = {n: bool(x[k]) for n, x in lv0.items()}
         l1 = {n: bool(x[k]) for n, x in lv1.items()}
         nets, outs = vector_loads(adder, lib.caps, v, lp, (l0, l1))
-        states = instance_states(adder, multi, l0, l1)
+        states = instance_states(adder, multi, l0, l1, cell_of)
         needed |= {(c, tuple(sorted(st.items()))) for c, st in states.values()}
         cells_of = [x for inst, (c, st) in sorted(states.items())
                     for x in (inst, variant_name(c, st))]
@@ -355,8 +435,8 @@ def compose_tables(kit, adder, lib, vecs, slews, loads, workdir: Path, name: str
     params = workdir / f"{name}.compose.tcl"
     write_text(params, "\n".join([
         f"set lib {{{variants}}}", f"set netlist {{{netlist}}}",
-        "set originals {" + " ".join(f"{inst} {d['cell']}" for inst, d in adder.cells()
-                                     if d["cell"] in multi) + "}",
+        "set originals {" + " ".join(f"{inst} {cell_of[inst]}" for inst, _ in adder.cells()
+                                     if cell_of[inst] in multi) + "}",
         f"set top {adder.name}", "set inputs {" + " ".join(f"{{{p}}}" for p in ins) + "}",
         "set outputs {" + " ".join(f"{{{p}}}" for p in outs_all) + "}",
         "set points {" + " ".join(f"{i} {j} {s:g} {c:g}" for i, j, s, c in points) + "}",
@@ -456,11 +536,12 @@ _FOUND: dict = {}
 
 
 def compose(kit, items, lib, workdir: Path, grid: str = "default", key: str = VECTOR_KEY,
-            progress: bool = True, pins=None) -> dict:
+            progress: bool = True, pins=None, driven=None) -> dict:
     """{cell: data dict} as views.run.characterise gives, composed; one OpenSTA run per
     distinct circuit (the candidate vectors found once per fan-out vector). pins: only the
     arcs from these inputs (a partial macro, for checks; an arc's tables depend on its own
-    input's vectors only)."""
+    input's vectors only). driven: the driver-waveform library of the instances driven by
+    cells (compose_tables)."""
     from evade.views.run import vector_rows
     from evade.views.states import state_vectors
     if grid not in D.GRIDS:
@@ -480,7 +561,7 @@ def compose(kit, items, lib, workdir: Path, grid: str = "default", key: str = VE
         if pins is not None:
             vecs = [v for v in vecs if v.pin in pins]
         raw, pcaps, wall = compose_tables(kit, it.adder, lib, vecs, slews, loads,
-                                          Path(workdir) / it.cell, it.cell)
+                                          Path(workdir) / it.cell, it.cell, driven)
         arcs_t, caps = tables_of(raw, pcaps, vecs, it.cell)
         senses = timing_senses(it.adder)
         arcs = {}
@@ -510,6 +591,8 @@ def compose(kit, items, lib, workdir: Path, grid: str = "default", key: str = VE
                 states=dict(vectors=f"composed ({key})", candidates=len(vecs),
                             classes=sum(c for c, _ in counts.values()), kept=len(vecs)),
                 engine="composed", library=str(lib.liberty), library_hash=lib.summary["hash"],
+                driven_library=str(driven.liberty) if driven is not None else "",
+                driven_library_hash=driven.summary["hash"] if driven is not None else "",
                 shared_with=[y.cell for y in its if y is not x],
                 sessions=1, core_seconds=wall, session_wall_max=wall)
     for c in out.values():

@@ -64,7 +64,7 @@ def figures(results: dict) -> dict:
     return f
 
 
-def render_section(lib, results: dict, state: dict, command: str) -> str:
+def render_section(lib, results: dict, state: dict, command: str, driven=None) -> str:
     s = lib.summary
     worst_unseen = max(e for _, e in s["unseen"])
     worst_ship = max(e for _, e in s["shipped"])
@@ -90,6 +90,17 @@ def render_section(lib, results: dict, state: dict, command: str) -> str:
          f"{s['unseen_subset'][0]}x{s['unseen_subset'][1]} of the 9x9 between the indices; "
          f"limit 5 %), largest median against the shipped tables {worst_ship:.1%} (limit "
          f"25 %).", ""]
+    if driven is not None:
+        d = driven.summary
+        L += [f"**Driver-waveform library** (`evade/cells/waveform.py`): the cells of every "
+              f"instance driven by another cell ({', '.join(d['cells'])}) measured again with "
+              f"each input edge the kit's normalised driver waveform (`{d['waveform']}`, the "
+              "mean in-circuit cell edges of the driver waveform study, README 'Composed "
+              "macros') instead of a linear ramp; the instances on macro ports keep the ramp "
+              f"tables, as the decks drive them. {d['groups']} timing groups in "
+              f"{d['core_s']:.0f} core-s (hash `{d['hash']}`); worst unseen-point error "
+              f"{max(e for _, e in d['unseen']):.1%}, largest median against the shipped "
+              f"tables {max(e for _, e in d['shipped']):.1%}.", ""]
     for key, r in results.items():
         L += [f"### {r['cell']} ({r['vectors']} vectors, {r['arcs']} arcs, grid {r['grid']})",
               "", f"Composition {r['compose_s']:.1f} s (one OpenSTA run); SPICE referee "
@@ -129,7 +140,8 @@ def run_report(kit, fits, build: Path, workdir: Path, report: Path, jobs=None, e
     from evade.knowles.matrices import parse_fanout
     from evade.spec.evidence import git_state, write_summary
     from evade.views import run as R
-    from evade.views.compose import compose
+    from evade.cells.waveform import kit_waveform
+    from evade.views.compose import compose, driven_cells
     from evade.views.referee import run_referee
     state = git_state()
     items = []
@@ -139,11 +151,13 @@ def run_report(kit, fits, build: Path, workdir: Path, report: Path, jobs=None, e
     cells = sorted({kit.cell(d["cell"]).name.removeprefix(kit.prefix)
                     for it in items for _, d in it.adder.cells()})
     lib = state_library(kit, cells, build, jobs)
+    driven = state_library(kit, driven_cells(kit, items), build, jobs,
+                           waveform=kit_waveform(kit))
     sample = json.loads(SAMPLE.read_text())
     results = {}
     for it in items:
         t0 = time.perf_counter()
-        data = compose(kit, [it], lib, workdir / "compose", grid)[it.cell]
+        data = compose(kit, [it], lib, workdir / "compose", grid, driven=driven)[it.cell]
         cs = time.perf_counter() - t0
         rows, wall, core = run_referee(kit, it.adder, data, workdir / "referee", jobs=jobs)
         key = f"w8_fo{'_'.join(map(str, it.fo))}_{R.POINT_SLUG[it.point.name]}"
@@ -157,8 +171,9 @@ def run_report(kit, fits, build: Path, workdir: Path, report: Path, jobs=None, e
         results[key] = r
         echo(f"{it.cell}: composed in {cs:.1f} s, referee {core:.0f} core-s")
     command = "evade compose-report"
-    insert_section(report, render_section(lib, results, state, command))
+    insert_section(report, render_section(lib, results, state, command, driven))
     figs = figures(results)
     figs["library_core_s"] = lib.summary["core_s"]
+    figs["driven_library_core_s"] = driven.summary["core_s"]
     write_summary(report, figs, command, state, name="views_composed")
     return results
