@@ -9,10 +9,10 @@ BUILD ?= build
 # states: every macro table the worst over its arcs' sensitising states (evade/views/states.py);
 # classic: the two classic vectors per input (CI's reader tests, by cost: see tests/conftest.py)
 VECTORS ?= states
-# spice: every table from ngspice runs of the adder (the reference); composed: OpenSTA over our
-# per-state cell library, refereed by SPICE before it is written (evade/views/compose.py;
-# README "Composed macros")
-ENGINE ?= spice
+# composed: OpenSTA over our per-state cell libraries, each macro refereed by SPICE on a fixed
+# list of arcs before it is written (evade/views/compose.py; README "Composed macros");
+# spice: every table from ngspice runs of the adder (the reference)
+ENGINE ?= composed
 
 .PHONY: run test install clean unmet release layout
 
@@ -26,12 +26,18 @@ $(STAMP): pyproject.toml
 install: $(STAMP)
 
 # The main job on a small default: effort fits of the nine adder cells afresh in ngspice, the
-# 8-bit (1,2,4) prefix graph, and its minimum-size macro (Liberty, Verilog, SDF) on the 2x2
-# grid. Reads nothing beside the repository but $PDK_ROOT.
+# 8-bit (1,2,4) prefix graph, and on the 2x2 grid either (composed) that adder's six sizing
+# points composed over the committed cell libraries, each refereed by SPICE on the fixed arcs,
+# with the adder's datasheet; or (spice) its minimum-size macro from ngspice runs of the adder.
+# Liberty, Verilog, SDF. Reads nothing beside the repository but $PDK_ROOT.
 run: $(STAMP)
 	$(BIN)/evade fit --no-paper --out $(OUT) --build $(BUILD)/fit
 	$(BIN)/evade show 8 1,2,4 --out $(OUT)
+ifeq ($(ENGINE),composed)
+	$(BIN)/evade family --width 8 --fos 1,2,4 --grid ci --engine composed --referee fixed --fits $(OUT)/effort_fits.json --out $(OUT) --build $(BUILD)
+else
 	$(BIN)/evade characterise --width 8 --fo 1,2,4 --point p1 --grid ci --engine $(ENGINE) --vectors $(VECTORS) --referee fixed --fits $(OUT)/effort_fits.json --out $(OUT) --build $(BUILD)
+endif
 
 # The layout spine of the main job's adder (8-bit (1,2,4) p1): OpenROAD, Magic, Netgen,
 # OpenSTA, ngspice -> reports/layout.md. Needs the effort fits `make run` writes.

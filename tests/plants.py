@@ -11,7 +11,8 @@ from __future__ import annotations
 import re
 
 NAMES = ("a21oi-nmos-length", "s-row-factor", "swap-cin-cout", "swap-rise-fall", "unit-1000",
-         "wrong-sense", "transistor-length", "compose-switching-loads", "compose-best-vector")
+         "wrong-sense", "transistor-length", "compose-switching-loads", "compose-best-vector",
+         "compose-ramp-inner")
 
 
 # ---- transistor netlists ------------------------------------------------------------------
@@ -176,3 +177,13 @@ def compose_best_vector(source: str):
     sample against the committed SPICE sample."""
     return _patched_module(source, "arcs[key][t] = stack.max(axis=0).tolist()",
                            "arcs[key][t] = stack.min(axis=0).tolist()", "compose_best_vector")
+
+
+def compose_ramp_inner(source: str):
+    """Deliberate test bug: a copy of evade/views/compose.py that times every instance by the
+    linear-ramp cell tables, the instances driven by cells included (their input edges are
+    cell edges, which the driver-waveform library stands for). Caught by the composed sample
+    against the committed SPICE sample."""
+    return _patched_module(source, "inner = driven_instances(adder)", "inner = set()",
+                           "compose_ramp_inner")
+

@@ -18,10 +18,15 @@ CUT_NET = "G2_4"
 SPEFS = ("magic", "openrcx")
 
 
+# the committed effort fits (our ngspice runs, the same decks `make run` runs): the spine
+# then needs nothing of the main job and runs beside it (tests/conftest.py BESIDE_MAIN_JOB)
+FITS = Path(__file__).parent / "cases" / "effort_fits_sky130A_hd_tt.json"
+
+
 @pytest.fixture(scope="module")
-def item(kit, main_job):
+def item(kit):
     from evade.sizing.run import load_fits
-    return adder_point(kit, load_fits(main_job / "effort_fits.json"), 8, (1, 2, 4), "p1")
+    return adder_point(kit, load_fits(FITS), 8, (1, 2, 4), "p1")
 
 
 @pytest.fixture(scope="module")

@@ -98,7 +98,7 @@ def test_no_clock_limits_in_the_code():
 
 # ---- the trimmed model library (evade/spice/models.py) -----------------------------------
 
-def _every_adder_cell_deck(kit) -> str:
+def _every_adder_cell_deck(kit) -> tuple[str, list, int]:
     """One transient: every cell the adder generator may use (each drive of the kit's
     [adder.cells]), all inputs on one pulse, each output on 5 fF; measured: each output at
     four instants and the supply's average current."""

@@ -56,7 +56,9 @@ def _waveform_pwl(conv, waveform, thr_time: float, vdd: float,
     fall = waveform.pwl("fall", t2, thr_time, vdd, *conv.slew_thresholds("fall"))
     tstop = fall[-1][0] + settle_s
     pts = [(0.0, 0.0)] + rise + fall
-    return " ".join(f"{t:.6g} {v:.6g}" for t, v in pts), t2, tstop
+    # nine digits: the falling edge sits ~10 ns in, where six would round a 10 ps edge's
+    # points to 10 fs (0.03 % of its slew, measured)
+    return " ".join(f"{t:.9g} {v:.6g}" for t, v in pts), t2, tstop
 
 
 @dataclass

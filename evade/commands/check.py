@@ -313,3 +313,23 @@ def cone_check_cmd(width, fo_text, point, grid, fits, build, report, jobs, reuse
 
 
 commands.append(cone_check_cmd)
+
+
+@click.command("time-run")
+@click.option("--cores", default="0,1", show_default=True,
+              help="the cores `make run` may use (taskset -c)")
+@click.argument("make_args", nargs=-1)
+def time_run_cmd(cores, make_args):
+    """Time `make run` (with MAKE_ARGS, e.g. ENGINE=spice) as a new user runs it: a bare
+    clone of HEAD in a temporary folder, an empty HOME, pinned to CORES -> reports/make_run.md
+    and its summary (the wall, what it wrote, the host-speed yardstick)."""
+    from evade.check.run_time import run_clone, write_report
+    f = run_clone(cores, make_args, echo=click.echo)
+    command = f"evade time-run --cores {cores}" + "".join(f" {a}" for a in make_args)
+    write_report(f, command)
+    click.echo(f"make run took {f['make_run_s']:.0f} s on {f['cores']} cores (yardstick: "
+               f"evade fit {f['yardstick_fit_cpu_s']:.0f} s of ngspice CPU per job); wrote "
+               f"{f['macros']} macros, {f['datasheets']} datasheet(s); reports/make_run.md")
+
+
+commands.append(time_run_cmd)

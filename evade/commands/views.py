@@ -83,7 +83,7 @@ def run_engine(kit, items, engine, grid, jobs, workdir, vectors, build, referee,
     click.echo(f"  {'read back' if driven.reused else 'built'} {driven.liberty} "
                f"({driven.summary['groups']} timing groups, {driven.summary['core_s']:.0f} "
                f"core-s)")
-    data = compose(kit, items, lib, workdir / "compose", grid, driven=driven)
+    data = compose(kit, items, lib, workdir / "compose", grid, driven=driven, jobs=jobs)
     arcs = None if referee == "all" else FIXED_ARCS
     return referee_all(kit, items, data, workdir / "referee", arcs, jobs, echo=click.echo)
 

@@ -33,13 +33,17 @@ def run_fits(kit, cells=DEFAULT_CELLS, build: Path = Path("build"), jobs=None,
     if paper:
         fits["paper"] = F.fit_cells(collected["paper"], "paper")
     n_jobs = max(1, min(default_jobs(jobs), len(plans)))
-    sessions = {r.name: {"wall_s": r.wall, "load_s": r.load_time, "tran_s": r.tran_time}
-                for r in results.values()}
+    sessions = {r.name: {"wall_s": r.wall, "load_s": r.load_time, "tran_s": r.tran_time,
+                         "cpu_s": r.cpu} for r in results.values()}
     busy = [s["load_s"] + s["tran_s"] for s in sessions.values()]
     # physical limit: each session needs one model load plus its transients; with n_jobs
     # workers the run can't finish before the longest session nor before total/n_jobs
     limit = max(max(busy), sum(busy) / n_jobs)
+    # the host-speed yardstick (CI prints it beside its time): the sessions' CPU seconds
+    # spread over the jobs, which other work on the cores does not stretch as it does the wall
+    cpu_per_job = sum(s["cpu_s"] for s in sessions.values()) / n_jobs
     fits["run"] = {"wall_s": wall, "limit_s": limit, "ratio": wall / limit, "jobs": n_jobs,
+                   "cpu_per_job_s": cpu_per_job,
                    "sessions": sessions, "kit": kit.name,
                    "conventions": {k: v for k, v in vars(kit.conventions).items()
                                    if k != "header_text"}}

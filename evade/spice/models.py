@@ -148,8 +148,16 @@ def trimmed_library(lib: str, section: str, deck: str) -> Path:
     p = Path(lib)
     if not p.is_file():
         raise EvadeError(f"model library {lib} not found")
-    order, blocks = _section(str(p), section, p.stat().st_mtime)
+    st = p.stat()
+    order, blocks = _section(str(p), section, st.st_mtime)
     need = reached(deck, blocks)
+    # the copy is a function of the library's text, the section and the subcircuits kept:
+    # named by those, it is built only when missing (not hashed afresh each session)
+    key = "\0".join([str(p.resolve()), str(st.st_mtime_ns), str(st.st_size), section,
+                     *sorted(need)])
+    dest = cache_dir() / f"{hashlib.sha256(key.encode()).hexdigest()[:20]}.lib.spice"
+    if dest.exists():
+        return dest
     out = [f"* {section} of {lib}, trimmed to the subcircuits: {' '.join(sorted(need))}",
            f".lib {section}"]
     for item in order:
@@ -159,12 +167,8 @@ def trimmed_library(lib: str, section: str, deck: str) -> Path:
         else:
             out.append(item)
     out.append(f".endl {section}")
-    text = "\n".join(out) + "\n"
-    dest = cache_dir() / f"{hashlib.sha256(text.encode()).hexdigest()[:20]}.lib.spice"
-    if not dest.exists():
-        dest.parent.mkdir(parents=True, exist_ok=True)
-        write_text(dest, text)
-    return dest
+    dest.parent.mkdir(parents=True, exist_ok=True)
+    return write_text(dest, "\n".join(out) + "\n")
 
 
 def trimmed_deck(deck: str) -> str:

@@ -68,6 +68,10 @@ class SessionResult:
     tran_time: float
     log: str = field(repr=False, default="")
     reused: bool = False      # read back from an earlier run's log (reused_result)
+    # the ngspice process's own CPU seconds (user + system, from the kernel at its exit):
+    # unlike the wall, and ngspice's own analysis times (elapsed, measured: 1.47 s alone and
+    # 2.94 s with a second run on the same core), not stretched by other work on the cores
+    cpu: float = float("nan")
 
 
 _RES = re.compile(r"^RES\s+(\S+)\s*(\S*)\s*$", re.M)
@@ -104,20 +108,39 @@ def run_session(session: Session, spiceinit: str) -> SessionResult:
     (session.workdir / f"{session.name}.log").unlink(missing_ok=True)
     deck.write_text(disk_deck(session))
     t0 = time.perf_counter()
-    proc = subprocess.run([ngspice_binary(), "-b", deck.name], cwd=session.workdir,
-                          capture_output=True, text=True)
+    returncode, log, cpu = _run_ngspice(deck)
     wall = time.perf_counter() - t0
-    log = proc.stdout + proc.stderr
     # the wall time goes into the log too, so a report read back from logs keeps it; only a
     # clean exit gets the wall line that --reuse-logs reads as "ran to the end" (a session
     # killed by the OOM killer, exit -9, once had it and was read back as finished)
-    end = (f"EVADE wall {wall:.3f} s" if proc.returncode == 0
-           else f"EVADE failed: exit {proc.returncode} after {wall:.3f} s")
+    end = (f"EVADE wall {wall:.3f} s" if returncode == 0
+           else f"EVADE failed: exit {returncode} after {wall:.3f} s")
     (session.workdir / f"{session.name}.log").write_text(log + f"\n{end}\n")
-    if proc.returncode != 0:
+    if returncode != 0:
         tail = [ln for ln in log.splitlines() if ln.strip()][-1:] or ["(no output)"]
-        raise EvadeError(f"ngspice failed on deck {deck} (exit {proc.returncode}): {tail[0]}")
-    return result_from_log(session.name, log, session.labels, deck, wall)
+        raise EvadeError(f"ngspice failed on deck {deck} (exit {returncode}): {tail[0]}")
+    r = result_from_log(session.name, log, session.labels, deck, wall)
+    r.cpu = cpu
+    return r
+
+
+def _run_ngspice(deck: Path) -> tuple[int, str, float]:
+    """(exit code, stdout then stderr, CPU seconds) of `ngspice -b DECK` in its folder. The
+    child is reaped by os.wait4, which gives its own resource use (a pool's threads reap
+    their own children, so a process-wide RUSAGE_CHILDREN would mix them)."""
+    with tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
+        proc = subprocess.Popen([ngspice_binary(), "-b", deck.name], cwd=deck.parent,
+                                stdout=out, stderr=err, stdin=subprocess.DEVNULL, text=True)
+        try:
+            _, status, ru = os.wait4(proc.pid, 0)
+        except BaseException:
+            proc.kill()
+            proc.wait()
+            raise
+        proc.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        err.seek(0)
+        return proc.returncode, out.read() + err.read(), ru.ru_utime + ru.ru_stime
 
 
 def result_from_log(name: str, log: str, labels: dict[str, str], deck, wall: float

@@ -536,12 +536,12 @@ _FOUND: dict = {}
 
 
 def compose(kit, items, lib, workdir: Path, grid: str = "default", key: str = VECTOR_KEY,
-            progress: bool = True, pins=None, driven=None) -> dict:
+            progress: bool = True, pins=None, driven=None, jobs=None) -> dict:
     """{cell: data dict} as views.run.characterise gives, composed; one OpenSTA run per
     distinct circuit (the candidate vectors found once per fan-out vector). pins: only the
     arcs from these inputs (a partial macro, for checks; an arc's tables depend on its own
     input's vectors only). driven: the driver-waveform library of the instances driven by
-    cells (compose_tables)."""
+    cells (compose_tables). jobs: OpenSTA runs at a time (default: the cores)."""
     from evade.views.run import vector_rows
     from evade.views.states import state_vectors
     if grid not in D.GRIDS:
@@ -552,16 +552,27 @@ def compose(kit, items, lib, workdir: Path, grid: str = "default", key: str = VE
         circuits.setdefault((it.fo, it.point.s), []).append(it)
     out, found = {}, _FOUND
     t_all = time.perf_counter()
-    for n, (ckey, its) in enumerate(circuits.items()):
-        it = its[0]
+    for it in (its[0] for its in circuits.values()):
         fkey = (tuple(it.fo), it.adder.width, key)
         if fkey not in found:
             found[fkey] = state_vectors(it.adder, key=key)
-        vecs, counts = found[fkey]
+
+    def one(it):
+        vecs, _ = found[(tuple(it.fo), it.adder.width, key)]
         if pins is not None:
             vecs = [v for v in vecs if v.pin in pins]
-        raw, pcaps, wall = compose_tables(kit, it.adder, lib, vecs, slews, loads,
-                                          Path(workdir) / it.cell, it.cell, driven)
+        return vecs, compose_tables(kit, it.adder, lib, vecs, slews, loads,
+                                    Path(workdir) / it.cell, it.cell, driven)
+    # one OpenSTA process per circuit, as many at a time as the pool's jobs
+    from concurrent.futures import ThreadPoolExecutor
+    from evade.spice import default_jobs
+    firsts = [its[0] for its in circuits.values()]
+    with ThreadPoolExecutor(max(1, min(default_jobs(jobs), len(firsts)))) as ex:
+        composed = list(ex.map(one, firsts))
+    for n, ((ckey, its), (vecs, (raw, pcaps, wall))) in enumerate(zip(circuits.items(),
+                                                                      composed)):
+        it = its[0]
+        counts = found[(tuple(it.fo), it.adder.width, key)][1]
         arcs_t, caps = tables_of(raw, pcaps, vecs, it.cell)
         senses = timing_senses(it.adder)
         arcs = {}

@@ -12,11 +12,13 @@ make test   # creates .venv, installs evade, runs the test suite (ngspice, Icaru
 ```
 
 `make run` needs nothing beside the repository but `$PDK_ROOT` (holding `sky130A`): it fits the
-nine adder cells afresh in ngspice, draws the 8-bit (1,2,4) prefix graph and characterises that
-adder's minimum-size macro (Liberty, Verilog, SDF) on the 2x2 grid into `out/`.
-`make run ENGINE=composed` composes that macro instead over the committed per-state cell
-library and has SPICE referee it on a fixed list of arcs; a macro outside the referee's bound
-is not written (today the sample is outside it: "Composed macros (issue 27)"). The method's own
+nine adder cells afresh in ngspice, draws the 8-bit (1,2,4) prefix graph, composes that
+adder's six sizing points on the 2x2 grid over the committed cell libraries, has SPICE
+referee each macro on the fixed arcs (a macro outside the referee's bound is not written),
+and writes the macros (one Liberty for the six, Verilog and SDF per macro) and the datasheet into
+`out/` (the time it takes: "Composed macros (issue 27)"). `make run ENGINE=spice` runs the
+reference engine instead: the minimum-size macro from ngspice runs of the adder (what CI's
+main job runs, `VECTORS=classic`). The method's own
 parameters (`size_in`, the output load, the input slew) live in `evade/sizing/method.toml`,
 each with its source; only comparisons with the papers read `../shared/references`. A test runs
 `make run` with the references folder pointed at nothing (`tests/test_main_job.py`).

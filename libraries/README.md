@@ -29,3 +29,17 @@ every group table (3x3 of the 9x9 midpoints between the indices; limit 5 %); lar
 a pin's worst state against the shipped tables 22.6 % (limit 25 %). Each state's own median is
 kept beside it and not judged: the shipped groups have no `when` and stand for every state
 (o21ai_1 B1 with A1 = A2 = 1 falls 30 % faster than the shipped table, by design of the state).
+
+## sky130A_hd_tt/driver
+
+The driver-waveform library: the thirteen cells that are driven by other cells somewhere in the
+8-bit family (the instances with no input on a macro port), measured again with every input
+edge the kit's normalised driver waveform (`../driver_waveform.json`: the mean rise and fall
+shapes of the driver waveform study, stretched to each slew index) instead of a linear ramp.
+A composition times those instances with these tables and the instances on macro ports with
+the ramp tables above (`evade/views/compose.py driven_instances`). The Liberty declares the
+waveform (`normalized_driver_waveform`, one per edge, and each cell's `driver_waveform_rise`
+and `driver_waveform_fall`). Rebuild and commit with
+
+    evade cells --states --driver-waveform a21oi_1 a21oi_2 a21oi_4 inv_1 inv_2 nand2_1 \
+        nor2_1 nor2_2 nor2_4 o21ai_1 o21ai_2 o21ai_4 xor2_1 --out libraries/sky130A_hd_tt/driver
