@@ -69,7 +69,7 @@ def write_report(f: dict, command: str) -> Path:
     L = ["# `make run` timed", "",
          f"Made by `{command}` at {f['commit'][:7]}: a bare clone of that commit, an empty "
          f"HOME, `taskset -c {f['cores_list']}` ({f['cores']} cores), "
-         f"`make run {' '.join(f['make_args'])}`".rstrip() + " as the README gives it.", "",
+         "`" + " ".join(["make run", *f["make_args"]]) + "` as the README gives it.", "",
          f"- Wall, install included: **{f['make_run_s']:.0f} s** "
          f"({f['make_run_s'] / 60:.1f} min).",
          f"- Host-speed yardstick: `evade fit` {f['yardstick_fit_cpu_s']:.0f} s of ngspice CPU "
