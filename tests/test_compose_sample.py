@@ -165,12 +165,15 @@ def test_planted_composition_is_caught(kit, item, library, driven, sample, compo
 REFEREE_CI_ARCS = ("a[0]->cout", "a[6]->s[7]", "b[2]->s[3]")
 
 
-def test_spice_referee_of_the_composed_sample(kit, item, composed, tmp_path, evidence):
+def test_spice_referee_of_the_composed_sample(kit, item, composed, sample, tmp_path,
+                                              evidence):
     """SPICE referees the composed sample on three of the fixed arcs at the nominal point:
     per arc and table the vector the composition found worst, in its own cone deck, each
     input edge from the vector's DC operating point. Its worst error is a figure of the
     unmet list (row compose.referee.ci): the macro is written only within the bound (the next
-    test checks that decision)."""
+    test checks that decision). The same SPICE values against the committed SPICE states
+    sample's tables: a legal vector above them is the sample's own miss (row
+    views.states_sample_holds)."""
     import math
     from evade.views.referee import misses, run_referee
     rows, wall, core = run_referee(kit, item.adder, composed, tmp_path, arcs=REFEREE_CI_ARCS,
@@ -178,6 +181,9 @@ def test_spice_referee_of_the_composed_sample(kit, item, composed, tmp_path, evi
     worst = max(rows, key=lambda r: abs(r.error))
     evidence.record("compose.referee_worst_pct", 100 * worst.error)
     evidence.record("compose.referee_outside_5", len(misses(rows, COMPOSED_REFEREE_TIGHT)))
+    excess = [(r.spice - sample["arcs"][r.arc][r.table][r.point[0]][r.point[1]])
+              / sample["arcs"][r.arc][r.table][r.point[0]][r.point[1]] for r in rows]
+    evidence.record("compose.sample_spice_excess_pct", 100 * max(excess))
     assert len(rows) == len(REFEREE_CI_ARCS) * 4
     assert all(math.isfinite(r.error) and r.spice > 0 for r in rows)
 

@@ -16,7 +16,8 @@ nine adder cells afresh in ngspice, draws the 8-bit (1,2,4) prefix graph, compos
 adder's six sizing points on the 2x2 grid over the committed cell libraries, has SPICE
 referee each macro on the fixed arcs (a macro outside the referee's bound is not written),
 and writes the macros (one Liberty for the six, Verilog and SDF per macro) and the datasheet into
-`out/` (the time it takes: "Composed macros (issue 27)"). `make run ENGINE=spice` runs the
+`out/`: 7.1 min on 2 cores of an 8-core AMD EPYC host, install included (at 92897a1;
+"Composed macros (issue 27)"). `make run ENGINE=spice` runs the
 reference engine instead: the minimum-size macro from ngspice runs of the adder (what CI's
 main job runs, `VECTORS=classic`). The method's own
 parameters (`size_in`, the output load, the input slew) live in `evade/sizing/method.toml`,
@@ -38,19 +39,32 @@ temporary folder, the line it replaced above it). Every value is the same to the
 printed digit (`tests/test_spice.py`, every drive of every adder cell); the load takes 0.14 s
 instead of 4.5 s, about a third of CI's ngspice core-seconds before.
 
-CI prints a host-speed yardstick beside its time: `evade fit`'s pool wall in the main job
-(the figure `yardstick_fit_s` of row `ci.time`). Hosts here differ about 3x per core, so a time
-means little without it.
+CI prints a host-speed yardstick beside its time: `evade fit` in the main job, its sessions'
+ngspice CPU seconds per job (the figure `yardstick_fit_s` of row `ci.time`, from the kernel
+at each session's exit: `evade/spice/runner.py`), and its wall beside it. Hosts here differ
+about 3x per core, so a time means little without it. CPU seconds, not the wall, because the
+main job runs beside other tests: ngspice's own analysis times are elapsed ones (measured:
+1.47 s alone, 2.94 s with a second run on the same core).
+
+The main job (`make run ENGINE=spice VECTORS=classic`) starts in the background as soon as
+the tests are collected, and the tests that keep one core busy for long without reading it
+(the layout spine, the independent cell check, two macro-deck checks, the trimmed-library
+comparison) run first, beside it (`tests/conftest.py` BESIDE_MAIN_JOB): in a run at dd76a73
+with a timeline of both cores, those tests left about 180 core-s idle when they ran alone.
 
 Measured from a fresh clone (`../shared/tools/ci-fresh`: `shared/` beside it, empty `HOME`,
 `taskset -c 0,1`):
+- At 8dfd0c7 (issues 26 and 27), 2026-12-18, on an 8-core AMD EPYC host with the other six
+  cores idle: **19 min 18 s** in all, 655 passed (pytest 1,128 s); yardstick `evade fit` 90 s
+  of ngspice CPU per job on 2 jobs (wall 122 s beside the tests). The specification's 20
+  minutes on a fast idle host is met, by 42 s. Not run on the slowest host here; at its 3x
+  slower cores it would take about 58 of its 60 minutes.
 - At 9752e01 (issue 26, the trimmed model library), 2026-12-18, on an 8-core AMD EPYC host
   with the other six cores idle: 20 min 55 s in all, 628 passed (pytest 1,222 s); yardstick
-  `evade fit` 89 s on 2 jobs. At f73fc7e on the same host it took 31 min 21 s (pytest
-  1,850 s, yardstick 104 s). The specification's 20 minutes on a fast idle host is not met
-  by 55 s (issue 26 open). Tried and not kept: two pytest-xdist workers (the same tests in
-  20 min 25 s of pytest beside another run, against 21 min 35 s serial there: the CPU is
-  already busy, 2,046 core-s user in 1,295 s).
+  `evade fit` 89 s on 2 jobs (its wall, the yardstick then). At f73fc7e on the same host it
+  took 31 min 21 s (pytest 1,850 s, yardstick 104 s). Tried and not kept: two pytest-xdist
+  workers (the same tests in 20 min 25 s of pytest beside another run, against 21 min 35 s
+  serial there; 2,046 core-s user in 1,295 s).
 - At 53e83a1 (issues 25 and 26), 2026-12-18, on an 8-core 2.0 GHz Intel Xeon host with the
   other six cores idle: 56 min 48 s in all, 578 passed (pytest 3,331 s); yardstick `evade fit`
   269 s on 2 jobs. The main job (`make run`) alone took about 15 min of it. Row `ci.time`
@@ -334,42 +348,57 @@ fan-out vector). Outputs are written to a temporary file and renamed into place.
   own transient from the vector's DC operating point (`build_plan(settled=True)`). A macro
   with a point outside 10 % (reported against 5 % too) is not written; the miss names arc,
   table, point and both values.
-- **Measured** at c196961 (`evade compose-report`, the "Composed macros" section of
-  reports/views.md; 8-core 2.0 GHz Intel Xeon host). Against their SPICE referee on every arc
-  at grid points (0.1 ns, 0.01 pF) and (0.5 ns, 0.05 pF), the sample and the (1,1,1)
-  min-delay macro: every cell_rise and cell_fall within 3.6 %, every rise_transition within
-  2.0 %; fall_transition median -2.5 %, and 17 points per macro outside 10 %, all of them cout
-  at 0.01 pF (-12.8 %: 0.0499 ns composed against 0.0572 ns, on every arc into cout). Cause,
-  measured on the a[0] -> cout deck (fall from the DC operating point, 0.1 ns, 0.01 pF): the
-  a21oi_1 driving cout's inv_1 rises with a 78.5 ps 20-80 edge in the adder; our inv_1 table
-  at that very slew gives 49.8 ps fall transition and 67.1 ps delay, the inverter in the
-  adder 57.2 ps and 70.3 ps. So the slew is right and the edge's shape is not: the cell
-  tables are measured with linear input ramps, and a slow AOI output is not one. So neither
-  macro is written. The driver waveform study (its "Measured": 356 in-circuit
-  edges into inv_1 and nand2_1, scripts committed at 9752e01) reads that edge at -15 to -16 %
-  in transition with a linear ramp and within 5.5 % (rms 1.2 %) with the mean rise and fall
-  shapes of the recorded edges; cell tables measured with those shapes for inner edges (ramps
-  kept at the macro's ports) are the next step, not built. Against the committed SPICE states
-  sample (every arc, every point of the 2x2 grid): cell_rise within 3.6 %, cell_fall median
-  +0.2 % with 7 points above 10 % (worst a[0]->s[4] +17.0 % at 0.5 ns / 0.01 pF), fall_transition
-  the same cout points. Those cell_fall points are the SPICE sample's own misses: refereed
-  at that point afterwards (`evade.views.referee.run_referee` on a[0]->s[4], a[4]->s[6],
-  b[4]->s[7] at (0.5 ns, 0.01 pF), code of f779d1d, the same composed values), the composed
-  values are within 1.7 % of SPICE of their vectors, and a[0]->s[4] under vector 29 (a=126,
-  b=16, cin=1, one of the electrical candidates) falls in
-  0.7287 ns, 19 % above the committed sample's 0.6119 ns: the sample's screening (logical
-  classes, two corners) lost that vector, the min-for-max issue 27 names. Cost: the library of the sample's ten cells 9,534 core-s, once per kit-corner; composition 100 s (the
-  sample, 2,294 vectors x 2 edges x 4 points) and 126 s ((1,1,1) p6, 2,856 vectors); the full
-  referee 5,774 and 6,962 core-s; the SPICE states method took 11,817 core-s for the sample.
-  `make run` keeps the SPICE engine; the composed macros stand on the unmet list (rows
-  `compose.*`).
-- **CI** (`tests/test_compose.py`, `tests/test_compose_sample.py`): the library read back by
-  its hash within its gates; the composed sample against the committed SPICE sample on the
-  fixed arcs at every grid point and against its referee on three arcs at the nominal point
-  (figures for the unmet list); the write decision just past the bound on each side; two
-  planted compositions on a copy of the code (every load at its largest state capacitance;
-  the best vector for the worst), each caught on a named arc; the OpenSTA log parser on
-  garbled input.
+- **Driver-waveform library** (`evade/cells/waveform.py`, `evade cells --states
+  --driver-waveform`; committed in `libraries/sky130A_hd_tt/driver/`): the 13 cells that are
+  driven by other cells somewhere in the 8-bit family, measured again with every input edge
+  the kit's normalised driver waveform (`libraries/sky130A_hd_tt/driver_waveform.json`: the
+  mean rise and fall shapes of 356 in-circuit cell edges, the driver waveform study's
+  `avg_rise` and `avg_fall`, stretched so their 20-80 % time is the slew index) instead of a
+  linear ramp. The Liberty declares it (`normalized_driver_waveform` per edge, each cell's
+  `driver_waveform_rise` and `driver_waveform_fall`; OpenSTA reads it printing nothing). A
+  composition times every instance with no input on a macro port by these tables and the
+  instances on ports by the ramp tables, as the decks drive them
+  (`evade/views/compose.py driven_instances`). Why: an AOI's slow edge is not a ramp. With
+  ramp tables the composed cout fall_transition read -12.8 % against SPICE at 0.01 pF, and the
+  study measured -15 to -16 % on an a21oi_1 edge into inv_1 at 10 fF. 8,503 core-s on this
+  host (2,339 s wall on 6 cores: a21oi_4 and o21ai_4 2,338 and 2,254 s each, one session
+  per cell), worst unseen-point error 2.9 %, largest median against the shipped tables
+  22.7 %.
+- **Measured** at 92897a1 (`evade compose-report`, the "Composed macros" section of
+  reports/views.md; 8-core AMD EPYC host, 6 ngspice sessions at a time). Against their SPICE
+  referee on every arc (776 points each, grid points (0.1 ns, 0.01 pF) and (0.5 ns, 0.05 pF)):
+  the sample worst +4.8 % (a[1]->cout cell_rise at 0.1 ns / 0.01 pF), the (1,1,1) min-delay
+  macro worst +5.0 %, none outside 10 % (0 and 1 outside 5 %); every transition within
+  2.5 %. Both are written. Against the committed SPICE states sample (every arc, every point of
+  the 2x2 grid): rise_transition and fall_transition within 2.7 %, cell_rise within 6.4 %,
+  cell_fall median +2.3 % with 15 points above 10 % (worst a[0]->s[4] +18.1 % at 0.5 ns /
+  0.01 pF). Those are the SPICE sample's own misses: at those points the composed value is
+  within 2 % of SPICE of the vector the composition found worst, which the sample's screening
+  (logical classes at two corners) lost (at c196961, a[0]->s[4] under a=126, b=16, cin=1 fell
+  in 0.7287 ns, 19 % above the sample's 0.6119 ns); row `views.states_sample_holds` holds
+  that miss. Cost: composition 33 s (the sample, 2,294 vectors x 2 edges x 4 points) and 46 s
+  ((1,1,1) p6, 2,856 vectors) (one OpenSTA run each, beside `make run` on two other cores); the full referee 1,030 and
+  1,319 core-s; the SPICE states method took 11,817 core-s (on the slower Xeon host) for the
+  sample.
+- **`make run`** composes the (1,2,4) adder's six points (three distinct circuits) with their
+  SPICE referee on the fixed arcs and writes the datasheet: 428 s (7.1 min) on 2 cores of
+  this host with the other six busy, install included, at 92897a1 (`evade time-run --cores
+  0,1`, reports/make_run.md; yardstick `evade fit` 84 s of ngspice CPU per job). Referee
+  worst +3.4 %, +3.6 %, +4.1 % on the three circuits.
+- **CI** (`tests/test_compose.py`, `tests/test_compose_sample.py`, `tests/test_waveform.py`):
+  both libraries read back by their hashes within their gates; the driver waveform meeting
+  the kit's thresholds one slew apart (also under other thresholds), garbled waveform files,
+  the decks' own PWL text and the library's waveform groups; an independent deck of a21oi_1
+  driving inv_1 (0.01 and 0.05 pF, both edges) against the inv_1 tables at the in-circuit
+  slew: the driver-waveform library within 3.2 %, the ramp library -14.4 %; the composed
+  sample against the committed SPICE sample on the fixed arcs at every grid point and against
+  its referee on three arcs at the nominal point (figures for the unmet list); the write
+  decision just past the bound on each side; three planted compositions on a copy of the code
+  (every load at its largest state capacitance; the best vector for the worst; ramp tables
+  for the instances driven by cells), each judged beside the clean composition on a named
+  arc (the first is not caught today: +13.2 % against the sample where the clean one is
+  already +10.4 %, the sample's own miss, so it stands on the unmet list); the OpenSTA log
+  parser on garbled input.
 
 ## Layout spine (issue 17)
 
