@@ -10,7 +10,7 @@ BUILD ?= build
 # classic: the two classic vectors per input (CI's reader tests, by cost: see tests/conftest.py)
 VECTORS ?= states
 # composed: OpenSTA over our per-state cell libraries, each macro refereed by SPICE on a fixed
-# list of arcs before it is written (evade/views/compose.py; README "Composed macros");
+# list of arcs before it is written (evade/views/compose.py; measurements "Composed macros (issue 27)");
 # spice: every table from ngspice runs of the adder (the reference)
 ENGINE ?= composed
 

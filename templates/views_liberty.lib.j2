@@ -1,14 +1,34 @@
 /*
+{% if composed %}
+ * {{ name }}: Knowles adder macros composed by EVADE (`evade {{ command }}`): OpenSTA over
+ * EVADE's own per-state cell library of the kit's cells, and its driver-waveform library for
+ * the cells driven by cells, both from ngspice runs (kit {{ kit }}: {{ model_lib }} section
+ * {{ model_section }}, {{ temperature }} C, {{ voltage }} V); each macro refereed by SPICE
+ * (evade/views/referee.py) before it was written.
+{% else %}
  * {{ name }}: Knowles adder macros characterised by EVADE (`evade {{ command }}`) with
  * ngspice on whole-adder transistor netlists (kit {{ kit }}: {{ model_lib }} section
  * {{ model_section }}, {{ temperature }} C, {{ voltage }} V).
+{% endif %}
  * Units, thresholds, slew derate and operating conditions are the kit Liberty header's
  * ({{ kit_liberty }}).
+{% if composed %}
+ * Grid: index_1 = input slew {{ index_1 }} ({{ time_unit }}), index_2 = load {{ index_2 }}
+ * ({{ cap_name }}); every value is OpenSTA's arrival or slew at exactly that point.
+ * Sensitising vectors: each table point is the largest over every candidate vector of
+ * evade/views/states.py (the electrical state classes, no screening), each timed in the
+ * states it sets (case analysis, each loading pin's state capacitance).
+ * Pin capacitance: per edge, the largest over the pin's vectors of the sum of its loading
+ * pins' state capacitances (our cell runs).
+{% else %}
  * Grid: index_1 = input slew {{ index_1 }} ({{ time_unit }}), index_2 = load {{ index_2 }}
  * ({{ cap_name }}); every value is one ngspice measurement at exactly that point.
  * Sensitising vectors: {{ vector_rule }}
  * Pin capacitance: charge through a 0 V source in series with the pin over one input edge
  * / vdd at input slew {{ nominal_slew }} and load {{ nominal_load }}, largest over the vectors.
+{% endif %}
+ * Limits: max_transition on the inputs and max_capacitance on the outputs are the grid's
+ * last indices, the range the tables were characterised for.
  * Area: sum of the kit's cell areas.
  */
 library ("{{ name }}") {
@@ -72,6 +92,7 @@ library ("{{ name }}") {
 {% for p in g.pins %}
 {{ g.indent }}        pin ("{{ p.name }}") {
 {{ g.indent }}            direction : "input";
+{{ g.indent }}            max_transition : {{ max_transition }};
 {{ g.indent }}            capacitance : {{ p.capacitance }};
 {{ g.indent }}            rise_capacitance : {{ p.rise }};
 {{ g.indent }}            fall_capacitance : {{ p.fall }};
@@ -90,6 +111,7 @@ library ("{{ name }}") {
 {% for p in g.pins %}
 {{ g.indent }}        pin ("{{ p.name }}") {
 {{ g.indent }}            direction : "output";
+{{ g.indent }}            max_capacitance : {{ max_capacitance }};
 {{ g.indent }}            function : "{{ p.function }}";
 {% for t in p.timing %}
 {{ g.indent }}            timing () {

@@ -394,3 +394,45 @@ def test_grid_point_does_not_depend_on_the_points_before(tmp_path):
     got = {k: D.measured([(p, res[p.session.name].values)], kit)[0][("b[8]", "s[9]")]
            ["cell_fall"][0][1, 0] for k, p in plans.items()}
     assert abs(got["all"] - got["alone"]) / got["alone"] < 5e-4, got
+
+
+# just past and just inside each limit: 1 % of the 0.5 ns slew; 4 % (2 fF) of the 0.05 pF
+# load, since OpenSTA's violator list compares capacitances to about 1 fF (measured: 0.5 fF
+# past the limit was listed by `-verbose` with slack -0.00 and not by `-violators`)
+@pytest.mark.parametrize("limit, factor", [("max_capacitance", 1.04), ("max_capacitance", 0.96),
+                                           ("max_transition", 1.01), ("max_transition", 0.99)])
+def test_opensta_checks_the_characterised_limits(characterised, tmp_path, limit, factor):
+    """The macro's pins state the range its tables cover: max_transition on every input (the
+    last slew index) and max_capacitance on every output (the last load index), read here from
+    the written file. OpenSTA, with every input driven at FACTOR x the last slew (or every
+    output loaded with FACTOR x the last load, the other at its nominal value), reports that
+    check violated just past the limit and nothing just inside it."""
+    import subprocess
+    from evade.views.check import top_text
+    from evade.views.writers import SDF_DESIGN
+    folder, c = characterised
+    lib = folder / f"{CELL}.lib"
+    text = lib.read_text()
+    stated = {k: {float(v) for v in re.findall(rf"\b{k} : ([0-9.eE+-]+);", text)}
+              for k in ("max_transition", "max_capacitance")}
+    assert stated == {"max_transition": {max(c["slews"])},
+                      "max_capacitance": {max(c["loads"])}}, stated
+    assert text.count("max_transition :") == 2 * c["width"] + 1
+    assert text.count("max_capacitance :") == c["width"] + 1
+    slew = max(c["slews"]) * factor if limit == "max_transition" else c["nominal_slew"]
+    load = max(c["loads"]) * factor if limit == "max_capacitance" else c["nominal_load"]
+    (tmp_path / "top.v").write_text(top_text(c))
+    (tmp_path / "run.tcl").write_text("\n".join([
+        f"read_liberty {lib}", "read_verilog top.v", f"link_design {SDF_DESIGN}",
+        f"set_input_transition {slew:.6g} [all_inputs]", f"set_load {load:.6g} [all_outputs]",
+        "report_check_types -max_slew -max_capacitance -violators", ""]))
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "run.tcl"], cwd=tmp_path,
+                       capture_output=True, text=True)
+    out = p.stdout + p.stderr
+    assert p.returncode == 0, out
+    violated = [ln for ln in out.splitlines() if "VIOLATED" in ln]
+    if factor > 1:
+        kind = "slew" if limit == "max_transition" else "capacitance"
+        assert violated and re.search(rf"max {kind}", out, re.I), out
+    else:
+        assert not violated, out

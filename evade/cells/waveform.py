@@ -5,9 +5,9 @@ A waveform is one shape per edge, t' = (t - t50) / (t_hi - t_lo) at a list of no
 voltage levels (a falling edge read as 1 - v/vdd), stretched per table slew so that its
 threshold-to-threshold time equals the slew times the kit's slew derate (the same meaning a
 ramp's slew has). Why: a cell edge is not a ramp. Measured in the driver waveform study
-(README "Composed macros"): a cell driven by a linear ramp of the in-circuit slew misses its
-in-circuit transition by up to 16.7 % (rms 6.0 %), with the mean rise and fall shapes within
-5.5 % (rms 1.2 %).
+(EVADE measurements and history, "Composed macros (issue 27)"): a cell driven by a linear
+ramp of the in-circuit slew misses its in-circuit transition by up to 16.7 % (rms 6.0 %), with
+the mean rise and fall shapes within 5.5 % (rms 1.2 %).
 
 The shapes are a kit-corner's measured data (`libraries/<kit>/driver_waveform.json`).
 """

@@ -271,3 +271,26 @@ def compose_report_cmd(fits, build, workdir, jobs):
 
 
 commands = [characterise_cmd, family_cmd, compose_report_cmd]
+
+
+@click.command("select")
+@click.option("--width", type=int, default=8, show_default=True, help="Adder width (bits).")
+@click.option("--views", "views_dir", type=click.Path(file_okay=False, path_type=Path),
+              default=None, help="the family's views folder [default: out/views/w<WIDTH>]")
+@click.option("--report", type=click.Path(dir_okay=False, path_type=Path), default=None,
+              help="[default: reports/select_w<WIDTH>.md, its PNG beside it]")
+def select_cmd(width, views_dir, report):
+    """Which adder for a delay target: every adder-point of a written family as (area, worst
+    delay at the nominal point), the Pareto front drawn and listed, the dominated points
+    marked, and the smallest adder meeting each of a few delay targets."""
+    from evade import ROOT
+    from evade.kit import Kit
+    from evade.views.select import write_page
+    views_dir = views_dir or Path("out") / "views" / f"w{width}"
+    report = report or ROOT / "reports" / f"select_w{width}.md"
+    s = write_page(Kit(), views_dir, report, f"evade select --width {width}", width)
+    click.echo(f"{s['points']} adder-points, {s['front']} on the Pareto front, "
+               f"{s['dominated']} dominated; wrote {report} and its PNG")
+
+
+commands.append(select_cmd)

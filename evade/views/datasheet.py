@@ -40,7 +40,7 @@ def wd_plot(kit, cells: dict, fo, path: Path) -> Path:
                 ax.annotate(POINT_SLUG[c["point"]], (w, d), textcoords="offset points",
                             xytext=(4, 4), fontsize=7)
     ax.set_xlabel("W: carry-graph transistor width (um, kit CDL)")
-    ax.set_ylabel("D: worst macro delay (ps, ngspice)")
+    ax.set_ylabel("D: worst macro delay (ps, the macros' tables)")
     ax.grid(alpha=0.3)
     ax.legend(fontsize=7)
     savefig(fig, path)
@@ -89,6 +89,7 @@ def write_datasheet(kit, cells: dict, fo, folder: Path, liberty_name: str,
     senses = Counter(a["sense"] for a in mine[0]["arcs"].values())
     conv = kit.conventions
     text = render("views_datasheet.md.j2", adder=adder, width=mine[0]["width"], fo=fo,
+                  composed=all(c.get("engine") == "composed" for c in mine),
                   command=command, kit=kit.name, temperature=f"{conv.nom_temperature:g}",
                   voltage=f"{conv.nom_voltage:g}", liberty=liberty_name,
                   nominal_slew=mine[0]["nominal_slew"], nominal_load=mine[0]["nominal_load"],

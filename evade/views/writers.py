@@ -73,6 +73,14 @@ def _thresholds(conv) -> dict:
     return out
 
 
+def _engine(cells: list[dict]) -> str:
+    """The engine every cell's tables came from (one per library)."""
+    kinds = {c.get("engine", "spice") for c in cells}
+    if len(kinds) != 1:
+        raise EvadeError(f"one library mixes tables of engines {sorted(kinds)}")
+    return kinds.pop()
+
+
 def _vector_kind(cells: list[dict]) -> str:
     """The vector set every cell's tables were measured on (one per library)."""
     kinds = {c.get("states", {}).get("vectors", "classic") for c in cells}
@@ -146,7 +154,13 @@ def liberty_text(kit, name: str, cells: list[dict], bus: bool, command: str) -> 
                   time_unit=_units(kit)["time_unit"].strip('"'),
                   cap_name=_units(kit)["cap_name"], vector_rule=vector_rule(_vector_kind(cells)),
                   nominal_slew=first["nominal_slew"], nominal_load=first["nominal_load"],
-                  bus=bus, bus_type=f"evade_bus{width}", width=width, cells=out_cells)
+                  bus=bus, bus_type=f"evade_bus{width}", width=width, cells=out_cells,
+                  # the design-rule limits a macro was characterised for: its tables end
+                  # at the last slew and load indices, and OpenSTA extrapolates past them
+                  # silently unless the pins state them
+                  max_transition=_fmt(max(first["slews"])),
+                  max_capacitance=_fmt(max(first["loads"])),
+                  composed=_engine(cells) == "composed")
     return text
 
 

@@ -38,8 +38,8 @@ input_slew_ns = { value = 0.05, source = "specification: evade/sizing/method.tom
 out_load_aoai = { value = 1.5, source = "paper: Choi & Swartzlander Sec. 5, output load 1.5 x C_in of the AOI/OAI" }
 aoai_cell_pin = { value = ["sky130_fd_sc_hd__a21oi_1", "A1"], source = "specification: evade/decks/build.py, the AOI's C_in is a21oi A1 from the effort fits" }
 timing_derate = { value = 1.0, source = "specification: no derates (OpenSTA's default, set by no script)" }
-layout_slew_ns = { value = 0.1, source = "specification: the macros' nominal point, README 'STA against SPICE' (0.1 ns)" }
-layout_load_pf = { value = 0.01, source = "specification: the macros' nominal point, README 'STA against SPICE' (0.01 pF)" }
+layout_slew_ns = { value = 0.1, source = "specification: the macros' nominal point, the measurements document's 'Layout spine (issue 17)', STA against SPICE (0.1 ns)" }
+layout_load_pf = { value = 0.01, source = "specification: the macros' nominal point, the measurements document's 'Layout spine (issue 17)', STA against SPICE (0.01 pF)" }
 views_nominal_slew_ns = { value = 0.1, source = "specification: evade/views/deck.py, the Verilog specify / SDF point and pin capacitances" }
 views_nominal_load_pf = { value = 0.01, source = "specification: evade/views/deck.py, the Verilog specify / SDF point" }
 
@@ -59,7 +59,7 @@ magic_tech_file = { value = "sky130A/libs.tech/magic/sky130A.tech", source = "ki
 magic_extract_style = { value = "ngspice()", source = "kit sky130A.tech: first extract style and variant, Magic's default (no script selects another)" }
 
 [ngspice]
-num_threads = { value = 1, source = "specification: one solver thread per session (README; 8 parallel sessions ran ~8x slower without it)" }
+num_threads = { value = 1, source = "specification: one solver thread per session (the measurements document's 'Measured facts that shaped the harness'; 8 parallel sessions ran ~8x slower without it)" }
 itl1 = { value = 100, source = "ngspice 45 manual: ITL1 default, stated in evade/spice/runner.py" }
 itl2 = { value = 50, source = "ngspice 45 manual: ITL2 default, stated in evade/spice/runner.py" }
 itl4 = { value = 10, source = "ngspice 45 manual: ITL4 default, stated in evade/spice/runner.py" }
