@@ -77,9 +77,15 @@ def plot(points, front, path: Path, width: int) -> Path:
                    edgecolors="C%d" % k, label=f"fo=({','.join(map(str, fo))})")
     ax.plot([p["area"] for p in front], [p["delay_ps"] for p in front], "k-", lw=1, zorder=2,
             label="Pareto front (filled: on it; hollow: dominated)")
+    # identical circuits share a spot: one label naming each point there
+    spots: dict = {}
     for p in front:
-        ax.annotate(p["slug"], (p["area"], p["delay_ps"]), textcoords="offset points",
-                    xytext=(4, 3), fontsize=7)
+        spots.setdefault((p["area"], p["delay_ps"]), []).append(
+            f"({','.join(map(str, p['fo']))}) {p['slug']}")
+    for (a, d), names in spots.items():
+        ax.annotate(", ".join(names) if len(names) < 3 else
+                    f"{names[0]} .. {names[-1].split()[-1]}", (a, d),
+                    textcoords="offset points", xytext=(4, 3), fontsize=7)
     ax.set_xlabel("area (um^2, sum of the kit's cell areas)")
     ax.set_ylabel("worst delay at the nominal point (ps)")
     ax.set_title(f"{width}-bit Knowles adders: area against worst delay", fontsize=10)
@@ -92,6 +98,8 @@ def plot(points, front, path: Path, width: int) -> Path:
 
 
 def write_page(kit, folder: Path, report: Path, command: str, width: int) -> dict:
+    from evade.spec.evidence import git_state
+    state = git_state()
     pts = points_of(kit, folder)
     widths = {p["width"] for p in pts}
     if widths != {width}:
@@ -101,7 +109,8 @@ def write_page(kit, folder: Path, report: Path, command: str, width: int) -> dic
     png = plot(pts, front, report.with_suffix(".png"), width)
     engines = sorted({p["engine"] for p in pts})
     L = [f"# Which {width}-bit adder: area against worst delay", "",
-         f"Made by `{command}` from the macros in `{folder}` ({len(pts)} adder-points, engine "
+         f"Made by `{command}` from the macros of an `evade family --width {width}` run "
+         f"(`.../{Path(folder).parent.name}/{Path(folder).name}`; {len(pts)} adder-points, engine "
          f"{', '.join(engines)}; kit {kit.name}). Delay: the macro's worst a/b/cin -> s/cout "
          "cell_rise or cell_fall at the nominal point (the datasheets' D); area: the sum of the "
          "kit's cell areas. A point is dominated when another is no larger and no slower, and "
@@ -122,4 +131,8 @@ def write_page(kit, folder: Path, report: Path, command: str, width: int) -> dic
         f"{p['cell']} ({p['area']:.1f}, {p['delay_ps']:.1f})"
         for p in sorted(dominated, key=lambda p: p["cell"])) or "none", ""]
     write_text(report, "\n".join(L))
-    return dict(points=len(pts), front=len(front), dominated=len(dominated), width=width)
+    figs = dict(points=len(pts), front=len(front), dominated=len(dominated), width=width,
+                composed=sum(p["engine"] == "composed" for p in pts))
+    from evade.spec.evidence import write_summary
+    write_summary(report, figs, command, state, name=report.stem)
+    return figs

@@ -68,13 +68,11 @@ ones with the figure they have (or "not built") and why, then the count; `make u
 same. CI ends with it. No release while it holds a row: `make release VERSION=x.y.z` runs
 `evade unmet --strict` first and stops there (tested in `tests/test_unmet.py`).
 
-At the CI run above the list held 45 of 66 rows; with the report summaries of `evade fit`,
-`evade verify`, `evade size-report` and `evade cells-peer` committed since, the rows still
-unmet are the unbuilt ones (16- and 32-bit views, 32-bit decks, the 16-bit macro proof, Magic
-wires and the resistance share, sg13g2, the ss/ff and slow/fast corners, extracted-cell
-tables, SPEF reads, the open issues' figures) and the built ones whose summary has not been
-written yet by a run of the summary-writing code (cells, decks, the 8-bit family and its
-proof), each with the reason it prints.
+At the CI run above (8dfd0c7) the list held 33 of 85 rows: the unbuilt ones (16- and 32-bit
+views, 32-bit decks, the 16-bit macro proof, Magic wires and the resistance share, sg13g2, the
+ss/ff and slow/fast corners, extracted-cell tables, SPEF reads, the open issues' figures) and
+the built ones whose figure misses or whose summary has not been written at today's code,
+each with the reason it prints.
 
 ## Commands
 
@@ -91,8 +89,12 @@ evade size 16 1,2,4,8                 # six characteristic points (s, W, D)
 evade size-report                     # reports/sizing.md (8, 16, 32 bits, Table 4 beside)
 evade paths 8 1,2,4                   # three-path and whole-graph SPICE, OpenSTA beside
 evade paths-report                    # reports/decks.md, reports/wd.md
-evade characterise --width 8 --fo 1,2,4 --point p1   # one macro: Liberty, Verilog, SDF
-evade family --width 8                # every adder and point of a width, datasheets
+evade cells --states [--driver-waveform] CELLS...   # the per-state (driver-waveform) cell library
+evade characterise --width 8 --fo 1,2,4 --point p1 [--engine composed|spice]   # one macro
+evade family --width 8 [--engine composed --referee fixed]   # every adder and point, datasheets
+evade select --width 8                # area against delay, Pareto front -> reports/select_w8.md
+evade compose-report                  # composed against SPICE -> reports/views.md
+evade time-run [--cores 0,1]          # make run in a bare clone, timed -> reports/make_run.md
 evade prove --width 8 [--width 16]    # macros at unseen points -> reports/proof.md
 evade prove --width 8 --random 20 --seed 1   # and random legal vectors per arc at unseen points
 evade unmet [--unmet-only] [--strict] # the specification's rows not yet met, with their figures
