@@ -216,3 +216,21 @@ def test_garbled_model_library_is_an_error(tmp_path, monkeypatch, case, text, su
         trimmed_deck(f".lib {lib} tt\nx1 n1 0 top\n")
     with pytest.raises(EvadeError, match="not found"):
         trimmed_deck(f".lib {tmp_path / 'nolib'} tt\nx1 n1 0 top\n")
+
+
+def test_session_cpu_seconds_are_its_ngspice_process(tmp_path):
+    """The CPU seconds a session reports (the unit of CI's host-speed yardstick) are its
+    ngspice process's own: equal to this process's children's user + system time across the
+    run (the run's only child), and above zero."""
+    import resource
+    from evade.spice.runner import _run_ngspice
+    deck = tmp_path / "rc.sp"
+    deck.write_text("* an RC network, a long transient\nV1 a 0 pulse(0 1 0 1n 1n 5n 10n)\n"
+                    "R1 a b 1k\nC1 b 0 1p\n.tran 1p 0.3u\n"
+                    ".meas tran vb find v(b) at=0.2u\n.end\n")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    rc, log, cpu = _run_ngspice(deck)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    child = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    assert rc == 0, log[-500:]
+    assert cpu > 0.05 and abs(cpu - child) <= 0.01 * child + 0.01, (cpu, child)

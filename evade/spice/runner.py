@@ -126,8 +126,8 @@ def run_session(session: Session, spiceinit: str) -> SessionResult:
 
 def _run_ngspice(deck: Path) -> tuple[int, str, float]:
     """(exit code, stdout then stderr, CPU seconds) of `ngspice -b DECK` in its folder. The
-    child is reaped by os.wait4, which gives its own resource use (a pool's threads reap
-    their own children, so a process-wide RUSAGE_CHILDREN would mix them)."""
+    child is reaped by os.wait4, which gives its own resource use (a process-wide
+    RUSAGE_CHILDREN would mix in the children of other threads, e.g. a Dask worker's)."""
     with tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
         proc = subprocess.Popen([ngspice_binary(), "-b", deck.name], cwd=deck.parent,
                                 stdout=out, stderr=err, stdin=subprocess.DEVNULL, text=True)

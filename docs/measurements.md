@@ -313,6 +313,22 @@ the end in 7 min 19 s on two cores, venv install included.
   this host with the other six busy, install included, at 92897a1 (`evade time-run --cores
   0,1`, reports/make_run.md; yardstick `evade fit` 84 s of ngspice CPU per job). Referee
   worst +3.4 %, +3.6 %, +4.1 % on the three circuits.
+- **The 8-bit family composed** at 3dded9f (`evade family --width 8 --engine composed
+  --referee fixed --jobs 7`, default 4x4 grid, 826 s on 7 cores of this host;
+  reports/views_sky130A_hd_tt_w8.summary.json): 30 macros, 13 distinct circuits, each within
+  10 % of its SPICE referee on the fixed arcs at (0.02 ns, 0.002 pF), (0.1 ns, 0.01 pF) and
+  (0.5 ns, 0.05 pF) (120 points each; the worst of every circuit -5.0 %, a[7]->cout
+  rise_transition at 0.02 ns / 0.002 pF; 207 to 263 core-s of referee each); OpenSTA read
+  the library and the 30 SDF files printing nothing, Yosys instantiated all 30; five
+  datasheets. Not run on them: the random-vector proof at unseen points (issue 28, item 2).
+  The selection page `evade select --width 8` (reports/select_w8.md, at 18c729b): 13 of the
+  30 adder-points on the area-delay Pareto front, from (1,2,4) p1 (440.4 um^2, 724.3 ps) to
+  (1,1,2) p5 (475.5 um^2, 632.6 ps).
+- **Limits.** Every macro's inputs state `max_transition` and its outputs `max_capacitance`,
+  the grid's last indices (`evade/views/writers.py`): OpenSTA's `report_check_types
+  -violators` lists a violation 1 % past the slew limit and 2 fF past the load limit and none
+  as far inside (`tests/test_views.py`; measured: 0.5 fF past the 0.05 pF limit is listed by
+  `-verbose` with slack -0.00 and not by `-violators`).
 - **CI** (`tests/test_compose.py`, `tests/test_compose_sample.py`, `tests/test_waveform.py`):
   both libraries read back by their hashes within their gates; the driver waveform meeting
   the kit's thresholds one slew apart (also under other thresholds), garbled waveform files,
