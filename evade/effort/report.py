@@ -59,21 +59,29 @@ def plot_gp(fits: dict, path: Path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    fig, axes = plt.subplots(1, 2, figsize=(9, 3.4))
-    for r in rows_of(fits):
-        if "@" in r["arc"] and not r["arc"].endswith("=0"):
-            continue
+    fig, axes = plt.subplots(1, 2, figsize=(10.5, 3.8))
+    # one colour per cell (its arcs alike), the output edge by line style, one legend
+    rows = [r for r in rows_of(fits) if not ("@" in r["arc"] and not r["arc"].endswith("=0"))]
+    cells = list(dict.fromkeys(r["cell"] for r in rows))
+    colour = {c: f"C{k % 10}" for k, c in enumerate(cells)}
+    for r in rows:
         s = [x["slew"] for x in r["per_slew"]]
         ls = "-" if r["edge"] == "rise" else "--"
-        axes[0].plot(s, [x["g"] for x in r["per_slew"]], ls, lw=0.8)
-        axes[1].plot(s, [x["p"] for x in r["per_slew"]], ls, lw=0.8)
+        for ax, q in zip(axes, ("g", "p")):
+            ax.plot(s, [x[q] for x in r["per_slew"]], ls, lw=0.8, color=colour[r["cell"]])
     for ax, name in zip(axes, ("g", "p")):
         ax.set_xscale("log")
         ax.set_xlabel("input slew (ns)")
         ax.set_ylabel(name)
         ax.grid(alpha=0.3)
-    axes[0].set_title("g per arc (solid rise, dashed fall)", fontsize=9)
-    axes[1].set_title("p per arc", fontsize=9)
+    axes[0].set_title("logical effort g per arc and output edge", fontsize=9)
+    axes[1].set_title("parasitic delay p per arc and output edge", fontsize=9)
+    from matplotlib.lines import Line2D
+    handles = [Line2D([], [], color=colour[c], lw=1.5, label=c) for c in cells]
+    handles += [Line2D([], [], color="k", ls="-", lw=0.8, label="output rise"),
+                Line2D([], [], color="k", ls="--", lw=0.8, label="output fall")]
+    axes[1].legend(handles=handles, fontsize=7, loc="center left", bbox_to_anchor=(1.02, 0.5))
+    fig.tight_layout()
     savefig(fig, path)
     plt.close(fig)
 

@@ -50,7 +50,8 @@ def plot_prefix(fo, out: Path) -> Path:
     ax.set_yticks(range(L + 2))
     ax.set_ylabel("level i")
     ax.set_xticks([])
-    ax.set_title(f"{n}-bit Knowles {fo}: black=4 gray=3 white=2 small=1 x=removed",
+    # two lines: on one, the key ran past a narrow (8-bit) figure's edge and was cut
+    ax.set_title(f"{n}-bit Knowles {fo}\nT: black=4 gray=3 white=2 small=1, x=removed",
                  fontsize=8)
     ax.set_xlim(-1, n + 1)
     ax.set_ylim(-1.2, L + 1.8)

@@ -29,18 +29,25 @@ def wd_plot(kit, cells: dict, fo, path: Path) -> Path:
         byfo.setdefault(tuple(c["fo"]), []).append(c)
     fig, ax = plt.subplots(figsize=(6.4, 4.2))
     for f, cs in sorted(byfo.items()):
-        cs = sorted(cs, key=lambda c: POINT_SLUG[c["point"]])
-        W = [c["W"] for c in cs]
-        D = [_d_ps(kit, c)[0] for c in cs]
+        # the six points collapse onto the kit's discrete drives: one marker per distinct
+        # (W, D), joined in order of W (the point order is not the delay order by the
+        # slower edge), named by every point it stands for
+        spots: dict = {}
+        for c in sorted(cs, key=lambda c: POINT_SLUG[c["point"]]):
+            spots.setdefault((c["W"], _d_ps(kit, c)[0]), []).append(POINT_SLUG[c["point"]])
+        W, D = zip(*sorted(spots))
         mine = tuple(f) == tuple(fo)
-        ax.plot(W, D, "-o" if mine else "-", lw=2 if mine else 1, ms=6,
+        ax.plot(W, D, "-o", lw=2 if mine else 1, ms=6 if mine else 4,
                 label=f"fo=({','.join(map(str, f))})", zorder=3 if mine else 2)
         if mine:
-            for c, w, d in zip(cs, W, D):
-                ax.annotate(POINT_SLUG[c["point"]], (w, d), textcoords="offset points",
+            for (w, d), names in sorted(spots.items()):
+                ax.annotate(",".join(names), (w, d), textcoords="offset points",
                             xytext=(4, 4), fontsize=7)
     ax.set_xlabel("W: carry-graph transistor width (um, kit CDL)")
     ax.set_ylabel("D: worst macro delay (ps, the macros' tables)")
+    width = next(iter(cells.values()))["width"]
+    ax.set_title(f"W-D of the {width}-bit family, fo=({','.join(map(str, fo))}) marked",
+                 fontsize=9)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=7)
     savefig(fig, path)

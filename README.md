@@ -42,7 +42,9 @@ session, the sessions per run; no run or test fails because a machine is slow.
 CI (`.ci/run`, which calls `make test`) took 19 min 18 s in all on 2 cores of an 8-core AMD
 EPYC host at 8dfd0c7, from a fresh clone (`../shared/tools/ci-fresh`, `taskset -c 0,1`, the
 other six cores idle; 655 passed), with the host-speed yardstick printed beside it: `evade
-fit` 90 s of ngspice CPU per job on 2 jobs.
+fit` 90 s of ngspice CPU per job on 2 jobs. At 7c6d576 on the same host it took 22 min 7 s
+(680 passed, pytest 1,297 s; yardstick 96 s, wall 133 s beside the tests): the 20 minutes of
+a fast idle host are met in one run and missed in the other.
 Hosts here differ about 3x per core; the other hosts and commits are in "Set-up: CI's times
 and the trimmed model library" ([docs/measurements.md](docs/measurements.md#set-up-cis-times-and-the-trimmed-model-library)).
 

@@ -32,6 +32,12 @@ with a timeline of both cores, those tests left about 180 core-s idle when they 
 
 Measured from a fresh clone (`../shared/tools/ci-fresh`: `shared/` beside it, empty `HOME`,
 `taskset -c 0,1`):
+- At 7c6d576 (issues 26, 27 and 28), 2026-12-18, on the same host with the other six cores
+  idle: **22 min 7 s** in all, 680 passed (pytest 1,297 s); yardstick 96 s of ngspice CPU per
+  job (wall 133 s beside the tests). The 20 minutes are missed by 2 min 7 s; the 25 tests
+  added since 8dfd0c7 are quick ones (OpenSTA limit checks, the selection page, a session's
+  CPU seconds), and the main job's characterisation took 371 core-s against 404 there, so
+  this is the run-to-run spread of this host (about 15 %), not new work.
 - At 8dfd0c7 (issues 26 and 27), 2026-12-18, on an 8-core AMD EPYC host with the other six
   cores idle: **19 min 18 s** in all, 655 passed (pytest 1,128 s); yardstick `evade fit` 90 s
   of ngspice CPU per job on 2 jobs (wall 122 s beside the tests). The specification's 20
