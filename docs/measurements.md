@@ -34,10 +34,11 @@ Measured from a fresh clone (`../shared/tools/ci-fresh`: `shared/` beside it, em
 `taskset -c 0,1`):
 - At 7c6d576 (issues 26, 27 and 28), 2026-12-18, on the same host with the other six cores
   idle: **22 min 7 s** in all, 680 passed (pytest 1,297 s); yardstick 96 s of ngspice CPU per
-  job (wall 133 s beside the tests). The 20 minutes are missed by 2 min 7 s; the 25 tests
-  added since 8dfd0c7 are quick ones (OpenSTA limit checks, the selection page, a session's
-  CPU seconds), and the main job's characterisation took 371 core-s against 404 there, so
-  this is the run-to-run spread of this host (about 15 %), not new work.
+  job (wall 133 s beside the tests). The 20 minutes are missed by 2 min 7 s. The 25 tests
+  added since 8dfd0c7 are OpenSTA limit checks, the selection page's and a session's CPU
+  seconds, each a few seconds or less in runs of their own; the main job's characterisation
+  took 371 core-s against 404 there. Where the other 2 min went was not measured (no
+  durations in this run); runs on this host have differed by about 15 % before.
 - At 8dfd0c7 (issues 26 and 27), 2026-12-18, on an 8-core AMD EPYC host with the other six
   cores idle: **19 min 18 s** in all, 655 passed (pytest 1,128 s); yardstick `evade fit` 90 s
   of ngspice CPU per job on 2 jobs (wall 122 s beside the tests). The specification's 20
