@@ -47,17 +47,12 @@ def _start_main_job(factory) -> None:
         _main_job_command(base), stdout=log, stderr=subprocess.STDOUT, text=True, env=env))
 
 
-# Tests that keep one core busy for long and read nothing of the main job: they run first,
-# beside it, so that its two ngspice pools and these fill both cores. The order of the other
-# tests is pytest's. Measured on two cores: at dd76a73 the layout spine 92 s, the independent
-# cell check's session 23 s, the macro deck's time-step and grid-point checks 35 s and 27 s at
-# about 1.3 cores, the trimmed-library comparison 12 s; at 5742f9c the composed sample's set-up
-# (deck hashes, state vectors, one OpenSTA run) 44 s and its plants 11 s, the a222oi settling
-# session 24 s and the driver-waveform deck 5 s, each on one core.
+# Tests that keep one core busy for long (measured on two cores at dd76a73: the layout spine
+# 92 s, the independent cell check's session 23 s, the macro deck's time-step and grid-point
+# checks 35 s and 27 s at about 1.3 cores, the trimmed-library comparison 12 s) and read
+# nothing of the main job: they run first, beside it, so that its two ngspice pools and
+# these fill both cores. The order of the other tests is pytest's.
 BESIDE_MAIN_JOB = ("tests/test_layout.py::", "tests/test_indep_cells.py::",
-                   "tests/test_compose_sample.py::",
-                   "tests/test_cells.py::test_a222oi_settles_at_its_largest_load",
-                   "tests/test_waveform.py::test_driven_tables_against_a_cell_driven_cell",
                    "tests/test_views.py::test_time_step_holds_at_slow_input_fast_output",
                    "tests/test_views.py::test_grid_point_does_not_depend_on_the_points_before",
                    "tests/test_spice.py::test_trimmed_model_library_gives_the_kits_values",

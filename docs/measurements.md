@@ -26,8 +26,7 @@ main job runs beside other tests: ngspice's own analysis times are elapsed ones 
 
 The main job (`make run ENGINE=spice VECTORS=classic`) starts in the background as soon as
 the tests are collected, and the tests that keep one core busy for long without reading it
-(the layout spine, the independent cell check, the composed sample's checks, the a222oi
-settling session, the driver-waveform deck, two macro-deck checks, the trimmed-library
+(the layout spine, the independent cell check, two macro-deck checks, the trimmed-library
 comparison) run first, beside it (`tests/conftest.py` BESIDE_MAIN_JOB): in a run at dd76a73
 with a timeline of both cores, those tests left about 180 core-s idle when they ran alone.
 
