@@ -64,9 +64,12 @@ def driven_instances(adder) -> set[str]:
 def driven_cells(kit, items) -> list[str]:
     """The cells (names after the kit's prefix) of every driven instance of ITEMS' adders:
     the cells the driver-waveform library must hold."""
-    return sorted({kit.cell(d["cell"]).name.removeprefix(kit.prefix)
-                   for it in items for inst, d in it.adder.cells()
-                   if inst in driven_instances(it.adder)})
+    out = set()
+    for it in items:
+        inner = driven_instances(it.adder)
+        out |= {kit.cell(d["cell"]).name.removeprefix(kit.prefix)
+                for inst, d in it.adder.cells() if inst in inner}
+    return sorted(out)
 
 
 def _header(lib_text: str) -> str:
@@ -569,8 +572,7 @@ def compose(kit, items, lib, workdir: Path, grid: str = "default", key: str = VE
     firsts = [its[0] for its in circuits.values()]
     with ThreadPoolExecutor(max(1, min(default_jobs(jobs), len(firsts)))) as ex:
         composed = list(ex.map(one, firsts))
-    for n, ((ckey, its), (vecs, (raw, pcaps, wall))) in enumerate(zip(circuits.items(),
-                                                                      composed)):
+    for n, (its, (vecs, (raw, pcaps, wall))) in enumerate(zip(circuits.values(), composed)):
         it = its[0]
         counts = found[(tuple(it.fo), it.adder.width, key)][1]
         arcs_t, caps = tables_of(raw, pcaps, vecs, it.cell)
