@@ -72,6 +72,30 @@ def driven_cells(kit, items) -> list[str]:
     return sorted(out)
 
 
+def cell_libraries(kit, items, build: Path, jobs=None, progress: bool = True, echo=None):
+    """(per-state library, driver-waveform library) a composition of ITEMS reads: the first
+    of every cell of their adders, the second of the cells driven by cells (their input edges
+    are cell edges, the kit's normalised driver waveform, not linear ramps); each the kit's
+    committed library when it holds them and its decks are today's, else built under BUILD.
+    echo: where to say which (None: silent)."""
+    from evade.cells.library import state_library
+    from evade.cells.waveform import kit_waveform
+    cells = sorted({kit.cell(d["cell"]).name.removeprefix(kit.prefix)
+                    for it in items for _, d in it.adder.cells()})
+    inner = driven_cells(kit, items)
+    out = []
+    for what, names, wave in (("per-state", cells, None),
+                              ("driver-waveform", inner, kit_waveform(kit))):
+        if echo:
+            echo(f"{what} cell library of {len(names)} cells ({', '.join(names)})")
+        lib = state_library(kit, names, build, jobs, progress=progress, waveform=wave)
+        if echo:
+            echo(f"  {'read back' if lib.reused else 'built'} {lib.liberty} "
+                 f"({lib.summary['groups']} timing groups, {lib.summary['core_s']:.0f} core-s)")
+        out.append(lib)
+    return tuple(out)
+
+
 def _header(lib_text: str) -> str:
     """The library text from `library (` to its first template: units and thresholds."""
     a = lib_text.index("library (")

@@ -65,6 +65,14 @@ def items_of(fam, points=None) -> list[Item]:
 # screening slots (every table of every arc at both points), each slot held by a vector within
 # SCREEN_MARGIN of its largest value. The kept vectors run on the whole grid, and each table
 # point holds the largest over them.
+# The logical classes leave out the states of the cells loading a switching net and the hold
+# of static inputs, and the screening sees two corners only: on the 8-bit (1,2,4) p1 macro
+# this lost vectors up to 18 % slower than its tables (a[2] -> s[3] cell_fall 485.9 ps at
+# 0.1 ns / 0.01 pF against 537.2 ps for b = 123, cin = 1, a[2] falling to a = 136; issue 36).
+# So a second screen joins the first: the composition over our per-state cell library
+# (evade/views/compose.py) times every candidate of the electrical classes, unscreened, at
+# every grid point, and every vector it finds worst at some (arc, table, point) runs on the
+# whole grid too.
 SCREEN_POINTS = ((0, 0), (-1, -1))
 SCREEN_MARGIN = 0.01
 # copies per screening session: two points only, so copies share few small steps; a cone copy
@@ -80,11 +88,13 @@ STATE_KEY = {"states": "logic", "electrical": "electrical"}
 
 def characterise(kit, items: list[Item], workdir: Path, grid: str = "default",
                  jobs: int | None = None, progress: bool = True, reuse: bool = False,
-                 vectors: str = "states") -> dict:
+                 vectors: str = "states", build: Path | None = None) -> dict:
     """{cell: data dict}; one group of ngspice sessions per distinct circuit. With reuse, a
     session whose identical deck already ran to the end in workdir is read back.
     vectors='classic': only the two classic vectors per input (no screening; tables that
-    are not the worst over sensitising states, for runs that only need readable views)."""
+    are not the worst over sensitising states, for runs that only need readable views).
+    build: where the composition screen's per-state cell libraries are read back or built
+    (default WORKDIR/build)."""
     if grid not in D.GRIDS:
         raise EvadeError(f"unknown grid '{grid}' (have {', '.join(D.GRIDS)})")
     if vectors not in VECTOR_SETS:
@@ -111,6 +121,13 @@ def characterise(kit, items: list[Item], workdir: Path, grid: str = "default",
                                  kit, cands[key[0]][0]) if vectors != "classic"
                   else cands[key[0]][0])
             for key in circuits}
+    added = {}
+    if vectors != "classic":
+        worst = composition_screen(kit, items, Path(build or Path(workdir) / "build"), grid,
+                                   jobs, progress)
+        for key, its in circuits.items():
+            kept[key], added[key] = join_vectors(its[0].adder, kept[key], cands[key[0]][0],
+                                                 worst[key])
     circuits, plans, results, elapsed2 = run_circuits(
         kit, items, lambda it: plan_circuit(kit, it, workdir, slews, loads,
                                             vecs=kept[(it.fo, it.point.s)]),
@@ -135,7 +152,7 @@ def characterise(kit, items: list[Item], workdir: Path, grid: str = "default",
         states = dict(vectors=vectors, classes=sum(c for c, _ in counts.values()),
                       candidates=len(vecs),
                       kept=len(kept[key]), screen_points=[list(p) for p in SCREEN_POINTS],
-                      screen_margin=SCREEN_MARGIN,
+                      screen_margin=SCREEN_MARGIN, composition_added=added[key],
                       screen_sessions=len(splans[key]),
                       screen_core_seconds=sum(sres[pl.session.name].wall
                                               for pl in splans[key]))
@@ -155,6 +172,49 @@ def characterise(kit, items: list[Item], workdir: Path, grid: str = "default",
     for c in out.values():
         c["pool_elapsed"] = elapsed1 + elapsed2
     return out
+
+
+def composition_screen(kit, items: list[Item], build: Path, grid: str, jobs=None,
+                       progress: bool = True) -> dict:
+    """{(fo, s): {(pin, packed vector)}}: per distinct circuit, every vector the composition
+    over our per-state cell library found worst at some arc, table and grid point (the
+    electrical state classes of evade/views/states.py, every candidate, unscreened)."""
+    from evade.views.compose import cell_libraries, compose
+    from evade.views.states import pack
+    lib, driven = cell_libraries(kit, items, build, jobs, progress,
+                                 echo=print if progress else None)
+    data = compose(kit, items, lib, Path(build) / "composition_screen", grid,
+                   progress=progress, driven=driven, jobs=jobs)
+    out = {}
+    for it in items:
+        d = data[it.cell]
+        rows = {(pin, var): (a, b, c) for pin, rs in d["vectors"].items()
+                for var, a, b, c in rs}
+        found = set()
+        for arc, tabs in d["arcs"].items():
+            pin = arc.split("->")[0]
+            for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                for row in tabs["worst_vector"][t]:
+                    found |= {(pin, pack(it.adder.width, pin, *rows[(pin, int(v))]))
+                              for v in row}
+        out[(it.fo, it.point.s)] = found
+    return out
+
+
+def join_vectors(adder, kept: list, candidates: list, found: set) -> tuple[list, int]:
+    """KEPT with every vector of FOUND ({(pin, packed)}) it does not hold already, each
+    numbered after the largest variant of its pin among CANDIDATES (variants stay unique per
+    pin). Returns (vectors, how many were added)."""
+    from evade.views.states import _packed, make_vector
+    have = {(v.pin, _packed(v, adder.width)) for v in kept}
+    top: dict = {}
+    for v in candidates:
+        top[v.pin] = max(top.get(v.pin, -1), v.variant)
+    out = list(kept)
+    for pin, packed in sorted(found - have):
+        top[pin] = top.get(pin, -1) + 1
+        out.append(make_vector(adder, pin, top[pin], packed))
+    return out, len(out) - len(kept)
 
 
 def select_vectors(runs, kit, vecs, margin: float = SCREEN_MARGIN) -> list:
