@@ -5,6 +5,8 @@ import re
 import shutil
 import subprocess
 import tempfile
+import tomllib
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -14,9 +16,11 @@ from evade.cells.check import check_liberty
 from evade.cells.grid import N_INDEX
 from evade.cells.run import run_cells, shipped_fails, sta_messages, unseen_fails
 
-from conftest import CASES
+from conftest import ROOT
 
-CELLS = ("inv_1", "nand2_1", "buf_1")  # abc needs a buffer gate
+# the kit's synthesis cells (kit.synthesis_cells), as `evade cells` adds them to every
+# library: ABC maps no design onto a library without a buffer and an inverter
+CELLS = ("inv_1", "nand2_1", "buf_1")
 
 
 @pytest.fixture(scope="module")
@@ -98,31 +102,141 @@ def test_checker_rejects_unit_off_by_1000(run, kit, tmp_path):
         check_liberty(bad)
 
 
-@pytest.mark.spice
-def test_yosys_abc_maps_adder(run, tmp_path, evidence):
+# ---- case c-5 (issue 38): Yosys maps a small design onto every cell library --------------
+# the shared cases folder beside the repository (EVADE_CASES elsewhere)
+SHARED_CASES = Path(os.environ.get("EVADE_CASES", ROOT.parent / "shared" / "cases"))
+YOSYS_CASE = SHARED_CASES / "c-5"
+# a Yosys internal gate ($_AND_, $_NOT_, $_MUX_, $_DFF_P_, ...): one abc left unmapped
+INTERNAL_GATE = re.compile(r"\$_\w*_")
+
+
+def _yosys_case():
+    """Case c-5: its design, its script (LIB stands for the library) and the committed cell
+    libraries it names. A missing folder or file fails, naming it."""
+    assert SHARED_CASES.is_dir(), f"cases folder {SHARED_CASES} missing (EVADE_CASES)"
+    toml = YOSYS_CASE / "case.toml"
+    assert toml.is_file(), f"case file {toml} missing"
+    case = tomllib.loads(toml.read_text())
+    design = YOSYS_CASE / case["input"]["design"]
+    assert design.is_file(), f"case design {design} missing"
+    named = [ROOT / lib for lib in case["input"]["libraries"] if lib.endswith(".lib")]
+    return design, case["input"]["script"], named, case["expected"]
+
+
+def _cell_names(lib: Path) -> list[str]:
+    return re.findall(r'^\s*cell\s*\(\s*"?([^"\s)]+)"?\s*\)', lib.read_text(errors="replace"),
+                      re.M)
+
+
+def committed_cell_libraries(kit) -> list[Path]:
+    """Every committed Liberty under libraries/, samples/ and tests/ that is a cell library:
+    all its cells are kit cells (a macro library holds knowles_* cells)."""
+    return [lib for folder in ("libraries", "samples", "tests")
+            for lib in sorted((ROOT / folder).rglob("*.lib"))
+            if _cell_names(lib) and all(n.startswith(kit.prefix) for n in _cell_names(lib))]
+
+
+def yosys_maps(lib: Path, kit) -> tuple[bool, str]:
+    """Case c-5's script on LIB, in a fresh short folder holding a copy of the design: (mapped,
+    what Yosys did). Mapped: the case's exit status, no internal gate left in the script's last
+    `stat`, and some kit cell in it."""
     yosys = shutil.which("yosys")
     assert yosys, "yosys not on PATH"
+    design, script, _, expected = _yosys_case()
+    work = Path(tempfile.mkdtemp(prefix="ey", dir="/tmp"))   # abc hangs with a long TMPDIR
+    try:
+        shutil.copy(design, work / design.name)
+        (work / "t").mkdir()
+        p = subprocess.run([yosys, "-p", script.replace("LIB", str(Path(lib).resolve()))],
+                           cwd=work, capture_output=True, text=True,
+                           env={**os.environ, "TMPDIR": str(work / "t")})
+    finally:
+        shutil.rmtree(work, ignore_errors=True)
+    log = p.stdout + p.stderr
+    # the script's own `stat` is the log's last statistics once the script ran to its end
+    # (synth prints one before abc)
+    stat = log.rsplit("Printing statistics.", 1)[1] \
+        if p.returncode == 0 and "Printing statistics." in log else ""
+    internal = sum(int(n) for n, _ in re.findall(r"^\s*(\d+)\s+.*?(\$_\w*_)\s*$", stat, re.M))
+    gates = sorted(set(INTERNAL_GATE.findall(stat)))
+    ours = re.findall(rf"^\s*\d+\s+(?:\S+\s+)?{re.escape(kit.prefix)}\w+\s*$", stat, re.M)
+    mapped = (p.returncode == expected["exit_status"] and bool(stat) and bool(ours)
+              and internal == expected["unmapped_internal_gates"] and not gates)
+    what = (f"{lib}: exit {p.returncode}, " + (
+        f"internal gates {internal} {gates}, {len(ours)} kit cell kinds\n{stat}" if stat
+        else f"no stat of the script\n{log[-1500:]}"))
+    return mapped, what
+
+
+def test_case_c5_maps_committed_cell_libraries(kit, evidence):
+    """Case c-5 (issue 38) on every committed cell library, found by content (the libraries
+    the case names among them): Yosys maps the case's design onto each."""
+    _, _, named, _ = _yosys_case()
+    libs = committed_cell_libraries(kit)
+    results = {lib: yosys_maps(lib, kit) for lib in libs}
+    failed = [what for ok, what in results.values() if not ok]
+    evidence.record("ci.yosys_failed.committed", len(failed))
+    assert set(named) <= set(libs), (named, libs)
+    assert not failed, "\n\n".join(failed)
+
+
+@pytest.mark.spice
+def test_case_c5_maps_written_cell_library(run, kit, evidence):
+    """Case c-5 on the cell library this run wrote: it holds the kit's synthesis cells, and
+    Yosys maps the case's design onto it, no internal gate left."""
     lib = run["library"]
-    script = (f"read_verilog {CASES / 'cells_adder8.v'}; synth -top adder8 -flatten; "
-              f"abc -liberty {lib}; opt_clean; stat -liberty {lib}")
-    p = subprocess.run([yosys, "-q", "-p", script + "; tee -o " + str(tmp_path / "stat.txt") +
-                        f" stat -liberty {lib}"], capture_output=True, text=True,
-                       env={**os.environ, "TMPDIR": tempfile.mkdtemp(prefix="ey", dir="/tmp")})  # abc hangs with a long TMPDIR
-    stat = (tmp_path / "stat.txt").read_text() if p.returncode == 0 else ""
-    evidence.record("ci.yosys_failed.cells",
-                    int(p.returncode != 0 or bool(re.search(r"\$_(AND|OR|XOR|NOT|MUX)_", stat))))
-    assert p.returncode == 0, p.stdout + p.stderr
-    assert re.search(r"sky130_fd_sc_hd__nand2_1", stat)
-    # every cell is one of ours: no unmapped internal gates left
-    assert not re.search(r"\$_(AND|OR|XOR|NOT|MUX)_", stat), stat
+    mapped, what = yosys_maps(lib, kit)
+    evidence.record("ci.yosys_failed.cells", int(not mapped))
+    assert {kit.full_name(c) for c in kit.synthesis_cells} <= set(_cell_names(Path(lib)))
+    assert mapped, what
+
+
+def test_case_c5_fails_without_a_buffer(kit, tmp_path):
+    """Planted: the committed sample cell library maps; a copy with its buffer cell removed
+    fails the same check (ABC finds no buffer gate), so the check can fail."""
+    sample = ROOT / "samples" / "sky130_fd_sc_hd_tt_evade_sample.lib"
+    buf = kit.full_name("buf_1")
+    assert buf in _cell_names(sample), f"{sample} holds no {buf}"
+    mapped, what = yosys_maps(sample, kit)
+    assert mapped, what
+    planted = tmp_path / "no_buffer.lib"
+    planted.write_text(sample.read_text().replace(kit.liberty_cell_text("buf_1", sample), "", 1))
+    assert buf not in _cell_names(planted)
+    mapped, what = yosys_maps(planted, kit)
+    assert not mapped, what
+
+
+def test_cells_command_adds_the_synthesis_cells(kit, capsys, tmp_path):
+    """Every library `evade cells` writes (plain, --states, --states --driver-waveform) holds
+    the kit's synthesis cells: the command adds them to CELLS, sorted and once, and says so
+    (here before it stops on a cell the kit lacks, so no ngspice runs)."""
+    from evade.cli import main
+    from evade.cells.liberty import library_cells
+    assert kit.synthesis_cells == ("buf_1", "inv_1", "nand2_1")
+    assert library_cells(kit, ["xor2_1", "inv_1", "sky130_fd_sc_hd__inv_1"]) == \
+        ["buf_1", "inv_1", "nand2_1", "xor2_1"]
+    for flags in ([], ["--states"], ["--states", "--driver-waveform"]):
+        capsys.readouterr()
+        with pytest.raises(SystemExit) as e:
+            main(["cells", *flags, "nosuch_1", "inv_1", "--out", str(tmp_path / "out"),
+                  "--build", str(tmp_path / "build")])
+        out, err = capsys.readouterr()
+        assert e.value.code == 1 and "nosuch_1" in err, (flags, err)
+        assert out.splitlines()[0] == (
+            "cells: buf_1 inv_1 nand2_1 nosuch_1 (added the kit's synthesis cells buf_1, "
+            "nand2_1: Yosys/ABC maps no design onto a library without a buffer and an "
+            "inverter)"), (flags, out)
 
 
 def test_committed_sample_reads_clean(kit):
-    """The committed three-cell sample: checker, OpenSTA zero messages (no ngspice)."""
+    """The committed sample (the sample cells and the kit's synthesis cells): checker, OpenSTA
+    zero messages (no ngspice)."""
     from evade import ROOT
     sample = ROOT / "samples" / "sky130_fd_sc_hd_tt_evade_sample.lib"
+    from evade.cells.liberty import sample_cells
     counts = check_liberty(sample, kit)
-    assert counts["cells"] == 3
+    assert _cell_names(sample) == [kit.full_name(c) for c in sample_cells(kit)]
+    assert counts["cells"] == len(sample_cells(kit))
     assert sta_messages(sample) == []
 
 

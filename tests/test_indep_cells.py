@@ -1,5 +1,6 @@
 """Issue 18 part 3, the cell library: every Liberty entry type of the committed sample
-(samples/sky130_fd_sc_hd_tt_evade_sample.lib: inv_1, nand2_1, xor2_1) against one ngspice run
+(samples/sky130_fd_sc_hd_tt_evade_sample.lib: inv_1, nand2_1, xor2_1 and the kit's synthesis
+cell buf_1, the one positive-unate single-input cell) against one ngspice run
 of this file's own deck (tests/cases/indep_cell.sp.j2), its own .meas lines and parsing.
 evade is used only to locate kit files; thresholds, derate and units are read here from the
 kit's Liberty header, areas from the kit's LEF.
@@ -23,14 +24,18 @@ from conftest import CASES, ROOT
 
 SAMPLE = ROOT / "samples" / "sky130_fd_sc_hd_tt_evade_sample.lib"
 PREFIX = "sky130_fd_sc_hd__"
-CELLS = ("inv_1", "nand2_1", "xor2_1")
+CELLS = ("buf_1", "inv_1", "nand2_1", "xor2_1")
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 EDGE = {"cell_rise": "rise", "cell_fall": "fall", "rise_transition": "rise",
         "fall_transition": "fall"}
 # (slew index, load index) per cell and table: where, in this deck, rise and fall and every
 # pair of sensitising states differ most (>= 11%, scanned over slew indices 0 2 4 6 7 x load
-# indices 0 3 6 8); small loads, where the side state matters most
+# indices 0 3 6 8); small loads, where the side state matters most. buf_1 (the synthesis
+# cell, issue 38) at inv_1's points, not scanned: its rise and fall differ there by more than
+# twice the tolerance too (asserted below)
 POINTS = {
+    "buf_1": {"cell_rise": (7, 3), "cell_fall": (7, 3), "rise_transition": (2, 3),
+              "fall_transition": (2, 3)},
     "inv_1": {"cell_rise": (7, 3), "cell_fall": (7, 3), "rise_transition": (2, 3),
               "fall_transition": (2, 3)},
     "nand2_1": {"cell_rise": (7, 0), "cell_fall": (7, 0), "rise_transition": (2, 0),

@@ -164,7 +164,8 @@ def test_one_library_of_three_prints_and_the_row_names_it(tmp_path, evidence):
 def test_one_library_of_three_yosys_fails():
     row = next(r for r in B.load_spec() if r["id"] == "ci.yosys_maps")
 
-    keys = ["ci.yosys_failed.cells", "ci.yosys_failed.macro", "ci.yosys_failed.sample"]
+    keys = ["ci.yosys_failed.cells", "ci.yosys_failed.committed", "ci.yosys_failed.macro",
+            "ci.yosys_failed.sample"]
     assert B.evaluate(row, _Figures(dict.fromkeys(keys, 0))).met
     for bad in keys:
         st = B.evaluate(row, _Figures({k: int(k == bad) for k in keys}))
@@ -199,7 +200,7 @@ def test_one_cell_of_three_implausible_in_the_checker(tmp_path, kit, cell):
     rest = re.sub(r"(\n\s*capacitance : )([0-9.eE+-]+);", lambda m: f"{m.group(1)}"
                   f"{float(m.group(2)) * 1e4:g};", text[at:], count=1)
     (tmp_path / "x.lib").write_text(text[:at] + rest)
-    assert check_liberty(CELL_SAMPLE, kit)["cells"] == 3
+    assert check_liberty(CELL_SAMPLE, kit)["cells"] == 4      # and the synthesis cell buf_1
     with pytest.raises(EvadeError) as e:
         check_liberty(tmp_path / "x.lib", kit)
     named = set(re.findall(r"cell sky130_fd_sc_hd__(\w+)", str(e.value)))

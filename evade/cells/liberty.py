@@ -103,12 +103,28 @@ def write_library(kit, cells, path: Path, name: str = LIB_NAME, waveform=None) -
     return write_text(path, render_library(kit, cells, name, waveform))
 
 
+def library_cells(kit, cells) -> list[str]:
+    """CELLS (names after the kit's prefix) with the kit's synthesis cells, sorted, each once:
+    what every cell library we write holds, so that Yosys/ABC maps a design onto it."""
+    return sorted({kit.full_name(c).removeprefix(kit.prefix) for c in cells}
+                  | set(kit.synthesis_cells))
+
+
+# the committed sample's cells beside the kit's synthesis cells (library_cells)
 SAMPLE_CELLS = ("inv_1", "nand2_1", "xor2_1")
 
 
-def write_sample(kit, library: Path, path: Path, cells=SAMPLE_CELLS) -> Path:
-    """A few cells of a written library, its header kept: the committed sample."""
+def sample_cells(kit) -> list[str]:
+    """The cells of the committed sample: SAMPLE_CELLS and the kit's synthesis cells, so the
+    sample is a library Yosys maps onto, as every library we write."""
+    return library_cells(kit, SAMPLE_CELLS)
+
+
+def write_sample(kit, library: Path, path: Path, cells=None) -> Path:
+    """A few cells of a written library, its header kept: the committed sample (default:
+    sample_cells)."""
     from evade.kit.kit import _header_text
+    cells = sample_cells(kit) if cells is None else cells
     head = _header_text(library).rstrip() + "\n"
     body = "\n".join(kit.liberty_cell_text(c, Path(library)) for c in cells)
     return write_text(path, head + body + "\n}\n")

@@ -95,7 +95,10 @@ def run_cells(kit, cells=DEFAULT_CELLS, out=Path("out"), build=Path("build"), jo
             from evade.spec.evidence import write_summary
             write_summary(report, validation_figures(len(data), unseen, shipped, msgs,
                                                      index_points, wall),
-                f"evade cells --validate --index-points {index_points} ({len(data)} cells)",
+                # the command as it ran; the cell count is a figure (`cells`)
+                f"evade cells --validate --index-points {index_points}"
+                + ("" if set(cells) == set(DEFAULT_CELLS) | set(kit.synthesis_cells)
+                   else " " + " ".join(cells)),
                 state)
     write_text(Path(build) / "cells" / "summary.json", json.dumps(summary, indent=1,
                                                                   default=float))

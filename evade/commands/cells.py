@@ -17,7 +17,8 @@ import click
 @click.option("--report", type=click.Path(path_type=Path), default=None,
               help="with --validate: write the markdown report (and PNGs beside it)")
 @click.option("--sample", type=click.Path(path_type=Path), default=None,
-              help="also write inv_1, nand2_1, xor2_1 of the library here (they must be in CELLS)")
+              help="also write the sample's cells of the library here (inv_1, nand2_1, xor2_1 "
+                   "and the kit's synthesis cells; xor2_1 must be in CELLS)")
 @click.option("--index-points", type=click.Choice(["7", "10"]), default="10", show_default=True,
               help="table size per axis: 10 holds 5% between indices, 7 is the shipped "
                    "library's size (see evade/cells/grid.py)")
@@ -34,19 +35,36 @@ import click
                    "other cells, instead of linear ramps")
 def cells_cmd(cells, out, build, jobs, validate, report, sample, index_points, reuse_logs,
               states, driver_waveform):
-    """Characterise CELLS (default: inv/nand2/nor2/a21oi/o21ai _1/_2/_4, xor2_1, xnor2_1)
-    at the kit's tt corner into OUT/sky130_fd_sc_hd_tt_evade.lib."""
+    """Characterise CELLS (default: inv/nand2/nor2/a21oi/o21ai _1/_2/_4, xor2_1, xnor2_1,
+    buf_1, xor2_2) at the kit's tt corner into OUT/sky130_fd_sc_hd_tt_evade.lib.
+
+    Every library written (plain, --states, --states --driver-waveform) also holds the kit's
+    synthesis cells (the kit file's synthesis_cells: a buffer, an inverter and a 2-input NAND),
+    added to CELLS and named in the output: Yosys's `abc -liberty` maps no design onto a
+    library without a buffer and an inverter."""
     from evade.cells.char import DEFAULT_CELLS
+    from evade.cells.liberty import library_cells, sample_cells
     from evade.cells.run import run_cells, summary_table
     from evade.kit import Kit
     if driver_waveform and not states:
         raise click.UsageError("--driver-waveform needs --states")
+    if report and not validate:
+        raise click.UsageError("--report needs --validate")
+    kit = Kit()
+    asked = [kit.full_name(c).removeprefix(kit.prefix) for c in cells or DEFAULT_CELLS]
+    cells = library_cells(kit, asked)
+    missing = sorted(set(sample_cells(kit)) - set(cells)) if sample else []
+    if missing:
+        raise click.UsageError(f"--sample needs {', '.join(missing)} in CELLS")
+    added = [c for c in cells if c not in asked]
+    click.echo(f"cells: {' '.join(cells)}" + (
+        f" (added the kit's synthesis cells {', '.join(added)}: Yosys/ABC maps no design onto "
+        f"a library without a buffer and an inverter)" if added else ""))
     if states:
         from evade.atomic import write_text
         from evade.cells.library import state_library
         from evade.cells.waveform import kit_waveform
-        kit = Kit()
-        lib = state_library(kit, cells or DEFAULT_CELLS, build, jobs, fresh=True,
+        lib = state_library(kit, cells, build, jobs, fresh=True,
                             waveform=kit_waveform(kit) if driver_waveform else None)
         for f in (lib.liberty, lib.folder / "caps.json", lib.folder / "summary.json"):
             write_text(Path(out) / f.name, f.read_text())
@@ -55,13 +73,11 @@ def cells_cmd(cells, out, build, jobs, validate, report, sample, index_points, r
                    f"core-s; worst unseen {max(e for _, e in s['unseen']):.1%}, largest "
                    f"shipped median {max(e for _, e in s['shipped']):.1%}; wrote {out}")
         return
-    if report and not validate:
-        raise click.UsageError("--report needs --validate")
-    s = run_cells(Kit(), cells or DEFAULT_CELLS, out, build, jobs, validate, report,
+    s = run_cells(kit, cells, out, build, jobs, validate, report,
                   index_points=int(index_points), reuse=reuse_logs)
     if sample:
         from evade.cells.liberty import write_sample
-        write_sample(Kit(), Path(s["library"]), sample)
+        write_sample(kit, Path(s["library"]), sample)
     click.echo(summary_table(s))
 
 

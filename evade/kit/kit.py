@@ -232,6 +232,16 @@ class Kit:
     def power_pins(self) -> dict[str, str]:
         return dict(self.desc["power_pins"])
 
+    @property
+    def synthesis_cells(self) -> tuple[str, ...]:
+        """The cells (names after the prefix) every cell library we write holds beside the
+        ones asked for, so that Yosys/ABC can map a design onto it (the kit file says why)."""
+        cells = self.desc.get("synthesis_cells")
+        if not cells:
+            raise EvadeError(f"kit {self.name}: no synthesis_cells (the buffer, inverter and "
+                             f"NAND a synthesis library needs)")
+        return tuple(sorted(dict.fromkeys(cells)))
+
     def full_name(self, cell: str) -> str:
         return cell if cell.startswith(self.prefix) else self.prefix + cell
 

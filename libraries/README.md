@@ -17,18 +17,25 @@ folder, never a silent rebuild. Rebuild and commit with
     evade cells --states a21oi_1 a21oi_2 a21oi_4 inv_1 inv_2 nand2_1 nand2_2 nor2_1 nor2_2 \
         nor2_4 o21ai_1 o21ai_2 o21ai_4 xor2_1 xor2_2 --out libraries/sky130A_hd_tt
 
+(the command adds buf_1).
+
 ## sky130A_hd_tt
 
 The fifteen cells of the 8-bit (1,2,4) adder at its six sizing points (the (1,1,1) adder's
-min-delay point has the p1 sizes and uses the first ten). Built on 2026-12-18 on an 8-core
-2.0 GHz Intel Xeon host, 6 to 8 ngspice sessions at a time: 31,244 core-s in all, the table
-sessions of o21ai_4 6,805 s, a21oi_4 6,733 s, xor2_2 3,799 s, a21oi_2 3,037 s, o21ai_2
-3,009 s (one session per cell: the cell's whole table at one time step, `evade/cells/deck.py`).
-10x10 tables, 50 timing groups. Gates (`summary.json`): worst unseen-point error 3.3 % over
-every group table (3x3 of the 9x9 midpoints between the indices; limit 5 %); largest median of
-a pin's worst state against the shipped tables 22.6 % (limit 25 %). Each state's own median is
-kept beside it and not judged: the shipped groups have no `when` and stand for every state
-(o21ai_1 B1 with A1 = A2 = 1 falls 30 % faster than the shipped table, by design of the state).
+min-delay point has the p1 sizes and uses the first ten), and the kit's synthesis cell buf_1
+(issue 38: `evade cells` adds the kit file's `synthesis_cells`, buf_1, inv_1 and nand2_1, to
+every library it writes, so Yosys's `abc -liberty` maps a design onto it; ABC maps nothing
+onto a library without a buffer). Rebuilt with buf_1 on 2026-12-20 on an 8-core Intel Xeon
+host, 4 ngspice sessions at a time beside other runs (`evade cells --states` with the cells
+below, 3,041 s wall): 12,142 core-s in all, the table sessions of o21ai_4 2,762 s, a21oi_4
+2,643 s, xor2_2 1,252 s (one session per cell: the cell's whole table at one time step,
+`evade/cells/deck.py`). The fifteen cells' decks and tables are those of the build of
+2026-12-18 (31,244 core-s on a loaded host), to the last digit. 10x10 tables, 51 timing
+groups. Gates (`summary.json`): worst unseen-point error 3.3 % over every group table (3x3 of
+the 9x9 midpoints between the indices; limit 5 %); largest median of a pin's worst state
+against the shipped tables 22.6 % (limit 25 %). Each state's own median is kept beside it and
+not judged: the shipped groups have no `when` and stand for every state (o21ai_1 B1 with
+A1 = A2 = 1 falls 30 % faster than the shipped table, by design of the state).
 
 ## sky130A_hd_tt/driver
 
