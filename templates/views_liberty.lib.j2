@@ -15,15 +15,15 @@
 {% if composed %}
  * Grid: index_1 = input slew {{ index_1 }} ({{ time_unit }}), index_2 = load {{ index_2 }}
  * ({{ cap_name }}); every value is OpenSTA's arrival or slew at exactly that point.
- * Sensitising vectors: each table point is the largest over every candidate vector of
- * evade/views/states.py (the electrical state classes, no screening), each timed in the
- * states it sets (case analysis, each loading pin's state capacitance).
- * Pin capacitance: per edge, the largest over the pin's vectors of the sum of its loading
- * pins' state capacitances (our cell runs).
 {% else %}
  * Grid: index_1 = input slew {{ index_1 }} ({{ time_unit }}), index_2 = load {{ index_2 }}
  * ({{ cap_name }}); every value is one ngspice measurement at exactly that point.
+{% endif %}
  * Sensitising vectors: {{ vector_rule }}
+{% if composed %}
+ * Pin capacitance: per edge, the largest over the pin's vectors of the sum of its loading
+ * pins' state capacitances (our cell runs).
+{% else %}
  * Pin capacitance: charge through a 0 V source in series with the pin over one input edge
  * / vdd at input slew {{ nominal_slew }} and load {{ nominal_load }}, largest over the vectors.
 {% endif %}

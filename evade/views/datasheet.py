@@ -13,8 +13,13 @@ from evade.atomic import savefig, write_text  # noqa: E402
 from evade.spice import render  # noqa: E402
 from evade.views.arcs import outputs  # noqa: E402
 from evade.views.run import POINT_SLUG, worst_delay  # noqa: E402
+from evade.views.writers import made_by, shared_vector_rule  # noqa: E402
 
 PS = 1e-12
+# the counts a macro's data records of its vectors (its `states`), in the order and words the
+# datasheet prints them beside the sentence on how its table points were chosen
+VECTOR_COUNTS = (("classes", "state classes"), ("candidates", "candidate vectors"),
+                 ("kept", "timed on the whole grid"))
 
 
 def _d_ps(kit, c):
@@ -95,15 +100,21 @@ def write_datasheet(kit, cells: dict, fo, folder: Path, liberty_name: str,
     T = t_matrix(tuple(fo))
     senses = Counter(a["sense"] for a in mine[0]["arcs"].values())
     conv = kit.conventions
+    # the Liberty header's sentence, from the same function: an adder's macros made by
+    # different engines or vector sets are an error naming them
+    rule = shared_vector_rule(mine, f"datasheet {adder}")
+    states = mine[0].get("states") or {}
     text = render("views_datasheet.md.j2", adder=adder, width=mine[0]["width"], fo=fo,
-                  composed=all(c.get("engine") == "composed" for c in mine),
+                  composed=made_by(mine[0])[0] == "composed", vector_rule=rule,
+                  vector_counts=", ".join(f"{states[k]} {words}" for k, words in VECTOR_COUNTS
+                                          if k in states),
                   command=command, kit=kit.name, temperature=f"{conv.nom_temperature:g}",
                   voltage=f"{conv.nom_voltage:g}", liberty=liberty_name,
                   nominal_slew=mine[0]["nominal_slew"], nominal_load=mine[0]["nominal_load"],
                   wd_png=wd.name, prefix_png=Path(prefix).name, points=points,
                   arc_rows=rows, caps=caps, shared=shared, n_arcs=len(mine[0]["arcs"]),
                   senses=", ".join(f"{v} {k}" for k, v in sorted(senses.items())),
-                  states=mine[0].get("states"), over=over,
+                  over=over,
                   gate_pct=100 * POINT_ORDER.bound,
                   T=paper_rows(T), S=paper_rows(s_matrix(T, tuple(fo))))
     return write_text(folder / f"{adder}.md", text)

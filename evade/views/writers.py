@@ -14,8 +14,32 @@ SDF_INSTANCE = "dut"
 SDF_DESIGN = "evade_top"
 
 
-def vector_rule(kind: str = "states") -> str:
+def made_by(c: dict) -> tuple[str, str]:
+    """(engine, vector set) of a macro's data dict: the engine defaults to "spice", the
+    vector set (states.vectors) to "classic", as macros written before either was recorded
+    were made; a pair that names no method is an error naming the macro."""
+    from evade.views.run import VECTOR_SETS
+    from evade.views.states import KEYS
+    engine = c.get("engine", "spice")
+    vectors = (c.get("states") or {}).get("vectors", "classic")
+    m = re.fullmatch(r"composed \((\w+)\)", vectors)
+    if (engine == "spice" and vectors in VECTOR_SETS) or \
+            (engine == "composed" and m and m.group(1) in KEYS):
+        return engine, vectors
+    raise EvadeError(f"macro {c.get('cell', '?')}: engine '{engine}' with vectors "
+                     f"'{vectors}' is no method EVADE makes tables by")
+
+
+def vector_rule(c: dict) -> str:
+    """How each table point of the macro `c` (a data dict) was chosen: the one sentence the
+    Liberty header and the datasheet both print, for every engine and vector set."""
     from evade.views.run import SCREEN_MARGIN, SCREEN_POINTS
+    engine, kind = made_by(c)
+    if engine == "composed":
+        key = kind[len("composed ("):-1]
+        return " ".join(f"""Each table point is the largest over every candidate vector of
+        evade/views/states.py (the {key} state classes, no screening), each timed in the
+        states it sets (case analysis, each loading pin's state capacitance).""".split())
     if kind == "classic":
         return " ".join("""Each table point is the larger of the two classic sensitising
         vectors of evade/views/arcs.py (the carry generated at the launch bit, or propagated
@@ -23,13 +47,39 @@ def vector_rule(kind: str = "states") -> str:
         states (`--vectors classic`).""".split())
     extra = (", the static inputs of every cell loading a switching net and the hold of each "
              "static input (its driver's conducting paths)" if kind == "electrical" else "")
-    return " ".join(f"""Each table point is the largest value over the arc's sensitising
-    states (evade/views/states.py): every input's vectors hold every state class of its arcs
-    (classes by the static side inputs of the switching cells in the output's fan-in{extra},
-    the switching nets and the output's sense; the two classic vectors of evade/views/arcs.py
-    first), all screened at grid points {list(SCREEN_POINTS)} (index_1, index_2), those within
-    {100 * SCREEN_MARGIN:g} % of the worst at either kept and run on the whole grid. cell_rise
-    and cell_fall of a non_unate arc cover both input edges.""".split())
+    first = f"""Each table point is the largest over the vectors run on the whole grid: every
+    input's vectors holding every {kind == "electrical" and "electrical" or "logical"} state
+    class of its arcs (evade/views/states.py: classes by the static side inputs of the
+    switching cells in the output's fan-in{extra}, the switching nets and the output's sense;
+    the two classic vectors of evade/views/arcs.py first), screened at grid points
+    {list(SCREEN_POINTS)} (index_1, index_2), those within {100 * SCREEN_MARGIN:g} % of the
+    worst at either kept"""
+    added = (c.get("states") or {}).get("composition_added")
+    if added is None:       # tables made before the composition screen (issue 36)
+        second = (""". The classes leave out other states (the cells loading a switching
+        net, the hold of static inputs) and the screening sees two grid points: a legal
+        vector can lie above a table""" if kind != "electrical" else """. The screening sees
+        two grid points: a legal vector can lie above a table""")
+    else:
+        second = f"""; and the {added} further vectors the composition over EVADE's per-state
+        cell library (evade/views/compose.py: every candidate of the electrical state
+        classes, unscreened) found worst at some arc, table and grid point. A legal vector
+        outside these can still lie above a table"""
+    return " ".join((first + second + """. cell_rise and cell_fall of a non_unate arc cover
+    both input edges.""").split())
+
+
+def shared_vector_rule(cells: list[dict], what: str) -> str:
+    """vector_rule of every macro of one library or datasheet (`what` names it): macros
+    made by different engines or vector sets share no sentence, an error naming them."""
+    made: dict = {}
+    for c in cells:
+        made.setdefault(made_by(c), []).append(c.get("cell", "?"))
+    if len(made) != 1:
+        raise EvadeError(f"{what} mixes macros made differently: " + "; ".join(
+            f"engine {e}, vectors {v}: {', '.join(names)}"
+            for (e, v), names in sorted(made.items())))
+    return vector_rule(cells[0])
 
 
 def _fmt(v: float) -> str:
@@ -71,22 +121,6 @@ def _thresholds(conv) -> dict:
             v = conv.delay_threshold(edge, n.split("_")[0])
         out[n] = f"{100 * v:.6g}"
     return out
-
-
-def _engine(cells: list[dict]) -> str:
-    """The engine every cell's tables came from (one per library)."""
-    kinds = {c.get("engine", "spice") for c in cells}
-    if len(kinds) != 1:
-        raise EvadeError(f"one library mixes tables of engines {sorted(kinds)}")
-    return kinds.pop()
-
-
-def _vector_kind(cells: list[dict]) -> str:
-    """The vector set every cell's tables were measured on (one per library)."""
-    kinds = {c.get("states", {}).get("vectors", "classic") for c in cells}
-    if len(kinds) != 1:
-        raise EvadeError(f"one library mixes tables of vector sets {sorted(kinds)}")
-    return kinds.pop()
 
 
 def sum_functions(width: int) -> dict[str, str]:
@@ -152,7 +186,8 @@ def liberty_text(kit, name: str, cells: list[dict], bus: bool, command: str) -> 
                   lut_template=TEMPLATE, index_1=", ".join(_fmt(v) for v in first["slews"]),
                   index_2=", ".join(_fmt(v) for v in first["loads"]),
                   time_unit=_units(kit)["time_unit"].strip('"'),
-                  cap_name=_units(kit)["cap_name"], vector_rule=vector_rule(_vector_kind(cells)),
+                  cap_name=_units(kit)["cap_name"],
+                  vector_rule=shared_vector_rule(cells, f"library {name}"),
                   nominal_slew=first["nominal_slew"], nominal_load=first["nominal_load"],
                   bus=bus, bus_type=f"evade_bus{width}", width=width, cells=out_cells,
                   # the design-rule limits a macro was characterised for: its tables end
@@ -160,7 +195,7 @@ def liberty_text(kit, name: str, cells: list[dict], bus: bool, command: str) -> 
                   # silently unless the pins state them
                   max_transition=_fmt(max(first["slews"])),
                   max_capacitance=_fmt(max(first["loads"])),
-                  composed=_engine(cells) == "composed")
+                  composed=made_by(first)[0] == "composed")
     return text
 
 
