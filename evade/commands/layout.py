@@ -47,8 +47,15 @@ def layout_cmd(width, fo_text, point, fits, own_liberty, build, report, jobs):
 
 
 def _command(width, fo_text, point, own):
+    """The command as it ran: every --own-liberty with its path (relative to the repository
+    where it lies inside it)."""
+    from evade import ROOT
+
+    def shown(p):
+        p = Path(p).resolve()
+        return str(p.relative_to(ROOT)) if p.is_relative_to(ROOT) else str(p)
     return (f"evade layout --width {width} --fo {fo_text} --point {point}"
-            + (" --own-liberty ..." if own else ""))
+            + "".join(f" --own-liberty {shown(p)}" for p in own))
 
 
 def summary_table(res) -> str:
