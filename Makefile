@@ -6,8 +6,9 @@ STAMP := $(VENV)/.installed
 # where the main job writes (tests run it into a temporary folder)
 OUT ?= out
 BUILD ?= build
-# states: every macro table the worst over its arcs' sensitising states (evade/views/states.py);
-# classic: the two classic vectors per input (CI's reader tests, by cost: see tests/conftest.py)
+# ENGINE=spice only: states, every table point the largest over the vectors of its arcs'
+# logical state classes (screened) and those the composition found worst; electrical, the
+# same over finer classes (evade/views/states.py, evade/views/run.py)
 VECTORS ?= states
 # composed: OpenSTA over our per-state cell libraries, each macro refereed by SPICE on a fixed
 # list of arcs before it is written (evade/views/compose.py; measurements "Composed macros (issue 27)");

@@ -24,17 +24,13 @@ _MAIN_JOB: dict = {}
 
 
 def _main_job_command(base: Path) -> list[str]:
-    # ENGINE=spice: the tests of the macro views, the cone decks and Dask read a macro from
-    # ngspice runs of the adder (the reference engine); the composed engine is tested on the
-    # same macro by tests/test_compose_sample.py. VECTORS=classic: the two classic vectors per input, not the worst over sensitising
-    # states. The states method wrote the committed sample (this macro, 8-bit (1,2,4) p1, ci
-    # grid) in 10,660 core-s on an 8-core 2.0 GHz host (317 candidates screened at two
-    # corners, 5,900 core-s; 131 kept on the 2x2 grid), 89 min on two cores: more than CI's
-    # 60 minutes allow. The 34 classic copies took 2,563 core-s there on the larger 4x4 grid.
-    # The states method is proved in CI on that sample (tests/test_prove.py: random legal
-    # vectors against its tables).
-    return ["make", "-C", str(ROOT), "run", f"OUT={base / 'out'}", f"BUILD={base / 'build'}",
-            "ENGINE=spice", "VECTORS=classic"]
+    # `make run` exactly as the README gives it: the composed engine, the 8-bit (1,2,4)
+    # adder's six points, each macro refereed by SPICE on the fixed arcs at the grid's first
+    # and last points (slew and load both off the nominal at the last) and written only within
+    # the referee's bound, with the adder's datasheet. The tests of the cone decks and Dask run
+    # the SPICE engine's cone decks themselves (tests/test_cone.py); no test reads a macro of
+    # the classic vectors, whose tables sit up to 40 % below a legal vector (issue 36)
+    return ["make", "-C", str(ROOT), "run", f"OUT={base / 'out'}", f"BUILD={base / 'build'}"]
 
 
 def _start_main_job(factory) -> None:
@@ -80,9 +76,9 @@ def pytest_sessionfinish(session, exitstatus):
 
 @pytest.fixture(scope="session")
 def main_job(tmp_path_factory):
-    """`make run ENGINE=spice VECTORS=classic` as a user runs it, with no references beside
-    the repository (a bare clone): returns its OUT folder. Tests of the effort fits and of
-    the macro views read what it wrote afresh."""
+    """`make run` as a user runs it, with no references beside the repository (a bare
+    clone): returns its OUT folder. Tests of the effort fits, the composed macros and their
+    views read what it wrote afresh."""
     _start_main_job(tmp_path_factory)
     base, proc = _MAIN_JOB["base"], _MAIN_JOB["proc"]
     rc = proc.wait()
@@ -107,24 +103,34 @@ def composed_sample(kit, tmp_path_factory):
     committed ones, read back by their deck hashes): (item, library, data, driven library).
     One composition for every test that reads it."""
     import json
-    from evade.cells.library import state_library
-    from evade.cells.waveform import kit_waveform
     from evade.sizing.run import load_fits
     from evade.views import run as R
-    from evade.views.compose import compose, driven_cells
+    from evade.views.compose import cell_libraries, compose
     sample = json.loads((ROOT / "samples" / "knowles_w8_fo1_2_4_p1.json").read_text())
     fam = R.family(kit, load_fits(CASES / "effort_fits_sky130A_hd_tt.json"), 8,
                    [tuple(sample["fo"])])
     item = R.items_of(fam, ["p1"])[0]
     assert item.cell == sample["cell"] and list(item.point.s) == sample["s"]
-    cells = sorted({d["cell"].removeprefix(kit.prefix) for _, d in item.adder.cells()})
-    build = tmp_path_factory.mktemp("state_lib")
-    lib = state_library(kit, cells, build, progress=False)
-    driven = state_library(kit, driven_cells(kit, [item]), build, progress=False,
-                           waveform=kit_waveform(kit))
+    lib, driven = cell_libraries(kit, [item], tmp_path_factory.mktemp("state_lib"),
+                                 progress=False)
     data = compose(kit, [item], lib, tmp_path_factory.mktemp("compose"), sample["grid"],
                    progress=False, driven=driven)[item.cell]
     return item, lib, data, driven
+
+
+def shared_cases() -> Path:
+    """The folder of the cases the issues name (../shared/cases beside the repository, or
+    EVADE_CASES): a missing folder fails the test that reads it, naming it."""
+    d = Path(os.environ.get("EVADE_CASES", ROOT.parent / "shared" / "cases"))
+    assert d.is_dir(), f"the shared cases folder {d} is missing (set EVADE_CASES)"
+    return d
+
+
+def shared_case(name: str) -> dict:
+    """Case NAME's case.toml (e.g. 'c-2'), read from the shared cases folder."""
+    path = shared_cases() / name / "case.toml"
+    assert path.is_file(), f"case {name}: {path} is missing"
+    return tomllib.loads(path.read_text())
 
 
 def modified_header(kit, case: str, dest: Path) -> Path:

@@ -12,7 +12,7 @@ import re
 
 NAMES = ("a21oi-nmos-length", "s-row-factor", "swap-cin-cout", "swap-rise-fall", "unit-1000",
          "wrong-sense", "transistor-length", "compose-switching-loads", "compose-best-vector",
-         "compose-ramp-inner")
+         "compose-ramp-inner", "compose-input-slew", "liberty-transposed")
 
 
 # ---- transistor netlists ------------------------------------------------------------------
@@ -41,13 +41,15 @@ def lengthened_subckt(kit, cell: str, new_name: str, gate_pin: str, kind: str,
 
 def use_subckt(deck: str, kit, cell: str, sub: str, new_name: str,
                instance: str | None = None) -> str:
-    """Deliberate test bug (helper): the deck with the instances of `cell` (only those whose
-    name ends in _INSTANCE, if given) pointed at `sub`, added after the deck's includes."""
+    """Deliberate test bug (helper): the deck with the instances of `cell` (only the instance
+    INSTANCE, if given: named X<INSTANCE> in a macro deck's copies, ..._<INSTANCE> in a
+    three-path deck's routes) pointed at `sub`, added after the deck's includes."""
     full = kit.full_name(cell)
     out, n = [], 0
     for ln in deck.splitlines():
+        name = ln.split()[0] if ln.split() else ""
         if ln.startswith(("X", "x")) and ln.split()[-1] == full and \
-                (instance is None or ln.split()[0].endswith("_" + instance)):
+                (instance is None or name[1:] == instance or name.endswith("_" + instance)):
             ln = ln[: ln.rfind(full)] + new_name
             n += 1
         out.append(ln)
@@ -65,13 +67,12 @@ A21OI_PIN = "A2"                 # its lateral (cin-side) input on that path
 
 
 def a21oi_nmos_length_x2(kit, deck: str) -> str:
-    """Deliberate test bug: the three-path deck of the 8-bit (1,2,4) adder at minimum size
-    with the a21oi_1 at C2_4_G replaced by a copy whose NMOS gated by A2 (the cin-side,
-    lateral input of Path 1) has twice the channel length. Checks that must catch it: the
-    three-path Path 1 delay against the clean deck's (timed-path gate, 10 %) or that
-    a21oi's stage delay against our cell library's a21oi_1 table (unseen-cell gate, 5 %),
-    evade/check/prove.py path_checks and stage_checks. Neither does: a listed miss, with
-    the measured numbers in tests/test_plants.py test_a21oi_nmos_length_x2."""
+    """Deliberate test bug: a deck of the 8-bit (1,2,4) adder at minimum size (whole-adder
+    macro copies, or a three-path deck) with the a21oi_1 at C2_4_G replaced by a copy whose
+    NMOS gated by A2 (the cin-side, lateral input of Path 1) has twice the channel length.
+    Check that must catch it: the sample macro's arcs into cout at a slew and load its
+    tables never saw against these decks (the gate of macro arcs at unseen points, 5 %),
+    evade/check/prove.py point_checks (tests/test_plants.py test_a21oi_nmos_length_x2)."""
     name = kit.full_name("a21oi_1") + "_planted"
     sub = lengthened_subckt(kit, "a21oi_1", name, A21OI_PIN, "nfet", A21OI_LENGTH_FACTOR)
     return use_subckt(deck, kit, "a21oi_1", sub, name, instance=A21OI_INSTANCE)
@@ -187,3 +188,25 @@ def compose_ramp_inner(source: str):
     return _patched_module(source, "inner = driven_instances(adder)", "inner = set()",
                            "compose_ramp_inner")
 
+
+def compose_input_slew_06(tcl_text: str) -> str:
+    """Deliberate test bug: a copy of tcl/views_compose.tcl whose loop over the grid points
+    gives each timed input 0.6 times the point's input slew (every composed table timed at
+    the wrong slew; at the nominal point the effect is smallest). Caught by the composed
+    macro against SPICE of its worst vectors at the grid's last point, slew and load both off
+    the nominal (the composed referee's gate, evade/views/referee.py)."""
+    old = "      set_input_transition $slew [get_ports $pin]\n"
+    assert tcl_text.count(old) == 1, "the grid loop's set_input_transition is not there once"
+    return tcl_text.replace(old, "      set_input_transition [expr {0.6 * $slew}] "
+                                 "[get_ports $pin]\n")
+
+
+# ---- the macro Liberty writer (evade/views/writers.py), patched in a copy --------------------
+def liberty_transposed(source: str):
+    """Deliberate test bug: a copy of evade/views/writers.py whose liberty_text writes every
+    table with its rows and columns exchanged (load-major, while index_1 still lists the
+    slews): at the nominal point the value stays, off it the other corner's value is read.
+    Caught by the written Liberty read back against the independent macro simulation at
+    every grid point (tests/test_indep_macro.py)."""
+    return _patched_module(source, "for row in arc[t]]) for t in TABLES]",
+                           "for row in zip(*arc[t])]) for t in TABLES]", "liberty_transposed")

@@ -1,14 +1,15 @@
 """The composed engine on the committed sample (issue 27): the per-state cell library read
 back by the hash of its decks and within its cell gates; the sample composed over it against
-the committed SPICE states sample (samples/knowles_w8_fo1_2_4_p1.json, 11,817 core-s of
-ngspice) on the fixed arcs at every grid point; and two planted faults, each a patch applied to
-a copy of evade/views/compose.py (tests/plants.py), caught on a named arc."""
+the committed SPICE states sample (samples/knowles_w8_fo1_2_4_p1.json) on the fixed arcs at
+every grid point; the main job's composed macros (`make run`) against their SPICE referee,
+and the SPICE sample against the same runs; and planted faults, each a patch applied to a copy
+of evade/views/compose.py or tcl/views_compose.tcl (tests/plants.py), caught on a named arc."""
 import json
 from pathlib import Path
 
 import pytest
 
-from evade.spec.gates import COMPOSED_REFEREE, COMPOSED_REFEREE_TIGHT
+from evade.spec.gates import COMPOSED_REFEREE, RANDOM_EXCESS
 
 ROOT = Path(__file__).resolve().parent.parent
 SAMPLE = ROOT / "samples" / "knowles_w8_fo1_2_4_p1.json"
@@ -115,16 +116,14 @@ def test_composed_sample_against_the_spice_sample(composed, sample, evidence):
     rows = _against(composed, sample)
     worst = max(rows, key=lambda r: abs(r.error))
     evidence.record("compose.sample_worst_pct", 100 * worst.error)
-    evidence.record("compose.sample_outside_5",
-                    sum(not COMPOSED_REFEREE_TIGHT.passes(r.error) for r in rows))
-    evidence.record("compose.sample_outside_10",
+    evidence.record("compose.sample_outside",
                     sum(not COMPOSED_REFEREE.passes(r.error) for r in rows))
     assert len(rows) == 10 * 4 * 4          # the fixed arcs, four tables, the 2x2 grid
     assert all(math.isfinite(r.error) and r.composed > 0 for r in rows)
     for pin in ("a[0]", "cin", "b[4]"):
         for e in ("rise", "fall"):
             x, ref = composed["caps"][pin][e], sample["caps"][pin][e]
-            assert abs(x - ref) <= COMPOSED_REFEREE_TIGHT.bound * ref, (pin, e, x, ref)
+            assert abs(x - ref) <= COMPOSED_REFEREE.bound * ref, (pin, e, x, ref)
 
 
 @pytest.mark.parametrize("plant, arc, table", [
@@ -162,30 +161,96 @@ def test_planted_composition_is_caught(kit, item, library, driven, sample, compo
     assert all(math.isfinite(r.error) and r.composed > 0 for r in rows + clean)
 
 
-REFEREE_CI_ARCS = ("a[0]->cout", "a[6]->s[7]", "b[2]->s[3]")
+def _main_job_macros(main_job) -> dict:
+    """{cell: data} of every macro `make run` wrote (its data beside its views)."""
+    return {p.stem: json.loads(p.read_text())
+            for p in sorted((main_job / "views" / "w8" / "data").glob("*.json"))}
 
 
-def test_spice_referee_of_the_composed_sample(kit, item, composed, sample, tmp_path,
-                                              evidence):
-    """SPICE referees the composed sample on three of the fixed arcs at the nominal point:
-    per arc and table the vector the composition found worst, in its own cone deck, each
-    input edge from the vector's DC operating point. Its worst error is a figure of the
-    unmet list (row compose.referee.ci): the macro is written only within the bound (the next
-    test checks that decision). The same SPICE values against the committed SPICE states
-    sample's tables: a legal vector above them is the sample's own miss (row
-    views.states_sample_holds)."""
+def test_main_job_macros_within_their_referee(main_job, evidence):
+    """`make run` composes the (1,2,4) adder's six points and writes a macro only within its
+    SPICE referee (evade/views/referee.py: per arc and table the vector the composition
+    found worst, in its own cone deck, each input edge from the vector's DC operating point):
+    the fixed arcs at the grid's first point (the nominal) and its last (slew and load both
+    off the nominal, where a slew or load fault of the composition shows most). All six
+    written, every referee row within the bound (the figure of this run, row
+    compose.referee.ci)."""
     import math
-    from evade.views.referee import misses, run_referee
-    rows, wall, core = run_referee(kit, item.adder, composed, tmp_path, arcs=REFEREE_CI_ARCS,
-                                   points=("nominal",), progress=False)
+    from evade.views.referee import FIXED_ARCS
+    macros = _main_job_macros(main_job)
+    assert sorted(macros) == [f"knowles_w8_fo1_2_4_p{k}" for k in range(1, 7)]
+    rows = [(cell, r) for cell, c in macros.items() for r in c["referee"]["rows"]]
+    errors = [(r[4] - r[5]) / abs(r[5]) for _, r in rows]
+    worst = max(errors, key=abs)
+    evidence.record("compose.referee_worst_pct", 100 * worst)
+    evidence.record("compose.referee_points", len(rows))
+    off = {tuple(r[2]) for _, r in rows} - {tuple(c["nominal"]) for c in macros.values()}
+    evidence.record("compose.referee_offnominal_points", len(off))
+    for cell, c in macros.items():
+        ns, nl = len(c["slews"]), len(c["loads"])
+        assert c["engine"] == "composed" and c["referee"]["arcs"] == list(FIXED_ARCS), cell
+        # every fixed arc, four tables, at the first and the last grid point
+        assert {tuple(r[2]) for r in c["referee"]["rows"]} == {(0, 0), (ns - 1, nl - 1)}
+        assert len(c["referee"]["rows"]) == len(FIXED_ARCS) * 4 * 2
+    assert all(math.isfinite(e) for e in errors)
+    assert all(COMPOSED_REFEREE.passes(e) for e in errors), [
+        (cell, r) for (cell, r), e in zip(rows, errors) if not COMPOSED_REFEREE.passes(e)]
+
+
+def test_spice_sample_holds_the_composed_worst_vectors(main_job, sample, evidence):
+    """The committed SPICE states sample against the SPICE runs of the main job's referee on
+    its min-size macro (the same circuit: the vectors the composition found worst, each in
+    its own deck, from its DC operating point): no such legal vector more than RANDOM_EXCESS
+    above the sample's table at its grid point (row views.states_sample_holds; issue 36's
+    a[2] -> s[3] cell_fall among them)."""
+    c = _main_job_macros(main_job)[sample["cell"]]
+    assert c["s"] == sample["s"] and c["fo"] == sample["fo"]
+    assert [c["slews"], c["loads"]] == [sample["slews"], sample["loads"]]
+    excess = [((spice - sample["arcs"][arc][t][i][j]) / sample["arcs"][arc][t][i][j],
+               arc, t, (i, j), spice) for arc, t, (i, j), _v, _comp, spice
+              in c["referee"]["rows"] if t.startswith("cell_")]
+    worst = max(excess)
+    evidence.record("compose.sample_spice_excess_pct", 100 * worst[0])
+    assert any(a == "a[2]->s[3]" and t == "cell_fall" for _, a, t, _, _ in excess)
+    assert RANDOM_EXCESS.passes(worst[0]), worst
+
+
+def test_compose_input_slew_is_caught(kit, item, library, driven, main_job, tmp_path,
+                                      evidence, monkeypatch):
+    """Case c-6, input 2: a copy of tcl/views_compose.tcl that times every input at six
+    tenths of the grid point's slew (tests/plants.py compose_input_slew_06) composes the
+    sample's arcs of three fixed launches; SPICE referees the planted composition at the
+    grid's last point (slew and load both off the nominal) as it referees the main job's.
+    Caught: a planted row outside the referee's bound while the main job's clean rows of the
+    same arcs and point are within it. Fails when the fault passes."""
+    import plants
+    from conftest import shared_case
+    from evade.views import compose as C
+    from evade.views.referee import run_referee
+    case = shared_case("c-6")
+    fault = case["input"][1]["what"]
+    assert "0.6 x" in fault and "tcl/views_compose.tcl" in fault, fault
+    assert case["expected"]["gating_figures_made_by_the_gated_run"] is True
+    arcs = ("a[0]->cout", "a[6]->s[7]", "b[2]->s[3]")
+    tcl = tmp_path / "views_compose.tcl"
+    tcl.write_text(plants.compose_input_slew_06(C.TCL.read_text()))
+    monkeypatch.setattr(C, "TCL", tcl)
+    bad = C.compose(kit, [item], library, tmp_path / "compose", "ci", progress=False,
+                    pins=sorted({a.split("->")[0] for a in arcs}), driven=driven)[item.cell]
+    rows, _, _ = run_referee(kit, item.adder, bad, tmp_path / "referee", arcs=arcs,
+                             points=((-1, -1),), progress=False)
+    clean = [r for r in _main_job_macros(main_job)[item.cell]["referee"]["rows"]
+             if r[0] in arcs and tuple(r[2]) == (1, 1)]
+    clean_err = [(r[4] - r[5]) / abs(r[5]) for r in clean]
     worst = max(rows, key=lambda r: abs(r.error))
-    evidence.record("compose.referee_worst_pct", 100 * worst.error)
-    evidence.record("compose.referee_outside_5", len(misses(rows, COMPOSED_REFEREE_TIGHT)))
-    excess = [(r.spice - sample["arcs"][r.arc][r.table][r.point[0]][r.point[1]])
-              / sample["arcs"][r.arc][r.table][r.point[0]][r.point[1]] for r in rows]
-    evidence.record("compose.sample_spice_excess_pct", 100 * max(excess))
-    assert len(rows) == len(REFEREE_CI_ARCS) * 4
-    assert all(math.isfinite(r.error) and r.spice > 0 for r in rows)
+    evidence.record("plant.compose-input-slew.error_pct", 100 * worst.error)
+    evidence.record("plant.compose-input-slew.clean_error_pct",
+                    100 * max(clean_err, key=abs))
+    caught = not COMPOSED_REFEREE.passes(worst.error) and all(
+        COMPOSED_REFEREE.passes(e) for e in clean_err)
+    evidence.record("plant.compose-input-slew.caught", int(caught))
+    assert len(rows) == len(clean) == len(arcs) * 4
+    assert caught, (worst, clean_err)
 
 
 @pytest.mark.parametrize("error", (0.0, COMPOSED_REFEREE.bound * (1 + 1e-6),

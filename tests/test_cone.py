@@ -1,13 +1,13 @@
 """Cone-reduced decks (issue 15) against the full-adder decks, on the 8-bit (1,2,4) adder at
-its minimum-size point: the macro's tables of a fixed list of launches at every point of the
-2x2 `ci` grid (the cone side is the main job's own characterisation) and every whole-graph
-delay; and a Dask distributed run of those launches' decks (a LocalCluster of 2 workers on
-loopback) giving the same tables as the local pool.
+its minimum-size point: the SPICE engine's tables of a fixed list of launches at every point of
+the 2x2 `ci` grid (the cone side run here by the engine's own planner, evade/views/run.py
+plan_circuit, the classic vectors of those launches) and every whole-graph delay; and a Dask
+distributed run of the same cone decks (a LocalCluster of 2 workers on loopback) giving the
+same tables as the local pool.
 
 Every arc of every macro is compared by `evade cone-check` (reports/cone_w8.md); CI runs the
 fixed launches below, one ngspice session per vector, so that the full-adder decks (about a
 minute a session on a slow host) stay within CI's hour."""
-import json
 from pathlib import Path
 
 import pytest
@@ -15,45 +15,64 @@ import pytest
 from evade.check import cone as CC
 
 CELL = "knowles_w8_fo1_2_4_p1"
+POINT = "p1"
 FITS = Path(__file__).parent / "cases" / "effort_fits_sky130A_hd_tt.json"
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 # fixed launches: a[0] (the longest cone, the cut keeps most of the adder), cin (prefix
 # position 0), b[4] (mid-word, through both prefix trees), a[7] (the top bit, the cut
-# removes most of the adder); both classic vectors of each, as the main job ran them
+# removes most of the adder); both classic vectors of each
 LAUNCHES = ("a[0]", "cin", "b[4]", "a[7]")
 
 
-def _macro(main_job):
-    return json.loads((main_job / "views" / "w8" / "data" / f"{CELL}.json").read_text())
-
-
-def _adder(c):
-    from evade.knowles import build_adder
-    from evade.sizing.model import SIZE_IN
-    return build_adder(tuple(c["fo"]), tuple(c["s"]), size_in=SIZE_IN)
+@pytest.fixture(scope="module")
+def item(kit):
+    from evade.sizing.run import load_fits
+    from evade.views import run as VR
+    (it,) = VR.items_of(VR.family(kit, load_fits(FITS), 8, [(1, 2, 4)]), [POINT])
+    assert it.cell == CELL
+    return it
 
 
 def _launch_vectors(adder):
-    """The main job's classic vectors of LAUNCHES (both of each)."""
+    """The classic vectors of LAUNCHES (both of each)."""
     from evade.views.arcs import vectors
     vecs = [v for v in vectors(adder) if v.pin in LAUNCHES]
     assert sorted({v.pin for v in vecs}) == sorted(LAUNCHES) and len(vecs) == 2 * len(LAUNCHES)
     return vecs
 
 
-def test_cone_macro_equals_full_adder_at_every_grid_point(kit, main_job, tmp_path, evidence):
-    """The full-adder deck (every copy the whole adder) against the tables the main job
-    wrote from cone decks: every arc of the fixed launches, every table and grid point, and
-    those inputs' pin capacitances."""
+def _cone_plans(kit, item, workdir):
+    """The SPICE engine's sessions of LAUNCHES as `evade characterise` plans them: one cone
+    copy per session, every grid point of the ci grid, the pin charge at the nominal point."""
+    from evade.views import run as VR
+    from evade.views.deck import GRIDS
+    return VR.plan_circuit(kit, item, workdir, *GRIDS["ci"], vecs=_launch_vectors(item.adder))
+
+
+@pytest.fixture(scope="module")
+def cone_tables(kit, item, tmp_path_factory):
+    """The cone decks' tables from the local pool: {arcs, caps} as evade/views/deck.py
+    collect gives them."""
     from evade.spice import run_pool, spiceinit_text
     from evade.views import deck as D
+    plans = _cone_plans(kit, item, tmp_path_factory.mktemp("cone_local"))
+    res = run_pool([p.session for p in plans], spiceinit_text(kit), progress=False)
+    return D.collect([(p, res[p.session.name].values) for p in plans], kit)
+
+
+def test_cone_macro_equals_full_adder_at_every_grid_point(kit, item, cone_tables, tmp_path,
+                                                          evidence):
+    """The full-adder deck (every copy the whole adder) against the cone decks' tables:
+    every arc of the fixed launches, every table and grid point, and those inputs' pin
+    capacitances."""
+    from evade.spice import run_pool, spiceinit_text
+    from evade.views import deck as D
+    from evade.views.deck import GRIDS
     from evade.views.run import plan_circuit
-    from types import SimpleNamespace
-    c = _macro(main_job)
-    ad = _adder(c)
-    it = SimpleNamespace(adder=ad, cell=CELL, point=SimpleNamespace(name=c["point"]))
-    plans = plan_circuit(kit, it, tmp_path, c["slews"], c["loads"], part="full", cone=False,
-                         vecs=_launch_vectors(ad))
+    c = {"arcs": {f"{p}->{o}": t for (p, o), t in cone_tables["arcs"].items()},
+         "caps": cone_tables["caps"]}
+    plans = plan_circuit(kit, item, tmp_path, *GRIDS["ci"], part="full", cone=False,
+                         vecs=_launch_vectors(item.adder))
     res = run_pool([p.session for p in plans], spiceinit_text(kit), progress=False)
     full = D.collect([(p, res[p.session.name].values) for p in plans], kit)
     pairs = []
@@ -71,9 +90,10 @@ def test_cone_macro_equals_full_adder_at_every_grid_point(kit, main_job, tmp_pat
     evidence.record("cone.macro_delay_worst_pct", 100 * abs(worst["delay"][0]))
     evidence.record("cone.macro_transition_worst_pct", 100 * abs(worst["transition"][0]))
     # every arc from the launches: a[0] and cin reach all nine outputs, b[4] s[4..7] and
-    # cout, a[7] s[7] and cout (the function's arcs, read from the main job's macro)
-    arcs = [k for k in c["arcs"] if k.split("->")[0] in LAUNCHES]
-    assert sorted(f"{p}->{o}" for p, o in full["arcs"]) == sorted(arcs)
+    # cout, a[7] s[7] and cout (the function's arcs, evade/views/arcs.py)
+    from evade.views.arcs import timing_senses
+    arcs = [f"{p}->{o}" for p, o in timing_senses(item.adder) if p in LAUNCHES]
+    assert sorted(f"{p}->{o}" for p, o in full["arcs"]) == sorted(arcs) == sorted(c["arcs"])
     assert len(pairs) == len(arcs) * 4 * 4 + len(LAUNCHES) * 2
     assert CC.within({"worst": worst}), worst
 
@@ -97,32 +117,22 @@ def local_cluster():
         yield cluster.scheduler_address
 
 
-def test_dask_run_gives_the_local_pool_tables(kit, main_job, tmp_path, local_cluster,
+def test_dask_run_gives_the_local_pool_tables(kit, item, cone_tables, tmp_path, local_cluster,
                                               evidence, monkeypatch):
     """`evade --scheduler ADDRESS` sets EVADE_SCHEDULER; every pool then runs on Dask. The
-    main job's own cone decks of the fixed launches (VECTORS=classic in CI, one session per
-    vector, as the main job ran them), on Dask, give its tables to the last digit."""
+    same cone decks of the fixed launches (one session per vector) on Dask give the local
+    pool's tables to the last digit."""
     from evade.spice import run_pool, spiceinit_text
     from evade.views import deck as D
-    from evade.views import run as VR
-    from evade.views.deck import GRIDS
-    from evade.sizing.run import load_fits
-    c = _macro(main_job)
-    assert c["states"]["vectors"] == "classic"
-    fits = load_fits(main_job / "effort_fits.json")
-    items = VR.items_of(VR.family(kit, fits, 8, [tuple(c["fo"])]), ["p1"])
-    assert [it.cell for it in items] == [CELL]
-    assert [c["slews"], c["loads"]] == [list(x) for x in GRIDS["ci"]]
-    plans = VR.plan_circuit(kit, items[0], tmp_path, c["slews"], c["loads"],
-                            vecs=_launch_vectors(items[0].adder))
+    plans = _cone_plans(kit, item, tmp_path)
     monkeypatch.setenv("EVADE_SCHEDULER", local_cluster)
     res = run_pool([p.session for p in plans], spiceinit_text(kit), progress=False)
     got = D.collect([(p, res[p.session.name].values) for p in plans], kit)
-    arcs = [k for k in c["arcs"] if k.split("->")[0] in LAUNCHES]
-    assert sorted(f"{p}->{o}" for p, o in got["arcs"]) == sorted(arcs)
-    diff = max(abs(got["arcs"][tuple(a.split("->"))][t][i][j] - c["arcs"][a][t][i][j]) /
-               abs(c["arcs"][a][t][i][j]) for a in arcs for t in TABLES
+    arcs = sorted(cone_tables["arcs"])
+    assert sorted(got["arcs"]) == arcs and len(arcs) == 25
+    diff = max(abs(got["arcs"][a][t][i][j] - cone_tables["arcs"][a][t][i][j]) /
+               abs(cone_tables["arcs"][a][t][i][j]) for a in arcs for t in TABLES
                for i in range(2) for j in range(2))
     evidence.record("dask.table_diff_pct", 100 * diff)
     assert diff == 0.0
-    assert got["caps"] == {p: c["caps"][p] for p in LAUNCHES}
+    assert got["caps"] == cone_tables["caps"] and sorted(got["caps"]) == sorted(LAUNCHES)

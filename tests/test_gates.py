@@ -29,17 +29,21 @@ INTEGER_UNITS = {"count", "lines", "flag", "cores", "s"}
 # ---- the specification's limits ----------------------------------------------------------------
 
 def test_specification_limits():
-    """Unseen cell points 5 %, whole timed paths 10 %, shipped medians 25 % plain and 10 %
-    extracted, CI 60 min: read from gates.py, and the specification's rows take them from there."""
+    """Unseen cell points 5 %, macro arcs at unseen points 5 % (issue 37), whole timed paths
+    10 %, composed macros against their referee 5 %, shipped medians 25 % plain and 10 %
+    extracted, CI 60 min: read from gates.py, and the specification's rows take them from
+    there."""
     assert GATES["unseen_cell"].pct == 5
+    assert GATES["unseen_macro"].pct == 5
     assert GATES["timed_path"].pct == 10
+    assert GATES["composed_referee"].pct == 5
     assert GATES["shipped_plain"].pct == 25
     assert GATES["shipped_extracted"].pct == 10
     assert GATES["ci_time"].bound == 60 * 60 and GATES["ci_time"].unit == "s"
     named = {r["id"]: {c["figure"] if isinstance(c["figure"], str) else c["figure"][0]:
                        c.get("gate") for c in r["check"]} for r in B.load_spec()}
     assert named["proof.cells.unseen"]["unseen_worst_pct"] == "unseen_cell"
-    assert named["proof.macros.w8"]["worst_delay_pct"] == "timed_path"
+    assert named["proof.macros.w8"]["worst_delay_pct"] == "unseen_macro"
     assert named["proof.shipped.plain"]["shipped_median_max_pct"] == "shipped_plain"
     assert named["proof.shipped.extracted"]["shipped_median_max_pct"] == "shipped_extracted"
     assert named["ci.time"]["elapsed_s"] == "ci_time"
@@ -161,9 +165,13 @@ def _random(v):
     return ok
 
 
-def _macro(v):
+def _macro(kind):
+    """evade/check/prove.py macro_within on a macro whose worst error of KIND is v, the
+    other kind exact."""
     from evade.check.prove import macro_within
-    return macro_within({"worst_delay": (v, "a[0]->s[0]", "cell_rise")})
+    other = {"delay": "transition", "transition": "delay"}[kind]
+    return lambda v: macro_within({f"worst_{kind}": (v, "a[0]->s[0]", "cell_rise"),
+                                   f"worst_{other}": (0.0, "a[0]->s[0]", "rise_transition")})
 
 
 def _referee(name, table):
@@ -186,8 +194,13 @@ SITES = {
                                ("spec", _spec_row("proof.cells.unseen", "unseen_worst_pct"))],
     ("unseen_cell", "transition"): [("cells unseen", _unseen("transition")),
                                     ("cell check", _arc_check("unseen_cell"))],
-    ("timed_path", "delay"): [("macro proof", _macro), ("path check", _arc_check("timed_path")),
-                              ("spec", _spec_row("proof.macros.w8", "worst_delay_pct"))],
+    ("unseen_macro", "delay"): [("macro proof", _macro("delay")),
+                                ("plant check", _arc_check("unseen_macro")),
+                                ("spec", _spec_row("proof.macros.w8", "worst_delay_pct"))],
+    ("unseen_macro", "transition"): [("macro proof", _macro("transition")),
+                                     ("spec", _spec_row("proof.macros.w8",
+                                                        "worst_transition_pct"))],
+    ("timed_path", "delay"): [("path check", _arc_check("timed_path"))],
     ("shipped_plain", "delay"): [("cells shipped", _shipped("delay", "shipped_plain")),
                                  ("spec", _spec_row("proof.shipped.plain",
                                                       "shipped_median_max_pct"))],
@@ -232,16 +245,9 @@ SITES = {
                                     ("spec", _spec_row("compose.sample",
                                                          "w8_fo1_2_4_p1.referee.worst_pct"))],
     ("composed_referee", "transition"): [("referee", _referee("composed_referee",
-                                                              "fall_transition"))],
-    ("composed_referee_tight", "delay"): [("referee", _referee("composed_referee_tight",
-                                                               "cell_rise")),
-                                          ("spec", _spec_row("compose.driver",
-                                                             "compose.driver_indep_worst_pct"))],
-    ("composed_referee_tight", "transition"): [("referee", _referee("composed_referee_tight",
-                                                                    "rise_transition")),
-                                               ("spec", _spec_row(
-                                                   "compose.driver",
-                                                   "compose.driver_indep_worst_pct"))],
+                                                              "fall_transition")),
+                                         ("spec", _spec_row("compose.driver",
+                                                            "compose.driver_indep_worst_pct"))],
 }
 SITES.update({(k, "layout"): [("spine", _spine(k))] for k in SPINE_CHECKS
               if k != "spef_read_lines"})

@@ -93,12 +93,14 @@ def numbers(arg: str) -> list[float]:
     return [float(x) for x in re.findall(r"[-+0-9.eE]+", arg.replace('"', " "))]
 
 
-def macro_cell(lib_path: Path) -> dict:
-    """The macro's one cell: area, input pin attributes, output pins with their timing
-    groups keyed by related_pin (tables as arrays [slew index, load index])."""
+def macro_cell(lib_path: Path, name: str | None = None) -> dict:
+    """The macro cell NAME (default: the library's one cell) read back from the file: area,
+    input pin attributes, output pins with their timing groups keyed by related_pin (tables
+    as arrays [slew index, load index])."""
     (_, _, lib), = liberty_tree(Path(lib_path).read_text())["groups"]
     tmpl = {n: g for k, n, g in lib["groups"] if k == "lu_table_template"}
-    (cell_name, cell), = [(n, g) for k, n, g in lib["groups"] if k == "cell"]
+    (cell_name, cell), = [(n, g) for k, n, g in lib["groups"] if k == "cell"
+                          and (name is None or n == name)]
     pins = []
     for k, n, g in cell["groups"]:
         if k == "pin":
@@ -723,3 +725,144 @@ def test_plants_fail_the_checks(lib, measured, evidence):
             missed.append(how)
     evidence.record("indep.macro.plants_missed", len(missed))
     assert missed == []
+
+
+# ---- the Liberty files CI writes, read back (case c-7) ----------------------------------------
+# Every Liberty the main job (`make run`) writes holds the composed macros; their tables are
+# held to the composed referee's gate (COMPOSED_REFEREE, 5 %) against this file's own
+# transistor-level runs: on the target arcs (whose worst vector is among VECTORS) the table
+# within it of the worst measured vector on both sides, on every other arc no measured
+# vector above the table by more than RANDOM_EXCESS (a table may hold a worse vector than
+# this file's).
+from evade.spec.gates import COMPOSED_REFEREE  # noqa: E402  (a bound, not code under test)
+
+
+def written_failures(lib, measured) -> list:
+    """(arc, table, grid point, table value, worst measured, why) where the Liberty read back
+    disagrees with the runs; every table type at every grid point of the target arcs."""
+    out = []
+    for (pin, o, t, i, j), vals in sorted(measured["time"].items()):
+        tv = lib["outputs"][o]["timing"][pin][t][i, j]
+        worst = max(vals)[0]
+        where = (f"{pin}->{o}", t, (i, j), tv, worst)
+        if (pin, o) in TARGETS and not COMPOSED_REFEREE.passes((tv - worst) / worst):
+            out.append(where + ("not the worst measured",))
+        elif not RANDOM_EXCESS.passes((worst - tv) / tv):
+            out.append(where + ("below a measured vector",))
+    return out
+
+
+def _main_liberty(main_job) -> Path:
+    from evade.commands.views import _lib_name
+    from evade.kit import Kit
+    return main_job / "views" / "w8" / f"{_lib_name(Kit(), 8)}.lib"
+
+
+def test_written_liberty_at_every_grid_point(lib, measured, main_job, evidence):
+    """Case c-7: the Liberty `make run` wrote, read back from the file (its min-size macro,
+    the circuit of this file's runs), against the independent runs at every grid point of
+    every target arc, all four table types."""
+    from conftest import shared_case
+    case = shared_case("c-7")
+    path = _main_liberty(main_job)
+    assert path.name in case["input"]["liberty"] and case["input"]["cell"] == lib["name"]
+    written = macro_cell(path, lib["name"])
+    assert written["index"] == lib["index"]
+    fails = written_failures(written, measured)
+    checked = {(t, i, j) for (pin, o, t, i, j) in measured["time"] if (pin, o) in TARGETS}
+    evidence.record("indep.macro.written_points", len(checked))
+    evidence.record("indep.macro.written_failures", len(fails))
+    assert checked == {(t, i, j) for t in TABLES for i in range(2) for j in range(2)}
+    assert not fails, fails[:5]
+    # the case's known answers (the checker's own transistor runs) on the arcs measured here:
+    # this file's worst vector within the composed referee's gate of each
+    (slews, loads), = lib["index"]
+    known = 0
+    for e in case["expected"]:
+        pin, o = e["arc"].split("->")
+        for pt in e["points"]:
+            key = (pin, o, e["table"], slews.index(pt["slew_ns"]), loads.index(pt["load_pf"]))
+            if key in measured["time"]:
+                ours = 1e3 * max(measured["time"][key])[0]
+                assert COMPOSED_REFEREE.passes(ours / pt["spice_ps"] - 1), (key, ours, pt)
+                known += 1
+    assert known >= 2, "no known answer of the case on an arc measured here"
+
+
+def test_liberty_transposed_is_caught(lib, measured, main_job, tmp_path, evidence):
+    """Case c-7's plant: a copy of evade/views/writers.py that writes every table transposed
+    (tests/plants.py liberty_transposed) writes the main job's min-size macro again; read back,
+    the same check fails it by value on a named arc and grid point. Fails when it passes."""
+    import json
+    import plants
+    from evade.kit import Kit
+    from evade.views import writers as W
+    c = json.loads((main_job / "views" / "w8" / "data" / f"{lib['name']}.json").read_text())
+    bad = plants.liberty_transposed(Path(W.__file__).read_text())
+    path = tmp_path / "transposed.lib"
+    path.write_text(bad.liberty_text(Kit(), "transposed", [c], True, "test"))
+    fails = written_failures(macro_cell(path, lib["name"]), measured)
+    worst = max(fails, key=lambda f: abs(f[3] / f[4] - 1), default=None)
+    evidence.record("plant.liberty-transposed.caught", int(bool(fails)))
+    evidence.record("plant.liberty-transposed.error_pct",
+                    100 * (worst[3] / worst[4] - 1) if worst else float("nan"))
+    assert fails, "a transposed Liberty passed the check"
+    # off the diagonal: the nominal point (0, 0) and (1, 1) read the same either way
+    assert {f[2] for f in fails} <= {(0, 1), (1, 0)}
+
+
+# ---- case c-1: a legal vector the states method lost -------------------------------------------
+def _libraries_with(cell: str, main_job) -> list[Path]:
+    """Every committed Liberty holding the macro CELL, and the main job's."""
+    out = [_main_liberty(main_job)]
+    for p in sorted(ROOT.glob("samples/**/*.lib")):
+        if f'cell ("{cell}")' in p.read_text():
+            out.append(p)
+    return out
+
+
+def test_case_c1_legal_vector_holds(kit, netlist, main_job, tmp_path, evidence):
+    """Case c-1: its legal vector (a[2] falls 1 -> 0 from a DC-held high, the other inputs as
+    the case gives them) in this file's own deck at the case's points, s[3]'s fall delay
+    against the a[2] -> s[3] cell_fall table, bilinear, of every Liberty with the cell: the
+    committed sample and every library the run writes. Each table at least the case's bound
+    and no more than RANDOM_EXCESS below this run; this run within 2 % of the case's own
+    transistor-level value (two independent decks of one vector)."""
+    from conftest import shared_case
+    from evade.nldm import bilinear
+    case = shared_case("c-1")
+    inp = case["input"]
+    pin, out = inp["related_pin"], inp["pin"]
+    bit = 1 << int(pin[2:-1])
+    assert inp["a_before"] == inp["a_after"] | bit and not inp["a_after"] & bit
+    vec = (pin, inp["a_after"], inp["b"], inp["cin"])
+    assert toggled(*vec)[out] == "rise"          # s[3] rises with a[2]: it falls as a[2] falls
+    hdr = kit_header(kit.path("liberty"))
+    pts = [(e["slew_ns"], e["load_pf"]) for e in case["expected"]]
+    deck, meas = deck_text(kit, hdr, spice_instances(kit, verilog_instances(netlist)), [vec],
+                           [], None, pts)
+    got = run_deck(kit, tmp_path, deck, meas)
+    spice = {}
+    for m, (q, key, oedge) in meas.items():
+        n, o, edge, slew, load, history = key
+        if q == "delay" and o == out and edge == "fall":
+            spice[(slew, load)] = got[m] * 1e12         # ps
+    libs = _libraries_with(inp["cell"], main_job)
+    assert any(p.name == Path(inp["library"]).name for p in libs), libs
+    rows = []
+    for p in libs:
+        arc = macro_cell(p, inp["cell"])["outputs"][out]["timing"][pin]
+        sl, ld = next(iter(macro_cell(p, inp["cell"])["index"]))
+        for e in case["expected"]:
+            tv = 1e3 * bilinear(list(sl), list(ld), arc[inp["table"]], e["slew_ns"],
+                                e["load_pf"])
+            ours = spice[(e["slew_ns"], e["load_pf"])]
+            rows.append((p.name, (e["slew_ns"], e["load_pf"]), tv, ours, e))
+    worst = max((ours - tv) / tv for _, _, tv, ours, _ in rows)
+    evidence.record("case.c1.worst_excess_pct", 100 * worst)
+    for (slew, load), ours in spice.items():
+        e = next(x for x in case["expected"] if (x["slew_ns"], x["load_pf"]) == (slew, load))
+        assert abs(ours / e["spice_ps"] - 1) <= 0.02, (slew, load, ours, e["spice_ps"])
+    bad = [r for r in rows if r[2] < r[4]["table_at_least_ps"]
+           or not RANDOM_EXCESS.passes((r[3] - r[2]) / r[2])]
+    assert not bad, [(n, pt, round(tv, 1), round(ours, 1)) for n, pt, tv, ours, _ in bad]

@@ -1,6 +1,7 @@
 """`make run`, the README's main job, in CI: it runs to the end with nothing beside the
 repository but $PDK_ROOT (the references folder is pointed at nothing), and writes the models
-afresh from ngspice: effort fits, the macro's Liberty, Verilog and SDF."""
+afresh: effort fits from ngspice, the six composed macros' Liberty (each refereed by SPICE
+before it was written), Verilog and SDF, and the adder's datasheet."""
 import json
 
 import pytest
@@ -19,11 +20,14 @@ def test_main_job_writes_models_afresh(main_job, evidence):
     evidence.record("effort.cells_fitted", f["cells_fitted"])
     evidence.record("effort.tau_ps", f["tau_ps"])
     evidence.record("effort.worst_residual_pct", f["worst_residual_pct"])
+    from evade.commands.views import _lib_name
+    from evade.kit import Kit
     views = main_job / "views" / "w8"
-    written = [main_job / "effort_fits.json", views / f"{CELL}.lib", views / f"{CELL}.v",
-               views / f"{CELL}.sdf"]
-    # each written in this run: the decks' logs beside them are this run's ngspice sessions
-    logs = list((views / "spice").rglob("*.log"))
+    written = [main_job / "effort_fits.json", views / f"{_lib_name(Kit(), 8)}.lib",
+               views / f"{CELL}.v", views / f"{CELL}.sdf", views / "knowles_w8_fo1_2_4.md"]
+    # each written in this run: the referee's decks' logs beside them are this run's ngspice
+    # sessions (the composition's OpenSTA logs sit in spice/compose)
+    logs = list((views / "spice" / "referee").rglob("*.log"))
     evidence.record("ci.models_written", sum(p.is_file() and p.stat().st_size > 0
                                              for p in written) if logs else 0)
     assert f["cells_fitted"] == len(DEFAULT_CELLS), f
@@ -38,3 +42,16 @@ def test_main_job_reads_no_references(main_job, monkeypatch):
     monkeypatch.setenv("EVADE_REFERENCES", str(main_job / "nothing"))
     with pytest.raises(EvadeError, match="reference folder not found"):
         choi_table3()
+
+
+def test_main_job_datasheet_says_what_its_liberty_says(main_job):
+    """Case c-4, its first input: the datasheet `make run` writes names the Liberty of the
+    same run and says how table points were chosen in the words of that Liberty's header
+    (the composed engine's, tests/test_datasheet_rule.py check_pair)."""
+    from conftest import shared_case
+    from test_datasheet_rule import check_pair
+    case = shared_case("c-4")
+    (made,) = [i for i in case["input"] if i["run"] == "make run"]
+    sheet, lib = (main_job.parent / made[k] for k in ("datasheet", "liberty"))
+    says = check_pair(sheet, lib)
+    assert "electrical state classes, no screening" in says

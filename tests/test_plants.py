@@ -9,6 +9,7 @@ the number of such arcs, and plant.NAME.error_pct, the largest planted |error| a
 (else, for a miss, among the arcs whose check the clean artifact passes)."""
 import json
 import math
+import re
 import shutil
 from pathlib import Path
 
@@ -20,9 +21,6 @@ from evade.check import prove as P
 
 FITS = CASES / "effort_fits_sky130A_hd_tt.json"
 SAMPLE = ROOT / "samples" / "knowles_w8_fo1_2_4_p1"
-# written by `evade cells a21oi_1 inv_1 o21ai_1` (10x10 tables) and committed: its a21oi_1 and
-# o21ai_1 sessions took 978 s and 967 s here (tests/cases/plants/README.md)
-CELL_LIB = CASES / "plants" / "sky130_fd_sc_hd_tt_evade_a21oi.lib"
 
 
 def _pairs(clean, planted):
@@ -117,12 +115,9 @@ def fits():
     return load_fits(FITS)
 
 
-def _three_path(kit, fits, point, workdir, stages=(), edit=None):
-    plan, st = P.three_path_plan(kit, fits, PL_FO, point, workdir, stages=stages)
-    if edit:
-        plan.session.deck = edit(plan.session.deck)
-    values = P.run_three_path(kit, plan)
-    return P.path_delays(plan, values), st, values
+def _three_path(kit, fits, point, workdir):
+    plan = P.three_path_plan(kit, fits, PL_FO, point, workdir)
+    return P.path_delays(plan, P.run_three_path(kit, plan))
 
 
 PL_FO = (1, 2, 4)        # the 8-bit Ladner-Fischer adder: Path 1 runs through C2_4_G
@@ -133,8 +128,8 @@ def test_s_row_factor_is_caught(kit, fits, tmp_path, evidence):
     three-path delay against the claimed point's."""
     claimed = ("min delay", (4, 4))
     wrong = (claimed[0], PL.s_row_factor_one(claimed[1]))
-    ref, _, _ = _three_path(kit, fits, claimed, tmp_path / "claimed")
-    got, _, _ = _three_path(kit, fits, wrong, tmp_path / "planted")
+    ref = _three_path(kit, fits, claimed, tmp_path / "claimed")
+    got = _three_path(kit, fits, wrong, tmp_path / "planted")
     # the clean artifact is the reference itself here (error 0 by construction); the planted
     # one claims the same point
     what = "8-bit (1,2,4) point min delay s=(4,4)"
@@ -146,52 +141,57 @@ def test_s_row_factor_is_caught(kit, fits, tmp_path, evidence):
     _assert_caught(clean, planted)
 
 
-def test_a21oi_nmos_length_x2(kit, fits, tmp_path, evidence):
-    """The specification's a21oi fault: the A2 (cin-side) NMOS of the a21oi_1 at C2_4_G on
-    Path 1 of the 8-bit (1,2,4) adder at minimum size with DOUBLED channel length. Checked
-    two ways in the same three-path deck: the Path 1 delay against the clean deck's
-    (timed-path gate, 10 %), and C2_4_G's own stage delay against our cell library's
-    a21oi_1 A2 table at the measured input slew and the stage's load (unseen-cell gate, 5 %).
+# the random legal vectors per arc of the a21oi check: case c-2's count, a fixed seed
+A21OI_RANDOM, A21OI_SEED = 4, 2
 
-    A LISTED MISS (spec row plant.a21oi-nmos-length stays unmet): no check catches x2, so
-    this test records caught = 0 and does not fail on it. Measured (ngspice 45, 2026-12-18):
-    - Path 1: fall 540.7 -> 588.9 ps (+8.9 %), rise 586.0 -> 597.5 ps (+2.0 %): inside 10 %.
-    - Stage C2_4_G against the a21oi_1 table (tests/cases/plants/): on the CLEAN circuit
-      Y fall 118.74 ps in the deck against 126.99 ps from the table at slew 0.1716 ns, load
-      0.01007 pF (+6.95 %, outside 5 %), Y rise 239.49 against 233.92 ps (-2.09 %). The check
-      fails the clean circuit on the edge the fault slows, so it cannot tell the fault
-      apart: planted Y fall 146.58 against 130.02 ps (-11.30 %), Y rise 246.99 against
-      235.73 ps (-4.23 %). Not interpolation: a21oi_1 alone in the cell deck at exactly
-      (0.1716 ns, 0.01007 pF) gives 127.97 ps (table -0.8 %); the in-deck stage, driven by
-      the o21ai_1 edge and loading real gate inputs, is 7.2 % faster than the ramp into a
-      lumped capacitor the table is measured with.
-    """
-    point = ("min size", (1, 1))
-    inst = PL.A21OI_INSTANCE
-    ref, st_c, val_c = _three_path(kit, fits, point, tmp_path / "clean", stages=(inst,))
-    got, st_p, val_p = _three_path(kit, fits, point, tmp_path / "planted", stages=(inst,),
-                                   edit=lambda d: PL.a21oi_nmos_length_x2(kit, d))
-    assert st_c[inst].pin == PL.A21OI_PIN
-    what = "8-bit (1,2,4) point min size s=(1,1)"
-    path_clean = P.path_checks(ref, ref, what)     # the reference itself (error 0)
-    path_planted = P.path_checks(ref, got, what)
-    stage_clean = P.stage_checks(kit, st_c[inst], val_c, CELL_LIB)
-    stage_planted = P.stage_checks(kit, st_p[inst], val_p, CELL_LIB)
-    print(_lines(path_clean, path_planted, stage_clean, stage_planted))
-    clean, planted = path_clean + stage_clean, path_planted + stage_planted
-    _record(evidence, "a21oi-nmos-length", clean, planted)
-    for key, checks in (("stage_clean", stage_clean), ("stage_planted", stage_planted)):
-        worst = max(checks, key=lambda c: abs(c.error))
-        evidence.record(f"plant.a21oi-nmos-length.{key}_error_pct", 100 * worst.error)
-    # every run gave values (a failed run raises, naming deck, arc and point)
+
+def test_a21oi_nmos_length_x2(kit, tmp_path, evidence):
+    """The specification's a21oi fault, as case c-2 runs it: the A2 (cin-side) NMOS of the
+    a21oi_1 at C2_4_G on Path 1 of the 8-bit (1,2,4) adder at minimum size with DOUBLED
+    channel length (tests/plants.py a21oi_nmos_length_x2, on a copy of every deck). The check
+    is the product's for macro arcs at a point their tables never saw (evade/check/prove.py
+    point_checks, the 5 % gate of issue 37): the committed sample macro's arcs of the case,
+    bilinear at the case's slew and load, against the largest of whole-adder transistor runs
+    (each input edge from its DC operating point) under the sample's own worst vectors of
+    those arcs and A21OI_RANDOM random legal vectors per arc, the same vectors for the clean
+    and the planted netlist. The clean netlist within the gate on every arc and table, the
+    planted one outside it on one of the case's arcs; fails when the fault passes."""
+    from conftest import shared_case
+    from evade.knowles import build_adder
+    from evade.sizing.model import SIZE_IN
+    from evade.spice import run_pool, spiceinit_text
+    case = shared_case("c-2")
+    data = json.loads(SAMPLE.with_suffix(".json").read_text())
+    assert case["input"]["instance"] == "X" + PL.A21OI_INSTANCE
+    assert Path(case["input"]["library"]).stem == SAMPLE.name == case["input"]["cell"]
+    adder = build_adder(tuple(data["fo"]), tuple(data["s"]), size_in=SIZE_IN)
+    arcs = sorted({e["arc"] for e in case["expected"]})
+    slew, load = case["input"]["slew_ns"], case["input"]["load_pf"]
+    # a point the tables never saw: strictly inside the grid on both axes
+    assert data["slews"][0] < slew < data["slews"][-1] and data["loads"][0] < load < \
+        data["loads"][-1]
+    vecs = P.point_vectors(adder, data, arcs, A21OI_RANDOM, A21OI_SEED)
+    plans = {tag: P.point_plans(kit, adder, data["cell"], data["point"], vecs, slew, load,
+                                tmp_path / tag, part=tag) for tag in ("clean", "planted")}
+    for pl in plans["planted"]:
+        pl.session.deck = PL.a21oi_nmos_length_x2(kit, pl.session.deck)
+    res = run_pool([pl.session for ps in plans.values() for pl in ps], spiceinit_text(kit),
+                   progress=False)
+    clean, planted = (P.point_checks(kit, data, plans[tag], res, arcs)
+                      for tag in ("clean", "planted"))
+    print(_lines(clean, planted))
+    got = _record(evidence, "a21oi-nmos-length", clean, planted)
+    evidence.record("plant.a21oi-nmos-length.clean_error_pct",
+                    100 * max((c.error for c in clean), key=abs))
     assert all(math.isfinite(c.reference) and math.isfinite(c.measured)
                for c in clean + planted), _lines(clean, planted)
-    _assert_clean(path_clean)
-    # the plant took effect: the stage's pull-down (Y fall, through the A2 NMOS) is slower
-    fall = [(c, p) for c, p in _pairs(stage_clean, stage_planted) if c.arc.endswith("Y fall")]
-    assert len(fall) == 1 and fall[0][1].reference > fall[0][0].reference, \
-        _lines(stage_clean, stage_planted)
-    # caught or not is recorded above, not asserted: x2 is a listed miss (docstring)
+    # the case's arcs and tables are among the checks, both netlists
+    named = {(e["arc"], e["table"]) for e in case["expected"]}
+    assert named <= {tuple(c.arc.split(" ")[1:]) for c in clean}
+    _assert_clean(clean)
+    _assert_caught(clean, planted)
+    # the plant took effect where it must: a case arc's delay slower on the planted netlist
+    assert any(tuple(p.arc.split(" ")[1:]) in named for p in got), _lines(clean, planted)
 
 
 # ---- cell tables: ours against ngspice at unseen points on a planted inv_1 ----------------
@@ -217,10 +217,24 @@ def test_transistor_length_is_caught(kit, tmp_path, evidence):
 
 
 def test_every_plant_has_a_test():
-    """NAMES (tests/plants.py) lists every plant this file or the composed sample's tests
-    (tests/test_compose_sample.py, read for its plant names) test, and no other."""
-    tested = set(LIBERTY_PLANTS) | {"s-row-factor", "a21oi-nmos-length", "transistor-length"}
-    compose_text = (Path(__file__).parent / "test_compose_sample.py").read_text()
-    composed = {n for n in PL.NAMES if n.startswith("compose-")}
-    assert composed and all(f'("{n}", ' in compose_text for n in composed), composed
-    assert tested | composed == set(PL.NAMES)
+    """NAMES (tests/plants.py) lists every plant the specification names (rows plant.*), and
+    each row's `test` is a test function of its file that applies a deliberate test bug of
+    tests/plants.py (a function of that module the test calls)."""
+    import ast
+    from evade.spec.unmet import load_spec
+    rows = {r["id"].removeprefix("plant."): r for r in load_spec() if r["id"].startswith("plant.")}
+    assert set(rows) == set(PL.NAMES)
+    bugs = {n for n, f in vars(PL).items() if callable(f) and (f.__doc__ or "").startswith(
+        "Deliberate test bug:")}
+    for name, r in rows.items():
+        file, _, func = r["test"].partition("::")
+        func = func.split("[")[0]
+        src = (ROOT / file).read_text()
+        tree = ast.parse(src)
+        (fn,) = [n for n in ast.walk(tree) if isinstance(n, ast.FunctionDef) and n.name == func]
+        used = {n.id for n in ast.walk(fn) if isinstance(n, ast.Name)}
+        # the function's own text, and the module-level tables it reads (LIBERTY_PLANTS)
+        text = ast.get_source_segment(src, fn) + "".join(
+            ast.get_source_segment(src, n) for n in tree.body if isinstance(n, ast.Assign)
+            and any(isinstance(x, ast.Name) and x.id in used for x in n.targets))
+        assert any(re.search(rf"\b(PL|plants)\.{b}\b", text) for b in bugs), (name, r["test"])

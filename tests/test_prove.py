@@ -1,9 +1,11 @@
 """The committed sample macro's tables at a slew/load point they never saw, against a fresh
 transistor-level run of the whole adder (runs ngspice).
 
-CI proves the arcs of a fixed list of launches, every kept vector of each (the whole sample,
-97 arcs over 131 whole-adder copies, took 1,204 s of CI's two cores at 17f1814, a third of
-its hour); `evade prove` proves every arc of a family (reports/proof.md)."""
+CI proves the arcs of a fixed list of launches, under every vector of each that some table
+point of the sample takes its value from (evade/check/prove.py table_vectors; the whole
+sample under every kept vector, 97 arcs over 131 whole-adder copies, took 1,204 s of CI's two
+cores at 17f1814, a third of its hour); `evade prove` proves every arc of a family
+(reports/proof.md)."""
 import json
 import shutil
 from pathlib import Path

@@ -57,7 +57,7 @@ def test_spec_covers_the_whole_specification():
     bound = {r["id"]: {c["figure"] if isinstance(c["figure"], str) else c["figure"][0]:
                        c.get("max", c.get("min")) for c in r["check"]} for r in rows}
     assert bound["proof.cells.unseen"]["unseen_worst_pct"] == 5.0
-    assert bound["proof.macros.w8"]["worst_delay_pct"] == 10.0
+    assert bound["proof.macros.w8"]["worst_delay_pct"] == 5.0    # issue 37: not the 10 % of paths
     assert bound["proof.shipped.plain"]["shipped_median_max_pct"] == 25.0
     assert bound["proof.shipped.extracted"]["shipped_median_max_pct"] == 10.0
     assert bound["ci.time"]["elapsed_s"] == 3600 and bound["ci.time"]["cores"] == 2
@@ -159,6 +159,53 @@ def test_unmet_rows_and_their_figures(tmp_path):
     r = _unmet("--spec", spec, "--tests", tests_json, "--strict")
     assert r.returncode == 1 and "no release" in r.stderr
     del met_only
+
+
+def test_accuracy_gates_fail_ci(tmp_path):
+    """Issue 35: a figure of this run judged by an accuracy gate (evade/spec/gates.py
+    `accuracy`) that misses it, or is missing, makes `evade unmet` (the last step of
+    .ci/run) exit non-zero, naming the row; one such row among rows that pass is enough, on
+    each side of a two-sided gate and for a one-sided one. Rows that are only unmet (a report's
+    figure, a bound of its own, a miss a check must catch, a row not built) leave it at 0."""
+    from conftest import shared_case
+    assert shared_case("c-6")["expected"]["accuracy_rows_fail_ci"] is True
+    head = git_state()["commit"]
+    reports = tmp_path / "reports"
+    reports.mkdir()
+    (reports / "long.summary.json").write_text(json.dumps(
+        {"commit": head, "code_dirty": False, "figures": {"w_pct": 6.0}}))
+    tests_json = tmp_path / "tests.json"
+    figs = {"in_pct": 4.99, "over_pct": 5.01, "under_pct": -5.01, "excess_pct": 5.01,
+            "count": 1, "caught_pct": 4.0}
+    tests_json.write_text(json.dumps({"commit": head, "figures": {
+        k: {"value": v} for k, v in figs.items()}}))
+    ok = [_row("inside", "test", [{"figure": "in_pct", "gate": "unseen_macro"}]),
+          _row("report", "report:long", [{"figure": "w_pct", "gate": "unseen_macro"}]),
+          _row("own_bound", "test", [{"figure": "count", "max": 0}]),
+          _row("past", "test", [{"figure": "caught_pct", "gate": "random_excess",
+                                 "past": True}]),
+          _row("unbuilt", "report:absent", [{"figure": "w_pct", "gate": "unseen_cell"}],
+               built=False)]
+    bad = {"over": [{"figure": "over_pct", "gate": "unseen_macro"}],
+           "under": [{"figure": "under_pct", "gate": "composed_referee"}],
+           "excess": [{"figure": "excess_pct", "gate": "random_excess"}],
+           "missing": [{"figure": "nowhere_pct", "gate": "unseen_cell"}]}
+
+    def run(rows):
+        spec = _write_spec(tmp_path / "spec.toml", rows)
+        return subprocess.run([sys.executable, "-c", (
+            "import sys; from evade.spec import evidence as E; "
+            f"E.REPORTS = __import__('pathlib').Path({str(reports)!r}); "
+            "from evade.cli import main; main(sys.argv[1:])"), "unmet", "--spec", str(spec),
+            "--tests", str(tests_json)], capture_output=True, text=True, cwd=ROOT)
+    r = run(ok)
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert "unmet: 4 of 5 rows" in r.stdout and "MISSED" not in r.stdout
+    for name, chk in bad.items():
+        r = run(ok + [_row(name, "test", chk)])
+        assert r.returncode != 0, (name, r.stdout)
+        assert f"accuracy gate(s) missed by this run: {name}" in r.stderr, r.stderr
+        assert any(ln.split()[:2] == ["MISSED", name] for ln in r.stdout.splitlines())
 
 
 # ---- the release guard -------------------------------------------------------------------

@@ -1,10 +1,11 @@
 """Macro views (issue 7): Liberty/Verilog/SDF of a characterised 8-bit adder, checked by
 OpenSTA, Yosys and Icarus, and a failed measurement named in full.
 
-The ngspice run is the main job's (`make run`, conftest.main_job): one 8-bit adder (fo 1,2,4)
-at its min-size point on the 2x2 `ci` grid (~600 core-seconds measured on a loaded 8-core
-machine; EVADE_JOBS sets the sessions). The committed sample (samples/) is checked by the same
-readers without ngspice. A missing reader or simulator fails these tests.
+The macros are the main job's (`make run`, conftest.main_job): the 8-bit (1,2,4) adder's six
+points composed over our per-state cell libraries on the 2x2 `ci` grid, each refereed by SPICE
+before it was written; these tests read its min-size macro from the family's Liberty. The
+committed sample (samples/) is checked by the same readers without ngspice. A missing reader or
+simulator fails these tests.
 """
 from __future__ import annotations
 
@@ -32,10 +33,17 @@ def _adder(c):
 
 @pytest.fixture(scope="module")
 def characterised(main_job):
-    """`evade characterise` as the main job ran it (`make run`), on the ci grid."""
+    """The min-size macro as the main job wrote it (`make run`: `evade family`, ci grid)."""
     folder = main_job / "views" / "w8"
     c = json.loads((folder / "data" / f"{CELL}.json").read_text())
     return folder, c
+
+
+def _family_lib(folder: Path) -> Path:
+    """The one Liberty `evade family` writes for the family and corner."""
+    from evade.commands.views import _lib_name
+    from evade.kit import Kit
+    return folder / f"{_lib_name(Kit(), 8)}.lib"
 
 
 def _sample():
@@ -165,7 +173,7 @@ def test_sample_function(tmp_path, evidence):
 
 def test_characterise_readers(characterised, tmp_path, evidence):
     folder, c = characterised
-    lib = folder / f"{c['cell']}.lib"
+    lib = _family_lib(folder)
     assert len(c["arcs"]) == 97
     _check_sta(folder, c, lib, tmp_path, evidence, "macro")
     _check_yosys(folder, c, lib, tmp_path, evidence, "macro")
@@ -335,25 +343,41 @@ def _instances(text: str, subckt_prefix: str = "") -> dict:
     return out
 
 
+def _verilog_instances(text: str) -> dict:
+    """{instance: (cell, {pin: net})} of a structural Verilog (power pins left out)."""
+    text = re.sub(r"`ifdef USE_POWER_PINS.*?`endif", " ", text, flags=re.S)
+    return {name: (cell, dict(re.findall(r"\.(\w+)\s*\(\s*([^)\s]+)\s*\)", body)))
+            for cell, name, body in re.findall(r"^\s*(\w+__\w+)\s+(\w+)\s*\((.*?)\);",
+                                                text, re.M | re.S)}
+
+
 def test_netlist_point_is_the_characterised_circuit(characterised, main_job, tmp_path,
                                                      evidence):
-    """`evade netlist 8 1,2,4 --point p1` writes the circuit the macro was characterised on:
-    every instance of every deck the characteriser ran (cone copies) is in it with the same
-    cell and nets (a deck may tie a net outside its cone to a rail), and every instance of it
-    was simulated."""
+    """`evade netlist 8 1,2,4 --point p1` writes the circuit the macro was made from: the
+    Verilog its composition timed (OpenSTA over the whole netlist) has every instance of it,
+    and no other, with the same cell (a driver-waveform cell, named with
+    evade/views/compose.py DRIVEN_SUFFIX, stands for its kit cell) and the same nets; and
+    every instance of every SPICE deck its referee ran (cone copies) is in it with the same
+    cell and nets (a deck may tie a net outside its cone to a rail)."""
     import subprocess
+    from evade.views.compose import DRIVEN_SUFFIX
     folder, c = characterised
     r = subprocess.run([str(ROOT / ".venv" / "bin" / "evade"), "netlist", "8", "1,2,4",
                         "--point", POINT, "--fits", str(main_job / "effort_fits.json"),
                         "--out", str(tmp_path)], capture_output=True, text=True)
     assert r.returncode == 0, r.stdout + r.stderr
+    bad = []
+    ours = _verilog_instances((tmp_path / f"{CELL}.v").read_text())
+    (timed,) = (folder / "spice" / "compose" / CELL).glob("*.v")
+    got = {k: (cell.removesuffix(DRIVEN_SUFFIX), pins)
+           for k, (cell, pins) in _verilog_instances(timed.read_text()).items()}
+    bad += [f"{k}: netlist {ours.get(k)}, composition {got.get(k)}"
+            for k in sorted(set(ours) | set(got)) if ours.get(k) != got.get(k)]
     net = {k: v[0] for k, v in _instances((tmp_path / f"{CELL}.sp").read_text()).items()}
-    decks = sorted((folder / "spice").glob(f"{CELL}_*/*.sp"))
-    assert decks
-    seen, bad = set(), []
+    decks = sorted((folder / "spice" / "referee").glob(f"{CELL}_*/*.sp"))
+    assert decks and len(ours) == 65
     for deck in decks:
         for inst, copies in _instances(deck.read_text(), f"{CELL}_c").items():
-            seen.add(inst)
             if inst not in net:
                 bad.append(f"{deck.name}: {inst} is not in the netlist")
                 continue
@@ -363,7 +387,6 @@ def test_netlist_point_is_the_characterised_circuit(characterised, main_job, tmp
                         a != b and a not in ("VPWR", "VGND") for a, b in zip(got_nets, nets)):
                     bad.append(f"{deck.name}: {inst} {got_cell} {got_nets}, netlist {cell} "
                                f"{nets}")
-    bad += [f"{inst} never simulated" for inst in sorted(set(net) - seen)]
     evidence.record("netlist.point_mismatches", len(bad))
     assert not bad, bad[:5]
     # level 0 at the method's size_in: the kit's _2 cells, not the _1 of build_adder's default
@@ -410,9 +433,11 @@ def test_opensta_checks_the_characterised_limits(characterised, tmp_path, limit,
     import subprocess
     from evade.views.check import top_text
     from evade.views.writers import SDF_DESIGN
+    from evade.views.compose import cell_blocks
     folder, c = characterised
-    lib = folder / f"{CELL}.lib"
-    text = lib.read_text()
+    lib = _family_lib(folder)
+    a, b = cell_blocks(lib.read_text())[CELL]
+    text = lib.read_text()[a:b]         # this macro's cell group of the family's Liberty
     stated = {k: {float(v) for v in re.findall(rf"\b{k} : ([0-9.eE+-]+);", text)}
               for k in ("max_transition", "max_capacitance")}
     assert stated == {"max_transition": {max(c["slews"])},

@@ -242,12 +242,12 @@ def in_circuit(kit, tmp_path_factory):
 
 def test_driven_tables_against_a_cell_driven_cell(kit, in_circuit, evidence):
     """inv_1 driven by a21oi_1 in its own deck, against the inv_1 tables at the in-circuit
-    slew and load (bilinear lookup): the driver-waveform library within 5 % (the tight
-    referee bound) in delay and transition on both output edges. The ramp library's error on
+    slew and load (bilinear lookup): the driver-waveform library within the composed
+    referee's bound (5 %) in delay and transition on both output edges. The ramp library's error on
     the same points is recorded beside it (the study measured -15 to -16 % in transition
     here)."""
     from evade.nldm import bilinear
-    from evade.spec.gates import COMPOSED_REFEREE_TIGHT
+    from evade.spec.gates import COMPOSED_REFEREE
     libs = {"driven": ROOT / "libraries" / kit.name / "driver" /
             "sky130_fd_sc_hd_tt_evade_states.lib",
             "ramp": ROOT / "libraries" / kit.name / "sky130_fd_sc_hd_tt_evade_states.lib"}
@@ -265,7 +265,7 @@ def test_driven_tables_against_a_cell_driven_cell(kit, in_circuit, evidence):
     evidence.record("compose.driver_indep_ramp_worst_pct", 100 * worst["ramp"][0])
     # every point read off a table, not clamped to its edge: the slews are inside its index
     assert all(0.01 < m["slew"] < 1.5 for m in in_circuit.values())
-    assert all(COMPOSED_REFEREE_TIGHT.passes(e) for e, _ in errs["driven"]), errs["driven"]
+    assert all(COMPOSED_REFEREE.passes(e) for e, _ in errs["driven"]), errs["driven"]
 
 
 # ---- which instances, which library ------------------------------------------------------------

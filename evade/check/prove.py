@@ -1,6 +1,6 @@
 """Proof of the macros: their NLDM tables at slew/load points the tables never saw, against
-direct transistor runs of the whole adder, under the vectors the tables were measured on and
-under random legal sensitising vectors (`evade prove --random N --seed S`)."""
+direct transistor runs of the whole adder, under the vectors the tables hold and under random
+legal sensitising vectors (`evade prove --random N --seed S`)."""
 from __future__ import annotations
 
 import json
@@ -14,7 +14,7 @@ import numpy as np
 from evade import EvadeError
 from evade.cells.validate import worst_item, worst_of
 from evade.nldm import bilinear   # the same lookup the cell proof uses
-from evade.spec.gates import GATES, RANDOM_EXCESS, TIMED_PATH, UNSEEN_CELL
+from evade.spec.gates import GATES, RANDOM_EXCESS, TIMED_PATH, UNSEEN_CELL, UNSEEN_MACRO
 
 # whole-adder copies per session at the unseen points: the worst-over-states tables hold
 # several times the classic 34 vectors, and four copies share one model load (~0.4 GB each
@@ -35,6 +35,7 @@ def macro_unseen(kit, fits, width: int, views: Path, workdir: Path, jobs=None, f
     arcs launched from these inputs (every vector of each), default all."""
     from evade.views import deck as D
     from evade.views import run as VR
+    from evade.views.writers import made_by
     items = VR.items_of(VR.family(kit, fits, width, fos), points)
     data = {}
     for it in items:
@@ -47,8 +48,7 @@ def macro_unseen(kit, fits, width: int, views: Path, workdir: Path, jobs=None, f
         # the whole adder in every copy (cone=False): the proof shares no reduction with the
         # tables it checks (the cone itself is checked by `evade cone-check`)
         c = data[it.cell]
-        vecs = VR.vectors_of(it.adder, c["vectors"]) if "vectors" in c else \
-            VR.classic_vectors(it.adder)
+        vecs = table_vectors(it.adder, c)
         if pins is not None:
             vecs = [v for v in vecs if v.pin in pins]
             if {v.pin for v in vecs} != set(pins):
@@ -80,16 +80,33 @@ def macro_unseen(kit, fits, width: int, views: Path, workdir: Path, jobs=None, f
             worst = max(delay, key=lambda e: abs(e[0]))
             worst_t = max((e for e in errs if not e[2].startswith("cell_")),
                           key=lambda e: abs(e[0]))
+            engine, kind = made_by(c)
             out[it.cell] = {"points": len(errs), "worst_delay": worst,
-                            "worst_transition": worst_t,
+                            "worst_transition": worst_t, "made": f"{engine}, {kind}",
+                            "vectors": len(table_vectors(it.adder, c)),
                             "median_delay": float(np.median([abs(e[0]) for e in delay])),
                             "shared": len(its) > 1}
     return {"macros": out, "wall_s": wall, "sessions": sessions}
 
 
+def table_vectors(adder, c: dict) -> list:
+    """The vectors a macro's tables hold: those some table point of some arc takes its value
+    from (`worst_vector`), of the vectors it recorded. The others were run and lay below every
+    table point (a composed macro records every candidate, some 2,000 at 8 bits)."""
+    from evade.views import run as VR
+    if "vectors" not in c:          # a macro of before the vectors were recorded: the classic
+        return VR.classic_vectors(adder)
+    held = {(arc.split("->")[0], int(x)) for arc, tabs in c["arcs"].items() for t in TABLES
+            for row in tabs["worst_vector"][t] for x in row}
+    return [v for v in VR.vectors_of(adder, c["vectors"]) if (v.pin, v.variant) in held]
+
+
 def macro_within(m: dict) -> bool:
-    """A macro's worst signed delay error at unseen points within the timed-path gate."""
-    return TIMED_PATH.passes(m["worst_delay"][0])
+    """A macro's worst signed delay and transition errors at unseen points within the gate
+    of macro arcs at points the tables never saw (5 %, not the 10 % of whole timed paths:
+    issue 37)."""
+    return UNSEEN_MACRO.passes(m["worst_delay"][0]) and \
+        UNSEEN_MACRO.passes(m["worst_transition"][0])
 
 
 # ---- random legal sensitising vectors (issue 16) ------------------------------------------
@@ -202,6 +219,70 @@ def macro_random(kit, fits, width: int, views: Path, workdir: Path, n: int, seed
         for it in its:
             out[it.cell] = dict(summ, shared=len(its) > 1)
     return {"macros": out, "wall_s": wall, "sessions": len(sessions), "n": n, "seed": seed}
+
+
+# ---- one point off the grid: the tables' own worst vectors and random legal ones -------------
+def point_vectors(adder, data: dict, arcs, n_random: int, seed: int) -> list:
+    """Per arc of ARCS, the macro's own vectors its tables hold at some grid point (their
+    `worst_vector`) and N_RANDOM legal vectors drawn uniformly over every (a, b, cin) whose
+    toggle of the arc's input toggles its output (fixed SEED); each vector once."""
+    from evade.views.run import vectors_of
+    from evade.views.states import _packed, draw_arc_vectors, make_vector
+    rng = np.random.default_rng(seed)
+    own = {(v.pin, v.variant): v for v in vectors_of(adder, data["vectors"])}
+    out, seen, top = [], set(), {}
+    for v in own.values():
+        top[v.pin] = max(top.get(v.pin, -1), v.variant)
+    for arc in arcs:
+        pin, o = arc.split("->")
+        worst = {int(x) for t in TABLES for row in data["arcs"][arc]["worst_vector"][t]
+                 for x in row}
+        chosen = [own[(pin, x)] for x in sorted(worst)]
+        for packed in draw_arc_vectors(adder.width, pin, o, n_random, rng):
+            top[pin] += 1
+            chosen.append(make_vector(adder, pin, top[pin], int(packed)))
+        for v in chosen:
+            key = (v.pin, _packed(v, adder.width))
+            if key not in seen:
+                seen.add(key)
+                out.append(v)
+    return out
+
+
+def point_plans(kit, adder, cell: str, point: str, vecs, slew: float, load: float,
+                workdir: Path, part: str = "point") -> list:
+    """Whole-adder copies of VECS at one (slew, load) point, RANDOM_COPIES to a session, each
+    input edge from the vector's DC operating point (as a table promises an edge)."""
+    from evade.views import deck as D
+    return [D.build_plan(kit, adder, cell, point, workdir, (slew,), (load,),
+                         vecs=vecs[i:i + RANDOM_COPIES], name=f"{cell}_{part}{i // RANDOM_COPIES}",
+                         capacitance=False, cone=False, settled=True)
+            for i in range(0, len(vecs), RANDOM_COPIES)]
+
+
+def point_checks(kit, data: dict, plans, results, arcs, what: str = "") -> list:
+    """Per arc of ARCS and table, the macro's table interpolated (bilinear, evade/nldm.py) at
+    the plans' one point against the largest ngspice value over the vectors that switch it
+    there: one ArcCheck each, the gate of macro arcs at points the tables never saw. A table
+    no vector measured is an error naming it."""
+    from evade.views import deck as D
+    raw, _ = D.measured([(pl, results[pl.session.name].values) for pl in plans], kit)
+    slew, load = plans[0].slews[0], plans[0].loads[0]
+    ps = kit.conventions.time_unit * 1e12
+    out = []
+    for arc in arcs:
+        pin, o = arc.split("->")
+        for t in TABLES:
+            per = raw.get((pin, o), {}).get(t, {})
+            vals = [float(x[0, 0]) for x in per.values()]
+            if not vals or not all(math.isfinite(x) for x in vals):
+                raise EvadeError(f"{data['cell']} {arc} {t} at slew {slew:g}, load {load:g}: "
+                                 f"not measured")
+            table = bilinear(data["slews"], data["loads"], data["arcs"][arc][t], slew, load)
+            out.append(ArcCheck("macro at unseen point", f"{what}{data['cell']} {arc} {t}",
+                                max(vals) * ps, table * ps, UNSEEN_MACRO.name,
+                                where=f"slew {slew:g}, load {load:g}, {len(vals)} vectors"))
+    return out
 
 
 # ---- checks of one artifact against its reference --------------------------------------------
@@ -333,102 +414,15 @@ def most_asymmetric_arc(data: dict) -> tuple[str, str]:
     return best[1], best[2]
 
 
-# -- three-path SPICE decks: path delays and one cell's stage on the path ----------------------
-@dataclass
-class Stage:
-    """One cell instance on a three-path route, measured inside the same deck."""
-    instance: str       # graph node, e.g. C2_4_G
-    cell: str           # full cell name
-    pin: str            # input pin the route enters by
-    in_net: str         # deck nodes
-    out_net: str
-    edges: dict         # launch edge -> (input edge, output edge)
-    loads: list         # [(full cell name, pin)] on the output net inside the adder
-    out_load_ff: float  # primary-output load capacitors on the output net (fF)
-    ids: dict           # (launch edge, "delay" | "slew" | "transition") -> measurement id
-    point: str
-
-
-def three_path_plan(kit, fits, fo, point: tuple, workdir: Path, path: int = 1,
-                    stages=()):
-    """The three-path deck of adder `fo` at one sizing point (name, s), Path `path` only, with
-    the stage delay, input slew and output transition of each named cell instance on the
-    route measured in the same transient. Returns (plan, {instance: Stage})."""
-    from evade.decks.build import plan_adder, snet
-    from evade.decks.vectors import sensitise
-    from evade.knowles import build_adder
-    from evade.sizing.model import SIZE_IN, CellModels
-    from evade.spice.meas import delay_line, transition_line
+# -- three-path SPICE decks: path delays ---------------------------------------------------------
+def three_path_plan(kit, fits, fo, point: tuple, workdir: Path, path: int = 1):
+    """The three-path deck of adder `fo` at one sizing point (name, s), Path `path` only."""
+    from evade.decks.build import plan_adder
+    from evade.sizing.model import CellModels
     models = CellModels.from_fits(fits, kit)
     pl = plan_adder(kit, models, fo, [point], paths=(path,), whole=False)
     pl.set_workdir(Path(workdir))
-    out = {}
-    if not stages:
-        return pl, out
-    conv = kit.conventions
-    (gi, w), routes = next(iter(pl.path_routes.items()))
-    if len(routes) != 1:
-        raise EvadeError(f"{pl.adder} path {path}: {len(routes)} routes; a stage needs one")
-    route, _ = routes[0]
-    tag = f"p{gi}_{w}_0"
-    ad = build_adder(fo, point[1], size_in=SIZE_IN)
-    g = ad.graph
-    _, v0, v1 = sensitise(ad, route, f"{pl.adder} path {path}")
-    deck = pl.session.deck
-    lines, saves = [], set()
-    where = f"{pl.adder} point {point[0]} s=({','.join(map(str, point[1]))}) path {path}"
-    for inst in stages:
-        if inst not in route[1:]:
-            raise EvadeError(f"{where}: {inst} is not on the route {' > '.join(route)}")
-        prev = route[route.index(inst) - 1]
-        d = g.nodes[inst]
-        prev_net = prev if g.nodes[prev]["kind"] == "in" else g.nodes[prev]["out_net"]
-        pins = [p for p, n in d["pins"].items() if n == prev_net and p != d["out_pin"]]
-        if len(pins) != 1:
-            raise EvadeError(f"{where}: {inst} takes {prev_net} on pins {pins}, not one")
-        in_net = f"{tag}_in" if g.nodes[prev]["kind"] == "in" else f"{tag}_{snet(prev_net)}"
-        out_net = f"{tag}_{snet(d['out_net'])}"
-        loads, out_ff = [], 0.0
-        for _, dst in g.out_edges(inst):
-            dd = g.nodes[dst]
-            if dd["kind"] == "cell":
-                if f"X{tag}_{dst} " not in deck:
-                    raise EvadeError(f"{where}: load {dst} of {inst} not in the deck")
-                loads += [(dd["cell"], p) for p, n in dd["pins"].items()
-                          if n == d["out_net"] and p != dd["out_pin"]]
-            elif dd["kind"] == "out":
-                out_ff += pl.load_ff
-        ids, edges = {}, {}
-        for launch, td in (("rise", pl.window), ("fall", 2 * pl.window)):
-            a, b = (v0, v1) if launch == "rise" else (v1, v0)
-            ei = "rise" if b[prev_net] else "fall"
-            eo = "rise" if b[d["out_net"]] else "fall"
-            if a[prev_net] == b[prev_net] or a[d["out_net"]] == b[d["out_net"]]:
-                raise EvadeError(f"{where}: {inst} does not toggle on launch {launch}")
-            edges[launch] = (ei, eo)
-            at = f"{where}, stage {inst} {pins[0]}->{d['out_pin']} launch {launch}"
-            for q, line, label in (
-                    ("delay", lambda m: delay_line(conv, m, f"v({in_net})", ei, f"v({out_net})",
-                                                   eo, td), f"delay {ei}->{eo}"),
-                    ("slew", lambda m: transition_line(conv, m, f"v({in_net})", ei, td),
-                     f"input {ei}_transition"),
-                    ("transition", lambda m: transition_line(conv, m, f"v({out_net})", eo, td),
-                     f"output {eo}_transition")):
-                mid = f"st{len(pl.session.labels)}"
-                pl.session.labels[mid] = f"{at}, {label}"
-                ids[(launch, q)] = mid
-                lines += [line(mid), f'echo "RES {mid} $&{mid}"']
-        saves.update((in_net, out_net))
-        out[inst] = Stage(inst, d["cell"], pins[0], in_net, out_net, edges, loads, out_ff, ids,
-                          where)
-    # the stage measurements go after the path ones, every measured node saved
-    deck = deck.replace("\nrusage trantime\n", "\n" + "\n".join(lines) + "\nrusage trantime\n",
-                        1)
-    m = re.search(r"^save (.*)$", deck, re.M)
-    deck = deck[:m.start(1)] + " ".join(sorted(set(m.group(1).split()) | saves)) + \
-        deck[m.end(1):]
-    pl.session.deck = deck
-    return pl, out
+    return pl
 
 
 def run_three_path(kit, plan) -> dict:
@@ -454,57 +448,6 @@ def path_checks(reference: dict, measured: dict, what: str) -> list[ArcCheck]:
         raise EvadeError(f"{what}: paths/edges {sorted(measured)} against {sorted(reference)}")
     return [ArcCheck("three-path delay", f"{what} Path {p} {e}", reference[(p, e)],
                      measured[(p, e)], TIMED_PATH.name) for p, e in sorted(reference)]
-
-
-def liberty_pin_cap(kit, lib: Path, cell: str, pin: str, edge: str) -> float:
-    """A pin's {edge}_capacitance (else capacitance) from a Liberty, its units."""
-    grp = kit.liberty_cell(cell, Path(lib))
-    for p in grp.get_groups("pin"):
-        if str(p.args[0]).strip('"') == pin:
-            v = p.get(f"{edge}_capacitance", p.get("capacitance"))
-            if v is None:
-                break
-            return float(v)
-    raise EvadeError(f"{lib}: no capacitance for {cell} pin {pin}")
-
-
-def liberty_table(kit, lib: Path, cell: str, out_pin: str, pin: str, table: str):
-    """(index_1, index_2, values) of one table of the timing group pin -> out_pin; a pin
-    with several groups for it (both senses) is an error here."""
-    found = kit.liberty_tables(cell, pin, table, Path(lib), out_pin=out_pin)
-    if len(found) != 1:
-        raise EvadeError(f"{lib}: {len(found)} {table} tables for {cell} {pin}->{out_pin}")
-    return found[0]
-
-
-def stage_checks(kit, stage: Stage, values: dict, lib: Path) -> list[ArcCheck]:
-    """One cell on a timed path against the cell library `lib`: its stage delay in the
-    three-path deck (input 50 % to output 50 %, the kit header's thresholds) against the
-    library's table looked up bilinearly (evade/nldm.py) at the measured input slew (slew
-    thresholds, over the header's derate) and the stage's load (the library's pin
-    capacitances of every pin on the output net, by the output edge, plus any primary-output
-    load), unseen-cell gate, error over max(|delay|, output transition) as the cell tables'
-    own unseen-point check. One row per output edge."""
-    conv = kit.conventions
-    tu, cu = conv.time_unit, conv.cap_unit
-    out = []
-    out_pin = kit.cell(stage.cell).output.name
-    for launch, (ei, eo) in stage.edges.items():
-        delay = values[stage.ids[(launch, "delay")]] / tu
-        slew = values[stage.ids[(launch, "slew")]] / conv.slew_derate / tu
-        # the output transition as the tables hold it (evade/cells/char.py collect)
-        trans = values[stage.ids[(launch, "transition")]] / tu
-        load = sum(liberty_pin_cap(kit, lib, c, p, eo) for c, p in stage.loads) + \
-            stage.out_load_ff * 1e-15 / cu
-        i1, i2, tab = liberty_table(kit, lib, stage.cell, out_pin, stage.pin, f"cell_{eo}")
-        got = bilinear(i1, i2, tab, slew, load)
-        ps = tu * 1e12
-        out.append(ArcCheck("stage vs cell table", f"{stage.point} {stage.instance} "
-                            f"({stage.cell.removeprefix(kit.prefix)}) {stage.pin} {ei} -> "
-                            f"{out_pin} {eo}", delay * ps, got * ps, UNSEEN_CELL.name,
-                            scale=max(abs(delay), trans) * ps,
-                            where=f"slew {slew:.4g}, load {load:.4g}"))
-    return out
 
 
 # -- cell tables against ngspice at unseen points ---------------------------------------------

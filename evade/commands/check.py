@@ -51,15 +51,15 @@ def prove(fits, build, widths, fos, points, out, jobs, report, reuse_logs, decks
     kit = Kit()
     from evade.atomic import write_text
     import numpy as np
-    from evade.spec.gates import RANDOM_EXCESS, TIMED_PATH
+    from evade.spec.gates import RANDOM_EXCESS, UNSEEN_MACRO
     from evade.cells.validate import worst_of
     from evade.check.prove import macro_random, macro_unseen, macro_within, random_within
     from evade.sizing.run import load_fits
-    from evade.spice import render
     from evade.decks.run import SIXTEEN
     from evade.knowles.matrices import check_fanout, parse_fanout
     if fos and len(widths) != 1:
         raise click.UsageError("--fos needs exactly one --width")
+    plants = plant_rows()      # read before the runs: an unreadable specification stops here
     sections = []
     for width in widths:
         if fos:
@@ -86,8 +86,7 @@ def prove(fits, build, widths, fos, points, out, jobs, report, reuse_logs, decks
             worst=worst_of(abs(m["worst_delay"][0]) for _, m in macros),
             n_ok=sum(macro_within(m) for _, m in macros),
             adders=len({name.rsplit("_p", 1)[0] for name, _ in macros}),
-            points=points or "all six"))
-    grid = ", ".join(f"{k}" for k in ("slew midpoints", "load midpoints"))
+            points=points or "all six", fos=fos))
     # the measured part, kept so `evade prove-report` can re-render once the other runs land
     import json
     # one section per width: a run of some widths keeps the kept sections of the others
@@ -98,10 +97,8 @@ def prove(fits, build, widths, fos, points, out, jobs, report, reuse_logs, decks
                     key=lambda x: x["width"])
     write_text(build / "proof.json", json.dumps(
         {"widths": [x["width"] for x in merged], "sections": merged}, default=float))
-    write_text(report, render("proof.md.j2", widths=[x["width"] for x in merged], grid=grid,
-                              sections=json.loads(json.dumps(merged, default=float)),
-                              tol=TIMED_PATH.bound,
-                              **other_results(decks_results, cells_summary)))
+    write_text(report, render_proof(json.loads(json.dumps(merged, default=float)),
+                                    decks_results, cells_summary, plants))
     from evade.spec.evidence import write_summary
     for sec in sections:
         if fos or points:
@@ -132,7 +129,7 @@ def prove(fits, build, widths, fos, points, out, jobs, report, reuse_logs, decks
             click.echo(f"{name:<26} {100 * m['worst_delay'][0]:>+18.1f}  {m['worst_delay'][1]}")
     n_ok = sum(sec["n_ok"] for sec in sections)
     n_all = sum(len(sec["macros"]) for sec in sections)
-    click.echo(f"{n_ok}/{n_all} macros within {TIMED_PATH.pct:.0f} %; wrote {report}")
+    click.echo(f"{n_ok}/{n_all} macros within {UNSEEN_MACRO.pct:.0f} %; wrote {report}")
     bad_random = 0
     for sec in sections:
         if not sec["random"]:
@@ -143,7 +140,7 @@ def prove(fits, build, widths, fos, points, out, jobs, report, reuse_logs, decks
                        f"{100 * m['median_slack']:>15.1f}  {m['worst'][0]} {m['worst'][1]}")
         bad_random += len(sec["random"]["macros"]) - sec["random"]["n_ok"]
     if n_ok < n_all:
-        raise EvadeError(f"{n_all - n_ok} macro(s) outside {TIMED_PATH.pct:.0f} % "
+        raise EvadeError(f"{n_all - n_ok} macro(s) outside {UNSEEN_MACRO.pct:.0f} % "
                          f"at unseen points (see {report})")
     if bad_random:
         raise EvadeError(f"{bad_random} macro(s) with a random legal vector more than "
@@ -165,16 +162,35 @@ def prove_report(build, report, decks_results, cells_summary):
     import json
     from evade import EvadeError
     from evade.atomic import write_text
-    from evade.spec.gates import TIMED_PATH
-    from evade.spice import render
     src = Path(build) / "proof.json"
     if not src.exists():
         raise EvadeError(f"{src} not found (run `evade prove` first)")
     d = json.loads(src.read_text())
-    write_text(report, render("proof.md.j2", widths=d["widths"], grid="slew midpoints, load "
-                              "midpoints", sections=d["sections"], tol=TIMED_PATH.bound,
-                              **other_results(decks_results, cells_summary)))
+    write_text(report, render_proof(d["sections"], decks_results, cells_summary))
     click.echo(f"wrote {report}")
+
+
+def plant_rows(spec: Path | None = None) -> list[dict]:
+    """The specification's planted faults, one per `plant.*` row of spec.toml: its name, what
+    it plants (`planted`), the factor the specification states for it (`factor`, where it
+    states one) and the test that plants it (`test`, a pytest node id). A field the row lacks
+    is None (the report says it is not stated). Nothing here plants or measures a fault."""
+    from evade.spec.unmet import SPEC, load_spec
+    return [{"name": r["id"].removeprefix("plant."), "planted": r.get("planted"),
+             "factor": r.get("factor"), "test": r.get("test")}
+            for r in load_spec(spec or SPEC) if r["id"].startswith("plant.")]
+
+
+def render_proof(sections: list[dict], decks_results: Path, cells_summary: Path,
+                 plants: list[dict] | None = None) -> str:
+    """reports/proof.md from the proof's sections (one per width, as `evade prove` keeps
+    them in BUILD/proof.json), the other proof runs' outputs if present, the specification's
+    planted faults and the gates of evade/spec/gates.py."""
+    from evade.spec.gates import GATES
+    from evade.spice import render
+    return render("proof.md.j2", widths=[x["width"] for x in sections], sections=sections,
+                  gates=GATES, plants=plant_rows() if plants is None else plants,
+                  **other_results(decks_results, cells_summary))
 
 
 def other_results(decks_results: Path, cells_summary: Path) -> dict:
@@ -227,12 +243,19 @@ def other_results(decks_results: Path, cells_summary: Path) -> dict:
               help="Exit 1 while any row is unmet (the release guard); default exit 0.")
 def unmet_cmd(spec, tests_json, ci_json, unmet_only, strict):
     """Print every row of the specification whose evidence is missing or outside its bound (with the
-    figure it has), the met rows with theirs, then the count. Exits 0 unless --strict."""
+    figure it has), the met rows with theirs, then the count. Exits non-zero when a figure
+    of this run (the tests', CI's) misses its accuracy gate or is missing (rows marked
+    MISSED: an accuracy gate fails CI, it never stands on the list), and with --strict when
+    any row is unmet."""
     from evade import EvadeError
-    from evade.spec.unmet import SPEC, Evidence, listing, statuses
+    from evade.spec.unmet import SPEC, Evidence, accuracy_missed, listing, statuses
     done = statuses(spec or SPEC, Evidence(tests_json, ci_json))
     click.echo(listing(done, show_met=not unmet_only))
     n = sum(not s.met for s in done)
+    missed = accuracy_missed(done)
+    if missed:
+        raise EvadeError(f"{len(missed)} accuracy gate(s) missed by this run: "
+                         f"{', '.join(s.id for s in missed)}")
     if strict and n:
         raise EvadeError(f"{n} row(s) of the specification unmet: no release")
 

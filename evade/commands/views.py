@@ -25,14 +25,17 @@ def _common(f):
     f = click.option("--pins", type=click.Choice(["bus", "bits"]), default="bus",
                      show_default=True, help="Liberty a/b/s as bus groups or bit-blasted "
                      "pins.")(f)
-    f = click.option("--vectors", type=click.Choice(["states", "electrical", "classic"]),
+    # no `classic` here: the two classic vectors per input leave tables up to 40 % below a
+    # legal vector (the 8-bit (1,2,4) p1 a[2] -> s[3] cell_fall 321 ps against 537 ps,
+    # issue 36), a model no command writes
+    f = click.option("--vectors", type=click.Choice(["states", "electrical"]),
                      default="states",
-                     show_default=True, help="states: every table point the worst over the "
-                     "arc's sensitising states (screened candidates, evade/views/states.py); "
-                     "electrical: states whose classes also split by the loading cells' "
-                     "states and the static inputs' holds (about 6x the candidates); "
-                     "classic: the two classic vectors per input only (cheaper; not the worst "
-                     "over states).")(f)
+                     show_default=True, help="spice engine: states: every table point the "
+                     "largest over the vectors of the arcs' logical state classes (screened) "
+                     "and the vectors the composition found worst (evade/views/states.py, "
+                     "evade/views/run.py); electrical: the same with classes also split by "
+                     "the loading cells' states and the static inputs' holds (about 6x the "
+                     "candidates).")(f)
     f = click.option("--engine", type=click.Choice(["composed", "spice"]), default="spice",
                      show_default=True, help="composed: OpenSTA over our per-state cell "
                      "library, every table point the worst over the arc's state vectors, each "
@@ -44,8 +47,9 @@ def _common(f):
                      "the fixed list of evade/views/referee.py FIXED_ARCS.")(f)
     f = click.option("--build", type=click.Path(file_okay=False, path_type=Path),
                      default=Path("build"), show_default=True,
-                     help="composed: where the per-state cell library is built and read back "
-                     "by the hash of its decks.")(f)
+                     help="where the per-state cell libraries are built and read back by the "
+                     "hash of their decks (the composed engine, and the spice engine's "
+                     "composition screen of the states vectors).")(f)
     f = click.option("--jobs", type=int, default=None,
                      help="Parallel ngspice sessions (default: EVADE_JOBS or all cores).")(f)
     f = click.option("--workdir", type=click.Path(file_okay=False, path_type=Path),
@@ -61,28 +65,10 @@ def run_engine(kit, items, engine, grid, jobs, workdir, vectors, build, referee,
     from evade.views import run as R
     if engine == "spice":
         return R.characterise(kit, items, workdir, grid, jobs, reuse=reuse,
-                              vectors=vectors), {}
-    if vectors == "classic":
-        raise EvadeError("--vectors classic is a SPICE-engine option (the composed engine times "
-                         "every state vector)")
-    from evade.cells.library import state_library
-    from evade.cells.waveform import kit_waveform
-    from evade.views.compose import compose, driven_cells
+                              vectors=vectors, build=build), {}
+    from evade.views.compose import cell_libraries, compose
     from evade.views.referee import FIXED_ARCS, referee_all
-    cells = sorted({kit.cell(d["cell"]).name.removeprefix(kit.prefix)
-                    for it in items for _, d in it.adder.cells()})
-    click.echo(f"per-state cell library of {len(cells)} cells ({', '.join(cells)})")
-    lib = state_library(kit, cells, build, jobs)
-    click.echo(f"  {'read back' if lib.reused else 'built'} {lib.liberty} "
-               f"({lib.summary['groups']} timing groups, {lib.summary['core_s']:.0f} core-s)")
-    # the cells driven by cells are timed by tables measured with a cell's edge, the
-    # kit's normalised driver waveform (evade/cells/waveform.py), not a linear ramp
-    inner = driven_cells(kit, items)
-    click.echo(f"driver-waveform library of {len(inner)} cells ({', '.join(inner)})")
-    driven = state_library(kit, inner, build, jobs, waveform=kit_waveform(kit))
-    click.echo(f"  {'read back' if driven.reused else 'built'} {driven.liberty} "
-               f"({driven.summary['groups']} timing groups, {driven.summary['core_s']:.0f} "
-               f"core-s)")
+    lib, driven = cell_libraries(kit, items, build, jobs, echo=click.echo)
     data = compose(kit, items, lib, workdir / "compose", grid, driven=driven, jobs=jobs)
     arcs = None if referee == "all" else FIXED_ARCS
     return referee_all(kit, items, data, workdir / "referee", arcs, jobs, echo=click.echo)
@@ -208,20 +194,30 @@ def family_cmd(width, fos, points, fits, out, grid, pins, jobs, workdir, reuse_l
               if sum(tuple(c["fo"]) == tuple(fo) for c in cells.values()) == 6]
     paths += sheets
     _summary(kit, cells)
-    if fo_list or chosen or grid != "default" or pins != "bus" or vectors == "classic":
+    if fo_list or chosen or grid != "default" or pins != "bus":
         click.echo("no summary for the unmet list: a partial family (--fos, --points, a grid "
-                   "other than default, bit-blasted pins or classic vectors)")
+                   "other than default, or bit-blasted pins)")
     else:
+        # the command as it ran, every option that chose what was made
+        command = (f"evade family --width {width} --engine {engine}"
+                   + (f" --referee {referee}" if engine == "composed" else
+                      f" --vectors {vectors}") + (" --reuse-logs" if reuse_logs else ""))
         _family_summary(kit, cells, folder, folder / f"{lib_name}.lib", sheets, width, state,
-                        reuse_logs, jobs)
+                        command, jobs, missed)
     click.echo(f"{len(cells)} macros, {len({(tuple(c['fo']), tuple(c['s'])) for c in cells.values()})}"
                f" distinct circuits, {sum(len(c['arcs']) for c in cells.values())} arcs; "
                f"wrote {len(paths)} files to {folder} in {time.perf_counter() - t0:.0f} s")
+    if missed:
+        # the others are written; a macro that misses its referee's gate fails the run
+        cell, why = sorted(missed.items())[0]
+        raise EvadeError(f"{len(missed)} macro(s) not written, outside the referee's bound; "
+                         f"first {cell}: {why}")
 
 
-def _family_summary(kit, cells, folder, lib, sheets, width, state, reuse, jobs):
+def _family_summary(kit, cells, folder, lib, sheets, width, state, command, jobs, missed):
     """reports/views_w<WIDTH>.summary.json: macros whose written views are complete, read
-    back from the files, and the family's cost."""
+    back from the files, the family's cost, and every macro not written with why (outside
+    its referee's bound, its worst point and error)."""
     from evade import ROOT
     from evade.spec.evidence import write_summary
     from evade.views.check import written_figures
@@ -242,9 +238,9 @@ def _family_summary(kit, cells, folder, lib, sheets, width, state, reuse, jobs):
             "circuits": len(circuits), "wall_s": c0["pool_elapsed"], "core_s": core,
             "sessions": sessions, "jobs": jobs, "limit_s": limit,
             "limit_ratio": c0["pool_elapsed"] / limit,
-            "grid": c0["grid"], "kit": kit.name}
-    write_summary(ROOT / "reports" / "views.md", figs,
-                  f"evade family --width {width}" + (" --reuse-logs" if reuse else ""), state,
+            "grid": c0["grid"], "kit": kit.name, "macros_not_written": len(missed),
+            "not_written": "; ".join(f"{c}: {w}" for c, w in sorted(missed.items())) or "none"}
+    write_summary(ROOT / "reports" / "views.md", figs, command, state,
                   name=f"views_{kit.name}_w{width}")
 
 

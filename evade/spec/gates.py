@@ -27,6 +27,10 @@ class Gate:
     kinds: tuple[str, ...]    # what it is applied to (delay, transition, ...)
     what: str
     where: str                # the code that checks it
+    # an accuracy gate: a model (tables, fits, reduced decks) against transistor-level runs.
+    # A model that misses one is not written and stands on the unmet list by name; a figure
+    # of this run that misses one fails CI (`evade unmet` exits non-zero), never a listed row
+    accuracy: bool = False
 
     def passes(self, value) -> bool:
         # a figure is a number: text (a parsed field that was never converted) never passes
@@ -68,30 +72,40 @@ class Gate:
 GATES: dict[str, Gate] = {}
 
 
-def _gate(name, bound, side, unit, kinds, what, where) -> Gate:
+def _gate(name, bound, side, unit, kinds, what, where, accuracy: bool = False) -> Gate:
     if name in GATES:
         raise EvadeError(f"gate {name} defined twice")
     if side not in SIDES:
         raise EvadeError(f"gate {name}: side {side} not one of {SIDES}")
-    GATES[name] = g = Gate(name, bound, side, unit, tuple(kinds), what, where)
+    GATES[name] = g = Gate(name, bound, side, unit, tuple(kinds), what, where, accuracy)
     return g
 
 
 # ---- the specification's accuracy limits ---------------------------------------------------------
+# the specification's accuracy: the worst error against direct transistor-level runs at most
+# 5 % over points a model never saw and 10 % over whole timed paths; a wider bound needs a
+# measured reason
 UNSEEN_CELL = _gate("unseen_cell", 0.05, "abs", "fraction", ("delay", "transition"),
                     "cell tables against ngspice at unseen points, worst per arc; a planted "
-                    "cell fault must leave it", "evade/cells/run.py, tests/plants.py")
+                    "cell fault must leave it", "evade/cells/run.py, tests/plants.py",
+                    accuracy=True)
+UNSEEN_MACRO = _gate("unseen_macro", 0.05, "abs", "fraction", ("delay", "transition"),
+                     "macro arcs against direct transistor runs of the whole adder at slew "
+                     "and load points the tables never saw (their interpolated value against "
+                     "the largest measured over the vectors); a planted path fault must leave "
+                     "it", "evade/check/prove.py, tests/test_plants.py", accuracy=True)
 TIMED_PATH = _gate("timed_path", 0.10, "abs", "fraction", ("delay",),
-                   "whole timed paths: macro arcs against direct runs at unseen points; a "
-                   "planted path fault must leave it",
-                   "evade/check/prove.py, tests/plants.py")
+                   "whole timed paths: a path's delay against direct transistor runs (three-"
+                   "path decks, OpenSTA through a macro against its SPICE tables); a planted "
+                   "path fault must leave it", "evade/check/prove.py, tests/plants.py",
+                   accuracy=True)
 SHIPPED_PLAIN = _gate("shipped_plain", 0.25, "max", "fraction", ("delay", "transition"),
                       "median |error| per arc against the shipped tables, schematic cells",
-                      "evade/cells/run.py")
+                      "evade/cells/run.py", accuracy=True)
 SHIPPED_EXTRACTED = _gate("shipped_extracted", 0.10, "max", "fraction",
                           ("delay", "transition"),
                           "median |error| per arc against the shipped tables, extracted cells",
-                          "spec.toml proof.shipped.extracted")
+                          "spec.toml proof.shipped.extracted", accuracy=True)
 CI_TIME = _gate("ci_time", 3600, "max", "s", ("wall",), "CI's wall time (60 min)",
                 "spec.toml ci.time")
 CI_CORES = _gate("ci_cores", 2, "max", "cores", ("cores",), "cores CI may use",
@@ -99,28 +113,28 @@ CI_CORES = _gate("ci_cores", 2, "max", "cores", ("cores",), "cores CI may use",
 
 # ---- the project's own bounds --------------------------------------------------------------
 RANDOM_EXCESS = _gate("random_excess", 0.05, "max", "fraction", ("delay",),
-                      "a random legal vector's delay above its table (issue 16)",
-                      "evade/check/prove.py")
+                      "a legal vector's delay above its table (issue 16: the specification's "
+                      "5 % for points a model never saw, on the side that makes a table "
+                      "optimistic)", "evade/check/prove.py", accuracy=True)
 CONE_DELAY = _gate("cone_delay", 0.005, "abs", "fraction", ("delay",),
-                   "cone-reduced deck against the full adder (issue 15)", "evade/check/cone.py")
+                   "cone-reduced deck against the full adder (issue 15)", "evade/check/cone.py",
+                   accuracy=True)
 CONE_TRANSITION = _gate("cone_transition", 0.01, "abs", "fraction",
                         ("transition", "capacitance"),
                         "cone-reduced deck against the full adder (issue 15)",
-                        "evade/check/cone.py")
+                        "evade/check/cone.py", accuracy=True)
 THREE_PATH_MEAN = _gate("three_path_mean", 0.04, "max", "fraction", ("mean",),
                         "three-path against whole-graph delay, mean |error| (the paper's 4 %)",
-                        "spec.toml proof.three_path")
+                        "spec.toml proof.three_path", accuracy=True)
 THREE_PATH_WORST = _gate("three_path_worst", 0.10, "max", "fraction", ("worst",),
                          "three-path against whole-graph delay, worst |error|",
-                         "spec.toml proof.three_path")
-COMPOSED_REFEREE = _gate("composed_referee", 0.10, "abs", "fraction", ("delay", "transition"),
+                         "spec.toml proof.three_path", accuracy=True)
+COMPOSED_REFEREE = _gate("composed_referee", 0.05, "abs", "fraction", ("delay", "transition"),
                          "a composed macro's table point against SPICE of the vector the "
-                         "composition found worst (issue 27: the specification's bound for "
-                         "whole timed paths)", "evade/views/referee.py")
-COMPOSED_REFEREE_TIGHT = _gate("composed_referee_tight", 0.05, "abs", "fraction",
-                               ("delay", "transition"),
-                               "the same comparison against 5 %, reported beside it (issue 27)",
-                               "evade/views/referee.py")
+                         "composition found worst: no table of a composed macro saw a "
+                         "transistor-level run of the adder, so every point is one the model "
+                         "never saw (the specification's 5 %; issue 37)",
+                         "evade/views/referee.py", accuracy=True)
 POINT_ORDER = _gate("point_order", 0.01, "max", "fraction", ("delay",),
                     "D at a point over D at the point before it (issue 19)",
                     "evade/decks/report.py")

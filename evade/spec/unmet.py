@@ -24,6 +24,9 @@ class Status:
     met: bool
     figures: list[str] = field(default_factory=list)   # "name = value" per check and shown
     why: str = ""                                      # why unmet, one phrase
+    # a row of this run's figures (source test or ci) judged by an accuracy gate
+    # (evade/spec/gates.py): unmet, it fails CI instead of standing on the list
+    accuracy: bool = False
 
 
 def load_spec(path: Path = SPEC) -> list[dict]:
@@ -188,8 +191,16 @@ def _name(key, combine: str = "max") -> str:
     return f"{combine}({', '.join(key)})"
 
 
+def accuracy_row(row: dict) -> bool:
+    """A row made by the run that is gated (source test or ci) with a check judged by an
+    accuracy gate (not `past` one: a miss a check must catch is no accuracy claim)."""
+    from evade.spec.gates import gate
+    return row["source"].split(":")[0] in ("test", "ci") and any(
+        "gate" in c and gate(c["gate"]).accuracy and not c.get("past") for c in row["check"])
+
+
 def evaluate(row: dict, ev: Evidence) -> Status:
-    st = Status(row["id"], row["group"], row["text"], True)
+    st = Status(row["id"], row["group"], row["text"], True, accuracy=accuracy_row(row))
     figs, why = ev.figures(row["source"])
     if figs is not None and row.get("since") and COMMIT_KEY in figs \
             and not E.is_ancestor(row["since"], figs[COMMIT_KEY]):
@@ -249,8 +260,19 @@ def listing(done: list[Status], show_met: bool = True) -> str:
         if s.met:
             lines.append(f"  met    {s.id:<24} {figs}")
         else:
-            lines.append(f"  UNMET  {s.id:<24} {s.why}" + (f" [{figs}]" if figs else ""))
+            tag = "MISSED" if s.accuracy else "UNMET "
+            lines.append(f"  {tag} {s.id:<24} {s.why}" + (f" [{figs}]" if figs else ""))
             lines.append(f"         {s.text}")
     n = sum(not s.met for s in done)
     lines.append(f"unmet: {n} of {len(done)} rows")
+    missed = accuracy_missed(done)
+    if missed:
+        lines.append(f"accuracy gates missed by this run (CI fails): {len(missed)} "
+                     f"({', '.join(s.id for s in missed)})")
     return "\n".join(lines)
+
+
+def accuracy_missed(done: list[Status]) -> list[Status]:
+    """Rows of this run's figures whose accuracy gate is missed, or whose figure is missing
+    (a check that could not run is no pass): each fails CI."""
+    return [s for s in done if s.accuracy and not s.met]

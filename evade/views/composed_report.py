@@ -18,7 +18,7 @@ import numpy as np
 
 from evade import ROOT
 from evade.atomic import write_text
-from evade.spec.gates import COMPOSED_REFEREE, COMPOSED_REFEREE_TIGHT
+from evade.spec.gates import COMPOSED_REFEREE
 from evade.views.referee import TABLES, against_tables, misses, summary
 
 SAMPLE = ROOT / "samples" / "knowles_w8_fo1_2_4_p1.json"
@@ -27,17 +27,16 @@ BEGIN, END = "<!-- composed:begin -->", "<!-- composed:end -->"
 
 
 def _table(rows) -> list[str]:
-    out = ["| table | points | median | 90th pct of abs | worst | worst at | within 5 % | "
-           f"within {COMPOSED_REFEREE.pct:g} % |", "|---|---:|---:|---:|---:|---|---:|---:|"]
+    out = ["| table | points | median | 90th pct of abs | worst | worst at | "
+           f"within {COMPOSED_REFEREE.pct:g} % |", "|---|---:|---:|---:|---:|---|---:|"]
     s = summary(rows)
     for t in TABLES:
         if t not in s:
             continue
         x = s[t]
-        inside = sum(COMPOSED_REFEREE.passes(r.error) for r in rows if r.table == t)
         out.append(f"| {t} | {x['n']} | {x['median']:+.1%} | {x['p90']:.1%} | "
                    f"{x['worst']:+.1%} | {x['worst_arc']} {tuple(x['worst_point'])} | "
-                   f"{x['within_5']} | {inside} |")
+                   f"{x['within']} |")
     return out
 
 
@@ -58,7 +57,6 @@ def figures(results: dict) -> dict:
             f[f"{key}.{name}.points"] = int(e.size)
             f[f"{key}.{name}.worst_pct"] = float(100 * e[np.argmax(np.abs(e))])
             f[f"{key}.{name}.outside"] = len(misses(rows))
-            f[f"{key}.{name}.outside_5"] = len(misses(rows, COMPOSED_REFEREE_TIGHT))
         f[f"{key}.compose_s"] = r["compose_s"]
         f[f"{key}.referee_core_s"] = r["referee_core_s"]
     return f
@@ -137,23 +135,17 @@ def insert_section(report: Path, section: str) -> Path:
 
 def run_report(kit, fits, build: Path, workdir: Path, report: Path, jobs=None, echo=print,
                macros=MACROS, grid: str = "ci"):
-    from evade.cells.library import state_library
     from evade.knowles.matrices import parse_fanout
     from evade.spec.evidence import git_state, write_summary
     from evade.views import run as R
-    from evade.cells.waveform import kit_waveform
-    from evade.views.compose import compose, driven_cells
+    from evade.views.compose import cell_libraries, compose
     from evade.views.referee import run_referee
     state = git_state()
     items = []
     for fo, point in macros:
         fam = R.family(kit, fits, 8, [parse_fanout(fo)])
         items += R.items_of(fam, [point])
-    cells = sorted({kit.cell(d["cell"]).name.removeprefix(kit.prefix)
-                    for it in items for _, d in it.adder.cells()})
-    lib = state_library(kit, cells, build, jobs)
-    driven = state_library(kit, driven_cells(kit, items), build, jobs,
-                           waveform=kit_waveform(kit))
+    lib, driven = cell_libraries(kit, items, build, jobs, echo=echo)
     sample = json.loads(SAMPLE.read_text())
     results = {}
     for it in items:

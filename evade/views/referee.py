@@ -3,8 +3,9 @@ composition found worst, run in ngspice at a fixed list of grid points (its own 
 adder's cone, each input edge from the vector's DC operating point), against the composed
 table point.
 
-Bound: every compared point within COMPOSED_REFEREE (10 %, the specification's bound for
-timed paths), reported against 5 % too. A macro with a point outside is not written.
+Bound: every compared point within COMPOSED_REFEREE (5 %: no table of a composed macro saw a
+transistor-level run of the adder, the specification's bound for points a model never saw).
+A macro with a point outside is not written.
 """
 from __future__ import annotations
 
@@ -14,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from evade import EvadeError
-from evade.spec.gates import COMPOSED_REFEREE, COMPOSED_REFEREE_TIGHT
+from evade.spec.gates import COMPOSED_REFEREE
 from evade.views import deck as D
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -80,11 +81,16 @@ def referee_vectors(adder, data: dict, arcs=None, points=REFEREE_POINTS):
 
 
 def plan_referee(kit, adder, data: dict, workdir: Path, arcs=None, points=REFEREE_POINTS):
+    """One session per worst vector, run at the grid points where it is the worst of some arc
+    and table (a point it is worst at nowhere would be compared with nothing)."""
     vecs, want = referee_vectors(adder, data, arcs, points)
-    pts = referee_points(data, points)
+    at: dict = {}
+    for (arc, _t, ij), var in want.items():
+        at.setdefault((arc.split("->")[0], var), set()).add(ij)
     plans = [D.build_plan(kit, adder, data["cell"], data["point"], workdir, data["slews"],
                           data["loads"], vecs=[v], name=f"{data['cell']}_ref_{_slug(v)}",
-                          capacitance=False, only=pts, settled=True)
+                          capacitance=False, only=sorted(at[(v.pin, v.variant)]),
+                          settled=True)
              for v in vecs]
     return plans, want
 
@@ -134,7 +140,8 @@ def worst_row(rows: list[RefereeRow]) -> RefereeRow:
 
 
 def summary(rows: list[RefereeRow]) -> dict:
-    """Per table: count, median, 90th percentile of |error|, worst (signed), within 5 %."""
+    """Per table: count, median, 90th percentile of |error|, worst (signed), within the
+    bound."""
     out = {}
     for t in TABLES:
         e = np.array([r.error for r in rows if r.table == t])
@@ -144,7 +151,7 @@ def summary(rows: list[RefereeRow]) -> dict:
         out[t] = dict(n=int(e.size), median=float(np.median(e)),
                       p90=float(np.percentile(np.abs(e), 90)), worst=w.error,
                       worst_arc=w.arc, worst_point=list(w.point),
-                      within_5=int(sum(COMPOSED_REFEREE_TIGHT.passes(x) for x in e)))
+                      within=int(sum(COMPOSED_REFEREE.passes(x) for x in e)))
     return out
 
 

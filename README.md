@@ -23,9 +23,10 @@ adder's six sizing points on the 2x2 grid over the committed cell libraries, has
 referee each macro on the fixed arcs (a macro outside the referee's bound is not written),
 and writes the macros (one Liberty for the six, Verilog and SDF per macro) and the datasheet into
 `out/`: 7.1 min on 2 cores of an 8-core AMD EPYC host, install included (at 92897a1,
-`evade time-run --cores 0,1`, reports/make_run.md). `make run ENGINE=spice` runs the
-reference engine instead: the minimum-size macro from ngspice runs of the adder (what CI's
-main job runs, `VECTORS=classic`). The method's own
+`evade time-run --cores 0,1`, reports/make_run.md). CI's main job is this `make run`, as
+written (`tests/conftest.py`). `make run ENGINE=spice` runs the reference engine instead: the
+minimum-size macro from ngspice runs of the adder over the states vectors (about 10,000
+core-s). The method's own
 parameters (`size_in`, the output load, the input slew) live in `evade/sizing/method.toml`,
 each with its source; only comparisons with the papers read `../shared/references`. A test runs
 `make run` with the references folder pointed at nothing (`tests/test_main_job.py`).
@@ -55,7 +56,7 @@ and the trimmed model library" ([docs/measurements.md](docs/measurements.md#set-
 | `out/` | what `make run` and the commands write: `effort_fits.json`, the cell library, the macros (Liberty, Verilog, SDF) and datasheets (`out/views/w8` from `evade family`); not committed |
 | `build/` | each ngspice session's folder (deck, `.spiceinit`, log) and `build/evidence/tests.json`, the figures the tests recorded; not committed |
 | `reports/` | short committed reports of the long runs, each beside the JSON summary its command wrote (`reports/*.summary.json`); what each holds: "Results so far" |
-| `samples/` | the committed sample macro, 8-bit (1,2,4) p1, states method (`.lib`, `.v`, `.sdf`, `.json`), its adder's datasheet (`samples/datasheet/`) and a sample of our cell library |
+| `samples/` | the committed sample macro, 8-bit (1,2,4) p1, from ngspice runs of the adder over the states vectors (`.lib`, `.v`, `.sdf`, `.json`; `evade characterise`); the datasheet `make run` writes for that adder, beside the Liberty of the same run (`samples/datasheet/`, the composed engine); and a sample of our cell library |
 | `libraries/` | the committed per-state cell libraries the composed macros read (`libraries/sky130A_hd_tt/`, its driver-waveform library in `driver/`); how they are built and read back: `libraries/README.md` |
 
 ## The unmet list
@@ -70,11 +71,57 @@ ones with the figure they have (or "not built") and why, then the count; `make u
 same. CI ends with it. No release while it holds a row: `make release VERSION=x.y.z` runs
 `evade unmet --strict` first and stops there (tested in `tests/test_unmet.py`).
 
+An accuracy gate never stands on the list (issue 35). A row whose figure this run makes (a
+test's, CI's) and whose check is an accuracy gate of `evade/spec/gates.py` (a model against
+transistor-level runs: cell and macro tables at unseen points, timed paths, the kit's medians,
+a legal vector above a table, the composed referee, the cone decks, the three-path decks)
+prints as MISSED when its figure misses or is missing, and `evade unmet` then exits non-zero,
+so CI fails; the tests behind those rows assert the same gates. A model that misses its gate
+is not written (a composed macro outside its referee: `NOT WRITTEN`, the family command
+fails). A report's figure (`reports/*.summary.json`, a long run) stands on the list when it
+misses, naming the model and its error.
+
 At the CI run above (8dfd0c7) the list held 33 of 85 rows: the unbuilt ones (16- and 32-bit
 views, 32-bit decks, the 16-bit macro proof, Magic wires and the resistance share, sg13g2, the
 ss/ff and slow/fast corners, extracted-cell tables, SPEF reads, the open issues' figures) and
 the built ones whose figure misses or whose summary has not been written at today's code,
 each with the reason it prints.
+
+## What EVADE does not do
+
+- **Tables are not the worst over every legal vector.** A table point is the largest over
+  the vectors an engine ran: the SPICE engine's are the vectors of every *logical* state
+  class of the arc (screened at two grid points) and every vector the composition over our
+  cell libraries finds worst; the composed engine's are every candidate of the *electrical*
+  state classes, timed in OpenSTA over per-state cell tables. A legal vector outside them
+  can lie above a table. Until issue 36 the committed sample lost vectors up to 18 % slower
+  than its tables (a[2] -> s[3] cell_fall 10 % below b = 123, cin = 1, a[2] falling to
+  a = 136). What is checked: CI runs that vector (case c-1), 20 random legal vectors on
+  a[6] -> s[7] and a[3] -> cout, the independent macro deck's vectors on eight target arcs,
+  and each composed macro's referee (the fixed arcs at two grid points), each against 5 %;
+  not every arc, vector and point.
+- **The composed referee sees the fixed arcs, not every arc**, in `make run` and CI
+  (`--referee fixed`: ten arcs, four tables, the grid's first and last points). `evade
+  family --referee all` runs every arc.
+- **No macro from the two classic vectors per input.** Their tables sit up to 40 % below a
+  legal vector (the same a[2] -> s[3] cell_fall: 321 ps against 537 ps); no command writes
+  them (`--vectors` takes `states` or `electrical`).
+- **An input's history is left open.** The SPICE engine's decks fall an input after a rising
+  edge and a hold of 1 ns + 25 ns/pF x load; after a long-held high a[0] -> cout cell_fall
+  read 2.4 % above the table (row `views.held_input`, unmet against its 0.5 %).
+- **Macros at 8 bits only, one kit and corner.** 16- and 32-bit macros, sg13g2 and the
+  sky130 ss/ff corners are rows of the unmet list. Sizing and prefix graphs cover 8-32 bits.
+- **Timing only.** The macro Liberty holds combinational NLDM delay and transition tables,
+  pin capacitances and design-rule limits: no power tables, no setup/hold, no wire-load
+  models, no SPEF-annotated macros. The layout spine covers one adder (8-bit (1,2,4) p1).
+- **Cell libraries are small.** Every cell library EVADE writes holds the adder's cells and
+  the kit's synthesis cells (`buf_1`, `inv_1`, `nand2_1`, from the kit file), so Yosys's
+  `abc -liberty` maps a design onto it (case c-5 in CI); the per-state libraries time each
+  side-input state in its own `when` group, made for composition, and synthesis with them
+  is checked on that one design only.
+- **`evade prove` plants no fault.** Planted faults are patches that tests apply to copies
+  of artifacts (`tests/plants.py`); `reports/proof.md` lists each, its factor and its test.
+- **The flow's `make lvs` is not used** (it fails as installed): LVS is Magic + Netgen.
 
 ## Commands
 
