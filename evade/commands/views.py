@@ -202,8 +202,9 @@ def family_cmd(width, fos, points, fits, out, grid, pins, jobs, workdir, reuse_l
         command = (f"evade family --width {width} --engine {engine}"
                    + (f" --referee {referee}" if engine == "composed" else
                       f" --vectors {vectors}") + (" --reuse-logs" if reuse_logs else ""))
+        # the wall of the whole run: the engine (and a composed family's referee) and views
         _family_summary(kit, cells, folder, folder / f"{lib_name}.lib", sheets, width, state,
-                        command, jobs, missed)
+                        command, jobs, missed, time.perf_counter() - t0)
     click.echo(f"{len(cells)} macros, {len({(tuple(c['fo']), tuple(c['s'])) for c in cells.values()})}"
                f" distinct circuits, {sum(len(c['arcs']) for c in cells.values())} arcs; "
                f"wrote {len(paths)} files to {folder} in {time.perf_counter() - t0:.0f} s")
@@ -214,7 +215,8 @@ def family_cmd(width, fos, points, fits, out, grid, pins, jobs, workdir, reuse_l
                          f"first {cell}: {why}")
 
 
-def _family_summary(kit, cells, folder, lib, sheets, width, state, command, jobs, missed):
+def _family_summary(kit, cells, folder, lib, sheets, width, state, command, jobs, missed,
+                    wall):
     """reports/views_w<WIDTH>.summary.json: macros whose written views are complete, read
     back from the files, the family's cost, and every macro not written with why (outside
     its referee's bound, its worst point and error)."""
@@ -226,18 +228,20 @@ def _family_summary(kit, cells, folder, lib, sheets, width, state, command, jobs
     ok = written_figures(lib, order, folder)
     c0 = order[0]
     circuits = {(tuple(c["fo"]), tuple(c["s"])): c for c in order}
-    sessions = sum(c["sessions"] for c in circuits.values())
+    # a composed macro's cost includes its SPICE referee's sessions
+    sessions = sum(c["sessions"] + c.get("referee", {}).get("sessions", 0)
+                   for c in circuits.values())
     jobs = max(1, min(default_jobs(jobs), sessions))
-    core = sum(c["core_seconds"] for c in circuits.values())
+    core = sum(c["core_seconds"] + c.get("referee", {}).get("core_seconds", 0)
+               for c in circuits.values())
     # physical limit: every session's wall spread over the workers, or the longest session
     limit = max(max(c["session_wall_max"] for c in circuits.values()), core / jobs)
     figs = {"liberty_macros": ok["liberty"], "verilog_macros": ok["verilog"],
             "sdf_macros": ok["sdf"], "macros": len(order),
             "datasheets": sum(Path(p).exists() and Path(p).with_name(
                 Path(p).stem + "_wd.png").exists() for p in sheets),
-            "circuits": len(circuits), "wall_s": c0["pool_elapsed"], "core_s": core,
-            "sessions": sessions, "jobs": jobs, "limit_s": limit,
-            "limit_ratio": c0["pool_elapsed"] / limit,
+            "circuits": len(circuits), "wall_s": wall, "core_s": core,
+            "sessions": sessions, "jobs": jobs, "limit_s": limit, "limit_ratio": wall / limit,
             "grid": c0["grid"], "kit": kit.name, "macros_not_written": len(missed),
             "not_written": "; ".join(f"{c}: {w}" for c, w in sorted(missed.items())) or "none"}
     write_summary(ROOT / "reports" / "views.md", figs, command, state,

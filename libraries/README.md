@@ -46,7 +46,14 @@ shapes of the driver waveform study, stretched to each slew index) instead of a 
 A composition times those instances with these tables and the instances on macro ports with
 the ramp tables above (`evade/views/compose.py driven_instances`). The Liberty declares the
 waveform (`normalized_driver_waveform`, one per edge, and each cell's `driver_waveform_rise`
-and `driver_waveform_fall`). Rebuild and commit with
+and `driver_waveform_fall`). It holds the synthesis cell buf_1 too (issue 38). Rebuilt with
+buf_1 on 2026-12-20 on the same host, 2 ngspice sessions at a time beside other runs (8,751 s
+wall): 17,495 core-s, a21oi_4 5,752 s and o21ai_4 5,745 s of it (8,503 core-s on a faster
+host before); the thirteen cells' tables unchanged to the last digit. 45 timing groups;
+worst unseen-point error 2.9 %, largest median against the shipped tables 22.7 %. Rebuild and
+commit with
 
     evade cells --states --driver-waveform a21oi_1 a21oi_2 a21oi_4 inv_1 inv_2 nand2_1 \
         nor2_1 nor2_2 nor2_4 o21ai_1 o21ai_2 o21ai_4 xor2_1 --out libraries/sky130A_hd_tt/driver
+
+(the command adds buf_1).
