@@ -541,6 +541,59 @@ a21oi fault as specified (A2 NMOS length doubled at C2_4_G, 8-bit (1,2,4), minim
 listed miss: Path 1 +8.9 % fall / +2.0 % rise (10 % gate); C2_4_G's stage delay against our
 a21oi_1 table is +6.95 % on the clean circuit already (5 % gate), -11.3 % planted.
 
+## Checking (issues 35-41)
+
+The faults a check found in what had landed, each mended at its cause, with what was measured
+(this session's host: an 8-core Intel Xeon, runs beside other runs unless said).
+
+- **Accuracy gates fail CI (issue 35).** A gate of `evade/spec/gates.py` is marked `accuracy`
+  when it judges a model against transistor-level runs (`unseen_cell`, `unseen_macro`,
+  `timed_path`, the shipped medians, `random_excess`, `composed_referee`, the cone and
+  three-path gates). A row of this run's figures (source `test` or `ci`) judged by one prints
+  `MISSED` when its figure misses or is missing, and `evade unmet` exits non-zero, the last
+  step of `.ci/run` (tested on a planted list: one row past each side of a two-sided gate, a
+  one-sided one, a missing figure, each among rows that pass; report figures, bounds of a
+  row's own, `past` checks and rows not built leave it at 0). CI's main job is `make run` as
+  the README gives it (the composed engine), so the composed macros CI checks are made and
+  refereed by the run that is gated; the referee covers the grid's last point, slew and load
+  both off the nominal. Case c-6's fault (every input at 0.6 x the table's slew, a patch on a
+  copy of `tcl/views_compose.tcl`) reads b[2]->s[3] cell_fall -8.0 % and a[0]->cout
+  cell_fall -5.4 % against SPICE of its worst vectors at 0.5 ns / 0.05 pF, where the clean
+  composition reads -0.9 % and -0.0 %: caught at 5 %, not at the 10 % of before.
+- **The states method lost vectors (issue 36).** Its classes are logical and its screening sees
+  two grid points; the composition's electrical classes find slower vectors. The method now
+  runs every vector the composition finds worst at some arc, table and grid point beside its
+  screened ones (`evade/views/run.py` composition_screen). The committed sample remade so by
+  `evade characterise --width 8 --fo 1,2,4 --point p1 --grid ci --engine spice --vectors
+  states` with the code of 3bbdf87: 374 candidates, 133 kept by the screening, 151 added by
+  the composition, 12,518 core-s (5,275 of screening). No table point fell; cell_fall rose by
+  up to 17.5 % (a[0]->s[4]), a[2]->s[3] to 539.8 ps at 0.1 ns / 0.01 pF (was 485.9; case
+  c-1's vector 537.2 ps in the checker's deck). A legal vector outside these can still lie
+  above a table (README "What EVADE does not do"). No command writes macros of the two
+  classic vectors any more: their a[2]->s[3] cell_fall reads 321.4 ps there.
+- **Macro arcs at unseen points at 5 % (issue 37).** Gate `unseen_macro` (delay and
+  transition), not the 10 % of whole timed paths; the composed referee at 5 % too (its tables
+  never saw a run of the adder). The specified a21oi fault (A2 NMOS length x 2 at C2_4_G),
+  case c-2's point (0.2 ns, 0.02 pF), the sample's own worst vectors and 4 random legal ones
+  per arc, whole-adder copies from their DC operating points: cin->cout cell_rise -0.80 %
+  clean, -6.86 % planted; a[0]->cout cell_rise -0.87 % and -6.78 %; caught
+  (`tests/test_plants.py`). `evade prove` on the remade sample (reports/proof.md, code of
+  6545009): 210 vectors its tables hold, 388 points, worst delay -3.1 % (b[7]->cout
+  cell_fall), transition +1.1 %.
+- **Cell libraries Yosys maps (issue 38).** See libraries/README.md: every library `evade
+  cells` writes holds the kit's synthesis cells; the per-state library rebuilt with buf_1
+  (12,142 core-s), the driver-waveform library likewise, the cell sample with buf_1.
+- **Reports name real commands (issue 39).** `tests/test_reports.py` parses every command a
+  report or summary names with evade's own command tree; reports/proof.md remade by the
+  command it names, its plant section stating each plant, its factor and its test.
+- **Datasheet and Liberty say the same (issue 40).** One sentence from `evade/views/writers.py`
+  `vector_rule` in both, for every engine and vector set; the committed datasheet is `make
+  run`'s, beside the Liberty of its run (samples/datasheet/).
+- **Written Liberty read back (issue 41).** The Liberty `make run` writes, read back, against
+  the independent macro deck (`tests/test_indep_macro.py`) at every grid point of its eight
+  target arcs, every table type; a copy of the writer that transposes each table fails it off
+  the diagonal (case c-7).
+
 ## Packages
 
 Python 3.11: numpy, scipy, lmfit, networkx, jinja2, matplotlib, liberty-parser, click, tqdm,
