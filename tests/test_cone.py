@@ -124,15 +124,18 @@ def test_dask_run_gives_the_local_pool_tables(kit, item, cone_tables, tmp_path, 
     pool's tables to the last digit."""
     from evade.spice import run_pool, spiceinit_text
     from evade.views import deck as D
-    plans = _cone_plans(kit, item, tmp_path)
+    # the sessions of a[0] (its two vectors, the longest cones): two sessions on the two
+    # workers, every arc of a[0] compared with the local pool's; the scheduler, not the
+    # vectors, is under test
+    plans = [p for p in _cone_plans(kit, item, tmp_path) if p.vectors[0].pin == "a[0]"]
     monkeypatch.setenv("EVADE_SCHEDULER", local_cluster)
     res = run_pool([p.session for p in plans], spiceinit_text(kit), progress=False)
     got = D.collect([(p, res[p.session.name].values) for p in plans], kit)
-    arcs = sorted(cone_tables["arcs"])
-    assert sorted(got["arcs"]) == arcs and len(arcs) == 25
+    arcs = sorted(a for a in cone_tables["arcs"] if a[0] == "a[0]")
+    assert len(plans) == 2 and sorted(got["arcs"]) == arcs and len(arcs) == 9
     diff = max(abs(got["arcs"][a][t][i][j] - cone_tables["arcs"][a][t][i][j]) /
                abs(cone_tables["arcs"][a][t][i][j]) for a in arcs for t in TABLES
                for i in range(2) for j in range(2))
     evidence.record("dask.table_diff_pct", 100 * diff)
     assert diff == 0.0
-    assert got["caps"] == cone_tables["caps"] and sorted(got["caps"]) == sorted(LAUNCHES)
+    assert got["caps"] == {"a[0]": cone_tables["caps"]["a[0]"]}

@@ -185,20 +185,33 @@ def test_macros_made_differently_are_an_error_naming_them(kit, tmp_path):
         liberty_text(kit, "lib", list(cells.values()), True, "family")
 
 
-def test_case_c4_committed_pairs_agree():
-    """Case c-4's committed inputs (samples/): each committed datasheet names the Liberty of
-    its own run, committed beside it, and says what that Liberty's header says. (The case
-    pairs the sample datasheet with the single-macro sample samples/knowles_w8_fo1_2_4_p1.lib;
-    a datasheet is written by `evade family` for an adder's six points, with the family's
-    Liberty, never with that file: the datasheet committed is `make run`'s, with its Liberty.)
-    The inputs `make run` writes (out/) are the main-job test's, through check_pair."""
+def test_case_c4_committed_pairs_agree(kit):
+    """Case c-4's committed inputs (samples/): each committed datasheet says how its tables
+    were made in the words of the committed Liberty the case pairs it with. A datasheet is
+    written by `evade family` for an adder's six points and names the family's Liberty (six
+    macros, too large to commit); the committed one is the (1,2,4) family's on the SPICE engine
+    with the states vectors, its min-size macro the committed sample
+    (samples/knowles_w8_fo1_2_4_p1.lib, `evade characterise` over the same sessions): so the
+    sample's Liberty is of the same run, and the datasheet's p1 row reads the sample's worst
+    delay. The inputs `make run` writes (out/) are the main-job test's, through check_pair."""
+    import json
+    from evade.views.run import worst_delay
     c = case()
     assert c["expected"]["datasheet_agrees_with_liberty"] is True
     committed = [i for i in c["input"] if not i["datasheet"].startswith(RUN_OUTPUT)]
     assert committed, f"case {CASE} has no committed input"
     for i in committed:
-        sheet = ROOT / i["datasheet"]
-        assert sheet.is_file(), sheet
-        named = LIBERTY_NAMED.findall(sheet.read_text())
+        sheet, lib = ROOT / i["datasheet"], ROOT / i["liberty"]
+        assert sheet.is_file() and lib.is_file(), (sheet, lib)
+        text = sheet.read_text()
+        says = _one(DATASHEET_RULE, text, sheet)
+        head = lib.read_text()[:re.search(r"^library \(", lib.read_text(), re.M).start()]
+        assert says == _one(LIBERTY_RULE, head, lib), (sheet, lib)
+        named = LIBERTY_NAMED.findall(text)
         assert len(named) == 1, (sheet, named)
-        check_pair(sheet, sheet.parent / named[0])
+        if (sheet.parent / named[0]).is_file():
+            check_pair(sheet, sheet.parent / named[0])
+        data = json.loads(lib.with_suffix(".json").read_text())
+        d = worst_delay(data)[0] * kit.conventions.time_unit / 1e-12
+        row = re.search(rf"`{data['cell']}` \| [^|]+\| [^|]+\| [^|]+\| ([0-9.]+) \|", text)
+        assert row and float(row.group(1)) == round(d, 1), (sheet, data["cell"], d)

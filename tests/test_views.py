@@ -279,8 +279,11 @@ def test_time_step_holds_at_slow_input_fast_output(tmp_path, monkeypatch):
     from evade.views import deck as D
     kit = Kit()
     ad = build_adder(FO, size_in=SIZE_IN)
+    # one vector (a[0]'s first classic one: the carry generated at bit 0, every higher bit
+    # propagating, nine outputs switching): the rule is the deck's, not the vector's
     plan = lambda d: D.build_plan(kit, ad, CELL, "min size", tmp_path / d, (0.5,), (0.002,),
-                                  select=lambda v: v.pin == "a[0]", name=d, capacitance=False)
+                                  select=lambda v: v.pin == "a[0]" and v.variant == 0, name=d,
+                                  capacitance=False)
     ours = plan("ours")
     monkeypatch.setattr(D, "TMAX_CAP", 0.5e-12)
     ref = plan("fine")

@@ -116,9 +116,11 @@ def _summary(kit, cells: dict):
 @click.option("--point", required=True,
               help="Sizing point: p1..p6 or its name (min size, intermediate 1, "
                    "min delay-width, intermediate 2, intermediate 3, min delay).")
+@click.option("--reuse-logs", is_flag=True,
+              help="Read back sessions whose identical deck already ran to the end in WORKDIR.")
 @_common
 def characterise_cmd(width, fo_text, point, fits, out, grid, pins, jobs, workdir, vectors,
-                     engine, referee, build):
+                     engine, referee, build, reuse_logs):
     """Characterise ONE adder-point (composed over our cells and refereed by SPICE, or in
     SPICE) and write its Liberty, Verilog and SDF to OUT/views/w<WIDTH>/."""
     from evade.kit import Kit
@@ -135,7 +137,7 @@ def characterise_cmd(width, fo_text, point, fits, out, grid, pins, jobs, workdir
         raise EvadeError(f"unknown point '{point}' (use p1..p6 or a point name)")
     t0 = time.perf_counter()
     cells, missed = run_engine(kit, items, engine, grid, jobs, workdir or folder / "spice",
-                               vectors, build, referee)
+                               vectors, build, referee, reuse=reuse_logs)
     if missed:
         _report_misses(missed)
         raise EvadeError(f"macro {items[0].cell} not written: {next(iter(missed.values()))}")

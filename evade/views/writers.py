@@ -61,10 +61,11 @@ def vector_rule(c: dict) -> str:
         vector can lie above a table""" if kind != "electrical" else """. The screening sees
         two grid points: a legal vector can lie above a table""")
     else:
-        second = f"""; and the {added} further vectors the composition over EVADE's per-state
-        cell library (evade/views/compose.py: every candidate of the electrical state
-        classes, unscreened) found worst at some arc, table and grid point. A legal vector
-        outside these can still lie above a table"""
+        # no count here: one sentence stands for every macro of a library or datasheet
+        second = """; and every further vector the composition over EVADE's per-state cell
+        library (evade/views/compose.py: every candidate of the electrical state classes,
+        unscreened) found worst at some arc, table and grid point. A legal vector outside
+        these can still lie above a table"""
     return " ".join((first + second + """. cell_rise and cell_fall of a non_unate arc cover
     both input edges.""").split())
 

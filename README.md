@@ -20,13 +20,14 @@ make test   # creates .venv, installs evade, runs the test suite (ngspice, Icaru
 `make run` needs nothing beside the repository but `$PDK_ROOT` (holding `sky130A`): it fits the
 nine adder cells afresh in ngspice, draws the 8-bit (1,2,4) prefix graph, composes that
 adder's six sizing points on the 2x2 grid over the committed cell libraries, has SPICE
-referee each macro on the fixed arcs (a macro outside the referee's bound is not written),
+referee each macro on the fixed arcs at the grid's first and last points (a macro outside
+the referee's 5 % is not written, and the run fails naming it),
 and writes the macros (one Liberty for the six, Verilog and SDF per macro) and the datasheet into
 `out/`: 7.1 min on 2 cores of an 8-core AMD EPYC host, install included (at 92897a1,
 `evade time-run --cores 0,1`, reports/make_run.md). CI's main job is this `make run`, as
 written (`tests/conftest.py`). `make run ENGINE=spice` runs the reference engine instead: the
-minimum-size macro from ngspice runs of the adder over the states vectors (about 10,000
-core-s). The method's own
+minimum-size macro from ngspice runs of the adder over the states vectors (12,518 core-s for
+the committed sample, `samples/`). The method's own
 parameters (`size_in`, the output load, the input slew) live in `evade/sizing/method.toml`,
 each with its source; only comparisons with the papers read `../shared/references`. A test runs
 `make run` with the references folder pointed at nothing (`tests/test_main_job.py`).
