@@ -330,6 +330,8 @@ def test_case_c3_checker_refuses_the_named_command():
         "evade unmet extra": "extra",                                 # no arguments taken
         "evade unmet --strict W": "W",                                # placeholder, no value
         "evade": "no evade command",
+        # issue 36: no command writes macros of the classic vectors any more
+        ".venv/bin/evade family --width 8 --jobs 6 --vectors classic": "classic",
     }
     for text, word in planted.items():
         why = command_problems(text)
@@ -344,7 +346,7 @@ def test_case_c3_checker_refuses_the_named_command():
                  "evade characterise --width W --fo FO --point P [--grid default|full|ci] "
                  "[--pins bus|bits]",
                  "evade cells --states [--driver-waveform] CELLS...",
-                 ".venv/bin/evade family --width 8 --jobs 6 --vectors classic",
+                 ".venv/bin/evade family --width 8 --jobs 6 --vectors electrical",
                  "evade prove --help", "evade family"):
         assert not command_problems(text), (text, command_problems(text))
     assert not command_problems("evade prove --width 8 --random 20 --seed 1", synopsis=False)

@@ -582,7 +582,15 @@ The faults a check found in what had landed, each mended at its cause, with what
   cell_fall), transition +1.1 %.
 - **Cell libraries Yosys maps (issue 38).** See libraries/README.md: every library `evade
   cells` writes holds the kit's synthesis cells; the per-state library rebuilt with buf_1
-  (12,142 core-s), the driver-waveform library likewise, the cell sample with buf_1.
+  (12,142 core-s), the driver-waveform library likewise (17,495 core-s, 2 sessions at a time
+  beside other runs), both with the other cells' tables unchanged to the last digit; the cell
+  sample with buf_1 (818 core-s). Yosys (`synth`, `abc -liberty`) maps case c-5's 8-bit adder
+  onto each with no internal gate left; a copy without its buffer fails (ABC status B).
+- **The 8-bit family composed again** at 1f3588a with the 5 % referee (reports/views.md):
+  all 30 macros written, the worst of every circuit -5.0 % (a[7]->cout rise_transition at
+  0.02 ns / 0.002 pF); 1,216 s wall on 6 jobs, 4,618 core-s with the referee. The family's
+  summary now counts the whole run (before, its wall was the composition's alone: 430.7 s
+  in the same run at 6545009, whose whole took 1,414 s; row `cost.family8` read as met).
 - **Reports name real commands (issue 39).** `tests/test_reports.py` parses every command a
   report or summary names with evade's own command tree; reports/proof.md remade by the
   command it names, its plant section stating each plant, its factor and its test.

@@ -1,15 +1,12 @@
 # Macro views (issue 7): what is built and what it measured
 
-Status: the whole 8-bit family (5 adders x 6 points) on the `default` 4x4 grid with the 5 ps
-step cap (below), regenerated on issue 19's carry graph (cin as prefix position 0) at 102e515;
-three 16-bit adders at min size for the proof (reports/proof.md). Every number here is from
-this project's ngspice runs.
-
-Since issue 16 every table point can be the worst over the arc's sensitising states
-(`evade/views/states.py`, README "Worst over sensitising states"); the family below is
-characterised on the two classic vectors per input (`--vectors classic`, by cost: the states
-method is issue 16's, blocked on compute), so the unmet list keeps `views.w8.*` and
-`proof.random.w8`. The sample macro in `samples/` is the states method's.
+Status: the whole 8-bit family (5 adders x 6 points) on the `default` 4x4 grid, composed over
+our per-state cell libraries and each macro refereed by SPICE on the fixed arcs before it was
+written (`evade family --width 8 --engine composed --referee fixed` at 1f3588a, below); the
+committed sample (`samples/`) from ngspice runs of the adder over the states vectors, with
+the vectors the composition finds worst (issue 36). Every number here is from this project's
+ngspice and OpenSTA runs. The composed engine's own measurements are in its section at the
+end ("Composed macros").
 
 ## What is built
 - `evade characterise --width W --fo FO --point P [--grid default|full|ci] [--pins bus|bits]`
@@ -25,14 +22,20 @@ method is issue 16's, blocked on compute), so the unmet list keeps `views.w8.*` 
   OpenSTA reads the Liberty, links every macro and reads its SDF printing nothing, and Yosys
   instantiates every macro; anything printed is an error naming the macro.
 - Sample: `samples/knowles_w8_fo1_2_4_p1.{lib,v,sdf,icarus.sdf,json}`, one macro on the 2x2
-  `ci` grid; `samples/datasheet/` one datasheet of the family run.
+  `ci` grid (`evade characterise`, the SPICE engine, states vectors); `samples/datasheet/` the
+  datasheet of the (1,2,4) family on the same engine and vectors, its p1 macro the sample.
 
 ## Method
-- Sensitising states (since issue 16): every input's candidate vectors hold every state class
-  of its arcs, are screened at two grid corners and the kept ones run on the whole grid; each
-  table point is the largest over them (`evade/views/states.py`, `evade/views/run.py`).
-- Classic sensitising rule (the first two candidates of every input; the family below used
-  only these): see `evade/views/arcs.py`. Each a_i/b_i is toggled with every higher bit
+- Sensitising states (since issue 16): every input's candidate vectors hold every logical
+  state class of its arcs, are screened at two grid corners and the kept ones run on the whole
+  grid, with every vector the composition over our per-state cell library finds worst at some
+  arc, table and grid point (since issue 36: the logical classes and the two corners lost
+  vectors up to 18 % slower than the tables); each table point is the largest over them
+  (`evade/views/states.py`, `evade/views/run.py`). The composed engine times every candidate
+  of the electrical classes in OpenSTA instead (`evade/views/compose.py`).
+- Classic sensitising rule (the first two candidates of every input, first in every cover; no
+  command writes macros of these alone since issue 36: their tables sat up to 40 % below a
+  legal vector): see `evade/views/arcs.py`. Each a_i/b_i is toggled with every higher bit
   propagating (a_k=0, b_k=1). It is run in two variants: the carry is *generated* at bit i
   (other operand 1, c_i=0), or *propagated* through bit i (other operand 0, c_i=1, lower bits
   all 1). Each table point takes the larger of the two. cin is toggled with all p_k=1 and both
@@ -64,15 +67,17 @@ method is issue 16's, blocked on compute), so the unmet list keeps `views.w8.*` 
   - `full`: 5x5. `ci`: 2x2, slews (0.1, 0.5) x loads (0.01, 0.05).
   - Nominal point for specify, SDF and caps: 0.1 ns, 0.01 pF.
 
-## Sample: knowles_w8_fo1_2_4 at min size (s=1,1), grid `ci`, states method (4af71e3)
-- ngspice: 649 state classes, 374 candidates screened (47 sessions, 6,507 core-s), 133 kept on
-  the 2x2 grid; 180 sessions, 11,817 core-seconds (longest session 200 s), 1,989 s on 6 jobs.
-- Worst arc: a[0] -> s[7] cell_rise, 730.0 ps at 0.1 ns / 0.01 pF (before issue 19: b[0] ->
-  s[7], 894.7 ps).
-- Worst delay per output (ps): s[0] 352, s[1] 505, s[2] 544, s[3] 660, s[4] 688, s[5] 688,
-  s[6] 690, s[7] 730, cout 673.
-- Pin capacitance: a[0] 15.3 fF, b[0] 14.4 fF, cin 4.1 fF (cin drives one inverter now). Area:
-  440.4 um2 from the kit cell areas.
+## Sample: knowles_w8_fo1_2_4 at min size (s=1,1), grid `ci`, states method (3bbdf87)
+- `evade characterise --width 8 --fo 1,2,4 --point p1 --grid ci --engine spice --vectors
+  states` with the code of 3bbdf87 (its Liberty's header sentence written again over the same
+  sessions at 8541c47, `--reuse-logs`, every table the same): 649 state classes, 374
+  candidates screened (47 sessions, 5,275 core-s), 133 kept and 151 added by the composition,
+  284 on the 2x2 grid; 331 sessions, 12,518 core-seconds (longest session 199 s), 4,202 s on
+  3 jobs beside other runs.
+- Worst arc: a[0] -> s[7] cell_rise, 730.0 ps at 0.1 ns / 0.01 pF. a[2] -> s[3] cell_fall
+  539.8 ps there (485.9 before the composition's vectors; case c-1's legal vector 537.2).
+- Pin capacitance: a[0] 15.3 fF, b[0] 14.4 fF, cin 4.1 fF. Area: 440.4 um2 from the kit cell
+  areas.
 
 ## Checks (tests/test_views.py)
 - OpenSTA: reads the Liberty, links the one-instance wrapper and reads the SDF, printing
@@ -92,71 +97,60 @@ method is issue 16's, blocked on compute), so the unmet list keeps `views.w8.*` 
 - A failed or missing measurement raises an EvadeError that names the deck, adder, point,
   arc, vector, edge and grid point.
 
-## 8-bit family run (`evade family --width 8 --jobs 6 --vectors classic`, grid `default` 4x4, 2026-12-17/18)
+## 8-bit family, composed (`evade family --width 8 --engine composed --referee fixed`, grid `default` 4x4, 1f3588a)
 
-On issue 19's graph, code 102e515 (views re-rendered from the same logs at 95070ee, every
-session read back). 30 macros (5 adders x 6 points), 13 distinct circuits, 442 ngspice
-sessions (34 cone copies per circuit, one a session), 2910 arcs (97 per macro); 96 files in
-out/views/w8. 43,993 core-s in all (100 core-s a session on average), in two parts on two
-hosts: 107 sessions in 14,783 core-s on an 8-core AMD EPYC host, then the other 335 with
-`--reuse-logs` in 1 h 23 min on 6 jobs of an 8-core 2.0 GHz Intel host (4,959 s for that part).
-Both hosts are slower per core than the one of the run before (`evade fit`: 184 s on the
-first against 54 s there). The run before (a222oi
-graph, 11 circuits, 374 sessions) took 12,013 core-s on the faster host. OpenSTA read the
-family Liberty and all 30 SDF files printing nothing; Yosys instantiated all 30 macros.
-`cost.family8` (600 s on 8 cores) stays unmet.
+30 macros (5 adders x 6 points), 13 distinct circuits, 2,910 arcs; 96 files in out/views/w8.
+Each macro composed over the per-state library (and the driver-waveform library for the
+instances driven by cells), then refereed by SPICE on the ten fixed arcs at (0.02 ns, 0.002
+pF), (0.1 ns, 0.01 pF) and (0.5 ns, 0.05 pF): 120 table points a circuit, every one within 5 %;
+the worst of every circuit -5.0 % (a[7]->cout rise_transition at 0.02 ns / 0.002 pF, the
+last cell's edge, the same in every adder). 1,216 s wall on 6 jobs of an 8-core Intel Xeon
+host, 427 sessions, 4,618 core-s with the referee (reports/views_sky130A_hd_tt_w8.summary.json;
+row `cost.family8`, 600 s on 8 cores, unmet). OpenSTA read the family Liberty and all 30 SDF
+files printing nothing; Yosys instantiated all 30 macros. The selection page on it:
+reports/select_w8.md (13 of 30 on the area-delay front).
 
-Worst arc per macro at 0.1 ns / 0.01 pF (ps; core s is the circuit's ngspice seconds). The
-worst arc starts at a[0], a[2] or a[4] now; before issue 19 it was b[0] -> s[4]/s[7] in every
-macro, 734.0-894.7 ps:
+Worst arc per macro at 0.1 ns / 0.01 pF (ps; core s: the circuit's OpenSTA composition):
 
 ```
 cell                         s       arcs     area  worst ps  worst arc           core s
-knowles_w8_fo1_1_1_p1        1,1       97    469.2     596.5  a[0]->s[7] rise       3112  (shared)
-knowles_w8_fo1_1_1_p2        1,1       97    469.2     596.5  a[0]->s[7] rise       3112  (shared)
-knowles_w8_fo1_1_1_p3        1,1       97    469.2     596.5  a[0]->s[7] rise       3112  (shared)
-knowles_w8_fo1_1_1_p4        1,1       97    469.2     596.5  a[0]->s[7] rise       3112  (shared)
-knowles_w8_fo1_1_1_p5        1,1       97    469.2     596.5  a[0]->s[7] rise       3112  (shared)
-knowles_w8_fo1_1_1_p6        1,1       97    469.2     596.5  a[0]->s[7] rise       3112  (shared)
-knowles_w8_fo1_1_2_p1        1,1       97    461.7     637.3  a[0]->s[7] rise       3302
-knowles_w8_fo1_1_2_p2        2,1       97    471.7     657.3  a[2]->s[7] rise       3368  (shared)
-knowles_w8_fo1_1_2_p3        2,1       97    471.7     657.3  a[2]->s[7] rise       3368  (shared)
-knowles_w8_fo1_1_2_p4        2,1       97    471.7     657.3  a[2]->s[7] rise       3368  (shared)
-knowles_w8_fo1_1_2_p5        2,2       97    475.5     600.0  a[2]->s[7] rise       3795  (shared)
-knowles_w8_fo1_1_2_p6        2,2       97    475.5     600.0  a[2]->s[7] rise       3795  (shared)
-knowles_w8_fo1_1_4_p1        1,1       97    450.4     729.4  a[0]->s[7] rise       2860
-knowles_w8_fo1_1_4_p2        2,2       97    464.2     636.5  a[0]->s[7] rise       3091  (shared)
-knowles_w8_fo1_1_4_p3        2,2       97    464.2     636.5  a[0]->s[7] rise       3091  (shared)
-knowles_w8_fo1_1_4_p4        2,2       97    464.2     636.5  a[0]->s[7] rise       3091  (shared)
-knowles_w8_fo1_1_4_p5        4,4       97    491.7     636.8  a[2]->s[7] rise       3908  (shared)
-knowles_w8_fo1_1_4_p6        4,4       97    491.7     636.8  a[2]->s[7] rise       3908  (shared)
-knowles_w8_fo1_2_2_p1        1,1       97    457.9     631.8  a[0]->s[7] rise       3067
-knowles_w8_fo1_2_2_p2        2,1       97    474.2     643.0  a[2]->s[7] rise       3359  (shared)
-knowles_w8_fo1_2_2_p3        2,1       97    474.2     643.0  a[2]->s[7] rise       3359  (shared)
-knowles_w8_fo1_2_2_p4        2,1       97    474.2     643.0  a[2]->s[7] rise       3359  (shared)
-knowles_w8_fo1_2_2_p5        2,2       97    478.0     587.6  a[2]->s[7] rise       3541  (shared)
-knowles_w8_fo1_2_2_p6        2,2       97    478.0     587.6  a[2]->s[7] rise       3541  (shared)
-knowles_w8_fo1_2_4_p1        1,1       97    440.4     711.8  a[0]->s[7] rise       2993
-knowles_w8_fo1_2_4_p2        2,2       97    460.4     617.1  a[0]->s[7] rise       3372  (shared)
-knowles_w8_fo1_2_4_p3        2,2       97    460.4     617.1  a[0]->s[7] rise       3372  (shared)
-knowles_w8_fo1_2_4_p4        2,2       97    460.4     617.1  a[0]->s[7] rise       3372  (shared)
-knowles_w8_fo1_2_4_p5        4,4       97    500.5     651.0  a[4]->s[7] rise       4225  (shared)
-knowles_w8_fo1_2_4_p6        4,4       97    500.5     651.0  a[4]->s[7] rise       4225  (shared)
+knowles_w8_fo1_1_1_p1        1,1       97    469.2     633.8  a[0]->s[7] rise         58  (shared)
+knowles_w8_fo1_1_1_p2        1,1       97    469.2     633.8  a[0]->s[7] rise         58  (shared)
+knowles_w8_fo1_1_1_p3        1,1       97    469.2     633.8  a[0]->s[7] rise         58  (shared)
+knowles_w8_fo1_1_1_p4        1,1       97    469.2     633.8  a[0]->s[7] rise         58  (shared)
+knowles_w8_fo1_1_1_p5        1,1       97    469.2     633.8  a[0]->s[7] rise         58  (shared)
+knowles_w8_fo1_1_1_p6        1,1       97    469.2     633.8  a[0]->s[7] rise         58  (shared)
+knowles_w8_fo1_1_2_p1        1,1       97    461.7     653.0  a[0]->s[7] rise         69
+knowles_w8_fo1_1_2_p2        2,1       97    471.7     653.5  a[2]->s[7] rise         70  (shared)
+knowles_w8_fo1_1_2_p3        2,1       97    471.7     653.5  a[2]->s[7] rise         70  (shared)
+knowles_w8_fo1_1_2_p4        2,1       97    471.7     653.5  a[2]->s[7] rise         70  (shared)
+knowles_w8_fo1_1_2_p5        2,2       97    475.5     632.6  a[4]->s[7] rise         71  (shared)
+knowles_w8_fo1_1_2_p6        2,2       97    475.5     632.6  a[4]->s[7] rise         71  (shared)
+knowles_w8_fo1_1_4_p1        1,1       97    450.4     734.8  a[0]->s[7] rise         49
+knowles_w8_fo1_1_4_p2        2,2       97    464.2     643.9  a[0]->s[7] rise         49  (shared)
+knowles_w8_fo1_1_4_p3        2,2       97    464.2     643.9  a[0]->s[7] rise         49  (shared)
+knowles_w8_fo1_1_4_p4        2,2       97    464.2     643.9  a[0]->s[7] rise         49  (shared)
+knowles_w8_fo1_1_4_p5        4,4       97    491.7     638.8  a[2]->s[7] rise         51  (shared)
+knowles_w8_fo1_1_4_p6        4,4       97    491.7     638.8  a[2]->s[7] rise         51  (shared)
+knowles_w8_fo1_2_2_p1        1,1       97    457.9     686.2  a[0]->s[7] rise         55
+knowles_w8_fo1_2_2_p2        2,1       97    474.2     643.2  a[2]->s[7] rise         54  (shared)
+knowles_w8_fo1_2_2_p3        2,1       97    474.2     643.2  a[2]->s[7] rise         54  (shared)
+knowles_w8_fo1_2_2_p4        2,1       97    474.2     643.2  a[2]->s[7] rise         54  (shared)
+knowles_w8_fo1_2_2_p5        2,2       97    478.0     644.8  a[0]->s[7] rise         50  (shared)
+knowles_w8_fo1_2_2_p6        2,2       97    478.0     644.8  a[0]->s[7] rise         50  (shared)
+knowles_w8_fo1_2_4_p1        1,1       97    440.4     724.3  a[0]->s[7] rise         41
+knowles_w8_fo1_2_4_p2        2,2       97    460.4     643.8  a[0]->s[7] rise         41  (shared)
+knowles_w8_fo1_2_4_p3        2,2       97    460.4     643.8  a[0]->s[7] rise         41  (shared)
+knowles_w8_fo1_2_4_p4        2,2       97    460.4     643.8  a[0]->s[7] rise         41  (shared)
+knowles_w8_fo1_2_4_p5        4,4       97    500.5     662.3  a[4]->s[7] rise         36  (shared)
+knowles_w8_fo1_2_4_p6        4,4       97    500.5     662.3  a[4]->s[7] rise         36  (shared)
 ```
 
-**Not in order at the nominal point** (each datasheet names it): (1,1,2) p2 +3.1 % against
-p1, (1,2,2) p2 +1.8 % against p1, (1,2,4) p5 +5.5 % against p4. The sizing minimises the
-paper's delay, the average of the two edges; the tables hold the slower edge, and the slower
-edge of a launch the average favours can rise: in (1,2,4) at (4,4) a[4] -> cout reads 611.7
-ps against 546.3 at (2,2) while a[0] -> cout falls from 577.8 to 558.6. The decks show the
-same under their own set-up: by the average every point is in order, by the slower edge 2 of
-40 pairs are not ((1,1,2) +1.88 %, (1,2,4) +2.86 %, launch a[4] rising 500.9 ps against
-487.0; reports/wd.md, row `decks.ordered_worst_edge`).
-
-Sample datasheet: samples/datasheet/knowles_w8_fo1_2_4.md.
+Sample datasheet: samples/datasheet/knowles_w8_fo1_2_4.md (the (1,2,4) family on the SPICE
+engine, states vectors).
 
 ## To regenerate
-    .venv/bin/evade family --width 8 --jobs 6 --vectors classic
+    .venv/bin/evade family --width 8 --engine composed --referee fixed
 
 <!-- composed:begin -->
 ## Composed macros (issue 27)

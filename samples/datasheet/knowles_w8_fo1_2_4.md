@@ -10,41 +10,41 @@ level excluded), for comparison only.
 
 ![W-D curves of the 8-bit family](knowles_w8_fo1_2_4_wd.png)
 
+Which adder of the family for a delay target, by area: `reports/select_w8.md`
+(`evade select --width 8`).
+
 ## Six sizing points
 
 | point | cell | s | W um | area um2 | D ps | worst arc | D model ps |
 |---|---|---|---:|---:|---:|---|---:|
-| min size | `knowles_w8_fo1_2_4_p1` | (1,1) | 208.8 | 440.4 | 711.8 | a[0]->s[7] (cell_rise) | 349.1 |
-| intermediate 1 | `knowles_w8_fo1_2_4_p2` | (2,2) | 236.1 | 460.4 | 617.1 | a[0]->s[7] (cell_rise) | 280.9 |
-| min delay-width | `knowles_w8_fo1_2_4_p3` | (2,2) | 236.1 | 460.4 | 617.1 | a[0]->s[7] (cell_rise) | 280.9 |
-| intermediate 2 | `knowles_w8_fo1_2_4_p4` | (2,2) | 236.1 | 460.4 | 617.1 | a[0]->s[7] (cell_rise) | 280.9 |
+| min size | `knowles_w8_fo1_2_4_p1` | (1,1) | 208.8 | 440.4 | 730.0 | a[0]->s[7] (cell_rise) | 349.1 |
+| intermediate 1 | `knowles_w8_fo1_2_4_p2` | (2,2) | 236.1 | 460.4 | 651.7 | a[0]->s[7] (cell_rise) | 280.9 |
+| min delay-width | `knowles_w8_fo1_2_4_p3` | (2,2) | 236.1 | 460.4 | 651.7 | a[0]->s[7] (cell_rise) | 280.9 |
+| intermediate 2 | `knowles_w8_fo1_2_4_p4` | (2,2) | 236.1 | 460.4 | 651.7 | a[0]->s[7] (cell_rise) | 280.9 |
 | intermediate 3 | `knowles_w8_fo1_2_4_p5` | (4,4) | 288.9 | 500.5 | 651.0 | a[4]->s[7] (cell_rise) | 273.6 |
 | min delay | `knowles_w8_fo1_2_4_p6` | (4,4) | 288.9 | 500.5 | 651.0 | a[4]->s[7] (cell_rise) | 273.6 |
 
 Identical circuits (same size vector) are simulated once: knowles_w8_fo1_2_4_p2 = knowles_w8_fo1_2_4_p3, knowles_w8_fo1_2_4_p4; knowles_w8_fo1_2_4_p5 = knowles_w8_fo1_2_4_p6.
-Not in order here: p5 is +5.5 % against p4.
-The sizing minimises the paper's delay, the average of the two edges along the carry graph;
-D here is the slower edge of the worst arc (sum bits included), which a point can raise while
-it lowers the average (more than 1 % listed; reports/wd.md, worst edge).
 
 ## Arc summary (worst delay per output, ps, at the nominal point)
 
 | output | p1 | p2 | p3 | p4 | p5 | p6 | worst input (p1) |
 |---|---:|---:|---:|---:|---:|---:|---|
 | s[0] | 351.7 | 351.7 | 351.7 | 351.7 | 351.7 | 351.7 | a[0] |
-| s[1] | 436.1 | 442.2 | 442.2 | 442.2 | 475.1 | 475.1 | a[0] |
-| s[2] | 508.2 | 514.4 | 514.4 | 514.4 | 547.4 | 547.4 | a[0] |
-| s[3] | 660.3 | 573.8 | 573.8 | 573.8 | 596.4 | 596.4 | a[0] |
-| s[4] | 687.8 | 597.0 | 597.0 | 597.0 | 618.2 | 618.2 | a[0] |
-| s[5] | 687.9 | 597.3 | 597.3 | 597.3 | 618.7 | 618.7 | a[0] |
-| s[6] | 688.2 | 597.7 | 597.7 | 597.7 | 632.8 | 632.8 | a[0] |
-| s[7] | 711.8 | 617.1 | 617.1 | 617.1 | 651.0 | 651.0 | a[0] |
+| s[1] | 504.6 | 477.6 | 477.6 | 477.6 | 475.4 | 475.4 | a[0] |
+| s[2] | 544.0 | 514.4 | 514.4 | 514.4 | 547.4 | 547.4 | a[0] |
+| s[3] | 660.4 | 573.8 | 573.8 | 573.8 | 596.4 | 596.4 | a[0] |
+| s[4] | 695.8 | 616.9 | 616.9 | 616.9 | 618.2 | 618.2 | a[0] |
+| s[5] | 694.7 | 616.3 | 616.3 | 616.3 | 618.7 | 618.7 | a[0] |
+| s[6] | 693.7 | 615.8 | 615.8 | 615.8 | 632.8 | 632.8 | a[0] |
+| s[7] | 730.0 | 651.7 | 651.7 | 651.7 | 651.0 | 651.0 | a[0] |
 | cout | 672.9 | 577.8 | 577.8 | 577.8 | 611.7 | 611.7 | a[0] |
 
 Pin capacitance (p1): a[0] 0.0153, b[0] 0.0144, cin 0.0041 (pF, max of rise/fall).
-Timing arcs per macro: 97 (80 non_unate, 17 positive_unate).
-Every table point is the larger of the two classic sensitising vectors per input
-(evade/views/arcs.py), not the worst over the arc's sensitising states.
+Timing arcs per macro: 97 (80 non_unate, 17 positive_unate). An a/b/cin -> s arc is one non_unate
+timing group (no `when` groups), which OpenSTA and Yosys read printing nothing.
+Sensitising vectors: Each table point is the largest over the vectors run on the whole grid: every input's vectors holding every logical state class of its arcs (evade/views/states.py: classes by the static side inputs of the switching cells in the output's fan-in, the switching nets and the output's sense; the two classic vectors of evade/views/arcs.py first), screened at grid points [(0, 0), (-1, -1)] (index_1, index_2), those within 1 % of the worst at either kept; and every further vector the composition over EVADE's per-state cell library (evade/views/compose.py: every candidate of the electrical state classes, unscreened) found worst at some arc, table and grid point. A legal vector outside these can still lie above a table. cell_rise and cell_fall of a non_unate arc cover both input edges.
+Vectors of p1: 649 state classes, 374 candidate vectors, 284 timed on the whole grid.
 
 ## T and S matrices (top row = highest level)
 
