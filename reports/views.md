@@ -155,48 +155,48 @@ engine, states vectors).
 <!-- composed:begin -->
 ## Composed macros (issue 27)
 
-Made by `evade compose-report` at 92897a1. Every number is from this project's ngspice and OpenSTA runs.
+Made by `evade compose-report` at 939805b. Every number is from this project's ngspice and OpenSTA runs.
 
 **Engine** (`evade/views/compose.py`, `tcl/views_compose.tcl`). OpenSTA times the adder's own netlist over our per-state cell library, once per sensitising vector and launch edge: the other inputs held by `set_case_analysis` (so each AOI/OAI/XOR stage takes the `when` group of its side state), every switching net loaded with the capacitance its loading pins present in their state (`set_load -subtract_pin_load`: a loading cell whose output is held presents no Miller charge), the launching input at the grid point's transition and the outputs at its load. Each table point is the largest over every candidate vector of `evade/views/states.py` (no screening).
 
-**Cell library** (`evade/cells/library.py`): 15 cells (a21oi_1, a21oi_2, a21oi_4, inv_1, inv_2, nand2_1, nand2_2, nor2_1, nor2_2, nor2_4, o21ai_1, o21ai_2, o21ai_4, xor2_1, xor2_2), 50 timing groups (one per sensitising state), 10x10 tables, every side state's pin capacitance. Built in 31244 core-s of ngspice, once per kit-corner and cell list (hash `1727d6d5edc94275`). Cell gates on its own groups: worst unseen-point error 3.3% over 200 group tables (midpoints 3x3 of the 9x9 between the indices; limit 5 %), largest median against the shipped tables 22.6% (limit 25 %).
+**Cell library** (`evade/cells/library.py`): 16 cells (a21oi_1, a21oi_2, a21oi_4, buf_1, inv_1, inv_2, nand2_1, nand2_2, nor2_1, nor2_2, nor2_4, o21ai_1, o21ai_2, o21ai_4, xor2_1, xor2_2), 51 timing groups (one per sensitising state), 10x10 tables, every side state's pin capacitance. Built in 12142 core-s of ngspice, once per kit-corner and cell list (hash `f25ebe2677c496ec`). Cell gates on its own groups: worst unseen-point error 3.3% over 204 group tables (midpoints 3x3 of the 9x9 between the indices; limit 5 %), largest median against the shipped tables 22.6% (limit 25 %).
 
-**Driver-waveform library** (`evade/cells/waveform.py`): the cells of every instance driven by another cell (a21oi_1, a21oi_2, a21oi_4, inv_1, inv_2, nand2_1, nor2_1, nor2_2, nor2_4, o21ai_1, o21ai_2, o21ai_4, xor2_1) measured again with each input edge the kit's normalised driver waveform (`evade_driver`, the mean in-circuit cell edges of the driver waveform study, README 'Composed macros') instead of a linear ramp; the instances on macro ports keep the ramp tables, as the decks drive them. 44 timing groups in 8503 core-s (hash `1e902555a0806648`); worst unseen-point error 2.9%, largest median against the shipped tables 22.7%.
+**Driver-waveform library** (`evade/cells/waveform.py`): the cells of every instance driven by another cell (a21oi_1, a21oi_2, a21oi_4, buf_1, inv_1, inv_2, nand2_1, nor2_1, nor2_2, nor2_4, o21ai_1, o21ai_2, o21ai_4, xor2_1) measured again with each input edge the kit's normalised driver waveform (`evade_driver`, the mean in-circuit cell edges of the driver waveform study; EVADE measurements and history, 'Composed macros (issue 27)') instead of a linear ramp; the instances on macro ports keep the ramp tables, as the decks drive them. 45 timing groups in 17495 core-s (hash `65fbca8cdef8a974`); worst unseen-point error 2.9%, largest median against the shipped tables 22.7%.
 
 ### knowles_w8_fo1_2_4_p1 (2294 vectors, 97 arcs, grid ci)
 
-Composition 33.0 s (one OpenSTA run); SPICE referee 225 sessions, 1030 core-s.
+Composition 52.2 s (one OpenSTA run); SPICE referee 225 sessions, 1366 core-s.
 
-Against the committed SPICE states sample (`samples/knowles_w8_fo1_2_4_p1.json`, every arc at every grid point; 11817 core-s of ngspice made it):
+Against the committed SPICE states sample (`samples/knowles_w8_fo1_2_4_p1.json`, every arc at every grid point; 12518 core-s of ngspice made it):
 
-| table | points | median | 90th pct of abs | worst | worst at | within 5 % | within 10 % |
-|---|---:|---:|---:|---:|---|---:|---:|
-| cell_rise | 388 | +0.6% | 2.6% | +6.4% | a[7]->cout (1, 0) | 386 | 388 |
-| cell_fall | 388 | +2.3% | 6.9% | +18.1% | a[0]->s[4] (1, 0) | 327 | 373 |
-| rise_transition | 388 | -0.2% | 0.4% | -1.2% | a[7]->cout (0, 0) | 388 | 388 |
-| fall_transition | 388 | -0.0% | 0.9% | -2.7% | b[5]->s[5] (0, 0) | 388 | 388 |
+| table | points | median | 90th pct of abs | worst | worst at | within 5 % |
+|---|---:|---:|---:|---:|---|---:|
+| cell_rise | 388 | +0.5% | 2.6% | +6.4% | a[7]->cout (1, 0) | 386 |
+| cell_fall | 388 | +1.0% | 2.7% | +3.9% | b[3]->cout (1, 0) | 388 |
+| rise_transition | 388 | -0.2% | 0.5% | -1.2% | a[7]->cout (0, 0) | 388 |
+| fall_transition | 388 | -0.0% | 0.9% | -2.7% | b[5]->s[5] (0, 0) | 388 |
 
 Largest differences:
 
 | arc | table | grid point (ns, pF) | composed | reference | error |
 |---|---|---|---:|---:|---:|
-| a[0]->s[4] | cell_fall | (0.5, 0.01) | 0.7224 | 0.6119 | +18.1% |
-| a[4]->s[6] | cell_fall | (0.5, 0.01) | 0.6138 | 0.5238 | +17.2% |
-| b[4]->s[7] | cell_fall | (0.5, 0.01) | 0.6306 | 0.5452 | +15.7% |
-| b[1]->s[3] | cell_fall | (0.1, 0.01) | 0.5184 | 0.4596 | +12.8% |
-| a[1]->s[3] | cell_fall | (0.1, 0.01) | 0.5299 | 0.4741 | +11.8% |
-| cin->s[3] | cell_fall | (0.1, 0.01) | 0.5497 | 0.4932 | +11.5% |
-| b[1]->s[3] | cell_fall | (0.1, 0.05) | 0.6517 | 0.5862 | +11.2% |
-| b[0]->s[3] | cell_fall | (0.1, 0.01) | 0.5716 | 0.5149 | +11.0% |
+| a[7]->cout | cell_rise | (0.5, 0.01) | 0.2566 | 0.2411 | +6.4% |
+| a[1]->cout | cell_rise | (0.5, 0.01) | 0.6064 | 0.5705 | +6.3% |
+| b[1]->cout | cell_rise | (0.5, 0.01) | 0.5869 | 0.5591 | +5.0% |
+| a[2]->cout | cell_rise | (0.5, 0.01) | 0.6134 | 0.5847 | +4.9% |
+| a[1]->cout | cell_rise | (0.1, 0.01) | 0.5572 | 0.5315 | +4.8% |
+| b[1]->cout | cell_rise | (0.1, 0.01) | 0.5485 | 0.5235 | +4.8% |
+| b[2]->cout | cell_rise | (0.5, 0.01) | 0.5892 | 0.5636 | +4.5% |
+| cin->cout | cell_rise | (0.5, 0.01) | 0.6871 | 0.6587 | +4.3% |
 
 Against its SPICE referee (per arc and table, the vector the composition found worst, run in ngspice from its DC operating point at grid points [(0, 0), (1, 1)]):
 
-| table | points | median | 90th pct of abs | worst | worst at | within 5 % | within 10 % |
-|---|---:|---:|---:|---:|---|---:|---:|
-| cell_rise | 194 | -0.2% | 2.6% | +4.8% | a[1]->cout (0, 0) | 194 | 194 |
-| cell_fall | 194 | -0.1% | 2.2% | +3.6% | cin->s[1] (1, 1) | 194 | 194 |
-| rise_transition | 194 | -0.2% | 0.4% | -1.2% | a[7]->cout (0, 0) | 194 | 194 |
-| fall_transition | 194 | -0.0% | 0.9% | -2.5% | a[7]->s[7] (0, 0) | 194 | 194 |
+| table | points | median | 90th pct of abs | worst | worst at | within 5 % |
+|---|---:|---:|---:|---:|---|---:|
+| cell_rise | 194 | -0.2% | 2.6% | +4.8% | a[1]->cout (0, 0) | 194 |
+| cell_fall | 194 | -0.1% | 2.2% | +3.6% | cin->s[1] (1, 1) | 194 |
+| rise_transition | 194 | -0.2% | 0.4% | -1.2% | a[7]->cout (0, 0) | 194 |
+| fall_transition | 194 | -0.0% | 0.9% | -2.5% | a[7]->s[7] (0, 0) | 194 |
 
 Largest differences:
 
@@ -211,20 +211,20 @@ Largest differences:
 | cin->s[1] | cell_fall | (0.1, 0.01) | 0.3693 | 0.3569 | +3.5% |
 | a[7]->cout | cell_rise | (0.1, 0.01) | 0.2184 | 0.2112 | +3.4% |
 
-Written: every referee point within 10 %.
+Written: every referee point within 5 %.
 
 ### knowles_w8_fo1_1_1_p6 (2856 vectors, 97 arcs, grid ci)
 
-Composition 46.1 s (one OpenSTA run); SPICE referee 248 sessions, 1319 core-s.
+Composition 75.6 s (one OpenSTA run); SPICE referee 248 sessions, 1629 core-s.
 
 Against its SPICE referee (per arc and table, the vector the composition found worst, run in ngspice from its DC operating point at grid points [(0, 0), (1, 1)]):
 
-| table | points | median | 90th pct of abs | worst | worst at | within 5 % | within 10 % |
-|---|---:|---:|---:|---:|---|---:|---:|
-| cell_rise | 194 | +0.1% | 2.6% | +4.1% | a[1]->cout (0, 0) | 194 | 194 |
-| cell_fall | 194 | +1.3% | 3.8% | +5.0% | cin->s[1] (0, 0) | 193 | 194 |
-| rise_transition | 194 | -0.2% | 0.4% | -1.2% | a[7]->cout (0, 0) | 194 | 194 |
-| fall_transition | 194 | +0.0% | 0.9% | -2.5% | a[7]->s[7] (0, 0) | 194 | 194 |
+| table | points | median | 90th pct of abs | worst | worst at | within 5 % |
+|---|---:|---:|---:|---:|---|---:|
+| cell_rise | 194 | +0.1% | 2.6% | +4.1% | a[1]->cout (0, 0) | 194 |
+| cell_fall | 194 | +1.3% | 3.8% | +5.0% | cin->s[1] (0, 0) | 193 |
+| rise_transition | 194 | -0.2% | 0.4% | -1.2% | a[7]->cout (0, 0) | 194 |
+| fall_transition | 194 | +0.0% | 0.9% | -2.5% | a[7]->s[7] (0, 0) | 194 |
 
 Largest differences:
 
@@ -239,6 +239,6 @@ Largest differences:
 | a[1]->s[5] | cell_fall | (0.5, 0.05) | 0.7242 | 0.6929 | +4.5% |
 | cin->s[1] | cell_fall | (0.5, 0.05) | 0.5990 | 0.5732 | +4.5% |
 
-Written: every referee point within 10 %.
+**Not written**: 1 referee points outside 5 %.
 
 <!-- composed:end -->
