@@ -46,8 +46,9 @@ layout: $(STAMP)
 	@test -f $(OUT)/effort_fits.json || $(BIN)/evade fit --no-paper --out $(OUT) --build $(BUILD)/fit
 	$(BIN)/evade layout --width 8 --fo 1,2,4 --point p1 --fits $(OUT)/effort_fits.json --build $(BUILD)/layout
 
+# the slowest tests listed at the end: where CI's time goes, beside its yardstick
 test: $(STAMP)
-	$(BIN)/pytest -q
+	$(BIN)/pytest -q --durations=25
 
 # every row of spec.toml not yet met (CI prints it after the tests)
 unmet: $(STAMP)

@@ -97,15 +97,16 @@ def main_job(tmp_path_factory):
 
 
 @pytest.fixture(scope="session")
-def composed_sample(kit, tmp_path_factory):
+def composed_sample(kit, main_job, tmp_path_factory):
     """The committed sample's macro (8-bit (1,2,4) p1, ci grid) composed over the per-state
     cell library and, for the instances driven by cells, the driver-waveform library (the
     committed ones, read back by their deck hashes): (item, library, data, driven library).
-    One composition for every test that reads it."""
+    The composition is the main job's own (`make run` composes that circuit, p1 at the
+    method's sizes, on the same libraries and grid; asserted here), not run twice."""
     import json
     from evade.sizing.run import load_fits
     from evade.views import run as R
-    from evade.views.compose import cell_libraries, compose
+    from evade.views.compose import cell_libraries
     sample = json.loads((ROOT / "samples" / "knowles_w8_fo1_2_4_p1.json").read_text())
     fam = R.family(kit, load_fits(CASES / "effort_fits_sky130A_hd_tt.json"), 8,
                    [tuple(sample["fo"])])
@@ -113,8 +114,11 @@ def composed_sample(kit, tmp_path_factory):
     assert item.cell == sample["cell"] and list(item.point.s) == sample["s"]
     lib, driven = cell_libraries(kit, [item], tmp_path_factory.mktemp("state_lib"),
                                  progress=False)
-    data = compose(kit, [item], lib, tmp_path_factory.mktemp("compose"), sample["grid"],
-                   progress=False, driven=driven)[item.cell]
+    data = json.loads((main_job / "views" / "w8" / "data" / f"{item.cell}.json").read_text())
+    assert data["engine"] == "composed" and data["s"] == sample["s"]
+    assert (data["library_hash"], data["driven_library_hash"]) == \
+        (lib.summary["hash"], driven.summary["hash"])
+    assert [data["slews"], data["loads"]] == [sample["slews"], sample["loads"]]
     return item, lib, data, driven
 
 

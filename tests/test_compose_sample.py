@@ -226,7 +226,7 @@ def test_compose_input_slew_is_caught(kit, item, library, driven, main_job, tmp_
     import plants
     from conftest import shared_case
     from evade.views import compose as C
-    from evade.views.referee import run_referee
+    from evade.views.referee import known_values, run_referee
     case = shared_case("c-6")
     fault = case["input"][1]["what"]
     assert "0.6 x" in fault and "tcl/views_compose.tcl" in fault, fault
@@ -237,10 +237,12 @@ def test_compose_input_slew_is_caught(kit, item, library, driven, main_job, tmp_
     monkeypatch.setattr(C, "TCL", tcl)
     bad = C.compose(kit, [item], library, tmp_path / "compose", "ci", progress=False,
                     pins=sorted({a.split("->")[0] for a in arcs}), driven=driven)[item.cell]
+    # the worst vectors the planted composition shares with the clean one were run by the
+    # main job's referee of the same circuit, deck for deck: read, not run again
+    made = _main_job_macros(main_job)[item.cell]
     rows, _, _ = run_referee(kit, item.adder, bad, tmp_path / "referee", arcs=arcs,
-                             points=((-1, -1),), progress=False)
-    clean = [r for r in _main_job_macros(main_job)[item.cell]["referee"]["rows"]
-             if r[0] in arcs and tuple(r[2]) == (1, 1)]
+                             points=((-1, -1),), progress=False, known=known_values(made))
+    clean = [r for r in made["referee"]["rows"] if r[0] in arcs and tuple(r[2]) == (1, 1)]
     clean_err = [(r[4] - r[5]) / abs(r[5]) for r in clean]
     worst = max(rows, key=lambda r: abs(r.error))
     evidence.record("plant.compose-input-slew.error_pct", 100 * worst.error)

@@ -5,7 +5,6 @@ from __future__ import annotations
 
 import json
 import math
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -260,7 +259,7 @@ def point_plans(kit, adder, cell: str, point: str, vecs, slew: float, load: floa
             for i in range(0, len(vecs), RANDOM_COPIES)]
 
 
-def point_checks(kit, data: dict, plans, results, arcs, what: str = "") -> list:
+def point_checks(kit, data: dict, plans, results, arcs) -> list:
     """Per arc of ARCS and table, the macro's table interpolated (bilinear, evade/nldm.py) at
     the plans' one point against the largest ngspice value over the vectors that switch it
     there: one ArcCheck each, the gate of macro arcs at points the tables never saw. A table
@@ -279,7 +278,7 @@ def point_checks(kit, data: dict, plans, results, arcs, what: str = "") -> list:
                 raise EvadeError(f"{data['cell']} {arc} {t} at slew {slew:g}, load {load:g}: "
                                  f"not measured")
             table = bilinear(data["slews"], data["loads"], data["arcs"][arc][t], slew, load)
-            out.append(ArcCheck("macro at unseen point", f"{what}{data['cell']} {arc} {t}",
+            out.append(ArcCheck("macro at unseen point", f"{data['cell']} {arc} {t}",
                                 max(vals) * ps, table * ps, UNSEEN_MACRO.name,
                                 where=f"slew {slew:g}, load {load:g}, {len(vals)} vectors"))
     return out

@@ -59,7 +59,7 @@ def prove(fits, build, widths, fos, points, out, jobs, report, reuse_logs, decks
     from evade.knowles.matrices import check_fanout, parse_fanout
     if fos and len(widths) != 1:
         raise click.UsageError("--fos needs exactly one --width")
-    plants = plant_rows()      # read before the runs: an unreadable specification stops here
+    plants = specified_faults()      # read before the runs: an unreadable specification stops here
     sections = []
     for width in widths:
         if fos:
@@ -170,7 +170,7 @@ def prove_report(build, report, decks_results, cells_summary):
     click.echo(f"wrote {report}")
 
 
-def plant_rows(spec: Path | None = None) -> list[dict]:
+def specified_faults(spec: Path | None = None) -> list[dict]:
     """The specification's planted faults, one per `plant.*` row of spec.toml: its name, what
     it plants (`planted`), the factor the specification states for it (`factor`, where it
     states one) and the test that plants it (`test`, a pytest node id). A field the row lacks
@@ -189,7 +189,7 @@ def render_proof(sections: list[dict], decks_results: Path, cells_summary: Path,
     from evade.spec.gates import GATES
     from evade.spice import render
     return render("proof.md.j2", widths=[x["width"] for x in sections], sections=sections,
-                  gates=GATES, plants=plant_rows() if plants is None else plants,
+                  gates=GATES, plants=specified_faults() if plants is None else plants,
                   **other_results(decks_results, cells_summary))
 
 

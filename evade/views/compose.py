@@ -557,8 +557,9 @@ def tables_of(raw: dict, pin_caps: dict, vecs, name: str) -> tuple[dict, dict]:
 # holds of static inputs (2,294 candidates against 374 logical ones for the 8-bit (1,2,4)
 # adder), since every vector costs milliseconds here
 VECTOR_KEY = "electrical"
-# the candidate vectors of a fan-out vector and key, found once per process: they depend on
-# the prefix graph's logic only, not on the sizes (72 s for the 8-bit (1,2,4) adder here)
+# the candidate vectors of a fan-out vector, key and input, found once per process: they
+# depend on the prefix graph's logic only, not on the sizes (72 s for every input of the 8-bit
+# (1,2,4) adder here); a partial macro (pins) finds only its inputs'
 _FOUND: dict = {}
 
 
@@ -570,7 +571,7 @@ def compose(kit, items, lib, workdir: Path, grid: str = "default", key: str = VE
     input's vectors only). driven: the driver-waveform library of the instances driven by
     cells (compose_tables). jobs: OpenSTA runs at a time (default: the cores)."""
     from evade.views.run import vector_rows
-    from evade.views.states import state_vectors
+    from evade.views.states import cover
     if grid not in D.GRIDS:
         raise EvadeError(f"unknown grid '{grid}' (have {', '.join(D.GRIDS)})")
     slews, loads = D.GRIDS[grid]
@@ -579,15 +580,23 @@ def compose(kit, items, lib, workdir: Path, grid: str = "default", key: str = VE
         circuits.setdefault((it.fo, it.point.s), []).append(it)
     out, found = {}, _FOUND
     t_all = time.perf_counter()
-    for it in (its[0] for its in circuits.values()):
-        fkey = (tuple(it.fo), it.adder.width, key)
-        if fkey not in found:
-            found[fkey] = state_vectors(it.adder, key=key)
+
+    def candidates(it) -> tuple[list, dict]:
+        """The candidate vectors of IT's inputs (PINS, else all) and {pin: (classes, n)}."""
+        vecs, counts = [], {}
+        for pin in (inputs(it.adder.width) if pins is None else
+                    [p for p in inputs(it.adder.width) if p in pins]):
+            fkey = (tuple(it.fo), it.adder.width, key, pin)
+            if fkey not in found:
+                found[fkey] = cover(it.adder, pin, key=key)
+            vs, ncls = found[fkey]
+            vecs += vs
+            counts[pin] = (ncls, len(vs))
+        return vecs, counts
+    cands = {(its[0].fo, its[0].point.s): candidates(its[0]) for its in circuits.values()}
 
     def one(it):
-        vecs, _ = found[(tuple(it.fo), it.adder.width, key)]
-        if pins is not None:
-            vecs = [v for v in vecs if v.pin in pins]
+        vecs = cands[(it.fo, it.point.s)][0]
         return vecs, compose_tables(kit, it.adder, lib, vecs, slews, loads,
                                     Path(workdir) / it.cell, it.cell, driven)
     # one OpenSTA process per circuit, as many at a time as the pool's jobs
@@ -598,7 +607,7 @@ def compose(kit, items, lib, workdir: Path, grid: str = "default", key: str = VE
         composed = list(ex.map(one, firsts))
     for n, (its, (vecs, (raw, pcaps, wall))) in enumerate(zip(circuits.values(), composed)):
         it = its[0]
-        counts = found[(tuple(it.fo), it.adder.width, key)][1]
+        counts = cands[(it.fo, it.point.s)][1]
         arcs_t, caps = tables_of(raw, pcaps, vecs, it.cell)
         senses = timing_senses(it.adder)
         arcs = {}

@@ -80,13 +80,18 @@ def referee_vectors(adder, data: dict, arcs=None, points=REFEREE_POINTS):
     return vecs, want
 
 
-def plan_referee(kit, adder, data: dict, workdir: Path, arcs=None, points=REFEREE_POINTS):
+def plan_referee(kit, adder, data: dict, workdir: Path, arcs=None, points=REFEREE_POINTS,
+                 known=None):
     """One session per worst vector, run at the grid points where it is the worst of some arc
-    and table (a point it is worst at nowhere would be compared with nothing)."""
+    and table (a point it is worst at nowhere would be compared with nothing). known: {(arc,
+    table, (i, j), variant): value} a referee of the same circuit measured already; those
+    are not run again."""
     vecs, want = referee_vectors(adder, data, arcs, points)
     at: dict = {}
-    for (arc, _t, ij), var in want.items():
-        at.setdefault((arc.split("->")[0], var), set()).add(ij)
+    for (arc, t, ij), var in want.items():
+        if (arc, t, ij, var) not in (known or {}):
+            at.setdefault((arc.split("->")[0], var), set()).add(ij)
+    vecs = [v for v in vecs if (v.pin, v.variant) in at]
     plans = [D.build_plan(kit, adder, data["cell"], data["point"], workdir, data["slews"],
                           data["loads"], vecs=[v], name=f"{data['cell']}_ref_{_slug(v)}",
                           capacitance=False, only=sorted(at[(v.pin, v.variant)]),
@@ -99,31 +104,44 @@ def _slug(v) -> str:
     return f"{D.port_name(v.pin)}_v{v.variant}"
 
 
-def judge(data: dict, runs, kit, want: dict) -> list[RefereeRow]:
-    """Composed table point against SPICE of the same vector at the same point."""
-    raw, _ = D.measured(runs, kit)
+def judge(data: dict, runs, kit, want: dict, known=None) -> list[RefereeRow]:
+    """Composed table point against SPICE of the same vector at the same point (from KNOWN
+    where plan_referee left it out)."""
+    raw, _ = D.measured(runs, kit) if runs else ({}, {})
     rows = []
     for (arc, t, (i, j)), var in sorted(want.items()):
         pin, out = arc.split("->")
         per = raw.get((pin, out), {}).get(t, {})
-        if var not in per or not np.isfinite(per[var][i, j]):
+        if (arc, t, (i, j), var) in (known or {}):
+            spice = known[(arc, t, (i, j), var)]
+        elif var in per and np.isfinite(per[var][i, j]):
+            spice = per[var][i, j]
+        else:
             raise EvadeError(f"referee of {data['cell']}: arc {arc} {t} vector {var} at grid "
                              f"point ({i},{j}) was not measured")
         rows.append(RefereeRow(arc, t, (i, j), data["slews"][i], data["loads"][j], var,
-                               float(data["arcs"][arc][t][i][j]), float(per[var][i, j])))
+                               float(data["arcs"][arc][t][i][j]), float(spice)))
     return rows
 
 
+def known_values(data: dict) -> dict:
+    """{(arc, table, (i, j), variant): SPICE value} of a refereed macro's rows, for a referee
+    of another composition of the same circuit (plan_referee known)."""
+    return {(a, t, tuple(ij), var): spice for a, t, ij, var, _c, spice
+            in data["referee"]["rows"]}
+
+
 def run_referee(kit, adder, data: dict, workdir: Path, arcs=None, points=REFEREE_POINTS,
-                jobs=None, progress=True) -> tuple[list[RefereeRow], float, float]:
-    """(rows, pool wall s, core s)."""
+                jobs=None, progress=True, known=None) -> tuple[list[RefereeRow], float, float]:
+    """(rows, pool wall s, core s). known: see plan_referee."""
     import time
     from evade.spice import run_pool, spiceinit_text
-    plans, want = plan_referee(kit, adder, data, workdir, arcs, points)
+    plans, want = plan_referee(kit, adder, data, workdir, arcs, points, known)
     t0 = time.perf_counter()
-    res = run_pool([p.session for p in plans], spiceinit_text(kit), jobs, progress)
+    res = run_pool([p.session for p in plans], spiceinit_text(kit), jobs, progress) \
+        if plans else {}
     wall = time.perf_counter() - t0
-    rows = judge(data, [(p, res[p.session.name].values) for p in plans], kit, want)
+    rows = judge(data, [(p, res[p.session.name].values) for p in plans], kit, want, known)
     return rows, wall, sum(res[p.session.name].wall for p in plans)
 
 
