@@ -107,9 +107,12 @@ each with the reason it prints.
 - **No macro from the two classic vectors per input.** Their tables sit up to 40 % below a
   legal vector (the same a[2] -> s[3] cell_fall: 321 ps against 537 ps); no command writes
   them (`--vectors` takes `states` or `electrical`).
-- **An input's history is left open.** The SPICE engine's decks fall an input after a rising
-  edge and a hold of 1 ns + 25 ns/pF x load; after a long-held high a[0] -> cout cell_fall
-  read 2.4 % above the table (row `views.held_input`, unmet against its 0.5 %).
+- **An input's history is checked at one vector.** The SPICE engine's decks fall an input
+  after a rising edge and a hold of 1 ns + 25 ns/pF x load; a falling edge after a long-held
+  high is checked in CI for a[0]'s vector at the nominal point only (row `views.held_input`).
+- **Tables are not exact to the worst vector.** The independent macro deck's vectors lie up
+  to 1.1 % above the sample's tables (row `views.states_excess`, unmet against its 0.5 %;
+  the row names the causes: the logical classes and the screening's 1 % margin).
 - **Macros at 8 bits only, one kit and corner.** 16- and 32-bit macros, sg13g2 and the
   sky130 ss/ff corners are rows of the unmet list. Sizing and prefix graphs cover 8-32 bits.
 - **Timing only.** The macro Liberty holds combinational NLDM delay and transition tables,
