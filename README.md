@@ -23,8 +23,9 @@ adder's six sizing points on the 2x2 grid over the committed cell libraries, has
 referee each macro on the fixed arcs at the grid's first and last points (a macro outside
 the referee's 5 % is not written, and the run fails naming it),
 and writes the macros (one Liberty for the six, Verilog and SDF per macro) and the datasheet into
-`out/`: 7.1 min on 2 cores of an 8-core AMD EPYC host, install included (at 92897a1,
-`evade time-run --cores 0,1`, reports/make_run.md). CI's main job is this `make run`, as
+`out/`: 10.3 min on 2 cores of an 8-core Intel Xeon host, install included (at 9842b39,
+`evade time-run --cores 0,1`, reports/make_run.md; yardstick `evade fit` 136 s of ngspice CPU
+per job; at 92897a1 on an AMD EPYC host, yardstick 84 s: 7.1 min). CI's main job is this `make run`, as
 written (`tests/conftest.py`). `make run ENGINE=spice` runs the reference engine instead: the
 minimum-size macro from ngspice runs of the adder over the states vectors (12,518 core-s for
 the committed sample, `samples/`). The method's own
@@ -41,12 +42,15 @@ one-line error), runs `make test`, then prints the unmet list. Nothing in `tests
 (`evade/spice/runner.py` ITERATION_LIMITS, in every session's `.spiceinit`), the points per
 session, the sessions per run; no run or test fails because a machine is slow.
 
-CI (`.ci/run`, which calls `make test`) took 19 min 18 s in all on 2 cores of an 8-core AMD
-EPYC host at 8dfd0c7, from a fresh clone (`../shared/tools/ci-fresh`, `taskset -c 0,1`, the
-other six cores idle; 655 passed), with the host-speed yardstick printed beside it: `evade
-fit` 90 s of ngspice CPU per job on 2 jobs. At 7c6d576 on the same host it took 22 min 7 s
-(680 passed, pytest 1,297 s; yardstick 96 s, wall 133 s beside the tests): the 20 minutes of
-a fast idle host are met in one run and missed in the other.
+CI (`.ci/run`, which calls `make test`) took 34 min 53 s in all on 2 cores of an 8-core Intel
+Xeon host at 9842b39, from a fresh clone (`../shared/tools/ci-fresh`, `taskset -c 0,1`, the
+other six cores idle; 715 passed, pytest 2,041 s), with the host-speed yardstick printed
+beside it: `evade fit` 142 s of ngspice CPU per job on 2 jobs (wall 208 s beside the tests).
+Neither of the specification's bounds is shown for today's suite: its 20 minutes on a fast
+idle host was last met at 8dfd0c7 (19 min 18 s, yardstick 90 s, 655 passed; 60 tests fewer),
+and its 60 minutes on the slowest host was last run at 53e83a1 (56 min 48 s, 578 passed).
+Scaled by the yardstick (a scaling, not a run), today's suite would take about 21-24 min on
+the fast host and about an hour on the slowest.
 Hosts here differ about 3x per core; the other hosts and commits are in "Set-up: CI's times
 and the trimmed model library" ([docs/measurements.md](docs/measurements.md#set-up-cis-times-and-the-trimmed-model-library)).
 
@@ -82,11 +86,13 @@ is not written (a composed macro outside its referee: `NOT WRITTEN`, the family 
 fails). A report's figure (`reports/*.summary.json`, a long run) stands on the list when it
 misses, naming the model and its error.
 
-At the CI run above (8dfd0c7) the list held 33 of 85 rows: the unbuilt ones (16- and 32-bit
-views, 32-bit decks, the 16-bit macro proof, Magic wires and the resistance share, sg13g2, the
-ss/ff and slow/fast corners, extracted-cell tables, SPEF reads, the open issues' figures) and
-the built ones whose figure misses or whose summary has not been written at today's code,
-each with the reason it prints.
+At the CI run above (9842b39) the list held 28 of 91 rows: the unbuilt ones (16- and 32-bit
+views, 32-bit decks, the 16-bit macro proof, extracted-cell tables, Magic wires and the
+resistance share, sg13g2, the ss/ff and slow/fast corners) and the built ones whose figure
+misses or whose summary has not been written at today's code (the 8-bit family's proof and
+random vectors, the family's and the 16-bit runs' cost, the states tables' 0.5 % to the worst
+vector, the points ordered by the slower edge, the (1,1,1) min-delay macro at +5.009 %, the
+switching-load plant that cannot reach its bound), each with the reason it prints.
 
 ## What EVADE does not do
 

@@ -24,14 +24,32 @@ about 3x per core, so a time means little without it. CPU seconds, not the wall,
 main job runs beside other tests: ngspice's own analysis times are elapsed ones (measured:
 1.47 s alone, 2.94 s with a second run on the same core).
 
-The main job (`make run ENGINE=spice VECTORS=classic`) starts in the background as soon as
+The main job (`make run` as the README gives it, the composed engine, since issue 35; before
+it `make run ENGINE=spice VECTORS=classic`) starts in the background as soon as
 the tests are collected, and the tests that keep one core busy for long without reading it
 (the layout spine, the independent cell check, two macro-deck checks, the trimmed-library
-comparison) run first, beside it (`tests/conftest.py` BESIDE_MAIN_JOB): in a run at dd76a73
+comparison, the state-vector count) run first, beside it (`tests/conftest.py` BESIDE_MAIN_JOB): in a run at dd76a73
 with a timeline of both cores, those tests left about 180 core-s idle when they ran alone.
 
 Measured from a fresh clone (`../shared/tools/ci-fresh`: `shared/` beside it, empty `HOME`,
 `taskset -c 0,1`):
+- At 9842b39 (issues 35-41), 2026-12-20, on an 8-core Intel Xeon host with the other six
+  cores idle: **34 min 53 s** in all, 715 passed (pytest 2,041 s); yardstick 142 s of ngspice
+  CPU per job (wall 208 s beside the tests), the slowest this host has measured. Row
+  `ci.time` (60 min) is met here; the 20 minutes of a fast idle host are not shown by this
+  run (scaled by the yardstick to the AMD EPYC host's 84-96 s it would be about 21-24 min; a
+  scaling, not a run). The slowest tests (`make test --durations=25`): the independent macro
+  deck 215 s, the layout spine 215 s, the cell library's unseen points 199 s, the per-state
+  library read back 194 s, the three-path decks 154 s, the sample's unseen point 137 s, the
+  cone whole graph 114 s, the sample's random vectors 108 s. Since 7c6d576, 35 tests more
+  (issues 35-41: the composed referee at two grid points, cases c-1 to c-7, the plants of
+  c-2, c-6 and c-7, the synthesis cells in every library). The project's own CI reported
+  1,158 s at the landing of stop 42 (its host not recorded here).
+- At c4a74b6 (issues 35-41), 2026-12-20, on the same host: 36 min 37 s, 715 passed (pytest
+  2,147 s); yardstick 123 s (wall 176 s). Cut after it, at 15ad107: the composition of some
+  inputs finds only their candidate vectors, the composed sample's tests read the main job's
+  composition of that circuit, a referee reads back the SPICE values of a referee of the
+  same circuit.
 - At 7c6d576 (issues 26, 27 and 28), 2026-12-18, on the same host with the other six cores
   idle: **22 min 7 s** in all, 680 passed (pytest 1,297 s); yardstick 96 s of ngspice CPU per
   job (wall 133 s beside the tests). The 20 minutes are missed by 2 min 7 s. The 25 tests
@@ -319,7 +337,9 @@ the end in 7 min 19 s on two cores, venv install included.
   SPICE referee on the fixed arcs and writes the datasheet: 428 s (7.1 min) on 2 cores of
   this host with the other six busy, install included, at 92897a1 (`evade time-run --cores
   0,1`, reports/make_run.md; yardstick `evade fit` 84 s of ngspice CPU per job). Referee
-  worst +3.4 %, +3.6 %, +4.1 % on the three circuits.
+  worst +3.4 %, +3.6 %, +4.1 % on the three circuits. At 9842b39 (2026-12-20, an 8-core
+  Intel Xeon host, the other six cores idle, the same command): 620 s (10.3 min), yardstick
+  136 s; the referee's worst the same three figures, 0 points outside 5 %.
 - **The 8-bit family composed** at 3dded9f (`evade family --width 8 --engine composed
   --referee fixed --jobs 7`, default 4x4 grid, 826 s on 7 cores of this host;
   reports/views_sky130A_hd_tt_w8.summary.json): 30 macros, 13 distinct circuits, each within
