@@ -92,7 +92,9 @@ resistance share, sg13g2, the ss/ff and slow/fast corners) and the built ones wh
 misses or whose summary has not been written at today's code (the 8-bit family's proof and
 random vectors, the family's and the 16-bit runs' cost, the states tables' 0.5 % to the worst
 vector, the points ordered by the slower edge, the (1,1,1) min-delay macro at +5.009 %, the
-switching-load plant that cannot reach its bound), each with the reason it prints.
+switching-load plant that cannot reach its bound), each with the reason it prints. Since
+that run, `make run` timed again on that host (above) took 620 s against the row's 10 min
+(`compose.make_run`, unmet: 29 rows).
 
 ## What EVADE does not do
 
