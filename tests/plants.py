@@ -12,7 +12,8 @@ import re
 
 NAMES = ("a21oi-nmos-length", "s-row-factor", "swap-cin-cout", "swap-rise-fall", "unit-1000",
          "wrong-sense", "transistor-length", "compose-switching-loads", "compose-best-vector",
-         "compose-ramp-inner", "compose-input-slew", "liberty-transposed")
+         "compose-ramp-inner", "compose-input-slew", "liberty-transposed",
+         "compose-min-for-max", "compose-port-edge-dropped")
 
 
 # ---- transistor netlists ------------------------------------------------------------------
@@ -199,6 +200,27 @@ def compose_input_slew_06(tcl_text: str) -> str:
     assert tcl_text.count(old) == 1, "the grid loop's set_input_transition is not there once"
     return tcl_text.replace(old, "      set_input_transition [expr {0.6 * $slew}] "
                                  "[get_ports $pin]\n")
+
+
+def compose_min_for_max(tcl_text: str) -> str:
+    """Deliberate test bug: a copy of tcl/views_compose.tcl that reads OpenSTA's earliest
+    arrival and slew (arrival_min_, slew_min_) wherever it should read the latest
+    (arrival_max_, slew_max_): min for max in every composed table (case c-8's plant).
+    Caught by the composed sample against the committed SPICE sample at every arc and grid
+    point (tests/test_compose_sample.py)."""
+    n = tcl_text.count("arrival_max_") + tcl_text.count("slew_max_")
+    assert n >= 2, "the latest arrival and slew are not read"
+    return tcl_text.replace("arrival_max_", "arrival_min_").replace("slew_max_", "slew_min_")
+
+
+def compose_port_edge_dropped(source: str):
+    """Deliberate test bug: a copy of evade/views/compose.py that hands on the linear-ramp
+    tables' 20-80 % output transition at the cells on macro ports instead of their port edges
+    (evade/cells/port_edge.py): the composition issue 45 found 6.5 % above transistor level.
+    Caught by case c-8's arcs against the committed SPICE sample."""
+    return _patched_module(source, "lib_text = with_port_edges(lib_text, driven.port_edges,",
+                           "lib_text = (lambda t, *_: t)(lib_text, driven.port_edges,",
+                           "compose_port_edge_dropped")
 
 
 # ---- the macro Liberty writer (evade/views/writers.py), patched in a copy --------------------

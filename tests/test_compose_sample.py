@@ -101,35 +101,61 @@ def test_library_gate_misses_name_each_group():
 
 
 def _against(data, sample):
-    from evade.views.referee import FIXED_ARCS, against_tables
-    return against_tables(data, sample, arcs=[a for a in FIXED_ARCS if a in data["arcs"]])
+    from evade.views.referee import against_tables
+    return against_tables(data, sample)
 
 
 def test_composed_sample_against_the_spice_sample(composed, sample, evidence):
-    """The composed sample against the committed SPICE states sample, table by table on the
-    fixed arcs at every grid point. The composed sample is a model no command writes until
-    its SPICE referee passes: its worst error is a figure of the unmet list (row
-    compose.sample.ci), not a gate here. What is asserted: every point compared, every one a
-    number, and the pin capacitances (the largest over the vectors of the loading pins' state
-    values) within the bound of the SPICE sample's charge measurement."""
+    """The composed sample (the main job's min-size macro, as `make run` writes it) against
+    the committed SPICE states sample, table by table on every arc at every grid point: the
+    composed referee's gate (5 %, either side; issue 45: a[7]->cout cell_rise stood 6.4 %
+    above at (0.5 ns, 0.01 pF), a point the referee did not run). The SPICE sample's table
+    is, point by point, the worst of its vectors at transistor level, and it holds every
+    vector an earlier composition found worst (row views.states_sample_holds). Also the pin
+    capacitances (the largest over the vectors of the loading pins' state values) within the
+    same bound of the SPICE sample's charge measurement."""
     import math
     rows = _against(composed, sample)
     worst = max(rows, key=lambda r: abs(r.error))
+    outside = [r for r in rows if not COMPOSED_REFEREE.passes(r.error)]
     evidence.record("compose.sample_worst_pct", 100 * worst.error)
-    evidence.record("compose.sample_outside",
-                    sum(not COMPOSED_REFEREE.passes(r.error) for r in rows))
-    assert len(rows) == 10 * 4 * 4          # the fixed arcs, four tables, the 2x2 grid
+    evidence.record("compose.sample_outside", len(outside))
+    assert len(rows) == 97 * 4 * 4          # every arc, four tables, the 2x2 grid
     assert all(math.isfinite(r.error) and r.composed > 0 for r in rows)
     for pin in ("a[0]", "cin", "b[4]"):
         for e in ("rise", "fall"):
             x, ref = composed["caps"][pin][e], sample["caps"][pin][e]
             assert abs(x - ref) <= COMPOSED_REFEREE.bound * ref, (pin, e, x, ref)
+    assert not outside, [(r.arc, r.table, r.point, round(r.composed, 4), round(r.spice, 4),
+                          f"{r.error:+.1%}") for r in sorted(outside, key=lambda r: -abs(r.error))[:5]]
+
+
+def test_case_c8_composed_arcs_within_the_spice_sample(composed, sample, evidence):
+    """Case c-8: the arcs and point it names, in the macro `make run` writes (its data, the
+    table the Liberty holds), against the SPICE sample and the case's own transistor-level
+    values: within the composed referee's gate of both."""
+    from conftest import shared_case
+    case = shared_case("c-8")
+    assert case["input"]["cell"] == composed["cell"] == sample["cell"]
+    i = composed["slews"].index(case["input"]["point"]["slew_ns"])
+    j = composed["loads"].index(case["input"]["point"]["load_pf"])
+    errs = []
+    for e in case["expected"]:
+        tv = 1e3 * composed["arcs"][e["arc"]][e["table"]][i][j]
+        ref = 1e3 * sample["arcs"][e["arc"]][e["table"]][i][j]
+        # the SPICE sample and the case's own decks agree on this point (two decks, one circuit)
+        assert abs(ref / e["spice_ps"] - 1) <= 0.005, (e["arc"], ref, e["spice_ps"])
+        errs.append((e["arc"], tv, e["spice_ps"], tv / e["spice_ps"] - 1))
+    worst = max(errs, key=lambda x: abs(x[3]))
+    evidence.record("case.c8.worst_pct", 100 * worst[3])
+    assert all(COMPOSED_REFEREE.passes(x[3]) for x in errs), errs
 
 
 @pytest.mark.parametrize("plant, arc, table", [
     ("compose-switching-loads", "a[2]->s[3]", "cell_fall"),
     ("compose-best-vector", "a[0]->cout", "cell_rise"),
-    ("compose-ramp-inner", "a[0]->cout", "fall_transition")])
+    ("compose-ramp-inner", "a[0]->cout", "fall_transition"),
+    ("compose-port-edge-dropped", "a[7]->cout", "cell_rise")])
 def test_planted_composition_is_caught(kit, item, library, driven, sample, composed, tmp_path,
                                        evidence, plant, arc, table):
     """Each planted composition (a patch on a copy of evade/views/compose.py) on its named
@@ -140,7 +166,9 @@ def test_planted_composition_is_caught(kit, item, library, driven, sample, compo
     from evade.views.referee import against_tables
     mod = {"compose-switching-loads": plants.compose_switching_loads,
            "compose-best-vector": plants.compose_best_vector,
-           "compose-ramp-inner": plants.compose_ramp_inner}[plant](Path(C.__file__).read_text())
+           "compose-ramp-inner": plants.compose_ramp_inner,
+           "compose-port-edge-dropped": plants.compose_port_edge_dropped,
+           }[plant](Path(C.__file__).read_text())
     mod._FOUND = C._FOUND               # the same candidate vectors (found once per process)
     bad = _compose(kit, item, library, tmp_path, mod, [arc.split("->")[0]], driven)
     rows = [r for r in against_tables(bad, sample, arcs=[arc]) if r.table == table]
@@ -171,10 +199,8 @@ def test_main_job_macros_within_their_referee(main_job, evidence):
     """`make run` composes the (1,2,4) adder's six points and writes a macro only within its
     SPICE referee (evade/views/referee.py: per arc and table the vector the composition
     found worst, in its own cone deck, each input edge from the vector's DC operating point):
-    the fixed arcs at the grid's first point (the nominal) and its last (slew and load both
-    off the nominal, where a slew or load fault of the composition shows most). All six
-    written, every referee row within the bound (the figure of this run, row
-    compose.referee.ci)."""
+    the fixed arcs at every grid point (issue 45). All six written, every referee row within
+    the bound (the figure of this run, row compose.referee.ci)."""
     import math
     from evade.views.referee import FIXED_ARCS
     macros = _main_job_macros(main_job)
@@ -189,9 +215,10 @@ def test_main_job_macros_within_their_referee(main_job, evidence):
     for cell, c in macros.items():
         ns, nl = len(c["slews"]), len(c["loads"])
         assert c["engine"] == "composed" and c["referee"]["arcs"] == list(FIXED_ARCS), cell
-        # every fixed arc, four tables, at the first and the last grid point
-        assert {tuple(r[2]) for r in c["referee"]["rows"]} == {(0, 0), (ns - 1, nl - 1)}
-        assert len(c["referee"]["rows"]) == len(FIXED_ARCS) * 4 * 2
+        # every fixed arc, four tables, at every grid point
+        every = {(i, j) for i in range(ns) for j in range(nl)}
+        assert {tuple(r[2]) for r in c["referee"]["rows"]} == every
+        assert len(c["referee"]["rows"]) == len(FIXED_ARCS) * 4 * len(every)
     assert all(math.isfinite(e) for e in errors)
     assert all(COMPOSED_REFEREE.passes(e) for e in errors), [
         (cell, r) for (cell, r), e in zip(rows, errors) if not COMPOSED_REFEREE.passes(e)]
@@ -253,6 +280,37 @@ def test_compose_input_slew_is_caught(kit, item, library, driven, main_job, tmp_
     evidence.record("plant.compose-input-slew.caught", int(caught))
     assert len(rows) == len(clean) == len(arcs) * 4
     assert caught, (worst, clean_err)
+
+
+def test_compose_min_for_max_is_caught(kit, item, library, driven, sample, composed,
+                                       tmp_path, evidence, monkeypatch):
+    """Case c-8's plant: a copy of tcl/views_compose.tcl that reads OpenSTA's earliest arrival
+    and slew for the latest (tests/plants.py compose_min_for_max) composes the arcs of a[7]
+    and b[7]; against the committed SPICE sample at every grid point (the gate of
+    test_composed_sample_against_the_spice_sample) it must leave the bound on a named arc and
+    point where the clean composition stays inside. Fails when it passes."""
+    import plants
+    from conftest import shared_case
+    from evade.views import compose as C
+    from evade.views.referee import against_tables
+    assert "arrival_min_" in shared_case("c-8")["planted"]["fault"]
+    tcl = tmp_path / "views_compose.tcl"
+    tcl.write_text(plants.compose_min_for_max(C.TCL.read_text()))
+    monkeypatch.setattr(C, "TCL", tcl)
+    arcs = ["a[7]->cout", "b[7]->cout", "a[7]->s[7]", "b[7]->s[7]"]
+    bad = C.compose(kit, [item], library, tmp_path / "compose", "ci", progress=False,
+                    pins=["a[7]", "b[7]"], driven=driven)[item.cell]
+    rows = against_tables(bad, sample, arcs=arcs)
+    clean = against_tables(composed, sample, arcs=arcs)
+    worst = max(rows, key=lambda r: abs(r.error))
+    evidence.record("plant.compose-min-for-max.error_pct", 100 * worst.error)
+    evidence.record("plant.compose-min-for-max.clean_error_pct",
+                    100 * max(clean, key=lambda r: abs(r.error)).error)
+    caught = not COMPOSED_REFEREE.passes(worst.error) and all(
+        COMPOSED_REFEREE.passes(r.error) for r in clean)
+    evidence.record("plant.compose-min-for-max.caught", int(caught))
+    assert len(rows) == len(clean) == len(arcs) * 4 * 4
+    assert caught, (worst.arc, worst.table, worst.point, f"{worst.error:+.1%}")
 
 
 @pytest.mark.parametrize("error", (0.0, COMPOSED_REFEREE.bound * (1 + 1e-6),

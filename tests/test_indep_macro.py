@@ -866,3 +866,50 @@ def test_case_c1_legal_vector_holds(kit, netlist, main_job, tmp_path, evidence):
     bad = [r for r in rows if r[2] < r[4]["table_at_least_ps"]
            or not RANDOM_EXCESS.passes((r[3] - r[2]) / r[2])]
     assert not bad, [(n, pt, round(tv, 1), round(ours, 1)) for n, pt, tv, ours, _ in bad]
+
+
+# ---- case c-8: composed cout arcs at a grid point the old referee never ran ----------------------
+def test_case_c8_written_liberty_against_own_runs(kit, lib, netlist, measured, main_job,
+                                                  tmp_path, evidence):
+    """Case c-8: the Liberty `make run` wrote, read back from the file, at the case's point
+    (0.5 ns, 0.01 pF), for each arc the case names: this file's own deck of the case's vector
+    (and every vector of VECTORS toggling that arc's output edge, from `measured`) against the
+    table; the table within the composed referee's gate (5 % either side, or 2 ps) of the
+    largest, and this run within 1 % of the case's own transistor-level value."""
+    from conftest import shared_case
+    case = shared_case("c-8")
+    inp = case["input"]
+    path = _main_liberty(main_job)
+    assert path.name in inp["liberty"] and inp["cell"] == lib["name"]
+    written = macro_cell(path, inp["cell"])
+    (slews, loads), = written["index"]
+    pt = (inp["point"]["slew_ns"], inp["point"]["load_pf"])
+    i, j = slews.index(pt[0]), loads.index(pt[1])
+    hdr = kit_header(kit.path("liberty"))
+    vecs = []
+    for e in case["expected"]:
+        m = re.match(r"(\w\[\d\]) rises 0 -> 1 from a = (\d+), b = (\d+), cin = (\d)", e["vector"])
+        pin, a, b, cin = m.group(1), *map(int, m.groups()[1:])
+        vecs.append((pin, *with_pin(pin, a, b, cin, 0)))
+    deck, meas = deck_text(kit, hdr, spice_instances(kit, verilog_instances(netlist)), vecs,
+                           [pt], None)
+    got = run_deck(kit, tmp_path, deck, meas)
+    rows = []
+    for n, e in enumerate(case["expected"]):
+        pin, out = e["arc"].split("->")
+        edge = e["table"].removeprefix("cell_")
+        ours = [1e12 * got[m] for m, (q, key, oe) in meas.items()
+                if q == "delay" and key[0] == n and key[1] == out and key[2] == "rise"
+                and oe == edge]
+        assert len(ours) == 1, (e["arc"], ours)
+        assert abs(ours[0] / e["spice_ps"] - 1) <= 0.01, (e["arc"], ours[0], e["spice_ps"])
+        more = [1e3 * v for v, _vec, _edge in measured["time"].get((pin, out, e["table"], i, j),
+                                                                   [])]
+        worst = max(ours + more)
+        tv = 1e3 * written["outputs"][out]["timing"][pin][e["table"]][i, j]
+        rows.append((e["arc"], e["table"], tv, worst))
+    errs = [(tv - w) / w for _, _, tv, w in rows]
+    evidence.record("case.c8.written_worst_pct", 100 * max(errs, key=abs))
+    bad = [r for r, x in zip(rows, errs) if not (COMPOSED_REFEREE.passes(x)
+                                                 or abs(r[2] - r[3]) <= 2.0)]
+    assert not bad, [(a, t, round(tv, 1), round(w, 1)) for a, t, tv, w in bad]

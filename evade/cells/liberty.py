@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import math
+import re
 from pathlib import Path
 
 from evade import EvadeError
@@ -128,3 +129,12 @@ def write_sample(kit, library: Path, path: Path, cells=None) -> Path:
     head = _header_text(library).rstrip() + "\n"
     body = "\n".join(kit.liberty_cell_text(c, Path(library)) for c in cells)
     return write_text(path, head + body + "\n}\n")
+
+
+def cell_blocks(lib_text: str) -> dict[str, tuple[int, int]]:
+    """{cell name: (start, end)} of every cell group of a library written by
+    evade/cells/liberty.py (four-space indented `cell ("X") {` ... `    }`)."""
+    out = {}
+    for m in re.finditer(r'^    cell \("([^"]+)"\) \{\n.*?^    \}\n', lib_text, re.M | re.S):
+        out[m.group(1)] = (m.start(), m.end())
+    return out

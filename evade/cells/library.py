@@ -44,6 +44,9 @@ class StateLibrary:
     folder: Path
     reused: bool
     waveform: str = ""  # the normalised driver waveform of its input edges ("": ramps)
+    # a driver-waveform library's port edges (evade/cells/port_edge.py), set by
+    # evade/views/compose.cell_libraries
+    port_edges: object = None
 
 
 # the committed library of a driver waveform sits in this subfolder of the kit's

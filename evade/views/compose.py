@@ -32,6 +32,7 @@ import numpy as np
 
 from evade import ROOT, EvadeError
 from evade.atomic import write_text
+from evade.cells.liberty import cell_blocks
 from evade.views import deck as D
 from evade.views.arcs import inputs, outputs, timing_senses
 
@@ -72,11 +73,24 @@ def driven_cells(kit, items) -> list[str]:
     return sorted(out)
 
 
+def port_cells(kit, items) -> list[str]:
+    """The cells (names after the kit's prefix) of every instance on a macro port of ITEMS'
+    adders: the cells whose output edges the port edges (evade/cells/port_edge.py) hand on."""
+    out = set()
+    for it in items:
+        inner = driven_instances(it.adder)
+        out |= {kit.cell(d["cell"]).name.removeprefix(kit.prefix)
+                for inst, d in it.adder.cells() if inst not in inner}
+    return sorted(out)
+
+
 def cell_libraries(kit, items, build: Path, jobs=None, progress: bool = True, echo=None):
     """(per-state library, driver-waveform library) a composition of ITEMS reads: the first
     of every cell of their adders, the second of the cells driven by cells (their input edges
     are cell edges, the kit's normalised driver waveform, not linear ramps); each the kit's
     committed library when it holds them and its decks are today's, else built under BUILD.
+    The driver-waveform library carries the port edges of the cells on macro ports
+    (`port_edges`: their output transitions as the driver-waveform tables read them).
     echo: where to say which (None: silent)."""
     from evade.cells.library import state_library
     from evade.cells.waveform import kit_waveform
@@ -93,6 +107,14 @@ def cell_libraries(kit, items, build: Path, jobs=None, progress: bool = True, ec
             echo(f"  {'read back' if lib.reused else 'built'} {lib.liberty} "
                  f"({lib.summary['groups']} timing groups, {lib.summary['core_s']:.0f} core-s)")
         out.append(lib)
+    from evade.cells.port_edge import port_edges
+    ports = port_cells(kit, items)
+    pe = port_edges(kit, ports, kit_waveform(kit), build, jobs, progress)
+    if echo:
+        echo(f"port edges of {len(ports)} cells ({', '.join(ports)}): "
+             f"{'read back' if pe.reused else 'measured'} {pe.path} "
+             f"({pe.summary['core_s']:.0f} core-s)")
+    out[1].port_edges = pe
     return tuple(out)
 
 
@@ -214,15 +236,6 @@ def vector_loads(adder, caps: dict, v, load_pins=None, levels=None) -> dict:
 # group, whose table gives 0.0569 ns; SPICE 0.0573 ns). So each vector instantiates, per
 # multi-group cell, a variant holding only the groups its state enables (replace_cell): the
 # groups of its switching inputs whose `when` agrees with its constant inputs.
-
-def cell_blocks(lib_text: str) -> dict[str, tuple[int, int]]:
-    """{cell name: (start, end)} of every cell group of a library written by
-    evade/cells/liberty.py (four-space indented `cell ("X") {` ... `    }`)."""
-    out = {}
-    for m in re.finditer(r'^    cell \("([^"]+)"\) \{\n.*?^    \}\n', lib_text, re.M | re.S):
-        out[m.group(1)] = (m.start(), m.end())
-    return out
-
 
 def timing_groups(cell_text: str) -> list[tuple[int, int, str, str | None]]:
     """[(start, end, related pin, condition)] of every timing group of one cell's text, its
@@ -394,6 +407,15 @@ def compose_tables(kit, adder, lib, vecs, slews, loads, workdir: Path, name: str
     cell_of = {inst: d["cell"] for inst, d in adder.cells()}
     if driven is not None:
         inner = driven_instances(adder)
+        outs_set = set(outputs(adder.width))
+        on_ports = {inst: d for inst, d in adder.cells() if inst not in inner}
+        drive_out = [i for i, d in on_ports.items() if d["out_net"] in outs_set]
+        if drive_out:
+            raise EvadeError(f"{adder.name}: instance {drive_out[0]} on a macro port drives a "
+                             f"macro output; its port edge is no output transition")
+        from evade.cells.port_edge import with_port_edges
+        lib_text = with_port_edges(lib_text, driven.port_edges,
+                                   {cell_of[i] for i in on_ports})
         lib_text = merged_library(lib_text, Path(driven.liberty).read_text(),
                                   sorted({cell_of[i] for i in inner}))
         for inst in sorted(inner):
@@ -639,6 +661,8 @@ def compose(kit, items, lib, workdir: Path, grid: str = "default", key: str = VE
                 engine="composed", library=str(lib.liberty), library_hash=lib.summary["hash"],
                 driven_library=str(driven.liberty) if driven is not None else "",
                 driven_library_hash=driven.summary["hash"] if driven is not None else "",
+                port_edges_hash=(driven.port_edges.summary["hash"] if driven is not None
+                                 else ""),
                 shared_with=[y.cell for y in its if y is not x],
                 sessions=1, core_seconds=wall, session_wall_max=wall)
     for c in out.values():

@@ -19,15 +19,19 @@ from evade.spec.gates import COMPOSED_REFEREE
 from evade.views import deck as D
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-# grid index pairs the referee runs: the fastest edge into the smallest load and the slowest
-# into the largest (the corners where composition and the circuit part most), and the nominal
-# point of the datasheet and the Verilog specify
-REFEREE_POINTS = ((0, 0), (-1, -1), "nominal")
+# grid index pairs the referee runs: every point of the grid ("all"). Issue 45: with the
+# first and last points alone (and the nominal) the referee passed macros whose cout arcs
+# stood 6.5 % above transistor level at (0.5 ns, 0.01 pF), a written point it never ran.
+# A pair (i, j) or "nominal" names one point (the checks that referee a part of a grid)
+REFEREE_POINTS = ("all",)
 # the arcs `--referee fixed` runs (make run, CI): the longest carry and sum arcs from each
-# operand's lowest and highest bits and the carry-in, and the arcs issue 27 traced as the
-# worst composed entries (a[0]->s[4], a[2]->s[3], b[2]->s[3]); kept when the macro has them
+# operand's lowest and highest bits and the carry-in, the arcs issue 27 traced as the
+# worst composed entries (a[0]->s[4], a[2]->s[3], b[2]->s[3]) and those issue 45 traced
+# (a[1]->cout, b[1]->cout: +6.3 % and +5.0 % at (0.5 ns, 0.01 pF)); kept when the macro
+# has them
 FIXED_ARCS = ("a[0]->cout", "cin->s[7]", "b[4]->s[7]", "a[7]->cout", "a[0]->s[4]",
-              "a[2]->s[3]", "b[2]->s[3]", "a[3]->cout", "a[6]->s[7]", "b[0]->s[0]")
+              "a[2]->s[3]", "b[2]->s[3]", "a[3]->cout", "a[6]->s[7]", "b[0]->s[0]",
+              "a[1]->cout", "b[1]->cout")
 
 
 @dataclass
@@ -50,9 +54,11 @@ def referee_points(data: dict, points=REFEREE_POINTS) -> list[tuple[int, int]]:
     ns, nl = len(data["slews"]), len(data["loads"])
     out = []
     for p in points:
-        i, j = tuple(data["nominal"]) if p == "nominal" else (p[0] % ns, p[1] % nl)
-        if (i, j) not in out:
-            out.append((i, j))
+        if p == "all":
+            pts = [(i, j) for i in range(ns) for j in range(nl)]
+        else:
+            pts = [tuple(data["nominal"]) if p == "nominal" else (p[0] % ns, p[1] % nl)]
+        out += [x for x in pts if x not in out]
     return out
 
 
