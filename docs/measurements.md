@@ -511,18 +511,87 @@ through every layout step, each with a check that fails the command (and CI) on 
 
 ## Results so far
 
-- `reports/effort_fits.md`: effort fits of inv_1, inv_4, nand2_1, nor2_2, a21oi_1, a21oi_4,
-  o21ai_2, xnor2_1, xor2_1 (tau = 11.5 ps), residuals per arc/edge, the paper's way beside the
-  paper's Table 2, and the run time against its physical limit.
-- `reports/knowles.md`: generator counts, structure and function checks.
-- `reports/cells.md`: own cell library (20 cells with a222oi_1, 10x10, before issue 19) against unseen SPICE
-  points (every table within 5 %, worst 4.7 %), the kit's tables (every per-arc median within
-  25 %), a peer.
-- `reports/sizing.md`: six points of every 8-, 16- and 32-bit adder, Table 4 beside.
-- `reports/decks.md`, `reports/wd.md`: Table-5-style three-path vs whole graph, OpenSTA, for
-  all five 8-bit adders and three 16-bit ones ((1,1,1,1), (1,1,2,4), (1,2,4,8)).
-- `reports/views.md`: the 8-bit family on issue 19's graph (30 macros, 2910 arcs, classic vectors); sample macro (states method) and datasheet in `samples/`.
-- `reports/proof.md`: the 8-bit family's macros at unseen points (30 of 30 within 10 %, worst 2.2 %); its plant table predates issue 25, which made the plants tests (`tests/test_plants.py`).
+Each item names its reports and a command that wrote them, and quotes from them every figure
+it gives; `tests/test_results_so_far.py` fails CI when an item and its report disagree (a
+quotation or a name no longer in the report, a figure outside a quotation, a report named
+that is gone, a committed report no item names).
+
+- `reports/effort_fits.md` (`evade fit --report reports/effort_fits.md`): effort fits of
+  `inv_1`, `inv_4`, `nand2_1`, `nor2_2`, `a21oi_1`, `a21oi_4`, `o21ai_2`, `xnor2_1` and
+  `xor2_1` from our ngspice runs ("tau = 11.50 ps, set by inv_1"), residuals per arc and edge
+  ("over all 30 points per arc/edge"), how g and p move with input slew, the paper's way
+  beside "the paper's Table 2 (comparison, not a pass mark)", and the run time against its
+  physical limit ("wall 54.1 s; physical limit 52.9 s").
+- `reports/knowles.md` (`evade verify`): the carry-graph generator against the paper: fan-out
+  vector counts against "Table 1", the structure against an independent derivation ("the
+  literal algorithm matches the independent derivation for every vector up to 256 bits"),
+  the S matrix's step read literally and corrected ("Fig. 7 (S matrix)"), and function tests
+  in Icarus against the simulator's own sum ("Widths <= 8: every (a, b, cin). Wider:
+  carry-chain corners plus 10000 random vectors (seeded).") with no failing adder.
+- `reports/cells.md` (`evade cells --validate --report reports/cells.md`): our cell library
+  ("Library out/sky130_fd_sc_hd_tt_evade.lib (20 cells, 52 timing groups, 10x10 tables)",
+  `a222oi_1` among them) against SPICE at points its tables never saw ("bound 5% worst per
+  arc"; "Every arc table is within the bound."; the largest, `inv_1` cell_fall: "inv_1 A
+  negative | 2.6 | 4.7 (19)"), against the kit's shipped tables ("bound 25% median per arc";
+  "Every arc table's median is within the bound."), the peer characteriser, and the run time
+  ("11200 table points (arc states x 100) in 20 sessions").
+- `reports/sizing.md` (`evade size-report`): the sizing points ("six characteristic points")
+  of every adder of "8-bit (5 adders)", "16-bit (14 adders)" and "32-bit (42 adders)" on the
+  effort model ("Nothing here is a SPICE delay of the adder"), and the "32-bit against the
+  paper's Table 4 (0.18 um; compare shapes and orderings, not values)".
+- `reports/decks.md`, `reports/wd.md` (`evade paths-report`): the "Three-path SPICE scheme vs
+  the whole carry graph" ("Table 5 style: per adder and sizing point") for every sizing point
+  of `knowles_w8_fo1_1_1`, `knowles_w8_fo1_1_2`, `knowles_w8_fo1_1_4`, `knowles_w8_fo1_2_2`,
+  `knowles_w8_fo1_2_4`, `knowles_w16_fo1_1_1_1`, `knowles_w16_fo1_1_2_4` and
+  `knowles_w16_fo1_2_4_8` ("Mean error +0.33 % (mean |error| 0.46 %, max 0.91 %)"; "the worst
+  launch is at bit 0 or cin (a[0], b[0], cin) at 48 of 48 adder-points"), OpenSTA beside
+  SPICE ("Kit Liberty vs SPICE: mean +25.1 %, max |.| 35.1 %."; "Our library vs SPICE: mean
+  +1.8 %, max |.| 4.3 %."), and the "W-D curves from SPICE" with the slower edge where the
+  sizing's average hides it ("knowles_w8_fo1_2_4: intermediate 3 +2.86 % against
+  intermediate 2 (gate 1 %)").
+- `reports/views.md` (`evade family --width 8 --engine composed --referee fixed`): "the whole
+  8-bit family (5 adders x 6 points) on the default 4x4 grid, composed over our per-state
+  cell libraries" at `1f3588a` ("30 macros (5 adders x 6 points), 13 distinct circuits, 2,910
+  arcs"), each refereed by SPICE on the fixed arcs before it was written ("120 table points a
+  circuit, every one within 5 %"; "the worst of every circuit -5.0 % (a[7]->cout
+  rise_transition at 0.02 ns / 0.002 pF"); the committed sample `knowles_w8_fo1_2_4_p1` on
+  "the SPICE engine, states vectors" with the vectors the composition finds worst ("Sample:
+  knowles_w8_fo1_2_4 at min size (s=1,1), grid ci, states method (3bbdf87)"); the classic
+  vectors as method only ("no command writes macros of these alone since issue 36"); and the
+  composed engine's own measurements ("Made by evade compose-report at 939805b").
+- `reports/proof.md` (`evade prove --width 8 --fos "1,2,4" --points p1`): the committed
+  sample alone, `knowles_w8_fo1_2_4_p1` ("spice, states"), at points its tables never saw
+  against transistor runs of the whole adder ("53 ngspice sessions, 337 s wall") under its
+  gate ("unseen_macro (5 %, the specification's bound for points a model never saw)"): "Worst
+  delay error over the 8-bit macros: 3.1 % (1 of 1 macros within 5 %)", at `b[7]->cout`
+  ("b[7]->cout (cell_fall)"). Its plant section names each planted fault of the
+  specification, its factor and the test that plants it, and measures nothing ("Not part of
+  this run: evade prove plants no fault and measures none.").
+- `reports/layout.md` (`evade layout --width 8 --fo 1,2,4 --point p1 --own-liberty
+  libraries/sky130A_hd_tt/sky130_fd_sc_hd_tt_evade_states.lib`): the layout spine of
+  `knowles_w8_fo1_2_4_p1` ("placed bit-sliced by OpenROAD") at `ef94d52`, its checks beside
+  what each must be, Magic's per-net capacitance against OpenRCX's ("82 nets; OpenRCX / Magic
+  total capacitance: median 0.76, range 0.47 - 0.95."), the lateral wires by level ("Magic c
+  = 1.016 fF per pitch"), and the worst arrival in OpenSTA against SPICE of the schematic and
+  of the extracted circuit, the SPICE under "the classic sensitising vectors of every input".
+- `reports/cone_w8.md`, `reports/cone_w16.md` (`evade cone-check --width 8 --fo 1,2,4 --point
+  p1 --grid default`, `evade cone-check --width 16 --fo 1,2,4,8 --point p1 --grid ci`):
+  cone-reduced decks against whole-adder decks ("Bounds: delay 0.5 %, transition and pin
+  capacitance 1 %."), the macro and the whole graph of `knowles_w8_fo1_2_4_p1` on the default
+  grid and of `knowles_w16_fo1_2_4_8_p1` on the ci grid, each within the bounds, and what
+  each costs against the whole-adder deck.
+- `reports/make_run.md` (`evade time-run --cores 0,1`): `make run` timed at `9842b39` on a
+  bare clone ("taskset -c 0,1 (2 cores)"): "Wall, install included: 620 s (10.3 min)." beside
+  the yardstick ("evade fit 136 s of ngspice CPU per job on 2 jobs"); it "Wrote 6 macros
+  (Liberty, Verilog, SDF) and 1 datasheet(s)", each macro within its SPICE referee ("0
+  outside 5 %").
+- `reports/select_w8.md` (`evade select --width 8`): area against worst delay over the
+  composed family ("30 adder-points, engine composed"), its Pareto front, the smallest adder
+  for each delay target, and the dominated points ("Dominated (17)").
+- `reports/cells_peer.md` (`evade cells-peer`): CharLib ("CharLib 1.0.0 with PySpice 1.5")
+  against our characteriser at its own points on `inv_1`, `nand2_1` and `xor2_1` ("Worst per
+  cell: inv_1 0.00%, nand2_1 0.01%, xor2_1 1.82%"), and the time per point ("CharLib wall
+  for all cells (3 processes, 1 at a time): 554 s.").
 
 ## Peer characteriser (issue 3)
 
@@ -544,10 +613,13 @@ CharLib on inv_1 and nand2_1, 1.82 % on xor2_1; CharLib 18-68 s per point agains
 
 `evade prove --width 8 [--width 16]` checks every macro of `out/views/w8` (from `evade family`) at slew/load
 points its tables never saw against direct transistor runs of the whole adder and writes
-`reports/proof.md`. The committed report measured the first 8-bit
-family, on the 3x3 grid before the 5 ps step cap (30 of 30 within 10 %, worst 6.6 %); the
-family on today's 4x4 grid has not been proved yet, so `proof.macros.w8` is a row of the unmet
-list until `evade prove --width 8` runs on it and writes its summary.
+`reports/proof.md`. The committed report has held, in turn: the first 8-bit family, on the
+3x3 grid before the 5 ps step cap (30 of 30 within 10 %, worst 6.6 %); the family on issue
+19's graph at f7d66a3 (30 of 30 within 10 %, worst 2.2 %), whose summary
+`reports/proof_sky130A_hd_tt_w8.summary.json` still is; and since issue 39 the committed SPICE
+sample alone ("Results so far" says what it holds). The family composed since 6545009 has not
+been proved, so `proof.macros.w8` is a row of the unmet list (`evade unmet`: measured at
+f7d66a3, before 6545009) until `evade prove --width 8` runs on it and writes its summary.
 
 Planted faults are tests, not an option of `evade prove` (issue 25): `tests/plants.py` holds
 seven deliberate test bugs, each applied to a copy of an artifact, and `tests/test_plants.py`
