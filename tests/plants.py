@@ -1,10 +1,11 @@
 """Deliberate test bugs: edit functions that plant one fault into a COPY of an artifact.
 
 Nothing here is product code. Each function takes an artifact (a deck's text, a size vector,
-a Liberty's text) and returns a faulty copy; tests/test_plants.py runs the product's own
-check (evade/check/prove.py) on the clean artifact and on the copy, and asserts by value that
-the check leaves its gate on the named arc. NAMES lists every plant; each has a row
-plant.NAME in spec.toml (tests/test_unmet.py checks that).
+a Liberty's text, the source of a product module) and returns a faulty copy; tests/test_plants.py
+runs the product's own check (evade/check/prove.py) on the clean artifact and on the copy, and
+asserts by value that the check leaves its gate on the named arc; the plants of the composed
+engine and of the macro Liberty writer are caught by the tests their docstrings name. NAMES
+lists every plant; each has a row plant.NAME in spec.toml (tests/test_unmet.py checks that).
 """
 from __future__ import annotations
 
@@ -12,7 +13,8 @@ import re
 
 NAMES = ("a21oi-nmos-length", "s-row-factor", "swap-cin-cout", "swap-rise-fall", "unit-1000",
          "wrong-sense", "transistor-length", "compose-switching-loads", "compose-best-vector",
-         "compose-ramp-inner", "compose-input-slew", "liberty-transposed")
+         "compose-ramp-inner", "compose-input-slew", "liberty-transposed",
+         "liberty-sense-inverted", "liberty-sense-one-arc", "liberty-sense-dropped")
 
 
 # ---- transistor netlists ------------------------------------------------------------------
@@ -210,3 +212,58 @@ def liberty_transposed(source: str):
     every grid point (tests/test_indep_macro.py)."""
     return _patched_module(source, "for row in arc[t]]) for t in TABLES]",
                            "for row in zip(*arc[t])]) for t in TABLES]", "liberty_transposed")
+
+
+# the line of liberty_text that hands each arc's sense to the template
+_SENSE_LINE = 'timing.append(dict(pin=p, sense=arc["sense"], tables=tables))'
+
+
+def liberty_sense_inverted(source: str):
+    """Deliberate test bug: a copy of evade/views/writers.py whose liberty_text writes
+    negative_unate where an arc is positive_unate and positive_unate where it is
+    negative_unate (case c-9's writer fault: in an adder's macros every arc into cout turns
+    negative_unate, the non_unate arcs into s stay). Caught by the timing_sense of every arc
+    of the written Liberty, read back, against the adder's function by integer addition
+    (tests/test_indep_macro.py)."""
+    swapped = ('timing.append(dict(pin=p, sense={"positive_unate": "negative_unate", '
+               '"negative_unate": "positive_unate"}.get(arc["sense"], arc["sense"]), '
+               'tables=tables))')
+    return _patched_module(source, _SENSE_LINE, swapped, "liberty_sense_inverted")
+
+
+SENSE_ONE_ARC = "a[3]->s[5]"       # non_unate in an 8-bit adder
+
+
+def liberty_sense_one_arc(source: str):
+    """Deliberate test bug: a copy of evade/views/writers.py whose liberty_text writes the
+    arc SENSE_ONE_ARC (a[3] -> s[5]) positive_unate in the library's last macro only; every
+    other arc of that macro and every arc of the others keeps its sense. Caught by the same
+    check as liberty_sense_inverted, which must name the one wrong arc among all."""
+    one = ('timing.append(dict(pin=p, sense=("positive_unate" if c is cells[-1] and '
+           f'f"{{p}}->{{o}}" == "{SENSE_ONE_ARC}" else arc["sense"]), tables=tables))')
+    return _patched_module(source, _SENSE_LINE, one, "liberty_sense_one_arc")
+
+
+def _cell_span(text: str, cell: str) -> tuple[int, int]:
+    """Character span of the group cell (CELL) of a Liberty."""
+    m = re.search(rf'\bcell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*\{{', text)
+    assert m, f"cell {cell} not in the Liberty"
+    depth, i = 0, m.end() - 1
+    while True:
+        depth += {"{": 1, "}": -1}.get(text[i], 0)
+        if depth == 0:
+            return m.start(), i + 1
+        i += 1
+
+
+def sense_dropped(lib_text: str, cell: str, frm: str, to: str) -> str:
+    """Deliberate test bug: the timing_sense line of the arc frm -> to of the macro CELL
+    removed from a copy of a written Liberty (a reader then infers the sense from the
+    function, or takes non_unate); the other macros and arcs keep theirs. Caught by the
+    timing_sense of every arc of the Liberty read back against the adder's function
+    (tests/test_indep_macro.py)."""
+    cs, ce = _cell_span(lib_text, cell)
+    s, e = _timing_group_span(lib_text[cs:ce], frm, to)
+    block, n = re.subn(r"\n[ \t]*timing_sense\s*:[^;]*;", "", lib_text[cs:ce][s:e])
+    assert n == 1, f"{cell}: {frm}->{to} has no timing_sense once"
+    return lib_text[:cs + s] + block + lib_text[cs + e:]

@@ -528,17 +528,7 @@ def test_related_pin_and_timing_sense(lib, evidence):
     (input, output) pairs where flipping the input can flip the output over all 2^17 input
     vectors; positive_unate where it only ever moves the output the same way, negative_unate
     the other way, non_unate both (a[i]/b[i]/cin -> cout positive, -> s non_unate)."""
-    env, outs = truth_tables()
-    want = {}
-    for p in INPUTS:
-        lo = env[p] == 0        # pair each vector holding p=0 with its p=1 twin
-        shift = 2 * W if p == "cin" else int(p[2:-1]) + (W if p[0] == "b" else 0)
-        for o in OUTPUTS:
-            f0, f1 = outs[o][lo], outs[o][np.flatnonzero(lo) | (1 << shift)]
-            up, down = bool(np.any(f1 > f0)), bool(np.any(f1 < f0))
-            if up or down:
-                want[(p, o)] = {(True, False): "positive_unate", (False, True): "negative_unate",
-                                (True, True): "non_unate"}[(up, down)]
+    want = function_senses(W)       # case c-9's section below
     have = {(p, o): t["attrs"].get("timing_sense") for o, g in lib["outputs"].items()
             for p, t in g["timing"].items()}
     pin_err = set(want) ^ set(have)
@@ -866,3 +856,266 @@ def test_case_c1_legal_vector_holds(kit, netlist, main_job, tmp_path, evidence):
     bad = [r for r in rows if r[2] < r[4]["table_at_least_ps"]
            or not RANDOM_EXCESS.passes((r[3] - r[2]) / r[2])]
     assert not bad, [(n, pt, round(tv, 1), round(ours, 1)) for n, pt, tv, ours, _ in bad]
+
+
+# ---- case c-9: the timing_sense of every arc of every macro Liberty the run writes ------------
+# The senses are checked on the files as written: every adder macro of every Liberty the main
+# job (`make run`) writes and of every committed sample, read back by this file's reader,
+# against the adder's function by integer addition over all 2^(2W+1) inputs (W: the macro's
+# bus width, read from its pins). Nothing of evade/ computes the answer.
+import plants  # noqa: E402  (tests/plants.py: deliberate test bugs, applied to copies)
+
+MACRO_PIN = re.compile(r"(a|b|s)(\[\d+\])?|cin|cout")
+SENSES = {(True, False): "positive_unate", (False, True): "negative_unate",
+          (True, True): "non_unate"}
+MAX_EXHAUSTIVE_BITS = 21        # 2^21 input combinations: a 10-bit adder
+
+
+def function_senses(width: int) -> dict[tuple[str, str], str]:
+    """{(input, output): timing_sense} of a WIDTH-bit adder a + b + cin, from every input
+    combination: each combination holding the input at 0 paired with its twin holding it at
+    1 (integer addition of both); an input that moves an output only up is positive_unate,
+    only down negative_unate, both ways non_unate; one that never moves it makes no arc."""
+    n = 2 * width + 1
+    assert n <= MAX_EXHAUSTIVE_BITS, \
+        f"a {width}-bit macro needs 2^{n} input combinations; this check runs up to " \
+        f"2^{MAX_EXHAUSTIVE_BITS}"
+    x = np.arange(1 << n, dtype=np.int64)
+    mask = (1 << width) - 1
+
+    def total(v):
+        return (v & mask) + ((v >> width) & mask) + (v >> (2 * width))
+    ins = [f"a[{i}]" for i in range(width)] + [f"b[{i}]" for i in range(width)] + ["cin"]
+    outs = [f"s[{i}]" for i in range(width)] + ["cout"]     # bit i of the sum; cout bit W
+    want = {}
+    for k, p in enumerate(ins):                             # p is bit k of x
+        lo = x[((x >> k) & 1) == 0]
+        t0, t1 = total(lo), total(lo | (1 << k))
+        for q, o in enumerate(outs):
+            f0, f1 = (t0 >> q) & 1, (t1 >> q) & 1
+            up, down = bool(np.any(f1 > f0)), bool(np.any(f1 < f0))
+            if up or down:
+                want[(p, o)] = SENSES[(up, down)]
+    return want
+
+
+def liberty_macros(path: Path) -> dict[str, dict]:
+    """Every adder macro of the Liberty at PATH, read back from the file: the cells with a pin
+    or bus of the adder's names (a, b, s, their bits, cin, cout). {cell: {'inputs': [pin],
+    'outputs': {pin: [(related_pin, timing_sense or None)]}}}, one entry per related pin of
+    each timing group, all kept (two groups of one arc are both listed)."""
+    out = {}
+    for _, _, lib in liberty_tree(Path(path).read_text())["groups"]:
+        for kind, name, cell in lib["groups"]:
+            if kind != "cell":
+                continue
+            pins, names = [], set()
+            for k, n, g in cell["groups"]:
+                if k == "pin":
+                    pins.append((n, g))
+                elif k == "bus":
+                    names.add(n)
+                    pins += [(pn, pg) for pk, pn, pg in g["groups"] if pk == "pin"]
+            names |= {n for n, _ in pins}
+            if not any(MACRO_PIN.fullmatch(n) for n in names):
+                continue
+            macro = {"inputs": [], "outputs": {}}
+            for n, g in pins:
+                if g["attrs"].get("direction") == "input":
+                    macro["inputs"].append(n)
+                    continue
+                arcs = macro["outputs"].setdefault(n, [])
+                for k, _, t in g["groups"]:
+                    if k == "timing":
+                        for rel in (t["attrs"].get("related_pin") or "?").split():
+                            arcs.append((rel, t["attrs"].get("timing_sense")))
+            out[name] = macro
+    return out
+
+
+def sense_failures(where: str, macros: dict[str, dict]) -> list[tuple]:
+    """(file, macro, arc, written timing_sense, the function's) for every arc of MACROS (read
+    from the file WHERE) whose written sense is not the function's, every arc of the function
+    not written, every arc written that the function has not, and every pin missing or extra;
+    `none` where no sense or no arc is."""
+    out = []
+    for cell, m in sorted(macros.items()):
+        width = sum(bool(re.fullmatch(r"a\[\d+\]", p)) for p in m["inputs"])
+        ins = {f"a[{i}]" for i in range(width)} | {f"b[{i}]" for i in range(width)} | {"cin"}
+        outs = {f"s[{i}]" for i in range(width)} | {"cout"}
+        for p in sorted(set(m["inputs"]) ^ ins) + sorted(set(m["outputs"]) ^ outs):
+            out.append((where, cell, f"pin {p}", "written" if p in m["inputs"] or
+                        p in m["outputs"] else "none", "an adder pin" if p in ins | outs
+                        else "none"))
+        want = function_senses(width)
+        seen = set()
+        for o, arcs in sorted(m["outputs"].items()):
+            for rel, sense in arcs:
+                arc = f"{rel}->{o}"
+                if (rel, o) in seen:
+                    out.append((where, cell, arc, f"a second timing group ({sense})",
+                                want.get((rel, o), "none")))
+                    continue
+                seen.add((rel, o))
+                if sense != want.get((rel, o)):
+                    out.append((where, cell, arc, sense or "none", want.get((rel, o), "none")))
+        for rel, o in sorted(set(want) - seen):
+            if o in m["outputs"]:
+                out.append((where, cell, f"{rel}->{o}", "none", want[(rel, o)]))
+    return out
+
+
+def sense_line(f: tuple) -> str:
+    file, cell, arc, written, want = f
+    return f"{file}: macro {cell}: {arc}: timing_sense {written}, the function's {want}"
+
+
+def written_libraries(main_job) -> dict[Path, dict]:
+    """Every Liberty under the main job's OUT folder and every committed one under samples/
+    that holds an adder macro: {path: liberty_macros(path)}."""
+    paths = sorted(Path(main_job).rglob("*.lib")) + sorted(ROOT.glob("samples/**/*.lib"))
+    libs = {p: liberty_macros(p) for p in paths}
+    return {p: m for p, m in libs.items() if m}
+
+
+def test_written_senses_are_the_functions(main_job, evidence):
+    """Case c-9: the timing_sense of every arc of every macro in every Liberty `make run`
+    writes (and every committed sample's), read back from the file, equal to the adder's
+    function by integer addition over all 2^(2W+1) inputs; no arc missing or extra. An 8-bit
+    macro holds the case's counts: 17 arcs into cout positive_unate, 80 into s non_unate."""
+    import json
+    from conftest import shared_case
+    case = shared_case("c-9")
+    main = _main_liberty(main_job)
+    assert main.name == Path(case["input"]["liberty"].split()[0]).name, (main, case["input"])
+    libs = written_libraries(main_job)
+    # every macro the run characterised and kept is in its Liberty, and the sample is read
+    made = {json.loads(p.read_text())["cell"]
+            for p in (main_job / "views" / "w8" / "data").glob("*.json")}
+    assert main in libs and made and set(libs[main]) == made, (sorted(made), list(libs))
+    assert ROOT / "samples" / "knowles_w8_fo1_2_4_p1.lib" in libs, list(libs)
+    # the function's own counts at 8 bits are the case's
+    exp = case["expected"]
+    want8 = function_senses(8)
+    for to, key in (("cout", "into_cout"), ("s", "into_s")):
+        got = [s for (p, o), s in want8.items() if o.split("[")[0] == to]
+        assert (len(got), set(got)) == (exp[key]["count"], {exp[key]["timing_sense"]}), to
+    assert len(want8) == exp["arcs_per_macro"]
+    fails, arcs, counts = [], 0, []
+    for path, macros in libs.items():
+        where = str(path.relative_to(main_job) if path.is_relative_to(main_job)
+                    else path.relative_to(ROOT))
+        fails += sense_failures(where, macros)
+        for cell, m in macros.items():
+            written = [(rel, o, s) for o, g in m["outputs"].items() for rel, s in g]
+            arcs += len(written)
+            if sum(bool(re.fullmatch(r"a\[\d+\]", p)) for p in m["inputs"]) == 8:
+                counts.append((where, cell, len(written),
+                               sum(o == "cout" and s == exp["into_cout"]["timing_sense"]
+                                   for _, o, s in written),
+                               sum(o.startswith("s[") and s == exp["into_s"]["timing_sense"]
+                                   for _, o, s in written)))
+    evidence.record("views.written_senses.wrong", len(fails))
+    evidence.record("views.written_senses.arcs", arcs)
+    evidence.record("views.written_senses.macros", sum(len(m) for m in libs.values()))
+    evidence.record("views.written_senses.files", len(libs))
+    assert not fails, "\n".join(sense_line(f) for f in fails[:20]) + \
+        f"\n({len(fails)} arcs or pins not the function's)"
+    want_counts = (exp["arcs_per_macro"], exp["into_cout"]["count"], exp["into_s"]["count"])
+    bad = [c for c in counts if c[2:] != want_counts]
+    assert counts and not bad, bad
+
+
+def _sense_plant_dropped(text: str, cells: list[dict]) -> str:
+    """The dropped-sense plant on an arc into cout of the library's middle macro."""
+    return plants.sense_dropped(text, cells[len(cells) // 2]["cell"], "b[7]", "cout")
+
+
+# plant name -> (a planted copy of evade/views/writers.py, or None; an edit of the written
+# text, or None)
+SENSE_PLANTS = {
+    "liberty-sense-inverted": (plants.liberty_sense_inverted, None),
+    "liberty-sense-one-arc": (plants.liberty_sense_one_arc, None),
+    "liberty-sense-dropped": (None, _sense_plant_dropped),
+}
+
+
+def _sta_a0_to_cout(lib: Path, cell: str, folder: Path) -> tuple[str, float]:
+    """Case c-9's OpenSTA effect: (cout's edge, arrival in ns) of a[0] rising to cout on one
+    instance of CELL, every input at 0.5 ns transition, cout loaded by 0.01 pF."""
+    import shutil
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "top.v").write_text(
+        "module top(input [7:0] a, input [7:0] b, input cin, output [7:0] s, output cout);\n"
+        f"  {cell} u0 (.a(a), .b(b), .cin(cin), .s(s), .cout(cout));\nendmodule\n")
+    (folder / "run.tcl").write_text(
+        f"read_liberty {lib}\nset_cmd_units -time ns -capacitance pF\nread_verilog top.v\n"
+        "link_design top\nset_input_transition 0.5 [all_inputs]\n"
+        "set_load 0.01 [get_ports cout]\n"
+        "report_checks -unconstrained -rise_from [get_ports {a[0]}] -to [get_ports cout] "
+        "-digits 4\nexit\n")
+    exe = shutil.which("sta")
+    assert exe, "OpenSTA 'sta' not found on PATH"
+    r = subprocess.run([exe, "-no_init", "-no_splash", "-exit", "run.tcl"], cwd=folder,
+                       capture_output=True, text=True)
+    m = re.search(r"^\s*[-0-9.]+\s+([-0-9.]+)\s+([\^v])\s+cout \(out\)", r.stdout, re.M)
+    assert m, r.stdout + r.stderr
+    return {"^": "rise", "v": "fall"}[m.group(2)], float(m.group(1))
+
+
+@pytest.mark.parametrize("name", sorted(SENSE_PLANTS))
+def test_liberty_sense_plant_is_caught(name, main_job, tmp_path, evidence):
+    """Case c-9's plants: the main job's six macros (their data as `make run` kept them)
+    written again through the product's writer (the clean copy: the main job's Liberty byte
+    for byte) and through a planted copy of evade/views/writers.py, or the written text
+    edited; the sense check above, on the planted file read back, names every arc the plant
+    changed (macro, arc, written and function's sense) and nothing else. Fails when it
+    passes. For the inverted writer, OpenSTA on the macro of the case times a[0] rising to
+    cout rising on the clean file and falling on the planted one."""
+    import json
+    from evade.kit import Kit
+    from evade.views import writers as WR
+    writer, edit = SENSE_PLANTS[name]
+    main = _main_liberty(main_job)
+    cells = sorted((json.loads(p.read_text())
+                    for p in (main_job / "views" / "w8" / "data").glob("*.json")),
+                   key=lambda c: c["cell"])
+    args = (Kit(), main.stem, cells, True, "family")
+    clean = WR.liberty_text(*args)
+    assert clean == main.read_text(), "the writer does not give the main job's Liberty again"
+    text = writer(Path(WR.__file__).read_text()).liberty_text(*args) if writer else clean
+    text = edit(text, cells) if edit else text
+    path = tmp_path / main.name
+    path.write_text(text)
+    assert not sense_failures("clean", liberty_macros(main))
+    fails = sense_failures(path.name, liberty_macros(path))
+    # the arcs the plant changed, by the two files read back
+    senses = {}
+    for tag, p in (("clean", main), ("planted", path)):
+        for cell, m in liberty_macros(p).items():
+            for o, g in m["outputs"].items():
+                for rel, s in g:
+                    senses.setdefault((cell, f"{rel}->{o}"), {})[tag] = s
+    changed = {k for k, v in senses.items() if v.get("clean") != v.get("planted")}
+    named = {(f[1], f[2]) for f in fails}
+    print("\n".join(sense_line(f) for f in fails[:10]))
+    evidence.record(f"plant.{name}.caught", len(named & changed))
+    evidence.record(f"plant.{name}.missed", len(changed - named))
+    evidence.record(f"plant.{name}.planted_arcs", len(changed))
+    assert fails and changed, f"the planted Liberty ({name}) passed the sense check"
+    assert named == changed, (sorted(changed - named)[:5], sorted(named - changed)[:5])
+    for f in fails:         # each names its macro, arc, the sense written and the function's
+        assert f[1] in {c["cell"] for c in cells} and "->" in f[2] and f[3] != f[4], f
+    if name == "liberty-sense-inverted":
+        # case c-9's fault: all 17 cout arcs of each of the six macros
+        assert len(changed) == 17 * len(cells) and all(
+            f[2].endswith("->cout") and (f[3], f[4]) == ("negative_unate", "positive_unate")
+            for f in fails), fails[:3]
+        cell = cells[0]["cell"]
+        edges = {tag: _sta_a0_to_cout(p, cell, tmp_path / f"sta_{tag}")
+                 for tag, p in (("clean", main), ("planted", path))}
+        evidence.record("case.c9.sta_clean_ps", 1e3 * edges["clean"][1])
+        evidence.record("case.c9.sta_planted_ps", 1e3 * edges["planted"][1])
+        assert (edges["clean"][0], edges["planted"][0]) == ("rise", "fall"), edges
+    else:
+        assert len(changed) == 1, sorted(changed)
