@@ -12,7 +12,8 @@ import re
 
 NAMES = ("a21oi-nmos-length", "s-row-factor", "swap-cin-cout", "swap-rise-fall", "unit-1000",
          "wrong-sense", "transistor-length", "compose-switching-loads", "compose-best-vector",
-         "compose-ramp-inner", "compose-input-slew", "liberty-transposed")
+         "compose-ramp-inner", "compose-input-slew", "liberty-transposed",
+         "liberty-macro-tables-shifted")
 
 
 # ---- transistor netlists ------------------------------------------------------------------
@@ -210,3 +211,16 @@ def liberty_transposed(source: str):
     every grid point (tests/test_indep_macro.py)."""
     return _patched_module(source, "for row in arc[t]]) for t in TABLES]",
                            "for row in zip(*arc[t])]) for t in TABLES]", "liberty_transposed")
+
+
+def liberty_macro_tables_shifted(source: str):
+    """Deliberate test bug: a copy of evade/views/writers.py whose liberty_text writes the
+    fourth macro of a library (of five or more) with the fifth macro's timing groups (its
+    arcs' tables and senses) under the fourth's name, pins and area; every other macro keeps
+    its own. In make run's library knowles_w8_fo1_2_4_p4 (sizes (2,2)) then carries the tables
+    of knowles_w8_fo1_2_4_p5 (case c-11). Caught by every written macro read back against the
+    data its referee judged and that referee's SPICE runs, and by case c-11's own runs of the
+    p4 circuit (tests/test_written_macros.py)."""
+    return _patched_module(source, 'arc = c["arcs"].get(f"{p}->{o}")',
+                           'arc = (cells[4] if len(cells) > 4 and c is cells[3] else c)'
+                           '["arcs"].get(f"{p}->{o}")', "liberty_macro_tables_shifted")

@@ -101,6 +101,20 @@ def macro_cell(lib_path: Path, name: str | None = None) -> dict:
     tmpl = {n: g for k, n, g in lib["groups"] if k == "lu_table_template"}
     (cell_name, cell), = [(n, g) for k, n, g in lib["groups"] if k == "cell"
                           and (name is None or n == name)]
+    return cell_tree(tmpl, cell_name, cell)
+
+
+def macro_cells(lib_path: Path) -> list[dict]:
+    """Every cell of the Liberty LIB_PATH read back, in the file's order (each as
+    macro_cell gives it); the file read and parsed once."""
+    (_, _, lib), = liberty_tree(Path(lib_path).read_text())["groups"]
+    tmpl = {n: g for k, n, g in lib["groups"] if k == "lu_table_template"}
+    return [cell_tree(tmpl, n, g) for k, n, g in lib["groups"] if k == "cell"]
+
+
+def cell_tree(tmpl: dict, cell_name: str, cell: dict) -> dict:
+    """One cell group of a parsed Liberty (tmpl: its lu_table_templates) as macro_cell
+    gives it."""
     pins = []
     for k, n, g in cell["groups"]:
         if k == "pin":

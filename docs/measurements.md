@@ -621,6 +621,18 @@ The faults a check found in what had landed, each mended at its cause, with what
   the independent macro deck (`tests/test_indep_macro.py`) at every grid point of its eight
   target arcs, every table type; a copy of the writer that transposes each table fails it off
   the diagonal (case c-7).
+- **Every written macro read back (issue 48).** Only the first macro of the Liberty `make run`
+  writes was read back, and its referee judges each macro's data before the writer sees it: a
+  writer giving the fourth macro (p4, sizes (2,2)) the fifth's tables (p5) passed CI.
+  `tests/test_written_macros.py` reads every macro of every Liberty under `OUT/views/` from the
+  file: in `make run` of 391f11d's product code, 6 macros, 9,312 table points exact to the
+  printed digits against the data their referee judged, and 480 referee points within 5 % of
+  that referee's SPICE run of each macro's own circuit (worst +4.09 %). Case c-11 in the independent deck on the p4 circuit
+  at 0.1 ns / 0.01 pF: cin->cout cell_fall 544.8 ps (case 544.7), b[4]->s[5] 414.7 ps (case
+  414.7); the written p4 table +0.13 % and +0.60 % from them. The plant (tests/plants.py
+  liberty_macro_tables_shifted) fails p4 alone, five macros passing: 964 table points off
+  the data, 11 referee points outside 5 % of SPICE (worst b[4]->s[7] cell_fall at 0.1 ns /
+  0.01 pF, +13.8 %), and case c-11 at -7.3 % and +15.9 %.
 
 ## Packages
 

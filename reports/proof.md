@@ -48,6 +48,7 @@ never into the product; whether the check that must catch it does is that test's
 | compose-ramp-inner | a copy of evade/views/compose.py that times every instance by the linear-ramp cell tables, the instances driven by cells included | none stated | `tests/test_compose_sample.py::test_planted_composition_is_caught[compose-ramp-inner-a[0]->cout-fall_transition]` |
 | compose-input-slew | a copy of tcl/views_compose.tcl whose loop over the grid points sets each timed input's transition to six tenths of the point's slew | none stated | `tests/test_compose_sample.py::test_compose_input_slew_is_caught` |
 | liberty-transposed | a copy of evade/views/writers.py whose liberty_text writes each table with rows and columns exchanged, used to write the main job's macro again | none stated | `tests/test_indep_macro.py::test_liberty_transposed_is_caught` |
+| liberty-macro-tables-shifted | a copy of evade/views/writers.py whose liberty_text writes the fourth macro of a library with the fifth macro's timing groups, used to write the main job's six macros again in make run's order | none stated | `tests/test_written_macros.py::test_liberty_macro_tables_shifted_is_caught` |
 
 ## Other proof results (their own commands and reports)
 
