@@ -15,7 +15,8 @@ NAMES = ("a21oi-nmos-length", "s-row-factor", "swap-cin-cout", "swap-rise-fall",
          "wrong-sense", "transistor-length", "compose-switching-loads", "compose-best-vector",
          "compose-ramp-inner", "compose-input-slew", "liberty-transposed",
          "compose-min-for-max", "compose-port-edge-dropped",
-         "liberty-sense-inverted", "liberty-sense-one-arc", "liberty-sense-dropped")
+         "liberty-sense-inverted", "liberty-sense-one-arc", "liberty-sense-dropped",
+         "liberty-macro-tables-shifted")
 
 
 # ---- transistor netlists ------------------------------------------------------------------
@@ -289,3 +290,16 @@ def sense_dropped(lib_text: str, cell: str, frm: str, to: str) -> str:
     block, n = re.subn(r"\n[ \t]*timing_sense\s*:[^;]*;", "", lib_text[cs:ce][s:e])
     assert n == 1, f"{cell}: {frm}->{to} has no timing_sense once"
     return lib_text[:cs + s] + block + lib_text[cs + e:]
+
+
+def liberty_macro_tables_shifted(source: str):
+    """Deliberate test bug: a copy of evade/views/writers.py whose liberty_text writes the
+    fourth macro of a library (of five or more) with the fifth macro's timing groups (its
+    arcs' tables and senses) under the fourth's name, pins and area; every other macro keeps
+    its own. In make run's library knowles_w8_fo1_2_4_p4 (sizes (2,2)) then carries the tables
+    of knowles_w8_fo1_2_4_p5 (case c-11). Caught by every written macro read back against the
+    data its referee judged and that referee's SPICE runs, and by case c-11's own runs of the
+    p4 circuit (tests/test_written_macros.py)."""
+    return _patched_module(source, 'arc = c["arcs"].get(f"{p}->{o}")',
+                           'arc = (cells[4] if len(cells) > 4 and c is cells[3] else c)'
+                           '["arcs"].get(f"{p}->{o}")', "liberty_macro_tables_shifted")

@@ -51,6 +51,7 @@ never into the product; whether the check that must catch it does is that test's
 | liberty-sense-inverted | a copy of evade/views/writers.py whose liberty_text writes negative_unate where an arc is positive_unate and the reverse, used to write the main job's macros again | none stated | `tests/test_indep_macro.py::test_liberty_sense_plant_is_caught[liberty-sense-inverted]` |
 | liberty-sense-one-arc | a copy of evade/views/writers.py whose liberty_text writes a[3] -> s[5] positive_unate in the library's last macro only, used to write the main job's macros again | none stated | `tests/test_indep_macro.py::test_liberty_sense_plant_is_caught[liberty-sense-one-arc]` |
 | liberty-sense-dropped | the timing_sense line of b[7] -> cout removed from the middle macro of a copy of the main job's macro Liberty | none stated | `tests/test_indep_macro.py::test_liberty_sense_plant_is_caught[liberty-sense-dropped]` |
+| liberty-macro-tables-shifted | a copy of evade/views/writers.py whose liberty_text writes the fourth macro of a library with the fifth macro's timing groups, used to write the main job's six macros again in make run's order | none stated | `tests/test_written_macros.py::test_liberty_macro_tables_shifted_is_caught` |
 
 ## Other proof results (their own commands and reports)
 
