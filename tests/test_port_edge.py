@@ -23,7 +23,7 @@ def _cal(s):
 def test_effective_slew_exact_on_a_log_linear_calibration(s):
     """On the grid, off it in every interval, and in the last one (0.55, 0.999)."""
     d = [_cal(x) for x in CAL_S]
-    assert effective_slew(_cal(s), d, CAL_S, "test") == pytest.approx(s, rel=1e-12)
+    assert effective_slew(_cal(s), d, CAL_S, s, 0.0, "test") == pytest.approx(s, rel=1e-12)
 
 
 def test_effective_slew_interpolates_between_the_two_points_around_it():
@@ -33,22 +33,48 @@ def test_effective_slew_interpolates_between_the_two_points_around_it():
     s = [0.01, 0.1, 1.0, 10.0]
     d = [1.0, 2.0, 4.0, 5.0]
     # halfway in delay between 2.0 and 4.0 -> geometric mean of 0.1 and 1.0
-    assert effective_slew(3.0, d, s, "t") == pytest.approx(math.sqrt(0.1), rel=1e-12)
-    assert effective_slew(4.5, d, s, "t") == pytest.approx(math.sqrt(10.0), rel=1e-12)
-    assert effective_slew(1.25, d, s, "t") == pytest.approx(0.01 * 10 ** 0.25, rel=1e-12)
+    assert effective_slew(3.0, d, s, 0.3, 0.0, "t") == pytest.approx(math.sqrt(0.1), rel=1e-12)
+    assert effective_slew(4.5, d, s, 3.0, 0.0, "t") == pytest.approx(math.sqrt(10.0), rel=1e-12)
+    assert effective_slew(1.25, d, s, 0.02, 0.0, "t") == pytest.approx(0.01 * 10 ** 0.25,
+                                                                       rel=1e-12)
 
 
-@pytest.mark.parametrize("delay", [0.999, 5.001, float("nan")])
-def test_effective_slew_outside_the_calibration_is_an_error(delay):
-    with pytest.raises(EvadeError, match="outside the calibrated|port edge"):
-        effective_slew(delay, [1.0, 2.0, 4.0, 5.0], [0.01, 0.1, 1.0, 10.0], "cell X arc A")
+# a calibration with a peak (a rising edge into an inverter: the delay rises, then falls)
+PEAK_S = [0.01, 0.1, 1.0, 10.0]
+PEAK_D = [1.0, 3.0, 4.0, 1.0]
 
 
-@pytest.mark.parametrize("d", [[1.0, 2.0, 2.0, 5.0], [1.0, 3.0, 2.0, 5.0],
-                               [1.0, float("nan"), 4.0, 5.0]])
-def test_effective_slew_calibration_must_rise(d):
-    with pytest.raises(EvadeError, match="does not rise"):
-        effective_slew(1.5, d, [0.01, 0.1, 1.0, 10.0], "t")
+@pytest.mark.parametrize("near, want", [(0.05, math.sqrt(0.1 * 0.01)),     # rising branch
+                                        (5.0, 10 ** (2 / 3))])            # falling branch
+def test_effective_slew_takes_the_root_nearest_the_edges_own_time(near, want):
+    """Delay 2.0 lies on both branches (0.0316 and 4.64): the root nearest the 20-80 % time
+    is taken, from either side; a nearest-to-the-wrong-side choice fails one of the two."""
+    assert effective_slew(2.0, PEAK_D, PEAK_S, near, 0.0, "t") == pytest.approx(want,
+                                                                             rel=1e-12)
+
+
+@pytest.mark.parametrize("delay, near, want", [(4.0 + 0.0019, 0.5, 1.0),
+                                               (4.0 + 0.0021, 0.5, None),
+                                               (1.0 - 0.0019, 0.02, 0.01),
+                                               (1.0 - 0.0019, 5.0, 10.0),
+                                               (1.0 - 0.0021, 0.02, None)])
+def test_effective_slew_past_the_calibration_within_its_limit(delay, near, want):
+    """Past the peak (no slew gives the delay) or below the least delay (given at both ends:
+    the end nearest the 20-80 % time, from either side): the nearest delay's slew within the
+    limit (2 ps as 0.002 ns), an error naming the point just past it, on each side."""
+    if want is not None:
+        assert effective_slew(delay, PEAK_D, PEAK_S, near, 0.002, "t") == pytest.approx(want)
+    else:
+        with pytest.raises(EvadeError, match="cell X arc A.*outside the calibrated"):
+            effective_slew(delay, PEAK_D, PEAK_S, near, 0.002, "cell X arc A")
+
+
+@pytest.mark.parametrize("d, delay, near", [([1.0, float("nan"), 4.0, 5.0], 1.5, 0.1),
+                                            ([1.0, 2.0, 4.0, 5.0], float("nan"), 0.1),
+                                            ([1.0, 2.0, 4.0, 5.0], 1.5, 0.0)])
+def test_effective_slew_missing_number_is_an_error(d, delay, near):
+    with pytest.raises(EvadeError, match="port edge"):
+        effective_slew(delay, d, [0.01, 0.1, 1.0, 10.0], near, 0.002, "t")
 
 
 # ---- writing them into a library -----------------------------------------------------------
@@ -97,13 +123,23 @@ def _read(text, cell):
     return out
 
 
+# a calibration whose delay is 0.001 x log10(slew / 1e-6): effective slew = 1e-6 x 10^(1000 d)
+CAL = {"slews": [10.0 ** k for k in range(-5, 2)],
+       "delay": {e: [0.001 * (k + 6) for k in range(-5, 2)] for e in ("rise", "fall")},
+       "limit": 0.0}
+
+
+def _want(n, e, i, j):
+    """The effective transition planted for group n, edge e at (i, j): every corner differs."""
+    return 0.001 * (1 + n) * (1 + 0.5 * (e == "fall")) * (1 + i) * (1 + 3 * j)
+
+
 def _edges(keys):
     tabs = {}
     for n, k in enumerate(keys):
-        tabs[k] = {e: [[1000 * (n + 1) + 100 * (e == "fall") + 10 * i + j
-                        for j in range(len(LOADS))] for i in range(len(SLEWS))]
-                   for e in ("rise", "fall")}
-    return PortEdges({"xor2_2": tabs}, {"xor2_2": (SLEWS, LOADS)}, {}, None)
+        tabs[k] = {e: [[0.001 * (6 + math.log10(_want(n, e, i, j))) for j in range(len(LOADS))]
+                       for i in range(len(SLEWS))] for e in ("rise", "fall")}
+    return PortEdges({"xor2_2": tabs}, {"xor2_2": (SLEWS, LOADS)}, {}, None, False, CAL)
 
 
 def test_port_edges_replace_transitions_only_of_the_port_cells():
@@ -115,10 +151,11 @@ def test_port_edges_replace_transitions_only_of_the_port_cells():
     edges = _edges(keys)
     out = with_port_edges(text, edges, {"k__xor2_2"})
     before, after = _read(text, "k__xor2_2"), _read(out, "k__xor2_2")
-    for k in keys:
+    for n, k in enumerate(keys):
         for e in ("rise", "fall"):
-            want = np.array(edges.tables["xor2_2"][k][e], float)
-            assert np.array_equal(after[k][f"{e}_transition"], want), (k, e)
+            want = np.array([[_want(n, e, i, j) for j in range(len(LOADS))]
+                             for i in range(len(SLEWS))])
+            assert np.allclose(after[k][f"{e}_transition"], want, rtol=2e-6), (k, e)
             assert np.array_equal(after[k][f"cell_{e}"], before[k][f"cell_{e}"])
     inv_before, inv_after = _read(text, "k__inv_1"), _read(out, "k__inv_1")
     for t, tab in inv_before[("A", "")].items():

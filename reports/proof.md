@@ -48,6 +48,8 @@ never into the product; whether the check that must catch it does is that test's
 | compose-ramp-inner | a copy of evade/views/compose.py that times every instance by the linear-ramp cell tables, the instances driven by cells included | none stated | `tests/test_compose_sample.py::test_planted_composition_is_caught[compose-ramp-inner-a[0]->cout-fall_transition]` |
 | compose-input-slew | a copy of tcl/views_compose.tcl whose loop over the grid points sets each timed input's transition to six tenths of the point's slew | none stated | `tests/test_compose_sample.py::test_compose_input_slew_is_caught` |
 | liberty-transposed | a copy of evade/views/writers.py whose liberty_text writes each table with rows and columns exchanged, used to write the main job's macro again | none stated | `tests/test_indep_macro.py::test_liberty_transposed_is_caught` |
+| compose-min-for-max | a copy of tcl/views_compose.tcl reading arrival_min_ and slew_min_ wherever it reads arrival_max_ and slew_max_ | none stated | `tests/test_compose_sample.py::test_compose_min_for_max_is_caught` |
+| compose-port-edge-dropped | a copy of evade/views/compose.py that leaves the port cells' transition tables as the linear-ramp library has them | none stated | `tests/test_compose_sample.py::test_planted_composition_is_caught[compose-port-edge-dropped-a[7]->cout-cell_rise]` |
 | liberty-sense-inverted | a copy of evade/views/writers.py whose liberty_text writes negative_unate where an arc is positive_unate and the reverse, used to write the main job's macros again | none stated | `tests/test_indep_macro.py::test_liberty_sense_plant_is_caught[liberty-sense-inverted]` |
 | liberty-sense-one-arc | a copy of evade/views/writers.py whose liberty_text writes a[3] -> s[5] positive_unate in the library's last macro only, used to write the main job's macros again | none stated | `tests/test_indep_macro.py::test_liberty_sense_plant_is_caught[liberty-sense-one-arc]` |
 | liberty-sense-dropped | the timing_sense line of b[7] -> cout removed from the middle macro of a copy of the main job's macro Liberty | none stated | `tests/test_indep_macro.py::test_liberty_sense_plant_is_caught[liberty-sense-dropped]` |
