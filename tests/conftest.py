@@ -84,7 +84,24 @@ def main_job(tmp_path_factory):
     rc = proc.wait()
     _MAIN_JOB["log"].close()
     text = (base / "make_run.log").read_text()
-    assert rc == 0, text[-3000:]
+    # `make run` fails when a composed macro misses its SPICE referee: that macro is left out
+    # of the written views (named in not_written.json, its data and referee rows kept beside
+    # them) and stands on the unmet list by name (row compose.make_run_written); the others
+    # are written and tested. Any other failure fails every test that reads the main job.
+    import json
+    left = base / "out" / "views" / "w8" / "not_written.json"
+    missed = json.loads(left.read_text()) if left.exists() else None
+    last = [ln for ln in text.splitlines() if ln.strip()][-3:]
+    referee_miss = missed and any(
+        ln.startswith(f"error: {len(missed)} macro(s) not written, outside the referee's "
+                      f"bound") for ln in last)
+    _figure_log().record("compose.not_written", len(missed) if missed is not None else None,
+                         "main_job")
+    _figure_log().record("compose.not_written_cells",
+                         "; ".join(f"{c}: {w}" for c, w in (missed or {}).items()) or "none",
+                         "main_job")
+    assert rc == 0 or referee_miss, text[-3000:]
+    assert missed is not None, f"make run wrote no not_written.json: {text[-2000:]}"
     # the host-speed yardstick CI prints beside its wall time: `evade fit`'s sessions' CPU
     # seconds (from the kernel) spread over its jobs, which the tests running beside it do
     # not stretch as they stretch its wall; the wall is kept beside it

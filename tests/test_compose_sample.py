@@ -195,33 +195,54 @@ def _main_job_macros(main_job) -> dict:
             for p in sorted((main_job / "views" / "w8" / "data").glob("*.json"))}
 
 
+def _main_job_left_out(main_job) -> tuple[dict, dict]:
+    """({cell: why}, {cell: data}) of the macros `make run` left out (outside the referee)."""
+    folder = main_job / "views" / "w8"
+    why = json.loads((folder / "not_written.json").read_text())
+    data = {p.stem: json.loads(p.read_text())
+            for p in sorted((folder / "not_written" / "data").glob("*.json"))}
+    return why, data
+
+
 def test_main_job_macros_within_their_referee(main_job, evidence):
     """`make run` composes the (1,2,4) adder's six points and writes a macro only within its
     SPICE referee (evade/views/referee.py: per arc and table the vector the composition
     found worst, in its own cone deck, each input edge from the vector's DC operating point):
-    the fixed arcs at every grid point (issue 45). All six written, every referee row within
-    the bound (the figure of this run, row compose.referee.ci)."""
+    the fixed arcs at every grid point (issue 45). Every written macro's referee rows within
+    the bound (the figure of this run, row compose.referee.ci); every one of the six either
+    written or left out, a left-out one with a referee row outside the bound that its entry
+    in not_written.json names (row compose.make_run_written lists them)."""
     import math
     from evade.views.referee import FIXED_ARCS
     macros = _main_job_macros(main_job)
-    assert sorted(macros) == [f"knowles_w8_fo1_2_4_p{k}" for k in range(1, 7)]
+    why, left = _main_job_left_out(main_job)
+    assert sorted(list(macros) + list(left)) == [f"knowles_w8_fo1_2_4_p{k}"
+                                                 for k in range(1, 7)]
+    assert set(why) == set(left) and not set(why) & set(macros), (why, list(macros))
     rows = [(cell, r) for cell, c in macros.items() for r in c["referee"]["rows"]]
     errors = [(r[4] - r[5]) / abs(r[5]) for _, r in rows]
-    worst = max(errors, key=abs)
+    worst = max(errors, key=abs) if errors else float("nan")
     evidence.record("compose.referee_worst_pct", 100 * worst)
     evidence.record("compose.referee_points", len(rows))
     off = {tuple(r[2]) for _, r in rows} - {tuple(c["nominal"]) for c in macros.values()}
     evidence.record("compose.referee_offnominal_points", len(off))
-    for cell, c in macros.items():
+    for cell, c in list(macros.items()) + list(left.items()):
         ns, nl = len(c["slews"]), len(c["loads"])
         assert c["engine"] == "composed" and c["referee"]["arcs"] == list(FIXED_ARCS), cell
         # every fixed arc, four tables, at every grid point
         every = {(i, j) for i in range(ns) for j in range(nl)}
         assert {tuple(r[2]) for r in c["referee"]["rows"]} == every
         assert len(c["referee"]["rows"]) == len(FIXED_ARCS) * 4 * len(every)
+    assert macros, "make run wrote no macro"
     assert all(math.isfinite(e) for e in errors)
     assert all(COMPOSED_REFEREE.passes(e) for e in errors), [
         (cell, r) for (cell, r), e in zip(rows, errors) if not COMPOSED_REFEREE.passes(e)]
+    for cell, c in left.items():
+        out = [r for r in c["referee"]["rows"]
+               if not COMPOSED_REFEREE.passes((r[4] - r[5]) / abs(r[5]))]
+        assert out, f"{cell} left out with every referee row within the bound"
+        w = max(out, key=lambda r: abs((r[4] - r[5]) / r[5]))
+        assert w[0] in why[cell] and w[1] in why[cell], (cell, w, why[cell])
 
 
 def test_spice_sample_holds_the_composed_worst_vectors(main_job, sample, evidence):

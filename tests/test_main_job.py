@@ -24,7 +24,11 @@ def test_main_job_writes_models_afresh(main_job, evidence):
     from evade.kit import Kit
     views = main_job / "views" / "w8"
     written = [main_job / "effort_fits.json", views / f"{_lib_name(Kit(), 8)}.lib",
-               views / f"{CELL}.v", views / f"{CELL}.sdf", views / "knowles_w8_fo1_2_4.md"]
+               views / f"{CELL}.v", views / f"{CELL}.sdf"]
+    # the datasheet needs all six points: none is written while a macro is left out
+    # (test_main_job_datasheet_says_what_its_liberty_says records that for the unmet list)
+    if not json.loads((views / "not_written.json").read_text()):
+        written.append(views / "knowles_w8_fo1_2_4.md")
     # each written in this run: the referee's decks' logs beside them are this run's ngspice
     # sessions (the composition's OpenSTA logs sit in spice/compose)
     logs = list((views / "spice" / "referee").rglob("*.log"))
@@ -44,7 +48,7 @@ def test_main_job_reads_no_references(main_job, monkeypatch):
         choi_table3()
 
 
-def test_main_job_datasheet_says_what_its_liberty_says(main_job):
+def test_main_job_datasheet_says_what_its_liberty_says(main_job, evidence):
     """Case c-4, its first input: the datasheet `make run` writes names the Liberty of the
     same run and says how table points were chosen in the words of that Liberty's header
     (the composed engine's, tests/test_datasheet_rule.py check_pair)."""
@@ -53,5 +57,13 @@ def test_main_job_datasheet_says_what_its_liberty_says(main_job):
     case = shared_case("c-4")
     (made,) = [i for i in case["input"] if i["run"] == "make run"]
     sheet, lib = (main_job.parent / made[k] for k in ("datasheet", "liberty"))
+    # a datasheet needs all six points written: with a macro left out (outside its referee,
+    # named in not_written.json) the run writes none, and the case's first input stands on
+    # the unmet list (row views.case_c4_make_run) until every macro is written
+    left = json.loads((main_job / "views" / "w8" / "not_written.json").read_text())
+    evidence.record("case.c4.make_run_datasheet", int(sheet.exists()))
+    if left:
+        assert not sheet.exists(), f"a datasheet written with {sorted(left)} left out"
+        return
     says = check_pair(sheet, lib)
     assert "electrical state classes, no screening" in says

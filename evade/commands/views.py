@@ -59,9 +59,10 @@ def _common(f):
 
 
 def run_engine(kit, items, engine, grid, jobs, workdir, vectors, build, referee,
-               reuse=False):
+               reuse=False, left=None):
     """{cell: data} of the items that may be written, and {cell: miss} of those that may not
-    (composed macros outside their SPICE referee's bound)."""
+    (composed macros outside their SPICE referee's bound; LEFT, a dict, receives their data
+    with the referee's rows)."""
     from evade.views import run as R
     if engine == "spice":
         return R.characterise(kit, items, workdir, grid, jobs, reuse=reuse,
@@ -71,7 +72,8 @@ def run_engine(kit, items, engine, grid, jobs, workdir, vectors, build, referee,
     lib, driven = cell_libraries(kit, items, build, jobs, echo=click.echo)
     data = compose(kit, items, lib, workdir / "compose", grid, driven=driven, jobs=jobs)
     arcs = None if referee == "all" else FIXED_ARCS
-    return referee_all(kit, items, data, workdir / "referee", arcs, jobs, echo=click.echo)
+    return referee_all(kit, items, data, workdir / "referee", arcs, jobs, echo=click.echo,
+                       left=left)
 
 
 def _lib_name(kit, width):
@@ -153,6 +155,18 @@ def _report_misses(missed: dict) -> None:
         click.echo(f"NOT WRITTEN {cell}: {why}")
 
 
+def _record_left_out(folder: Path, left: dict, missed: dict) -> None:
+    """The macros left out of the written views, kept apart: FOLDER/not_written.json ({cell:
+    why}, none: {}) and their data with the referee's rows in FOLDER/not_written/data/, so
+    that what missed and by how much is read from files, never from a log."""
+    import json
+    from evade.atomic import write_text
+    from evade.views import run as R
+    write_text(folder / "not_written.json", json.dumps(dict(sorted(missed.items())), indent=1))
+    if left:
+        R.save(left, folder / "not_written")
+
+
 @click.command("family")
 @click.option("--width", type=int, required=True, help="Adder width (bits).")
 @click.option("--fos", default=None, help="Only these fan-out vectors, ';'-separated "
@@ -182,9 +196,11 @@ def family_cmd(width, fos, points, fits, out, grid, pins, jobs, workdir, reuse_l
     chosen = [p.strip() for p in points.split(",")] if points else None
     items = R.items_of(fam, chosen)
     t0 = time.perf_counter()
+    left: dict = {}
     cells, missed = run_engine(kit, items, engine, grid, jobs, workdir or folder / "spice",
-                               vectors, build, referee, reuse=reuse_logs)
+                               vectors, build, referee, reuse=reuse_logs, left=left)
     _report_misses(missed)
+    _record_left_out(folder, left, missed)
     if not cells:
         raise EvadeError(f"no macro of the family is within its referee's bound "
                          f"({len(missed)} missed)")

@@ -179,9 +179,11 @@ def summary(rows: list[RefereeRow]) -> dict:
     return out
 
 
-def referee_all(kit, items, data: dict, workdir: Path, arcs=None, jobs=None, echo=print):
+def referee_all(kit, items, data: dict, workdir: Path, arcs=None, jobs=None, echo=print,
+                left=None):
     """Referee every distinct circuit's composed macro in one ngspice pool. Returns ({cell:
-    data} within the bound, each with its referee rows and summary, {cell: why} outside)."""
+    data} within the bound, each with its referee rows and summary, {cell: why} outside).
+    left: a dict that receives {cell: data with its referee rows} of every macro outside."""
     import time
     from evade.spice import run_pool, spiceinit_text
     circuits: dict = {}
@@ -225,6 +227,8 @@ def referee_all(kit, items, data: dict, workdir: Path, arcs=None, jobs=None, ech
                                    f"%, worst {b.arc} {b.table} at grid point {b.point}: "
                                    f"composed {b.composed:.4g}, SPICE {b.spice:.4g} "
                                    f"({b.error:+.1%})")
+                if left is not None:
+                    left[it.cell] = c
             else:
                 ok[it.cell] = c
     return ok, missed

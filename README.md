@@ -20,8 +20,8 @@ make test   # creates .venv, installs evade, runs the test suite (ngspice, Icaru
 `make run` needs nothing beside the repository but `$PDK_ROOT` (holding `sky130A`): it fits the
 nine adder cells afresh in ngspice, draws the 8-bit (1,2,4) prefix graph, composes that
 adder's six sizing points on the 2x2 grid over the committed cell libraries, has SPICE
-referee each macro on the fixed arcs at the grid's first and last points (a macro outside
-the referee's 5 % is not written, and the run fails naming it),
+referee each macro on the fixed arcs at every grid point (a macro outside the referee's 5 %
+is not written, and the run fails naming it),
 and writes the macros (one Liberty for the six, Verilog and SDF per macro) and the datasheet into
 `out/`: 10.3 min on 2 cores of an 8-core Intel Xeon host, install included (at 9842b39,
 `evade time-run --cores 0,1`, reports/make_run.md; yardstick `evade fit` 136 s of ngspice CPU
@@ -107,11 +107,22 @@ that run, `make run` timed again on that host (above) took 620 s against the row
   than its tables (a[2] -> s[3] cell_fall 10 % below b = 123, cin = 1, a[2] falling to
   a = 136). What is checked: CI runs that vector (case c-1), 20 random legal vectors on
   a[6] -> s[7] and a[3] -> cout, the independent macro deck's vectors on eight target arcs,
-  and each composed macro's referee (the fixed arcs at two grid points), each against 5 %;
+  and each composed macro's referee (the fixed arcs at every grid point), each against 5 %;
   not every arc, vector and point.
 - **The composed referee sees the fixed arcs, not every arc**, in `make run` and CI
-  (`--referee fixed`: ten arcs, four tables, the grid's first and last points). `evade
-  family --referee all` runs every arc.
+  (`--referee fixed`: twelve arcs, four tables, every grid point). `evade family --referee
+  all` runs every arc. Of `make run`'s six macros, the min-size one is also held to 5 % on
+  every arc and point against the committed SPICE sample of its circuit; the other five are
+  compared with transistor-level runs on the fixed arcs only.
+- **Composed tables are within 5 %, not exact, and lean high on cout rising.** A composition
+  times each cell from its own tables; a cell on a macro port hands on its *port edge*, the
+  slew of the kit's driver waveform that makes one reference receiver (inv_1 driving inv_1)
+  switch as its own output edge does (issue 45: with the 20-80 % time a[7] -> cout cell_rise
+  stood 6.5 % above transistor level at 0.5 ns / 0.01 pF). The cells that port cells drive
+  are nor2, o21ai and xor2_1 as well as inv_1; they read the same port edge. Today the
+  composed min-size macro stands up to 4.8 % above the SPICE sample (b[1] -> cout cell_rise
+  at 0.5 ns / 0.01 pF), within the 5 % gate with little margin; a large input slew into a
+  small load is where the composition and the circuit part most.
 - **No macro from the two classic vectors per input.** Their tables sit up to 40 % below a
   legal vector (the same a[2] -> s[3] cell_fall: 321 ps against 537 ps); no command writes
   them (`--vectors` takes `states` or `electrical`).

@@ -317,6 +317,39 @@ the end in 7 min 19 s on two cores, venv install included.
   host (2,339 s wall on 6 cores: a21oi_4 and o21ai_4 2,338 and 2,254 s each, one session
   per cell), worst unseen-point error 2.9 %, largest median against the shipped tables
   22.7 %.
+- **Port edges (issue 45)** (`evade/cells/port_edge.py`, committed in
+  `libraries/sky130A_hd_tt/port_edge.json`). A cell on a macro port is driven by the decks'
+  ramp; when that ramp is slow against the cell, its output edge leaves the rail slowly and
+  falls fast after, not the driver waveform's shape. Traced at f6c2336 on the 8-bit (1,2,4)
+  p1 adder, a[7] rising from a = 127, b = 127, cin = 1, at 0.5 ns / 0.01 pF (own whole-adder
+  deck against OpenSTA's arrivals pin by pin): nor2_2 L0_K_9 falls 54.7 ps after the input's
+  50 % point in SPICE (composition 56.8), 20-80 % 66.4 ps in both; the inv_1 it drives
+  switches 45.8 ps later in SPICE and 54.7 ps later in the composition; the same inv_1 driven
+  by the driver waveform of 66.4 ps switches 53.0 ps after it, of 48 ps after 45.7 ps; the
+  a21oi_1 and the cout inverter after it add 4.5 and -1.2 ps more; cout 241.0 ps against
+  256.6 (+6.5 %). Handing on 48 ps at that one net read 248.0 ps (+2.9 %). So each port
+  cell's output transition is, for the composition, its port edge: per timing group and
+  table point, the driver-waveform slew at which a reference receiver (inv_1 driving inv_1)
+  switches as long after the edge's delay threshold as after the cell's own edge. Two ngspice
+  runs: the four port cells (inv_2, nand2_2, nor2_2, xor2_2; nine states; every table point,
+  each edge copied by an ideal source to its own receiver) and the receiver driven by the
+  driver waveform at 32 slews from 2.5 ps to 6 ns. That receiver's delay after a rising edge
+  peaks at 40.6 ps near 380 ps and turns negative beyond 1.3 ns, so the slew nearest the
+  edge's own 20-80 % time is taken among those giving the delay, and a delay that misses
+  every calibrated one by more than 2 ps is an error (the heaviest inv_2 loads miss the peak
+  by up to 0.4 ps). 10 sessions, 7,090 s of session wall summed on this host with three other
+  test runs beside them. The cells' delay tables stay as measured; no port cell drives a
+  macro output (an error otherwise). With port edges, at f6c2336, the composed min-size macro
+  against the committed SPICE sample on every arc and point of the 2x2 grid: cell_rise worst
+  +4.79 % (b[1] -> cout at 0.5 ns / 0.01 pF; a[7] -> cout no longer among the twelve
+  largest, all within 3.6 %), cell_fall +3.62 %, transitions within 3.01 %, none outside 5 %
+  (before: +6.4 %, two outside). A one-off script at f6c2336 (not committed) composed the
+  (1,1,2) p3 adder on the 4x4 grid: a[7] -> cout cell_rise 185.9 ps at 0.5 ns / 0.002 pF
+  against 178.9 at transistor level (+3.9 %, issue 45 measured +9.1 %), 247.3 against 241.0 at
+  0.5 ns / 0.01 pF (+2.6 %), 200.6 against 197.6 interpolated at 0.35 ns / 0.005 pF (+1.5 %);
+  a[1] -> cout against a[1] rising from a = 1, b = 253, cin = 1: 532.7 against 508.5 ps
+  (+4.8 %) and 594.8 against 569.7 ps (+4.4 %). The referee now runs every grid point and
+  twelve fixed arcs (a[1] -> cout and b[1] -> cout added: issue 45's +6.3 % and +5.0 %).
 - **Measured** at 92897a1 (`evade compose-report`, the "Composed macros" section of
   reports/views.md; 8-core AMD EPYC host, 6 ngspice sessions at a time). Against their SPICE
   referee on every arc (776 points each, grid points (0.1 ns, 0.01 pF) and (0.5 ns, 0.05 pF)):
