@@ -239,7 +239,11 @@ def c11_runs(kit, out: Path, tmp: Path) -> tuple[dict, dict]:
     assert r.returncode == 0, r.stdout + r.stderr
     (v,) = (tmp / "netlist").glob("*.v")
     assert v.stem == cell, v
-    data = json.loads((out / "views" / "w8" / "data" / f"{cell}.json").read_text())
+    # the macro's data as the run kept it: beside its views, or apart when the run left it
+    # out (outside its referee, not_written.json)
+    kept = [out / "views" / "w8" / d / f"{cell}.json" for d in ("data", "not_written/data")]
+    (found,) = [p for p in kept if p.is_file()]
+    data = json.loads(found.read_text())
     sizes = re.search(r"s = ([0-9.,]+),", r.stdout).group(1)
     assert [float(x) for x in sizes.split(",")] == [float(x) for x in data["s"]], \
         (r.stdout, data["s"])          # the circuit the macro characterised

@@ -416,7 +416,9 @@ def compose_tables(kit, adder, lib, vecs, slews, loads, workdir: Path, name: str
     if driven is not None:
         inner = driven_instances(adder)
         outs_set = set(outputs(adder.width))
-        on_ports = {inst: d for inst, d in adder.cells() if inst not in inner}
+        port_nets = set(inputs(adder.width))
+        on_ports = {inst: d for inst, d in adder.cells()
+                    if any(n in port_nets for q, n in d["pins"].items() if q != d["out_pin"])}
         drive_out = [i for i, d in on_ports.items() if d["out_net"] in outs_set]
         if drive_out:
             raise EvadeError(f"{adder.name}: instance {drive_out[0]} on a macro port drives a "
