@@ -114,15 +114,23 @@ that run, `make run` timed again on that host (above) took 620 s against the row
   all` runs every arc. Of `make run`'s six macros, the min-size one is also held to 5 % on
   every arc and point against the committed SPICE sample of its circuit; the other five are
   compared with transistor-level runs on the fixed arcs only.
-- **Composed tables are within 5 %, not exact, and lean high on cout rising.** A composition
-  times each cell from its own tables; a cell on a macro port hands on its *port edge*, the
-  slew of the kit's driver waveform that makes one reference receiver (inv_1 driving inv_1)
-  switch as its own output edge does (issue 45: with the 20-80 % time a[7] -> cout cell_rise
-  stood 6.5 % above transistor level at 0.5 ns / 0.01 pF). The cells that port cells drive
-  are nor2, o21ai and xor2_1 as well as inv_1; they read the same port edge. Today the
-  composed min-size macro stands up to 4.8 % above the SPICE sample (b[1] -> cout cell_rise
-  at 0.5 ns / 0.01 pF), within the 5 % gate with little margin; a large input slew into a
-  small load is where the composition and the circuit part most.
+- **Composed tables are within 5 %, not exact.** A composition times each cell from its own
+  tables. Two corrections stand between it and the transistor-level circuit (issue 45): a
+  cell on a macro port hands on its *port edge*, the slew of the kit's driver waveform that
+  makes one reference receiver (inv_1 driving inv_1) switch as its own output edge does
+  (with the 20-80 % time a[7] -> cout cell_rise stood 6.5 % above transistor level at
+  0.5 ns / 0.01 pF); and each switching net is loaded with the charge its loading pins draw
+  over the edge's transition, not their whole-edge pin capacitance (Liberty's, which the
+  macro's own pins still state: with it an a21oi_1 into four switching o21ai_1 timed 12 %
+  slow). Both are fitted on one reference (an inv_1 receiver; a 50 ps driver-waveform edge
+  into a pin whose output drives one inv_1); other receivers, edges and loads read the same
+  values. The composed min-size macro now lies within -4.2 % to +2.4 % of the SPICE sample,
+  leaning low, on every arc and point: a table below the circuit's worst by up to that much.
+- **`make run` leaves out a macro outside its referee.** It writes the others, keeps the
+  left-out one's data and referee rows in `out/views/w8/not_written/` and names it in
+  `not_written.json`, writes no datasheet (that needs all six points), and exits non-zero;
+  CI tests what was written and lists the left-out macros on the unmet list
+  (`compose.make_run_written`).
 - **No macro from the two classic vectors per input.** Their tables sit up to 40 % below a
   legal vector (the same a[2] -> s[3] cell_fall: 321 ps against 537 ps); no command writes
   them (`--vectors` takes `states` or `electrical`).

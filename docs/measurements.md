@@ -350,6 +350,30 @@ the end in 7 min 19 s on two cores, venv install included.
   a[1] -> cout against a[1] rising from a = 1, b = 253, cin = 1: 532.7 against 508.5 ps
   (+4.8 %) and 594.8 against 569.7 ps (+4.4 %). The referee now runs every grid point and
   twelve fixed arcs (a[1] -> cout and b[1] -> cout added: issue 45's +6.3 % and +5.0 %).
+- **Load capacitances (issue 45)** (`evade/cells/load_cap.py`, committed in
+  `libraries/sky130A_hd_tt/load_caps.json`). With port edges, `make run` at f6c2336 (the
+  referee on twelve fixed arcs at every point: `.venv/bin/pytest tests/test_compose_sample.py
+  ...`, its main job) left p2 to p6 out: a[1]->cout cell_rise +5.2 % at 0.5 ns / 0.01 pF
+  (p2: composed 0.5774, SPICE 0.5489 ns). Traced on p1's a[1] rising from a = 1, b = 253,
+  cin = 1 (own whole-adder deck against OpenSTA pin by pin): the a21oi_1 C2_4_G stage, falling
+  into an inv_1 and four o21ai_1 A2 pins (A1 = 0, B1 = 1), took 103.1 ps in the composition
+  against 91.1 ps in the adder; the same stage in an own deck, its input the driver waveform
+  of the composition's 67.5 ps, 92.1 ps, and 103.5 ps into the 10.07 fF the whole-edge pin
+  capacitances sum to (8 fF: 91.5 ps). The whole-edge charge holds Miller charge the loading
+  cells draw after their input has passed the threshold. Now each switching net is loaded
+  with the charge its pins draw from an edge's start to its upper slew threshold, over the
+  swing to it: per cell, pin, side state and edge, a 50 ps driver-waveform edge, the output
+  driving one inv_1 (16 cells, 16 sessions, 593 s of session wall summed beside other runs).
+  Three measures composed for p1 against the SPICE sample on every arc and point (one-off
+  runs at dea29a5's code): whole-edge, cell_rise worst +4.8 %; to the delay threshold,
+  cell_fall worst -7.2 % (87 points outside 5 %); over the transition, -4.2 % to +2.4 %
+  (medians -1.3 % cell_rise, -1.5 % cell_fall), none outside 5 %: a[7]->cout cell_rise -1.7 %
+  and a[1]->cout -2.5 % at 0.5 ns / 0.01 pF. p2 and p5 composed the same way: a[1]->cout
+  544.9 and 565.3 ps against their referee's 548.9 and 570.6 ps (-0.7 %, -0.9 %). The
+  macro's own pin capacitances stay the whole-edge ones (Liberty's meaning; CI holds them to
+  the SPICE sample's charge measurement). CI's check: an a21oi_1 into that fanout in an own
+  deck against the driver-waveform table at the summed load capacitances, +0.1 % (at the
+  whole-edge sum +12.0 %; `tests/test_load_cap.py`).
 - **Measured** at 92897a1 (`evade compose-report`, the "Composed macros" section of
   reports/views.md; 8-core AMD EPYC host, 6 ngspice sessions at a time). Against their SPICE
   referee on every arc (776 points each, grid points (0.1 ns, 0.01 pF) and (0.5 ns, 0.05 pF)):
