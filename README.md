@@ -126,6 +126,9 @@ that run, `make run` timed again on that host (above) took 620 s against the row
   into a pin whose output drives one inv_1); other receivers, edges and loads read the same
   values. The composed min-size macro now lies within -4.2 % to +2.4 % of the SPICE sample,
   leaning low, on every arc and point: a table below the circuit's worst by up to that much.
+  With the load capacitances in, a composition without port edges reads a[7] -> cout only
+  +2.2 % there, inside the gate: that planted fault is not caught (row
+  `plant.compose-port-edge-dropped`).
 - **`make run` leaves out a macro outside its referee.** It writes the others, keeps the
   left-out one's data and referee rows in `out/views/w8/not_written/` and names it in
   `not_written.json`, writes no datasheet (that needs all six points), and exits non-zero;

@@ -690,6 +690,51 @@ a21oi fault as specified (A2 NMOS length doubled at C2_4_G, 8-bit (1,2,4), minim
 listed miss: Path 1 +8.9 % fall / +2.0 % rise (10 % gate); C2_4_G's stage delay against our
 a21oi_1 table is +6.95 % on the clean circuit already (5 % gate), -11.3 % planted.
 
+## Checking (issues 45-48)
+
+Measured at 68d2cd5 on this session's host (an 8-core Intel Xeon) unless said:
+`.venv/bin/pytest -q tests/test_compose_sample.py tests/test_indep_macro.py
+tests/test_written_macros.py tests/test_main_job.py tests/test_views.py tests/test_load_cap.py
+tests/test_port_edge.py` (84 passed, its main job `make run`). Not run to its end: `evade
+compose-report` (started at 9a4f28d, stopped after the sample's referee, 246 sessions in
+22 min on 4 jobs, before the (1,1,1) p6 macro's 316): the "Composed macros" section of
+reports/views.md is still the one made at 939805b, and its rows stand unmet as made before
+dea29a5.
+
+- **Composed macros against transistor level at every point (issue 45, case c-8).** Two
+  corrections to the composition (port edges and load capacitances, "Composed macros" above)
+  and three checks. The referee runs every grid point and twelve fixed arcs (a[1]->cout and
+  b[1]->cout added); the composed min-size macro is held to 5 % against the SPICE sample on
+  every arc and point (row `compose.sample.ci`, now a gate); case c-8 runs its vectors in the
+  independent macro deck against the Liberty `make run` writes. Figures: the six macros'
+  referee 1,152 points, worst -4.2 % (b[4]->s[7] cell_fall at 0.1 ns / 0.01 pF, p1), none
+  outside 5 %; against the sample, 1,552 points, -4.2 % to +2.4 %; case c-8 -2.5 % (a[1]->cout;
+  a[7]->cout -1.7 %). The plant of c-8 (`arrival_min_`/`slew_min_` for the latest) is caught
+  at -11.3 % where the clean composition is -3.0 %. A macro outside its referee is now left
+  out of `make run`'s views and kept beside them (`not_written.json`); the run fails and CI
+  lists it (row `compose.make_run_written`). Not caught: the composition without port edges
+  (+2.2 % on a[7]->cout against -1.7 % clean, inside the gate; row
+  `plant.compose-port-edge-dropped`), beside the switching-loads plant (-1.2 % against
+  -2.2 %). Not run: the 8-bit family on the default grid with today's engine (its rows stand
+  unmet as made before dea29a5).
+- **Results so far says what each report holds (issue 46, case c-10).** Every line of that
+  section names its reports and their command, and every figure in it sits in a quotation
+  found verbatim in the report (`tests/test_results_so_far.py`); c-10's stale lines, planted
+  into a copy of the section, fail naming their report.
+- **The senses `make run` writes (issue 47, case c-9).** Every arc's `timing_sense` of every
+  macro in every Liberty the run writes and every committed sample, read back, against
+  integer addition over all 2^17 inputs: 2 files, 7 macros, 679 arcs, 0 wrong. Three plants on
+  a copy of the writer or of its output (every sense inverted: 102 arcs; one arc of the last
+  macro; a sense dropped from the middle macro) each caught and named; OpenSTA times a[0]
+  rising to cout rising on the written file (704.6 ps) and falling on the inverted one.
+- **Every macro of every written Liberty (issue 48, case c-11).** Each read back against the
+  data its referee judged (every table point, exact to the printed digits; arcs, senses, pin
+  capacitances, area) and against that referee's SPICE runs of its own circuit within 5 %:
+  6 macros, 9,312 points, 1,152 referee points, 0 failures. Case c-11 on the p4 circuit in the
+  independent deck: the runs within 0.02 % of the case, the written p4 table -3.2 %. The
+  plant (the fourth macro written with the fifth's tables) fails p4 alone, the other five
+  passing.
+
 ## Checking (issues 35-41)
 
 The faults a check found in what had landed, each mended at its cause, with what was measured
