@@ -23,9 +23,11 @@ adder's six sizing points on the 2x2 grid over the committed cell libraries, has
 referee each macro on the fixed arcs at every grid point (a macro outside the referee's 5 %
 is not written, and the run fails naming it),
 and writes the macros (one Liberty for the six, Verilog and SDF per macro) and the datasheet into
-`out/`: 10.3 min on 2 cores of an 8-core Intel Xeon host, install included (at 9842b39,
-`evade time-run --cores 0,1`, reports/make_run.md; yardstick `evade fit` 136 s of ngspice CPU
-per job; at 92897a1 on an AMD EPYC host, yardstick 84 s: 7.1 min). CI's main job is this `make run`, as
+`out/`: 34.6 min on 2 cores of an 8-core Intel Xeon host, install included, with a CI run
+on two other cores (at 9a4f28d, `evade time-run --cores 0,1`, reports/make_run.md; yardstick
+`evade fit` 300 s of ngspice CPU per job, against 136 s on the idle host at 9842b39, when it
+took 10.3 min before the referee ran every grid point; at 92897a1 on an AMD EPYC host,
+yardstick 84 s: 7.1 min). The referee is most of it (122 sessions, 1,684 s of the 2,079). CI's main job is this `make run`, as
 written (`tests/conftest.py`). `make run ENGINE=spice` runs the reference engine instead: the
 minimum-size macro from ngspice runs of the adder over the states vectors (12,518 core-s for
 the committed sample, `samples/`). The method's own
@@ -94,7 +96,8 @@ random vectors, the family's and the 16-bit runs' cost, the states tables' 0.5 %
 vector, the points ordered by the slower edge, the (1,1,1) min-delay macro at +5.009 %, the
 switching-load plant that cannot reach its bound), each with the reason it prints. Since
 that run, `make run` timed again on that host (above) took 620 s against the row's 10 min
-(`compose.make_run`, unmet: 29 rows).
+(`compose.make_run`, unmet: 29 rows), and since issue 45 2,079 s on a busier host: CI's main
+job is as much longer, and CI's time at today's code was not measured when this was written.
 
 ## What EVADE does not do
 

@@ -637,9 +637,9 @@ that is gone, a committed report no item names).
   capacitance 1 %."), the macro and the whole graph of `knowles_w8_fo1_2_4_p1` on the default
   grid and of `knowles_w16_fo1_2_4_8_p1` on the ci grid, each within the bounds, and what
   each costs against the whole-adder deck.
-- `reports/make_run.md` (`evade time-run --cores 0,1`): `make run` timed at `9842b39` on a
-  bare clone ("taskset -c 0,1 (2 cores)"): "Wall, install included: 620 s (10.3 min)." beside
-  the yardstick ("evade fit 136 s of ngspice CPU per job on 2 jobs"); it "Wrote 6 macros
+- `reports/make_run.md` (`evade time-run --cores 0,1`): `make run` timed at `9a4f28d` on a
+  bare clone ("taskset -c 0,1 (2 cores)"): "Wall, install included: 2079 s (34.6 min)." beside
+  the yardstick ("evade fit 300 s of ngspice CPU per job on 2 jobs"); it "Wrote 6 macros
   (Liberty, Verilog, SDF) and 1 datasheet(s)", each macro within its SPICE referee ("0
   outside 5 %").
 - `reports/select_w8.md` (`evade select --width 8`): area against worst delay over the
@@ -715,8 +715,10 @@ dea29a5.
   lists it (row `compose.make_run_written`). Not caught: the composition without port edges
   (+2.2 % on a[7]->cout against -1.7 % clean, inside the gate; row
   `plant.compose-port-edge-dropped`), beside the switching-loads plant (-1.2 % against
-  -2.2 %). Not run: the 8-bit family on the default grid with today's engine (its rows stand
-  unmet as made before dea29a5).
+  -2.2 %). `make run` at 9a4f28d took 2,079 s on 2 cores (`evade time-run --cores 0,1`;
+  yardstick 300 s, a CI run on two other cores), its referee 1,684 s of it (122 sessions).
+  Not run: the 8-bit family on the default grid with today's engine (its rows stand unmet
+  as made before dea29a5).
 - **Results so far says what each report holds (issue 46, case c-10).** Every line of that
   section names its reports and their command, and every figure in it sits in a quotation
   found verbatim in the report (`tests/test_results_so_far.py`); c-10's stale lines, planted
