@@ -47,10 +47,6 @@ class StateLibrary:
     # a driver-waveform library's port edges (evade/cells/port_edge.py), set by
     # evade/views/compose.cell_libraries
     port_edges: object = None
-    # and its load capacitances (evade/cells/load_cap.py): {cell: {pin: {state: {rise,
-    # fall}}}} and their hash
-    load_caps: dict = None
-    load_caps_hash: str = ""
 
 
 # the committed library of a driver waveform sits in this subfolder of the kit's

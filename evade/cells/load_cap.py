@@ -1,5 +1,9 @@
 """Load capacitances (issue 45): what a cell input presents to the cell driving it over the
-edge's transition, per side-input state and edge.
+edge's transition, per side-input state and edge. Measured and committed, NOT read by the
+composition: composed with them the min-size macro stood within -4.2 % to +2.4 % of the SPICE
+sample at the grid points, but a random legal vector stood 5.37 % above its tables at the
+unseen midpoint (CI at 44078ce, row compose.sample.ci missed); without them the tables lean
+high (+4.8 %, and p2 to p6 +5.2 % against their referee, left out by `make run`).
 
 The per-state library's pin capacitance is the whole charge of an input edge and its settling
 through the pin, divided by the supply, with the cell's output unloaded (evade/cells/deck.py:
@@ -13,7 +17,7 @@ of the same 67.5 ps, against 103.5 ps into the 10.07 fF the pin capacitances sum
 gives 91.5 ps); the composition read 103.1 ps there and wrote a[1]->cout cell_rise 4.7 %
 above the SPICE sample.
 
-So the composition loads each switching net with these: per cell, pin, side state (those that
+The measure (what a composition would load each switching net with): per cell, pin, side state (those that
 pass the pin's edge to the output and those that hold it) and edge, the charge drawn through
 the pin from the start of its edge until the edge crosses its upper slew threshold (the end of
 its transition), divided by the swing to that threshold. The edge is the kit's driver waveform

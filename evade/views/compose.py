@@ -115,14 +115,6 @@ def cell_libraries(kit, items, build: Path, jobs=None, progress: bool = True, ec
              f"{'read back' if pe.reused else 'measured'} {pe.path} "
              f"({pe.summary['core_s']:.0f} core-s)")
     out[1].port_edges = pe
-    from evade.cells.load_cap import load_caps
-    lc = load_caps(kit, cells, kit_waveform(kit), build, jobs, progress)
-    if echo:
-        echo(f"load capacitances of {len(cells)} cells: "
-             f"{'read back' if lc['reused'] else 'measured'} {lc['path']} "
-             f"({lc['core_s']:.0f} core-s)")
-    out[1].load_caps = lc["caps"]
-    out[1].load_caps_hash = lc["hash"]
     return tuple(out)
 
 
@@ -449,15 +441,7 @@ def compose_tables(kit, adder, lib, vecs, slews, loads, workdir: Path, name: str
     for k, v in enumerate(vecs):
         l0 = {n: bool(x[k]) for n, x in lv0.items()}
         l1 = {n: bool(x[k]) for n, x in lv1.items()}
-        # switching nets loaded up to the delay threshold (evade/cells/load_cap.py) where
-        # the driver-waveform library is read; the launching input's pin capacitance (the
-        # macro's, Liberty's whole-edge charge) from the library either way
         nets, outs = vector_loads(adder, lib.caps, v, lp, (l0, l1))
-        if driven is not None:
-            pin_nets = nets
-            nets, _ = vector_loads(adder, driven.load_caps, v, lp, (l0, l1))
-            for e in ("rise", "fall"):
-                nets[e][v.pin] = pin_nets[e][v.pin]
         states = instance_states(adder, multi, l0, l1, cell_of)
         needed |= {(c, tuple(sorted(st.items()))) for c, st in states.values()}
         cells_of = [x for inst, (c, st) in sorted(states.items())
@@ -681,7 +665,6 @@ def compose(kit, items, lib, workdir: Path, grid: str = "default", key: str = VE
                 driven_library_hash=driven.summary["hash"] if driven is not None else "",
                 port_edges_hash=(driven.port_edges.summary["hash"] if driven is not None
                                  else ""),
-                load_caps_hash=driven.load_caps_hash if driven is not None else "",
                 shared_with=[y.cell for y in its if y is not x],
                 sessions=1, core_seconds=wall, session_wall_max=wall)
     for c in out.values():

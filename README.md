@@ -117,21 +117,18 @@ job is as much longer, and CI's time at today's code was not measured when this 
   all` runs every arc. Of `make run`'s six macros, the min-size one is also held to 5 % on
   every arc and point against the committed SPICE sample of its circuit; the other five are
   compared with transistor-level runs on the fixed arcs only.
-- **Composed tables are within 5 %, not exact.** A composition times each cell from its own
-  tables. Two corrections stand between it and the transistor-level circuit (issue 45): a
-  cell on a macro port hands on its *port edge*, the slew of the kit's driver waveform that
-  makes one reference receiver (inv_1 driving inv_1) switch as its own output edge does
-  (with the 20-80 % time a[7] -> cout cell_rise stood 6.5 % above transistor level at
-  0.5 ns / 0.01 pF); and each switching net is loaded with the charge its loading pins draw
-  over the edge's transition, not their whole-edge pin capacitance (Liberty's, which the
-  macro's own pins still state: with it an a21oi_1 into four switching o21ai_1 timed 12 %
-  slow). Both are fitted on one reference (an inv_1 receiver; a 50 ps driver-waveform edge
-  into a pin whose output drives one inv_1); other receivers, edges and loads read the same
-  values. The composed min-size macro now lies within -4.2 % to +2.4 % of the SPICE sample,
-  leaning low, on every arc and point: a table below the circuit's worst by up to that much.
-  With the load capacitances in, a composition without port edges reads a[7] -> cout only
-  +2.2 % there, inside the gate: that planted fault is not caught (row
-  `plant.compose-port-edge-dropped`).
+- **Composed tables are within 5 % at best, not exact; `make run` writes one macro of six.**
+  A composition times each cell from its own tables. A cell on a macro port hands on its
+  *port edge*, the slew of the kit's driver waveform that makes one reference receiver
+  (inv_1 driving inv_1) switch as its own output edge does (issue 45: with the 20-80 % time
+  a[7] -> cout cell_rise stood 6.5 % above transistor level at 0.5 ns / 0.01 pF). Each
+  switching net is still loaded with its pins' whole-edge capacitance, which holds Miller
+  charge drawn after the threshold (an a21oi_1 into four switching o21ai_1 times 12 % slow):
+  the min-size macro lies up to +4.8 % above the SPICE sample, and p2 to p6 stand +5.2 %
+  above their referee on a[1] -> cout at 0.5 ns / 0.01 pF, so `make run` leaves them out. A
+  load measured over the edge's transition (`evade/cells/load_cap.py`, measured, not used)
+  brought every referee point within 5 % but the tables low: a random legal vector stood
+  5.37 % above them (CI at 44078ce missed that gate), so it is not used.
 - **`make run` leaves out a macro outside its referee.** It writes the others, keeps the
   left-out one's data and referee rows in `out/views/w8/not_written/` and names it in
   `not_written.json`, writes no datasheet (that needs all six points), and exits non-zero;
