@@ -350,8 +350,13 @@ the end in 7 min 19 s on two cores, venv install included.
   a[1] -> cout against a[1] rising from a = 1, b = 253, cin = 1: 532.7 against 508.5 ps
   (+4.8 %) and 594.8 against 569.7 ps (+4.4 %). The referee now runs every grid point and
   twelve fixed arcs (a[1] -> cout and b[1] -> cout added: issue 45's +6.3 % and +5.0 %).
-- **Load capacitances (issue 45)** (`evade/cells/load_cap.py`, committed in
-  `libraries/sky130A_hd_tt/load_caps.json`). With port edges, `make run` at f6c2336 (the
+- **Load capacitances (issue 45), measured and not used** (`evade/cells/load_cap.py`,
+  committed in `libraries/sky130A_hd_tt/load_caps.json`). Composed with them (dea29a5 to
+  05b65e7) every referee point stood within 5 %, but CI at 44078ce (`../shared/tools/ci-fresh
+  2,3`, 767 passed) missed row `compose.sample.ci`: a random legal vector 5.37 % above the
+  composed tables at the ci grid's unseen midpoint (the tables 4.2 % low at grid points). At
+  91fd541 the composition loads the whole-edge capacitances again, and `make run` leaves p2
+  to p6 out. What was measured: With port edges, `make run` at f6c2336 (the
   referee on twelve fixed arcs at every point: `.venv/bin/pytest tests/test_compose_sample.py
   ...`, its main job) left p2 to p6 out: a[1]->cout cell_rise +5.2 % at 0.5 ns / 0.01 pF
   (p2: composed 0.5774, SPICE 0.5489 ns). Traced on p1's a[1] rising from a = 1, b = 253,
@@ -701,9 +706,11 @@ compose-report` (started at 9a4f28d, stopped after the sample's referee, 246 ses
 reports/views.md is still the one made at 939805b, and its rows stand unmet as made before
 dea29a5.
 
-- **Composed macros against transistor level at every point (issue 45, case c-8).** Two
-  corrections to the composition (port edges and load capacitances, "Composed macros" above)
-  and three checks. The referee runs every grid point and twelve fixed arcs (a[1]->cout and
+- **Composed macros against transistor level at every point (issue 45, case c-8).** The
+  figures of this item are of the composition with port edges and load capacitances
+  (68d2cd5); at 91fd541 the load capacitances are not used (see "Load capacitances" above:
+  a random legal vector 5.37 % above those tables), the min-size macro stands up to +4.8 %
+  above the sample and `make run` leaves p2 to p6 out (+5.2 %). Port edges and three checks. The referee runs every grid point and twelve fixed arcs (a[1]->cout and
   b[1]->cout added); the composed min-size macro is held to 5 % against the SPICE sample on
   every arc and point (row `compose.sample.ci`, now a gate); case c-8 runs its vectors in the
   independent macro deck against the Liberty `make run` writes. Figures: the six macros'
